@@ -1,0 +1,297 @@
+"""The lane bench: PRBS7 from d[7:0] through every block, the pads and the channel, at one corner."""
+
+import argparse
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+from . import measure
+from .prbs import prbs7
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LEAVES = ("dcc", "tspc_div2", "ser8to2", "cml_clkbuf", "cml_mux", "ffe_driver", "bias", "pad", "duty_det", "strongarm")
+UI = 62.5e-12
+WORD = 8
+SETTLE_WORDS = 2
+PERIOD = 127
+CHANNEL_DELAY = 2.0e-9
+LATENCY_ALLOWANCE = 3.5e-9
+# peak-distortion optimum of the channel with pads and terminations (python -m lieedgetx.ffe)
+PRE_CODE, POST_CODE = 7, 45
+ERRORS = re.compile(r"^(error|fatal)|aborted|timestep too small|singular matrix|simulation interrupted|"
+                    r"no such|could not|unknown subckt|cannot open", re.IGNORECASE | re.MULTILINE)
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+def kit_files(corner, standins):
+    """Header and cell netlist: signoff's own when it runs the bench, else the kit's and spice/."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        if standins:
+            raise LaneError("stand-ins are for bring-up only, never under signoff")
+        return pathlib.Path(header).read_text(), pathlib.Path(netlist).read_text()
+    kit = ROOT / "build" / "kit" / f"{corner}.spice"
+    if not kit.exists():
+        subprocess.run(["bash", str(ROOT / "scripts" / "kit.sh")], check=True)
+    cells = []
+    for leaf in LEAVES:
+        folder = ROOT / ("benches/standins" if leaf in standins else "spice")
+        cells.append((folder / f"{leaf}.sp").read_text())
+    return kit.read_text(), "\n".join(cells)
+
+
+def pwl(times, levels, edge=10e-12):
+    points = [(0.0, levels[0])]
+    for time, previous, level in zip(times[1:], levels[:-1], levels[1:]):
+        if level != previous:
+            points += [(time - edge / 2, previous), (time + edge / 2, level)]
+    return " ".join(f"{time:.4e} {level}" for time, level in points)
+
+
+def start_state(state):
+    """.ic lines for the dividers' start state: 0 has both outputs low, 1 both high."""
+    level = "0" if state == 0 else "{vdd}"
+    other = "{vdd}" if state == 0 else "0"
+    return f".ic v(xtx.ck4)={level} v(xtx.ck4b)={other} v(xtx.ck2)={level} v(xtx.ck2b)={other}"
+
+
+def bench(vdd, codes, state):
+    pre, post = codes
+    level = {0: "0", 1: "{vdd}"}
+    code_sources = "\n".join(
+        [f"vpre{bit} pre{bit} 0 {level[(pre >> bit) & 1]}" for bit in range(4)]
+        + [f"vpost{bit} post{bit} 0 {level[(post >> bit) & 1]}" for bit in range(6)])
+    return f"""
+vdd vdd 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+vck ckraw 0 pulse(0 {{vdd}} 20p 10p 10p 55p 125p)
+rck ckraw ckin 50
+ib 0 ibias 100u
+rb ibias 0 200k
+vhigh high 0 {{vdd}}
+vlow low 0 0
+{code_sources}
+xtx ckin low low low low low high d0 d1 d2 d3 d4 d5 d6 d7 ibias high
++ pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5 low low low
++ low low low low low high txp txn decision ck2 vdd 0 tx_analog
+cck2 ck2 0 8f
+xch txp txn farp farn channel
+cfarp farp 0 150f
+cfarn farn 0 150f
+rterm farp farn 100
+{start_state(state)}
+"""
+
+
+def data_sources(bits, captures):
+    """d[7:0] behind bench inverters: word w changes half a ck2 period before capture edge w."""
+    lines = []
+    half = 250e-12
+    changes = [0.0] + [edge - half for edge in captures[: len(bits) // WORD]]
+    for index in range(WORD):
+        levels = ["{vdd}"] + ["0" if bits[WORD * word + index] else "{vdd}" for word in range(len(changes) - 1)]
+        lines.append(f"vdn{index} dn{index} 0 pwl({pwl(changes, levels)})")
+        lines.append(f"Ndp{index} d{index} dn{index} vbench vbench pmos_lvt nfin=4")
+        lines.append(f"Ndn{index} d{index} dn{index} 0 0 nmos_lvt nfin=4")
+    return "\n".join(lines)
+
+
+def run_spice(folder, name, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\n" f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log.open("w"),
+                            stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or ERRORS.search(text):
+        found = ERRORS.search(text)
+        raise LaneError(f"ngspice failed on {name} ({found.group(0) if found else 'exit ' + str(result.returncode)}), "
+                        f"log in {log}")
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with one time scale and vector names."""
+    if not path.exists():
+        raise LaneError(f"ngspice wrote no {path.name}")
+    with path.open() as handle:
+        header = handle.readline().split()
+        data = np.loadtxt(handle)
+    if data.ndim != 2 or data.shape[0] < 10 or len(header) != data.shape[1] or len(header) != len(names) + 1:
+        raise LaneError(f"{path.name} is not the table that was asked for")
+    return data[:, 0], {name: data[:, column + 1] for column, name in enumerate(names)}
+
+
+def find_captures(folder, header, netlist, state, stop):
+    """Rising edges of ck2 from a short run of the clock path alone."""
+    deck = f"""lane clock path
+{header}
+{netlist}
+vdd vdd 0 {{vdd}}
+vck ckraw 0 pulse(0 {{vdd}} 20p 10p 10p 55p 125p)
+rck ckraw ckin 50
+vlow low 0 0
+vhigh high 0 {{vdd}}
+xdcc ckin low low low low low high ck8 ck8b vdd 0 dcc
+xdiv4 ck8 ck4 ck4b vdd 0 tspc_div2
+xdiv2 ck4 ck2 ck2b vdd 0 tspc_div2
+cl8 ck8 0 30f
+cl8b ck8b 0 30f
+cl4 ck4 0 6f
+cl4b ck4b 0 6f
+cl2 ck2 0 8f
+cl2b ck2b 0 8f
+{start_state(state).replace('xtx.', '')}
+.tran 1p 1.6n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata clock.dat v(ck2)
+.endc
+.end
+"""
+    cpu = run_spice(folder, "clock", deck)
+    time, columns = read_table(folder / "clock.dat", ["ck2"])
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    rises = measure.crossings(time, columns["ck2"], vdd / 2, "rise")
+    rises = rises[rises > 0.3e-9]
+    if rises.size == 0:
+        raise LaneError("ck2 does not toggle in the clock-path run")
+    first = rises[0]
+    return first + np.arange(int((stop - first) / 500e-12) + 1) * 500e-12, cpu
+
+
+STREAMS = ("pre_h", "pre_l", "main_h", "main_l", "post_h", "post_l")
+
+
+def select_margins(time, columns, vdd):
+    """Margin of each mux input's transitions to the half in which its mux passes it."""
+    select = columns["clkp"] - columns["clkn"]
+    rise, fall = measure.crossings(time, select, 0, "rise"), measure.crossings(time, select, 0, "fall")
+    margins = {}
+    for stream in STREAMS:
+        # an h stream may move while the select is low, an l stream while it is high
+        opens, closes = (fall, rise) if stream.endswith("_h") else (rise, fall)
+        worst = np.inf
+        for moment in measure.crossings(time, columns[stream], vdd / 2):
+            before, after = opens[opens <= moment], closes[closes >= moment]
+            if before.size == 0 or after.size == 0:
+                continue
+            if closes[(closes > before[-1]) & (closes < moment)].size:
+                worst = min(worst, -1.0)
+                continue
+            worst = min(worst, moment - before[-1], after[0] - moment)
+        margins[stream] = worst
+    return margins
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--state", type=int, choices=(0, 1), default=0, help="dividers' start state")
+    parser.add_argument("--standins", default="", help="comma-separated blocks to replace by stand-ins")
+    parser.add_argument("--codes", default=f"{PRE_CODE},{POST_CODE}", help="pre,post")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--plot", help="PNG of the far-end eye")
+    parser.add_argument("--channel", default=str(ROOT / "benches" / "channel.sp"))
+    args = parser.parse_args(argv)
+
+    standins = {name for name in args.standins.split(",") if name}
+    if standins - set(LEAVES):
+        raise LaneError(f"no such block: {sorted(standins - set(LEAVES))}")
+    codes = tuple(int(value) for value in args.codes.split(","))
+    folder = pathlib.Path(args.folder or ROOT / "build" / "lane" / args.corner).resolve()
+    vdd = float(os.environ.get("SIGNOFF_VDD", {"tt": 0.7, "ss": 0.665, "ff": 0.735}[args.corner]))
+    os.environ.setdefault("SIGNOFF_VDD", str(vdd))
+    header, netlist = kit_files(args.corner, standins)
+    netlist += "\n" + (ROOT / "spice" / "tx_analog.sp").read_text()
+    netlist += "\n" + pathlib.Path(args.channel).read_text()
+
+    words = SETTLE_WORDS + -(-2 * PERIOD // WORD)
+    bits = prbs7(words * WORD)
+    compare = np.arange(SETTLE_WORDS * WORD + PERIOD, SETTLE_WORDS * WORD + 2 * PERIOD)
+    captures, clock_cpu = find_captures(folder, header, netlist, args.state, 2e-9 + words * 500e-12)
+    stop = captures[words - 1] + LATENCY_ALLOWANCE + WORD * UI
+    probes = ["v(farp)-v(farn)", "i(vdd)", "v(ibias)", "v(xtx.clkp)", "v(xtx.clkn)"] + [f"v(xtx.{s})" for s in STREAMS]
+    names = ["far", "ivdd", "vbias", "clkp", "clkn", *STREAMS]
+    deck = f"""lane {args.corner}
+{header}
+{netlist}
+{bench(vdd, codes, args.state)}
+{data_sources(bits, captures)}
+.options method=gear reltol=3e-3 chgtol=1e-16 abstol=1e-10
+.tran 1p {stop:.4e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata lane.dat {' '.join(probes)}
+.endc
+.end
+"""
+    cpu = run_spice(folder, "lane", deck) + clock_cpu
+    time, columns = read_table(folder / "lane.dat", names)
+
+    result = measure.eye(time, columns["far"], bits, UI, compare)
+    last = time[0] + compare[-1] * UI + (result["centre"] - time[0]) + UI / 2
+    window = (last - CHANNEL_DELAY - PERIOD * UI, last - CHANNEL_DELAY)
+    supply = measure.delivered_energy(time, np.full(time.size, vdd), columns["ivdd"], *window)
+    bias = measure.delivered_energy(time, columns["vbias"], np.full(time.size, -100e-6), *window)
+    margins = select_margins(time, columns, vdd)
+    simulated = stop / UI
+
+    print(f"bits_simulated = {simulated:.0f}")
+    print(f"bit_errors = {result['bit_errors']}")
+    print(f"bits_checked = {result['bits_checked']}")
+    print(f"eye_height_mv = {1e3 * result['eye_height']:.2f}")
+    print(f"eye_width_ui = {result['eye_width_ui']:.3f}")
+    print(f"energy_pj_per_bit = {1e12 * (supply + bias) / PERIOD:.3f}")
+    print(f"cpu_s_per_bit = {cpu / simulated:.3f}")
+    for stream, margin in margins.items():
+        print(f"select_margin_{stream}_ps = {1e12 * margin:.1f}")
+    if args.plot:
+        plot_eye(time, columns["far"], result, args.plot, f"far-end eye, {args.corner}, schematic")
+    return 0
+
+
+def plot_eye(time, wave, result, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    start = result["centre"] - UI
+    keep = time > start + 130 * UI
+    phase = ((time[keep] - start) % (2 * UI)) / UI
+    trace = wave[keep]
+    breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for piece_phase, piece in zip(np.split(phase, breaks), np.split(trace, breaks)):
+        axes.plot(piece_phase - 1, 1e3 * piece, color="tab:blue", linewidth=0.5, alpha=0.5)
+    axes.set_xlabel("time (UI from eye centre)")
+    axes.set_ylabel("differential (mV)")
+    axes.set_title(f"{title}: {result['eye_height'] * 1e3:.1f} mV, {result['eye_width_ui']:.2f} UI", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LaneError, ValueError, OSError, subprocess.SubprocessError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,132 @@
+"""Waveform measurements of the lane: crossings, bit alignment, eye and energy."""
+
+import numpy as np
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise ValueError("a waveform needs two equal one-dimensional arrays of at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("the waveform's time runs backwards")
+    return time, value
+
+
+def crossings(time, value, level=0.0, edge="both"):
+    """Times at which the waveform crosses level, by linear interpolation."""
+    time, value = _checked(time, value)
+    if edge not in ("rise", "fall", "both"):
+        raise ValueError(f"edge is rise, fall or both, not {edge!r}")
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    rising = above[index + 1]
+    if edge == "rise":
+        index = index[rising]
+    elif edge == "fall":
+        index = index[~rising]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def longest_run(flags):
+    """(start, length) of the longest run of true flags, the first of equal runs; (None, 0) if none."""
+    flags = np.asarray(flags, dtype=bool)
+    best_start, best_length, start = None, 0, None
+    for index, flag in enumerate(np.append(flags, False)):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            if index - start > best_length:
+                best_start, best_length = start, index - start
+            start = None
+    return best_start, best_length
+
+
+def align(time, wave, bits, ui, phases=32):
+    """Delay from the first bit's launch slot to its sampling point, by correlation with the bits sent.
+
+    Bit n is taken to lie at time[0] + n * ui + delay. The best match must agree in sign with at least
+    half of the waveform's swing over the bits, so an inverted or unrelated lane does not align.
+    Samples past the end of the waveform count as zero.
+    """
+    time, wave = _checked(time, wave)
+    signs = 2.0 * np.asarray(bits, dtype=float) - 1.0
+    best_score, best_delay = -np.inf, None
+    for phase in np.arange(phases) * ui / phases:
+        samples = np.interp(np.arange(time[0] + phase, time[-1], ui), time, wave)
+        samples = np.pad(samples, (0, signs.size))
+        score = np.correlate(samples, signs, mode="valid")
+        swing = np.convolve(np.abs(samples), np.ones(signs.size), mode="valid")
+        quality = np.divide(score, swing, out=np.zeros_like(score), where=swing > 0)
+        shift = int(np.argmax(score))
+        if quality[shift] >= 0.5 and score[shift] > best_score:
+            best_score, best_delay = score[shift], shift * ui + phase
+    if best_delay is None:
+        raise ValueError("the waveform does not correlate with the bits sent")
+    return best_delay
+
+
+def eye(time, wave, bits, ui, compare, steps=200):
+    """Eye of the compared bits, and the bit errors at its centre.
+
+    compare holds the indices of the bits that are judged. A compared bit whose sample falls outside
+    the waveform counts as an error and is not checked.
+    """
+    time, wave = _checked(time, wave)
+    bits = np.asarray(bits, dtype=np.int8)
+    compare = np.asarray(compare, dtype=int)
+    if compare.size == 0:
+        raise ValueError("no bits to compare")
+    delay = align(time, wave, bits, ui)
+
+    offsets = delay + np.linspace(-ui, ui, 2 * steps + 1)
+    ones, zeros = bits[compare] == 1, bits[compare] == 0
+    heights = np.empty(offsets.size)
+    for index, offset in enumerate(offsets):
+        at = time[0] + compare * ui + offset
+        inside = (at >= time[0]) & (at <= time[-1])
+        samples = np.interp(at, time, wave)
+        low_one = samples[ones & inside].min(initial=np.inf)
+        high_zero = samples[zeros & inside].max(initial=-np.inf)
+        heights[index] = low_one - high_zero
+
+    start, length = longest_run(heights > 0)
+    if length:
+        centre = offsets[start] + (length - 1) / 2 * (offsets[1] - offsets[0])
+        width = min(length * (offsets[1] - offsets[0]) / ui, 1.0)
+    else:
+        centre, width = delay, 0.0
+    at = time[0] + compare * ui + centre
+    inside = (at >= time[0]) & (at <= time[-1])
+    samples = np.interp(at, time, wave)
+    low_one = samples[ones & inside].min(initial=np.inf)
+    high_zero = samples[zeros & inside].max(initial=-np.inf)
+    decided = (samples > 0).astype(np.int8)
+    errors = int(np.count_nonzero((decided != bits[compare]) & inside) + np.count_nonzero(~inside))
+    return {
+        "bit_errors": errors,
+        "bits_checked": int(np.count_nonzero(inside)),
+        "eye_height": float(low_one - high_zero),
+        "eye_width_ui": float(width),
+        "centre": float(time[0] + centre),
+        "delay": float(delay),
+    }
+
+
+def delivered_energy(time, volts, branch_current, start, stop):
+    """Energy that a source delivers between start and stop.
+
+    branch_current follows ngspice: positive into the source's positive terminal, so a source that
+    delivers power shows a negative current.
+    """
+    time, volts = _checked(time, volts)
+    _, current = _checked(time, branch_current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("the energy window lies outside the waveform")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    power = -np.interp(grid, time, volts) * np.interp(grid, time, current)
+    return float(np.sum((power[1:] + power[:-1]) * np.diff(grid)) / 2)
