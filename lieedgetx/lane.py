@@ -23,8 +23,11 @@ CHANNEL_DELAY = 2.0e-9
 LATENCY_ALLOWANCE = 3.5e-9
 # peak-distortion optimum of the channel with pads and terminations (python -m lieedgetx.ffe)
 PRE_CODE, POST_CODE = 7, 45
-ERRORS = re.compile(r"^(error|fatal)|aborted|timestep too small|singular matrix|simulation interrupted|"
-                    r"no such|could not|unknown subckt|cannot open", re.IGNORECASE | re.MULTILINE)
+# a singular matrix during gmin stepping is recovered from and is not listed here; a failed
+# operating point ends in one of these
+ERRORS = re.compile(r"^(error|fatal)|aborted|timestep too small|iteration limit|could not be found|"
+                    r"stepping failed\s*$(?![\s\S]*stepping completed)|simulation interrupted|no such|"
+                    r"could not|unknown subckt|cannot open", re.IGNORECASE | re.MULTILINE)
 
 
 class LaneError(RuntimeError):
@@ -56,11 +59,22 @@ def pwl(times, levels, edge=10e-12):
     return " ".join(f"{time:.4e} {level}" for time, level in points)
 
 
-def start_state(state):
-    """.ic lines for the dividers' start state: 0 has both outputs low, 1 both high."""
-    level = "0" if state == 0 else "{vdd}"
-    other = "{vdd}" if state == 0 else "0"
-    return f".ic v(xtx.ck4)={level} v(xtx.ck4b)={other} v(xtx.ck2)={level} v(xtx.ck2b)={other}"
+def start_state(state, vdd, prefix="xtx."):
+    """.ic lines for the dividers' start state: 0 has both q outputs low, 1 both high.
+
+    ck8 starts low, so the first divider starts with its clock low and the second with its clock
+    at the first's q. A TSPC stage left to the operating point fights itself, so every node of
+    the loop is set.
+    """
+    high, low = f"{vdd:g}", "0"
+    levels = {}
+    for divider, q, qb, clock_high in (("xdiv4", "ck4", "ck4b", False), ("xdiv2", "ck2", "ck2b", bool(state))):
+        node = f"{prefix}{divider}."
+        one, zero = (high, low) if state else (low, high)
+        levels |= {node + "state": one, node + "sample": low if state or clock_high else high,
+                   node + "precharge": low if clock_high else high, node + "buffer": zero,
+                   node + "drive_q": zero, node + "drive_qb": one, prefix + q: one, prefix + qb: zero}
+    return ".ic " + " ".join(f"v({node})={level}" for node, level in levels.items())
 
 
 def bench(vdd, codes, state):
@@ -87,7 +101,7 @@ xch txp txn farp farn channel
 cfarp farp 0 150f
 cfarn farn 0 150f
 rterm farp farn 100
-{start_state(state)}
+{start_state(state, vdd)}
 """
 
 
@@ -122,7 +136,7 @@ def run_spice(folder, name, deck):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def read_table(path, names):
+def read_table(path, names, stop=None):
     """Columns of an ngspice wrdata file written with one time scale and vector names."""
     if not path.exists():
         raise LaneError(f"ngspice wrote no {path.name}")
@@ -131,10 +145,12 @@ def read_table(path, names):
         data = np.loadtxt(handle)
     if data.ndim != 2 or data.shape[0] < 10 or len(header) != data.shape[1] or len(header) != len(names) + 1:
         raise LaneError(f"{path.name} is not the table that was asked for")
+    if stop is not None and data[-1, 0] < 0.999 * stop:
+        raise LaneError(f"{path.name} ends at {data[-1, 0]:.3e} s, before {stop:.3e} s")
     return data[:, 0], {name: data[:, column + 1] for column, name in enumerate(names)}
 
 
-def find_captures(folder, header, netlist, state, stop):
+def find_captures(folder, header, netlist, state, vdd, stop):
     """Rising edges of ck2 from a short run of the clock path alone."""
     deck = f"""lane clock path
 {header}
@@ -153,7 +169,7 @@ cl4 ck4 0 6f
 cl4b ck4b 0 6f
 cl2 ck2 0 8f
 cl2b ck2b 0 8f
-{start_state(state).replace('xtx.', '')}
+{start_state(state, vdd, prefix='')}
 .tran 1p 1.6n
 .control
 set wr_singlescale
@@ -164,8 +180,7 @@ wrdata clock.dat v(ck2)
 .end
 """
     cpu = run_spice(folder, "clock", deck)
-    time, columns = read_table(folder / "clock.dat", ["ck2"])
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    time, columns = read_table(folder / "clock.dat", ["ck2"], 1.6e-9)
     rises = measure.crossings(time, columns["ck2"], vdd / 2, "rise")
     rises = rises[rises > 0.3e-9]
     if rises.size == 0:
@@ -223,7 +238,7 @@ def main(argv=None):
     words = SETTLE_WORDS + -(-2 * PERIOD // WORD)
     bits = prbs7(words * WORD)
     compare = np.arange(SETTLE_WORDS * WORD + PERIOD, SETTLE_WORDS * WORD + 2 * PERIOD)
-    captures, clock_cpu = find_captures(folder, header, netlist, args.state, 2e-9 + words * 500e-12)
+    captures, clock_cpu = find_captures(folder, header, netlist, args.state, vdd, 2e-9 + words * 500e-12)
     stop = captures[words - 1] + LATENCY_ALLOWANCE + WORD * UI
     probes = ["v(farp)-v(farn)", "i(vdd)", "v(ibias)", "v(xtx.clkp)", "v(xtx.clkn)"] + [f"v(xtx.{s})" for s in STREAMS]
     names = ["far", "ivdd", "vbias", "clkp", "clkn", *STREAMS]
@@ -243,7 +258,7 @@ wrdata lane.dat {' '.join(probes)}
 .end
 """
     cpu = run_spice(folder, "lane", deck) + clock_cpu
-    time, columns = read_table(folder / "lane.dat", names)
+    time, columns = read_table(folder / "lane.dat", names, stop)
 
     result = measure.eye(time, columns["far"], bits, UI, compare)
     last = time[0] + compare[-1] * UI + (result["centre"] - time[0]) + UI / 2

@@ -4,20 +4,29 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 order=(ffe_driver bias cml_mux cml_clkbuf dcc tspc_div2 ser8to2 duty_det strongarm)
-summary=build/bringup/summary.txt
+jobs=${JOBS:-4}
 mkdir -p build/bringup
-: > "$summary"
 
+steps=() lists=()
 standins=$(IFS=,; echo "${order[*]}")
-for step in "none" "${order[@]}"; do
-    if [ "$step" != none ]; then
-        standins=$(echo ",$standins," | sed "s/,$step,/,/; s/^,//; s/,$//")
-    fi
-    folder=build/bringup/$step
-    if .venv/bin/python -m lieedgetx.lane --corner tt --standins "$standins" --folder "$folder" > "$folder.txt" 2>&1; then
-        verdict=$(grep -E "^(bit_errors|eye_height_mv|eye_width_ui|cpu_s_per_bit) =" "$folder.txt" | tr '\n' ' ')
-    else
-        verdict="failed: $(tail -1 "$folder.txt")"
-    fi
-    echo "transistors up to $step: $verdict" | tee -a "$summary"
+for step in none "${order[@]}"; do
+    [ "$step" = none ] || standins=$(echo ",$standins," | sed "s/,$step,/,/; s/^,//; s/,$//")
+    steps+=("$step") lists+=("$standins")
 done
+
+for index in "${!steps[@]}"; do
+    printf '%s %s\n' "${steps[$index]}" "${lists[$index]:-,}"
+done | xargs -P "$jobs" -L 1 bash -c '
+    folder=build/bringup/$0
+    list=${1#,}
+    .venv/bin/python -m lieedgetx.lane --corner tt --standins "$list" --folder "$folder" > "$folder.txt" 2>&1 || true'
+
+for step in "${steps[@]}"; do
+    file=build/bringup/$step.txt
+    if grep -q "^bit_errors =" "$file"; then
+        verdict=$(grep -E "^(bit_errors|eye_height_mv|eye_width_ui|cpu_s_per_bit) =" "$file" | tr '\n' ' ')
+    else
+        verdict="failed: $(tail -1 "$file")"
+    fi
+    echo "transistors up to $step: $verdict"
+done | tee build/bringup/summary.txt

@@ -1,0 +1,4 @@
+tspc_div2 unit bench, tt
+.include ../../build/kit/tt.spice
+.include tspc_div2_body.inc
+.end

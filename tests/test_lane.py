@@ -1,0 +1,91 @@
+import numpy as np
+import pytest
+
+from lieedgetx import lane
+
+PERIOD = 125e-12
+
+
+def square(time, delay=0.0, high=0.7):
+    """A select of 8 GHz, high in the first half of each period after delay."""
+    return np.where(((time - delay) % PERIOD) < PERIOD / 2, high, 0.0)
+
+
+def stream(time, moments, vdd=0.7):
+    """A CMOS stream that toggles at each moment."""
+    return vdd * (np.searchsorted(np.sort(moments), time, side="right") % 2)
+
+
+def columns_for(time, moments_h, moments_l):
+    select = square(time)
+    columns = {"clkp": select, "clkn": 0.7 - select}
+    for name in lane.STREAMS:
+        columns[name] = stream(time, moments_h if name.endswith("_h") else moments_l)
+    return columns
+
+
+def test_margins_of_streams_inside_their_halves():
+    time = np.arange(0, 2e-9, 0.1e-12)
+    # the select falls at 62.5 ps, so h streams may move from 62.5 to 125 ps of each period
+    moments_h = 10 * PERIOD + np.array([0, 2, 4]) * PERIOD + 80e-12
+    moments_l = 10 * PERIOD + np.array([0, 2, 4]) * PERIOD + 20e-12
+    margins = lane.select_margins(time, columns_for(time, moments_h, moments_l), 0.7)
+    assert margins["main_h"] == pytest.approx(17.5e-12, abs=0.3e-12)
+    assert margins["main_l"] == pytest.approx(20e-12, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_the_worst_margin_is_taken_in_either_order(late_first):
+    time = np.arange(0, 2e-9, 0.1e-12)
+    offsets = [80e-12, 120e-12] if late_first else [120e-12, 80e-12]
+    moments_h = 10 * PERIOD + np.array([0, 2]) * PERIOD + np.array(offsets)
+    margins = lane.select_margins(time, columns_for(time, moments_h, moments_h - 60e-12), 0.7)
+    assert margins["pre_h"] == pytest.approx(5e-12, abs=0.3e-12)
+
+
+def test_a_stream_moving_in_its_selected_half_is_negative():
+    time = np.arange(0, 2e-9, 0.1e-12)
+    moments_h = 10 * PERIOD + np.array([0, 2]) * PERIOD + 30e-12
+    margins = lane.select_margins(time, columns_for(time, moments_h, moments_h), 0.7)
+    assert margins["post_h"] < 0
+
+
+def test_start_states_are_complementary():
+    low, high = lane.start_state(0, 0.7), lane.start_state(1, 0.7)
+    assert "v(xtx.ck4)=0 " in low and "v(xtx.ck4b)=0.7 " in low
+    assert "v(xtx.ck2)=0.7 " in high and high.endswith("v(xtx.ck2b)=0")
+
+
+def test_pwl_places_edges_on_each_change():
+    text = lane.pwl([0, 1e-9, 2e-9], ["0", "0", "{vdd}"])
+    assert text.split() == ["0.0000e+00", "0", "1.9950e-09", "0", "2.0050e-09", "{vdd}"]
+
+
+def test_a_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(lane.LaneError):
+        lane.read_table(tmp_path / "none.dat", ["far"])
+    garbled = tmp_path / "lane.dat"
+    garbled.write_text("time v(far)\n" + "\n".join(f"{n} {n}" for n in range(20)))
+    with pytest.raises(lane.LaneError):
+        lane.read_table(garbled, ["far", "ivdd"])
+    assert lane.read_table(garbled, ["far"])[1]["far"][3] == 3
+
+
+@pytest.mark.parametrize("log, failed", [
+    ("Warning: singular matrix:  check node n.x1.np3#t\nNote: Dynamic gmin stepping completed\n", False),
+    ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n", False),
+    ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", True),
+    ("Error: unknown subckt: x1 a b foo\n", True),
+    ("ERROR - Scalar connection expected, [ found\n", True),
+])
+def test_ngspice_logs_that_fail(log, failed):
+    assert bool(lane.ERRORS.search(log)) == failed
+
+
+def test_a_table_that_ends_early_fails(tmp_path):
+    table = tmp_path / "lane.dat"
+    table.write_text("time v(far)\n" + "\n".join(f"{n}e-9 {n}" for n in range(20)))
+    with pytest.raises(lane.LaneError):
+        lane.read_table(table, ["far"], stop=30e-9)
+    assert lane.read_table(table, ["far"], stop=19e-9)[0][-1] == pytest.approx(19e-9)
