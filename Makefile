@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup kit lane lane-states check test signoff channel blocks bringup clean
+.PHONY: all setup kit lane lane-states check test signoff channel netlists blocks bringup clean
 
 all: check
 
@@ -49,3 +49,8 @@ bringup: setup
 
 clean:
 	rm -rf build
+
+# generated: the netlists with one instance a unit device or latch
+netlists:
+	python3 scripts/ffe_driver.py
+	python3 scripts/ser8to2.py

@@ -18,3 +18,63 @@ The lane on behavioural stand-ins stopped with "timestep too small" at 3.8 ns, a
 integration alone at 10 ns, both times on a data source feeding a bench inverter. The lane deck
 now runs Gear integration with reltol 3e-3, abstol 1e-10 A and chgtol 1e-16 C, and the same lane
 then ran to its end.
+
+KLU and the XSPICE stand-ins
+----------------------------
+
+With KLU, the lane on behavioural stand-ins aborted at once with "out of memory". The XSPICE
+digital models do not run under KLU here. The lane of transistors runs under KLU (1.30 CPU s a
+bit against 1.50 with the default solver, same eye within 0.2 mV), so the lane deck uses it, and
+the bring-up script, which runs stand-ins, keeps the default solver.
+
+Tail current short at ss
+------------------------
+
+The driver's tails are unit devices of nmos_lvt with 2 fins for 50 µA, mirrored from a replica
+in the bias block. At ss the unit cannot carry 50 µA at the tail's drain voltage (0.15 to 0.25 V)
+with any gate voltage below the supply, so the replica drives vbn to 0.888 V, above the
+0.665 V supply, and the sum is 7.08 mA, 11.6% short of 8 mA against a budget of 5%. At tt and ff
+the sum is 7.87 and 7.83 mA (unit testbenches bias_corners_tt, _ff and _ss).
+
+1. Replica with its pair's gate tied to vdd: 7.48 to 8.52 mA at tt, depending on fin count, too
+   sensitive to the pair's size.
+2. Replica with the pair's gate at the mux high level through a divider: as above, 7.08 mA at ss.
+3. Units of 4 fins for 50 µA (6 for 75 µA): 8.10, 8.25 and 8.03 mA at tt, ss and ff, but the
+   stack's output resistance falls, so the low side reads 41.0 Ω at ss against the 45 Ω floor, and
+   vbn moves for the CML tails too. Not taken into the lane yet.
+
+The lane at ss still carries PRBS7 with the short tail current. The row stays open as bias_ss in
+signoff/pending.
+
+CML mux output levels
+---------------------
+
+The mux was to sit at about 0.55 V high and 0.25 V low. With the data and select pairs as wide
+as 128 and 160 fins, the stack still leaves its low level near 0.2 V, and keeping 0.3 V of swing
+at ss then needs 0.37 V at tt. The chosen sizes give 0.573 V and 0.198 V at tt, and 0.546 V and
+0.225 V (0.321 V of swing) at ss (unit testbenches cml_mux_tt and cml_mux_ss). The lane carries
+PRBS7 with those levels at tt, ss and ff. Whether every driver pair stays saturated at ss has
+not been checked yet.
+
+DCC step size
+-------------
+
+The switched capacitors were sized for 0.5 ps steps about trim 32 at tt, and there they give
+0.50 ps. Away from 32 the steps grow to 0.75 ps (trim 1 to 2), and at ss every step is about
+twice as large (0.83 and 1.15 ps about 32), because the weak device that charges the trimmed
+node slows with the corner (unit testbenches dcc and dcc_ss).
+
+1. Each capacitor fitted over three passes: bits within 2% of binary about trim 32 at tt.
+2. The rising-edge trim node fed into a balanced inverter in place of a skewed one: two
+   negative steps removed, largest step 1.08 down to 0.75 ps at tt.
+
+The ui_mismatch rows need the DCC loop and stay pending, and the step is kept in mind there.
+
+Recovered singular matrices
+---------------------------
+
+ngspice reports a singular matrix at the internal thermal node of a device while it steps gmin
+for the operating point of the TSPC dividers, the DCC and the comparator, and then completes the
+operating point. The lane and scripts/spicerun fail on a failed operating point, an abort, an
+error or a short table, and no longer on the recovered warning. A run whose gmin and source
+stepping both fail still fails.

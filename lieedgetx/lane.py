@@ -20,6 +20,7 @@ WORD = 8
 SETTLE_WORDS = 2
 PERIOD = 127
 CHANNEL_DELAY = 2.0e-9
+OPTIONS = "method=gear reltol=3e-3 chgtol=1e-16 abstol=1e-10 klu"
 LATENCY_ALLOWANCE = 3.5e-9
 # peak-distortion optimum of the channel with pads and terminations (python -m lieedgetx.ffe)
 PRE_CODE, POST_CODE = 7, 45
@@ -49,6 +50,30 @@ def kit_files(corner, standins):
         folder = ROOT / ("benches/standins" if leaf in standins else "spice")
         cells.append((folder / f"{leaf}.sp").read_text())
     return kit.read_text(), "\n".join(cells)
+
+
+IDEAL = re.compile(r"^\s*[abefghisvw]", re.IGNORECASE)
+
+
+def check_transistors(netlist, leaves):
+    """Every listed leaf is present and holds only transistors, resistors, capacitors and instances."""
+    bodies = dict(re.findall(r"^\.subckt\s+(\S+).*?\n(.*?)^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL))
+    for leaf in leaves:
+        if leaf not in bodies:
+            raise LaneError(f"the netlist has no subcircuit {leaf}")
+        lines = [line for line in bodies[leaf].splitlines() if line.strip() and not line.lstrip().startswith("*")]
+        ideal = [line for line in lines if IDEAL.match(line) and not line.lstrip().startswith("+")]
+        if ideal:
+            raise LaneError(f"{leaf} holds an ideal element: {ideal[0].strip()}")
+        if leaf != "pad" and not any(line.lstrip()[:1] in "Nn" for line in lines):
+            raise LaneError(f"{leaf} holds no transistor")
+
+
+def check_corner(header, corner):
+    """The header loads the models of the corner that the bench was asked for."""
+    process = os.environ.get("SIGNOFF_PROCESS", corner)
+    if f"7nm_{process.upper()}.pm" not in header:
+        raise LaneError(f"the header does not load the {process} models")
 
 
 def pwl(times, levels, edge=10e-12):
@@ -222,6 +247,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="PNG of the far-end eye")
     parser.add_argument("--channel", default=str(ROOT / "benches" / "channel.sp"))
+    parser.add_argument("--options", default=OPTIONS, help="ngspice .options of the lane deck")
     args = parser.parse_args(argv)
 
     standins = {name for name in args.standins.split(",") if name}
@@ -232,6 +258,8 @@ def main(argv=None):
     vdd = float(os.environ.get("SIGNOFF_VDD", {"tt": 0.7, "ss": 0.665, "ff": 0.735}[args.corner]))
     os.environ.setdefault("SIGNOFF_VDD", str(vdd))
     header, netlist = kit_files(args.corner, standins)
+    check_corner(header, args.corner)
+    check_transistors(netlist, [leaf for leaf in LEAVES if leaf not in standins])
     netlist += "\n" + (ROOT / "spice" / "tx_analog.sp").read_text()
     netlist += "\n" + pathlib.Path(args.channel).read_text()
 
@@ -247,7 +275,7 @@ def main(argv=None):
 {netlist}
 {bench(vdd, codes, args.state)}
 {data_sources(bits, captures)}
-.options method=gear reltol=3e-3 chgtol=1e-16 abstol=1e-10
+.options {args.options}
 .tran 1p {stop:.4e}
 .control
 set wr_singlescale

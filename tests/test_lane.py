@@ -89,3 +89,32 @@ def test_a_table_that_ends_early_fails(tmp_path):
     with pytest.raises(lane.LaneError):
         lane.read_table(table, ["far"], stop=30e-9)
     assert lane.read_table(table, ["far"], stop=19e-9)[0][-1] == pytest.approx(19e-9)
+
+
+def test_every_leaf_of_spice_is_transistors():
+    netlist = "\n".join((lane.ROOT / "spice" / f"{leaf}.sp").read_text() for leaf in lane.LEAVES)
+    lane.check_transistors(netlist, lane.LEAVES)
+
+
+@pytest.mark.parametrize("body", [
+    "b1 out 0 v = v(in)\nNm1 out in 0 0 nmos_lvt nfin=1",
+    "e1 out 0 in 0 10\nNm1 out in 0 0 nmos_lvt nfin=1",
+    "a1 [in] [out] bridge\nNm1 out in 0 0 nmos_lvt nfin=1",
+    "s1 out 0 in 0 switch\nNm1 out in 0 0 nmos_lvt nfin=1",
+    "r1 out in 1k",
+])
+def test_an_ideal_or_empty_leaf_fails(body):
+    netlist = f".subckt leaf in out\n{body}\n.ends leaf\n"
+    with pytest.raises(lane.LaneError):
+        lane.check_transistors(netlist, ["leaf"])
+
+
+def test_a_missing_leaf_fails():
+    with pytest.raises(lane.LaneError):
+        lane.check_transistors(".subckt other a\nNm1 a a 0 0 nmos_lvt nfin=1\n.ends other\n", ["leaf"])
+
+
+def test_the_header_must_load_the_corner():
+    lane.check_corner(".include /kit/models/ngspice/7nm_SS.pm\n", "ss")
+    with pytest.raises(lane.LaneError):
+        lane.check_corner(".include /kit/models/ngspice/7nm_TT.pm\n", "ff")
