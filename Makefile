@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup kit lane lane-states check test signoff channel netlists blocks bringup clean
+.PHONY: all setup kit lane plots lane-states check test signoff channel netlists blocks bringup clean
 
 all: check
 
@@ -22,6 +22,10 @@ kit:
 lane: setup
 	$(PY) -m lieedgetx.lane --corner $(CORNER) --plot build/lane/$(CORNER)/eye.png
 	@echo "far-end eye: build/lane/$(CORNER)/eye.png"
+
+# the committed eye is the lane's own plot at tt
+plots: lane
+	cp build/lane/tt/eye.png doc/eye_tt.png
 
 # the lane from each start state of the dividers
 lane-states: setup

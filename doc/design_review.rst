@@ -21,16 +21,18 @@ covers it, and what has been run so far. Rows R1 and R2 come from a second readi
      - serious
      - ser8to2 gives each mux its own pair from a chain of half-period latches on alternate
        ck8 phases (pre, main, post).
-     - The lane prints each mux input's margin to its select window (select_margin_*).
-       Run at tt: see the datasheet. Every corner and the trained eye at ss are pending.
+     - The lane prints each mux input's margin to its select window (select_margin_*). At tt
+       the smallest is 16.2 ps (post_l), at ss 23.7 ps, and at ff 11.2 ps, under the 15 ps
+       budget, which stays open as select_margin_ff in signoff/pending (lane runs listed in the
+       datasheet). The eye at ss is met with fixed codes; the trained codes are pending.
    * - DR2
      - The dividers had a reset that the sequencer released, but the sequencer runs on ck2,
        which stops while the dividers are held.
      - serious
      - The dividers have no reset and run from power-up. The logic synchronises the chip reset
        and sets the word boundary with its own counter.
-     - The lane from both divider start states (make lane-states), at tt: see the datasheet.
-       The logic bench case is pending with the logic.
+     - The lane from both divider start states (make lane-states) at tt: 0 errors of 127 from
+       each, with the same eye (datasheet). The logic bench case is pending with the logic.
    * - DR3
      - The swapped DCC searches settle at m0 ∓ Vos/g. With 17 mV of comparator offset sigma and
        1.6 mV/ps of gain, one seed passes with probability 0.22.
@@ -53,8 +55,10 @@ covers it, and what has been run so far. Rows R1 and R2 come from a second readi
      - serious
      - Budget from 0.33 V at ss. Each pair over its own tail, selected by gating tail gates.
        Mux output common mode shifted down. 52 Ω terminations with a high-impedance stack.
-     - The driver's DC point with the far end attached, at every post code (unit testbench
-       ffe_driver_dc): see the datasheet. rout_low and rout_high are pending.
+     - The driver's DC point with the far end attached, at every post code 0 to 63 with pre 0
+       and all 8 mA on one side (unit testbench ffe_driver_dc, tt): tail sum 7.8737 mA at every
+       code, output low 0.395 V, lowest tail VDS 0.178 V. At ss the bias falls 11.6% short
+       (bias_ss in signoff/pending). rout_low and rout_high are pending.
    * - DR6
      - coef_handler clamped each tap to its own limit only. At post 63 and pre 12 the
        low-frequency level is -0.1 mA.

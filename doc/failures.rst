@@ -78,3 +78,15 @@ for the operating point of the TSPC dividers, the DCC and the comparator, and th
 operating point. The lane and scripts/spicerun fail on a failed operating point, an abort, an
 error or a short table, and no longer on the recovered warning. A run whose gmin and source
 stepping both fail still fails.
+
+Stand-in serialiser and the real dividers
+-----------------------------------------
+
+In bring-up, the lane failed (30 of 127 bits wrong) once the real dividers replaced their
+stand-ins while ser8to2 was still behavioural. The stand-in decoded the even and odd streams
+from the levels of ck4 and ck2 and sampled them on the falling edge of ck8, 62.5 ps after the
+rising edge. The stand-in dividers switched 12 ps after their clock, the TSPC dividers 41 ps
+(tt), so ck2 reached the decoder 83 ps after the rising edge of ck8, after the sample. The
+stand-in now samples the decoded streams on the next rising edge of ck8, a whole period after
+they were decoded. The transistor ser8to2 retimes on the falling edge of ck4 and did not have
+the fault.

@@ -306,7 +306,8 @@ wrdata lane.dat {' '.join(probes)}
     for stream, margin in margins.items():
         print(f"select_margin_{stream}_ps = {1e12 * margin:.1f}")
     if args.plot:
-        plot_eye(time, columns["far"], result, args.plot, f"far-end eye, {args.corner}, schematic")
+        source = f"stand-ins for {', '.join(sorted(standins))}" if standins else "schematic"
+        plot_eye(time, columns["far"], result, args.plot, f"far-end eye, {args.corner}, {source}, {len(compare)} bits")
     return 0
 
 
@@ -320,7 +321,7 @@ def plot_eye(time, wave, result, path, title):
     phase = ((time[keep] - start) % (2 * UI)) / UI
     trace = wave[keep]
     breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=72)
     for piece_phase, piece in zip(np.split(phase, breaks), np.split(trace, breaks)):
         axes.plot(piece_phase - 1, 1e3 * piece, color="tab:blue", linewidth=0.5, alpha=0.5)
     axes.set_xlabel("time (UI from eye centre)")

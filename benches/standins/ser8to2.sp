@@ -40,14 +40,14 @@ aeven [e0 e1 e2 e3] even or
 aodd [o0 o1 o2 o3] odd or
 
 * half-period chain on ck8
+* E and O are taken on the rising edge of ck8, a whole period after they were decoded, so that
+* the dividers' delay does not matter
 anot8 dck8 nck8 inv
-are even nck8 null null er null flop
-aro odd nck8 null null or0 null flop
-apre_l er dck8 null null pre_l_d null latch
+are even dck8 null null pre_l_d null flop
 amain_h pre_l_d nck8 null null main_h_d null latch
 apost_l main_h_d dck8 null null post_l_d null latch
-ao1l or0 dck8 null null oa null latch
-apre_h oa nck8 null null pre_h_d null latch
+aro odd dck8 null null odd_r null flop
+apre_h odd_r nck8 null null pre_h_d null latch
 amain_l pre_h_d dck8 null null main_l_d null latch
 apost_h main_l_d nck8 null null post_h_d null latch
 

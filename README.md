@@ -22,15 +22,15 @@ junction parasitics of the kit's models and an estimated wire load of 0.15 fF on
 
 | Figure | Value | Source and run |
 |---|---|---|
-| Bit errors at the far end, PRBS7, tt | RESULT_ERRORS | schematic, `make lane` |
-| Bits checked of 127 | RESULT_CHECKED | schematic, `make lane` |
-| Bits simulated | RESULT_SIMULATED | schematic, `make lane` |
-| Far-end eye height, tt | RESULT_HEIGHT mVppd | schematic, `make lane` |
-| Far-end eye width, tt | RESULT_WIDTH UI | schematic, `make lane` |
-| Energy per bit, tt | RESULT_ENERGY pJ/bit | schematic, `make lane` |
-| CPU seconds per bit of the lane, tt | RESULT_CPU | schematic, `make lane` |
+| Bit errors at the far end, PRBS7, tt | 0 of 127 | schematic, `make lane` |
+| Bits checked of 127 | 127 | schematic, `make lane` |
+| Bits simulated | 339 | schematic, `make lane` |
+| Far-end eye height, tt | 80.5 mVppd | schematic, `make lane` |
+| Far-end eye width, tt | 0.835 UI | schematic, `make lane` |
+| Energy per bit, tt | 0.589 pJ/bit | schematic, `make lane` |
+| CPU seconds per bit of the lane, tt | 1.59 | schematic, `make lane` (four other lanes ran beside it) |
 
-The lane runs two PRBS7 periods after the clocks settle and compares the last 127 bits at the
+The far-end eye of that run is doc/eye_tt.png. The lane runs two PRBS7 periods after the clocks settle and compares the last 127 bits at the
 centre of the far-end eye, with the FFE at pre 7 and post 45. A short transient proves no low
 error rate: ngspice's devices are silent in transient, so 0 errors in 127 bits says the eye is
 open, not that the error rate is low. The datasheet (doc/datasheet.rst) lists every figure with
