@@ -83,34 +83,32 @@ def eye(time, wave, bits, ui, compare, steps=200):
         raise ValueError("no bits to compare")
     delay = align(time, wave, bits, ui)
 
-    offsets = delay + np.linspace(-ui, ui, 2 * steps + 1)
     ones, zeros = bits[compare] == 1, bits[compare] == 0
-    heights = np.empty(offsets.size)
-    for index, offset in enumerate(offsets):
+
+    def sample(offset):
+        """Samples of the compared bits at offset, which of them lie on the waveform, and the height."""
         at = time[0] + compare * ui + offset
         inside = (at >= time[0]) & (at <= time[-1])
         samples = np.interp(at, time, wave)
-        low_one = samples[ones & inside].min(initial=np.inf)
-        high_zero = samples[zeros & inside].max(initial=-np.inf)
-        heights[index] = low_one - high_zero
+        height = samples[ones & inside].min(initial=np.inf) - samples[zeros & inside].max(initial=-np.inf)
+        return samples, inside, height
 
+    offsets = delay + np.linspace(-ui, ui, 2 * steps + 1)
+    heights = np.array([sample(offset)[2] for offset in offsets])
     start, length = longest_run(heights > 0)
     if length:
         centre = offsets[start] + (length - 1) / 2 * (offsets[1] - offsets[0])
         width = min(length * (offsets[1] - offsets[0]) / ui, 1.0)
     else:
         centre, width = delay, 0.0
-    at = time[0] + compare * ui + centre
-    inside = (at >= time[0]) & (at <= time[-1])
-    samples = np.interp(at, time, wave)
-    low_one = samples[ones & inside].min(initial=np.inf)
-    high_zero = samples[zeros & inside].max(initial=-np.inf)
+
+    samples, inside, height = sample(centre)
     decided = (samples > 0).astype(np.int8)
     errors = int(np.count_nonzero((decided != bits[compare]) & inside) + np.count_nonzero(~inside))
     return {
         "bit_errors": errors,
         "bits_checked": int(np.count_nonzero(inside)),
-        "eye_height": float(low_one - high_zero),
+        "eye_height": float(height),
         "eye_width_ui": float(width),
         "centre": float(time[0] + centre),
         "delay": float(delay),
