@@ -71,11 +71,53 @@ eye. Energy per bit counts the supply and the bias source over 127 UI.
      - Eye width (UI)
      - Energy (pJ/bit)
      - CPU s a bit
-LANE_ROWS
+   * - CI signoff run, tt
+     - 0
+     - 127
+     - 339
+     - 80.45
+     - 0.835
+     - 0.589
+     - 1.79
+   * - CI signoff run, ss
+     - 0
+     - 127
+     - 339
+     - 65.85
+     - 0.800
+     - 0.488
+     - 1.70
+   * - CI signoff run, ff
+     - 0
+     - 127
+     - 338
+     - 81.77
+     - 0.845
+     - 0.658
+     - 1.96
+   * - make lane, tt, dividers from state 0
+     - 0
+     - 127
+     - 339
+     - 80.45
+     - 0.835
+     - 0.589
+     - 1.59
+   * - lane at tt, dividers from state 1
+     - 0
+     - 127
+     - 337
+     - 80.45
+     - 0.835
+     - 0.589
+     - 1.74
 
-The far-end eye at tt is in doc/eye_tt.png. The eye and width at ss are met with the fixed codes,
-not yet with codes trained by the logic. A transient of 339 UI proves no low error rate, since
-ngspice's devices are silent in transient.
+The CI runs are signoff's own runs of the lane in a clean clone, three corners at once beside
+two other lanes, so their CPU seconds are high. The far-end eye of make lane at tt is
+doc/eye_tt.png. The eye height and width at ss meet their rows with the fixed codes, not yet
+with codes trained by the logic. A transient of 339 UI proves no low error rate, since
+ngspice's devices are silent in transient. At ff the select margins are under the 15 ps budget
+(select_margin_ff in signoff/pending).
 
 Margin of each mux input to its select window (DR1), from the lane's select_margin figures, in
 ps (the budget is 15 ps):
@@ -90,7 +132,27 @@ ps (the budget is 15 ps):
      - main_l
      - post_h
      - post_l
-MARGIN_ROWS
+   * - CI signoff run, tt
+     - 17.1
+     - 16.7
+     - 17.3
+     - 16.9
+     - 16.5
+     - 16.2
+   * - CI signoff run, ss
+     - 23.8
+     - 24.8
+     - 23.7
+     - 24.7
+     - 24.4
+     - 23.8
+   * - CI signoff run, ff
+     - 11.8
+     - 11.4
+     - 12.2
+     - 11.9
+     - 11.4
+     - 11.2
 
 Bring-up
 --------

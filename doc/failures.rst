@@ -90,3 +90,33 @@ rising edge. The stand-in dividers switched 12 ps after their clock, the TSPC di
 stand-in now samples the decoded streams on the next rising edge of ck8, a whole period after
 they were decoded. The transistor ser8to2 retimes on the falling edge of ck4 and did not have
 the fault.
+
+Lane CPU time over its aim
+--------------------------
+
+The lane aims at 1.5 CPU s a bit. With a largest time step of 1 ps it took 1.30 to 1.96 s a bit
+under KLU, depending on how many other lanes shared the machine (1.79, 1.70 and 1.96 at tt, ss
+and ff in a CI run with three lanes at once). With 2 ps the same lanes, run side by side, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Eye height at 1 ps, 2 ps (mVppd)
+     - Eye width at 1 ps, 2 ps (UI)
+     - CPU s a bit at 1 ps, 2 ps
+   * - tt
+     - 80.45, 80.10
+     - 0.835, 0.835
+     - 1.74, 1.18
+   * - ss
+     - 65.85, 65.04
+     - 0.800, 0.795
+     - 1.78, 1.14
+   * - ff
+     - 81.77, 81.16
+     - 0.845, 0.840
+     - 1.96 (CI run), 1.51
+
+Every run had 0 errors of 127. The lane now steps at 2 ps at most, which moves the eye height by
+1.2% or less.

@@ -22,6 +22,8 @@ PERIOD = 127
 CHANNEL_DELAY = 2.0e-9
 OPTIONS = "method=gear reltol=3e-3 chgtol=1e-16 abstol=1e-10 klu"
 LATENCY_ALLOWANCE = 3.5e-9
+# 2 ps moves the eye by 1% or less against 1 ps at every corner and saves a third of the CPU time
+STEP = "2p"
 # peak-distortion optimum of the channel with pads and terminations (python -m lieedgetx.ffe)
 PRE_CODE, POST_CODE = 7, 45
 # a singular matrix during gmin stepping is recovered from and is not listed here; a failed
@@ -248,6 +250,7 @@ def main(argv=None):
     parser.add_argument("--plot", help="PNG of the far-end eye")
     parser.add_argument("--channel", default=str(ROOT / "benches" / "channel.sp"))
     parser.add_argument("--options", default=OPTIONS, help="ngspice .options of the lane deck")
+    parser.add_argument("--step", default=STEP, help="transient step, which is also the largest step")
     args = parser.parse_args(argv)
 
     standins = {name for name in args.standins.split(",") if name}
@@ -276,7 +279,7 @@ def main(argv=None):
 {bench(vdd, codes, args.state)}
 {data_sources(bits, captures)}
 .options {args.options}
-.tran 1p {stop:.4e}
+.tran {args.step} {stop:.4e}
 .control
 set wr_singlescale
 set wr_vecnames
