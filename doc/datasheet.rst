@@ -75,45 +75,46 @@ eye. Energy per bit counts the supply and the bias source over 127 UI.
      - 0
      - 127
      - 339
-     - 80.45
+     - 80.10
      - 0.835
-     - 0.589
-     - 1.79
+     - 0.588
+     - 1.30
    * - CI signoff run, ss
      - 0
      - 127
      - 339
-     - 65.85
-     - 0.800
+     - 65.04
+     - 0.795
      - 0.488
-     - 1.70
+     - 1.19
    * - CI signoff run, ff
      - 0
      - 127
      - 338
-     - 81.77
-     - 0.845
+     - 81.16
+     - 0.840
      - 0.658
-     - 1.96
+     - 1.52
    * - make lane, tt, dividers from state 0
      - 0
      - 127
      - 339
-     - 80.45
+     - 80.10
      - 0.835
-     - 0.589
-     - 1.59
+     - 0.588
+     - 1.30
    * - lane at tt, dividers from state 1
      - 0
      - 127
      - 337
-     - 80.45
+     - 80.10
      - 0.835
-     - 0.589
-     - 1.74
+     - 0.588
+     - 1.31
 
-The CI runs are signoff's own runs of the lane in a clean clone, three corners at once beside
-two other lanes, so their CPU seconds are high. The far-end eye of make lane at tt is
+The CI runs are signoff's own runs of the lane in a clean clone, three corners at once, while
+two more lanes ran on the same machine. The lane steps at 2 ps at most
+(doc/failures.rst gives the comparison with 1 ps). The far-end eye of make lane at tt is
 doc/eye_tt.png. The eye height and width at ss meet their rows with the fixed codes, not yet
 with codes trained by the logic. A transient of 339 UI proves no low error rate, since
 ngspice's devices are silent in transient. At ff the select margins are under the 15 ps budget
@@ -133,26 +134,26 @@ ps (the budget is 15 ps):
      - post_h
      - post_l
    * - CI signoff run, tt
-     - 17.1
-     - 16.7
      - 17.3
-     - 16.9
-     - 16.5
-     - 16.2
+     - 16.8
+     - 17.5
+     - 17.0
+     - 16.8
+     - 16.3
    * - CI signoff run, ss
-     - 23.8
-     - 24.8
-     - 23.7
-     - 24.7
-     - 24.4
-     - 23.8
+     - 23.5
+     - 25.1
+     - 23.4
+     - 24.9
+     - 24.2
+     - 24.1
    * - CI signoff run, ff
-     - 11.8
-     - 11.4
-     - 12.2
      - 11.9
-     - 11.4
-     - 11.2
+     - 11.6
+     - 12.2
+     - 12.0
+     - 11.5
+     - 11.3
 
 Bring-up
 --------

@@ -22,7 +22,7 @@ covers it, and what has been run so far. Rows R1 and R2 come from a second readi
      - ser8to2 gives each mux its own pair from a chain of half-period latches on alternate
        ck8 phases (pre, main, post).
      - The lane prints each mux input's margin to its select window (select_margin_*). At tt
-       the smallest is 16.2 ps (post_l), at ss 23.7 ps, and at ff 11.2 ps, under the 15 ps
+       the smallest is 16.3 ps (post_l), at ss 23.4 ps, and at ff 11.3 ps, under the 15 ps
        budget, which stays open as select_margin_ff in signoff/pending (lane runs listed in the
        datasheet). The eye at ss is met with fixed codes; the trained codes are pending.
    * - DR2

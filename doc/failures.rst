@@ -96,7 +96,8 @@ Lane CPU time over its aim
 
 The lane aims at 1.5 CPU s a bit. With a largest time step of 1 ps it took 1.30 to 1.96 s a bit
 under KLU, depending on how many other lanes shared the machine (1.79, 1.70 and 1.96 at tt, ss
-and ff in a CI run with three lanes at once). With 2 ps the same lanes, run side by side, gave:
+and ff in a CI run with three lanes at once). With 2 ps, each lane run beside three to four
+others, the figures were (tt at 1 ps from the run with the dividers in state 1):
 
 .. list-table::
    :header-rows: 1

@@ -16,7 +16,9 @@ switched-capacitor DCC.
 ```
 
 This is a pre-layout design: every figure below is from the schematic, simulated in ngspice with
-junction parasitics of the kit's models and an estimated wire load of 0.15 fF on every local net.
+the device capacitances of the kit's models and an estimated wire load of 0.15 fF on every local
+net. The logic, the link model, the AMI model and most benches of the specification are not built
+yet, and signoff/pending lists them.
 
 ## Results
 
@@ -25,13 +27,15 @@ junction parasitics of the kit's models and an estimated wire load of 0.15 fF on
 | Bit errors at the far end, PRBS7, tt | 0 of 127 | schematic, `make lane` |
 | Bits checked of 127 | 127 | schematic, `make lane` |
 | Bits simulated | 339 | schematic, `make lane` |
-| Far-end eye height, tt | 80.5 mVppd | schematic, `make lane` |
+| Far-end eye height, tt | 80.1 mVppd | schematic, `make lane` |
 | Far-end eye width, tt | 0.835 UI | schematic, `make lane` |
-| Energy per bit, tt | 0.589 pJ/bit | schematic, `make lane` |
-| CPU seconds per bit of the lane, tt | 1.59 | schematic, `make lane` (four other lanes ran beside it) |
+| Energy per bit, tt | 0.588 pJ/bit | schematic, `make lane` |
+| CPU seconds per bit of the lane, tt | 1.30 | schematic, `make lane` (four other lanes ran beside it) |
 
-The far-end eye of that run is doc/eye_tt.png. The lane runs two PRBS7 periods after the clocks settle and compares the last 127 bits at the
-centre of the far-end eye, with the FFE at pre 7 and post 45. A short transient proves no low
+The far-end eye of that run is doc/eye_tt.png. The lane runs two PRBS7 periods after the clocks
+settle and compares the last 127 bits at the centre of the far-end eye, with the FFE at pre 7
+and post 45. In CI the same lane also carries PRBS7 with no error at ss (65.0 mVppd, 0.795 UI)
+and ff (81.2 mVppd, 0.840 UI). A short transient proves no low
 error rate: ngspice's devices are silent in transient, so 0 errors in 127 bits says the eye is
 open, not that the error rate is low. The datasheet (doc/datasheet.rst) lists every figure with
 its run, and signoff/pending lists every row that is not met yet.
@@ -62,6 +66,7 @@ prints signoff/pending.
 | spice/ | one subcircuit a block, and tx_analog, the level that instantiates them |
 | benches/ | the channel model, unit testbenches (blocks/) and behavioural stand-ins used in bring-up only (standins/) |
 | lieedgetx/ | the lane bench, its measurements, the PRBS, the channel model's generator and the FFE code choice |
+| scripts/ | the corners' kit headers, the unit testbench runner, the generators of the driver and serialiser netlists, and the bring-up |
 | signoff/ | the configuration for `signoff`, the locked limits and the pending list |
 | tests/ | pytest tests of the measurements and the channel |
 | doc/ | datasheet, design review, design failures and plots |
