@@ -23,9 +23,9 @@ KLU and the XSPICE stand-ins
 ----------------------------
 
 With KLU, the lane on behavioural stand-ins aborted at once with "out of memory". The XSPICE
-digital models do not run under KLU here. The lane of transistors runs under KLU (1.30 CPU s a
-bit against 1.50 with the default solver, same eye within 0.2 mV), so the lane deck uses it, and
-the bring-up script, which runs stand-ins, keeps the default solver.
+digital models do not run under KLU here. The lane of transistors runs under KLU (at a 1 ps
+step, 1.30 CPU s a bit against 1.50 with the default solver, same eye within 0.2 mV), so the
+lane deck uses it, and the bring-up script, which runs stand-ins, keeps the default solver.
 
 Tail current short at ss
 ------------------------
