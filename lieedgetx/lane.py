@@ -11,6 +11,7 @@ import sys
 import numpy as np
 
 from . import measure
+from .spicelog import failure
 from .prbs import prbs7
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -26,11 +27,6 @@ LATENCY_ALLOWANCE = 3.5e-9
 STEP = "2p"
 # peak-distortion optimum of the channel with pads and terminations (python -m lieedgetx.ffe)
 PRE_CODE, POST_CODE = 7, 45
-# a singular matrix during gmin stepping is recovered from and is not listed here; a failed
-# operating point ends in one of these
-ERRORS = re.compile(r"^(error|fatal)|aborted|timestep too small|iteration limit|could not be found|"
-                    r"stepping failed\s*$(?![\s\S]*stepping completed)|simulation interrupted|no such|"
-                    r"could not|unknown subckt|cannot open", re.IGNORECASE | re.MULTILINE)
 
 
 class LaneError(RuntimeError):
@@ -156,10 +152,9 @@ def run_spice(folder, name, deck):
                             stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or ERRORS.search(text):
-        found = ERRORS.search(text)
-        raise LaneError(f"ngspice failed on {name} ({found.group(0) if found else 'exit ' + str(result.returncode)}), "
-                        f"log in {log}")
+    line = failure(text)
+    if result.returncode != 0 or line is not None:
+        raise LaneError(f"ngspice failed on {name} ({line or 'exit ' + str(result.returncode)}), log in {log}")
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
@@ -259,7 +254,6 @@ def main(argv=None):
     codes = tuple(int(value) for value in args.codes.split(","))
     folder = pathlib.Path(args.folder or ROOT / "build" / "lane" / args.corner).resolve()
     vdd = float(os.environ.get("SIGNOFF_VDD", {"tt": 0.7, "ss": 0.665, "ff": 0.735}[args.corner]))
-    os.environ.setdefault("SIGNOFF_VDD", str(vdd))
     header, netlist = kit_files(args.corner, standins)
     check_corner(header, args.corner)
     check_transistors(netlist, [leaf for leaf in LEAVES if leaf not in standins])

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lieedgetx import lane
+from lieedgetx import lane, spicelog
 
 PERIOD = 125e-12
 
@@ -80,7 +80,7 @@ def test_a_missing_or_garbled_table_fails(tmp_path):
     ("ERROR - Scalar connection expected, [ found\n", True),
 ])
 def test_ngspice_logs_that_fail(log, failed):
-    assert bool(lane.ERRORS.search(log)) == failed
+    assert (spicelog.failure(log) is not None) == failed
 
 
 def test_a_table_that_ends_early_fails(tmp_path):
