@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lieedgetx import lane, spicelog
+from lieedgetx import lane, spice, spicelog
 
 PERIOD = 125e-12
 
@@ -57,18 +57,18 @@ def test_start_states_are_complementary():
 
 
 def test_pwl_places_edges_on_each_change():
-    text = lane.pwl([0, 1e-9, 2e-9], ["0", "0", "{vdd}"])
+    text = spice.pwl([0, 1e-9, 2e-9], ["0", "0", "{vdd}"])
     assert text.split() == ["0.0000e+00", "0", "1.9950e-09", "0", "2.0050e-09", "{vdd}"]
 
 
 def test_a_missing_or_garbled_table_fails(tmp_path):
-    with pytest.raises(lane.LaneError):
-        lane.read_table(tmp_path / "none.dat", ["far"])
+    with pytest.raises(spice.SpiceError):
+        spice.read_table(tmp_path / "none.dat", ["far"])
     garbled = tmp_path / "lane.dat"
     garbled.write_text("time v(far)\n" + "\n".join(f"{n} {n}" for n in range(20)))
-    with pytest.raises(lane.LaneError):
-        lane.read_table(garbled, ["far", "ivdd"])
-    assert lane.read_table(garbled, ["far"])[1]["far"][3] == 3
+    with pytest.raises(spice.SpiceError):
+        spice.read_table(garbled, ["far", "ivdd"])
+    assert spice.read_table(garbled, ["far"])[1]["far"][3] == 3
 
 
 @pytest.mark.parametrize("log, failed", [
@@ -86,14 +86,14 @@ def test_ngspice_logs_that_fail(log, failed):
 def test_a_table_that_ends_early_fails(tmp_path):
     table = tmp_path / "lane.dat"
     table.write_text("time v(far)\n" + "\n".join(f"{n}e-9 {n}" for n in range(20)))
-    with pytest.raises(lane.LaneError):
-        lane.read_table(table, ["far"], stop=30e-9)
-    assert lane.read_table(table, ["far"], stop=19e-9)[0][-1] == pytest.approx(19e-9)
+    with pytest.raises(spice.SpiceError):
+        spice.read_table(table, ["far"], stop=30e-9)
+    assert spice.read_table(table, ["far"], stop=19e-9)[0][-1] == pytest.approx(19e-9)
 
 
 def test_every_leaf_of_spice_is_transistors():
-    netlist = "\n".join((lane.ROOT / "spice" / f"{leaf}.sp").read_text() for leaf in lane.LEAVES)
-    lane.check_transistors(netlist, lane.LEAVES)
+    netlist = "\n".join((lane.ROOT / "spice" / f"{leaf}.sp").read_text() for leaf in spice.LEAVES)
+    spice.check_transistors(netlist, spice.LEAVES)
 
 
 @pytest.mark.parametrize("body", [
@@ -105,16 +105,16 @@ def test_every_leaf_of_spice_is_transistors():
 ])
 def test_an_ideal_or_empty_leaf_fails(body):
     netlist = f".subckt leaf in out\n{body}\n.ends leaf\n"
-    with pytest.raises(lane.LaneError):
-        lane.check_transistors(netlist, ["leaf"])
+    with pytest.raises(spice.SpiceError):
+        spice.check_transistors(netlist, ["leaf"])
 
 
 def test_a_missing_leaf_fails():
-    with pytest.raises(lane.LaneError):
-        lane.check_transistors(".subckt other a\nNm1 a a 0 0 nmos_lvt nfin=1\n.ends other\n", ["leaf"])
+    with pytest.raises(spice.SpiceError):
+        spice.check_transistors(".subckt other a\nNm1 a a 0 0 nmos_lvt nfin=1\n.ends other\n", ["leaf"])
 
 
 def test_the_header_must_load_the_corner():
-    lane.check_corner(".include /kit/models/ngspice/7nm_SS.pm\n", "ss")
-    with pytest.raises(lane.LaneError):
-        lane.check_corner(".include /kit/models/ngspice/7nm_TT.pm\n", "ff")
+    spice.check_corner(".include /kit/models/ngspice/7nm_SS.pm\n", "ss")
+    with pytest.raises(spice.SpiceError):
+        spice.check_corner(".include /kit/models/ngspice/7nm_TT.pm\n", "ff")

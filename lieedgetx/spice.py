@@ -1,0 +1,98 @@
+"""ngspice runs of the benches: the corner's kit files, deck checks, runs and tables."""
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+
+import numpy as np
+
+from .spicelog import failure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LEAVES = ("dcc", "tspc_div2", "ser8to2", "cml_clkbuf", "cml_mux", "ffe_driver", "bias", "pad", "duty_det", "strongarm")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_files(corner, standins):
+    """Header and cell netlist: signoff's own when it runs the bench, else the kit's and spice/."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        if standins:
+            raise SpiceError("stand-ins are for bring-up only, never under signoff")
+        return pathlib.Path(header).read_text(), pathlib.Path(netlist).read_text()
+    kit = ROOT / "build" / "kit" / f"{corner}.spice"
+    if not kit.exists():
+        subprocess.run(["bash", str(ROOT / "scripts" / "kit.sh")], check=True)
+    cells = []
+    for leaf in LEAVES:
+        folder = ROOT / ("benches/standins" if leaf in standins else "spice")
+        cells.append((folder / f"{leaf}.sp").read_text())
+    return kit.read_text(), "\n".join(cells)
+
+
+IDEAL = re.compile(r"^\s*[abefghisvw]", re.IGNORECASE)
+
+
+def check_transistors(netlist, leaves):
+    """Every listed leaf is present and holds only transistors, resistors, capacitors and instances."""
+    bodies = dict(re.findall(r"^\.subckt\s+(\S+).*?\n(.*?)^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL))
+    for leaf in leaves:
+        if leaf not in bodies:
+            raise SpiceError(f"the netlist has no subcircuit {leaf}")
+        lines = [line for line in bodies[leaf].splitlines() if line.strip() and not line.lstrip().startswith("*")]
+        ideal = [line for line in lines if IDEAL.match(line) and not line.lstrip().startswith("+")]
+        if ideal:
+            raise SpiceError(f"{leaf} holds an ideal element: {ideal[0].strip()}")
+        if leaf != "pad" and not any(line.lstrip()[:1] in "Nn" for line in lines):
+            raise SpiceError(f"{leaf} holds no transistor")
+
+
+def check_corner(header, corner):
+    """The header loads the models of the corner that the bench was asked for."""
+    process = os.environ.get("SIGNOFF_PROCESS", corner)
+    if f"7nm_{process.upper()}.pm" not in header:
+        raise SpiceError(f"the header does not load the {process} models")
+
+
+def pwl(times, levels, edge=10e-12):
+    points = [(0.0, levels[0])]
+    for time, previous, level in zip(times[1:], levels[:-1], levels[1:]):
+        if level != previous:
+            points += [(time - edge / 2, previous), (time + edge / 2, level)]
+    return " ".join(f"{time:.4e} {level}" for time, level in points)
+
+
+def run_spice(folder, name, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\n" f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log.open("w"),
+                            stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    line = failure(text)
+    if result.returncode != 0 or line is not None:
+        raise SpiceError(f"ngspice failed on {name} ({line or 'exit ' + str(result.returncode)}), log in {log}")
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def read_table(path, names, stop=None):
+    """Columns of an ngspice wrdata file written with one time scale and vector names."""
+    if not path.exists():
+        raise SpiceError(f"ngspice wrote no {path.name}")
+    with path.open() as handle:
+        header = handle.readline().split()
+        data = np.loadtxt(handle)
+    if data.ndim != 2 or data.shape[0] < 10 or len(header) != data.shape[1] or len(header) != len(names) + 1:
+        raise SpiceError(f"{path.name} is not the table that was asked for")
+    if stop is not None and data[-1, 0] < 0.999 * stop:
+        raise SpiceError(f"{path.name} ends at {data[-1, 0]:.3e} s, before {stop:.3e} s")
+    return data[:, 0], {name: data[:, column + 1] for column, name in enumerate(names)}
