@@ -179,17 +179,6 @@ def differential_s21(freq, line=Line(), segments=SEGMENTS):
     return 2 / (a + b / zodd + c * zodd + d)
 
 
-def line_s21(freq, line=Line()):
-    """Sdd21 of the continuous line with R = Rdc + skin sqrt(f) (1 + j) and G = w C tan(delta)."""
-    w = 2 * np.pi * np.asarray(freq, dtype=float)
-    z = line.resistance + line.skin * np.sqrt(w / (2 * np.pi)) * (1 + 1j) + 1j * w * line.inductance
-    y = w * line.capacitance * (1j + line.loss_tangent)
-    gamma = np.sqrt(z * y) * line.length
-    zc = np.sqrt(z / y)
-    zodd = line.impedance_odd
-    return 2 / (2 * np.cosh(gamma) + (zc / zodd + zodd / zc) * np.sinh(gamma))
-
-
 def loss_db(s21):
     return -20 * np.log10(np.abs(s21))
 

@@ -33,11 +33,32 @@ def test_ac_matches_ladder(ac):
     assert np.abs(spice - channel.differential_s21(points)) == pytest.approx(0, abs=1e-4)
 
 
-def test_ladder_follows_line():
-    points = np.array([1e9, 4e9, 8e9, 16e9, 24e9])
-    ladder = channel.loss_db(channel.differential_s21(points))
-    line = channel.loss_db(channel.line_s21(points))
-    assert ladder == pytest.approx(line, rel=0.03)
+def distributed_line_s21(freq, line=channel.Line()):
+    """Sdd21 of the same RLGC as scikit-rf's distributed line, odd mode against 50 ohm."""
+    import skrf
+    from skrf.media import DistributedCircuit
+
+    w = 2 * np.pi * freq
+    media = DistributedCircuit(
+        frequency=skrf.Frequency.from_f(freq, unit="hz"), z0_port=50,
+        C=line.capacitance, G=w * line.capacitance * line.loss_tangent,
+        R=line.resistance + line.skin * np.sqrt(freq), L=line.inductance + line.skin * np.sqrt(freq) / w)
+    return media.line(line.length, unit="m").s[:, 1, 0]
+
+
+def test_ladder_follows_distributed_line(ac):
+    freq, response = ac
+    points = np.array([0.1e9, 1e9, 4e9, 8e9, 12e9, 16e9])
+    spice = channel.loss_db(np.array([at(freq, 2 * response, f) for f in points]))
+    reference = channel.loss_db(distributed_line_s21(points))
+    assert reference[3] == pytest.approx(14.0, abs=0.2)
+    assert np.abs(spice - reference).max() < 0.2
+
+
+def test_distributed_line_sees_the_loss_tangent():
+    points = np.array([8e9])
+    lossless_dielectric = channel.loss_db(distributed_line_s21(points, channel.Line(loss_tangent=0)))
+    assert lossless_dielectric[0] < 0.75 * channel.loss_db(distributed_line_s21(points))[0]
 
 
 def test_delay(ac):
