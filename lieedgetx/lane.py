@@ -3,12 +3,14 @@
 import argparse
 import os
 import pathlib
+import resource
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 
-from . import measure
+from . import ffe, measure, model
 from .prbs import prbs7
 from .spice import LEAVES, ROOT, SpiceError, check_corner, check_transistors, kit_files, pwl, read_table, run_spice
 UI = 62.5e-12
@@ -20,8 +22,6 @@ OPTIONS = "method=gear reltol=3e-3 chgtol=1e-16 abstol=1e-10 klu"
 LATENCY_ALLOWANCE = 3.5e-9
 # 2 ps moves the eye by 1% or less against 1 ps at every corner and saves a third of the CPU time
 STEP = "2p"
-# peak-distortion optimum of the channel with pads and terminations (python -m lieedgetx.ffe)
-PRE_CODE, POST_CODE = 7, 45
 
 
 def start_state(state, vdd, prefix="xtx."):
@@ -42,12 +42,16 @@ def start_state(state, vdd, prefix="xtx."):
     return ".ic " + " ".join(f"v({node})={level}" for node, level in levels.items())
 
 
-def bench(vdd, codes, state):
+def code_sources(name, value, width):
+    """One static source a bit of a code, named NAME0 upwards."""
+    if not 0 <= value < 1 << width:
+        raise OptionError(f"{name} code {value} does not fit in {width} bits")
+    return "\n".join(f"v{name}{bit} {name}{bit} 0 {'{vdd}' if (value >> bit) & 1 else '0'}" for bit in range(width))
+
+
+def bench(vdd, codes, trim, state):
     pre, post = codes
-    level = {0: "0", 1: "{vdd}"}
-    code_sources = "\n".join(
-        [f"vpre{bit} pre{bit} 0 {level[(pre >> bit) & 1]}" for bit in range(4)]
-        + [f"vpost{bit} post{bit} 0 {level[(post >> bit) & 1]}" for bit in range(6)])
+    sources = "\n".join([code_sources("pre", pre, 4), code_sources("post", post, 6), code_sources("t", trim, 6)])
     return f"""
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
@@ -57,8 +61,8 @@ ib 0 ibias 100u
 rb ibias 0 200k
 vhigh high 0 {{vdd}}
 vlow low 0 0
-{code_sources}
-xtx ckin low low low low low high d0 d1 d2 d3 d4 d5 d6 d7 ibias high
+{sources}
+xtx ckin t0 t1 t2 t3 t4 t5 d0 d1 d2 d3 d4 d5 d6 d7 ibias high
 + pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5 low low low
 + low low low low low high txp txn decision ck2 vdd 0 tx_analog
 cck2 ck2 0 8f
@@ -83,7 +87,7 @@ def data_sources(bits, captures):
     return "\n".join(lines)
 
 
-def find_captures(folder, header, netlist, state, vdd, stop):
+def find_captures(folder, header, netlist, trim, state, vdd, stop):
     """Rising edges of ck2 from a short run of the clock path alone."""
     deck = f"""lane clock path
 {header}
@@ -91,9 +95,8 @@ def find_captures(folder, header, netlist, state, vdd, stop):
 vdd vdd 0 {{vdd}}
 vck ckraw 0 pulse(0 {{vdd}} 20p 10p 10p 55p 125p)
 rck ckraw ckin 50
-vlow low 0 0
-vhigh high 0 {{vdd}}
-xdcc ckin low low low low low high ck8 ck8b vdd 0 dcc
+{code_sources("t", trim, 6)}
+xdcc ckin t0 t1 t2 t3 t4 t5 ck8 ck8b vdd 0 dcc
 xdiv4 ck8 ck4 ck4b vdd 0 tspc_div2
 xdiv2 ck4 ck2 ck2b vdd 0 tspc_div2
 cl8 ck8 0 30f
@@ -146,42 +149,146 @@ def select_margins(time, columns, vdd):
     return margins
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+class OptionError(ValueError):
+    pass
+
+
+def locked_corners():
+    """The corners of the locked limits, by name."""
+    with (ROOT / "signoff" / "lane.limits.toml").open("rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def parse_codes(text):
+    try:
+        pre, post = (int(value) for value in text.split(","))
+    except ValueError:
+        raise OptionError(f"--codes takes pre,post as two integers, not {text!r}") from None
+    if not 0 <= pre < ffe.PRE_CODES or not 0 <= post < ffe.POST_CODES:
+        raise OptionError(f"codes pre {pre}, post {post} lie outside pre 0 to {ffe.PRE_CODES - 1} "
+                          f"and post 0 to {ffe.POST_CODES - 1}")
+    if not ffe.codes_allowed(pre, post):
+        raise OptionError(f"codes pre {pre}, post {post} give 3*pre + 2*post = {3 * pre + 2 * post}, over 140")
+    return pre, post
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise OptionError(message)
+
+
+def parse(argv):
+    parser = Parser(description=__doc__)
+    parser.add_argument("--bench", choices=("lane", "model"), default="lane",
+                        help="model stops after training on the model; lane goes on to the transistors")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--state", type=int, choices=(0, 1), default=0, help="dividers' start state")
     parser.add_argument("--standins", default="", help="comma-separated blocks to replace by stand-ins")
-    parser.add_argument("--codes", default=f"{PRE_CODE},{POST_CODE}", help="pre,post")
+    parser.add_argument("--codes", help="fixed pre,post in place of the codes that the logic trains")
+    parser.add_argument("--trim", type=int, help="fixed DCC trim, with --codes")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="PNG of the far-end eye")
+    parser.add_argument("--plot-bathtub", help="PNG of the model's bathtub at the trained codes")
+    parser.add_argument("--plot-training", help="PNG of the codes against update during training")
     parser.add_argument("--channel", default=str(ROOT / "benches" / "channel.sp"))
     parser.add_argument("--options", default=OPTIONS, help="ngspice .options of the lane deck")
     parser.add_argument("--step", default=STEP, help="transient step, which is also the largest step")
     args = parser.parse_args(argv)
 
-    standins = {name for name in args.standins.split(",") if name}
-    if standins - set(LEAVES):
-        raise SpiceError(f"no such block: {sorted(standins - set(LEAVES))}")
-    codes = tuple(int(value) for value in args.codes.split(","))
-    folder = pathlib.Path(args.folder or ROOT / "build" / "lane" / args.corner).resolve()
-    vdd = float(os.environ.get("SIGNOFF_VDD", {"tt": 0.7, "ss": 0.665, "ff": 0.735}[args.corner]))
-    header, netlist = kit_files(args.corner, standins)
+    corners = locked_corners()
+    if args.corner not in corners:
+        raise OptionError(f"corner {args.corner} is not one of the locked corners ({', '.join(corners)})")
+    args.vdd = float(os.environ.get("SIGNOFF_VDD", corners[args.corner]["vdd"]))
+    args.standins = {name for name in args.standins.split(",") if name}
+    if args.standins - set(LEAVES):
+        raise OptionError(f"no such block: {', '.join(sorted(args.standins - set(LEAVES)))}")
+    if args.codes is not None:
+        args.codes = parse_codes(args.codes)
+    if args.trim is not None and args.codes is None:
+        raise OptionError("--trim goes with --codes, since training finds the trim")
+    if args.trim is not None and not 0 <= args.trim < 64:
+        raise OptionError(f"trim {args.trim} lies outside 0 to 63")
+    if args.standins and (args.codes is None or args.bench == "model"):
+        raise OptionError("stand-ins have no model, so they run the lane alone with --codes")
+    if args.plot_training and args.codes is not None:
+        raise OptionError("--plot-training needs training, so it does not go with --codes")
+    return args
+
+
+def bits_of(words):
+    """Bits of the d[7:0] bytes in the order sent, d[0] first."""
+    return np.array([(word >> bit) & 1 for word in words for bit in range(WORD)], dtype=np.int8)
+
+
+def check_prbs7(bits):
+    """The logic's mission bits follow x^7 + x^6 + 1 and are not all zero."""
+    bits = np.asarray(bits, dtype=np.int8)
+    if bits.size < 2 * PERIOD or not bits.any() or np.any(bits[7:] != bits[:-7] ^ bits[1:-6]):
+        raise SpiceError("the words that the logic sent in mission mode are not PRBS7")
+
+
+def train_on_model(header, netlist, folder, args):
+    """Characterise the blocks at the corner, then let the logic train on the model."""
+    from tb.train import train
+
+    params = model.characterise(header, netlist, folder / "model", args.vdd, args.corner)
+    path = folder / "model" / "parameters.json"
+    params.save(path)
+    if args.codes is not None:
+        return params, {"pre": args.codes[0], "post": args.codes[1], "trim": 32 if args.trim is None else args.trim}
+    result = train(path, folder / "training")
+    if result["state"] != "mission":
+        raise SpiceError(f"training on the model ended in state {result['state']}, not mission")
+    return params, result
+
+
+def main(argv=None):
+    args = parse(argv)
+    folder = pathlib.Path(args.folder or ROOT / "build" / args.bench / args.corner).resolve()
+    header, netlist = kit_files(args.corner, args.standins)
     check_corner(header, args.corner)
-    check_transistors(netlist, [leaf for leaf in LEAVES if leaf not in standins])
-    netlist += "\n" + (ROOT / "spice" / "tx_analog.sp").read_text()
-    netlist += "\n" + pathlib.Path(args.channel).read_text()
+    check_transistors(netlist, [leaf for leaf in LEAVES if leaf not in args.standins])
 
     words = SETTLE_WORDS + -(-2 * PERIOD // WORD)
-    bits = prbs7(words * WORD)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if args.standins:
+        params, trained = None, {"pre": args.codes[0], "post": args.codes[1], "trim": 32 if args.trim is None else args.trim}
+    else:
+        params, trained = train_on_model(header, netlist, folder, args)
+    pre, post, trim = trained["pre"], trained["post"], trained["trim"]
+    if "words" in trained:
+        bits = bits_of(trained["words"][:words])
+        check_prbs7(bits)
+    else:
+        bits = prbs7(words * WORD)
+    print(f"pre_code = {pre}")
+    print(f"post_code = {post}")
+    print(f"trim_code = {trim}")
+    if "trace" in trained and args.plot_training:
+        plot_training(trained["trace"], args.plot_training, f"training on the model, {args.corner}")
+
+    if args.bench == "model":
+        estimate = model.statistical_eye(params, pre, post, trim)
+        print(f"eye_height_mv = {1e3 * estimate['eye_height']:.2f}")
+        print(f"eye_width_ui = {estimate['eye_width_ui']:.3f}")
+        print(f"ber_log10 = {estimate['ber_log10']:.1f}")
+        if args.plot_bathtub:
+            model.plot_bathtub(estimate, args.plot_bathtub, f"model bathtub at 1e-12, {args.corner}, pre {pre}, post {post}")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
+        return 0
+
+    netlist += "\n" + (ROOT / "spice" / "tx_analog.sp").read_text()
+    netlist += "\n" + pathlib.Path(args.channel).read_text()
     compare = np.arange(SETTLE_WORDS * WORD + PERIOD, SETTLE_WORDS * WORD + 2 * PERIOD)
-    captures, clock_cpu = find_captures(folder, header, netlist, args.state, vdd, 2e-9 + words * 500e-12)
+    captures, _ = find_captures(folder, header, netlist, trim, args.state, args.vdd, 2e-9 + words * 500e-12)
     stop = captures[words - 1] + LATENCY_ALLOWANCE + WORD * UI
     probes = ["v(farp)-v(farn)", "i(vdd)", "v(ibias)", "v(xtx.clkp)", "v(xtx.clkn)"] + [f"v(xtx.{s})" for s in STREAMS]
     names = ["far", "ivdd", "vbias", "clkp", "clkn", *STREAMS]
     deck = f"""lane {args.corner}
 {header}
 {netlist}
-{bench(vdd, codes, args.state)}
+{bench(args.vdd, (pre, post), trim, args.state)}
 {data_sources(bits, captures)}
 .options {args.options}
 .tran {args.step} {stop:.4e}
@@ -193,16 +300,19 @@ wrdata lane.dat {' '.join(probes)}
 .endc
 .end
 """
-    cpu = run_spice(folder, "lane", deck) + clock_cpu
+    lane_start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run_spice(folder, "lane", deck)
+    lane_end = resource.getrusage(resource.RUSAGE_CHILDREN)
     time, columns = read_table(folder / "lane.dat", names, stop)
 
     result = measure.eye(time, columns["far"], bits, UI, compare)
     last = time[0] + compare[-1] * UI + (result["centre"] - time[0]) + UI / 2
     window = (last - CHANNEL_DELAY - PERIOD * UI, last - CHANNEL_DELAY)
-    supply = measure.delivered_energy(time, np.full(time.size, vdd), columns["ivdd"], *window)
+    supply = measure.delivered_energy(time, np.full(time.size, args.vdd), columns["ivdd"], *window)
     bias = measure.delivered_energy(time, columns["vbias"], np.full(time.size, -100e-6), *window)
-    margins = select_margins(time, columns, vdd)
+    margins = select_margins(time, columns, args.vdd)
     simulated = stop / UI
+    lane_cpu = (lane_end.ru_utime + lane_end.ru_stime) - (lane_start.ru_utime + lane_start.ru_stime)
 
     print(f"bits_simulated = {simulated:.0f}")
     print(f"bit_errors = {result['bit_errors']}")
@@ -210,13 +320,50 @@ wrdata lane.dat {' '.join(probes)}
     print(f"eye_height_mv = {1e3 * result['eye_height']:.2f}")
     print(f"eye_width_ui = {result['eye_width_ui']:.3f}")
     print(f"energy_pj_per_bit = {1e12 * (supply + bias) / PERIOD:.3f}")
-    print(f"cpu_s_per_bit = {cpu / simulated:.3f}")
+    print(f"cpu_s_per_bit = {lane_cpu / simulated:.3f}")
     for stream, margin in margins.items():
         print(f"select_margin_{stream}_ps = {1e12 * margin:.1f}")
+
+    if params is not None:
+        model_time, model_wave = model.far_end_wave(params, bits, pre, post, trim)
+        estimate = measure.eye(model_time, model_wave, bits, UI, compare)
+        print(f"model_eye_height_mv = {1e3 * estimate['eye_height']:.2f}")
+        print(f"model_eye_width_ui = {estimate['eye_width_ui']:.3f}")
+        for name, key in (("height", "eye_height"), ("width", "eye_width_ui")):
+            if result[key] > 0:
+                print(f"model_{name}_error_pct = {agreement(estimate[key], result[key]):.1f}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     if args.plot:
-        source = f"stand-ins for {', '.join(sorted(standins))}" if standins else "schematic"
+        source = f"stand-ins for {', '.join(sorted(args.standins))}" if args.standins else "schematic"
         plot_eye(time, columns["far"], result, args.plot, f"far-end eye, {args.corner}, {source}, {len(compare)} bits")
     return 0
+
+
+def agreement(estimate, reference):
+    """Model against transistors, percent of the transistors' figure."""
+    if reference <= 0:
+        raise ValueError("a closed transistor eye gives no agreement figure")
+    return 100 * abs(estimate - reference) / reference
+
+
+def plot_training(trace, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    update, pre, post = np.asarray(trace, dtype=float).T
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=72)
+    axes.step(update, pre, where="post", label="pre")
+    axes.step(update, post, where="post", label="post")
+    axes.set_xlabel("coefficient update")
+    axes.set_ylabel("code")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 def plot_eye(time, wave, result, path, title):
@@ -244,6 +391,6 @@ def plot_eye(time, wave, result, path, title):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SpiceError, ValueError, OSError, subprocess.SubprocessError) as error:
+    except (SpiceError, model.ModelError, ValueError, OSError, RuntimeError, subprocess.SubprocessError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,6 +7,8 @@ order=(ffe_driver bias cml_mux cml_clkbuf dcc tspc_div2 ser8to2 duty_det stronga
 jobs=${JOBS:-4}
 # KLU aborts with "out of memory" on the XSPICE stand-ins, so bring-up keeps the default solver
 export options="method=gear reltol=3e-3 chgtol=1e-16 abstol=1e-10"
+# stand-ins have no model to train on, so bring-up keeps the peak-distortion codes of python -m lieedgetx.ffe
+export codes=7,45
 mkdir -p build/bringup
 
 steps=() lists=()
@@ -21,7 +23,7 @@ for index in "${!steps[@]}"; do
 done | xargs -P "$jobs" -L 1 bash -c '
     folder=build/bringup/$0
     list=${1#,}
-    .venv/bin/python -m lieedgetx.lane --corner tt --standins "$list" --folder "$folder" --options "$options" > "$folder.txt" 2>&1 || true'
+    .venv/bin/python -m lieedgetx.lane --corner tt --standins "$list" --folder "$folder" --options "$options" --codes "$codes" > "$folder.txt" 2>&1 || true'
 
 for step in "${steps[@]}"; do
     file=build/bringup/$step.txt

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from lieedgetx import lane, spice, spicelog
+from lieedgetx.prbs import prbs7
 
 PERIOD = 125e-12
 
@@ -118,3 +119,71 @@ def test_the_header_must_load_the_corner():
     spice.check_corner(".include /kit/models/ngspice/7nm_SS.pm\n", "ss")
     with pytest.raises(spice.SpiceError):
         spice.check_corner(".include /kit/models/ngspice/7nm_TT.pm\n", "ff")
+
+
+@pytest.mark.parametrize("argv, words", [
+    (["--codes", "16,0"], "outside pre 0 to 15"),
+    (["--codes", "0,64"], "outside pre 0 to 15 and post 0 to 63"),
+    (["--codes=-1,3"], "outside"),
+    (["--trim", "low"], "invalid int value"),
+    (["--bench", "eye"], "invalid choice"),
+    (["--codes", "10,56"], "3*pre + 2*post = 142, over 140"),
+    (["--codes", "7"], "two integers"),
+    (["--codes", "7,4x"], "two integers"),
+    (["--corner", "nokit"], "not one of the locked corners"),
+    (["--codes", "7,45", "--trim", "64"], "trim 64"),
+    (["--trim", "30"], "goes with --codes"),
+    (["--standins", "dcc"], "stand-ins have no model"),
+    (["--standins", "nothing", "--codes", "7,45"], "no such block"),
+])
+def test_options_out_of_range_fail_before_any_run(argv, words, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(lane, "kit_files", lambda *args: pytest.fail("a run started"))
+    with pytest.raises(lane.OptionError, match=words.replace("*", r"\*").replace("+", r"\+")):
+        lane.main(argv)
+
+
+def test_the_highest_allowed_codes_pass():
+    assert lane.parse_codes("10,55") == (10, 55)
+    assert lane.parse_codes("0,63") == (0, 63)
+    assert lane.parse_codes("15,47") == (15, 47)
+
+
+def test_a_corner_takes_its_locked_supply(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert lane.parse(["--corner", "ss", "--codes", "7,45"]).vdd == pytest.approx(0.665)
+    assert lane.parse(["--corner", "ff", "--codes", "7,45"]).vdd == pytest.approx(0.735)
+
+
+def test_a_code_source_refuses_a_value_beyond_its_bits():
+    assert lane.code_sources("pre", 5, 4).split("\n") == [
+        "vpre0 pre0 0 {vdd}", "vpre1 pre1 0 0", "vpre2 pre2 0 {vdd}", "vpre3 pre3 0 0"]
+    with pytest.raises(lane.OptionError):
+        lane.code_sources("pre", 16, 4)
+
+
+def test_bits_of_words_are_sent_low_bit_first():
+    assert lane.bits_of([0x01, 0x80]).tolist() == [1, 0, 0, 0, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 0, 0, 1]
+
+
+def test_the_logic_words_must_be_prbs7():
+    bits = prbs7(300)
+    lane.check_prbs7(bits[5:])
+    with pytest.raises(spice.SpiceError):
+        lane.check_prbs7(bits[::-1])
+    flipped = bits.copy()
+    flipped[200] ^= 1
+    with pytest.raises(spice.SpiceError):
+        lane.check_prbs7(flipped)
+    with pytest.raises(spice.SpiceError):
+        lane.check_prbs7(np.zeros(300, dtype=np.int8))
+    with pytest.raises(spice.SpiceError):
+        lane.check_prbs7(bits[:200])
+
+
+def test_agreement_is_relative_to_the_transistors():
+    assert lane.agreement(0.09, 0.08) == pytest.approx(12.5)
+    assert lane.agreement(0.08, 0.09) == pytest.approx(11.11, abs=0.01)
+    assert lane.agreement(0.04, 0.08) == pytest.approx(50)
+    with pytest.raises(ValueError):
+        lane.agreement(0.05, 0.0)
