@@ -58,3 +58,13 @@ clean:
 netlists:
 	python3 scripts/ffe_driver.py
 	python3 scripts/ser8to2.py
+
+# tx_core read by yosys through slang, failing on any error
+.PHONY: rtl-lint
+rtl-lint:
+	yosys -q -p "read_slang rtl/*.sv --top tx_core; hierarchy -check -top tx_core; proc; check -assert"
+
+# the logic bench: tx_core's cases and reset test on Icarus, closed around the model
+.PHONY: logic
+logic: $(VENV)/done
+	$(PY) -m tb.logic

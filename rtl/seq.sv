@@ -1,0 +1,101 @@
+module seq (
+    input  logic       ck2,
+    input  logic       reset_n,
+    input  logic       start,
+    input  logic [7:0] calibration_timeout,
+    input  logic [7:0] training_timeout,
+    input  logic       calibration_complete,
+    input  logic       calibration_range_failure,
+    input  logic       done,
+    output logic [3:0] state,
+    output logic       bias_en,
+    output logic       run_offset,
+    output logic       run_dcc,
+    output logic       training,
+    output logic       timed_out,
+    output logic       out_of_range
+);
+
+    localparam logic [3:0] IDLE          = 4'd0;
+    localparam logic [3:0] BIAS          = 4'd1;
+    localparam logic [3:0] OFFSET        = 4'd2;
+    localparam logic [3:0] DCC           = 4'd3;
+    localparam logic [3:0] TRAINING      = 4'd4;
+    localparam logic [3:0] RECAL         = 4'd5;
+    localparam logic [3:0] MISSION       = 4'd6;
+    localparam logic [3:0] OFFSET_FAIL   = 4'd10;
+    localparam logic [3:0] DCC_FAIL      = 4'd11;
+    localparam logic [3:0] TRAINING_FAIL = 4'd12;
+    localparam logic [3:0] RECAL_FAIL    = 4'd13;
+
+    // bias settles within 512 cycles (256 ns)
+    localparam logic [8:0] BIAS_WAIT = 9'd511;
+
+    logic [11:0] prescale;
+    logic [7:0]  ticks;
+    logic [7:0]  limit;
+    logic        expired;
+    logic        bias_waited;
+    logic        done_seen_low;
+    logic [3:0]  state_next;
+
+    assign run_offset = state == OFFSET;
+    assign run_dcc    = state == DCC || state == RECAL;
+    assign training   = state == TRAINING;
+
+    // time-out of the step, in units of 4096 cycles from its entry
+    assign limit   = training ? training_timeout : calibration_timeout;
+    assign expired = ticks == limit;
+
+    assign bias_waited = prescale[8:0] == BIAS_WAIT;
+
+    always_comb begin
+        state_next = state;
+        case (state)
+            IDLE:     if (start) state_next = BIAS;
+            BIAS:     if (bias_waited) state_next = OFFSET;
+            OFFSET:   if (calibration_complete) state_next = DCC;
+                      else if (calibration_range_failure || expired) state_next = OFFSET_FAIL;
+            DCC:      if (calibration_complete) state_next = TRAINING;
+                      else if (calibration_range_failure || expired) state_next = DCC_FAIL;
+            TRAINING: if (done && done_seen_low) state_next = RECAL;
+                      else if (expired) state_next = TRAINING_FAIL;
+            RECAL:    if (calibration_complete) state_next = MISSION;
+                      else if (calibration_range_failure || expired) state_next = RECAL_FAIL;
+            default:  ;
+        endcase
+    end
+
+    always_ff @(posedge ck2 or negedge reset_n) begin
+        if (!reset_n) begin
+            state         <= IDLE;
+            bias_en       <= 1'b0;
+            prescale      <= 12'd0;
+            ticks         <= 8'd0;
+            done_seen_low <= 1'b0;
+            timed_out     <= 1'b0;
+            out_of_range  <= 1'b0;
+        end else begin
+            state   <= state_next;
+            bias_en <= state_next != IDLE;
+
+            if (state_next != state) begin
+                prescale <= 12'd0;
+                ticks    <= 8'd0;
+            end else begin
+                prescale <= prescale + 12'd1;
+                if (prescale == 12'hFFF && !expired)
+                    ticks <= ticks + 8'd1;
+            end
+
+            // a done left over from before the step does not end training
+            done_seen_low <= training && (done_seen_low || !done);
+
+            if (state_next[3] && !state[3]) begin
+                timed_out    <= expired;
+                out_of_range <= !expired;
+            end
+        end
+    end
+
+endmodule
