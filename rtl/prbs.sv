@@ -14,15 +14,26 @@ module prbs (
     // history holds the last bits sent, bit 0 the oldest
     logic [6:0]  history7;
     logic [30:0] history31;
-    logic [38:0] run7;
-    logic [62:0] run31;
+    logic [6:0]  block1;
+    logic [6:0]  block2;
+    logic [6:0]  block3;
+    logic [6:0]  block4;
+    logic [6:0]  block5;
+    logic [27:0] low31;
     logic [31:0] next7;
     logic [31:0] next31;
 
-    assign run7  = extend7(history7);
-    assign run31 = extend31(history31);
-    assign next7  = run7[38:7];
-    assign next31 = run31[62:31];
+    // next 32 bits of x^7 + x^6 + 1, seven at a time
+    assign block1 = step7(history7);
+    assign block2 = step7(block1);
+    assign block3 = step7(block2);
+    assign block4 = step7(block3);
+    assign block5 = step7(block4);
+    assign next7  = {block5[3:0], block4, block3, block2, block1};
+
+    // next 32 bits of x^31 + x^28 + 1, the top four from the first new bits
+    assign low31  = history31[27:0] ^ history31[30:3];
+    assign next31 = {low31[0] ^ low31[3], history31[30:28] ^ low31[2:0], low31};
 
     always_ff @(posedge ck2 or negedge reset_n) begin
         if (!reset_n) begin
@@ -44,22 +55,10 @@ module prbs (
         endcase
     end
 
-    // next 32 bits of x^7 + x^6 + 1
-    function automatic logic [38:0] extend7(input logic [6:0] history);
-        logic [38:0] run;
-        run = {32'd0, history};
-        for (int i = 0; i < 32; i++)
-            run[i + 7] = run[i] ^ run[i + 1];
-        return run;
-    endfunction
-
-    // next 32 bits of x^31 + x^28 + 1
-    function automatic logic [62:0] extend31(input logic [30:0] history);
-        logic [62:0] run;
-        run = {32'd0, history};
-        for (int i = 0; i < 32; i++)
-            run[i + 31] = run[i] ^ run[i + 3];
-        return run;
+    function automatic logic [6:0] step7(input logic [6:0] bits);
+        logic [5:0] first;
+        first = bits[6:1] ^ bits[5:0];
+        return {bits[6] ^ first[0], first};
     endfunction
 
 endmodule

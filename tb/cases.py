@@ -9,7 +9,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from lieedgetx.prbs import prbs7
-from tb.bench import CK2_PS, PATTERNS, SUM_LIMIT, TIMEOUT_UNIT, Bench, parameters
+from tb.bench import CK2_PS, FINAL, PATTERNS, SUM_LIMIT, TIMEOUT_UNIT, Bench, parameters
 from tb.prbs import locate, pack, prbs31
 
 # cycles a case may run before it counts as hung
@@ -75,10 +75,14 @@ async def reset_test(dut):
     Path(os.environ["LOGIC_FOLDER"], "reset.json").write_text(json.dumps({"unknowns": unknowns}))
 
 
+def ended(state):
+    return f"ended in {state}" if state in FINAL else f"still in {state} after {CASE_CYCLES} cycles"
+
+
 async def mission(bench, name, **model):
     params = parameters()
     state = await bench.bring_up(params, CASE_CYCLES, **model)
-    check(state == "mission", f"{name} ended in {state}")
+    check(state == "mission", f"{name} {ended(state)}")
     check_codes(bench)
     return await bench.read("trim")
 
@@ -196,7 +200,7 @@ async def calibration_failure(dut):
     """An even/odd mismatch beyond the DCC range ends in dcc_fail within its time-out."""
     bench = Bench(dut)
     state = await bench.bring_up(parameters(), CASE_CYCLES, extra_mismatch_ps=BEYOND_RANGE_PS)
-    check(state == "dcc_fail", f"calibration beyond range ended in {state}")
+    check(state == "dcc_fail", f"calibration beyond range {ended(state)}")
     limit = await bench.read("calibration_timeout") * TIMEOUT_UNIT
     spent = bench.entered["dcc_fail"] - bench.entered["dcc"]
     check(spent <= limit + 2, f"dcc_fail after {spent} cycles, time-out {limit}")
@@ -219,7 +223,7 @@ async def training_timeout(dut):
     await bench.write("training_timeout", 1)
     await bench.write("control", 1)
     state = await bench.finish(CASE_CYCLES)
-    check(state == "training_fail", f"training without done ended in {state}")
+    check(state == "training_fail", f"training without done {ended(state)}")
     spent = bench.entered["training_fail"] - bench.entered["training"]
     check(abs(spent - TIMEOUT_UNIT) <= 2, f"training_fail after {spent} cycles, time-out {TIMEOUT_UNIT}")
     check(await bench.read("failure") == 0b01, "failure register does not report a time-out")

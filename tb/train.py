@@ -16,13 +16,13 @@ MISSION_WORDS = 48
 @cocotb.test()
 async def training_run(dut):
     """Bring-up to a final state, then 48 bytes of d in mission with PRBS7 selected."""
-    from tb.bench import Bench, PATTERNS, parameters
+    from tb.bench import FINAL, PATTERNS, Bench, parameters
     from tb.cases import capture_words
 
     folder = Path(os.environ["LOGIC_FOLDER"])
     bench = Bench(dut)
     state = await bench.bring_up(parameters(), RUN_CYCLES, seed=int(os.environ["TRAIN_SEED"]))
-    if state not in ("mission", "offset_fail", "dcc_fail", "training_fail", "recal_fail"):
+    if state not in FINAL:
         raise AssertionError(f"no final state within {RUN_CYCLES} cycles, state {state}")
     result = {"state": state}
     for name in ("pre", "post", "trim", "ost"):
