@@ -132,6 +132,7 @@ async def offset_case(dut, offset_mv):
     check("trim" in reference, "the zero-offset bring-up gave no trim")
     bench = Bench(dut)
     trim = await mission(bench, f"offset {offset_mv} mV", comparator_offset_mv=offset_mv)
+    dut._log.info("offset %+.0f mV: ost %d, trim %d against %d", offset_mv, await bench.read("ost"), trim, reference["trim"])
     check(abs(trim - reference["trim"]) <= TRIM_STEPS,
           f"trim {trim} at {offset_mv} mV against {reference['trim']} at zero offset")
 
@@ -152,6 +153,7 @@ async def pulse_width(dut):
     check("trim" in reference, "the bring-up without distortion gave no trim")
     bench = Bench(dut)
     trim = await mission(bench, "pulse-width distortion", pulse_width_ps=PULSE_WIDTH_PS)
+    dut._log.info("pulse width %.1f ps: trim %d against %d", PULSE_WIDTH_PS, trim, reference["trim"])
     check(abs(trim - reference["trim"]) <= TRIM_STEPS,
           f"trim {trim} with {PULSE_WIDTH_PS} ps of pulse-width distortion against {reference['trim']} without")
 
@@ -176,6 +178,7 @@ async def increments_at_limit(dut):
     check(pre == 15 or total + 3 > SUM_LIMIT, f"pre stopped at {pre} with 3*pre+2*post = {total}")
     check(post == 63 or total + 2 > SUM_LIMIT, f"post stopped at {post} with 3*pre+2*post = {total}")
     check(status & 0b100100 == 0b100100, f"tap status {status:06b} lacks at maximum on both taps")
+    dut._log.info("increments stopped at pre %d post %d, 3*pre+2*post = %d", pre, post, total)
 
 
 def requests_after_training(bench, state, request):
@@ -205,7 +208,9 @@ async def calibration_failure(dut):
     spent = bench.entered["dcc_fail"] - bench.entered["dcc"]
     check(spent <= limit + 2, f"dcc_fail after {spent} cycles, time-out {limit}")
     check(await bench.read("state") == 11, "state register does not report dcc_fail")
-    check(await bench.read("failure") != 0, "failure register reports no cause")
+    failure = await bench.read("failure")
+    check(failure != 0, "failure register reports no cause")
+    dut._log.info("dcc_fail after %d cycles in dcc, failure register %s", spent, f"{failure:02b}")
 
 
 def never_done(bench, state, request):
