@@ -116,7 +116,7 @@ module dcc_ctrl (
                     wait_count <= wait_count - 11'd1;
                 end
 
-                // strobe high two cycles, then two for the decision to arrive
+                // strobe high two cycles, decision read three cycles after it falls
                 STROBE: begin
                     strobe_count <= strobe_count - 2'd1;
                     if (strobe_count == 2'd2)

@@ -146,6 +146,8 @@ class Bench:
         cocotb.start_soon(self._loop())
 
     async def _loop(self):
+        # One step a ck2 cycle, taken at the falling edge: the outputs launched at the rising
+        # edge have settled there, and the answers reach tx_core before the next rising edge.
         dut = self.dut
         edge = FallingEdge(dut.ck2)
         outputs = dut.loop_out
@@ -161,6 +163,7 @@ class Bench:
             if state != previous:
                 self.state = state
                 self.entered.setdefault(state, self.cycle)
+                # the far end is told when training starts, as a link-layer message would
                 if state == "training":
                     self.link.restart_training()
                 if state in FINAL:
