@@ -1,68 +1,4 @@
 ser8to2 unit testbench, tt
 .include ../../build/kit/tt.spice
-.include ../../spice/ser8to2.sp
-
-* divider delays from the rising edge before, swept in the control block
-.param dly4=20p dly2=20p
-
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-
-* clocks, first ck8 rising edge at 105 ps
-Vck8 ck8 0 pulse(0 {vdd} 100p 10p 10p 52.5p 125p)
-Vck8b ck8b 0 pulse({vdd} 0 100p 10p 10p 52.5p 125p)
-Vck4 ck4 0 pulse(0 {vdd} {97.5p+dly4} 15p 15p 110p 250p)
-Vck4b ck4b 0 pulse({vdd} 0 {97.5p+dly4} 15p 15p 110p 250p)
-Vck2 ck2 0 pulse(0 {vdd} {97.5p+dly4+dly2} 15p 15p 235p 500p)
-Vck2b ck2b 0 pulse({vdd} 0 {97.5p+dly4+dly2} 15p 15p 235p 500p)
-
-* prbs7 words, each changing at the ck2 falling edge before its capture
-Vd0 d0 0 pwl(0 {0*vdd} 390p {0*vdd} 400p {0*vdd} 890p {0*vdd} 900p {0*vdd} 1390p {0*vdd} 1400p {1*vdd} 1890p {1*vdd} 1900p {0*vdd} 2390p {0*vdd} 2400p {1*vdd} 2890p {1*vdd} 2900p {0*vdd} 3390p {0*vdd} 3400p {0*vdd} 3890p {0*vdd} 3900p {0*vdd} 4390p {0*vdd} 4400p {1*vdd})
-Vd1 d1 0 pwl(0 {0*vdd} 390p {0*vdd} 400p {0*vdd} 890p {0*vdd} 900p {0*vdd} 1390p {0*vdd} 1400p {1*vdd} 1890p {1*vdd} 1900p {0*vdd} 2390p {0*vdd} 2400p {1*vdd} 2890p {1*vdd} 2900p {1*vdd} 3390p {1*vdd} 3400p {0*vdd} 3890p {0*vdd} 3900p {0*vdd} 4390p {0*vdd} 4400p {1*vdd})
-Vd2 d2 0 pwl(0 {0*vdd} 390p {0*vdd} 400p {0*vdd} 890p {0*vdd} 900p {1*vdd} 1390p {1*vdd} 1400p {1*vdd} 1890p {1*vdd} 1900p {1*vdd} 2390p {1*vdd} 2400p {1*vdd} 2890p {1*vdd} 2900p {1*vdd} 3390p {1*vdd} 3400p {0*vdd} 3890p {0*vdd} 3900p {1*vdd} 4390p {1*vdd} 4400p {0*vdd})
-Vd3 d3 0 pwl(0 {0*vdd} 390p {0*vdd} 400p {0*vdd} 890p {0*vdd} 900p {0*vdd} 1390p {0*vdd} 1400p {1*vdd} 1890p {1*vdd} 1900p {0*vdd} 2390p {0*vdd} 2400p {0*vdd} 2890p {0*vdd} 2900p {1*vdd} 3390p {1*vdd} 3400p {0*vdd} 3890p {0*vdd} 3900p {0*vdd} 4390p {0*vdd} 4400p {1*vdd})
-Vd4 d4 0 pwl(0 {0*vdd} 390p {0*vdd} 400p {1*vdd} 890p {1*vdd} 900p {1*vdd} 1390p {1*vdd} 1400p {0*vdd} 1890p {0*vdd} 1900p {1*vdd} 2390p {1*vdd} 2400p {1*vdd} 2890p {1*vdd} 2900p {1*vdd} 3390p {1*vdd} 3400p {1*vdd} 3890p {1*vdd} 3900p {0*vdd} 4390p {0*vdd} 4400p {1*vdd})
-Vd5 d5 0 pwl(0 {0*vdd} 390p {0*vdd} 400p {1*vdd} 890p {1*vdd} 900p {0*vdd} 1390p {0*vdd} 1400p {0*vdd} 1890p {0*vdd} 1900p {1*vdd} 2390p {1*vdd} 2400p {0*vdd} 2890p {0*vdd} 2900p {1*vdd} 3390p {1*vdd} 3400p {1*vdd} 3890p {1*vdd} 3900p {1*vdd} 4390p {1*vdd} 4400p {0*vdd})
-Vd6 d6 0 pwl(0 {1*vdd} 390p {1*vdd} 400p {0*vdd} 890p {0*vdd} 900p {0*vdd} 1390p {0*vdd} 1400p {1*vdd} 1890p {1*vdd} 1900p {0*vdd} 2390p {0*vdd} 2400p {1*vdd} 2890p {1*vdd} 2900p {0*vdd} 3390p {0*vdd} 3400p {1*vdd} 3890p {1*vdd} 3900p {0*vdd} 4390p {0*vdd} 4400p {1*vdd})
-Vd7 d7 0 pwl(0 {0*vdd} 390p {0*vdd} 400p {0*vdd} 890p {0*vdd} 900p {0*vdd} 1390p {0*vdd} 1400p {0*vdd} 1890p {0*vdd} 1900p {0*vdd} 2390p {0*vdd} 2400p {0*vdd} 2890p {0*vdd} 2900p {1*vdd} 3390p {1*vdd} 3400p {0*vdd} 3890p {0*vdd} 3900p {0*vdd} 4390p {0*vdd} 4400p {0*vdd})
-
-Xser d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b pre_h pre_hb pre_l pre_lb main_h main_hb main_l main_lb post_h post_hb post_l post_lb vdd vss ser8to2
-
-* cml_mux data pair gates
-Cl_pre_h pre_h vss 4f
-Cl_pre_hb pre_hb vss 4f
-Cl_pre_l pre_l vss 4f
-Cl_pre_lb pre_lb vss 4f
-Cl_main_h main_h vss 4f
-Cl_main_hb main_hb vss 4f
-Cl_main_l main_l vss 4f
-Cl_main_lb main_lb vss 4f
-Cl_post_h post_h vss 4f
-Cl_post_hb post_hb vss 4f
-Cl_post_l post_l vss 4f
-Cl_post_lb post_lb vss 4f
-
-.tran 0.5p 6.6n 0 1p
-.control
-run
-wrdata streams_20_20.txt v(ck8) v(ck4) v(ck2) v(pre_h) v(pre_hb) v(pre_l) v(pre_lb) v(main_h) v(main_hb) v(main_l) v(main_lb) v(post_h) v(post_hb) v(post_l) v(post_lb) i(vdd) i(vck8) i(vck8b) i(vck4) i(vck2) i(vck4b) i(vck2b)
-alterparam dly4=10p
-alterparam dly2=10p
-reset
-run
-wrdata streams_10_10.txt v(ck8) v(ck4) v(ck2) v(pre_h) v(pre_hb) v(pre_l) v(pre_lb) v(main_h) v(main_hb) v(main_l) v(main_lb) v(post_h) v(post_hb) v(post_l) v(post_lb) i(vdd) i(vck8) i(vck8b) i(vck4) i(vck2) i(vck4b) i(vck2b)
-alterparam dly2=30p
-reset
-run
-wrdata streams_10_30.txt v(ck8) v(ck4) v(ck2) v(pre_h) v(pre_hb) v(pre_l) v(pre_lb) v(main_h) v(main_hb) v(main_l) v(main_lb) v(post_h) v(post_hb) v(post_l) v(post_lb) i(vdd) i(vck8) i(vck8b) i(vck4) i(vck2) i(vck4b) i(vck2b)
-alterparam dly4=30p
-alterparam dly2=10p
-reset
-run
-wrdata streams_30_10.txt v(ck8) v(ck4) v(ck2) v(pre_h) v(pre_hb) v(pre_l) v(pre_lb) v(main_h) v(main_hb) v(main_l) v(main_lb) v(post_h) v(post_hb) v(post_l) v(post_lb) i(vdd) i(vck8) i(vck8b) i(vck4) i(vck2) i(vck4b) i(vck2b)
-alterparam dly2=30p
-reset
-run
-wrdata streams_30_30.txt v(ck8) v(ck4) v(ck2) v(pre_h) v(pre_hb) v(pre_l) v(pre_lb) v(main_h) v(main_hb) v(main_l) v(main_lb) v(post_h) v(post_hb) v(post_l) v(post_lb) i(vdd) i(vck8) i(vck8b) i(vck4) i(vck2) i(vck4b) i(vck2b)
-.endc
+.include ser8to2_body.inc
 .end
