@@ -1,0 +1,127 @@
+import importlib
+import json
+import pathlib
+
+import numpy as np
+import pytest
+
+from lieedgetx.model import ModelError, Parameters
+from lieedgetx.spice import SpiceError, kit_files, run_spice
+
+characterise = importlib.import_module("lieedgetx.model.characterise")
+CASE = pathlib.Path(__file__).resolve().parent / "cases" / "model_tt.json"
+
+
+def test_two_poles_are_fitted_in_either_order():
+    time = np.linspace(0, 60e-9, 3001)
+    slow, fast = 5e-9, 2e-9
+    response = 0.9 * (1 - (slow * np.exp(-time / slow) - fast * np.exp(-time / fast)) / (slow - fast))
+    gain, fitted_slow, fitted_fast, misfit = characterise.fit_two_poles(time, response)
+    assert gain == pytest.approx(0.9, rel=1e-3)
+    assert fitted_slow == pytest.approx(slow, rel=1e-2)
+    assert fitted_fast == pytest.approx(fast, rel=1e-2)
+    assert misfit < 1e-3
+
+
+def test_one_pole_is_not_two():
+    time = np.linspace(0, 60e-9, 3001)
+    response = 1 - np.exp(-time / 5e-9) + 0.05 * np.sin(time / 3e-9)
+    assert characterise.fit_two_poles(time, response)[3] > 0.02
+
+
+def test_far_end_step_of_an_rc_transimpedance():
+    resistance, capacitance = 25.0, 2e-12
+    freq = np.linspace(0, characterise.AC_STOP, characterise.AC_POINTS)
+    step = characterise.far_end_step(freq, resistance / (1 + 2j * np.pi * freq * resistance * capacitance))
+    time = np.arange(step.size) * characterise.SAMPLE
+    expected = resistance * (1 - np.exp(-time / (resistance * capacitance)))
+    assert step.size * characterise.SAMPLE >= 128 * 62.5e-12
+    assert np.abs(step[20:] - expected[20:]).max() < 0.01 * resistance
+    assert step[-1] == pytest.approx(resistance, rel=1e-3)
+
+
+def test_far_end_step_needs_a_sweep_from_zero():
+    freq = np.linspace(1e6, 50e9, 2001)
+    with pytest.raises(SpiceError):
+        characterise.far_end_step(freq, np.ones(freq.size))
+
+
+def test_normalised_step_of_a_falling_current():
+    time = np.arange(0, 1.4e-9, 1e-12)
+    current = np.where(time < 120e-12, 3e-3, -5e-3)
+    step, swing = characterise.normalised_step(time, current, 100e-12)
+    assert swing == pytest.approx(-8e-3)
+    assert step[:19].max() == pytest.approx(0.0)
+    assert step[21:].min() == pytest.approx(1.0)
+
+
+def test_a_flat_current_is_no_step():
+    time = np.arange(0, 1.4e-9, 1e-12)
+    with pytest.raises(SpiceError):
+        characterise.normalised_step(time, np.full(time.size, 3e-3), 100e-12)
+
+
+def test_corner_values_come_from_the_header(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RFAC", raising=False)
+    assert characterise.corner_value(".param rfac=1.05\n.param cfac=1.1", "rfac") == 1.05
+    with pytest.raises(SpiceError):
+        characterise.corner_value(".param cfac=1.1", "rfac")
+    monkeypatch.setenv("SIGNOFF_RFAC", "0.95")
+    assert characterise.corner_value(".param rfac=1.05", "rfac") == 0.95
+
+
+def test_echoed_results_and_a_garbled_line(tmp_path):
+    (tmp_path / "deck.log").write_text("noise\nresult_trip 3 -0.01\nresult_trip 5 0.02\n")
+    assert characterise.echoed(tmp_path, "deck") == {"trip": [[3.0, -0.01], [5.0, 0.02]]}
+    (tmp_path / "deck.log").write_text("result_trip 3 nan-ish\n")
+    with pytest.raises(SpiceError):
+        characterise.echoed(tmp_path, "deck")
+
+
+def test_sweep_table_of_the_wrong_shape(tmp_path):
+    path = tmp_path / "operating.dat"
+    path.write_text("v-sweep a b\n0 1 2\n0.7 1 2\n0 1 2\n")
+    with pytest.raises(SpiceError):
+        characterise.read_sweep(path, 2)
+    path.write_text("v-sweep a b\n0 1 2\n0.7 1 2\n0 1 2\n0.7 3 4\n")
+    assert characterise.read_sweep(path, 2)[3].tolist() == [3.0, 4.0]
+    with pytest.raises(SpiceError):
+        characterise.read_sweep(tmp_path / "absent.dat", 2)
+
+
+def test_unknown_corner_is_refused_before_any_run(capsys):
+    with pytest.raises(SystemExit):
+        characterise.main(["--corner", "nokit", "--out", "unused.json"])
+    assert "invalid choice" in capsys.readouterr().err
+
+
+def test_case_file_loads_and_says_how_it_was_made():
+    params = Parameters.load(CASE)
+    assert params.source == "schematic" and params.corner == "tt"
+    assert "python -m lieedgetx.model.characterise --corner tt" in json.loads(CASE.read_text())["generated_by"]
+    assert sum(params.pre_bit_currents) == pytest.approx(1.125e-3, rel=0.1)
+    assert sum(params.post_bit_currents) == pytest.approx(3.15e-3, rel=0.1)
+    assert params.trim_mismatch_ps[63] - params.trim_mismatch_ps[0] > 20
+
+
+def test_detector_poles_from_ngspice(tmp_path):
+    header, netlist = kit_files("tt", set())
+    run_spice(tmp_path, "detector", characterise.detector_deck(header, netlist, 0.492))
+    gain = characterise.echoed(tmp_path, "detector")["gain"][0][0]
+    from lieedgetx.spice import read_table
+    time, columns = read_table(tmp_path / "detector.dat", ["diff"])
+    after = time > 1.005e-9
+    rise = (columns["diff"][after] - columns["diff"][0]) / 0.01
+    step_gain, slow, fast, misfit = characterise.fit_two_poles(time[after] - 1.005e-9, rise)
+    # 10k into 450 fF and 35k into 100 fF with the gates between them
+    assert gain == pytest.approx(1.0, abs=0.01)
+    assert step_gain == pytest.approx(1.0, abs=0.02)
+    assert 4e-9 < slow < 8e-9 and 2e-9 < fast < slow
+    assert misfit < 0.02
+
+
+def test_a_garbled_case_file_fails(tmp_path):
+    path = tmp_path / "model.json"
+    path.write_text(CASE.read_text().replace('"far_end_step"', '"far_end"'))
+    with pytest.raises(ModelError):
+        Parameters.load(path)
