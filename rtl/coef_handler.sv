@@ -21,62 +21,116 @@ module coef_handler (
     localparam logic [1:0] INCREMENT = 2'b01;
     localparam logic [1:0] DECREMENT = 2'b10;
 
-    // pre plus post within 3.5 mA of the 8 mA tail
-    localparam int SUM_LIMIT = 140;
-
-    logic       apply;
-    logic [3:0] pre_next;
-    logic [5:0] post_next;
-    logic [8:0] sum_pre_up;
-    logic [8:0] sum_post_up;
+    // A request is decided in one cycle and applied in the next, so the
+    // adders never wait on a decision. A request that arrives in the cycle
+    // after a taken one is ignored, because the codes it would be checked
+    // against are not yet written. One taken in the last cycle of training
+    // is dropped, so that no code moves after the step.
+    logic       take;
+    logic       applying;
+    logic [7:0] sum;
+    logic       fits_pre;
+    logic       fits_post;
+    logic       fits_both;
     logic       pre_up_ok;
-    logic       pre_down_ok;
+    logic       pre_up;
+    logic       pre_down;
     logic       post_up_ok;
-    logic       post_down_ok;
+    logic       post_up;
+    logic       post_down;
+    logic       pre_up_q;
+    logic       pre_down_q;
+    logic       post_up_q;
+    logic       post_down_q;
+    logic       pre_at_minimum_q;
+    logic       pre_at_maximum_q;
+    logic       post_at_minimum_q;
+    logic       post_at_maximum_q;
+    logic [7:0] sum_step;
 
-    assign apply = training && request_valid;
+    assign take = training && request_valid && !applying;
+
+    // sum holds 3*pre + 2*post, which must stay at 140 or less (pre plus post within 3.5 mA)
+    assign fits_pre  = sum <= 8'd137;
+    assign fits_post = sum <= 8'd138;
+    assign fits_both = sum <= 8'd135;
 
     // pre is decided first, and post is checked against the new pre
-    always_comb begin
-        sum_pre_up = 9'd3 * ({5'd0, pre} + 9'd1) + 9'd2 * {3'd0, post};
-        pre_up_ok   = (pre < pre_limit) && (sum_pre_up <= SUM_LIMIT);
-        pre_down_ok = (pre != 4'd0);
-        pre_next = pre;
-        if (pre_request == INCREMENT && pre_up_ok)
-            pre_next = pre + 4'd1;
-        else if (pre_request == DECREMENT && pre_down_ok)
-            pre_next = pre - 4'd1;
+    assign pre_up_ok  = pre < pre_limit && fits_pre;
+    assign pre_up     = pre_request == INCREMENT && pre_up_ok;
+    assign pre_down   = pre_request == DECREMENT && pre != 4'd0;
+    assign post_up_ok = post < post_limit && (pre_up ? fits_both : pre_down || fits_post);
+    assign post_up    = post_request == INCREMENT && post_up_ok;
+    assign post_down  = post_request == DECREMENT && post != 6'd0;
 
-        sum_post_up = 9'd3 * {5'd0, pre_next} + 9'd2 * ({3'd0, post} + 9'd1);
-        post_up_ok   = (post < post_limit) && (sum_post_up <= SUM_LIMIT);
-        post_down_ok = (post != 6'd0);
-        post_next = post;
-        if (post_request == INCREMENT && post_up_ok)
-            post_next = post + 6'd1;
-        else if (post_request == DECREMENT && post_down_ok)
-            post_next = post - 6'd1;
+    // decisions
+    always_ff @(posedge ck2 or negedge reset_n) begin
+        if (!reset_n) begin
+            applying          <= 1'b0;
+            pre_up_q          <= 1'b0;
+            pre_down_q        <= 1'b0;
+            post_up_q         <= 1'b0;
+            post_down_q       <= 1'b0;
+            pre_at_minimum_q  <= 1'b0;
+            pre_at_maximum_q  <= 1'b0;
+            post_at_minimum_q <= 1'b0;
+            post_at_maximum_q <= 1'b0;
+        end else begin
+            applying <= take;
+            if (take) begin
+                pre_up_q          <= pre_up;
+                pre_down_q        <= pre_down;
+                post_up_q         <= post_up;
+                post_down_q       <= post_down;
+                pre_at_minimum_q  <= pre_request == DECREMENT && pre == 4'd0;
+                pre_at_maximum_q  <= pre_request == INCREMENT && !pre_up_ok;
+                post_at_minimum_q <= post_request == DECREMENT && post == 6'd0;
+                post_at_maximum_q <= post_request == INCREMENT && !post_up_ok;
+            end
+        end
     end
 
-    // codes move only in training
+    // change of 3*pre + 2*post
+    always_comb begin
+        sum_step = 8'd0;
+        if (pre_up_q)
+            sum_step = 8'd3;
+        else if (pre_down_q)
+            sum_step = -8'd3;
+        if (post_up_q)
+            sum_step = sum_step + 8'd2;
+        else if (post_down_q)
+            sum_step = sum_step - 8'd2;
+    end
+
+    // codes and answers, moved only by requests taken in training
     always_ff @(posedge ck2 or negedge reset_n) begin
         if (!reset_n) begin
             pre             <= 4'd0;
             post            <= 6'd0;
+            sum             <= 8'd0;
             pre_updated     <= 1'b0;
             pre_at_minimum  <= 1'b0;
             pre_at_maximum  <= 1'b0;
             post_updated    <= 1'b0;
             post_at_minimum <= 1'b0;
             post_at_maximum <= 1'b0;
-        end else if (apply) begin
-            pre             <= pre_next;
-            post            <= post_next;
-            pre_updated     <= (pre_next != pre);
-            pre_at_minimum  <= (pre_request == DECREMENT) && !pre_down_ok;
-            pre_at_maximum  <= (pre_request == INCREMENT) && !pre_up_ok;
-            post_updated    <= (post_next != post);
-            post_at_minimum <= (post_request == DECREMENT) && !post_down_ok;
-            post_at_maximum <= (post_request == INCREMENT) && !post_up_ok;
+        end else if (applying && training) begin
+            if (pre_up_q)
+                pre <= pre + 4'd1;
+            else if (pre_down_q)
+                pre <= pre - 4'd1;
+            if (post_up_q)
+                post <= post + 6'd1;
+            else if (post_down_q)
+                post <= post - 6'd1;
+            sum             <= sum + sum_step;
+            pre_updated     <= pre_up_q || pre_down_q;
+            pre_at_minimum  <= pre_at_minimum_q;
+            pre_at_maximum  <= pre_at_maximum_q;
+            post_updated    <= post_up_q || post_down_q;
+            post_at_minimum <= post_at_minimum_q;
+            post_at_maximum <= post_at_maximum_q;
         end
     end
 

@@ -12,7 +12,8 @@ module dcc_ctrl (
     output logic       strobe,
     output logic       calibrating,
     output logic       inverted,
-    output logic       complete,
+    output logic       offset_complete,
+    output logic       dcc_complete,
     output logic       range_failure
 );
 
@@ -20,7 +21,9 @@ module dcc_ctrl (
         IDLE,
         SETTLE,
         STROBE,
+        READ,
         DECIDE,
+        MEAN,
         COMPLETE,
         FAILED
     } phase_t;
@@ -37,17 +40,23 @@ module dcc_ctrl (
     logic        low_decision;
     logic        high_decision;
     logic        last_decision;
+    logic        sample;
+    logic        sample_above;
+    logic        sample_turned;
     logic        have_last;
     logic [1:0]  turns;
     logic [9:0]  turn_sum;
+    logic [10:0] settle_wait;
     logic [10:0] wait_count;
     logic [1:0]  strobe_count;
     logic        running;
     logic        job_ended;
     logic        above;
     logic        turned;
-    logic [5:0]  code;
-    logic [5:0]  code_next;
+    logic [5:0]  trim_step;
+    logic [5:0]  ost_step;
+    logic        trim_end;
+    logic        ost_end;
 
     assign running   = run_offset || run_dcc;
     assign job_ended = offset_job ? !run_offset : !run_dcc;
@@ -56,18 +65,42 @@ module dcc_ctrl (
     // The decision seen above the threshold is taken from the reads at the
     // two ends, so the loop holds for either sign of the trim, the detector
     // and the comparator. Swap and the inverted pattern each flip it.
-    assign code      = offset_job ? ost : trim;
-    assign above     = decision == (high_decision ^ (!offset_job && (swap ^ inverted)));
-    assign turned    = have_last && (decision != last_decision);
-    assign code_next = above ? code - 6'd1 : code + 6'd1;
+    assign above  = decision == (high_decision ^ (!offset_job && (swap ^ inverted)));
+    assign turned = have_last && (decision != last_decision);
+
+    // next code of a step, and whether the step would leave the trim's range
+    assign trim_step = sample_above ? trim - 6'd1 : trim + 6'd1;
+    assign ost_step  = sample_above ? ost - 6'd1 : ost + 6'd1;
+    assign trim_end  = sample_above ? trim == 6'd1 : trim == 6'd62;
+    assign ost_end   = sample_above ? ost == 6'd0 : ost == 6'd63;
 
     assign swap          = !offset_job && phase != IDLE && search[0];
     assign inverted      = !offset_job && phase != IDLE && search[1];
     assign calibrating   = !offset_job && phase != IDLE;
     assign tie           = offset_job && phase != IDLE && phase != COMPLETE;
-    // an ended job's result must not answer the step that follows it
-    assign complete      = phase == COMPLETE && !job_ended;
-    assign range_failure = phase == FAILED && !job_ended;
+
+    // The sixteen extra cycles let a pattern change reach d before the count
+    // covers the detector.
+    always_ff @(posedge ck2 or negedge reset_n) begin
+        if (!reset_n)
+            settle_wait <= 11'd0;
+        else
+            settle_wait <= {1'b0, settle, 2'd0} + 11'd16;
+    end
+
+    // Results are registered, and each completion names its job, so that one
+    // still held when the step changes is not taken by the next step.
+    always_ff @(posedge ck2 or negedge reset_n) begin
+        if (!reset_n) begin
+            offset_complete <= 1'b0;
+            dcc_complete    <= 1'b0;
+            range_failure   <= 1'b0;
+        end else begin
+            offset_complete <= phase == COMPLETE && offset_job && !job_ended;
+            dcc_complete    <= phase == COMPLETE && !offset_job && !job_ended;
+            range_failure   <= phase == FAILED && !job_ended;
+        end
+    end
 
     always_ff @(posedge ck2 or negedge reset_n) begin
         if (!reset_n) begin
@@ -78,6 +111,9 @@ module dcc_ctrl (
             low_decision  <= 1'b0;
             high_decision <= 1'b0;
             last_decision <= 1'b0;
+            sample        <= 1'b0;
+            sample_above  <= 1'b0;
+            sample_turned <= 1'b0;
             have_last     <= 1'b0;
             turns         <= 2'd0;
             turn_sum      <= 10'd0;
@@ -97,17 +133,15 @@ module dcc_ctrl (
                     search     <= 2'd0;
                     have_last  <= 1'b0;
                     turns      <= 2'd0;
-                    turn_sum   <= 10'd0;
+                    turn_sum   <= 10'd8;
                     if (run_offset)
                         ost <= 6'd0;
                     else
                         trim <= 6'd0;
-                    wait_count <= {settle, 2'd0} + 11'd8;
+                    wait_count <= settle_wait;
                     phase      <= SETTLE;
                 end
 
-                // The eight extra cycles let a pattern change reach d before
-                // the count covers the detector.
                 SETTLE: if (wait_count == 11'd0) begin
                     strobe       <= 1'b1;
                     strobe_count <= 2'd3;
@@ -122,15 +156,23 @@ module dcc_ctrl (
                     if (strobe_count == 2'd2)
                         strobe <= 1'b0;
                     if (strobe_count == 2'd0)
-                        phase <= DECIDE;
+                        phase <= READ;
+                end
+
+                // decision registered before the step is chosen
+                READ: begin
+                    sample        <= decision;
+                    sample_above  <= above;
+                    sample_turned <= turned;
+                    phase         <= DECIDE;
                 end
 
                 DECIDE: begin
                     phase      <= SETTLE;
-                    wait_count <= {settle, 2'd0} + 11'd8;
+                    wait_count <= settle_wait;
                     case (stage)
                         LOW_END: begin
-                            low_decision <= decision;
+                            low_decision <= sample;
                             stage        <= HIGH_END;
                             if (offset_job)
                                 ost <= 6'd63;
@@ -139,9 +181,9 @@ module dcc_ctrl (
                         end
 
                         HIGH_END: begin
-                            high_decision <= decision;
+                            high_decision <= sample;
                             stage         <= SEARCH;
-                            if (decision == low_decision)
+                            if (sample == low_decision)
                                 phase <= FAILED;
                             else if (offset_job)
                                 ost <= 6'd32;
@@ -151,49 +193,46 @@ module dcc_ctrl (
 
                         default: if (offset_job) begin
                             // offset null ends at the first turn
-                            if (turned)
+                            if (sample_turned)
                                 phase <= COMPLETE;
-                            else if ((above && ost == 6'd0) || (!above && ost == 6'd63))
+                            else if (ost_end)
                                 phase <= FAILED;
                             else
-                                ost <= code_next;
-                            last_decision <= decision;
+                                ost <= ost_step;
+                            last_decision <= sample;
                             have_last     <= 1'b1;
-                        end else if (turned && turns == 2'd3) begin
+                        end else if (sample_turned && turns == 2'd3) begin
                             // fourth turn ends this search, the next starts here
                             turn_sum      <= turn_sum + {4'd0, trim};
                             turns         <= 2'd0;
                             have_last     <= 1'b0;
                             search        <= search + 2'd1;
-                            if (search == 2'd3) begin
-                                trim  <= trim_mean(turn_sum + {4'd0, trim});
-                                phase <= COMPLETE;
-                            end
+                            if (search == 2'd3)
+                                phase <= MEAN;
                         end else begin
-                            if (turned) begin
+                            if (sample_turned) begin
                                 turn_sum <= turn_sum + {4'd0, trim};
                                 turns    <= turns + 2'd1;
                             end
-                            last_decision <= decision;
+                            last_decision <= sample;
                             have_last     <= 1'b1;
-                            if (code_next == 6'd0 || code_next == 6'd63)
+                            if (trim_end)
                                 phase <= FAILED;
                             else
-                                trim <= code_next;
+                                trim <= trim_step;
                         end
                     endcase
+                end
+
+                // turn_sum started at 8, so this is the rounded mean of the four dither centres
+                MEAN: begin
+                    trim  <= turn_sum[9:4];
+                    phase <= COMPLETE;
                 end
 
                 default: ;
             endcase
         end
     end
-
-    // mean of the four dither centres, rounded
-    function automatic logic [5:0] trim_mean(input logic [9:0] sum);
-        logic [9:0] rounded;
-        rounded = sum + 10'd8;
-        return rounded[9:4];
-    endfunction
 
 endmodule

@@ -35,24 +35,22 @@ module prbs (
     assign low31  = history31[27:0] ^ history31[30:3];
     assign next31 = {low31[0] ^ low31[3], history31[30:28] ^ low31[2:0], low31};
 
+    // word sent next, bit 0 first, a word ahead of the serialiser
     always_ff @(posedge ck2 or negedge reset_n) begin
         if (!reset_n) begin
             history7  <= '1;
             history31 <= '1;
+            word      <= 32'd0;
         end else if (word_enable) begin
             history7  <= next7[31:25];
             history31 <= next31[31:1];
+            case (mode)
+                MODE_PRBS7:  word <= next7;
+                MODE_PRBS31: word <= next31;
+                MODE_1010:   word <= 32'h5555_5555;
+                default:     word <= 32'hAAAA_AAAA;
+            endcase
         end
-    end
-
-    // word sent next, bit 0 first
-    always_comb begin
-        case (mode)
-            MODE_PRBS7:  word = next7;
-            MODE_PRBS31: word = next31;
-            MODE_1010:   word = 32'h5555_5555;
-            default:     word = 32'hAAAA_AAAA;
-        endcase
     end
 
     function automatic logic [6:0] step7(input logic [6:0] bits);

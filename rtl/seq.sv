@@ -4,7 +4,8 @@ module seq (
     input  logic       start,
     input  logic [7:0] calibration_timeout,
     input  logic [7:0] training_timeout,
-    input  logic       calibration_complete,
+    input  logic       offset_complete,
+    input  logic       dcc_complete,
     input  logic       calibration_range_failure,
     input  logic       done,
     output logic [3:0] state,
@@ -31,21 +32,27 @@ module seq (
     // bias settles within 512 cycles (256 ns)
     localparam logic [8:0] BIAS_WAIT = 9'd511;
 
+    logic [3:0]  state_before;
+    logic        entered;
     logic [11:0] prescale;
     logic [7:0]  ticks;
     logic [7:0]  limit;
     logic        expired;
+    logic        timeout;
+    logic        failed;
     logic        bias_waited;
     logic        done_seen_low;
     logic [3:0]  state_next;
 
-    assign run_offset = state == OFFSET;
-    assign run_dcc    = state == DCC || state == RECAL;
-    assign training   = state == TRAINING;
 
     // time-out of the step, in units of 4096 cycles from its entry
+    // The counters restart and the time-out is registered one cycle after a
+    // state change, which keeps the compare off the path to the next state.
+    assign entered = state != state_before;
     assign limit   = training ? training_timeout : calibration_timeout;
-    assign expired = ticks == limit;
+    assign timeout = expired && !entered;
+
+    assign failed = calibration_range_failure || timeout;
 
     assign bias_waited = prescale[8:0] == BIAS_WAIT;
 
@@ -54,14 +61,14 @@ module seq (
         case (state)
             IDLE:     if (start) state_next = BIAS;
             BIAS:     if (bias_waited) state_next = OFFSET;
-            OFFSET:   if (calibration_complete) state_next = DCC;
-                      else if (calibration_range_failure || expired) state_next = OFFSET_FAIL;
-            DCC:      if (calibration_complete) state_next = TRAINING;
-                      else if (calibration_range_failure || expired) state_next = DCC_FAIL;
+            OFFSET:   if (offset_complete) state_next = DCC;
+                      else if (failed) state_next = OFFSET_FAIL;
+            DCC:      if (dcc_complete) state_next = TRAINING;
+                      else if (failed) state_next = DCC_FAIL;
             TRAINING: if (done && done_seen_low) state_next = RECAL;
-                      else if (expired) state_next = TRAINING_FAIL;
-            RECAL:    if (calibration_complete) state_next = MISSION;
-                      else if (calibration_range_failure || expired) state_next = RECAL_FAIL;
+                      else if (timeout) state_next = TRAINING_FAIL;
+            RECAL:    if (dcc_complete) state_next = MISSION;
+                      else if (failed) state_next = RECAL_FAIL;
             default:  ;
         endcase
     end
@@ -69,6 +76,11 @@ module seq (
     always_ff @(posedge ck2 or negedge reset_n) begin
         if (!reset_n) begin
             state         <= IDLE;
+            state_before  <= IDLE;
+            run_offset    <= 1'b0;
+            run_dcc       <= 1'b0;
+            training      <= 1'b0;
+            expired       <= 1'b0;
             bias_en       <= 1'b0;
             prescale      <= 12'd0;
             ticks         <= 8'd0;
@@ -76,10 +88,14 @@ module seq (
             timed_out     <= 1'b0;
             out_of_range  <= 1'b0;
         end else begin
-            state   <= state_next;
-            bias_en <= state_next != IDLE;
+            state        <= state_next;
+            state_before <= state;
+            bias_en      <= state_next != IDLE;
+            run_offset   <= state_next == OFFSET;
+            run_dcc      <= state_next == DCC || state_next == RECAL;
+            training     <= state_next == TRAINING;
 
-            if (state_next != state) begin
+            if (entered) begin
                 prescale <= 12'd0;
                 ticks    <= 8'd0;
             end else begin
@@ -87,13 +103,14 @@ module seq (
                 if (prescale == 12'hFFF && !expired)
                     ticks <= ticks + 8'd1;
             end
+            expired <= !entered && ticks == limit;
 
             // a done left over from before the step does not end training
             done_seen_low <= training && (done_seen_low || !done);
 
             if (state_next[3] && !state[3]) begin
-                timed_out    <= expired;
-                out_of_range <= !expired;
+                timed_out    <= timeout;
+                out_of_range <= !timeout;
             end
         end
     end

@@ -39,7 +39,9 @@ module tx_core (
     logic        word_enable;
     logic [31:0] pattern_word;
     logic [1:0]  prbs_mode;
+    logic [1:0]  prbs_mode_next;
     logic        use_core_word;
+    logic        use_core_word_next;
 
     logic        decision_q;
     logic        request_valid_q;
@@ -62,7 +64,8 @@ module tx_core (
     logic        out_of_range;
     logic        calibrating;
     logic        inverted;
-    logic        calibration_complete;
+    logic        offset_complete;
+    logic        dcc_complete;
     logic        calibration_range_failure;
     logic        swap_next;
     logic        tie_next;
@@ -93,19 +96,29 @@ module tx_core (
     // data path
     // pattern register: 0 core word, 1 PRBS7, 2 PRBS31, 3 1010
     always_comb begin
-        use_core_word = 1'b0;
+        use_core_word_next = 1'b0;
         if (calibrating)
-            prbs_mode = inverted ? 2'd3 : 2'd2;
+            prbs_mode_next = inverted ? 2'd3 : 2'd2;
         else begin
             case (pattern)
                 2'd0: begin
-                    prbs_mode     = 2'd0;
-                    use_core_word = 1'b1;
+                    prbs_mode_next     = 2'd0;
+                    use_core_word_next = 1'b1;
                 end
-                2'd1:    prbs_mode = 2'd0;
-                2'd2:    prbs_mode = 2'd1;
-                default: prbs_mode = 2'd2;
+                2'd1:    prbs_mode_next = 2'd0;
+                2'd2:    prbs_mode_next = 2'd1;
+                default: prbs_mode_next = 2'd2;
             endcase
+        end
+    end
+
+    always_ff @(posedge ck2 or negedge reset_n) begin
+        if (!reset_n) begin
+            prbs_mode     <= 2'd0;
+            use_core_word <= 1'b0;
+        end else begin
+            prbs_mode     <= prbs_mode_next;
+            use_core_word <= use_core_word_next;
         end
     end
 
@@ -158,7 +171,8 @@ module tx_core (
         .start                     (start),
         .calibration_timeout       (calibration_timeout),
         .training_timeout          (training_timeout),
-        .calibration_complete      (calibration_complete),
+        .offset_complete           (offset_complete),
+        .dcc_complete              (dcc_complete),
         .calibration_range_failure (calibration_range_failure),
         .done                      (done_q),
         .state                     (state),
@@ -171,21 +185,22 @@ module tx_core (
     );
 
     dcc_ctrl dcc_ctrl (
-        .ck2           (ck2),
-        .reset_n       (reset_n),
-        .run_offset    (run_offset),
-        .run_dcc       (run_dcc),
-        .settle        (settle),
-        .decision      (decision_q),
-        .trim          (trim),
-        .ost           (ost),
-        .swap          (swap_next),
-        .tie           (tie_next),
-        .strobe        (strobe),
-        .calibrating   (calibrating),
-        .inverted      (inverted),
-        .complete      (calibration_complete),
-        .range_failure (calibration_range_failure)
+        .ck2             (ck2),
+        .reset_n         (reset_n),
+        .run_offset      (run_offset),
+        .run_dcc         (run_dcc),
+        .settle          (settle),
+        .decision        (decision_q),
+        .trim            (trim),
+        .ost             (ost),
+        .swap            (swap_next),
+        .tie             (tie_next),
+        .strobe          (strobe),
+        .calibrating     (calibrating),
+        .inverted        (inverted),
+        .offset_complete (offset_complete),
+        .dcc_complete    (dcc_complete),
+        .range_failure   (calibration_range_failure)
     );
 
     // swap and tie are decoded, so they are registered before the detector

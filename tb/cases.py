@@ -15,6 +15,9 @@ from tb.prbs import locate, pack, prbs31
 # cycles a case may run before it counts as hung
 CASE_CYCLES = 400_000
 
+# cycles from a time-out's count to the failure state
+TIMEOUT_LATENCY = 4
+
 # trims within this many steps count as the same calibration
 TRIM_STEPS = 3
 
@@ -206,7 +209,7 @@ async def calibration_failure(dut):
     check(state == "dcc_fail", f"calibration beyond range {ended(state)}")
     limit = await bench.read("calibration_timeout") * TIMEOUT_UNIT
     spent = bench.entered["dcc_fail"] - bench.entered["dcc"]
-    check(spent <= limit + 2, f"dcc_fail after {spent} cycles, time-out {limit}")
+    check(spent <= limit + TIMEOUT_LATENCY, f"dcc_fail after {spent} cycles, time-out {limit}")
     check(await bench.read("state") == 11, "state register does not report dcc_fail")
     failure = await bench.read("failure")
     check(failure != 0, "failure register reports no cause")
@@ -230,7 +233,8 @@ async def training_timeout(dut):
     state = await bench.finish(CASE_CYCLES)
     check(state == "training_fail", f"training without done {ended(state)}")
     spent = bench.entered["training_fail"] - bench.entered["training"]
-    check(abs(spent - TIMEOUT_UNIT) <= 2, f"training_fail after {spent} cycles, time-out {TIMEOUT_UNIT}")
+    check(TIMEOUT_UNIT <= spent <= TIMEOUT_UNIT + TIMEOUT_LATENCY,
+          f"training_fail after {spent} cycles, time-out {TIMEOUT_UNIT}")
     check(await bench.read("failure") == 0b01, "failure register does not report a time-out")
 
 

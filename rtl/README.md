@@ -37,11 +37,11 @@ The chip reset rst_n is asserted asynchronously and released through a two-flop 
 
 ## Data path
 
-The word counter marks the last cycle of every word. At that edge ser32to8 loads the selected word, drives its low byte on d and shifts the other three out in the next three cycles. prbs advances both generators by 32 bits on every word, from all-ones seeds, so the first bits after reset are those of the Fibonacci registers of x^7 + x^6 + 1 and x^31 + x^28 + 1 started with all ones. During the DCC steps d carries 1010 (d = 8'h55) or 0101 (d = 8'hAA) as dcc_ctrl asks. At all other times the pattern register selects the core word, PRBS7, PRBS31 or 1010.
+The word counter marks the last cycle of every word. At that edge ser32to8 loads the selected word, drives its low byte on d and shifts the other three out in the next three cycles. prbs advances both generators by 32 bits on every word, from all-ones seeds, so the first bits after reset are those of the Fibonacci registers of x^7 + x^6 + 1 and x^31 + x^28 + 1 started with all ones. The generated word is registered a word ahead of the serialiser, and the pattern selection is registered too, so a change of pattern reaches d within four words. During the DCC steps d carries 1010 (d = 8'h55) or 0101 (d = 8'hAA) as dcc_ctrl asks. At all other times the pattern register selects the core word, PRBS7, PRBS31 or 1010.
 
 ## Sequence
 
-Writing 1 to control starts the sequence, which runs once after every reset. Each step that waits on the analog side or the far end has a time-out, counted in units of 4096 ck2 cycles from its entry, that ends in its own failure state. A failure state is left only by reset. A time-out register of 0 fails its step at once.
+Writing 1 to control starts the sequence, which runs once after every reset. Each step that waits on the analog side or the far end has a time-out, counted in units of 4096 ck2 cycles from its entry, that ends in its own failure state at most four cycles after the count is reached. A failure state is left only by reset. A time-out register of 0 fails its step at once.
 
 | State | Code | Outputs and action | Ends |
 |---|---|---|---|
@@ -61,7 +61,7 @@ Training ends only on a done that rises inside the training step. A done left as
 
 ## DCC loop
 
-Every decision is taken the same way. After the controls change, dcc_ctrl waits 4·settle + 8 cycles, raises strobe for two cycles and reads the decision three cycles after strobe falls. The eight extra cycles cover the pattern's path to d. The settle register must cover ten time constants of the detector's slower pole (detector_settle_cycles in the model's parameters).
+Every decision is taken the same way. After the controls change, dcc_ctrl waits 4·settle + 16 cycles, raises strobe for two cycles and reads the decision three cycles after strobe falls. The sixteen extra cycles cover the pattern's path to d. The settle register must cover ten time constants of the detector's slower pole (detector_settle_cycles in the model's parameters).
 
 The offset null reads the comparator with its inputs tied at ost 0 and at ost 63. Equal decisions mean that the offset is beyond the trim, and the step fails. Otherwise the search starts at ost 32 and steps towards the code whose end decision differs from its own, and it stops at the first turn.
 
@@ -69,7 +69,7 @@ The DCC calibration reads the decision on 1010 at trim 0 and at trim 63 in the s
 
 ## Coefficient handler
 
-In the training step every valid request is applied at the next edge. An increment is refused when the code is at its limit register or when the new codes would give 3·pre + 2·post > 140 (pre plus post above 3.5 mA). The pre request is decided first and post is checked against the new pre. A decrement is refused at code 0. The answers hold until the next valid request in training. Outside training the requests are ignored and the codes do not move.
+In the training step a valid request is decided at the next edge and applied, with its answers, at the edge after. A request that arrives in the cycle after a taken one is ignored and not answered, so the far end must space its requests at least two cycles apart. An increment is refused when the code is at its limit register or when the new codes would give 3·pre + 2·post > 140 (pre plus post above 3.5 mA). The pre request is decided first and post is checked against the new pre. A decrement is refused at code 0. The answers hold until the next request is applied. Outside training the requests are ignored and the codes do not move, and a request taken in the last cycle of training is dropped.
 
 ## Registers
 
