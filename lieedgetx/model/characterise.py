@@ -17,7 +17,6 @@ from ..spice import ROOT, SpiceError, check_corner, check_transistors, kit_files
 from .parameters import STEP_PERIOD, TRIMS, UI, ModelError, Parameters
 
 TERMINATION = 52.0
-PAD = 150e-15
 FAR_PAD = 150e-15
 FAR_TERMINATION = 100.0
 TOTAL_CURRENT = 8e-3
@@ -28,8 +27,8 @@ PRE_RINGING = 1e-9
 AC_STOP, AC_POINTS = 50e9, 2001
 NOISE_BAND = (10e6, 16e9)
 COMPARATOR_CODES = [0, 16, 32, 48, 63]
-TRIP_RANGE = 0.1
-TRIP_ITERATIONS = 8
+TRIP_RANGE = 0.16
+TRIP_ITERATIONS = 9
 LEAVES_USED = ("dcc", "cml_clkbuf", "cml_mux", "ffe_driver", "bias", "pad", "duty_det", "strongarm")
 
 # tap whose step is taken, and the codes that give it a large current
@@ -243,16 +242,18 @@ def clock_bench():
     return "vck ckraw 0 pulse(0 {vdd} 20p 10p 10p 55p 125p)\nrck ckraw ckin 50"
 
 
-def duty_measure(node, count, start, level):
-    """ngspice lines that echo the mean high time minus the mean low time of node over count periods."""
-    lines = ["let high_sum = 0", "let low_sum = 0"]
+def duty_measure(node, count, start, level, tag):
+    """ngspice lines that set mismatch_TAG to the mean high time minus the mean low time of node over
+    count periods. Every measure has its own name, since a failed measure would keep an old value."""
+    lines = [f"let high_{tag} = 0", f"let low_{tag} = 0"]
     for index in range(1, count + 1):
-        lines += [f"meas tran rise_{index} when {node}={level} rise={index} td={start:g}",
-                  f"meas tran fall_{index} when {node}={level} fall=1 td=rise_{index}",
-                  f"meas tran next_{index} when {node}={level} rise=1 td=fall_{index}",
-                  f"let high_sum = high_sum + fall_{index} - rise_{index}",
-                  f"let low_sum = low_sum + next_{index} - fall_{index}"]
-    lines.append(f"let mismatch = (high_sum - low_sum)/{count}")
+        rise, fall, after = f"rise_{tag}_{index}", f"fall_{tag}_{index}", f"next_{tag}_{index}"
+        lines += [f"meas tran {rise} when {node}={level} rise={index} td={start:g}",
+                  f"meas tran {fall} when {node}={level} fall=1 td={rise}",
+                  f"meas tran {after} when {node}={level} rise=1 td={fall}",
+                  f"let high_{tag} = high_{tag} + {fall} - {rise}",
+                  f"let low_{tag} = low_{tag} + {after} - {fall}"]
+    lines.append(f"let mismatch_{tag} = (high_{tag} - low_{tag})/{count}")
     return "\n".join(lines)
 
 
@@ -272,8 +273,8 @@ def dcc_deck(header, netlist, vdd, codes):
         sources += [f"vt{bit}_n t{bit}_n 0 pwl({pwl(times, inverted)})", bench_inverter(f"t{bit}", f"t{bit}", f"t{bit}_n")]
     loop = []
     for index, code in enumerate(codes):
-        loop += [duty_measure("v(ck8)", 1, first + index * window + 125e-12, "$half"),
-                 f"echo result_trim {code} $&mismatch"]
+        loop += [duty_measure("v(ck8)", 1, first + index * window + 125e-12, "$half", f"trim{code}"),
+                 f"echo result_trim {code} $&mismatch_trim{code}"]
     stop = first + len(codes) * window + 50e-12
     return f"""dcc trim table
 {header}
@@ -329,10 +330,9 @@ def pad_mismatch_deck(header, netlist, vdd):
 set half = {vdd / 2}
 tran 2p 0.92n 0 2p
 let pad = v(txp) - v(txn)
-{duty_measure('v(ck8)', 2, 0.45e-9, '$half')}
-let clock = mismatch
-{duty_measure('pad', 2, 0.45e-9, '0')}
-echo result_pad $&clock $&mismatch
+{duty_measure('v(ck8)', 2, 0.45e-9, '$half', 'clock')}
+{duty_measure('pad', 2, 0.45e-9, '0', 'pad')}
+echo result_pad $&mismatch_clock $&mismatch_pad
 .endc
 .end
 """

@@ -1,7 +1,7 @@
 import math
 
 import numpy as np
-from scipy.special import log_ndtr, logsumexp, ndtri
+from scipy.special import log_ndtr, logsumexp
 
 from .parameters import TAPS, ModelError
 from .response import OFFSETS, SIGNS, mismatch, responses, tap_currents
@@ -25,10 +25,11 @@ def central_patterns():
 
 
 class Cursors:
-    """Far-end contributions at one sampling instant of a bit of one parity.
+    """Far-end contributions to the sample of a bit n of one parity, for the bits n + j around it.
 
-    bit j of the central block adds s_j central[j], its edges add their rising or falling corrections,
-    and every other bit adds s_k outer[k], where s = +-1.
+    Bit n + j adds s pulses[j] (s = +-1), the pulse response built from rising steps at the nominal
+    edges. An edge into bit n + j adds rise[j] or fall[j] to that, for its own step shape and the
+    pulse-width distortion, and has the slope slope_rise[j] or slope_fall[j] on each tap.
     """
 
     def __init__(self, model, currents, even_odd, pulse_width, parity, phase):
@@ -69,13 +70,13 @@ def block_levels(cursors, jitter):
     signs = 2.0 * patterns - 1
     values = signs @ cursors.pulses[first: first + width]
 
-    # edges into central bits j = -CENTRAL-1+1 .. CENTRAL+1, fixed by the pattern
+    # edges inside the pattern
     rises = (patterns[:, 1:] > patterns[:, :-1]).astype(float)
     falls = (patterns[:, 1:] < patterns[:, :-1]).astype(float)
     edges = slice(first + 1, first + width)
     values += rises @ cursors.rise[edges] + falls @ cursors.fall[edges]
 
-    # edges between an outer bit and the pattern's end bits, half the time there
+    # edges between an outer bit and the pattern's end bits
     before, after = first, first + width
     values += 0.5 * np.where(patterns[:, 0] == 1, cursors.rise[before], cursors.fall[before])
     values += 0.5 * np.where(patterns[:, -1] == 1, cursors.fall[after], cursors.rise[after])
