@@ -87,6 +87,15 @@ def test_post_tap_cancels_the_first_post_cursor():
     assert samples[2] == pytest.approx(level, abs=1e-6)
 
 
+@pytest.mark.parametrize("first", [0, 1])
+def test_a_wave_starts_from_rest_at_zeros(first):
+    params = synthetic(ramp(post=0.25))
+    bits = np.concatenate([[first], prbs7(60)])
+    time, wave = far_end_wave(params, bits, 7, 45, 32)
+    later_time, later = far_end_wave(params, np.concatenate([np.zeros(10, dtype=np.int8), bits]), 7, 45, 32)
+    assert np.interp(time, later_time - 10 * UI, later) == pytest.approx(wave, abs=1e-9)
+
+
 def test_falling_steps_later_than_rising_ones_delay_only_falling_crossings():
     symmetric = synthetic(ramp())
     skewed = synthetic(ramp(), fall_delay=6)

@@ -4,7 +4,7 @@ import numpy as np
 from scipy.special import log_ndtr, logsumexp
 
 from .parameters import TAPS, ModelError
-from .response import OFFSETS, SIGNS, mismatch, responses, tap_currents
+from .response import OFFSETS, SIGNS, mismatch, responses, slot_starts, tap_currents
 
 RANDOM_JITTER = 0.3e-12
 TARGET = 1e-12
@@ -44,8 +44,7 @@ class Cursors:
             scale = SIGNS[tap] * currents[tap]
             # bit n + j rides on this tap in slot n + j - offset, whose start is the edge into it
             slot = parity + self.lags - OFFSETS[tap]
-            start = slot * model.ui + np.where(slot % 2 == 1, even_odd / 2, 0.0)
-            stop = (slot + 1) * model.ui + np.where(slot % 2 == 0, even_odd / 2, 0.0)
+            start, stop = slot_starts(slot, model.ui, even_odd), slot_starts(slot + 1, model.ui, even_odd)
             age = sample - start
             rising, falling = model.steps[tap, "rise"], model.steps[tap, "fall"]
             self.pulses += scale * (model.at(rising, age) - model.at(rising, sample - stop))

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .parameters import STEP_PERIOD, TAPS, ModelError
-from .response import OFFSETS, SIGNS, checked_code, mismatch, responses, tap_currents
+from .response import OFFSETS, SIGNS, checked_code, mismatch, responses, slot_starts, tap_currents
 
 BITS = 8
 PRE_CURSORS = 3
@@ -117,8 +117,7 @@ class Link:
             matrix = np.zeros((BITS, HISTORY))
             for parity in (0, 1):
                 slot = parity - lags - offset
-                start = slot * ui + np.where(slot % 2 == 1, even_odd / 2, 0.0)
-                stop = (slot + 1) * ui + np.where(slot % 2 == 0, even_odd / 2, 0.0)
+                start, stop = slot_starts(slot, ui, even_odd), slot_starts(slot + 1, ui, even_odd)
                 cursors = SIGNS[tap] * model.pulse(tap, parity * ui + model.peak, start, stop)
                 for bit in range(parity, BITS, 2):
                     matrix[bit, bit: bit + lags.size] = cursors[::-1]

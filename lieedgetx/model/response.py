@@ -98,13 +98,14 @@ def responses(params):
 
 
 def tap_edges(bits, offset, count):
-    """Slots 0..count-1 of a tap that carries bit n + offset in slot n, zeros before bit 0, the last
-    bit held after the end: (slot, rising) for every slot whose level differs from the slot before."""
+    """(slot, rising) of every edge of a tap that carries bit n + offset in slot n, up to slot count - 1,
+    with zeros before bit 0 and the last bit held after the end."""
     bits = np.asarray(bits, dtype=np.int8)
-    index = np.arange(-1, count) + offset
+    slots = np.arange(-2, count)
+    index = slots + offset
     levels = np.where(index < 0, 0, bits[np.clip(index, 0, bits.size - 1)])
-    change = np.nonzero(np.diff(levels))[0]
-    return change, levels[change + 1] == 1
+    change = np.nonzero(np.diff(levels))[0] + 1
+    return slots[change], levels[change] == 1
 
 
 def far_end_wave(params, bits, pre, post, trim, start=0.0, step=1e-12, pulse_width_ps=0.0, extra_mismatch_ps=0.0):
