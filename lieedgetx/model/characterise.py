@@ -618,8 +618,26 @@ def main(argv=None):
     params.generated_by = (f"python -m lieedgetx.model.characterise {' '.join(shlex.quote(arg) for arg in argv or sys.argv[1:])}"
                            f", from the schematic at {args.corner}")
     params.save(args.out)
-    print(f"characterisation_cpu_s = {params.cpu_seconds:.1f}")
-    print(f"noise_rms_uv = {1e6 * params.noise_rms_volts:.1f}")
+    figures = {
+        "main_current_ma": 1e3 * params.main_zero_current,
+        "pre_current_ma": 1e3 * sum(params.pre_bit_currents),
+        "post_current_ma": 1e3 * sum(params.post_bit_currents),
+        "output_resistance_ohm": params.output_resistance,
+        "output_capacitance_ff": 1e15 * params.output_capacitance,
+        "trim_0_mismatch_ps": params.trim_mismatch_ps[0],
+        "trim_32_mismatch_ps": params.trim_mismatch_ps[32],
+        "trim_63_mismatch_ps": params.trim_mismatch_ps[-1],
+        "pad_mismatch_ps": params.pad_mismatch_ps,
+        "detector_tau_slow_ns": 1e9 * params.detector_tau_slow,
+        "detector_tau_fast_ns": 1e9 * params.detector_tau_fast,
+        "detector_settle_cycles": params.detector_settle_cycles,
+        "comparator_trip_0_mv": 1e3 * params.comparator_trip_volts[0],
+        "comparator_trip_63_mv": 1e3 * params.comparator_trip_volts[-1],
+        "noise_rms_uv": 1e6 * params.noise_rms_volts,
+        "characterisation_cpu_s": params.cpu_seconds,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 
