@@ -44,8 +44,8 @@ class Link:
     comparator_offset_mv. The swap gate sits between the two poles and negates the second pole's
     input, and tie sets that input to zero.
 
-    Far end: each bit's sample at the eye centre, from the cursors at the codes in use plus the
-    driver's noise, feeds a data-aided sign-sign LMS. The error against an adaptive data level is
+    Far end: each bit's sample at the main pulse's peak, from the cursors at the codes and trim in
+    use plus the driver's noise, feeds a data-aided sign-sign LMS. The error against an adaptive data level is
     correlated with the next bit (pre) and the previous bit (post) over a block of 256 bits, and a
     vote under a sixteenth of the block holds. Training is done once each tap's code has stayed
     within two codes over the last eight blocks.
