@@ -27,6 +27,7 @@ PRE_RINGING = 1e-9
 AC_STOP, AC_POINTS = 50e9, 2001
 NOISE_BAND = (10e6, 16e9)
 COMPARATOR_CODES = [0, 16, 32, 48, 63]
+SETTLE = 200e-12
 TRIP_RANGE = 0.16
 TRIP_ITERATIONS = 9
 LEAVES_USED = ("dcc", "cml_clkbuf", "cml_mux", "ffe_driver", "bias", "pad", "duty_det", "strongarm")
@@ -257,14 +258,29 @@ def duty_measure(node, count, start, level, tag):
     return "\n".join(lines)
 
 
-def dcc_deck(header, netlist, vdd, codes):
-    """UI mismatch at the DCC output for each trim, one trim every three clock periods in one run.
+def period_measure(node, start, level, tag):
+    """ngspice lines that set mismatch_TAG to the high time minus the low time of the first whole period
+    of node that begins at a crossing of either direction after start."""
+    return "\n".join([
+        f"meas tran first_{tag} when {node}={level} cross=1 td={start:g}",
+        f"meas tran second_{tag} when {node}={level} cross=1 td=first_{tag}",
+        f"meas tran third_{tag} when {node}={level} cross=1 td=second_{tag}",
+        f"let halfway_{tag} = (first_{tag} + second_{tag})/2",
+        f"meas tran middle_{tag} find {node} at=$&halfway_{tag}",
+        f"let polarity_{tag} = 2*(middle_{tag} gt {level}) - 1",
+        f"let mismatch_{tag} = polarity_{tag}*((second_{tag} - first_{tag}) - (third_{tag} - second_{tag}))"])
 
-    Each trim settles for a period before its period is measured. The trim changes while the clock
-    runs, as in the calibration loop, so no operating point is solved again for each trim.
+
+def dcc_deck(header, netlist, vdd, codes):
+    """UI mismatch at the DCC output for each trim, one trim every 3.25 clock periods in one run.
+
+    The trim changes while the clock runs, as in the calibration loop, so no operating point is
+    solved again for each trim. The first period after a change can be 2 ps off at ss, so the period
+    measured starts SETTLE after the change. The floating plates of open switches remember earlier
+    trims, which moves the figures at the large carries by up to 1 ps at ss.
     """
     first = 0.2e-9
-    window = 3 * 125e-12
+    window = 3.25 * 125e-12
     times = [0.0] + [first + index * window for index in range(len(codes))]
     sources = []
     for bit in range(6):
@@ -273,7 +289,7 @@ def dcc_deck(header, netlist, vdd, codes):
         sources += [f"vt{bit}_n t{bit}_n 0 pwl({pwl(times, inverted)})", bench_inverter(f"t{bit}", f"t{bit}", f"t{bit}_n")]
     loop = []
     for index, code in enumerate(codes):
-        loop += [duty_measure("v(ck8)", 1, first + index * window + 125e-12, "$half", f"trim{code}"),
+        loop += [period_measure("v(ck8)", first + index * window + SETTLE, "$half", f"trim{code}"),
                  f"echo result_trim {code} $&mismatch_trim{code}"]
     stop = first + len(codes) * window + 50e-12
     return f"""dcc trim table
