@@ -121,3 +121,74 @@ others, the figures were (tt at 1 ps from the run with the dividers in state 1):
 
 Every run had 0 errors of 127. The lane now steps at 2 ps at most, which moves the eye height by
 1.2% or less.
+
+Model characterisation time
+---------------------------
+
+The first characterisation ran each of the 64 DCC trims as its own transient with its own
+operating point (7 CPU s a trim at tt) and each code current as its own operating point (75 CPU s
+for 33 of them). The trims are now PWL inputs behind bench inverters in one transient, and eleven
+driver chains, one a code bit, share one operating point and a dc sweep of the tap data (22 s).
+The characterisation still takes 110 to 160 CPU s a corner against an aim of 100 s, mostly in the
+DCC sweep (about 45 s) and the comparator's transients, each of which needs gmin stepping.
+
+DCC trims measured too soon
+---------------------------
+
+With the trim changed every two periods of the sweep, the measured period overlapped the next
+change and the table was not monotonic at tt (trim 39 read 1.4 ps between 7.7 and 8.7 ps). Each
+trim now holds 3.25 periods and is measured from 200 ps after its change. The open switches'
+floating plates still remember earlier trims at ss, which moves the table by up to about 1 ps at
+the large carries.
+
+Comparator search range at ss
+-----------------------------
+
+A search of the comparator's trip point over ±100 mV failed at ss, where the trip at ost 0 is
+-102 mV. It now spans ±160 mV in nine steps.
+
+Detector fit in seconds
+-----------------------
+
+The two-pole fit of the detector's step, with its parameters in seconds, returned a gain of 0.895
+on a clean 0.9 response and poles of 5.57 and 3.91 ns. Fitted in nanoseconds, the poles are 7.06
+and 2.72 ns at tt.
+
+Far-end step from the ac sweep
+------------------------------
+
+The band-limited impulse of the channel's .ac rings before time zero, which wraps to the end of
+the record. Leaving it out cost 1.8% of the dc level of an RC test response, so that part is now
+kept.
+
+Far-end sampling phase
+----------------------
+
+With the far end sampling halfway between the main pulse's half-height points, sign-sign LMS drove
+pre to 15 and post to 37 at tt. The far end now samples at the pulse peak, and LMS finds pre 7 to 9
+and post 44 to 45, next to the peak-distortion optimum of pre 7 and post 45.
+
+Planted logic fault not caught
+------------------------------
+
+The first planted logic fault checked an increment of post against the room left for pre (a sum of
+at most 137 in place of 138). The logic bench did not catch it: with pre at 15 the sum is always
+odd, so both checks refuse the same increments. The fault kept is a different slip, adding 3 for
+each step of post to the running sum, which the increments case catches.
+
+Logic timing at 2 GHz, slow corner
+----------------------------------
+
+This is a rough check ahead of the OpenROAD flow: tx_core synthesised with Yosys and abc -D 500
+onto the kit's slow NLDM cells, then OpenROAD's repair_design and repair_timing, unplaced, with an
+ideal clock and no wires.
+
+1. The first RTL, with a single-cycle coefficient handler and combinational step results: worst
+   setup slack -203 ps with RVT cells, -7.7 ps with LVT cells, met with SLVT cells.
+2. The handler's limit flags precomputed, still applied in one cycle: -283 ps RVT and -58 ps LVT,
+   since abc merged the sum adders behind the decision.
+3. Requests decided and applied in two cycles, the calibration results, the PRBS word and the
+   pattern select registered: -34 ps RVT, +5.6 ps LVT and +40 ps SLVT.
+
+RVT cells still miss 2 GHz at the slow corner, and LVT leaves less than the 5% derate (25 ps). The
+flow rows stay pending with the flow.
