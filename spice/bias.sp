@@ -1,20 +1,22 @@
 * bias ibias en vbn vdd vss
 .subckt bias ibias en vbn vdd vss
 
-* the unit tail runs close to triode at its 0.18 V drain, so its current follows its drain voltage.
-* the replica stacks a pair device on two units so that their drain copies the driver tail drain.
-* two post tail units, each its own instance
-Ntail0 replica_source ibias vss vss nmos_lvt nfin=2
-Ntail1 replica_source ibias vss vss nmos_lvt nfin=2
-* 8 fins: 12.5 uA per fin as in the driver pairs
-Npair ibias replica_gate replica_source vss nmos_slvt nfin=8
+* replica of two post units
+* the replica pair's gate sits at the mux high level, so its source copies the driver tail drain
+* 24 fins of rvt: two post pairs
+Npair ibias replica_high replica_source vss nmos_rvt nfin=24
+* 16 fins over 500 ohm: two post tails
+Ntail replica_source ibias replica_degen vss nmos_lvt nfin=16
+Rdegen replica_degen vss {500*rfac}
 Cw_replica_source replica_source vss {cwire*cfac}
+Cw_replica_degen replica_degen vss {cwire*cfac}
 
-* pair gate near the mux high level
-* 10 uA divider, 0.543 V at 0.7 V
-Rtop vdd replica_gate {15k*rfac}
-Rbottom replica_gate vss {52k*rfac}
-Cw_replica_gate replica_gate vss {cwire*cfac}
+* mux high level
+* the mux sits 60 mV under vdd, about 8.6% of it at every corner
+* 3 kohm over 32 kohm: 20 uA divider
+Rtop vdd replica_high {3k*rfac}
+Rbottom replica_high vss {32k*rfac}
+Cw_replica_high replica_high vss {cwire*cfac}
 
 * enable
 * the replica keeps sinking the bench current while disabled, so ibias never floats up.
