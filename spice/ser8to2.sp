@@ -52,7 +52,7 @@ Ndrive_n drive delayed vss vss nmos_lvt nfin=3
 Ndrive_p drive delayed vdd vdd pmos_lvt nfin=3
 * 10 fins: wider than the pmos, since the data gate takes twice the charge per volt above half supply
 Nout_n y drive vss vss nmos_lvt nfin=10
-* 8 fins: fanout of about five into the 3.5 fF of a 96-fin data gate
+* 8 fins: fanout of about ten into the 7 fF of a 192-fin data gate
 Nout_p y drive vdd vdd pmos_lvt nfin=8
 Cw_delayed delayed vss {cwire*cfac}
 Cw_drive drive vss {cwire*cfac}
