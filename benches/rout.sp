@@ -1,5 +1,4 @@
 rout: driver output resistance in every data state at the extreme codes of each tap, far end attached
-.include ../build/kit/tt.spice
 .include ../spice/bias.sp
 .include ../spice/cml_clkbuf.sp
 .include ../spice/cml_mux.sp
@@ -52,17 +51,17 @@ Rterm farp farn 100
 
 * probe current into txp at probe 1 and into txn at probe 2
 Vprobe probe 0 0
-Bprobe_p 0 txp i = 100u*(v(probe) > 0.5)*(v(probe) < 1.5)
-Bprobe_n 0 txn i = 100u*(v(probe) > 1.5)
+Bprobe_p 0 txp i = 200u*(v(probe) > 0.5)*(v(probe) < 1.5)
+Bprobe_n 0 txn i = 200u*(v(probe) > 1.5)
 
-.options reltol=1e-5
+.options reltol=1e-4
 
 .control
 set noaskquit
 dc vprobe 0 2 1 vstate 0 31 1
 
 * three probe points a state, the far end's share of each probe current read off
-let delta = 100u
+let delta = 200u
 let rout_min_ohm = 1e9
 let rout_max_ohm = 0
 let tail_sum_ma_min = 1e9
