@@ -236,10 +236,7 @@ def train_on_model(header, netlist, folder, args):
     params.save(path)
     if args.codes is not None:
         return params, {"pre": args.codes[0], "post": args.codes[1], "trim": 32 if args.trim is None else args.trim}
-    result = train(path, folder / "training")
-    if result["state"] != "mission":
-        raise SpiceError(f"training on the model ended in state {result['state']}, not mission")
-    return params, result
+    return params, train(path, folder / "training")
 
 
 def main(argv=None):
@@ -256,11 +253,17 @@ def main(argv=None):
     else:
         params, trained = train_on_model(header, netlist, folder, args)
     pre, post, trim = trained["pre"], trained["post"], trained["trim"]
-    if "words" in trained:
+    if trained.get("words"):
         bits = bits_of(trained["words"][:words])
         check_prbs7(bits)
     else:
+        # fixed codes, or a logic that never reached mission mode and so sent no PRBS7
         bits = prbs7(words * WORD)
+    if "state" in trained:
+        # a sequencer that ends in a failure state still holds codes, and the eye is judged at those
+        print(f"training_failed = {int(trained['state'] != 'mission')}")
+        if trained["state"] != "mission":
+            print(f"lane: training on the model ended in state {trained['state']}", file=sys.stderr)
     print(f"pre_code = {pre}")
     print(f"post_code = {post}")
     print(f"trim_code = {trim}")
