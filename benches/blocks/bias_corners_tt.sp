@@ -13,12 +13,12 @@ Ven en 0 {vdd}
 Xbias ibias en vbn vdd 0 bias
 
 * mux levels taken as at tt: main data 1, taps 0
-Vmainp mainp 0 0.55
-Vmainn mainn 0 0.25
-Vprep prep 0 0.25
-Vpren pren 0 0.55
-Vpostp postp 0 0.25
-Vpostn postn 0 0.55
+Vmainp mainp 0 0.64
+Vmainn mainn 0 0.30
+Vprep prep 0 0.30
+Vpren pren 0 0.64
+Vpostp postp 0 0.30
+Vpostn postn 0 0.64
 
 * post code decoded from a swept source, pre code 0
 Vpost_code post_code 0 0
@@ -45,7 +45,8 @@ let sum_min = vecmin(sum_ma)
 let sum_max = vecmax(sum_ma)
 let error_pct = 100*(vecmax(abs(sum_ma - 8)))/8
 let vbn_max = vecmax(v(vbn))
-echo "corner tt sum_min_ma $&sum_min sum_max_ma $&sum_max worst_error_pct $&error_pct vbn_v $&vbn_max"
+let ibias_max = vecmax(v(ibias))
+echo "corner tt sum_min_ma $&sum_min sum_max_ma $&sum_max worst_error_pct $&error_pct vbn_v $&vbn_max ibias_v $&ibias_max"
 
 * disabled
 alter ven dc = 0

@@ -2,6 +2,7 @@ cml_mux and cml_clkbuf unit bench, ss
 .include ../../build/kit/ss.spice
 .include ../../spice/cml_clkbuf.sp
 .include ../../spice/cml_mux.sp
+.include ../../spice/bias.sp
 
 * supplies, one per block for its current
 Vdd vdd 0 {vdd}
@@ -10,9 +11,11 @@ Vdd_main vdd_main 0 {vdd}
 Vdd_pre vdd_pre 0 {vdd}
 Vdd_post vdd_post 0 {vdd}
 
-* bias stand-in
-Ib vdd vbn 100u
-Nbias vbn vbn 0 0 nmos_lvt nfin=4
+* bench bias current with its source resistance
+Ibias vdd ibias 100u
+Rbias vdd ibias 200k
+Ven en 0 {vdd}
+Xbias ibias en vbn vdd 0 bias
 
 * 8 GHz clock, rising mid-edge at 100 ps + 125 ps k
 Vck8 ck8 0 pulse(0 {vdd} 95p 10p 10p 52.5p 125p)
@@ -68,13 +71,13 @@ Xmain main_h main_hb main_l main_lb clkp clkn vbn mainp mainn vdd_main 0 cml_mux
 Xpre pre_h pre_hb pre_l pre_lb clkp clkn vbn prep pren vdd_pre 0 cml_mux
 Xpost post_h post_hb post_l post_lb clkp clkn vbn postp postn vdd_post 0 cml_mux
 
-* driver gate loads
-Cmainp mainp 0 30f
-Cmainn mainn 0 30f
-Cprep prep 0 15f
-Cpren pren 0 15f
-Cpostp postp 0 15f
-Cpostn postn 0 15f
+* driver gate loads, 0.034 fF a fin of rvt pair between on and off
+Cmainp mainp 0 65f
+Cmainn mainn 0 65f
+Cprep prep 0 9f
+Cpren pren 0 9f
+Cpostp postp 0 26f
+Cpostn postn 0 26f
 
 .control
 tran 0.5p 2350p 0 0.5p

@@ -13,13 +13,13 @@ Rbias vdd ibias 200k
 Ven en 0 {vdd}
 Xbias ibias en vbn vdd 0 bias
 
-* mux levels: main data 1, tap data 0
-Vmainp mainp 0 0.55
-Vmainn mainn 0 0.25
-Vprep prep 0 0.25
-Vpren pren 0 0.55
-Vpostp postp 0 0.25
-Bpostn postn 0 v = 0.8 - v(postp)
+* mux levels at tt: main data 1, tap data 0
+Vmainp mainp 0 0.64
+Vmainn mainn 0 0.30
+Vprep prep 0 0.30
+Vpren pren 0 0.64
+Vpostp postp 0 0.30
+Bpostn postn 0 v = 0.94 - v(postp)
 
 * code bits decoded from two swept sources
 Vpost_code post_code 0 0
@@ -65,10 +65,10 @@ foreach plotname dc1 dc2
   let out_high = v(txp)*(v(txn) le v(txp)) + v(txn)*(v(txn) gt v(txp))
 
   * an off tail adds 1 V so that only the tails that are on count
-  let tail_vds_min = v(xdriver.main_source)
+  let tail_vds_min = v(xdriver.main_source) - v(xdriver.main_degen)
   foreach tap post0 post1 post2 post3 post4 post5 pre0 pre1 pre2 pre3
     foreach side main tap
-      let vds = v(xdriver.{$side}_source_$tap) + (v(xdriver.{$side}_gate_$tap) lt 0.1)
+      let vds = v(xdriver.x{$tap}_0.{$side}_source) - v(xdriver.x{$tap}_0.{$side}_degen) + (v(xdriver.{$tap}_$side) lt 0.1)
       let tail_vds_min = tail_vds_min*(tail_vds_min le vds) + vds*(tail_vds_min gt vds)
     end
   end
@@ -99,7 +99,7 @@ alter chold_n = 1e-30
 
 * de-emphasis at post 63 from dc levels, post data 0 then 1
 alter vpost_code dc = 63
-dc vpostp 0.25 0.55 0.3
+dc vpostp 0.30 0.64 0.34
 let diff = v(txp) - v(txn)
 let transition = diff[0]
 let steady = diff[1]
