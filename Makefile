@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup kit lane plots lane-states check test signoff channel netlists blocks bringup clean
+.PHONY: all setup kit lane model plots lane-states check test signoff channel blocks bringup clean
 
 all: check
 
@@ -18,14 +18,24 @@ setup: $(VENV)/done kit
 kit:
 	bash scripts/kit.sh
 
-# the lane at one corner, with its far-end eye
+# the logic trained on the model at one corner, then the transistor lane with its codes and trim
 lane: setup
-	$(PY) -m lieedgetx.lane --corner $(CORNER) --plot build/lane/$(CORNER)/eye.png
-	@echo "far-end eye: build/lane/$(CORNER)/eye.png"
+	$(PY) -m lieedgetx.lane --corner $(CORNER) --plot build/lane/$(CORNER)/eye.png \
+		--plot-training build/lane/$(CORNER)/training.png
+	@echo "far-end eye: build/lane/$(CORNER)/eye.png, training: build/lane/$(CORNER)/training.png"
 
-# the committed eye is the lane's own plot at tt
-plots: lane
+# the model's figures at one corner, with its bathtub
+model: setup
+	$(PY) -m lieedgetx.lane --bench model --corner $(CORNER) --plot-bathtub build/model/$(CORNER)/bathtub.png
+	@echo "bathtub: build/model/$(CORNER)/bathtub.png"
+
+# the committed plots: the lane's eye and training at tt, the model's bathtub at ss
+plots: setup
+	$(MAKE) lane CORNER=tt
+	$(MAKE) model CORNER=ss
 	cp build/lane/tt/eye.png doc/eye_tt.png
+	cp build/lane/tt/training.png doc/training_tt.png
+	cp build/model/ss/bathtub.png doc/bathtub_ss.png
 
 # the lane from each start state of the dividers
 lane-states: setup
@@ -38,7 +48,7 @@ test: setup
 signoff: setup
 	signoff run signoff/lane.toml
 
-check: test signoff
+check: rtl-lint test signoff
 
 # generated: the channel's netlist and its loss plot
 channel: setup
@@ -53,11 +63,6 @@ bringup: setup
 
 clean:
 	rm -rf build
-
-# generated: the netlists with one instance a unit device or latch
-netlists:
-	python3 scripts/ffe_driver.py
-	python3 scripts/ser8to2.py
 
 # tx_core read by yosys through slang, failing on any error
 .PHONY: rtl-lint
