@@ -27,34 +27,55 @@ digital models do not run under KLU here. The lane of transistors runs under KLU
 step, 1.30 CPU s a bit against 1.50 with the default solver, same eye within 0.2 mV), so the
 lane deck uses it, and the bring-up script, which runs stand-ins, keeps the default solver.
 
-Tail current short at ss
-------------------------
+Tail current short at ss, and the driver stack
+----------------------------------------------
 
-The driver's tails are unit devices of nmos_lvt with 2 fins for 50 µA, mirrored from a replica
-in the bias block. At ss the unit cannot carry 50 µA at the tail's drain voltage (0.15 to 0.25 V)
-with any gate voltage below the supply, so the replica drives vbn to 0.888 V, above the
-0.665 V supply, and the sum is 7.08 mA, 11.6% short of 8 mA against a budget of 5%. At tt and ff
-the sum is 7.87 and 7.83 mA (unit testbenches bias_corners_tt, _ff and _ss).
+The first driver's tails were unit devices of nmos_lvt with 2 fins for 50 µA, mirrored from a
+replica in the bias block. At ss the unit could not carry 50 µA at the tail's drain voltage (0.15
+to 0.25 V) with any gate voltage below the supply, so the replica drove the ibias pin to 0.888 V,
+above the 0.665 V supply, and the sum was 7.08 mA, 11.6% short of 8 mA against a budget of 5%.
+The conducting side's stack was about 0.4 kΩ, so rout read 46.2, 45.8 and 47.4 Ω at tt, ss and
+ff (unit testbench ffe_driver_dc). One fix of the stack had to hold the current and the output
+resistance together. Each attempt below is from the schematic.
 
 1. Replica with its pair's gate tied to vdd: 7.48 to 8.52 mA at tt, depending on fin count, too
    sensitive to the pair's size.
-2. Replica with the pair's gate at the mux high level through a divider: as above, 7.08 mA at ss.
+2. Replica with the pair's gate at the mux high level through a divider: 7.08 mA at ss.
 3. Units of 4 fins for 50 µA (6 for 75 µA): 8.10, 8.25 and 8.03 mA at tt, ss and ff, but the
-   stack's output resistance falls, so the low side reads 41.0 Ω at ss against the 45 Ω floor, and
-   vbn moves for the CML tails too. Not taken into the lane yet.
+   stack's output resistance fell, so the low side read 41.0 Ω at ss against the 45 Ω floor.
+4. A study of one unit stack with the low output at 0.33 V (ss, bias 5% high) and the old mux
+   levels: 4-fin slvt pairs over 4-fin lvt tails gave 153 Ω of stack at ss and 565 Ω at tt.
+   Moving the mux high level up to vdd with rvt pairs left the pair source at 0.16 V at ss and the
+   stack at 279 to 394 Ω. Rvt pairs at 4 µA a fin over undegenerated 8-fin lvt tails gave 616,
+   2785 and 6009 Ω at ss, tt and ff, but a 12 mV threshold shift then moved the unit current by
+   6.5 to 17%.
+5. The design taken: 12-fin rvt pairs over 8-fin lvt tails with 1 kΩ of degeneration (50 mV), the
+   mux high level 60 mV under vdd, and a bias replica of two units with its pair gate on a 3k/32k
+   divider. Bench rout gives 50.87 to 52.00 Ω at tt, 49.34 to 54.60 Ω at ss and 48.93 to 49.40 Ω
+   at ff, a tail sum of 7.99 to 8.17 mA and an ibias pin of 0.39 to 0.45 V over the corners.
 
-The lane at ss still carries PRBS7 with the short tail current. The row stays open as bias_ss in
-signoff/pending.
+The stack at ss is 0.51 kΩ, short of the planned 1 kΩ, and rout_high at ss (54.60 Ω) is the
+termination itself, so it has little margin under 55 Ω. A 12 mV shift moves a unit tail's current
+by about 8% at tt, against 2% before, which the de-emphasis step's mismatch run must show.
 
-CML mux output levels
----------------------
+CML mux output levels and tail
+------------------------------
 
-The mux was to sit at about 0.55 V high and 0.25 V low. With the data and select pairs as wide
-as 128 and 160 fins, the stack still leaves its low level near 0.2 V, and keeping 0.3 V of swing
-at ss then needs 0.37 V at tt. The chosen sizes give 0.573 V and 0.198 V at tt, and 0.546 V and
-0.225 V (0.321 V of swing) at ss (unit testbenches cml_mux_tt and cml_mux_ss). The lane carries
-PRBS7 with those levels at tt, ss and ff. Whether every driver pair stays saturated at ss has
-not been checked yet.
+The mux was to sit at about 0.55 V high and 0.25 V low. With data and select pairs of 128 and 160
+fins the stack still left its low level near 0.2 V, and its tail ran in triode, so the stack's
+headroom and not vbn set its 1.3 mA and its swing followed supply and process (0.321 V at ss
+against a 0.3 V floor, unit testbenches cml_mux_tt and cml_mux_ss).
+
+1. A 3 mA mux with 192-fin data pairs swung 0.277 V at ss (data pair drop 0.14 V, tail node
+   0.118 V).
+2. With 384-fin data pairs it swung 0.321 V at ss, but the lane at ss then showed every stream
+   moving in its mux's selected half, and the tt select margins fell to 7.2 to 9.4 ps. The fourfold
+   gate load on ser8to2 was the likely cause (not isolated, since ser8to2 changed in the same
+   tree). With 144-fin data pairs the swing was 0.268 V at ss.
+3. The design taken runs 2 mA from a degenerated copy of the driver's unit tail into 175 Ω, with
+   192-fin data pairs and the high level 60 mV under vdd. Bench rout: tail 1.93, 1.74 and 2.01 mA
+   and smallest swing 0.338, 0.320 and 0.334 V at tt, ss and ff. The clock buffer runs 2.5 mA into
+   170 Ω (swing 0.401, 0.369 and 0.401 V); its tail still sags to about 2.07 mA at ss.
 
 DCC step size
 -------------
@@ -192,3 +213,27 @@ ideal clock and no wires.
 
 RVT cells still miss 2 GHz at the slow corner, and LVT leaves less than the 5% derate (25 ps). The
 flow rows stay pending with the flow.
+
+Output resistance over every code
+---------------------------------
+
+Bench rout covers every data state at the four extreme codes (0 and 0, pre 15, post 63, both),
+not all 1024 codes. Each attempt at the full sweep failed (tt, schematic):
+
+1. One dc sweep over every code, state and probe: each code change fell back to dynamic gmin
+   stepping, about 2 s a point, and with the channel model in place the operating point stopped
+   at ibias. Gray-code order, ramped code inputs, a larger gmin, rshunt and itl2 = 500 did not
+   help, and with every level a function of one swept index gmin stepping still started at 39 to
+   46 of the first 120 to 140 points.
+2. A quasi-static transient stepping the code and data bits in Gray order with three probe phases
+   of 400 ps: the resistance moved by up to 185 Ω within a phase. vbn settles through the bias
+   block's one-fin pass gate into every tail gate with a time constant of about 1.6 ns, so with
+   10 ns phases the resistance still moved by 3 Ω over the last 2.5 ns after a code change, and
+   that run (781 CPU s for four codes) scales to about 55 hours a corner. With 20 ns phases the
+   transient stopped with "timestep too small" at ibias where four pre bits change at once.
+3. The cost floor: one Newton iteration of this netlist costs about 5.4 ms at tt, so the 24,576
+   points of the full sweep need at least 265 s a corner even if every point converged directly.
+
+Because every switched unit is a scaled copy of one slice, the extreme codes set the extreme
+current split between the sides, but that is an argument and not a run. The gap stays open in
+signoff/pending.
