@@ -237,3 +237,28 @@ not all 1024 codes. Each attempt at the full sweep failed (tt, schematic):
 Because every switched unit is a scaled copy of one slice, the extreme codes set the extreme
 current split between the sides, but that is an argument and not a run. The gap stays open in
 signoff/pending.
+
+Select margin at ff
+-------------------
+
+The lane's select margins at ff were 11.3 to 12.2 ps against the 15 ps budget, all on the early
+side (codes 7 and 45, trim 32). At ss the h streams were held on the late side (23.4 ps), because
+the select's low half was about 3.5 ps short. Each stream's rising edge came about 8 ps before its
+falling edge, because the cml_mux data gate takes about twice the charge per volt above half
+supply as below it (2.3 and 4.7 fF per volt for 96 fins at tt). The old unit testbench's linear
+4 fF load hid this (0.8 ps).
+
+Output buffers were tried on a deck of ser8to2 with cml_clkbuf, three cml_mux and bias, ck8 with
+17 ps edges (schematic, 96-fin data pairs, the lane's margin rule):
+
+1. A buffer of 1/3 then 6/4 fins (nmos/pmos): the edges swapped order, the streams spread over
+   25.1 to 39.7 ps of their half at ss, and the margin was 15.1 ps at ff and 22.8 ps at ss.
+2. 2/2 then 8/8 fins: falling edges 4 ps earlier, rising edges unchanged, 12.6 ps at ff.
+3. Two 1-fin inverters ahead of 2/3 and 6/4: 22.7 ps at ff but 16.9 ps at ss, since the added
+   delay grew 1.8 times from ff to ss.
+4. A stacked 1-fin stage ahead of 3/3 and 10/8: 23.0 ps at ff, 15.7 ps at ss.
+
+The buffer taken has three inverting stages of 1/1, 3/3 and 10/8 fins, fed from the opposite
+chain. In the lane with the first muxes the margins became 17.0 to 17.9 ps at ff, 21.7 to 23.3 ps
+at tt and 23.8 to 30.5 ps at ss. With the rebuilt 192-fin muxes they are 19.4 to 20.8 ps at ff,
+25.1 to 27.0 ps at tt and 21.6 to 22.3 ps at ss, with no bit errors at any corner.

@@ -38,17 +38,42 @@ def kit_files(corner, standins):
 IDEAL = re.compile(r"^\s*[abefghisvw]", re.IGNORECASE)
 
 
+def statements(body):
+    """Lines of a subcircuit body with continuations joined and comments dropped."""
+    joined = []
+    for line in body.splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line.strip())
+    return joined
+
+
 def check_transistors(netlist, leaves):
-    """Every listed leaf is present and holds only transistors, resistors, capacitors and instances."""
-    bodies = dict(re.findall(r"^\.subckt\s+(\S+).*?\n(.*?)^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL))
+    """Every listed leaf is present and holds, through its own subcircuits too, only transistors,
+    resistors, capacitors and instances."""
+    bodies = {name.lower(): statements(body) for name, body in re.findall(
+        r"^\.subckt\s+(\S+).*?\n(.*?)^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)}
     for leaf in leaves:
-        if leaf not in bodies:
+        if leaf.lower() not in bodies:
             raise SpiceError(f"the netlist has no subcircuit {leaf}")
-        lines = [line for line in bodies[leaf].splitlines() if line.strip() and not line.lstrip().startswith("*")]
-        ideal = [line for line in lines if IDEAL.match(line) and not line.lstrip().startswith("+")]
-        if ideal:
-            raise SpiceError(f"{leaf} holds an ideal element: {ideal[0].strip()}")
-        if leaf != "pad" and not any(line.lstrip()[:1] in "Nn" for line in lines):
+        transistors, pending, seen = 0, [leaf.lower()], set()
+        while pending:
+            name = pending.pop()
+            if name in seen:
+                continue
+            seen.add(name)
+            if name not in bodies:
+                raise SpiceError(f"{leaf} instances {name}, which the netlist does not hold")
+            ideal = [line for line in bodies[name] if IDEAL.match(line)]
+            if ideal:
+                raise SpiceError(f"{leaf} holds an ideal element in {name}: {ideal[0]}")
+            transistors += sum(line[:1] in "Nn" for line in bodies[name])
+            pending += [[token for token in line.split()[1:] if "=" not in token][-1].lower()
+                        for line in bodies[name] if line[:1] in "Xx"]
+        if leaf != "pad" and not transistors:
             raise SpiceError(f"{leaf} holds no transistor")
 
 

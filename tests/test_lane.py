@@ -110,6 +110,30 @@ def test_an_ideal_or_empty_leaf_fails(body):
         spice.check_transistors(netlist, ["leaf"])
 
 
+@pytest.mark.parametrize("unit", [
+    "b1 out 0 v = v(in)",
+    "e1 out 0 in 0 10",
+    "r1 out in 1k",
+])
+def test_an_ideal_or_empty_unit_inside_a_leaf_fails(unit):
+    netlist = (f".subckt unit in out\n{unit}\n.ends unit\n"
+               ".subckt leaf in out\nx1 in mid unit\nx2 mid\n+ out unit\n.ends leaf\n")
+    with pytest.raises(spice.SpiceError):
+        spice.check_transistors(netlist, ["leaf"])
+
+
+def test_a_leaf_of_transistor_units_passes():
+    netlist = (".subckt unit in out vss\nNm1 out in vss vss nmos_lvt nfin=1\n.ends unit\n"
+               ".subckt leaf in out vss\nXa in mid vss unit\nXb mid\n+ out vss unit m=1\n.ends leaf\n")
+    spice.check_transistors(netlist, ["leaf"])
+
+
+def test_a_leaf_instancing_an_unknown_unit_fails():
+    netlist = ".subckt leaf in out\nNm1 out in 0 0 nmos_lvt nfin=1\nx1 in out missing\n.ends leaf\n"
+    with pytest.raises(spice.SpiceError, match="missing"):
+        spice.check_transistors(netlist, ["leaf"])
+
+
 def test_a_missing_leaf_fails():
     with pytest.raises(spice.SpiceError):
         spice.check_transistors(".subckt other a\nNm1 a a 0 0 nmos_lvt nfin=1\n.ends other\n", ["leaf"])
