@@ -12,8 +12,8 @@ Vdd_post vdd_post 0 {vdd}
 Vdriver vdd_driver 0 {vdd}
 
 * bench bias current with its source resistance
-Ibias vdd ibias 100u
-Rbias vdd ibias 200k
+Ibias 0 ibias 100u
+Rbias ibias 0 200k
 Ven en 0 {vdd}
 Xbias ibias en vbn vdd 0 bias
 

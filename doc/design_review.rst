@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by reading and hand calculation. Each finding below was
 shown with a failing case and fixed in the plan. The last column names the test or run that
-covers it, and what has been run so far. Rows R1 and R2 come from a second reading of the plan.
+covers it, and what has been run so far. Rows R1 and R2 come from a second reading of the plan,
+and rows L1 to L6 from a reading of the first transistor lane's netlists and runs.
 
 .. list-table::
    :header-rows: 1
@@ -21,10 +22,10 @@ covers it, and what has been run so far. Rows R1 and R2 come from a second readi
      - serious
      - ser8to2 gives each mux its own pair from a chain of half-period latches on alternate
        ck8 phases (pre, main, post).
-     - The lane prints each mux input's margin to its select window (select_margin_*). At tt
-       the smallest is 16.3 ps (post_l), at ss 23.4 ps, and at ff 11.3 ps, under the 15 ps
-       budget, which stays open as select_margin_ff in signoff/pending (lane runs listed in the
-       datasheet). The eye at ss is met with fixed codes; the trained codes are pending.
+     - The lane prints each mux input's margin to its select window (select_margin_*). Since
+       the serialiser's output buffers were rebuilt (L4) the smallest margin is 25.1 ps at tt,
+       21.6 ps at ss and 19.4 ps at ff against the 15 ps budget, and the eye at ss is met with
+       the codes that the logic trained (lane runs in the datasheet).
    * - DR2
      - The dividers had a reset that the sequencer released, but the sequencer runs on ck2,
        which stops while the dividers are held.
@@ -32,47 +33,58 @@ covers it, and what has been run so far. Rows R1 and R2 come from a second readi
      - The dividers have no reset and run from power-up. The logic synchronises the chip reset
        and sets the word boundary with its own counter.
      - The lane from both divider start states (make lane-states) at tt: 0 errors of 127 from
-       each, with the same eye (datasheet). The logic bench case is pending with the logic.
+       each, with the same eye (datasheet). Logic bench cases divider_state_00 to _11: ck2 from a
+       divider model clocked by ck8 and started in each of its states, reset applied with ck8
+       running, mission mode reached from every state (bench logic).
    * - DR3
      - The swapped DCC searches settle at m0 ∓ Vos/g. With 17 mV of comparator offset sigma and
        1.6 mV/ps of gain, one seed passes with probability 0.22.
      - serious
      - The StrongARM has an offset trim of ±70 mV in steps of 3 mV or less, nulled first with
        both inputs tied to one filtered pad. The DCC range is ±16 ps in 0.5 ps steps.
-     - ui_mismatch_samples (dcc_mc) and the logic bench cases at ±70 mV: pending. The trim's
-       range and step are measured in the unit testbench of strongarm.
+     - Logic bench cases offset_plus and offset_minus: with +70 and -70 mV added to the
+       comparator in the model, the offset null ends at ost 4 and 60 and the DCC trim at 24,
+       the same as without the offset (bench logic, model case of tt). ui_mismatch_samples
+       (dcc_mc) is pending. The trim's range and step are measured in the unit testbench of
+       strongarm.
    * - DR4
      - On 1010 every one is an even bit, so pulse-width distortion reads as even/odd mismatch
        and the swap negates both. The select skews of pre and post were never sensed.
      - serious
      - Four searches, on 1010 and 0101, straight and swapped, with the trim at their mean.
        Calibration repeats at the trained codes. UI mismatch is measured on PRBS7 crossings.
-     - ui_mismatch at every corner with ±5 ps input distortion, and a model case with planted
-       pulse-width distortion: pending.
+     - Logic bench case pulse_width: 4 ps of pulse-width distortion planted in the model, the
+       mean of the four searches still sets trim 24 (bench logic). ui_mismatch at every corner
+       with ±5 ps input distortion is pending.
    * - DR5
      - The far-end 100 Ω floats, so all 8 mA returns through the on-die resistors, the output
        low is 0.35 V at ss, and a pair over a tail at 0.3 V leaves saturation.
      - serious
      - Budget from 0.33 V at ss. Each pair over its own tail, selected by gating tail gates.
        Mux output common mode shifted down. 52 Ω terminations with a high-impedance stack.
-     - The driver's DC point with the far end attached, at every post code 0 to 63 with pre 0
-       and all 8 mA on one side (unit testbench ffe_driver_dc, tt): tail sum 7.8737 mA at every
-       code, output low 0.395 V, lowest tail VDS 0.178 V. At ss the bias falls 11.6% short
-       (bias_ss in signoff/pending). rout_low and rout_high are pending.
+     - Bench rout, far end attached, every data state at the four extreme codes: rout 51.12 to
+       52.00 Ω at tt, 50.41 to 54.59 Ω at ss, 49.01 to 49.40 Ω at ff, tail sum 7.76 to 7.89 mA
+       over the corners. Unit testbench ffe_driver_dc at tt, every post code: tail sum 8.103 mA,
+       lowest tail VDS 0.184 V. The other 1020 codes are not run (rout_every_code in
+       signoff/pending).
    * - DR6
      - coef_handler clamped each tap to its own limit only. At post 63 and pre 12 the
        low-frequency level is -0.1 mA.
      - serious
      - An increment that would make 3·pre + 2·post exceed 140 is refused with at maximum.
-     - Logic bench case with a far end that keeps asking for increments: pending. The lane's
-       fixed codes keep to the rule (tests/test_ffe.py).
+     - Logic bench case increments_at_limit: a far end that keeps asking for increments on both
+       taps stops at pre 15 and post 47 (3·pre + 2·post = 139) with at maximum answered on both
+       taps (bench logic). The planted fault fault_logic, a wrong weight in the running sum, is
+       caught by this case.
    * - DR7
      - The benches came to about 120 CPU minutes and the planted faults about 36 more, so CI
        would pass 30 minutes.
      - moderate
      - Tap current steps at the pad over about 10 UI, the channel applied in Python, and a
        CPU column for each bench.
-     - The lane prints cpu_s_per_bit. The CPU time of the other benches is pending with them.
+     - Every bench prints its CPU time (cpu_s), and the datasheet keeps them. The lane's
+       transient costs about 2 CPU s a bit since the driver and serialiser grew, over the plan's
+       one second (doc/failures.rst).
    * - DR8
      - With binary weights, one LSB of error at the upper carries makes a 0.97 dB step against
        the 1 dB limit.
@@ -99,4 +111,54 @@ covers it, and what has been run so far. Rows R1 and R2 come from a second readi
      - coef_handler applies requests only in the training step and the codes are frozen
        outside it. Training ends on an explicit done from the far end. The logic bench keeps
        requests active during recalibration.
-     - Logic bench case: pending with the logic.
+     - Logic bench case requests_in_recal: the far end's requests stay active through the
+       recalibration and no code moves outside training (bench logic).
+   * - L1
+     - At ss the bias replica drove the ibias pin to 0.888 V, above the 0.665 V supply, for a tail
+       sum of 7.08 mA, so the mirror had lost its compliance.
+     - serious
+     - Rvt driver pairs at about 4 µA a fin over lvt tails with 50 mV of resistor degeneration,
+       the mux high level 60 mV under vdd, and a bias replica of two units.
+     - Bench rout at every corner: tail sum 7.84 to 7.86 mA at tt, 7.76 to 7.85 mA at ss and
+       7.88 to 7.89 mA at ff, ibias pin 0.410, 0.440 and 0.387 V.
+   * - L2
+     - The conducting side's stack was about 0.4 kΩ, so rout was 46.2, 45.8 and 47.4 Ω at tt, ss
+       and ff, and restoring 8 mA at ss took rout to 41.0 Ω.
+     - serious
+     - The same stack as L1. The stack is about 2 kΩ at tt, 5 kΩ at ff and 0.5 kΩ at ss, under
+       the planned 1 kΩ at ss, where the rows still hold.
+     - Bench rout: 51.12 to 52.00 Ω at tt, 50.41 to 54.59 Ω at ss, 49.01 to 49.40 Ω at ff, every
+       data state at the four extreme codes (rout_every_code in signoff/pending).
+   * - L3
+     - The CML mux's tail ran in triode, so the stack's headroom set its current and its swing
+       followed supply and process (0.321 V at ss).
+     - moderate
+     - Mux and clock buffer tails are degenerated copies of the driver's unit tail, set by the
+       bias. Each mux runs 2 mA into 175 Ω.
+     - Bench rout: mux tail 1.89, 1.72 and 1.94 mA and smallest swing 0.331, 0.316 and 0.323 V at
+       tt, ss and ff; clock buffer swing 0.393, 0.365 and 0.389 V. The crossed corners are not
+       run yet.
+   * - L4
+     - The select margin was 11.3 ps at ff against the 15 ps budget. Rising stream edges came
+       about 8 ps before falling ones because the mux data gate's charge is nonlinear.
+     - moderate
+     - ser8to2's output buffers are three inverting stages of 1/1, 3/3 and 10/8 fins.
+     - Lane select margins: 25.1 to 27.0 ps at tt, 21.6 to 22.3 ps at ss and 19.4 to 20.8 ps at
+       ff, no bit errors (lane runs in the datasheet; four attempts in doc/failures.rst).
+   * - L5
+     - ser8to2 and ffe_driver were flat netlists from generators, which could not be reviewed
+       device by device.
+     - minor
+     - Both are written by hand, with latch, flop, mux and buffer subcircuits in ser8to2 and
+       post and pre unit slices and a code steering cell in ffe_driver, each instanced. The
+       generators are gone, and the lane's leaf check follows a leaf into its own subcircuits.
+     - Before the timing change the hand-written ser8to2 expanded to the same 484 devices and
+       236 wire capacitors as the generated one, and its unit testbenches and the tt lane at codes
+       7 and 45 gave the same figures (80.10 mVppd, 0.835 UI).
+   * - L6
+     - scikit-rf was pinned but unused, and the channel was held only against its own
+       generator.
+     - minor
+     - scikit-rf's distributed line of the same RLGC is the channel test's reference.
+     - tests/test_channel.py: the line gives 13.95 dB at 8 GHz, and the ngspice ladder stays
+       within 0.14 dB of it from 0.1 to 16 GHz.

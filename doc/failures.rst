@@ -51,10 +51,11 @@ resistance together. Each attempt below is from the schematic.
    6.5 to 17%.
 5. The design taken: 12-fin rvt pairs over 8-fin lvt tails with 1 kΩ of degeneration (50 mV), the
    mux high level 60 mV under vdd, and a bias replica of two units with its pair gate on a 3k/32k
-   divider. Bench rout gives 50.87 to 52.00 Ω at tt, 49.34 to 54.60 Ω at ss and 48.93 to 49.40 Ω
-   at ff, a tail sum of 7.99 to 8.17 mA and an ibias pin of 0.39 to 0.45 V over the corners.
+   divider. Bench rout, with the lane's bias source (100 µA and 200 kΩ to ground), gives 51.12
+   to 52.00 Ω at tt, 50.41 to 54.59 Ω at ss and 49.01 to 49.40 Ω at ff, a tail sum of 7.76 to
+   7.89 mA and an ibias pin of 0.39 to 0.44 V over the corners.
 
-The stack at ss is 0.51 kΩ, short of the planned 1 kΩ, and rout_high at ss (54.60 Ω) is the
+The stack at ss is about 0.5 kΩ, short of the planned 1 kΩ, and rout_high at ss (54.59 Ω) is the
 termination itself, so it has little margin under 55 Ω. A 12 mV shift moves a unit tail's current
 by about 8% at tt, against 2% before, which the de-emphasis step's mismatch run must show.
 
@@ -73,9 +74,9 @@ against a 0.3 V floor, unit testbenches cml_mux_tt and cml_mux_ss).
    gate load on ser8to2 was the likely cause (not isolated, since ser8to2 changed in the same
    tree). With 144-fin data pairs the swing was 0.268 V at ss.
 3. The design taken runs 2 mA from a degenerated copy of the driver's unit tail into 175 Ω, with
-   192-fin data pairs and the high level 60 mV under vdd. Bench rout: tail 1.93, 1.74 and 2.01 mA
-   and smallest swing 0.338, 0.320 and 0.334 V at tt, ss and ff. The clock buffer runs 2.5 mA into
-   170 Ω (swing 0.401, 0.369 and 0.401 V); its tail still sags to about 2.07 mA at ss.
+   192-fin data pairs and the high level 60 mV under vdd. Bench rout: tail 1.89, 1.72 and 1.94 mA
+   and smallest swing 0.331, 0.316 and 0.323 V at tt, ss and ff. The clock buffer runs 2.5 mA into
+   170 Ω (swing 0.393, 0.365 and 0.389 V); its tail sags to about 2.07 mA at ss.
 
 DCC step size
 -------------
@@ -237,6 +238,10 @@ not all 1024 codes. Each attempt at the full sweep failed (tt, schematic):
 Because every switched unit is a scaled copy of one slice, the extreme codes set the extreme
 current split between the sides, but that is an argument and not a run. The gap stays open in
 signoff/pending.
+
+Bench rout first drove the bias pin from a source referred to vdd (100 µA, and 200 kΩ to vdd),
+while the lane and the model refer it to ground, so its tail sums read about 3% higher than the
+lane's (8.11 against 7.84 mA at tt). It now uses the lane's source.
 
 Select margin at ff
 -------------------
