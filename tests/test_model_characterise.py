@@ -125,3 +125,18 @@ def test_a_garbled_case_file_fails(tmp_path):
     path.write_text(CASE.read_text().replace('"far_end_step"', '"far_end"'))
     with pytest.raises(ModelError):
         Parameters.load(path)
+
+
+def test_trim_rows_give_mismatch_in_ps():
+    rows = [[0, -9e-12, 58e-12, 67e-12], [1, 2.5e-12, 63.75e-12, 61.25e-12]]
+    assert characterise.checked_trims(rows) == pytest.approx({0: -9.0, 1: 2.5})
+
+
+@pytest.mark.parametrize("row", [
+    [54, -0.0, 0.0, 0.0],
+    [54, 0.0, 125e-12, 0.0],
+    [54, 1e-12, 62e-12],
+])
+def test_a_trim_without_a_whole_period_fails(row):
+    with pytest.raises(characterise.SpiceError, match="trim 54"):
+        characterise.checked_trims([[0, 0.0, 62.5e-12, 62.5e-12], row])

@@ -260,15 +260,30 @@ def duty_measure(node, count, start, level, tag):
 
 def period_measure(node, start, level, tag):
     """ngspice lines that set mismatch_TAG to the high time minus the low time of the first whole period
-    of node that begins at a crossing of either direction after start."""
+    of node that begins at a crossing of either direction after start, and half_one_TAG and
+    half_two_TAG to its two halves. Each crossing is counted from start, since a search that starts
+    at a crossing it has just found can find that crossing again."""
     return "\n".join([
         f"meas tran first_{tag} when {node}={level} cross=1 td={start:g}",
-        f"meas tran second_{tag} when {node}={level} cross=1 td=first_{tag}",
-        f"meas tran third_{tag} when {node}={level} cross=1 td=second_{tag}",
+        f"meas tran second_{tag} when {node}={level} cross=2 td={start:g}",
+        f"meas tran third_{tag} when {node}={level} cross=3 td={start:g}",
         f"let halfway_{tag} = (first_{tag} + second_{tag})/2",
         f"meas tran middle_{tag} find {node} at=$&halfway_{tag}",
         f"let polarity_{tag} = 2*(middle_{tag} gt {level}) - 1",
-        f"let mismatch_{tag} = polarity_{tag}*((second_{tag} - first_{tag}) - (third_{tag} - second_{tag}))"])
+        f"let half_one_{tag} = second_{tag} - first_{tag}",
+        f"let half_two_{tag} = third_{tag} - second_{tag}",
+        f"let mismatch_{tag} = polarity_{tag}*(half_one_{tag} - half_two_{tag})"])
+
+
+def checked_trims(results, period=125e-12):
+    """Mismatch in ps by trim from 'code mismatch half half' rows; a half period outside 30 to 70% of the
+    clock period is a failed measurement, never a figure."""
+    trims = {}
+    for code, mismatch, *halves in results:
+        if len(halves) != 2 or not all(0.3 * period < half < 0.7 * period for half in halves):
+            raise SpiceError(f"the dcc sweep measured no whole period at trim {code:g}")
+        trims[int(code)] = mismatch * 1e12
+    return trims
 
 
 def dcc_deck(header, netlist, vdd, codes):
@@ -290,7 +305,7 @@ def dcc_deck(header, netlist, vdd, codes):
     loop = []
     for index, code in enumerate(codes):
         loop += [period_measure("v(ck8)", first + index * window + SETTLE, "$half", f"trim{code}"),
-                 f"echo result_trim {code} $&mismatch_trim{code}"]
+                 f"echo result_trim {code} $&mismatch_trim{code} $&half_one_trim{code} $&half_two_trim{code}"]
     stop = first + len(codes) * window + 50e-12
     return f"""dcc trim table
 {header}
@@ -567,8 +582,7 @@ def characterise(header: str, netlist: str, folder: pathlib.Path, vdd: float, co
     # dcc table and the extra mismatch from ck8 to the pads
     trims = {}
     for name in ("dcc_low", "dcc_high"):
-        for code, value in echoed(folder, name).get("trim", []):
-            trims[int(code)] = value * 1e12
+        trims |= checked_trims(echoed(folder, name).get("trim", []))
     if sorted(trims) != list(range(TRIMS)):
         raise SpiceError("the dcc sweep did not measure every trim")
     clock, pad = echoed(folder, "pad_mismatch")["pad"][0]
