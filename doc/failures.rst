@@ -163,6 +163,16 @@ trim now holds 3.25 periods and is measured from 200 ps after its change. The op
 floating plates still remember earlier trims at ss, which moves the table by up to about 1 ps at
 the large carries.
 
+A trim read as zero
+-------------------
+
+The DCC sweep at tt read exactly 0 ps at trim 54, between 17.03 and 18.04 ps, and the logic
+bench's case file carried that value. Each crossing of a period was searched from the one found
+before it, and when that crossing fell on a time point the search found it again, so both halves
+had zero length. Every crossing is now counted from the start of its window, and a trim whose
+halves are not both 30 to 70% of the clock period fails the characterisation. Trim 54 now reads
+17.66 ps. The trims that the logic found (21 to 25) were far from it.
+
 Comparator search range at ss
 -----------------------------
 
