@@ -1,15 +1,20 @@
 Datasheet
 =========
 
-lieedgetx transmits 16 Gb/s NRZ from eight bits at 2 GHz. ser8to2 serialises d[7:0] to six
-half-rate streams, one pair for each of three CML 2:1 muxes (pre, main, post), and the muxes
-drive a 3-tap current-mode FFE driver of 8 mA with 52 Ω to the supply on each side. The 8 GHz
-clock passes a switched-capacitor DCC, whose output clocks two TSPC dividers (4 and 2 GHz), the
-serialiser's retiming and the CMOS-to-CML clock buffer. duty_det and strongarm sense the duty
-at the pad for the DCC loop of the logic, and in this release they load the pad but are idle.
+lieedgetx transmits 16 Gb/s NRZ from eight bits at 2 GHz. The logic, tx_core, serialises a
+32-bit word at 500 MHz to d[7:0] at 2 GHz. ser8to2 serialises d[7:0] to six half-rate streams,
+one pair for each of three CML 2:1 muxes (pre, main, post), and the muxes drive a 3-tap
+current-mode FFE driver of 8 mA with 52 Ω to the supply on each side. The 8 GHz clock passes a
+switched-capacitor DCC, whose output clocks two TSPC dividers (4 and 2 GHz), the serialiser's
+retiming and the CMOS-to-CML clock buffer. duty_det and strongarm sense the duty at the pad for
+the DCC loop of the logic.
 
-Every figure here is from the schematic in ngspice 45 on the ASAP7 models, with 0.15 fF on
-every local net. Nothing is drawn. A figure names the run that made it.
+At bring-up the logic nulls the comparator's offset, calibrates the DCC, trains the FFE on the
+far end's requests and calibrates the DCC again at the trained codes. In this release the logic
+runs that sequence on the hybrid link model at each corner, and the transistor lane then carries
+the logic's own PRBS7 with the codes and trim that it found. Every transistor figure here is from
+the schematic in ngspice 45 on the ASAP7 models, with 0.15 fF on every local net, and every model
+figure says so. Nothing is drawn. A figure names the run that made it.
 
 Ports of tx_analog
 ------------------
@@ -48,22 +53,422 @@ Ports of tx_analog
      - out
      - 2 GHz word clock to the logic
 
+Logic
+-----
+
+tx_core is the transmitter's synthesised logic. It runs on ck2 (2 GHz) alone and takes a word every fourth cycle from its own word counter, so the dividers that make ck2 need no reset. It serialises a 32-bit word to d[7:0], generates PRBS7 and PRBS31, holds the registers, steps the bring-up sequence, runs the DCC loop and applies the far end's coefficient requests. Each module is in its own file: ser32to8, prbs, regs, seq, dcc_ctrl, coef_handler and reset_sync.
+
+The chip reset rst_n is asserted asynchronously and released through a two-flop synchroniser, so every flop and every output takes its reset value at once and leaves it on the second ck2 edge after rst_n rises. The comparator decision and the far end's inputs are registered once on entry.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ck2
+     - in
+     - 1
+     - 2 GHz clock from the dividers
+   * - rst_n
+     - in
+     - 1
+     - chip reset, low active, asynchronous
+   * - word
+     - in
+     - 32
+     - core word, bit 0 sent first, sampled two ck2 cycles after word_clk rises
+   * - word_clk
+     - out
+     - 1
+     - word clock forwarded to the core, 500 MHz, high for two ck2 cycles
+   * - d
+     - out
+     - 8
+     - byte to ser8to2, d[0] sent first (an even bit)
+   * - bias_en
+     - out
+     - 1
+     - bias enable, high from the bias step on
+   * - trim
+     - out
+     - 6
+     - DCC trim, 32 is no correction
+   * - ost
+     - out
+     - 6
+     - comparator offset trim, 32 is the middle
+   * - swap
+     - out
+     - 1
+     - duty detector exchanges its inputs
+   * - tie
+     - out
+     - 1
+     - both comparator inputs on one filtered pad (the analog port "short")
+   * - strobe
+     - out
+     - 1
+     - comparator clock, the comparator decides on its rising edge
+   * - decision
+     - in
+     - 1
+     - comparator's latched decision
+   * - pre
+     - out
+     - 4
+     - pre-cursor code
+   * - post
+     - out
+     - 6
+     - post-cursor code
+   * - request_valid
+     - in
+     - 1
+     - the far end sends a request this cycle
+   * - pre_request
+     - in
+     - 2
+     - 01 increment, 10 decrement, 00 or 11 hold
+   * - post_request
+     - in
+     - 2
+     - as pre_request
+   * - done
+     - in
+     - 1
+     - the far end declares training done
+   * - pre_updated, post_updated
+     - out
+     - 1 each
+     - the last request moved the code
+   * - pre_at_minimum, post_at_minimum
+     - out
+     - 1 each
+     - the last request asked for a decrement at code 0
+   * - pre_at_maximum, post_at_maximum
+     - out
+     - 1 each
+     - the last request asked for an increment that the limits refuse
+   * - register_address
+     - in
+     - 4
+     - register port address
+   * - register_write
+     - in
+     - 1
+     - writes register_write_data at the next ck2 edge
+   * - register_write_data
+     - in
+     - 8
+     - write data
+   * - register_read_data
+     - out
+     - 8
+     - data of register_address, one cycle later
+   * - state
+     - out
+     - 4
+     - sequencer state, bit 3 set in a failure state
+
+Data path
+~~~~~~~~~
+
+The word counter marks the last cycle of every word. At that edge ser32to8 loads the selected word, drives its low byte on d and shifts the other three out in the next three cycles. prbs advances both generators by 32 bits on every word, from all-ones seeds, so the first bits after reset are those of the Fibonacci registers of x^7 + x^6 + 1 and x^31 + x^28 + 1 started with all ones. The generated word is registered a word ahead of the serialiser, and the pattern selection is registered too, so a change of pattern reaches d within four words. During the DCC steps d carries 1010 (d = 8'h55) or 0101 (d = 8'hAA) as dcc_ctrl asks. At all other times the pattern register selects the core word, PRBS7, PRBS31 or 1010.
+
+Sequence
+~~~~~~~~
+
+Writing 1 to control starts the sequence, which runs once after every reset. Each step that waits on the analog side or the far end has a time-out, counted in units of 4096 ck2 cycles from its entry, that ends in its own failure state at most four cycles after the count is reached. A failure state is left only by reset. A time-out register of 0 fails its step at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Code
+     - Outputs and action
+     - Ends
+   * - idle
+     - 0
+     - codes 0, trim and ost 32, bias off
+     - start
+   * - bias
+     - 1
+     - bias_en high
+     - after 512 cycles
+   * - offset
+     - 2
+     - comparator offset null with tie high
+     - complete, or offset_fail
+   * - dcc
+     - 3
+     - DCC calibration at pre 0 and post 0
+     - complete, or dcc_fail
+   * - training
+     - 4
+     - far-end requests applied
+     - a rising done, or training_fail
+   * - recal
+     - 5
+     - DCC calibration at the trained codes
+     - complete, or recal_fail
+   * - mission
+     - 6
+     - codes and trims held
+     - reset
+   * - offset_fail
+     - 10
+     - 
+     - reset
+   * - dcc_fail
+     - 11
+     - 
+     - reset
+   * - training_fail
+     - 12
+     - 
+     - reset
+   * - recal_fail
+     - 13
+     - 
+     - reset
+
+Training ends only on a done that rises inside the training step. A done left asserted from an earlier training does not end it, so the far end must be told to restart its training when state enters training.
+
+DCC loop
+~~~~~~~~
+
+Every decision is taken the same way. After the controls change, dcc_ctrl waits 4·settle + 16 cycles, raises strobe for two cycles and reads the decision three cycles after strobe falls. The sixteen extra cycles cover the pattern's path to d. The settle register must cover ten time constants of the detector's slower pole (detector_settle_cycles in the model's parameters).
+
+The offset null reads the comparator with its inputs tied at ost 0 and at ost 63. Equal decisions mean that the offset is beyond the trim, and the step fails. Otherwise the search starts at ost 32 and steps towards the code whose end decision differs from its own, and it stops at the first turn.
+
+The DCC calibration reads the decision on 1010 at trim 0 and at trim 63 in the same way, which gives the sign of the loop, and fails on equal decisions. Four bang-bang searches follow, on 1010 straight, 1010 swapped, 0101 straight and 0101 swapped. The first starts at trim 32, and each of the others starts where the previous one ended. A search ends at its fourth turn of the decision, and the trims at which the decision turned are summed over all four searches. The trim is set to (sum + 8) / 16, the rounded mean of the four dither centres. A search that steps onto trim 0 or 63 fails the calibration. Pulse-width distortion reads with opposite signs on 1010 and 0101, and the comparator's remaining offset with opposite signs straight and swapped, so both cancel in the mean.
+
+Coefficient handler
+~~~~~~~~~~~~~~~~~~~
+
+In the training step a valid request is decided at the next edge and applied, with its answers, at the edge after. A request that arrives in the cycle after a taken one is ignored and not answered, so the far end must space its requests at least two cycles apart. An increment is refused when the code is at its limit register or when the new codes would give 3·pre + 2·post > 140 (pre plus post above 3.5 mA). The pre request is decided first and post is checked against the new pre. A decrement is refused at code 0. The answers hold until the next request is applied. Outside training the requests are ignored and the codes do not move, and a request taken in the last cycle of training is dropped.
+
+Registers
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Bits
+   * - 0
+     - control
+     - read/write
+     - 0
+     - [0] start
+   * - 1
+     - pattern
+     - read/write
+     - 1
+     - [1:0] 0 core word, 1 PRBS7, 2 PRBS31, 3 1010
+   * - 2
+     - settle
+     - read/write
+     - 64
+     - [7:0] decision wait in units of 4 cycles
+   * - 3
+     - pre_limit
+     - read/write
+     - 15
+     - [3:0] highest pre code
+   * - 4
+     - post_limit
+     - read/write
+     - 63
+     - [5:0] highest post code
+   * - 5
+     - calibration_timeout
+     - read/write
+     - 32
+     - [7:0] offset, dcc and recal time-out, units of 4096 cycles
+   * - 6
+     - training_timeout
+     - read/write
+     - 255
+     - [7:0] training time-out, units of 4096 cycles
+   * - 7
+     - pre
+     - read
+     - 0
+     - [3:0]
+   * - 8
+     - post
+     - read
+     - 0
+     - [5:0]
+   * - 9
+     - trim
+     - read
+     - 32
+     - [5:0]
+   * - 10
+     - ost
+     - read
+     - 32
+     - [5:0]
+   * - 11
+     - state
+     - read
+     - 0
+     - [3:0] as the state port
+   * - 12
+     - failure
+     - read
+     - 0
+     - [0] the step timed out, [1] a search reached the end of its trim
+   * - 13
+     - tap_status
+     - read
+     - 0
+     - [0] pre updated, [1] pre at minimum, [2] pre at maximum, [3] post updated, [4] post at minimum, [5] post at maximum
+
+Addresses 14 and 15 read 0. Writes to read-only registers are ignored.
+
+Model
+-----
+
+The link model (lieedgetx/model) follows the hybrid method of "Comparison of Two Statistical
+Methods for High Speed Serial Link Simulation" (DesignCon 2013), sections 4.1 and 4.2. At each
+corner it characterises the leaves from the schematic through the corner's own header: each
+tap's rising and falling current steps at the pad (mux input through the driver into the pads
+held at their dc level) over about 10 UI, the current of each code bit, the DCC trim table for
+the bench clock (high 65 ps, low 60 ps), the extra mismatch from ck8 to the pad, the duty
+detector's gain and poles, the comparator's trip point against its offset code, and the driver's
+noise from a .noise run. The channel's transimpedance from pad current to far-end voltage comes
+from the channel model's .ac with the terminations, pads and far end in place, with 200 UI of
+response after the main cursor.
+
+Bit by bit, the five bits around the main bit are summed from the taps' separate rising and
+falling steps placed at their even or odd edge times, so duty-cycle distortion and pulse-width
+jitter appear, and the other cursors are folded in as pulse-response statistics. Its eye and
+error rates are estimates that assume 0.3 ps rms random jitter on every edge and Gaussian noise
+of the figure below at the far end. A far-end receiver samples at the pulse peak and sends
+sign-sign LMS increments and decrements for pre and post, and a done when its requests settle.
+For the agreement rows the model forms the deterministic far-end wave of the very bits and codes
+that the transistor lane carried, with no jitter or noise, and the lane's own eye measurement is
+applied to both.
+
+.. list-table:: Characterisation (schematic, python -m lieedgetx.lane --bench model)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - main tap at pre 0 and post 0 (mA)
+     - 7.861
+     - 7.790
+     - 7.885
+   * - pre tap at pre 15, post tap at post 63 (mA)
+     - 1.105, 3.096
+     - 1.099, 3.079
+     - 1.109, 3.105
+   * - DCC UI mismatch at ck8, trims 0, 32 and 63 (ps)
+     - -9.2, 7.0, 22.5
+     - -32.7, 9.4, 36.1
+     - -3.4, 5.4, 15.6
+   * - extra mismatch from ck8 to the pad (ps)
+     - -2.71
+     - -2.06
+     - -2.37
+   * - detector poles (ns)
+     - 7.06, 2.72
+     - 8.37, 3.27
+     - 5.93, 2.26
+   * - comparator trip at ost 0 and 63 (mV)
+     - -82.8, 79.7
+     - -102.2, 98.4
+     - -67.2, 64.1
+   * - driver noise at the far end, 10 MHz to 16 GHz (µV rms)
+     - 249
+     - 205
+     - 264
+
+Training and trained codes
+--------------------------
+
+The lane and model benches run tx_core's bring-up under cocotb on Icarus with the model of their
+corner, from reset to mission mode. The codes and trim below are those that the logic held in
+mission mode. The training trace at tt is doc/training_tt.png (codes against coefficient
+update). The logic starts the far end's training afresh on entering the training step and ends
+it on the far end's done.
+
+.. list-table:: Codes and trim found by the logic on the model
+   :header-rows: 1
+
+   * - Corner
+     - pre
+     - post
+     - DCC trim
+   * - tt
+     - 8
+     - 43
+     - 23
+   * - ss
+     - 9
+     - 44
+     - 25
+   * - ff
+     - 8
+     - 44
+     - 21
+
+The peak-distortion optimum of the channel's pulse response with an ideal driver is pre 7 and post
+45 (python -m lieedgetx.ffe), which the bring-up below still uses.
+
+.. list-table:: Model estimates at the trained codes (model, python -m lieedgetx.lane --bench model)
+   :header-rows: 1
+
+   * - Corner
+     - Eye height at 1e-12 (mVppd)
+     - Eye width at 1e-12 (UI)
+     - BER at eye centre
+   * - tt
+     - 72.22
+     - 0.730
+     - below 1e-40
+   * - ss
+     - 68.70
+     - 0.697
+     - below 1e-40
+   * - ff
+     - 71.98
+     - 0.735
+     - below 1e-40
+
+The estimate's floor is 1e-40, so a centre below it is printed as -40. The bathtub at ss is
+doc/bathtub_ss.png.
+
 Lane
 ----
 
-The lane bench (lieedgetx/lane.py) builds tx_analog from its leaves, feeds d[7:0] from a PRBS7
-(x^7 + x^6 + 1) through bench inverters, the clock from a 50 Ω source with 10 ps edges, high
-65 ps and low 60 ps, and the bias from 100 µA in parallel with 200 kΩ. The pads drive the 30 cm
-channel into 150 fF on each side and a floating 100 Ω. The FFE codes are fixed at pre 7 and post
-45, the best peak-distortion eye of the channel's pulse response with pads and terminations
-(python -m lieedgetx.ffe), because the logic that trains them is not built yet. Two PRBS7 periods
-run after two settling words, and the last 127 bits are compared at the centre of the far-end
-eye. Energy per bit counts the supply and the bias source over 127 UI.
+The lane bench (lieedgetx/lane.py) builds tx_analog from its leaves and feeds d[7:0] with the
+bytes that tx_core sent in mission mode with PRBS7 selected, through bench inverters, after
+training on the model of the same corner. The clock comes from a 50 Ω source with 10 ps edges,
+high 65 ps and low 60 ps, and the bias from 100 µA in parallel with 200 kΩ. The pads drive the
+30 cm channel into 150 fF on each side and a floating 100 Ω. Two PRBS7 periods run after two
+settling words, and the last 127 bits are compared at the centre of the far-end eye. Energy per
+bit counts the supply and the bias source over 127 UI. The lane refuses a leaf, or a subcircuit
+of a leaf, that holds an ideal element, and a header that is not the corner's.
 
-.. list-table:: Lane, schematic
+.. list-table:: Lane with the trained codes, schematic
    :header-rows: 1
 
    * - Run
+     - Codes (pre, post, trim)
      - Bit errors
      - Bits checked
      - Bits simulated
@@ -71,89 +476,218 @@ eye. Energy per bit counts the supply and the bias source over 127 UI.
      - Eye width (UI)
      - Energy (pJ/bit)
      - CPU s a bit
-   * - CI signoff run, tt
+   * - python -m lieedgetx.lane --corner tt
+     - 8, 43, 23
      - 0
      - 127
      - 339
-     - 80.10
-     - 0.835
-     - 0.588
-     - 1.30
-   * - CI signoff run, ss
+     - 78.08
+     - 0.860
+     - 0.711
+     - 2.498
+   * - python -m lieedgetx.lane --corner ss
+     - 9, 44, 25
      - 0
      - 127
      - 339
-     - 65.04
-     - 0.795
-     - 0.488
-     - 1.19
-   * - CI signoff run, ff
+     - 77.65
+     - 0.850
+     - 0.631
+     - 2.231
+   * - python -m lieedgetx.lane --corner ff
+     - 8, 44, 21
      - 0
      - 127
      - 338
-     - 81.16
-     - 0.840
-     - 0.658
-     - 1.52
-   * - make lane, tt, dividers from state 0
-     - 0
-     - 127
-     - 339
-     - 80.10
-     - 0.835
-     - 0.588
-     - 1.30
-   * - lane at tt, dividers from state 1
-     - 0
-     - 127
-     - 337
-     - 80.10
-     - 0.835
-     - 0.588
-     - 1.31
+     - 80.09
+     - 0.860
+     - 0.767
+     - 2.959
 
-The CI runs are signoff's own runs of the lane in a clean clone, three corners at once, while
-two more lanes ran on the same machine. The lane steps at 2 ps at most
-(doc/failures.rst gives the comparison with 1 ps). The far-end eye of make lane at tt is
-doc/eye_tt.png. The eye height and width at ss meet their rows with the fixed codes, not yet
-with codes trained by the logic. A transient of 339 UI proves no low error rate, since
-ngspice's devices are silent in transient. At ff the select margins are under the 15 ps budget
-(select_margin_ff in signoff/pending).
+The three runs ran at once with the three model benches, the logic bench and other work on the
+same machine, which raises the CPU time a bit. The far-end eye at tt is doc/eye_tt.png. A
+transient of 339 UI proves no low error rate, since ngspice's devices are silent in transient.
 
-Margin of each mux input to its select window (DR1), from the lane's select_margin figures, in
-ps (the budget is 15 ps):
+Margin of each mux input to its select window (DR1), from the same runs, in ps (the budget is
+15 ps):
 
 .. list-table:: Select margins, schematic
    :header-rows: 1
 
-   * - Run
+   * - Corner
      - pre_h
      - pre_l
      - main_h
      - main_l
      - post_h
      - post_l
-   * - CI signoff run, tt
-     - 17.3
-     - 16.8
-     - 17.5
-     - 17.0
-     - 16.8
-     - 16.3
-   * - CI signoff run, ss
-     - 23.5
+   * - tt
+     - 25.6
      - 25.1
-     - 23.4
-     - 24.9
-     - 24.2
-     - 24.1
-   * - CI signoff run, ff
-     - 11.9
-     - 11.6
-     - 12.2
-     - 12.0
-     - 11.5
-     - 11.3
+     - 27.0
+     - 26.5
+     - 25.8
+     - 25.3
+   * - ss
+     - 21.8
+     - 21.6
+     - 21.9
+     - 21.7
+     - 22.3
+     - 22.0
+   * - ff
+     - 19.9
+     - 19.4
+     - 20.8
+     - 20.4
+     - 20.2
+     - 19.7
+
+The model's deterministic eye of the same bits and codes, against the transistors' (the
+specification's limit is 20%):
+
+.. list-table:: Model against transistors, same bits and codes
+   :header-rows: 1
+
+   * - Corner
+     - Lane height (mVppd)
+     - Model height (mVppd)
+     - Error (%)
+     - Lane width (UI)
+     - Model width (UI)
+     - Error (%)
+   * - tt
+     - 78.08
+     - 80.20
+     - 2.7
+     - 0.860
+     - 0.865
+     - 0.6
+   * - ss
+     - 77.65
+     - 77.73
+     - 0.1
+     - 0.850
+     - 0.855
+     - 0.6
+   * - ff
+     - 80.09
+     - 80.97
+     - 1.1
+     - 0.860
+     - 0.865
+     - 0.6
+
+Driver and CML stages
+---------------------
+
+Bench rout (benches/rout.sp) holds the bias block, the clock buffer, the three muxes and the
+driver, with the clock held so that every mux passes its h input, the lane's bias source and the
+channel's dc path of 1.2 Ω a side into the floating 100 Ω far end. It solves each side's
+single-ended output resistance from probe currents into txp and txn in every data state at the
+four extreme codes (0 and 0, pre 15, post 63, both). The other codes are not run
+(rout_every_code in signoff/pending).
+
+.. list-table:: Bench rout, schematic (signoff sim signoff/lane.toml rout, and the deck run alone at each corner)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - output resistance, lowest and highest (Ω)
+     - 51.12, 52.00
+     - 50.41, 54.59
+     - 49.01, 49.40
+   * - driver tail sum, lowest and highest (mA)
+     - 7.843, 7.863
+     - 7.762, 7.848
+     - 7.876, 7.885
+   * - ibias pin (V)
+     - 0.410
+     - 0.440
+     - 0.387
+   * - each mux's tail (mA)
+     - 1.89
+     - 1.72
+     - 1.94
+   * - smallest mux swing, single-ended (V)
+     - 0.331
+     - 0.316
+     - 0.323
+   * - clock buffer swing, single-ended (V)
+     - 0.393
+     - 0.365
+     - 0.389
+
+Logic bench
+-----------
+
+tb/ holds tx_core's cocotb bench on Icarus (python -m tb.logic, bench logic). On every rising
+edge of ck2 it passes tx_core's outputs to the model of tt (tests/cases/model_tt.json, written by
+python -m lieedgetx.model.characterise --corner tt) and drives the model's decision and far-end
+requests back. Each case has its own pass criterion.
+
+.. list-table:: Logic bench cases (model of tt)
+   :header-rows: 1
+
+   * - Case
+     - What it shows
+   * - bring_up
+     - mission mode at pre 8, post 44 and trim 24, with the trim next to the model's best
+   * - divider_state_00 to _11
+     - ck2 from a divider model clocked by ck8 and started in each state, reset applied with ck8
+       running, mission mode from every state (DR2)
+   * - offset_plus, offset_minus
+     - 70 mV of comparator offset either way, nulled at ost 4 and 60, trim 24 both times (DR3)
+   * - pulse_width
+     - 4 ps of pulse-width distortion planted in the model, trim 24 (DR4)
+   * - increments_at_limit
+     - a far end that keeps asking for increments stops at pre 15 and post 47 with at maximum on
+       both taps (DR6)
+   * - requests_in_recal
+     - requests kept active through the recalibration move no code (R2)
+   * - calibration_failure
+     - 40 ps of extra mismatch, beyond the DCC's range, ends in dcc_fail within its time-out
+   * - training_timeout
+     - a far end that never sends done ends in training_fail by its time-out
+   * - patterns
+     - PRBS31 and PRBS7 words against a reference sequence, and the core word in order
+   * - registers
+     - reset values, writes and read-only registers
+
+The reset test counts the output bits that are X or Z after reset. The bench gave failures 0,
+reset_unknowns 0 and cases 14 in 91 CPU s.
+
+CPU time
+--------
+
+.. list-table:: CPU seconds of each bench at one corner, schematic and model
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - lane (characterisation, training, transistor lane, comparison)
+     - 1081
+     - 950
+     - 1242
+   * - model (characterisation, training, statistical eye)
+     - 225
+     - 192
+     - 230
+   * - logic (no corner, listed under tt)
+     - 91
+     - not run
+     - not run
+   * - rout
+     - about 75
+     - about 75
+     - about 75
+
+These runs shared the machine with up to nine others, as the benches do under signoff. The
+characterisation alone takes 180 to 210 CPU s of each lane and model run.
 
 Bring-up
 --------
@@ -224,7 +758,9 @@ lane that signoff runs never uses them.
      - 1.536
 
 The first run of the step with the dividers failed, 30 bits wrong, on a timing fault of the
-stand-in serialiser (doc/failures.rst). The table gives the run after its fix.
+stand-in serialiser (doc/failures.rst). The table gives the run after its fix. The bring-up ran
+on the first transistor blocks, before the driver, the CML stages and the serialiser were rebuilt,
+and has not been repeated since.
 
 Blocks
 ------
@@ -251,31 +787,34 @@ stimulus, at tt unless a column says otherwise.
        and ss; 59 µA (first) and 35 µA (second)
      - tspc_div2, tspc_div2_ss
    * - ser8to2
-     - 484
-     - every stream right in its selected half at tt and ss with divider delays of 10 to 30 ps;
-       ck8 to stream 27 to 29 ps at tt, 37 to 39 ps at ss; latency from the capturing ck2 edge to
-       d0 at main_h 655 to 695 ps at tt; 149 µA
+     - 508
+     - streams loaded by the three muxes and the select path: ck8 to stream 32.5 to 35.0 ps at tt
+       and 41.8 to 46.5 ps at ss, select margin 26.3 to 26.8 ps at tt and 22.1 to 22.7 ps at ss
+       over five divider-delay cases; 212 µA at tt with the mux gates
      - ser8to2_tt, ser8to2_ss
    * - cml_clkbuf
      - 3
-     - clkp and clkn 0.70 V high, 0.20 V low at tt (0.44 V of swing at ss); 1.31 mA
+     - 2.5 mA from a degenerated copy of the driver's unit tail into 170 Ω; swing 0.427 V at tt and
+       0.390 V at ss into the three select pairs; ck8 to the clkp and clkn crossing 5.4 ps
      - cml_mux_tt, cml_mux_ss
    * - cml_mux
      - 7
-     - 0.573 V high and 0.198 V low at tt, 0.546 and 0.225 V at ss; rise 19.7 ps and fall
-       8.9 ps (20 to 80%) into 30 fF; ck8 to output 12.7 ps; 1.32 mA
+     - 2 mA into 175 Ω with 192-fin data pairs, high level 60 mV under vdd; main mux swing 0.330 V
+       at tt and 0.307 V at ss into the driver; select to output 9.6 ps at tt; the three muxes and
+       the clock buffer draw 8.17 mA at tt
      - cml_mux_tt, cml_mux_ss
    * - ffe_driver
-     - 279
-     - tail sum 7.874 mA at every post code with the bias block; output low 0.395 V, high
-       0.595 V, lowest tail VDS 0.178 V with the far end attached; 51.98 Ω and 46.16 Ω
-       single-ended (high and low side, one data state); 11.2 and 27.5 fF on txp and txn;
-       de-emphasis 13.41 dB at post 63
+     - 551
+     - 63 post units of 50 µA and 15 pre units of 75 µA, each a main pair and a tap pair of rvt
+       over degenerated lvt tails, and a fixed main part of 3.725 mA; tail sum 8.103 mA at every
+       post code with the bias from vdd; output 50.87 and 52.00 Ω single-ended (one data state);
+       lowest tail VDS 0.184 V; de-emphasis 13.44 dB at post 63; 72 and 33 fF on the conducting
+       and the other side at 8 GHz
      - ffe_driver_dc
    * - bias
-     - 8
-     - driver tail sum 7.874 mA at tt, 7.075 mA at ss, 7.825 mA at ff (budget 8 mA ±5%, missed
-       at ss); vbn 0.648 V at tt
+     - 7
+     - replica of two driver units; tail sum 8.103, 8.245 and 8.059 mA at tt, ss and ff with the
+       bias current fed from vdd, ibias pin 0.415, 0.448 and 0.391 V
      - bias_corners_tt, _ss, _ff
    * - duty_det
      - 16
@@ -294,8 +833,9 @@ stimulus, at tt unless a column says otherwise.
      - 150 fF times cfac on each side
      - none
 
-The driver's and the serialiser's netlists are written by scripts/ffe_driver.py and
-scripts/ser8to2.py, so that each unit device and latch is its own instance.
+The driver and the serialiser are written with their unit slice, latch, flop, mux and buffer as
+subcircuits in the same file, each unit its own instance. The unit testbenches of ser8to2, cml_mux
+and bias now include the neighbouring blocks, so a change in those moves their figures.
 
 Open items
 ----------
