@@ -15,48 +15,64 @@ switched-capacitor DCC.
                  +---- logic <---- decision <---- strongarm <---- duty_det <----------------------+
 ```
 
-This is a pre-layout design: every figure below is from the schematic, simulated in ngspice with
-the device capacitances of the kit's models and an estimated wire load of 0.15 fF on every local
-net. The logic, the link model, the AMI model and most benches of the specification are not built
-yet, and signoff/pending lists them.
+This is a pre-layout design. The logic, tx_core, runs its bring-up and training on the hybrid
+link model at each corner, and the transistor lane then carries the logic's own PRBS7 with the
+codes and trim that it found. Every transistor figure below is from the schematic, simulated in
+ngspice with the device capacitances of the kit's models and an estimated wire load of 0.15 fF on
+every local net, and every model figure says so. The return loss, de-emphasis and UI mismatch
+benches, the AMI model and the logic's OpenROAD flow are not built yet, and signoff/pending lists
+them.
 
 ## Results
 
-| Figure | Value | Source and run |
-|---|---|---|
-| Bit errors at the far end, PRBS7, tt | 0 of 127 | schematic, `make lane` |
-| Bits checked of 127 | 127 | schematic, `make lane` |
-| Bits simulated | 339 | schematic, `make lane` |
-| Far-end eye height, tt | 80.1 mVppd | schematic, `make lane` |
-| Far-end eye width, tt | 0.835 UI | schematic, `make lane` |
-| Energy per bit, tt | 0.588 pJ/bit | schematic, `make lane` |
-| CPU seconds per bit of the lane, tt | 1.30 | schematic, `make lane` (four other lanes ran beside it) |
+| Figure | tt | ss | ff | Source and run |
+|---|---|---|---|---|
+| Codes found by the logic on the model (pre, post, DCC trim) | 8, 43, 23 | 9, 44, 25 | 8, 44, 21 | model, `make lane` |
+| Bit errors at the far end, PRBS7 from the logic | 0 of 127 | 0 of 127 | 0 of 127 | schematic, `make lane` |
+| Bits simulated | 339 | 339 | 338 | schematic, `make lane` |
+| Far-end eye height (mVppd) | 78.08 | 77.65 | 80.09 | schematic, `make lane` |
+| Far-end eye width (UI) | 0.860 | 0.850 | 0.860 | schematic, `make lane` |
+| Model against transistors, eye height and width (%) | 2.7, 0.6 | 0.1, 0.6 | 1.1, 0.6 | model and schematic, `make lane` |
+| Eye height at 1e-12 (mVppd, estimate) | 72.22 | 68.70 | 71.98 | model, `make model` |
+| Eye width at 1e-12 (UI, estimate) | 0.730 | 0.697 | 0.735 | model, `make model` |
+| BER at eye centre (estimate) | below 1e-40 | below 1e-40 | below 1e-40 | model, `make model` |
+| Output resistance, lowest and highest (ohm) | 51.12, 52.00 | 50.41, 54.59 | 49.01, 49.40 | schematic, bench rout, four extreme codes |
+| Driver tail sum (mA) | 7.84 to 7.86 | 7.76 to 7.85 | 7.88 to 7.89 | schematic, bench rout |
+| Energy per bit (pJ/bit) | 0.711 | 0.631 | 0.767 | schematic, `make lane` |
+| Logic bench: failed cases, unknown outputs after reset | 0, 0 of 14 cases | | | Icarus with the model of tt, `make logic` |
 
-The far-end eye of that run is doc/eye_tt.png. The lane runs two PRBS7 periods after the clocks
-settle and compares the last 127 bits at the centre of the far-end eye, with the FFE at pre 7
-and post 45. In CI the same lane also carries PRBS7 with no error at ss (65.0 mVppd, 0.795 UI)
-and ff (81.2 mVppd, 0.840 UI). A short transient proves no low
-error rate: ngspice's devices are silent in transient, so 0 errors in 127 bits says the eye is
-open, not that the error rate is low. The datasheet (doc/datasheet.rst) lists every figure with
-its run, and signoff/pending lists every row that is not met yet.
+`make lane` is `python -m lieedgetx.lane --corner C` at each corner; the three ran at once. The
+model's estimates assume 0.3 ps rms random jitter and the driver noise of a .noise run (249, 205
+and 264 uV rms at the far end at tt, ss and ff). A short transient proves no low error rate:
+ngspice's devices are silent in transient, so 0 errors in 127 bits says the eye is open, not that
+the error rate is low. The far-end eye at tt is doc/eye_tt.png, the training trace
+doc/training_tt.png and the model's bathtub at ss doc/bathtub_ss.png. The datasheet
+(doc/datasheet.rst) lists every figure with its run, and signoff/pending lists every row that is
+not met yet.
 
 ## Set-up and use
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Python 3 with
-venv, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Icarus Verilog,
+Yosys with read_slang, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
 `signoff run signoff/lane.toml` is signed off.
 
 | Command | What it does |
 |---|---|
-| `make lane` | the lane at tt: prints bit errors, bits checked, eye height and width, energy per bit and CPU seconds per bit, and writes the far-end eye to build/lane/tt/eye.png |
-| `make check` | the tests (pytest), then `signoff run signoff/lane.toml` whole |
+| `make lane` | characterises the blocks at tt, trains the logic on the model, runs the transistor lane with its codes, trim and PRBS7, and compares it with the model; writes the far-end eye and the training trace under build/lane/tt |
+| `make model` | characterises the blocks at tt, trains the logic on the model and prints the model's eye, width and error rate at 1e-12 (estimates), with its bathtub |
+| `make logic` | the logic bench: tx_core's cases and reset test on Icarus, closed around the model |
+| `make rtl-lint` | tx_core read by Yosys through slang |
+| `make plots` | the committed plots: the eye and training trace at tt, the bathtub at ss |
+| `make check` | tx_core's lint, the tests (pytest), then `signoff run signoff/lane.toml` whole |
 | `make lane-states` | the lane from each start state of the dividers |
 | `make bringup` | the lane on behavioural stand-ins, then one block at a time as transistors |
 | `make blocks` | every unit testbench under benches/blocks |
 | `make channel` | regenerates benches/channel.sp and doc/channel_loss.png |
 
-Both `make lane` and `make check` set up a virtual environment with pinned numpy, scipy,
-matplotlib, scikit-rf and pytest on first use. CI runs `.ci/run`, which calls `make check` and
+`make lane`, `make model` and `make check` take CORNER=ss or CORNER=ff where it applies, and set
+up a virtual environment with pinned numpy, scipy, matplotlib, scikit-rf, pytest and cocotb on
+first use. The lane's fixed codes survive as an option (`--codes pre,post` and `--trim`), and an
+option out of range is refused before any simulation. CI runs `.ci/run`, which calls `make check` and
 prints signoff/pending.
 
 ## Layout of the tree
@@ -65,8 +81,10 @@ prints signoff/pending.
 |---|---|
 | spice/ | one subcircuit a block, and tx_analog, the level that instantiates them |
 | benches/ | the channel model, unit testbenches (blocks/) and behavioural stand-ins used in bring-up only (standins/) |
-| lieedgetx/ | the lane bench, its measurements, the PRBS, the channel model's generator and the FFE code choice |
-| scripts/ | the corners' kit headers, the unit testbench runner, the generators of the driver and serialiser netlists, and the bring-up |
+| rtl/ | tx_core in SystemVerilog, one module a file |
+| tb/ | the cocotb logic bench, its reset test and the training runner |
+| lieedgetx/ | the lane and model benches, the hybrid link model, measurements, the PRBS, the channel model's generator and the peak-distortion code choice |
+| scripts/ | the corners' kit headers, the unit testbench runner and the bring-up |
 | signoff/ | the configuration for `signoff`, the locked limits and the pending list |
-| tests/ | pytest tests of the measurements and the channel |
+| tests/ | pytest tests of the measurements, the channel, the model and the logic bench, with the model's case file in tests/cases and the planted faults in tests/faults |
 | doc/ | datasheet, design review, design failures and plots |
