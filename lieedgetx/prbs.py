@@ -3,14 +3,22 @@
 import numpy as np
 
 
-def prbs7(count, seed=0x7F):
-    """Bits of x^7 + x^6 + 1 in the order sent, from a Fibonacci register."""
-    if not 0 < seed < 0x80:
-        raise ValueError("a PRBS7 seed is 7 bits and not zero")
-    state = seed
+def fibonacci(count, degree, tap, seed):
+    """Bits of x^degree + x^tap + 1 in the order sent, from a Fibonacci register."""
+    if not 0 < seed < 1 << degree:
+        raise ValueError(f"a PRBS{degree} seed is {degree} bits and not zero")
+    state, mask = seed, (1 << degree) - 1
     bits = np.empty(count, dtype=np.int8)
     for index in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
+        new = ((state >> (degree - 1)) ^ (state >> (tap - 1))) & 1
         bits[index] = new
-        state = ((state << 1) | new) & 0x7F
+        state = ((state << 1) | new) & mask
     return bits
+
+
+def prbs7(count, seed=0x7F):
+    return fibonacci(count, 7, 6, seed)
+
+
+def prbs31(count, seed=0x7FFFFFFF):
+    return fibonacci(count, 31, 28, seed)

@@ -8,9 +8,9 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from lieedgetx.prbs import prbs7
+from lieedgetx.prbs import prbs7, prbs31
 from tb.bench import CK2_PS, FINAL, PATTERNS, SUM_LIMIT, TIMEOUT_UNIT, Bench, parameters
-from tb.prbs import locate, pack, prbs31
+from tb.prbs import locate, pack
 
 # cycles a case may run before it counts as hung
 CASE_CYCLES = 400_000

@@ -1,19 +1,6 @@
-"""PRBS31 reference and word packing for the logic bench."""
+"""Word packing and search of the logic bench's PRBS references."""
 
 import numpy as np
-
-
-def prbs31(count, seed=0x7FFFFFFF):
-    """Bits of x^31 + x^28 + 1 in the order sent, from a Fibonacci register."""
-    if not 0 < seed < 1 << 31:
-        raise ValueError("a PRBS31 seed is 31 bits and not zero")
-    state = seed
-    bits = np.empty(count, dtype=np.int8)
-    for index in range(count):
-        new = ((state >> 30) ^ (state >> 27)) & 1
-        bits[index] = new
-        state = ((state << 1) | new) & 0x7FFFFFFF
-    return bits
 
 
 def pack(bits, width):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from lieedgetx.prbs import prbs7
-from tb.prbs import locate, pack, prbs31
+from lieedgetx.prbs import prbs7, prbs31
+from tb.prbs import locate, pack
 
 
 def test_prbs31_first_words():
