@@ -144,6 +144,12 @@ others, the figures were (tt at 1 ps from the run with the dividers in state 1):
 Every run had 0 errors of 127. The lane now steps at 2 ps at most, which moves the eye height by
 1.2% or less.
 
+Since the driver grew to 551 devices of unit slices and the serialiser to 508, the lane's
+transient takes 2.2 to 3.0 CPU s a bit (2.50, 2.23 and 2.96 at tt, ss and ff with nine other runs
+on the machine), and the lane bench, with its characterisation and training, 950 to 1240 CPU s a
+corner. The lane bench's time limit under signoff is now 40 minutes. Nothing was traded for the
+time: the step, tolerances and the two PRBS7 periods stay as they were.
+
 Model characterisation time
 ---------------------------
 
