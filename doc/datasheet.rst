@@ -503,9 +503,19 @@ of a leaf, that holds an ideal element, and a header that is not the corner's.
      - 0.860
      - 0.767
      - 2.959
+   * - python -m lieedgetx.lane --corner tt --state 1
+     - 8, 43, 23
+     - 0
+     - 127
+     - 337
+     - 78.08
+     - 0.860
+     - 0.711
+     - 1.995
 
-The three runs ran at once with the three model benches, the logic bench and other work on the
-same machine, which raises the CPU time a bit. The far-end eye at tt is doc/eye_tt.png. A
+The first three runs ran at once with the three model benches, the logic bench and other work on
+the same machine, which raises the CPU time a bit; the run with the dividers started in state 1
+(both q outputs high) ran later with fewer beside it. The far-end eye at tt is doc/eye_tt.png. A
 transient of 339 UI proves no low error rate, since ngspice's devices are silent in transient.
 
 Margin of each mux input to its select window (DR1), from the same runs, in ps (the budget is

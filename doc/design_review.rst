@@ -32,8 +32,8 @@ and rows L1 to L6 from a reading of the first transistor lane's netlists and run
      - serious
      - The dividers have no reset and run from power-up. The logic synchronises the chip reset
        and sets the word boundary with its own counter.
-     - The lane from both divider start states (make lane-states) at tt: 0 errors of 127 from
-       each, with the same eye (datasheet). Logic bench cases divider_state_00 to _11: ck2 from a
+     - The lane with trained codes from both divider start states at tt: 0 errors of 127 from
+       each, 78.08 mVppd and 0.860 UI both times (datasheet). Logic bench cases divider_state_00 to _11: ck2 from a
        divider model clocked by ck8 and started in each of its states, reset applied with ck8
        running, mission mode reached from every state (bench logic).
    * - DR3
