@@ -227,6 +227,10 @@ def check_prbs7(bits):
         raise SpiceError("the words that the logic sent in mission mode are not PRBS7")
 
 
+def fixed_codes(args):
+    return {"pre": args.codes[0], "post": args.codes[1], "trim": 32 if args.trim is None else args.trim}
+
+
 def train_on_model(header, netlist, folder, args):
     """Characterise the blocks at the corner, then let the logic train on the model."""
     from tb.train import train
@@ -235,7 +239,7 @@ def train_on_model(header, netlist, folder, args):
     path = folder / "model" / "parameters.json"
     params.save(path)
     if args.codes is not None:
-        return params, {"pre": args.codes[0], "post": args.codes[1], "trim": 32 if args.trim is None else args.trim}
+        return params, fixed_codes(args)
     return params, train(path, folder / "training")
 
 
@@ -249,7 +253,7 @@ def main(argv=None):
     words = SETTLE_WORDS + -(-2 * PERIOD // WORD)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     if args.standins:
-        params, trained = None, {"pre": args.codes[0], "post": args.codes[1], "trim": 32 if args.trim is None else args.trim}
+        params, trained = None, fixed_codes(args)
     else:
         params, trained = train_on_model(header, netlist, folder, args)
     pre, post, trim = trained["pre"], trained["post"], trained["trim"]
@@ -303,9 +307,7 @@ wrdata lane.dat {' '.join(probes)}
 .endc
 .end
 """
-    lane_start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run_spice(folder, "lane", deck)
-    lane_end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lane_cpu = run_spice(folder, "lane", deck)
     time, columns = read_table(folder / "lane.dat", names, stop)
 
     result = measure.eye(time, columns["far"], bits, UI, compare)
@@ -315,7 +317,6 @@ wrdata lane.dat {' '.join(probes)}
     bias = measure.delivered_energy(time, columns["vbias"], np.full(time.size, -100e-6), *window)
     margins = select_margins(time, columns, args.vdd)
     simulated = stop / UI
-    lane_cpu = (lane_end.ru_utime + lane_end.ru_stime) - (lane_start.ru_utime + lane_start.ru_stime)
 
     print(f"bits_simulated = {simulated:.0f}")
     print(f"bit_errors = {result['bit_errors']}")
