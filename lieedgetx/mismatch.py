@@ -1,0 +1,124 @@
+"""Device mismatch for the kit, which has none: a threshold offset on every transistor of a deck."""
+
+import hashlib
+import re
+
+import numpy as np
+
+SIGMA = 0.012
+TOP = "xtx."
+
+
+class MismatchError(ValueError):
+    pass
+
+
+def offset(seed, path, sigma=SIGMA):
+    """Threshold offset of the device at path, fixed by the seed and the path alone."""
+    digest = hashlib.blake2b(f"{seed}:{path}".encode(), digest_size=8).digest()
+    return sigma * float(np.random.default_rng(int.from_bytes(digest, "little")).standard_normal())
+
+
+def logical_lines(text):
+    """Deck lines with continuations joined; comments and blank lines dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise MismatchError("the deck begins with a continuation line")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subcircuit_of(line):
+    """The subcircuit that an instance line names: its last token that is not a parameter."""
+    tokens = [token for token in line.split()[1:] if "=" not in token and token.lower() != "params:"]
+    if len(tokens) < 2:
+        raise MismatchError(f"an instance without nodes or subcircuit: {line}")
+    return tokens[-1]
+
+
+def apply(deck, seed, sigma=SIGMA):
+    """The deck with every transistor inside a subcircuit given its own delvtrand.
+
+    Each subcircuit instanced from the top level is copied once for each instance path, so every
+    unit of an array draws its own offset. Top-level devices are bench parts and keep none.
+    """
+    title, *rest = deck.split("\n", 1) + [""]
+    lines = logical_lines(rest[0])
+    bodies, top, current, place = {}, [], None, None
+    for line in lines:
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            place = len(top) if place is None else place
+            if current is not None:
+                raise MismatchError(f"subcircuit {current[0]} holds another subcircuit")
+            current = (line.split()[1].lower(), line, [])
+        elif word == ".ends":
+            if current is None:
+                raise MismatchError(".ends without .subckt")
+            bodies[current[0]] = current
+            current = None
+        elif current is not None:
+            current[2].append(line)
+        else:
+            top.append(line)
+    if current is not None:
+        raise MismatchError(f"subcircuit {current[0]} has no .ends")
+
+    copies = []
+
+    def copy(name, path):
+        if name not in bodies:
+            raise MismatchError(f"no subcircuit {name} for instance {path}")
+        _, header, body = bodies[name]
+        unique = f"{name}__{len(copies)}"
+        copies.append(None)
+        index = len(copies) - 1
+        lines = [re.sub(r"^(\.subckt\s+)\S+", lambda match: match.group(1) + unique, header, flags=re.IGNORECASE)]
+        for line in body:
+            kind = line[0].lower()
+            if kind == "n":
+                if "delvtrand" in line.lower():
+                    raise MismatchError(f"{path}.{line.split()[0]} already has delvtrand")
+                device = f"{path}.{line.split()[0]}".lower()
+                device = device[len(TOP):] if device.startswith(TOP) else device
+                line = f"{line} delvtrand={offset(seed, device, sigma):.6e}"
+            elif kind == "x":
+                child = subcircuit_of(line)
+                instance = f"{path}.{line.split()[0]}".lower()
+                line = replace_subcircuit(line, child, copy(child.lower(), instance))
+            lines.append(line)
+        lines.append(f".ends {unique}")
+        copies[index] = "\n".join(lines)
+        return unique
+
+    out, control = [], False
+    for line in top:
+        word = line.split()[0].lower()
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        if not control and word[0] == "x":
+            name = subcircuit_of(line)
+            path = line.split()[0].lower()
+            line = replace_subcircuit(line, name, copy(name.lower(), path))
+        out.append(line)
+    originals = [f"{header}\n" + "\n".join(body) + f"\n.ends {name}" for name, header, body in bodies.values()]
+    place = len(out) if place is None else place
+    return "\n".join([title, *out[:place], *originals, *copies, *out[place:]]) + "\n"
+
+
+def replace_subcircuit(line, name, unique):
+    tokens = line.split()
+    for position in range(len(tokens) - 1, 0, -1):
+        if tokens[position] == name:
+            tokens[position] = unique
+            return " ".join(tokens)
+    raise MismatchError(f"no subcircuit name in {line}")

@@ -1,0 +1,105 @@
+import os
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from lieedgetx import mismatch
+
+UNIT = """.subckt unit a b vss
+N1 a b vss vss nmos_lvt nfin=2
+N2 b a vss vss nmos_lvt nfin=2
+.ends unit
+"""
+ARRAY = """.subckt array a b vss
+X1 a b vss unit
+X2 a b vss
++ unit
+.ends array
+"""
+
+
+def offsets(deck):
+    return {line.split()[0] + "@" + str(index): float(re.search(r"delvtrand=(\S+)", line).group(1))
+            for index, line in enumerate(deck.splitlines()) if "delvtrand" in line}
+
+
+def values(deck):
+    return [float(value) for value in re.findall(r"delvtrand=(\S+)", deck)]
+
+
+def test_every_unit_of_an_array_draws_its_own_offset():
+    deck = mismatch.apply("title\n" + UNIT + ARRAY + "Xa p q 0 array\nNbench p q 0 0 nmos_lvt nfin=1\n.end\n", seed=1)
+    drawn = values(deck)
+    assert len(drawn) == 4
+    assert len(set(drawn)) == 4
+    assert "Nbench p q 0 0 nmos_lvt nfin=1" in deck.splitlines()
+    assert deck.rstrip().endswith(".end")
+
+
+def test_a_seed_repeats_and_another_seed_differs():
+    text = "title\n" + UNIT + ARRAY + "Xa p q 0 array\n.end\n"
+    assert mismatch.apply(text, seed=3) == mismatch.apply(text, seed=3)
+    assert values(mismatch.apply(text, seed=3)) != values(mismatch.apply(text, seed=4))
+
+
+def test_a_block_draws_the_same_offsets_alone_and_inside_the_lane_wrapper():
+    wrapper = ".subckt tx_analog p q vss\nXdcc p q vss array\n.ends tx_analog\n"
+    alone = mismatch.apply("title\n" + UNIT + ARRAY + "xdcc p q 0 array\n.end\n", seed=7)
+    inside = mismatch.apply("title\n" + UNIT + ARRAY + wrapper + "xtx p q 0 tx_analog\n.end\n", seed=7)
+    assert sorted(values(alone)) == sorted(values(inside))
+
+
+def test_the_spread_is_the_stated_sigma():
+    drawn = np.array([mismatch.offset(5, f"x{index}.n1") for index in range(4000)])
+    assert np.std(drawn) == pytest.approx(mismatch.SIGMA, rel=0.05)
+    assert abs(np.mean(drawn)) < 0.1 * mismatch.SIGMA
+    doubled = np.array([mismatch.offset(5, f"x{index}.n1", sigma=0.024) for index in range(4000)])
+    assert np.std(doubled) == pytest.approx(0.024, rel=0.05)
+
+
+def test_control_lines_and_the_header_stay_in_place():
+    text = ("title\n.include models.pm\n.param vdd=0.7\n" + UNIT + "Xa p q 0 unit\n"
+            ".control\nx = 1\n.endc\n.end\n")
+    lines = mismatch.apply(text, seed=1).splitlines()
+    assert lines[:3] == ["title", ".include models.pm", ".param vdd=0.7"]
+    assert lines.index(".control") > max(index for index, line in enumerate(lines) if line.startswith(".ends"))
+    assert "x = 1" in lines
+
+
+@pytest.mark.parametrize("text, message", [
+    ("title\n.subckt unit a vss\nN1 a a vss vss nmos_lvt nfin=1 delvtrand=0.01\n.ends unit\nXa p 0 unit\n.end\n", "already"),
+    ("title\nXa p 0 missing\n.end\n", "no subcircuit"),
+    ("title\n.subckt unit a vss\nN1 a a vss vss nmos_lvt nfin=1\nXa p 0 unit\n.end\n", "no .ends"),
+    ("title\n.subckt outer a\n.subckt inner a\n.ends inner\n.ends outer\n.end\n", "holds another"),
+])
+def test_a_deck_that_cannot_be_drawn_fails(text, message):
+    with pytest.raises(mismatch.MismatchError, match=message):
+        mismatch.apply(text, seed=1)
+
+
+def test_ngspice_runs_the_drawn_deck_and_equal_devices_differ(tmp_path):
+    kit = os.environ["PDK_ROOT"] + "/asap7/models"
+    deck = f"""mismatch pair
+.include {kit}/ngspice/7nm_TT.pm
+.subckt half d g vss
+N1 d g vss vss nmos_lvt nfin=4
+.ends half
+vg g 0 0.35
+va a 0 0.7
+vb b 0 0.7
+Xa a g 0 half
+Xb b g 0 half
+.control
+op
+print i(va) i(vb)
+.endc
+.end
+"""
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit}/osdi/bsimcmg.osdi\n")
+    (tmp_path / "pair.sp").write_text(mismatch.apply(deck, seed=2, sigma=0.03))
+    result = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=tmp_path, capture_output=True, text=True)
+    currents = [float(value) for value in re.findall(r"i\(v[ab]\) = (\S+)", result.stdout)]
+    assert len(currents) == 2
+    assert abs(currents[0] / currents[1] - 1) > 0.02
