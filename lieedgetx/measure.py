@@ -128,3 +128,74 @@ def delivered_energy(time, volts, branch_current, start, stop):
     grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
     power = -np.interp(grid, time, volts) * np.interp(grid, time, current)
     return float(np.sum((power[1:] + power[:-1]) * np.diff(grid)) / 2)
+
+
+def ui_mismatch(time, wave, bits, ui, first, count=254, level=0.0, period=127):
+    """Even UI minus odd UI (s) from the crossings of level at the boundaries that begin bits first to
+    first + count - 1, rising and falling edges together. Bit n is even when n is.
+
+    The crossings set the UI grid and the data sets the latency and parity: every bit from first - 1
+    to first + count - 1 must read as sent at its centre, a boundary between unequal bits must hold
+    exactly one crossing of the right direction and one between equal bits none. count is a whole
+    number of double periods of the pattern, so that every boundary occurs at both parities.
+    """
+    time, wave = _checked(time, wave)
+    bits = np.asarray(bits, dtype=np.int8)
+    if count <= 0 or count % (2 * period):
+        raise ValueError(f"{count} boundaries are not a whole number of double periods of {period} bits")
+    if first < 1 or first + count > bits.size:
+        raise ValueError(f"bits {first - 1} to {first + count - 1} are not all among the {bits.size} bits sent")
+    rising = crossings(time, wave, level, "rise")
+    falling = crossings(time, wave, level, "fall")
+    moments = np.concatenate([rising, falling])
+    if moments.size < count // 4:
+        raise ValueError(f"the waveform crosses {level:g} {moments.size} times, too few for {count} boundaries")
+
+    def grid(moments):
+        angle = np.exp(2j * np.pi * moments / ui).mean()
+        if abs(angle) < 0.5:
+            raise ValueError("the crossings do not lie on a grid of one UI")
+        return ui * np.angle(angle) / (2 * np.pi)
+
+    phase = grid(moments)
+    for _ in range(2):
+        slots = np.arange(np.ceil((time[0] - phase) / ui), np.floor((time[-1] - phase) / ui)).astype(int)
+        decided = (np.interp(phase + (slots + 0.5) * ui, time, wave) > level).astype(np.int8)
+        sent = bits[first - 1: first + count]
+        if decided.size < sent.size:
+            raise ValueError(f"the waveform holds {decided.size} bits, fewer than the {sent.size} read")
+        windows = np.lib.stride_tricks.sliding_window_view(decided, sent.size)
+        matches = np.nonzero(np.all(windows == sent, axis=1))[0]
+        if matches.size != 1:
+            raise ValueError("the bits at the pad do not match the bits sent" if matches.size == 0
+                             else "the bits sent match the pad at more than one latency")
+        # slot of the boundary that begins bit 0
+        start = slots[matches[0]] - (first - 1)
+        boundaries = phase + (start + np.arange(first, first + count)) * ui
+        inside = (moments > boundaries[0] - ui / 2) & (moments < boundaries[-1] + ui / 2)
+        phase = grid(moments[inside])
+
+    index = np.arange(first, first + count)
+    slot = np.rint((moments - phase) / ui).astype(int) - start
+    direction = np.concatenate([np.ones(rising.size, dtype=np.int8), np.zeros(falling.size, dtype=np.int8)])
+    offsets = {0: [], 1: []}
+    for n in index:
+        found = np.nonzero(slot == n)[0]
+        if bits[n] == bits[n - 1]:
+            if found.size:
+                raise ValueError(f"the pad crosses {level:g} between equal bits {n - 1} and {n}")
+            continue
+        if found.size != 1 or direction[found[0]] != bits[n]:
+            raise ValueError(f"the boundary before bit {n} holds no single crossing of the right direction")
+        offsets[n % 2].append(moments[found[0]] - phase - (start + n) * ui)
+    even, odd = np.mean(offsets[0]), np.mean(offsets[1])
+    return {"mismatch": float(2 * (odd - even)), "start": float(phase + start * ui),
+            "crossings": len(offsets[0]) + len(offsets[1]), "bits_read": count + 1}
+
+
+def worst(values):
+    """The value of largest magnitude, the first of equal ones."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise ValueError("no worst of an empty list or of a value that is not finite")
+    return max(values, key=abs)

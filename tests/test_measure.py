@@ -128,3 +128,97 @@ def test_energy_refuses_a_window_outside_or_garbled_input():
         measure.delivered_energy(time, np.ones(11), np.ones(11), 0.5e-9, 2e-9)
     with pytest.raises(ValueError):
         measure.delivered_energy(time, np.ones(11), np.full(11, np.nan), 0.1e-9, 0.5e-9)
+
+
+def pad(bits, mismatch=0.0, rise=0.0, fall=0.0, delay=5 * UI + 13e-12, edge=14e-12, tau=8e-12, step=0.25e-12):
+    """NRZ whose odd boundaries come mismatch / 2 late, rising edges rise late and falling ones fall
+    late, through a first-order low-pass for some intersymbol interference."""
+    time = np.arange(0, (len(bits) + 8) * UI + delay, step)
+    wave = np.full(time.size, -0.1)
+    for n in range(1, len(bits)):
+        if bits[n] == bits[n - 1]:
+            continue
+        boundary = delay + n * UI + (mismatch / 2 if n % 2 else 0.0) + (rise if bits[n] else fall)
+        wave += (0.2 if bits[n] else -0.2) * np.clip((time - boundary) / edge + 0.5, 0, 1)
+    decay = np.exp(-step / tau)
+    filtered = np.empty_like(wave)
+    state = wave[0]
+    for index, value in enumerate(wave):
+        state = decay * state + (1 - decay) * value
+        filtered[index] = state
+    return time, filtered
+
+
+BITS = prbs7(300)
+
+
+@pytest.mark.parametrize("mismatch", [2e-12, -3e-12])
+def test_ui_mismatch_of_a_known_skew(mismatch):
+    time, wave = pad(BITS, mismatch)
+    result = measure.ui_mismatch(time, wave, BITS, UI, 17)
+    assert result["mismatch"] == pytest.approx(mismatch, abs=0.1e-12)
+    assert result["crossings"] == 128 and result["bits_read"] == 255
+
+
+def test_ui_mismatch_follows_the_parity_of_the_bits_sent():
+    time, wave = pad(BITS, 2e-12)
+    shifted = np.concatenate([[0], BITS]).astype(np.int8)
+    assert measure.ui_mismatch(time, wave, shifted, UI, 18)["mismatch"] == pytest.approx(-2e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("rise, fall", [(-4e-12, 0.0), (0.0, 4e-12), (-2e-12, 2e-12)])
+def test_pulse_width_distortion_is_not_ui_mismatch(rise, fall):
+    time, wave = pad(BITS, 0.0, rise, fall)
+    assert measure.ui_mismatch(time, wave, BITS, UI, 17)["mismatch"] == pytest.approx(0, abs=0.1e-12)
+    time, wave = pad(BITS, 2e-12, rise, fall)
+    assert measure.ui_mismatch(time, wave, BITS, UI, 17)["mismatch"] == pytest.approx(2e-12, abs=0.1e-12)
+
+
+def test_ui_mismatch_refuses_other_bits():
+    time, wave = pad(BITS)
+    sent = BITS.copy()
+    sent[100] ^= 1
+    with pytest.raises(ValueError, match="do not match"):
+        measure.ui_mismatch(time, wave, sent, UI, 17)
+    with pytest.raises(ValueError, match="do not match"):
+        measure.ui_mismatch(time, -wave, BITS, UI, 17)
+
+
+def test_ui_mismatch_needs_two_whole_periods():
+    time, wave = pad(BITS)
+    with pytest.raises(ValueError, match="double periods"):
+        measure.ui_mismatch(time, wave, BITS, UI, 17, count=127)
+    cut = time < 200 * UI
+    with pytest.raises(ValueError, match="fewer"):
+        measure.ui_mismatch(time[cut], wave[cut], BITS, UI, 17)
+    with pytest.raises(ValueError, match="not all among"):
+        measure.ui_mismatch(time, wave, BITS[:260], UI, 17)
+
+
+def test_ui_mismatch_refuses_a_flat_garbled_or_glitched_wave():
+    time, wave = pad(BITS)
+    with pytest.raises(ValueError, match="too few"):
+        measure.ui_mismatch(time, np.full(time.size, 0.1), BITS, UI, 17)
+    garbled = wave.copy()
+    garbled[5000] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        measure.ui_mismatch(time, garbled, BITS, UI, 17)
+    # a dip through zero inside a run of ones
+    run = 17 + int(np.nonzero((BITS[17:-1] == 1) & (BITS[18:] == 1))[0][0])
+    centre = 5 * UI + 13e-12 + (run + 1) * UI
+    glitched = wave - 0.3 * np.exp(-(((time - centre) / 3e-12) ** 2))
+    with pytest.raises(ValueError, match="equal bits"):
+        measure.ui_mismatch(time, glitched, BITS, UI, 17)
+
+
+@pytest.mark.parametrize("values", [[1.2e-12, -2.5e-12], [-2.5e-12, 1.2e-12]])
+def test_worst_takes_the_largest_magnitude_in_either_order(values):
+    assert measure.worst(values) == -2.5e-12
+    assert measure.worst([-value for value in values]) == 2.5e-12
+
+
+def test_worst_of_nothing_or_nan_fails():
+    with pytest.raises(ValueError):
+        measure.worst([])
+    with pytest.raises(ValueError):
+        measure.worst([1.0, float("nan")])
