@@ -140,3 +140,77 @@ def test_trim_rows_give_mismatch_in_ps():
 def test_a_trim_without_a_whole_period_fails(row):
     with pytest.raises(characterise.SpiceError, match="trim 54"):
         characterise.checked_trims([[0, 0.0, 62.5e-12, 62.5e-12], row])
+
+
+def test_bench_clock_of_either_sign():
+    assert characterise.clock_bench() == "vck ckraw 0 pulse(0 {vdd} 20p 10p 10p 55p 125p)\nrck ckraw ckin 50"
+    assert "10p 10p 50p 125p)" in characterise.clock_bench(60.0)
+    for high in (10.0, 115.0):
+        with pytest.raises(ModelError):
+            characterise.clock_bench(high)
+
+
+def test_duty_decks_differ_in_the_clock_alone():
+    lane = characterise.duty_decks("* header", "* cells", 0.7)
+    assert lane == characterise.duty_decks("* header", "* cells", 0.7, 65.0)
+    other = characterise.duty_decks("* header", "* cells", 0.7, 60.0)
+    assert sorted(lane) == ["dcc_high", "dcc_low", "pad_mismatch"]
+    for name, deck in lane.items():
+        assert "55p 125p" in deck and "55p 125p" not in other[name]
+        assert deck.replace("55p 125p", "50p 125p") == other[name]
+
+
+def fake_duty_logs(folder, name, deck, table, pad):
+    """Logs of the duty decks as ngspice would echo them, from a trim table and a pad mismatch."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    if name.startswith("dcc_"):
+        codes = range(32) if name == "dcc_low" else range(32, 64)
+        for code in codes:
+            mismatch = table(code) * 1e-12
+            lines.append(f"result_trim {code} {mismatch:.6e} {62.5e-12 + mismatch / 2:.6e} {62.5e-12 - mismatch / 2:.6e}")
+    else:
+        lines.append(f"result_pad {5e-12:.6e} {5e-12 + pad * 1e-12:.6e}")
+    (folder / f"{name}.log").write_text("\n".join(lines) + "\n")
+    return 1.0
+
+
+def test_duty_tables_run_every_deck_through_the_filter(monkeypatch, tmp_path):
+    seen = {}
+
+    def run(folder, name, deck):
+        seen[name] = deck
+        return fake_duty_logs(folder, name, deck, lambda code: 0.5 * (code - 40), -2.5)
+
+    monkeypatch.setattr(characterise, "run_spice", run)
+    table, pad = characterise.duty_tables("* header", "* cells", tmp_path, 0.7, 60.0,
+                                          deck_filter=lambda deck: deck + "* filtered\n")
+    assert sorted(seen) == ["dcc_high", "dcc_low", "pad_mismatch"]
+    assert all(deck.endswith("* filtered\n") and "50p 125p" in deck for deck in seen.values())
+    assert table[0] == pytest.approx(-20.0) and table[63] == pytest.approx(11.5)
+    assert pad == pytest.approx(-2.5)
+
+
+def test_duty_tables_fail_without_the_pad_figures(monkeypatch, tmp_path):
+    def run(folder, name, deck):
+        fake_duty_logs(folder, name, deck, lambda code: 0.5 * (code - 32), 1.0)
+        if name == "pad_mismatch":
+            (folder / f"{name}.log").write_text("no result\n")
+        return 1.0
+
+    monkeypatch.setattr(characterise, "run_spice", run)
+    with pytest.raises(SpiceError, match="pad"):
+        characterise.duty_tables("* header", "* cells", tmp_path, 0.7, 65.0)
+
+
+def test_clock_of_the_table_is_kept_and_checked(tmp_path):
+    params = Parameters.load(CASE)
+    assert params.clock_high_ps == 65.0
+    params.clock_high_ps = 60.0
+    params.save(tmp_path / "low.json")
+    assert Parameters.load(tmp_path / "low.json").clock_high_ps == 60.0
+    data = json.loads((tmp_path / "low.json").read_text())
+    data["clock_high_ps"] = 120.0
+    (tmp_path / "bad.json").write_text(json.dumps(data))
+    with pytest.raises(ModelError, match="clock_high_ps"):
+        Parameters.load(tmp_path / "bad.json")

@@ -14,7 +14,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from ..spice import ROOT, SpiceError, check_corner, check_transistors, kit_files, pwl, read_table, run_spice
-from .parameters import STEP_PERIOD, TRIMS, UI, ModelError, Parameters
+from .parameters import CLOCK_HIGH_PS, STEP_PERIOD, TRIMS, UI, ModelError, Parameters
 
 TERMINATION = 52.0
 FAR_PAD = 150e-15
@@ -238,9 +238,12 @@ def trim_bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
-def clock_bench():
-    """The lane's bench clock: 50 ohm source, 10 ps edges, high 65 ps and low 60 ps at half supply."""
-    return "vck ckraw 0 pulse(0 {vdd} 20p 10p 10p 55p 125p)\nrck ckraw ckin 50"
+def clock_bench(high_ps=CLOCK_HIGH_PS):
+    """The bench clock: 50 ohm source, 10 ps edges and a period of 125 ps, high for high_ps at half
+    supply (the lane's is high 65 ps and low 60 ps)."""
+    if not 10 < high_ps < 115:
+        raise ModelError(f"a clock high for {high_ps:g} ps of 125 has no room for its 10 ps edges")
+    return f"vck ckraw 0 pulse(0 {{vdd}} 20p 10p 10p {high_ps - 10:g}p 125p)\nrck ckraw ckin 50"
 
 
 def duty_measure(node, count, start, level, tag):
@@ -286,7 +289,7 @@ def checked_trims(results, period=125e-12):
     return trims
 
 
-def dcc_deck(header, netlist, vdd, codes):
+def dcc_deck(header, netlist, vdd, codes, high_ps=CLOCK_HIGH_PS):
     """UI mismatch at the DCC output for each trim, one trim every 3.25 clock periods in one run.
 
     The trim changes while the clock runs, as in the calibration loop, so no operating point is
@@ -311,7 +314,7 @@ def dcc_deck(header, netlist, vdd, codes):
 {header}
 {netlist}
 {supplies()}
-{clock_bench()}
+{clock_bench(high_ps)}
 {chr(10).join(sources)}
 xdcc ckin t0 t1 t2 t3 t4 t5 ck8 ck8b vdd 0 dcc
 {clock_load()}
@@ -336,9 +339,9 @@ def clock_load():
     return "\n".join(lines)
 
 
-def pad_mismatch_deck(header, netlist, vdd):
+def pad_mismatch_deck(header, netlist, vdd, high_ps=CLOCK_HIGH_PS):
     """1010 from the DCC at trim 32 through clock buffer, muxes and driver to the pads."""
-    lines = [supplies(), clock_bench(),
+    lines = [supplies(), clock_bench(high_ps),
              "xdcc ckin low low low low low high ck8 ck8b vdd 0 dcc",
              "cl8 ck8 0 20f\ncl8b ck8b 0 20f",
              "ib 0 ibias 100u\nrb ibias 0 200k\nxbias ibias high vbn vdd 0 bias",
@@ -525,7 +528,49 @@ def far_end_step(freq, far):
     return step[: int(round(FAR_SPAN / SAMPLE))]
 
 
-def characterise(header: str, netlist: str, folder: pathlib.Path, vdd: float, corner: str) -> Parameters:
+def duty_decks(header, netlist, vdd, high_ps=CLOCK_HIGH_PS):
+    """The decks of the DCC trim table and the ck8 to pad mismatch, for one bench clock."""
+    return {
+        "dcc_low": dcc_deck(header, netlist, vdd, range(0, TRIMS // 2), high_ps),
+        "dcc_high": dcc_deck(header, netlist, vdd, range(TRIMS // 2, TRIMS), high_ps),
+        "pad_mismatch": pad_mismatch_deck(header, netlist, vdd, high_ps),
+    }
+
+
+def read_duty(folder):
+    """Trim table (ps, by trim) and ck8 to pad mismatch (ps) from the logs of the duty decks."""
+    trims = {}
+    for name in ("dcc_low", "dcc_high"):
+        trims |= checked_trims(echoed(folder, name).get("trim", []))
+    if sorted(trims) != list(range(TRIMS)):
+        raise SpiceError("the dcc sweep did not measure every trim")
+    rows = echoed(folder, "pad_mismatch").get("pad", [])
+    if len(rows) != 1 or len(rows[0]) != 2:
+        raise SpiceError("the pad mismatch deck gave no clock and pad figures")
+    clock, pad = rows[0]
+    return [round(trims[code], 4) for code in range(TRIMS)], round((pad - clock) * 1e12, 4)
+
+
+def run_decks(folder, decks, deck_filter=None, workers=2):
+    """Run the decks in folder, workers at once, each through deck_filter first if one is given."""
+    if deck_filter is not None:
+        decks = {name: deck_filter(deck) for name, deck in decks.items()}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = {name: pool.submit(run_spice, folder, name, deck) for name, deck in decks.items()}
+        for run in runs.values():
+            run.result()
+
+
+def duty_tables(header, netlist, folder, vdd, high_ps, deck_filter=None, workers=2):
+    """Trim table and ck8 to pad mismatch (ps) for a bench clock high for high_ps."""
+    folder = pathlib.Path(folder)
+    run_decks(folder, duty_decks(header, netlist, vdd, high_ps), deck_filter, workers)
+    return read_duty(folder)
+
+
+def characterise(header: str, netlist: str, folder: pathlib.Path, vdd: float, corner: str,
+                 clock_high_ps: float = CLOCK_HIGH_PS, deck_filter=None, workers: int = 2) -> Parameters:
+    """Every deck of the model at the corner; deck_filter, if given, rewrites each deck before it runs."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -537,22 +582,18 @@ def characterise(header: str, netlist: str, folder: pathlib.Path, vdd: float, co
         "steps": steps_deck(header, netlist, common),
         "operating": operating_deck(header, netlist, common, vdd),
         "output": output_deck(header, netlist, common),
-        "dcc_low": dcc_deck(header, netlist, vdd, range(0, TRIMS // 2)),
-        "dcc_high": dcc_deck(header, netlist, vdd, range(TRIMS // 2, TRIMS)),
-        "pad_mismatch": pad_mismatch_deck(header, netlist, vdd),
+        **duty_decks(header, netlist, vdd, clock_high_ps),
         "detector": detector_deck(header, netlist, common),
         "comparator": comparator_deck(header, netlist, common, vdd, COMPARATOR_CODES),
         "noise": noise_deck(header, netlist, channel, common),
     }
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {name: pool.submit(run_spice, folder, name, deck) for name, deck in decks.items()}
-        for run in runs.values():
-            run.result()
+    run_decks(folder, decks, deck_filter, workers)
 
     # driver output admittance, then the transimpedance through pads and channel
     output = echoed(folder, "output")
     conductance, capacitance = output["conductance"][0][0], output["capacitance"][0][0]
-    run_spice(folder, "transimpedance", transimpedance_deck(header, netlist, channel, 1 / conductance, capacitance))
+    run_decks(folder, {"transimpedance": transimpedance_deck(header, netlist, channel, 1 / conductance, capacitance)},
+              deck_filter, 1)
     freq, columns = read_table(folder / "transimpedance.dat", ["far_real", "far_imag", "pad_real", "pad_imag"])
     if freq.size != AC_POINTS:
         raise SpiceError(f"the transimpedance sweep has {freq.size} points, not {AC_POINTS}")
@@ -580,13 +621,7 @@ def characterise(header: str, netlist: str, folder: pathlib.Path, vdd: float, co
     main_post = [float(main_current[0] - value) for value in main_current[5:11]]
 
     # dcc table and the extra mismatch from ck8 to the pads
-    trims = {}
-    for name in ("dcc_low", "dcc_high"):
-        trims |= checked_trims(echoed(folder, name).get("trim", []))
-    if sorted(trims) != list(range(TRIMS)):
-        raise SpiceError("the dcc sweep did not measure every trim")
-    clock, pad = echoed(folder, "pad_mismatch")["pad"][0]
-    pad_mismatch = (pad - clock) * 1e12
+    trim_table, pad_mismatch = read_duty(folder)
 
     # detector
     gain_dc = echoed(folder, "detector")["gain"][0][0]
@@ -619,8 +654,7 @@ def characterise(header: str, netlist: str, folder: pathlib.Path, vdd: float, co
         pre_bit_currents=pre_bits, post_bit_currents=post_bits,
         main_zero_current=float(main_current[0]),
         main_pre_bit_currents=main_pre, main_post_bit_currents=main_post,
-        trim_mismatch_ps=[round(trims[code], 4) for code in range(TRIMS)],
-        pad_mismatch_ps=round(pad_mismatch, 4),
+        trim_mismatch_ps=trim_table, pad_mismatch_ps=pad_mismatch, clock_high_ps=float(clock_high_ps),
         detector_gain=float(gain_dc), detector_tau_fast=float(fast), detector_tau_slow=float(slow),
         detector_settle_cycles=int(settle),
         comparator_codes=COMPARATOR_CODES, comparator_trip_volts=[trips[code] for code in COMPARATOR_CODES],

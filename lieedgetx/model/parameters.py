@@ -9,6 +9,9 @@ UI = 62.5e-12
 STEP_PERIOD = 500e-12
 PRE_BITS, POST_BITS = 4, 6
 TRIMS = 64
+# the lane's bench clock, high 65 ps and low 60 ps at half supply
+CLOCK_HIGH_PS = 65.0
+OPTIONAL = ("ui", "notes", "clock_high_ps")
 
 
 class ModelError(ValueError):
@@ -23,6 +26,7 @@ class Parameters:
     the driver delivers into the held pads after a data edge at time 0, normalised to go from 0 to 1.
     far_end_step is the far-end differential voltage after a current step of 1 A (current sunk from
     txn minus current sunk from txp), through terminations, pads, driver capacitance and channel.
+    trim_mismatch_ps and pad_mismatch_ps belong to the bench clock that is high for clock_high_ps.
     """
 
     corner: str
@@ -54,6 +58,7 @@ class Parameters:
     cpu_seconds: float
     ui: float = UI
     notes: dict = field(default_factory=dict)
+    clock_high_ps: float = CLOCK_HIGH_PS
 
     def save(self, path):
         path = pathlib.Path(path)
@@ -72,7 +77,7 @@ class Parameters:
         if not isinstance(data, dict):
             raise ModelError(f"{path} is not a parameter file")
         names = {item.name for item in fields(cls)}
-        required = {item.name for item in fields(cls) if item.name not in ("ui", "notes")}
+        required = {item.name for item in fields(cls) if item.name not in OPTIONAL}
         missing = sorted(required - data.keys())
         if missing:
             raise ModelError(f"{path} lacks {', '.join(missing)}")
@@ -109,10 +114,12 @@ class Parameters:
         finite("comparator_trip_volts", self.comparator_trip_volts, len(self.comparator_codes))
         finite("noise_band", self.noise_band, 2)
         scalars = ("vdd", "sample_period", "pad_resistance", "main_zero_current", "pad_mismatch_ps",
-                   "detector_gain", "detector_tau_fast", "detector_tau_slow", "noise_rms_volts", "ui")
+                   "detector_gain", "detector_tau_fast", "detector_tau_slow", "noise_rms_volts", "ui", "clock_high_ps")
         finite("scalars", [getattr(self, name) for name in scalars])
         if self.sample_period <= 0 or self.detector_tau_slow <= 0 or self.detector_tau_fast <= 0:
             raise ModelError("time constants and the sample period must be positive")
+        if not 10 < self.clock_high_ps < 115:
+            raise ModelError("clock_high_ps must leave room for the clock's 10 ps edges in its 125 ps period")
         if sorted(self.comparator_codes) != self.comparator_codes or self.comparator_codes[0] != 0 \
                 or self.comparator_codes[-1] != TRIMS - 1:
             raise ModelError("comparator_codes must rise from 0 to 63")
