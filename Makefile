@@ -73,3 +73,8 @@ rtl-lint:
 .PHONY: logic
 logic: $(VENV)/done
 	$(PY) -m tb.logic
+
+# every bench at every corner with the wire loads at 1x and 2x, and the table of each margin's move
+.PHONY: wire-loads
+wire-loads: setup
+	$(PY) -m lieedgetx.wire_loads --out build/wire_loads --jobs 8

@@ -1,0 +1,49 @@
+import pytest
+
+from lieedgetx import wire_loads
+
+
+def write(out, bench, corner, cwire, text):
+    folder = wire_loads.run_folder(out, bench, corner, cwire)
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def row(rows, label, corner):
+    return next(entry for entry in rows if entry[0] == label and entry[2] == corner)
+
+
+def test_a_margin_that_falls_is_marked_worse(tmp_path):
+    write(tmp_path, "lane", "tt", wire_loads.SINGLE, "eye_height_mv = 78.0\n")
+    write(tmp_path, "lane", "tt", wire_loads.DOUBLE, "noise line\neye_height_mv = 70.0\n")
+    entry = row(wire_loads.table(tmp_path, ["tt"]), "far-end eye height", "tt")
+    assert entry[3:5] == ("78", "70")
+    assert entry[5] == "-8 (worse)"
+
+
+def test_a_rise_of_a_figure_bounded_above_is_worse_and_a_fall_is_not(tmp_path):
+    write(tmp_path, "dcc", "ss", wire_loads.SINGLE, "ui_mismatch_ps = 0.4\n")
+    write(tmp_path, "dcc", "ss", wire_loads.DOUBLE, "ui_mismatch_ps = 0.9\n")
+    write(tmp_path, "rl", "ss", wire_loads.SINGLE, "return_loss_db = 9.0\n")
+    write(tmp_path, "rl", "ss", wire_loads.DOUBLE, "return_loss_db = 9.5\n")
+    rows = wire_loads.table(tmp_path, ["ss"])
+    assert row(rows, "UI mismatch after correction, worse sign", "ss")[5] == "+0.5 (worse)"
+    assert row(rows, "return loss, lowest", "ss")[5] == "+0.5"
+
+
+@pytest.mark.parametrize("first, second", [(21.0, 19.5), (19.5, 21.0)])
+def test_the_least_select_margin_is_taken_in_either_order(tmp_path, first, second):
+    text = f"select_margin_pre_h_ps = {first}\nselect_margin_post_l_ps = {second}\n"
+    write(tmp_path, "lane", "ff", wire_loads.SINGLE, text)
+    write(tmp_path, "lane", "ff", wire_loads.DOUBLE, text)
+    assert row(wire_loads.table(tmp_path, ["ff"]), "select margin, least of six streams", "ff")[3] == "19.5"
+
+
+def test_a_missing_run_or_an_unparsed_figure_is_written_as_missing(tmp_path):
+    write(tmp_path, "ffe", "tt", wire_loads.SINGLE, "deemph_range_db = 13.4\n")
+    write(tmp_path, "ffe", "tt", wire_loads.DOUBLE, "deemph_range_db = thirteen\n")
+    rows = wire_loads.table(tmp_path, ["tt"])
+    entry = row(rows, "de-emphasis at post 63", "tt")
+    assert entry[3:] == ("13.4", "missing", "run gave no figure")
+    assert row(rows, "energy per bit", "tt")[5] == "run gave no figure"
+    assert "run gave no figure" in wire_loads.rst(rows, "test")
