@@ -1,0 +1,171 @@
+import dataclasses
+import pathlib
+
+import numpy as np
+import pytest
+
+from lieedgetx import duty, lane
+from lieedgetx.lane import OptionError
+from lieedgetx.model import Parameters
+from lieedgetx.prbs import prbs7
+from lieedgetx.spice import SpiceError
+
+CASE = pathlib.Path(__file__).resolve().parent / "cases" / "model_tt.json"
+UI = duty.UI
+
+
+@pytest.mark.parametrize("seeds", ["1,x", "0,1", "1,1", "", "1,,2", "-3", "1.5"])
+def test_bad_seeds_are_refused_before_any_run(monkeypatch, seeds):
+    monkeypatch.setattr(duty, "kit_files", lambda *args: pytest.fail("a run started"))
+    with pytest.raises(OptionError, match="--seeds"):
+        duty.main(["--seeds", seeds])
+
+
+@pytest.mark.parametrize("options, message", [
+    (["--corner", "nokit"], "not one of the locked corners"),
+    (["--jobs", "6"], "--jobs"),
+    (["--jobs", "0"], "--jobs"),
+    (["--step", "10p"], "--step"),
+    (["--step", "two"], "--step"),
+    (["--seeds", "1,2", "--plot-scan", "scan.png"], "--plot-scan"),
+    (["--state", "2"], "state"),
+])
+def test_options_out_of_range_are_refused(monkeypatch, options, message):
+    monkeypatch.setattr(duty, "kit_files", lambda *args: pytest.fail("a run started"))
+    with pytest.raises(OptionError, match=message):
+        duty.main(options)
+
+
+def test_good_seeds_and_defaults():
+    args = duty.parse(["--seeds", "1,2,3,4,5", "--corner", "tt"])
+    assert args.seeds == [1, 2, 3, 4, 5] and args.jobs == 5 and args.step == lane.STEP
+
+
+@pytest.mark.parametrize("sign, width", [("high", "55p"), ("low", "50p")])
+def test_bench_clock_codes_and_load(sign, width):
+    deck = duty.bench(0.7, 8, 43, 23, 33, 0, duty.CLOCKS[sign])
+    assert f"pulse(0 {{vdd}} 20p 10p 10p {width} 125p)" in deck
+    assert "rline txp txn 100" in deck and "xch" not in deck
+    levels = {line.split()[1]: line.split()[3] for line in deck.splitlines() if line.startswith("v")}
+    # 23 = 010111, 43 = 101011, 8 = 1000, 33 = 100001
+    assert [levels[f"t{bit}"] for bit in range(6)] == ["{vdd}", "{vdd}", "{vdd}", "0", "{vdd}", "0"]
+    assert [levels[f"post{bit}"] for bit in range(6)] == ["{vdd}", "{vdd}", "0", "{vdd}", "0", "{vdd}"]
+    assert [levels[f"pre{bit}"] for bit in range(4)] == ["0", "0", "0", "{vdd}"]
+    assert [levels[f"ost{bit}"] for bit in range(6)] == ["{vdd}", "0", "0", "0", "0", "{vdd}"]
+    instance = " ".join(line.lstrip("+") for line in deck.splitlines() if line.startswith(("xtx", "+")))
+    assert len(instance.split()) == 1 + 42 + 1
+
+
+def test_mission_bits_are_checked_or_replaced():
+    words = [int(sum(int(bit) << index for index, bit in enumerate(prbs7(48 * 8)[8 * word: 8 * word + 8])))
+             for word in range(48)]
+    bits = duty.mission_bits({"words": words})
+    assert bits.size == duty.WORDS * 8 and np.array_equal(bits, prbs7(duty.WORDS * 8))
+    assert np.array_equal(duty.mission_bits({"words": []}), prbs7(duty.WORDS * 8))
+    with pytest.raises(SpiceError):
+        duty.mission_bits({"words": [0x55] * 48})
+
+
+def test_sign_parameters_replace_the_duty_tables_alone():
+    params = Parameters.load(CASE)
+    low = duty.sign_parameters(params, [1.0] * 64, -2.0, 60.0)
+    assert low.trim_mismatch_ps == [1.0] * 64 and low.pad_mismatch_ps == -2.0 and low.clock_high_ps == 60.0
+    assert params.clock_high_ps == 65.0 and params.trim_mismatch_ps != low.trim_mismatch_ps
+    assert low.pad_steps is params.pad_steps and low.comparator_trip_volts == params.comparator_trip_volts
+    assert "60 ps" in low.generated_by
+
+
+def clock_wave(time, high, start=0.0, period=125e-12):
+    """A clock with 10 ps edges, high for high at half swing, rising at start and every period after."""
+    wave = np.zeros(time.size)
+    for rise in np.arange(start - period, time[-1], period):
+        wave += 0.7 * (np.clip((time - rise) / 10e-12 + 0.5, 0, 1) - np.clip((time - rise - high) / 10e-12 + 0.5, 0, 1))
+    return wave
+
+
+def odd_late(bits, mismatch, start):
+    """Pad differential whose odd boundaries come mismatch / 2 late, and a clock high 3 ps longer than low."""
+    time = np.arange(0, start + (len(bits) + 12) * UI, 0.5e-12)
+    wave = np.full(time.size, -0.2)
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            boundary = start + n * UI + (mismatch / 2 if n % 2 else 0.0)
+            wave += (0.4 if bits[n] else -0.4) * np.clip((time - boundary) / 15e-12 + 0.5, 0, 1)
+    return time, wave, clock_wave(time, UI + 1.5e-12, start)
+
+
+@pytest.mark.parametrize("mismatch", [1.2e-12, -2.0e-12])
+def test_pad_check_reads_a_known_wave(monkeypatch, tmp_path, mismatch):
+    bits = prbs7(duty.WORDS * 8)
+    captures = 0.7e-9 + np.arange(duty.WORDS + 40) * 500e-12
+    decks = {}
+
+    def run(folder, name, deck):
+        decks[name] = deck
+        time, wave, clock = odd_late(bits, mismatch, captures[0] + 0.68e-9)
+        table = np.column_stack([time, wave, clock])
+        np.savetxt(folder / "pad.dat", table, header="time pad ck8", comments="")
+        return 1.0
+
+    monkeypatch.setattr(lane, "find_captures", lambda *args: (captures, 0.0))
+    monkeypatch.setattr(duty, "run_spice", run)
+    check = duty.pad_check(tmp_path, "* header", "* cells", 0.7, 60.0, (8, 43, 23, 33), bits,
+                           deck_filter=lambda deck: deck + "* filtered\n")
+    assert check.mismatch_ps == pytest.approx(1e12 * mismatch, abs=0.05)
+    assert check.clock_ps == pytest.approx(3.0, abs=0.05)
+    assert check.crossings == 128 and check.bits_read == 255
+    assert decks["pad"].endswith("* filtered\n") and "50p 125p" in decks["pad"]
+
+
+def test_pad_check_fails_on_a_wave_that_ends_early(monkeypatch, tmp_path):
+    bits = prbs7(duty.WORDS * 8)
+    captures = 0.7e-9 + np.arange(duty.WORDS + 40) * 500e-12
+
+    def run(folder, name, deck):
+        time, wave, clock = odd_late(bits, 0.0, captures[0] + 0.68e-9)
+        keep = time < 150 * UI
+        np.savetxt(folder / "pad.dat", np.column_stack([time, wave, clock])[keep], header="time pad ck8", comments="")
+        return 1.0
+
+    monkeypatch.setattr(lane, "find_captures", lambda *args: (captures, 0.0))
+    monkeypatch.setattr(duty, "run_spice", run)
+    with pytest.raises(SpiceError, match="ends at"):
+        duty.pad_check(tmp_path, "* header", "* cells", 0.7, 65.0, (8, 43, 23, 33), bits)
+
+
+def test_clock_mismatch_of_a_known_clock_and_a_stuck_one():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    clock = clock_wave(time, 64e-12)
+    assert duty.clock_mismatch(time, clock, 0.35, 0.1e-9) == pytest.approx(3e-12, abs=0.05e-12)
+    assert duty.clock_mismatch(time, 0.7 - clock, 0.35, 0.1e-9) == pytest.approx(-3e-12, abs=0.05e-12)
+    with pytest.raises(SpiceError):
+        duty.clock_mismatch(time, np.zeros(time.size), 0.35, 0.1e-9)
+
+
+def results(high, low, trims=(20, 44)):
+    params = Parameters.load(CASE)
+    entry = {"mismatch_ps": high, "clock_ps": 3.0, "model_ps": 0.1, "trim": trims[0], "pre": 8, "post": 43, "ost": 33,
+             "failed": 0, "state": "mission", "bits_simulated": 296.0, "params": params}
+    return {"high": entry, "low": dict(entry, mismatch_ps=low, trim=trims[1],
+                                       params=dataclasses.replace(params, clock_high_ps=60.0))}
+
+
+@pytest.mark.parametrize("high, low, expected", [(0.4, -1.1, -1.1), (-1.1, 0.4, -1.1), (1.3, -0.2, 1.3)])
+def test_worst_of_the_two_signs_in_either_order(high, low, expected):
+    assert duty.worst_of(results(high, low)) == expected
+
+
+def test_report_names_each_sign(capsys):
+    duty.report(results(0.4, -1.1), "seed_3_")
+    lines = capsys.readouterr().out.splitlines()
+    assert "ui_mismatch_seed_3_high_ps = 0.400" in lines and "ui_mismatch_seed_3_low_ps = -1.100" in lines
+    assert "trim_seed_3_high = 20" in lines and "trim_seed_3_low = 44" in lines
+    assert "ck8_ui_mismatch_seed_3_low_ps = 3.000" in lines
+
+
+def test_scan_plot_is_a_small_png(tmp_path):
+    path = tmp_path / "scan.png"
+    duty.plot_scan(results(0.4, -1.1), path, "UI mismatch at the pad, tt")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    from matplotlib import image
+    assert image.imread(path).shape[:2] == (230, 360)
