@@ -128,14 +128,15 @@ def test_a_garbled_case_file_fails(tmp_path):
 
 
 def test_trim_rows_give_mismatch_in_ps():
-    rows = [[0, -9e-12, 58e-12, 67e-12], [1, 2.5e-12, 63.75e-12, 61.25e-12]]
-    assert characterise.checked_trims(rows) == pytest.approx({0: -9.0, 1: 2.5})
+    rows = [[0, -9e-12, 58e-12, 67e-12], [1, 2.5e-12, 63.75e-12, 61.25e-12], [2, -50.9e-12, 88e-12, 37e-12]]
+    assert characterise.checked_trims(rows) == pytest.approx({0: -9.0, 1: 2.5, 2: -50.9})
 
 
 @pytest.mark.parametrize("row", [
     [54, -0.0, 0.0, 0.0],
     [54, 0.0, 125e-12, 0.0],
     [54, 1e-12, 62e-12],
+    [54, -100e-12, 112.5e-12, 12.5e-12],
 ])
 def test_a_trim_without_a_whole_period_fails(row):
     with pytest.raises(characterise.SpiceError, match="trim 54"):

@@ -279,11 +279,12 @@ def period_measure(node, start, level, tag):
 
 
 def checked_trims(results, period=125e-12):
-    """Mismatch in ps by trim from 'code mismatch half half' rows; a half period outside 30 to 70% of the
-    clock period is a failed measurement, never a figure."""
+    """Mismatch in ps by trim from 'code mismatch half half' rows; a half period outside 20 to 80% of the
+    clock period is a failed measurement, never a figure. At ss the clock high 60 ps leaves 37 ps high at
+    trim 0, so a bound of 30% would refuse a true figure."""
     trims = {}
     for code, mismatch, *halves in results:
-        if len(halves) != 2 or not all(0.3 * period < half < 0.7 * period for half in halves):
+        if len(halves) != 2 or not all(0.2 * period < half < 0.8 * period for half in halves):
             raise SpiceError(f"the dcc sweep measured no whole period at trim {code:g}")
         trims[int(code)] = mismatch * 1e12
     return trims
