@@ -64,6 +64,7 @@ class Check:
     """One transistor run at the codes and trim that the logic found for one clock."""
 
     mismatch_ps: float
+    pulse_width_ps: float
     clock_ps: float
     bits_simulated: float
     crossings: int
@@ -100,7 +101,8 @@ wrdata pad.dat v(txp)-v(txn) v(xtx.ck8)
     time, columns = read_table(folder / "pad.dat", ["pad", "ck8"], stop)
     result = measure.ui_mismatch(time, columns["pad"], bits, UI, FIRST, 2 * PERIOD)
     clock = clock_mismatch(time, columns["ck8"], vdd / 2, result["start"] + (FIRST - 1) * UI)
-    return Check(1e12 * result["mismatch"], 1e12 * clock, stop / UI, result["crossings"], result["bits_read"])
+    return Check(1e12 * result["mismatch"], 1e12 * result["pulse_width"], 1e12 * clock, stop / UI,
+                 result["crossings"], result["bits_read"])
 
 
 def clock_mismatch(time, wave, level, start):
@@ -220,6 +222,7 @@ def sample(folder, header, netlist, args, seed=None, workers=2):
         run = trained[sign]
         results[sign] = {
             "mismatch_ps": checks[sign].mismatch_ps, "clock_ps": checks[sign].clock_ps,
+            "pulse_width_ps": checks[sign].pulse_width_ps,
             "model_ps": 1e12 * model_mismatch(params[sign], run["trim"]),
             "trim": run["trim"], "pre": run["pre"], "post": run["post"], "ost": run["ost"],
             "failed": int(run["state"] != "mission"), "state": run["state"],
@@ -237,6 +240,7 @@ def report(results, prefix=""):
                   f"{result['state']}", file=sys.stderr)
         print(f"ui_mismatch_{prefix}{sign}_ps = {result['mismatch_ps']:.3f}")
         print(f"model_ui_mismatch_{prefix}{sign}_ps = {result['model_ps']:.3f}")
+        print(f"pulse_width_{prefix}{sign}_ps = {result['pulse_width_ps']:.3f}")
         print(f"ck8_ui_mismatch_{prefix}{sign}_ps = {result['clock_ps']:.3f}")
         print(f"model_ck8_ui_mismatch_{prefix}{sign}_ps = {result['params'].trim_mismatch_ps[result['trim']]:.3f}")
         print(f"trim_{prefix}{sign} = {result['trim']}")

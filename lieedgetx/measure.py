@@ -137,7 +137,8 @@ def ui_mismatch(time, wave, bits, ui, first, count=254, level=0.0, period=127):
     The crossings set the UI grid and the data sets the latency and parity: every bit from first - 1
     to first + count - 1 must read as sent at its centre, a boundary between unequal bits must hold
     exactly one crossing of the right direction and one between equal bits none. count is a whole
-    number of double periods of the pattern, so that every boundary occurs at both parities.
+    number of double periods of the pattern, so that every boundary occurs at both parities. The
+    pulse width is the mean falling offset minus the mean rising offset (ones wider than zeros).
     """
     time, wave = _checked(time, wave)
     bits = np.asarray(bits, dtype=np.int8)
@@ -179,6 +180,7 @@ def ui_mismatch(time, wave, bits, ui, first, count=254, level=0.0, period=127):
     slot = np.rint((moments - phase) / ui).astype(int) - start
     direction = np.concatenate([np.ones(rising.size, dtype=np.int8), np.zeros(falling.size, dtype=np.int8)])
     offsets = {0: [], 1: []}
+    edges = {0: [], 1: []}
     for n in index:
         found = np.nonzero(slot == n)[0]
         if bits[n] == bits[n - 1]:
@@ -188,8 +190,10 @@ def ui_mismatch(time, wave, bits, ui, first, count=254, level=0.0, period=127):
         if found.size != 1 or direction[found[0]] != bits[n]:
             raise ValueError(f"the boundary before bit {n} holds no single crossing of the right direction")
         offsets[n % 2].append(moments[found[0]] - phase - (start + n) * ui)
+        edges[int(bits[n])].append(offsets[n % 2][-1])
     even, odd = np.mean(offsets[0]), np.mean(offsets[1])
-    return {"mismatch": float(2 * (odd - even)), "start": float(phase + start * ui),
+    return {"mismatch": float(2 * (odd - even)), "pulse_width": float(np.mean(edges[0]) - np.mean(edges[1])),
+            "start": float(phase + start * ui),
             "crossings": len(offsets[0]) + len(offsets[1]), "bits_read": count + 1}
 
 

@@ -113,6 +113,7 @@ def test_pad_check_reads_a_known_wave(monkeypatch, tmp_path, mismatch):
                            deck_filter=lambda deck: deck + "* filtered\n")
     assert check.mismatch_ps == pytest.approx(1e12 * mismatch, abs=0.05)
     assert check.clock_ps == pytest.approx(3.0, abs=0.05)
+    assert check.pulse_width_ps == pytest.approx(0.0, abs=0.05)
     assert check.crossings == 128 and check.bits_read == 255
     assert decks["pad"].endswith("* filtered\n") and "50p 125p" in decks["pad"]
 
@@ -144,7 +145,7 @@ def test_clock_mismatch_of_a_known_clock_and_a_stuck_one():
 
 def results(high, low, trims=(20, 44)):
     params = Parameters.load(CASE)
-    entry = {"mismatch_ps": high, "clock_ps": 3.0, "model_ps": 0.1, "trim": trims[0], "pre": 8, "post": 43, "ost": 33,
+    entry = {"mismatch_ps": high, "clock_ps": 3.0, "pulse_width_ps": 0.0, "model_ps": 0.1, "trim": trims[0], "pre": 8, "post": 43, "ost": 33,
              "failed": 0, "state": "mission", "bits_simulated": 296.0, "params": params}
     return {"high": entry, "low": dict(entry, mismatch_ps=low, trim=trims[1],
                                        params=dataclasses.replace(params, clock_high_ps=60.0))}

@@ -169,7 +169,10 @@ def test_ui_mismatch_follows_the_parity_of_the_bits_sent():
 @pytest.mark.parametrize("rise, fall", [(-4e-12, 0.0), (0.0, 4e-12), (-2e-12, 2e-12)])
 def test_pulse_width_distortion_is_not_ui_mismatch(rise, fall):
     time, wave = pad(BITS, 0.0, rise, fall)
-    assert measure.ui_mismatch(time, wave, BITS, UI, 17)["mismatch"] == pytest.approx(0, abs=0.1e-12)
+    result = measure.ui_mismatch(time, wave, BITS, UI, 17)
+    assert result["mismatch"] == pytest.approx(0, abs=0.1e-12)
+    assert result["pulse_width"] == pytest.approx(4e-12, abs=0.1e-12)
+    assert measure.ui_mismatch(time, -wave, 1 - BITS, UI, 17)["pulse_width"] == pytest.approx(-4e-12, abs=0.1e-12)
     time, wave = pad(BITS, 2e-12, rise, fall)
     assert measure.ui_mismatch(time, wave, BITS, UI, 17)["mismatch"] == pytest.approx(2e-12, abs=0.1e-12)
 
