@@ -1,0 +1,150 @@
+import math
+
+import numpy as np
+import pytest
+
+from lieedgetx import deemphasis
+from lieedgetx.lane import OptionError
+from lieedgetx.spice import SpiceError
+
+
+def levels_for(steady_of_code, transition=0.2, codes=deemphasis.POST_CODES):
+    """Levels of both signs of main data, the steady level a function of the code."""
+    return {
+        "rise": {code: transition for code in range(codes)},
+        "high": {code: steady_of_code(code) for code in range(codes)},
+        "fall": {code: -transition for code in range(codes)},
+        "low": {code: -steady_of_code(code) for code in range(codes)},
+    }
+
+
+def dac(code):
+    """Steady level of an exact DAC: 8 mA less twice the post current, 25 ohm a side."""
+    return 25 * (8e-3 - 2 * 50e-6 * code)
+
+
+def test_a_factor_of_two_is_six_decibels():
+    assert deemphasis.deemphasis_db(0.2, 0.1) == pytest.approx(6.0206, abs=1e-4)
+    assert deemphasis.deemphasis_db(-0.2, -0.1) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_swapped_levels_give_a_negative_figure():
+    assert deemphasis.deemphasis_db(0.1, 0.2) == pytest.approx(-6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("transition, steady", [(0.2, -0.1), (0.2, 0.0), (math.nan, 0.1), (0.2, math.inf)])
+def test_levels_of_opposite_sign_zero_or_not_finite_fail(transition, steady):
+    with pytest.raises(deemphasis.MeasureError):
+        deemphasis.deemphasis_db(transition, steady)
+
+
+def test_exact_dac_range_and_largest_step_at_the_top():
+    figures = deemphasis.summary(levels_for(dac))
+    assert figures["range"] == pytest.approx(20 * math.log10(8 / (8 - 6.3)), abs=1e-9)
+    assert figures["step"] == pytest.approx(20 * math.log10(1.8 / 1.7), abs=1e-9)
+    assert figures["step_code"] == 62
+    assert figures["min_step"] == pytest.approx(20 * math.log10(8 / 7.9), abs=1e-9)
+
+
+@pytest.mark.parametrize("code", [20, 40])
+def test_largest_step_is_found_wherever_it_lies(code):
+    # four LSBs of error at a carry, 10 mV of steady level
+    def steady(value):
+        return dac(value) - (10e-3 if value > code else 0)
+
+    figures = deemphasis.summary(levels_for(steady))
+    assert figures["step_code"] == code
+    assert figures["step"] == pytest.approx(20 * math.log10(dac(code) / (dac(code + 1) - 10e-3)), abs=1e-9)
+
+
+@pytest.mark.parametrize("first", [0.3, 0.9])
+def test_largest_step_takes_the_larger_in_either_order(first):
+    curve = [0.0, first, 1.2]
+    size, code, smallest = deemphasis.largest_step(curve)
+    assert size == pytest.approx(max(first, 1.2 - first))
+    assert code == (0 if first > 0.6 else 1)
+    assert smallest == pytest.approx(min(first, 1.2 - first))
+
+
+def test_a_falling_step_counts_by_its_size():
+    size, code, smallest = deemphasis.largest_step([0.0, 0.5, -0.5, 0.0])
+    assert (size, code, smallest) == (pytest.approx(1.0), 1, pytest.approx(-1.0))
+
+
+@pytest.mark.parametrize("worse", ["rise", "fall"])
+def test_the_worse_sign_sets_the_step_and_the_other_the_range(worse):
+    levels = levels_for(dac)
+    steady, sign = ("high", 1) if worse == "rise" else ("low", -1)
+    # the worse sign's steady level is 5 mV smaller from code 40 up
+    for code in range(40, deemphasis.POST_CODES):
+        levels[steady][code] -= sign * 5e-3
+    figures = deemphasis.summary(levels)
+    assert figures["step_code"] == 39
+    assert figures["step"] == pytest.approx(20 * math.log10(dac(39) / (dac(40) - 5e-3)), abs=1e-9)
+    assert figures["range"] == pytest.approx(20 * math.log10(0.2 / dac(63)), abs=1e-9)
+
+
+def test_a_missing_code_fails():
+    levels = levels_for(dac)
+    del levels["low"][17]
+    with pytest.raises(deemphasis.MeasureError, match="low at post 17"):
+        deemphasis.summary(levels)
+
+
+def test_a_missing_state_fails():
+    levels = levels_for(dac)
+    del levels["fall"]
+    with pytest.raises(deemphasis.MeasureError):
+        deemphasis.summary(levels)
+
+
+def test_swapped_transition_and_steady_give_a_negative_range():
+    levels = levels_for(dac)
+    levels["rise"], levels["high"] = levels["high"], levels["rise"]
+    assert deemphasis.summary(levels)["range"] < -13
+
+
+def test_starting_point_takes_each_bit_from_its_own_solution():
+    low = {"txp": 0.6, "post5": 0.0, "xdrv.post5_tap": 0.0, "xdrv.xpost5_3.tap_source": 0.56,
+           "xdrv.xpost0_0.tap_source": 0.56, "xdrv.xsteer_post0.codeb": 0.7, "xch.a1p": 0.5}
+    high = {"txp": 0.3, "post5": 0.7, "xdrv.post5_tap": 0.41, "xdrv.xpost5_3.tap_source": 0.1,
+            "xdrv.xpost0_0.tap_source": 0.1, "xdrv.xsteer_post0.codeb": 0.0, "xch.a1p": 0.2}
+    guess = deemphasis.starting_point(32, low, high)
+    assert guess["post5"] == 0.7 and guess["xdrv.post5_tap"] == 0.41
+    assert guess["xdrv.xpost5_3.tap_source"] == 0.1
+    assert guess["xdrv.xpost0_0.tap_source"] == 0.56 and guess["xdrv.xsteer_post0.codeb"] == 0.7
+    assert guess["txp"] == pytest.approx(0.6 - 0.3 * 32 / 63)
+    assert "xch.a1p" not in guess
+
+
+def test_read_nodes_keeps_nodes_and_fails_on_garbled_files(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" vdd txp n.xdrv.nmain_p#di vdd#branch xdrv.main_source\n 0.7 0.6 0.1 -0.01 0.05\n")
+    assert deemphasis.read_nodes(good) == {"txp": 0.6, "xdrv.main_source": 0.05}
+    for text in (" vdd txp\n 0.7 nan-ish\n", " vdd txp\n 0.7\n", " vdd txp\n", ""):
+        (tmp_path / "bad.dat").write_text(text)
+        with pytest.raises(SpiceError):
+            deemphasis.read_nodes(tmp_path / "bad.dat")
+    with pytest.raises(SpiceError):
+        deemphasis.read_nodes(tmp_path / "missing.dat")
+
+
+def test_chain_names_follow_tx_analog():
+    names = {line.split()[0] for line in deemphasis.chain()}
+    assert {"xbias", "xclkbuf", "xmux_pre", "xmux_main", "xmux_post", "xdrv", "xpad"} <= names
+    assert any(line.startswith("lteep txp teep") for line in deemphasis.chain(tee=True))
+
+
+@pytest.mark.parametrize("text", ["1,1", "", "1,x", "1.5", "0,2", "2,,3"])
+def test_bad_seeds_are_refused_before_any_run(text):
+    with pytest.raises(OptionError):
+        deemphasis.parse(["--seeds", text])
+
+
+def test_seeds_are_read_in_order():
+    assert deemphasis.parse(["--seeds", "3,1,2"]).seeds == [3, 1, 2]
+
+
+def test_an_unknown_corner_is_refused():
+    with pytest.raises(OptionError, match="nokit"):
+        deemphasis.parse(["--corner", "nokit"])
