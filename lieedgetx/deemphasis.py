@@ -217,17 +217,23 @@ def sweep(folder, header, netlist, seed=None, jobs=JOBS):
 
     def built(code):
         where = folder / f"post{code}"
-        levels = {}
+        levels, fallbacks = {}, 0
         for state in STATES:
             start = starting_point(code, scratch_nodes[0][state], scratch_nodes[POST_CODES - 1][state])
-            run_spice(where, state, operating_deck(f"post {code}, {state}", path, code, state, start))
+            try:
+                run_spice(where, state, operating_deck(f"post {code}, {state}", path, code, state, start))
+            except SpiceError:
+                # a driver whose weights do not add up as binary gets a start far from its solution
+                run_spice(where, f"scratch_{state}", operating_deck(f"post {code}, {state}, from scratch", path, code, state))
+                fallbacks += 1
             levels[state] = pad_level(read_nodes(where / f"{state}.dat"), f"post {code}, {state}")
-        return code, levels
+        return code, (levels, fallbacks)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         scratch_nodes = dict(pool.map(scratch, SCRATCH_CODES))
         results = dict(pool.map(built, range(POST_CODES)))
-    levels = {state: {code: results[code][state] for code in results} for state in STATES}
+    levels = {state: {code: results[code][0][state] for code in results} for state in STATES}
+    fallbacks = sum(result[1] for result in results.values())
 
     difference = 0.0
     for code in SCRATCH_CODES:
@@ -237,7 +243,7 @@ def sweep(folder, header, netlist, seed=None, jobs=JOBS):
                 raise SpiceError(f"post {code}, {state}: {levels[state][code]:.7f} V from the built start against "
                                  f"{fresh:.7f} V from scratch")
             difference = max(difference, abs(fresh - levels[state][code]))
-    return levels, difference
+    return levels, difference, fallbacks
 
 
 # command
@@ -285,16 +291,17 @@ def main(argv=None):
     before = cpu_seconds()
 
     if args.seeds is None:
-        levels, difference = sweep(folder, header, netlist)
+        levels, difference, fallbacks = sweep(folder, header, netlist)
         figures = summary(levels)
     else:
         def sample(seed):
-            levels, difference = sweep(folder / f"seed{seed}", header, netlist, seed, jobs=1)
-            return seed, dict(summary(levels), difference=difference)
+            levels, difference, fallbacks = sweep(folder / f"seed{seed}", header, netlist, seed, jobs=1)
+            return seed, dict(summary(levels), difference=difference, fallbacks=fallbacks)
 
         with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
             samples = dict(pool.map(sample, args.seeds))
         difference = max(result["difference"] for result in samples.values())
+        fallbacks = sum(result["fallbacks"] for result in samples.values())
         for seed, result in samples.items():
             print(f"deemph_step_seed_{seed}_db = {result['step']:.3f}")
             print(f"deemph_range_seed_{seed}_db = {result['range']:.3f}")
@@ -309,6 +316,7 @@ def main(argv=None):
     print(f"deemph_step_code = {figures['step_code']}")
     print(f"deemph_min_step_db = {figures['min_step']:.3f}")
     print(f"scratch_difference_uv = {1e6 * difference:.2f}")
+    print(f"scratch_fallbacks = {fallbacks}")
     print(f"cpu_s = {cpu_seconds() - before:.1f}")
     return 0
 
