@@ -1,17 +1,21 @@
+duty_det unit bench
+.include header.spice
 .include ../../spice/pad.sp
 .include ../../spice/duty_det.sp
 
 * the ripple is a few microvolts on 0.5 V, under the default tolerances
 .options reltol=1e-5 vntol=1e-9
 
+* common mode of the pad: half of the 8 mA through the 52 ohm termination
+.param vcm={vdd-4e-3*52*rfac}
 .param width=52.5p
 Vsupply vdd 0 {vdd}
 Vswap swap 0 0
 Vshort short 0 0
 
-* 1010 at 16 Gb/s from 50 ohm, 200 mV single-ended around 0.5 V
-Vdrive_p drive_p 0 pulse(0.4 0.6 0 10p 10p {width} 125p) ac 1
-Vdrive_n drive_n 0 pulse(0.6 0.4 0 10p 10p {width} 125p)
+* 1010 at 16 Gb/s from 50 ohm, 200 mV single-ended about the common mode
+Vdrive_p drive_p 0 pulse({vcm-0.1} {vcm+0.1} 0 10p 10p {width} 125p) ac 1
+Vdrive_n drive_n 0 pulse({vcm+0.1} {vcm-0.1} 0 10p 10p {width} 125p)
 Rsource_p drive_p txp 50
 Rsource_n drive_n txn 50
 Xpad txp txn vdd 0 pad
@@ -19,7 +23,7 @@ Vprobe txp probe 0
 Xdet probe txn swap short inp inn vdd 0 duty_det
 
 * start from the settled average of the even pattern
-.ic v(xdet.pole_p)=0.5 v(xdet.pole_n)=0.5 v(inp)=0.5 v(inn)=0.5
+.ic v(xdet.pole_p)={vcm} v(xdet.pole_n)={vcm} v(inp)={vcm} v(inn)={vcm}
 
 .control
 * pad load at 8 GHz
@@ -81,3 +85,4 @@ let short_mv = 1e3*short_diff
 print short_mv v(short)[0] v(swap)[0]
 quit
 .endc
+.end

@@ -1,8 +1,12 @@
+strongarm unit bench
+.include header.spice
 .include ../../spice/strongarm.sp
 
 * trim gates float in some operating-point iterations, so every node gets 1 G to ground
 .options rshunt=1e9
 
+* common mode of the pad: half of the 8 mA through the 52 ohm termination
+.param vcm={vdd-4e-3*52*rfac}
 .param toggle=0
 Vsupply vdd 0 {vdd}
 Vcommon common 0 {vcm}
@@ -68,7 +72,7 @@ foreach code 0 31 32 33 63
     destroy all
   end
   let trip_mv = 1e3*($low + $high)/2
-  echo trip at code $code: $&trip_mv mV
+  echo "trip_code_{$code}_mv = $&trip_mv"
   if $code = 32
     let trip = ($low + $high)/2
     set trip32 = $&trip
@@ -101,3 +105,4 @@ let power_uw = -1e6*current*$supply
 print delay_ps power_uw
 quit
 .endc
+.end

@@ -1,5 +1,5 @@
-cml_mux and cml_clkbuf unit bench, ff
-.include ../../build/kit/ff.spice
+cml_mux and cml_clkbuf unit bench
+.include header.spice
 .include ../../spice/cml_clkbuf.sp
 .include ../../spice/cml_mux.sp
 .include ../../spice/bias.sp

@@ -1,3 +1,5 @@
+ser8to2 unit bench
+.include header.spice
 .include ../../spice/ser8to2.sp
 .include ../../spice/cml_clkbuf.sp
 .include ../../spice/cml_mux.sp
@@ -116,14 +118,19 @@ while case < 5
       end
       let k = k + 1
     end
-    echo dly4 $&dly4_ps dly2 $&dly2_ps {$stream} ck8_to_stream_ps $&earliest to $&latest select_margin_ps $&margin over $&edges edges
+    echo "{$stream} at dly4 $&dly4_ps dly2 $&dly2_ps over $&edges edges"
+    echo "stream_delay_min_ps = $&earliest"
+    echo "stream_delay_max_ps = $&latest"
+    echo "select_margin_ps = $&margin"
     let position = position + 1
   end
 
   * serialiser supply over eight ck2 periods
   meas tran supply avg i(vdd) from=2.6n to=6.6n
   let supply_ua = -supply*1e6
-  echo dly4 $&dly4_ps dly2 $&dly2_ps supply_ua $&supply_ua
+  echo "supply at dly4 $&dly4_ps dly2 $&dly2_ps"
+  echo "supply_ua = $&supply_ua"
   let case = case + 1
 end
 .endc
+.end
