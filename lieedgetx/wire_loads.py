@@ -65,32 +65,36 @@ def pick(found, pattern, worse):
     return min(matched) if worse == "low" else max(matched)
 
 
-def run_folder(out, bench, corner, cwire):
-    return pathlib.Path(out) / "spec" / bench / f"{corner}_cwire_{cwire:g}"
+def run_folder(out, bench, corner, cwire=None):
+    """A run of signoff sim at one wire load, or with cwire None a run at the corner's own load."""
+    name = corner if cwire is None else f"{corner}_cwire_{cwire:g}"
+    return pathlib.Path(out) / "spec" / bench / name
 
 
-def table(out, corners=CORNERS):
+def table(out, corners=CORNERS, single=None):
     """rst rows of each margin at 1x and 2x wire load and its move; a figure that a run did not
-    print is written as missing, never left out."""
+    print is written as missing, never left out. With single, the 1x figures come from that whole
+    signoff run at the locked corners, whose wire load is 1x."""
     rows = []
     for bench, name, label, unit, worse in MARGINS:
         for corner in corners:
             if bench in TT_ONLY and corner != "tt":
                 continue
             cells = []
-            for cwire in (SINGLE, DOUBLE):
+            for folder in (run_folder(out, bench, corner, SINGLE) if single is None else run_folder(single, bench, corner),
+                           run_folder(out, bench, corner, DOUBLE)):
                 try:
-                    cells.append(pick(figures(run_folder(out, bench, corner, cwire) / "run.log"), name, worse))
+                    cells.append(pick(figures(folder / "run.log"), name, worse))
                 except (KeyError, TableError):
                     cells.append(None)
-            single, double = cells
-            if single is None or double is None:
+            once, twice = cells
+            if once is None or twice is None:
                 move = "run gave no figure"
             else:
-                change = double - single
+                change = twice - once
                 worse_by = change if worse == "high" else -change
                 move = f"{change:+.3g}" + (" (worse)" if worse_by > 0 else "")
-            rows.append((label, unit, corner, fmt(single), fmt(double), move))
+            rows.append((label, unit, corner, fmt(once), fmt(twice), move))
     return rows
 
 
@@ -113,6 +117,8 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "wire_loads"))
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--table-only", action="store_true", help="write the table from runs already made")
+    parser.add_argument("--single", help="a whole signoff run's folder (build/signoff/lane) for the 1x figures; "
+                                         "only the 2x runs are made")
     parser.add_argument("--rst", default=str(ROOT / "doc" / "wire_loads.rst"))
     args = parser.parse_args(argv)
     if args.jobs < 1:
@@ -120,12 +126,13 @@ def main(argv=None):
 
     benches = sorted({bench for bench, *_ in MARGINS})
     if not args.table_only:
-        command = ["signoff", "sim", "signoff/lane.toml", *benches, "--at", f"cwire={SINGLE:g},{DOUBLE:g}",
+        loads = f"{DOUBLE:g}" if args.single else f"{SINGLE:g},{DOUBLE:g}"
+        command = ["signoff", "sim", "signoff/lane.toml", *benches, "--at", f"cwire={loads}",
                    "-j", str(args.jobs), "--out", args.out]
         result = subprocess.run(command, cwd=ROOT)
         if result.returncode != 0:
             print("wire_loads: signoff sim failed; the table shows what the runs printed", file=sys.stderr)
-    rows = table(args.out)
+    rows = table(args.out, single=args.single)
     pathlib.Path(args.rst).write_text(rst(rows, "python -m lieedgetx.wire_loads (make wire-loads)"))
     missing = sum(row[-1] == "run gave no figure" for row in rows)
     print(f"wire_loads: {len(rows)} rows, {missing} without a figure, written to {args.rst}")

@@ -47,3 +47,13 @@ def test_a_missing_run_or_an_unparsed_figure_is_written_as_missing(tmp_path):
     assert entry[3:] == ("13.4", "missing", "run gave no figure")
     assert row(rows, "energy per bit", "tt")[5] == "run gave no figure"
     assert "run gave no figure" in wire_loads.rst(rows, "test")
+
+
+def test_the_single_load_can_come_from_a_whole_signoff_run(tmp_path):
+    whole, doubled = tmp_path / "whole", tmp_path / "doubled"
+    folder = wire_loads.run_folder(whole, "rl", "ff")
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("return_loss_db = 12.2\n")
+    write(doubled, "rl", "ff", wire_loads.DOUBLE, "return_loss_db = 11.9\n")
+    entry = row(wire_loads.table(doubled, ["ff"], single=whole), "return loss, lowest", "ff")
+    assert entry[3:] == ("12.2", "11.9", "-0.3 (worse)")
