@@ -71,12 +71,14 @@ def run_folder(out, bench, corner, cwire=None):
     return pathlib.Path(out) / "spec" / bench / name
 
 
-def table(out, corners=CORNERS, single=None):
+def table(out, corners=CORNERS, single=None, benches=None):
     """rst rows of each margin at 1x and 2x wire load and its move; a figure that a run did not
     print is written as missing, never left out. With single, the 1x figures come from that whole
     signoff run at the locked corners, whose wire load is 1x."""
     rows = []
     for bench, name, label, unit, worse in MARGINS:
+        if benches is not None and bench not in benches:
+            continue
         for corner in corners:
             if bench in TT_ONLY and corner != "tt":
                 continue
@@ -120,11 +122,18 @@ def main(argv=None):
     parser.add_argument("--single", help="a whole signoff run's folder (build/signoff/lane) for the 1x figures; "
                                          "only the 2x runs are made")
     parser.add_argument("--rst", default=str(ROOT / "doc" / "wire_loads.rst"))
+    parser.add_argument("--benches", help="comma-separated benches to run and table (default: every bench)")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
 
     benches = sorted({bench for bench, *_ in MARGINS})
+    if args.benches:
+        chosen = [name for name in args.benches.split(",") if name]
+        unknown = set(chosen) - set(benches)
+        if unknown or not chosen:
+            parser.error(f"--benches takes some of {', '.join(benches)}")
+        benches = chosen
     if not args.table_only:
         loads = f"{DOUBLE:g}" if args.single else f"{SINGLE:g},{DOUBLE:g}"
         command = ["signoff", "sim", "signoff/lane.toml", *benches, "--at", f"cwire={loads}",
@@ -132,7 +141,7 @@ def main(argv=None):
         result = subprocess.run(command, cwd=ROOT)
         if result.returncode != 0:
             print("wire_loads: signoff sim failed; the table shows what the runs printed", file=sys.stderr)
-    rows = table(args.out, single=args.single)
+    rows = table(args.out, single=args.single, benches=benches)
     pathlib.Path(args.rst).write_text(rst(rows, "python -m lieedgetx.wire_loads (make wire-loads)"))
     missing = sum(row[-1] == "run gave no figure" for row in rows)
     print(f"wire_loads: {len(rows)} rows, {missing} without a figure, written to {args.rst}")
