@@ -163,10 +163,12 @@ def parse(argv):
     return args
 
 
-def sign_parameters(params, trims, pad, high_ps):
-    """The corner's parameters with the duty tables of another bench clock."""
+def sign_parameters(params, tables, high_ps):
+    """The corner's parameters with the duty tables (trims, pad mismatch, pulse width) of another bench clock."""
+    trims, pad, pulse_width = tables
     return dataclasses.replace(
         params, trim_mismatch_ps=trims, pad_mismatch_ps=pad, clock_high_ps=float(high_ps),
+        notes={**params.notes, "pad_pulse_width_ps": pulse_width},
         generated_by=f"{params.generated_by}, duty tables for the clock high {high_ps:g} ps")
 
 
@@ -199,9 +201,9 @@ def sample(folder, header, netlist, args, seed=None, workers=2):
     deck_filter = None if seed is None else (lambda deck: mismatch.apply(deck, seed))
     params = {"high": model.characterise(header, netlist, folder / "model_high", args.vdd, args.corner,
                                          CLOCKS["high"], deck_filter, workers)}
-    trims, pad = characterisation.duty_tables(header, netlist, folder / "model_low", args.vdd, CLOCKS["low"],
-                                              deck_filter, workers)
-    params["low"] = sign_parameters(params["high"], trims, pad, CLOCKS["low"])
+    tables = characterisation.duty_tables(header, netlist, folder / "model_low", args.vdd, CLOCKS["low"],
+                                          deck_filter, workers)
+    params["low"] = sign_parameters(params["high"], tables, CLOCKS["low"])
     trained = train_signs(folder, params)
 
     netlist = netlist + "\n" + (ROOT / "spice" / "tx_analog.sp").read_text()

@@ -155,14 +155,24 @@ def test_duty_decks_differ_in_the_clock_alone():
     lane = characterise.duty_decks("* header", "* cells", 0.7)
     assert lane == characterise.duty_decks("* header", "* cells", 0.7, 65.0)
     other = characterise.duty_decks("* header", "* cells", 0.7, 60.0)
-    assert sorted(lane) == ["dcc_high", "dcc_low", "pad_mismatch"]
+    assert sorted(lane) == ["dcc_high", "dcc_low", "pad_mismatch", "pad_mismatch_inverted"]
     for name, deck in lane.items():
         assert "55p 125p" in deck and "55p 125p" not in other[name]
         assert deck.replace("55p 125p", "50p 125p") == other[name]
 
 
-def fake_duty_logs(folder, name, deck, table, pad):
-    """Logs of the duty decks as ngspice would echo them, from a trim table and a pad mismatch."""
+def test_inverted_pad_deck_swaps_every_mux_input():
+    straight = characterise.pad_mismatch_deck("* header", "* cells", 0.7)
+    inverted = characterise.pad_mismatch_deck("* header", "* cells", 0.7, pattern="0101")
+    assert "xmux_main high low low high " in straight and "xmux_main low high high low " in inverted
+    assert "xmux_pre low high high low " in straight and "xmux_pre high low low high " in inverted
+    assert straight.splitlines()[0].endswith("1010") and inverted.splitlines()[0].endswith("0101")
+    with pytest.raises(ModelError):
+        characterise.pad_mismatch_deck("* header", "* cells", 0.7, pattern="1100")
+
+
+def fake_duty_logs(folder, name, deck, table, pad, pulse_width=0.0):
+    """Logs of the duty decks as ngspice would echo them, from a trim table, a pad mismatch and a pulse width."""
     folder.mkdir(parents=True, exist_ok=True)
     lines = []
     if name.startswith("dcc_"):
@@ -171,7 +181,10 @@ def fake_duty_logs(folder, name, deck, table, pad):
             mismatch = table(code) * 1e-12
             lines.append(f"result_trim {code} {mismatch:.6e} {62.5e-12 + mismatch / 2:.6e} {62.5e-12 - mismatch / 2:.6e}")
     else:
-        lines.append(f"result_pad {5e-12:.6e} {5e-12 + pad * 1e-12:.6e}")
+        # the pad's high time minus its low time: mismatch plus pulse width on 1010, their difference on 0101
+        clock = 5e-12
+        high_minus_low = (clock + pad * 1e-12) * (-1 if name.endswith("inverted") else 1) + pulse_width * 1e-12
+        lines.append(f"result_pad {clock:.6e} {high_minus_low:.6e}")
     (folder / f"{name}.log").write_text("\n".join(lines) + "\n")
     return 1.0
 
@@ -181,21 +194,29 @@ def test_duty_tables_run_every_deck_through_the_filter(monkeypatch, tmp_path):
 
     def run(folder, name, deck):
         seen[name] = deck
-        return fake_duty_logs(folder, name, deck, lambda code: 0.5 * (code - 40), -2.5)
+        return fake_duty_logs(folder, name, deck, lambda code: 0.5 * (code - 40), -2.5, 1.5)
 
     monkeypatch.setattr(characterise, "run_spice", run)
-    table, pad = characterise.duty_tables("* header", "* cells", tmp_path, 0.7, 60.0,
-                                          deck_filter=lambda deck: deck + "* filtered\n")
-    assert sorted(seen) == ["dcc_high", "dcc_low", "pad_mismatch"]
+    table, pad, pulse_width = characterise.duty_tables("* header", "* cells", tmp_path, 0.7, 60.0,
+                                                       deck_filter=lambda deck: deck + "* filtered\n")
+    assert sorted(seen) == ["dcc_high", "dcc_low", "pad_mismatch", "pad_mismatch_inverted"]
     assert all(deck.endswith("* filtered\n") and "50p 125p" in deck for deck in seen.values())
     assert table[0] == pytest.approx(-20.0) and table[63] == pytest.approx(11.5)
-    assert pad == pytest.approx(-2.5)
+    assert pad == pytest.approx(-2.5) and pulse_width == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("pad, pulse_width", [(-2.0, 3.0), (3.0, -2.0)])
+def test_pulse_width_is_not_taken_for_mismatch(monkeypatch, tmp_path, pad, pulse_width):
+    monkeypatch.setattr(characterise, "run_spice",
+                        lambda folder, name, deck: fake_duty_logs(folder, name, deck, lambda code: 0.0, pad, pulse_width))
+    _, found_pad, found_width = characterise.duty_tables("* header", "* cells", tmp_path, 0.7, 65.0)
+    assert found_pad == pytest.approx(pad) and found_width == pytest.approx(pulse_width)
 
 
 def test_duty_tables_fail_without_the_pad_figures(monkeypatch, tmp_path):
     def run(folder, name, deck):
         fake_duty_logs(folder, name, deck, lambda code: 0.5 * (code - 32), 1.0)
-        if name == "pad_mismatch":
+        if name == "pad_mismatch_inverted":
             (folder / f"{name}.log").write_text("no result\n")
         return 1.0
 

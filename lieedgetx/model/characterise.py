@@ -340,23 +340,28 @@ def clock_load():
     return "\n".join(lines)
 
 
-def pad_mismatch_deck(header, netlist, vdd, high_ps=CLOCK_HIGH_PS):
-    """1010 from the DCC at trim 32 through clock buffer, muxes and driver to the pads."""
+def pad_mismatch_deck(header, netlist, vdd, high_ps=CLOCK_HIGH_PS, pattern="1010"):
+    """1010 (or 0101) from the DCC at trim 32 through clock buffer, muxes and driver to the pads."""
+    if pattern not in ("1010", "0101"):
+        raise ModelError(f"the pad mismatch deck sends 1010 or 0101, not {pattern}")
     lines = [supplies(), clock_bench(high_ps),
              "xdcc ckin low low low low low high ck8 ck8b vdd 0 dcc",
              "cl8 ck8 0 20f\ncl8b ck8b 0 20f",
              "ib 0 ibias 100u\nrb ibias 0 200k\nxbias ibias high vbn vdd 0 bias",
              "xclkbuf ck8 ck8b vbn clkp clkn vdd 0 cml_clkbuf",
              code_sources("", 0, 0)]
-    # main passes 1 in the high half and 0 in the low half, pre and post the reverse, so every tap toggles in phase
+    # on 1010 main passes 1 in the high half and 0 in the low half, pre and post the reverse, so every tap
+    # toggles in phase
     for tap, (high, low) in (("pre", ("low", "high")), ("main", ("high", "low")), ("post", ("low", "high"))):
+        if pattern == "0101":
+            high, low = low, high
         lines.append(f"xmux_{tap} {high} {low} {low} {high} clkp clkn vbn {tap}p {tap}n vdd 0 cml_mux")
     codes = " ".join([f"pre{bit}" for bit in range(4)] + [f"post{bit}" for bit in range(6)])
     lines.append(f"xdrv mainp mainn prep pren postp postn {codes} vbn txp txn vdd 0 ffe_driver")
     lines.append("xpad txp txn vdd 0 pad")
     # the line's odd-mode impedance for the first round trip
     lines.append("rline txp txn 100")
-    return f"""ck8 to pad mismatch on 1010
+    return f"""ck8 to pad mismatch on {pattern}
 {header}
 {netlist}
 {chr(10).join(lines)}
@@ -535,21 +540,33 @@ def duty_decks(header, netlist, vdd, high_ps=CLOCK_HIGH_PS):
         "dcc_low": dcc_deck(header, netlist, vdd, range(0, TRIMS // 2), high_ps),
         "dcc_high": dcc_deck(header, netlist, vdd, range(TRIMS // 2, TRIMS), high_ps),
         "pad_mismatch": pad_mismatch_deck(header, netlist, vdd, high_ps),
+        "pad_mismatch_inverted": pad_mismatch_deck(header, netlist, vdd, high_ps, "0101"),
     }
 
 
 def read_duty(folder):
-    """Trim table (ps, by trim) and ck8 to pad mismatch (ps) from the logs of the duty decks."""
+    """Trim table (ps, by trim), ck8 to pad mismatch (ps) and the pad's pulse width (ps, ones wider than
+    zeros) from the logs of the duty decks.
+
+    The pad's high time minus its low time is the even/odd mismatch plus the pulse width on 1010 and
+    the pulse width minus the mismatch on 0101, so 1010 alone would take the driver's pulse width
+    for even/odd mismatch, which the logic's four searches then could not cancel.
+    """
     trims = {}
     for name in ("dcc_low", "dcc_high"):
         trims |= checked_trims(echoed(folder, name).get("trim", []))
     if sorted(trims) != list(range(TRIMS)):
         raise SpiceError("the dcc sweep did not measure every trim")
-    rows = echoed(folder, "pad_mismatch").get("pad", [])
-    if len(rows) != 1 or len(rows[0]) != 2:
-        raise SpiceError("the pad mismatch deck gave no clock and pad figures")
-    clock, pad = rows[0]
-    return [round(trims[code], 4) for code in range(TRIMS)], round((pad - clock) * 1e12, 4)
+    figures = []
+    for name in ("pad_mismatch", "pad_mismatch_inverted"):
+        rows = echoed(folder, name).get("pad", [])
+        if len(rows) != 1 or len(rows[0]) != 2:
+            raise SpiceError(f"{name} gave no clock and pad figures")
+        figures.append(rows[0])
+    (clock, straight), (clock_inverted, inverted) = figures
+    mismatch = (straight - inverted) / 2 - (clock + clock_inverted) / 2
+    pulse_width = (straight + inverted) / 2
+    return [round(trims[code], 4) for code in range(TRIMS)], round(mismatch * 1e12, 4), round(pulse_width * 1e12, 4)
 
 
 def run_decks(folder, decks, deck_filter=None, workers=2):
@@ -563,7 +580,7 @@ def run_decks(folder, decks, deck_filter=None, workers=2):
 
 
 def duty_tables(header, netlist, folder, vdd, high_ps, deck_filter=None, workers=2):
-    """Trim table and ck8 to pad mismatch (ps) for a bench clock high for high_ps."""
+    """Trim table, ck8 to pad mismatch and pad pulse width (ps) for a bench clock high for high_ps."""
     folder = pathlib.Path(folder)
     run_decks(folder, duty_decks(header, netlist, vdd, high_ps), deck_filter, workers)
     return read_duty(folder)
@@ -622,7 +639,7 @@ def characterise(header: str, netlist: str, folder: pathlib.Path, vdd: float, co
     main_post = [float(main_current[0] - value) for value in main_current[5:11]]
 
     # dcc table and the extra mismatch from ck8 to the pads
-    trim_table, pad_mismatch = read_duty(folder)
+    trim_table, pad_mismatch, pulse_width = read_duty(folder)
 
     # detector
     gain_dc = echoed(folder, "detector")["gain"][0][0]
@@ -663,7 +680,7 @@ def characterise(header: str, netlist: str, folder: pathlib.Path, vdd: float, co
         output_resistance=float(1 / conductance), output_capacitance=float(capacitance),
         common_mode=float(common), cpu_seconds=round(cpu, 1),
         notes={"step_currents": {tap: list(values) for tap, values in step_currents.items()},
-               "detector_step_gain": float(gain)},
+               "detector_step_gain": float(gain), "pad_pulse_width_ps": pulse_width},
     )
 
 
