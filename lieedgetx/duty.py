@@ -34,6 +34,8 @@ WORDS = SETTLE_WORDS + -(-(2 * PERIOD + 1) // WORD)
 LATENCY_ALLOWANCE = 1.0e-9
 LIMIT_PS = 1.5
 SEEDS_MAX = 5
+# decks of a sample that carry its device offsets: those whose blocks are instanced as in tx_analog
+SEEDED = ("dcc_low", "dcc_high", "pad_mismatch", "pad_mismatch_inverted", "detector", "comparator", "pad")
 
 
 def bench(vdd, pre, post, trim, ost, state, high_ps):
@@ -96,7 +98,7 @@ wrdata pad.dat v(txp)-v(txn) v(xtx.ck8)
 .end
 """
     if deck_filter is not None:
-        deck = deck_filter(deck)
+        deck = deck_filter("pad", deck)
     run_spice(folder, "pad", deck)
     time, columns = read_table(folder / "pad.dat", ["pad", "ck8"], stop)
     result = measure.ui_mismatch(time, columns["pad"], bits, UI, FIRST, 2 * PERIOD)
@@ -194,11 +196,23 @@ def mission_bits(trained):
     return prbs7(WORDS * WORD)
 
 
-def sample(folder, header, netlist, args, seed=None, workers=2):
-    """Characterisation, training and the pad runs at both clocks for one sample of the devices."""
+def seeded(seed):
+    """A deck filter that gives the devices of the duty path the offsets of seed.
+
+    The driver chains of the tap current decks are instanced under names of their own, one a code
+    bit, so each would draw its own offsets and the code currents would come out as differences of
+    unrelated samples. Those decks stay nominal.
+    """
     from . import mismatch
 
-    deck_filter = None if seed is None else (lambda deck: mismatch.apply(deck, seed))
+    def apply(name, deck):
+        return mismatch.apply(deck, seed) if name in SEEDED else deck
+    return apply
+
+
+def sample(folder, header, netlist, args, seed=None, workers=2):
+    """Characterisation, training and the pad runs at both clocks for one sample of the devices."""
+    deck_filter = None if seed is None else seeded(seed)
     params = {"high": model.characterise(header, netlist, folder / "model_high", args.vdd, args.corner,
                                          CLOCKS["high"], deck_filter, workers)}
     tables = characterisation.duty_tables(header, netlist, folder / "model_low", args.vdd, CLOCKS["low"],

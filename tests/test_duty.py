@@ -111,12 +111,12 @@ def test_pad_check_reads_a_known_wave(monkeypatch, tmp_path, mismatch):
     monkeypatch.setattr(lane, "find_captures", lambda *args: (captures, 0.0))
     monkeypatch.setattr(duty, "run_spice", run)
     check = duty.pad_check(tmp_path, "* header", "* cells", 0.7, 60.0, (8, 43, 23, 33), bits,
-                           deck_filter=lambda deck: deck + "* filtered\n")
+                           deck_filter=lambda name, deck: deck + f"* {name}\n")
     assert check.mismatch_ps == pytest.approx(1e12 * mismatch, abs=0.05)
     assert check.clock_ps == pytest.approx(3.0, abs=0.05)
     assert check.pulse_width_ps == pytest.approx(0.0, abs=0.05)
     assert check.crossings == 128 and check.bits_read == 255
-    assert decks["pad"].endswith("* filtered\n") and "50p 125p" in decks["pad"]
+    assert decks["pad"].endswith("* pad\n") and "50p 125p" in decks["pad"]
 
 
 def test_pad_check_fails_on_a_wave_that_ends_early(monkeypatch, tmp_path):
@@ -171,3 +171,13 @@ def test_scan_plot_is_a_small_png(tmp_path):
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     from matplotlib import image
     assert image.imread(path).shape[:2] == (230, 360)
+
+
+def test_seeded_filter_leaves_the_tap_current_decks_nominal():
+    deck = "title\n.subckt cell a b\nN1 a b 0 0 nmos_lvt nfin=2\n.ends cell\nxdcc a b cell\n.end\n"
+    apply = duty.seeded(3)
+    assert "delvtrand" in apply("dcc_low", deck) and "delvtrand" in apply("pad", deck)
+    assert "delvtrand" in apply("comparator", deck) and "delvtrand" in apply("pad_mismatch_inverted", deck)
+    for name in ("steps", "operating", "output", "noise", "transimpedance"):
+        assert apply(name, deck) == deck
+    assert apply("dcc_low", deck) == duty.seeded(3)("dcc_low", deck) != duty.seeded(4)("dcc_low", deck)

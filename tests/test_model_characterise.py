@@ -198,9 +198,9 @@ def test_duty_tables_run_every_deck_through_the_filter(monkeypatch, tmp_path):
 
     monkeypatch.setattr(characterise, "run_spice", run)
     table, pad, pulse_width = characterise.duty_tables("* header", "* cells", tmp_path, 0.7, 60.0,
-                                                       deck_filter=lambda deck: deck + "* filtered\n")
+                                                       deck_filter=lambda name, deck: deck + f"* {name}\n")
     assert sorted(seen) == ["dcc_high", "dcc_low", "pad_mismatch", "pad_mismatch_inverted"]
-    assert all(deck.endswith("* filtered\n") and "50p 125p" in deck for deck in seen.values())
+    assert all(deck.endswith(f"* {name}\n") and "50p 125p" in deck for name, deck in seen.items())
     assert table[0] == pytest.approx(-20.0) and table[63] == pytest.approx(11.5)
     assert pad == pytest.approx(-2.5) and pulse_width == pytest.approx(1.5)
 

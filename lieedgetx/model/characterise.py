@@ -570,9 +570,9 @@ def read_duty(folder):
 
 
 def run_decks(folder, decks, deck_filter=None, workers=2):
-    """Run the decks in folder, workers at once, each through deck_filter first if one is given."""
+    """Run the decks in folder, workers at once, each through deck_filter(name, deck) first if one is given."""
     if deck_filter is not None:
-        decks = {name: deck_filter(deck) for name, deck in decks.items()}
+        decks = {name: deck_filter(name, deck) for name, deck in decks.items()}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         runs = {name: pool.submit(run_spice, folder, name, deck) for name, deck in decks.items()}
         for run in runs.values():
@@ -588,7 +588,7 @@ def duty_tables(header, netlist, folder, vdd, high_ps, deck_filter=None, workers
 
 def characterise(header: str, netlist: str, folder: pathlib.Path, vdd: float, corner: str,
                  clock_high_ps: float = CLOCK_HIGH_PS, deck_filter=None, workers: int = 2) -> Parameters:
-    """Every deck of the model at the corner; deck_filter, if given, rewrites each deck before it runs."""
+    """Every deck of the model at the corner; deck_filter(name, deck), if given, rewrites each deck before it runs."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
