@@ -40,10 +40,12 @@ class TableError(RuntimeError):
     pass
 
 
-def figures(log):
-    """'name = number' lines of a bench's log."""
-    if not log.exists():
-        raise TableError(f"no log {log}")
+def figures(folder):
+    """'name = number' lines of a run's log: run.log of a deck, command.log of a command bench."""
+    logs = [folder / name for name in ("run.log", "command.log") if (folder / name).exists()]
+    if len(logs) != 1:
+        raise TableError(f"{folder} holds {len(logs)} logs, not one")
+    log = logs[0]
     found = {}
     for line in log.read_text(errors="replace").splitlines():
         match = FIGURE.match(line)
@@ -86,7 +88,7 @@ def table(out, corners=CORNERS, single=None, benches=None):
             for folder in (run_folder(out, bench, corner, SINGLE) if single is None else run_folder(single, bench, corner),
                            run_folder(out, bench, corner, DOUBLE)):
                 try:
-                    cells.append(pick(figures(folder / "run.log"), name, worse))
+                    cells.append(pick(figures(folder), name, worse))
                 except (KeyError, TableError):
                     cells.append(None)
             once, twice = cells

@@ -3,10 +3,10 @@ import pytest
 from lieedgetx import wire_loads
 
 
-def write(out, bench, corner, cwire, text):
+def write(out, bench, corner, cwire, text, log="run.log"):
     folder = wire_loads.run_folder(out, bench, corner, cwire)
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text(text)
+    (folder / log).write_text(text)
 
 
 def row(rows, label, corner):
@@ -15,7 +15,7 @@ def row(rows, label, corner):
 
 def test_a_margin_that_falls_is_marked_worse(tmp_path):
     write(tmp_path, "lane", "tt", wire_loads.SINGLE, "eye_height_mv = 78.0\n")
-    write(tmp_path, "lane", "tt", wire_loads.DOUBLE, "noise line\neye_height_mv = 70.0\n")
+    write(tmp_path, "lane", "tt", wire_loads.DOUBLE, "noise line\neye_height_mv = 70.0\n", log="command.log")
     entry = row(wire_loads.table(tmp_path, ["tt"]), "far-end eye height", "tt")
     assert entry[3:5] == ("78", "70")
     assert entry[5] == "-8 (worse)"
@@ -57,3 +57,10 @@ def test_the_single_load_can_come_from_a_whole_signoff_run(tmp_path):
     write(doubled, "rl", "ff", wire_loads.DOUBLE, "return_loss_db = 11.9\n")
     entry = row(wire_loads.table(doubled, ["ff"], single=whole), "return loss, lowest", "ff")
     assert entry[3:] == ("12.2", "11.9", "-0.3 (worse)")
+
+
+def test_a_run_with_two_logs_is_not_read(tmp_path):
+    write(tmp_path, "rl", "tt", wire_loads.SINGLE, "return_loss_db = 11.5\n")
+    (wire_loads.run_folder(tmp_path, "rl", "tt", wire_loads.SINGLE) / "command.log").write_text("return_loss_db = 3\n")
+    write(tmp_path, "rl", "tt", wire_loads.DOUBLE, "return_loss_db = 11.4\n", log="command.log")
+    assert row(wire_loads.table(tmp_path, ["tt"]), "return loss, lowest", "tt")[3] == "missing"
