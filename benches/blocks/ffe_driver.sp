@@ -19,6 +19,10 @@ Rbias vdd ibias 200k
 Ven en 0 {vdd}
 Xbias ibias en vbn vdd 0 bias
 
+* An operating point from scratch at some codes failed at ss and 0 C, with ibias running away while
+* the replica was off. Starting the bias loop near its level avoids it.
+.nodeset v(ibias)={0.65*vdd} v(vbn)={0.65*vdd}
+
 * clock held high, so each mux passes its h input: main data 1, tap data 0
 Vck8 ck8 0 {vdd}
 Vck8b ck8b 0 0
