@@ -29,13 +29,23 @@ model: setup
 	$(PY) -m lieedgetx.lane --bench model --corner $(CORNER) --plot-bathtub build/model/$(CORNER)/bathtub.png
 	@echo "bathtub: build/model/$(CORNER)/bathtub.png"
 
-# the committed plots: the lane's eye and training at tt, the model's bathtub at ss
+# the committed plots: the lane's eye and training at tt, its eye at ss, the model's bathtub at ss,
+# and UI mismatch against trim at tt
 plots: setup
 	$(MAKE) lane CORNER=tt
+	$(MAKE) lane CORNER=ss
 	$(MAKE) model CORNER=ss
+	$(PY) -m lieedgetx.duty --corner tt --folder build/dcc/tt --plot-scan build/dcc/tt/ui_mismatch.png
 	cp build/lane/tt/eye.png doc/eye_tt.png
+	cp build/lane/ss/eye.png doc/eye_ss.png
 	cp build/lane/tt/training.png doc/training_tt.png
 	cp build/model/ss/bathtub.png doc/bathtub_ss.png
+	cp build/dcc/tt/ui_mismatch.png doc/ui_mismatch_tt.png
+
+# UI mismatch over five mismatch seeds at tt (bench dcc_mc), longer than CI allows
+.PHONY: dcc-mc
+dcc-mc: setup
+	$(PY) -m lieedgetx.duty --corner tt --seeds 1,2,3,4,5 --folder build/dcc_mc/tt
 
 # the lane from each start state of the dividers
 lane-states: setup
@@ -54,8 +64,16 @@ check: rtl-lint test signoff
 channel: setup
 	$(PY) -m lieedgetx.channel
 
-blocks: kit
-	for deck in benches/blocks/*.sp; do scripts/spicerun $$deck > /dev/null || exit 1; echo "$$deck ok"; done
+# every unit testbench at the locked corners, or at CORNERS, with a table against each block's budget
+CORNERS ?= tt ss ff
+blocks: setup
+	$(PY) -m lieedgetx.blocks --corners "$(CORNERS)" --folder build/blocks --jobs 4 --table build/blocks/table.rst
+
+# the unit testbenches at the locked and the crossed corners, run once outside CI
+.PHONY: crossed
+crossed: setup
+	$(PY) -m lieedgetx.blocks --corners "tt ss ff ss_cold ff_hot_low ss_passives ff_passives" \
+		--folder build/crossed --jobs 4 --table build/crossed/table.rst
 
 # behavioural stand-ins swapped for transistors one block at a time
 bringup: setup
