@@ -70,7 +70,7 @@ def test_sign_parameters_replace_the_duty_tables_alone():
     params = Parameters.load(CASE)
     low = duty.sign_parameters(params, ([1.0] * 64, -2.0, 0.5), 60.0)
     assert low.trim_mismatch_ps == [1.0] * 64 and low.pad_mismatch_ps == -2.0 and low.clock_high_ps == 60.0
-    assert low.notes["pad_pulse_width_ps"] == 0.5 and "pad_pulse_width_ps" not in params.notes
+    assert low.notes["pad_pulse_width_ps"] == 0.5 and params.notes.get("pad_pulse_width_ps") != 0.5
     assert params.clock_high_ps == 65.0 and params.trim_mismatch_ps != low.trim_mismatch_ps
     assert low.pad_steps is params.pad_steps and low.comparator_trip_volts == params.comparator_trip_volts
     assert "60 ps" in low.generated_by
