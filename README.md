@@ -19,9 +19,9 @@ This is a pre-layout design. The logic, tx_core, runs its bring-up and training 
 link model at each corner, and the transistor lane then carries the logic's own PRBS7 with the
 codes and trim that it found. Every transistor figure below is from the schematic, simulated in
 ngspice with the device capacitances of the kit's models and an estimated wire load of 0.15 fF on
-every local net, and every model figure says so. The return loss, de-emphasis and UI mismatch
-benches, the AMI model and the logic's OpenROAD flow are not built yet, and signoff/pending lists
-them.
+every local net, and every model figure says so. The AMI model and the logic's OpenROAD flow are
+not built yet. UI mismatch after correction is met at tt but not at ss and ff with the clock's
+duty distortion of one sign, and signoff/pending lists that with every other open item.
 
 ## Results
 
@@ -39,13 +39,19 @@ them.
 | Output resistance, lowest and highest (ohm) | 51.12, 52.00 | 50.41, 54.59 | 49.01, 49.40 | schematic, bench rout, four extreme codes |
 | Driver tail sum (mA) | 7.84 to 7.86 | 7.76 to 7.85 | 7.88 to 7.89 | schematic, bench rout |
 | Energy per bit (pJ/bit) | 0.711 | 0.631 | 0.767 | schematic, `make lane` |
+| Return loss, lowest from 100 MHz to 8 GHz (dB) | 11.47 | 10.66 | 12.19 | schematic, bench rl, trained codes and codes 0 |
+| De-emphasis at post 63, largest step (dB) | 13.45, 0.496 | 13.41, 0.496 | 13.45, 0.496 | schematic, bench ffe |
+| Largest de-emphasis step over five mismatch seeds (dB) | 0.656 | | | schematic, bench ffe_mc, 12 mV sigma |
+| UI mismatch after correction, clock high 65 ps and 60 ps (ps) | -1.16, -0.37 | -0.88, 4.52 (missed) | -0.72, 1.89 (missed) | model calibration, schematic check, bench dcc |
+| UI mismatch over five mismatch seeds, worst (ps) | 2.41 (missed) | | | bench dcc_mc, `make dcc-mc`, outside CI |
 | Logic bench: failed cases, unknown outputs after reset | 0, 0 of 14 cases | | | Icarus with the model of tt, `make logic` |
 
 `make lane` is `python -m lieedgetx.lane --corner C` at each corner; the three ran at once. The
 model's estimates assume 0.3 ps rms random jitter and the driver noise of a .noise run (249, 205
 and 264 uV rms at the far end at tt, ss and ff). A short transient proves no low error rate:
 ngspice's devices are silent in transient, so 0 errors in 127 bits says the eye is open, not that
-the error rate is low. The far-end eye at tt is doc/eye_tt.png, the training trace
+the error rate is low. The far-end eye at tt is doc/eye_tt.png and at ss doc/eye_ss.png, UI mismatch against trim at
+tt doc/ui_mismatch_tt.png, the training trace
 doc/training_tt.png and the model's bathtub at ss doc/bathtub_ss.png. The datasheet
 (doc/datasheet.rst) lists every figure with its run, and signoff/pending lists every row that is
 not met yet.
@@ -66,8 +72,11 @@ Yosys with read_slang, Python 3 with venv, and `signoff`, the project's sign-off
 | `make check` | tx_core's lint, the tests (pytest), then `signoff run signoff/lane.toml` whole |
 | `make lane-states` | the lane from each start state of the dividers |
 | `make bringup` | the lane on behavioural stand-ins, then one block at a time as transistors |
-| `make blocks` | every unit testbench under benches/blocks |
+| `make blocks` | every unit testbench under benches/blocks at tt, ss and ff (CORNERS=...), with a table against each block's budget |
 | `make channel` | regenerates benches/channel.sp and doc/channel_loss.png |
+| `make crossed` | every unit testbench at the locked corners and the crossed ones (slow and cold, fast and hot at low supply, passives against transistors) |
+| `make wire-loads` | every bench at every corner with the wire loads doubled, and the table of each margin's move (doc/wire_loads.rst) |
+| `make dcc-mc` | UI mismatch over five mismatch seeds at tt, about 8300 CPU s |
 
 `make lane`, `make model` and `make check` take CORNER=ss or CORNER=ff where it applies, and set
 up a virtual environment with pinned numpy, scipy, matplotlib, scikit-rf, pytest and cocotb on
