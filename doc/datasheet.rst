@@ -630,6 +630,112 @@ four extreme codes (0 and 0, pre 15, post 63, both). The other codes are not run
      - 0.365
      - 0.389
 
+Return loss
+-----------
+
+Bench rl (python -m lieedgetx.return_loss) holds the bias block, the clock buffer with ck8 held
+high, the three muxes, the driver, the pads and the duty detector, with the channel and the far
+end hung on a bench bias tee (1 H), so that the far end sets the operating point while the
+return loss is the transmitter port's own. ngspice has no periodic small-signal analysis, so the
+driver is taken about its operating point in each of the eight static data states of the three
+taps, at the codes that the logic trained on the model of the corner and at codes 0. A floating
+1 A test current from txn into txp gives the differential impedance, and Sdd11 is taken against
+100 Ω from 100 MHz to 8 GHz. The figure is the lowest over states, codes and frequency.
+
+.. list-table:: Bench rl, schematic (python -m lieedgetx.return_loss --corner C)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - return loss, lowest (dB), at 8.00 GHz in every case
+     - 11.47
+     - 10.66
+     - 12.19
+   * - at the trained codes, at codes 0 (dB)
+     - 11.76, 11.47
+     - 10.83, 10.66
+     - 12.57, 12.19
+   * - trained codes (pre, post)
+     - 8, 43
+     - 9, 44
+     - 8, 44
+   * - capacitance at each pad at 8 GHz (fF)
+     - 224.4
+     - 248.6
+     - 207.1
+   * - CPU (s), about 200 of it in characterisation and training
+     - 255
+     - 203
+     - 248
+
+De-emphasis
+-----------
+
+Bench ffe (python -m lieedgetx.deemphasis) holds the same chain with the channel and the far end
+attached, pre at code 0. At every post code it solves the differential pad level in four static
+states: main data of either sign with the post data opposite (the transition level) and equal
+(the steady level). De-emphasis is 20 log10 of the transition level over the steady level, taken
+for each sign of the main data, and the worse sign gives the figures. Codes 0 and 63 are solved
+from scratch, every code is solved from a start built from those two, and the two ways agree
+within 1.4 µV at every corner (doc/failures.rst, De-emphasis over every post code). Bench ffe_mc
+runs the same over five fixed seeds at tt with a 12 mV sigma threshold offset on every device,
+each unit its own draw (lieedgetx.mismatch).
+
+.. list-table:: Benches ffe and ffe_mc, schematic (python -m lieedgetx.deemphasis --corner C, and --seeds 1,2,3,4,5 at tt)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - de-emphasis at post 63 (dB)
+     - 13.445
+     - 13.411
+     - 13.450
+   * - largest step between adjacent codes (dB), at post 62 to 63
+     - 0.496
+     - 0.496
+     - 0.496
+   * - smallest step (dB)
+     - 0.109
+     - 0.108
+     - 0.109
+   * - five seeds: largest step (dB), each seed
+     - 0.489, 0.543, 0.429, 0.656, 0.516
+     - not run
+     - not run
+   * - five seeds: de-emphasis at post 63 (dB), each seed
+     - 13.63, 13.30, 12.24, 14.85, 13.37
+     - not run
+     - not run
+   * - CPU (s)
+     - 70 (ffe_mc 446)
+     - 76
+     - 82
+
+Wire loads doubled
+------------------
+
+Nothing analog is drawn on ASAP7, so a doubled wire load stands in for layout. make wire-loads
+(python -m lieedgetx.wire_loads) runs every bench of signoff/lane.toml but dcc_mc at every corner
+with 0.30 fF in place of 0.15 fF on every local net (signoff sim --at cwire=3e-16) and tables each
+margin against the same bench at 1x. In the table below the 2x runs are those of make wire-loads
+in build/wire_loads, the 1x figures of lane and model come from the clean-clone CI run of commit
+c02cc58 (the same blocks and the same lane and model code as the 2x runs), and those of rout, rl,
+ffe, ffe_mc and dcc from the clean-clone CI run named in the README. Bench rout solves dc
+operating points, so its swings and output resistance cannot move with a capacitance and are
+listed only to show that. The table is generated and committed with its generator.
+
+.. include:: wire_loads.rst
+
+The select margins at ss fall from 21.6 ps to 11.7 ps, under the 15 ps budget, with no bit
+error. Every stream moves the same way, so the serialiser's CMOS latches and buffers slow with
+the wire load while the CML select does not. The mend is in ser8to2's output timing (a stage
+less between the last latch and the mux, or the chain clocked half a stage earlier), and it is
+listed in signoff/pending (wire_loads_select_margin).
+
 Logic bench
 -----------
 

@@ -91,7 +91,10 @@ and rows L1 to L6 from a reading of the first transistor lane's netlists and run
      - moderate
      - Each weight is built of parallel unit devices, each its own instance, and a mismatch run
        of the step is added.
-     - deemph_step and deemph_step_samples: pending.
+     - Bench ffe, every post code at pre 0, far end attached: largest step 0.496 dB (post 62 to
+       63) and range 13.45, 13.41 and 13.45 dB at tt, ss and ff. Bench ffe_mc, five seeds of
+       12 mV sigma at tt: largest step 0.656 dB (seed 4), smallest range 12.24 dB (seed 3), and
+       the curve rises at every code in every seed. Schematic, python -m lieedgetx.deemphasis.
    * - R1
      - PRBS7 has an odd period, so over one period each bit boundary occurs at one parity only.
        Of the transitions in one 127-bit window, 22 of 36 at one parity follow a repeated bit

@@ -283,3 +283,33 @@ The buffer taken has three inverting stages of 1/1, 3/3 and 10/8 fins, fed from 
 chain. In the lane with the first muxes the margins became 17.0 to 17.9 ps at ff, 21.7 to 23.3 ps
 at tt and 23.8 to 30.5 ps at ss. With the rebuilt 192-fin muxes they are 19.4 to 20.8 ps at ff,
 25.1 to 27.0 ps at tt and 21.6 to 22.3 ps at ss, with no bit errors at any corner.
+
+De-emphasis over every post code
+--------------------------------
+
+Bench ffe needs the differential pad level in four static data states at each of the 64 post
+codes, with the far end attached. A code change in a dc sweep sends ngspice into gmin stepping,
+as in bench rout. These ways of getting the levels failed or cost too much (schematic, tt unless
+named):
+
+1. A dc sweep with one abrupt code-bit change took about 700 Newton iterations (5.6 CPU s) for the
+   change. Ramping the bit in 10 mV steps avoided gmin stepping but took 727 iterations for the ramp
+   (6.5 CPU s).
+2. Eight and sixteen driver chains at fixed codes in one deck, with the data swept, fell into gmin
+   stepping at every data point (132 and 226 CPU s).
+3. Eight chains in one deck solved from scratch did not converge with any option tried (KLU or
+   not, reltol 1e-3 or 1e-5). One chain from scratch with KLU failed at post 63.
+4. Nodesets for four chains in one deck took 1.5 s a Newton iteration against 66 ms for one chain,
+   because ngspice's nodeset load grows with nodes times nodesets.
+5. Fresh operating points at reltol 1e-5 did not converge at ff in the steady states at post 0,
+   nor did runs from a built start at reltol 1e-5 with KLU at posts 1 to 4.
+6. A 4 ns power-up transient with the channel (36 CPU s, 2377 time points) and a supply ramp from 0
+   to 0.735 V (gmin stepping failed at 10 mV) were dropped as first operating points.
+
+The bench solves codes 0 and 63 from scratch at the default reltol, builds a start for every code
+from those two (each unit's nodes from the solution where its bit has the same value), and solves
+each code from that start at reltol 1e-4 with one chain a deck. This converges in 12 to 13
+iterations, and the levels at codes 0 and 63 agree with the fresh solutions within 1.4 µV at every
+corner. A driver whose weights do not add up as binary (the planted fault_circuit) gets a start far
+from its solution, so a code whose built start fails is solved from scratch, and the bench prints
+how many were.
