@@ -715,6 +715,39 @@ each unit its own draw (lieedgetx.mismatch).
      - 76
      - 82
 
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with hot, low supply and high passives, and fast ones
+with cold, high supply and low passives. Each block's unit testbench (benches/blocks, one deck a
+block taking its corner from a header) was also run once, outside CI, at the crossings that the
+specification's ranges allow: ss_cold (ss, 0.665 V, 0 °C), ff_hot_low (ff, 0.665 V, 100 °C),
+ss_passives (ss, 0.665 V, 100 °C with rfac 0.95 and cfac 0.90) and ff_passives (ff, 0.735 V,
+0 °C with rfac 1.05 and cfac 1.10). scripts/kit.sh writes these headers beside the locked ones,
+and the locked corners are unchanged. Each figure is judged against its block's budget in the
+architecture, and a miss is marked. Bench rout also ran at three of the crossings through signoff
+sim --at: 52.29 to 54.60 Ω at ss_cold, 47.94 to 49.40 Ω at ff_hot_low and 46.95 to 49.39 Ω at
+ss_passives, inside 45 to 55 Ω, with the smallest mux swing 0.296 V at ss_passives.
+
+.. include:: crossed_corners.rst
+
+Every block works at every crossing: the dividers toggle from all four start states, the
+serialiser keeps at least 20.6 ps of select margin and the three muxes pass their data without
+error. These budgets are missed and are listed in signoff/pending, none of them mended yet:
+
+* The DCC's range is ±9.2 to 10.5 ps at ff and 11.4 to 13.1 ps at the fast crossings against
+  ±16 ps, and its step about trim 32 is 0.90 to 1.15 ps at the slow corners against 0.5 ps. The
+  trim capacitors load starved inverters whose current follows process, so the range scales with
+  the corner.
+* The cml_mux swing is 0.283 to 0.286 V at ss_passives against 0.3 V. The load resistors are 5%
+  low while the tail current is that of ss.
+* The driver's stack resistance is 502, 939 and 736 Ω at ss, ss_cold and ss_passives against
+  1 kΩ (the rout rows are still met, 54.60 Ω highest).
+* The driver's conducting side shows 138 to 180 fF at 8 GHz against the 120 fF budget, so the
+  pad sees 207 to 249 fF; return loss is still met at every corner (10.66 dB lowest, bench rl).
+* The StrongARM's offset trim reaches -68.4 and +65.8 mV at ff against ±70 mV, and its step is
+  3.25 and 3.38 mV at ss and ss_cold against 3 mV.
+
 Wire loads doubled
 ------------------
 

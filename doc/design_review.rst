@@ -44,9 +44,11 @@ and rows L1 to L6 from a reading of the first transistor lane's netlists and run
        both inputs tied to one filtered pad. The DCC range is ±16 ps in 0.5 ps steps.
      - Logic bench cases offset_plus and offset_minus: with +70 and -70 mV added to the
        comparator in the model, the offset null ends at ost 4 and 60 and the DCC trim at 24,
-       the same as without the offset (bench logic, model case of tt). ui_mismatch_samples
-       (dcc_mc) is pending. The trim's range and step are measured in the unit testbench of
-       strongarm.
+       the same as without the offset (bench logic, model case of tt). Bench dcc_mc (make
+       dcc-mc, five seeds of 12 mV sigma at tt, each seed's own trip points, detector and trim
+       tables fed to the model) gave 2.41 ps worst (seed 2), and 4 of its 10 calibrations ended
+       in dcc_fail at trim 63 with the clock high 60 ps, so ui_mismatch_samples is pending. The
+       trim's range and step are measured in the unit testbench of strongarm.
    * - DR4
      - On 1010 every one is an even bit, so pulse-width distortion reads as even/odd mismatch
        and the swap negates both. The select skews of pre and post were never sensed.
@@ -54,8 +56,12 @@ and rows L1 to L6 from a reading of the first transistor lane's netlists and run
      - Four searches, on 1010 and 0101, straight and swapped, with the trim at their mean.
        Calibration repeats at the trained codes. UI mismatch is measured on PRBS7 crossings.
      - Logic bench case pulse_width: 4 ps of pulse-width distortion planted in the model, the
-       mean of the four searches still sets trim 24 (bench logic). ui_mismatch at every corner
-       with ±5 ps input distortion is pending.
+       mean of the four searches still sets trim 24 (bench logic). Bench dcc, schematic check
+       at the trims that the logic found on the model: met at tt (-1.16 and -0.37 ps for the
+       clock high 65 and 60 ps), met at ss and ff with 65 ps (-0.88 and -0.72 ps), missed at ss
+       and ff with 60 ps, where the calibration on the model ends in dcc_fail at trim 63 (4.52
+       and 1.89 ps); ui_mismatch is pending. The pad's pulse width in the same runs is under
+       0.02 ps.
    * - DR5
      - The far-end 100 Ω floats, so all 8 mA returns through the on-die resistors, the output
        low is 0.35 V at ss, and a pair over a tail at 0.3 V leaves saturation.
@@ -105,7 +111,11 @@ and rows L1 to L6 from a reading of the first transistor lane's netlists and run
      - UI mismatch is read over two whole PRBS7 periods (254 bits, where each parity has 64
        transitions, 32 after a repeated bit), and the CPU budget of dcc and dcc_mc is set for
        that.
-     - The rule stands in the description of the dcc and dcc_mc benches, which are pending.
+     - Bench dcc reads UI mismatch at the pad over 254 bits of the logic's PRBS7 in each run
+       (about 300 bits simulated a clock sign), even against odd boundaries with rising and
+       falling edges together (lieedgetx.measure, with tests of known mismatch, swapped parity and
+       pulse-width distortion). Schematic at tt: -1.16 ps with the clock high 65 ps and -0.37 ps
+       with 60 ps (python -m lieedgetx.duty).
    * - R2
      - Training leaves post near 30 and recalibration sends 1010. The far end keeps issuing
        sign-sign requests, which on 1010 all have one sign, so post walks to a limit while the
