@@ -313,3 +313,25 @@ iterations, and the levels at codes 0 and 63 agree with the fresh solutions with
 corner. A driver whose weights do not add up as binary (the planted fault_circuit) gets a start far
 from its solution, so a code whose built start fails is solved from scratch, and the bench prints
 how many were.
+
+Select margin with the wire loads doubled
+-----------------------------------------
+
+With 0.30 fF on every local net (make wire-loads), the lane's select margins at ss fell from 21.6
+to 22.3 ps to 11.7 to 12.8 ps, under the 15 ps budget, on every stream alike, with no bit error
+in 127 and the eye at 76.59 mVppd and 0.845 UI. At tt and ff the margins grew (27.4 and 22.6 ps
+least). The serialiser's CMOS latches and output buffers slow with the added capacitance at the
+slow corner while the CML select barely moves. No mend has been tried yet. The candidates are one
+inverting stage less between ser8to2's last latch and the mux, or the latch chain clocked half a
+stage earlier, each to be checked at ff, where the margin is on the other side.
+
+Crossed corners
+---------------
+
+The unit testbenches at the crossed corners (make crossed) found no block that stops working, but
+budgets missed at the crossings or already at the locked corners: the DCC's range at the fast
+corners and its step at the slow ones, the cml_mux swing at ss with low passives (0.283 V), the
+driver's stack resistance and output capacitance, and the StrongARM's trim range at ff and step
+at ss. None is mended yet, and each is a row of signoff/pending with its figures. The driver and
+bias testbenches first failed their operating point at ss and 0 °C from scratch; they now start
+the bias loop near its level.
