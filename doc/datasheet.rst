@@ -715,6 +715,58 @@ each unit its own draw (lieedgetx.mismatch).
      - 76
      - 82
 
+UI mismatch after correction
+----------------------------
+
+Bench dcc (python -m lieedgetx.duty) characterises the model at its corner in full, then the
+DCC trim table and the ck8-to-pad mismatch again for the bench clock of the other sign (high 65
+and low 60 ps, and the reverse), and lets the logic run its whole bring-up on the model of each
+sign. The transistors then run at the trim and codes that the logic found, with the same clock
+and the logic's mission PRBS7, every block of the clock and data path, the pads and the line's
+100 Ω odd-mode load in place of the channel. UI mismatch is read at the pad over two whole PRBS7
+periods (254 bits) as twice the difference of the mean crossing offsets of the even and the odd
+boundaries, rising and falling edges together (even UI minus odd UI). The figure is the worse of
+the two signs.
+
+.. list-table:: Bench dcc, logic on the model and schematic check (clean-clone CI run of ca78b40)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - clock high 65 ps: trim found, UI mismatch at the pad (ps)
+     - 23, -1.163
+     - 25, -0.878
+     - 21, -0.723
+   * - clock high 60 ps: trim found, UI mismatch at the pad (ps)
+     - 46, -0.370
+     - 63 (dcc_fail), 4.523
+     - 63 (dcc_fail), 1.894
+   * - UI mismatch, worse sign (ps), against at most 1.5
+     - 1.163
+     - 4.523 (missed)
+     - 1.894 (missed)
+   * - bits simulated, both signs
+     - 593
+     - 596
+     - 593
+
+With the clock high 60 ps at ss and ff, the logic's first calibration on the model runs the trim
+to 63 and ends in dcc_fail, so training never runs and the codes stay at 0, and the transistors
+at trim 63 are past the zero at the pad. The row stays pending (doc/failures.rst, UI mismatch
+with the clock high 60 ps). The pad's pulse width (ones wider than zeros) in the same runs is
+under 0.02 ps. UI mismatch against trim at tt, the model's table for each sign with the
+transistors' figures at the found trims, is doc/ui_mismatch_tt.png.
+
+Bench dcc_mc (make dcc-mc, python -m lieedgetx.duty --seeds 1,2,3,4,5) repeats bench dcc at tt
+over five fixed seeds of 12 mV sigma on every device, each seed's own trip points, detector and
+trim tables fed to the model. It costs about 8300 CPU s, more than CI allows beside the other
+benches, so it runs outside CI. Its last whole run gave 2.41 ps worst (seed 2; seeds 2.04, 2.41,
+1.33, 0.85 and 1.56 ps), and 4 of its 10 calibrations ended at trim 63 in dcc_fail with the clock
+high 60 ps. That run preceded the last change of the model's pad mismatch (half the difference of
+1010 and 0101), and the runs after that change were stopped before they ended.
+
 Crossed corners
 ---------------
 
@@ -752,14 +804,17 @@ Wire loads doubled
 ------------------
 
 Nothing analog is drawn on ASAP7, so a doubled wire load stands in for layout. make wire-loads
-(python -m lieedgetx.wire_loads) runs every bench of signoff/lane.toml but dcc_mc at every corner
-with 0.30 fF in place of 0.15 fF on every local net (signoff sim --at cwire=3e-16) and tables each
-margin against the same bench at 1x. In the table below the 2x runs are those of make wire-loads
-in build/wire_loads, the 1x figures of lane and model come from the clean-clone CI run of commit
-c02cc58 (the same blocks and the same lane and model code as the 2x runs), and those of rout, rl,
-ffe, ffe_mc and dcc from the clean-clone CI run named in the README. Bench rout solves dc
-operating points, so its swings and output resistance cannot move with a capacitance and are
-listed only to show that. The table is generated and committed with its generator.
+(python -m lieedgetx.wire_loads) runs every bench of signoff/lane.toml at every corner with
+0.30 fF in place of 0.15 fF on every local net (signoff sim --at cwire=3e-16) and tables each
+margin against the same bench at 1x. The 2x runs below are one run of make wire-loads (benches
+lane, model, rout, rl, ffe, ffe_mc and dcc), and the 1x figures come from the clean-clone CI run
+of commit ca78b40. The lane and model runs at 2x started before the model's pad mismatch became
+half the 1010 and 0101 difference, a change that moved no lane or model figure at 1x (the CI runs
+of c02cc58 and ca78b40 agree to the last digit). Bench dcc at tt ran past its 30 minute limit of
+that time on the loaded machine and gave no figure at 2x. Bench rout and bench ffe solve dc
+operating points, so their swings, output resistance and de-emphasis cannot move with a
+capacitance and are listed only to show that. Bench dcc_mc was not run at 2x. The table is
+generated and committed with its generator.
 
 .. include:: wire_loads.rst
 

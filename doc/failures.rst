@@ -335,3 +335,26 @@ driver's stack resistance and output capacitance, and the StrongARM's trim range
 at ss. None is mended yet, and each is a row of signoff/pending with its figures. The driver and
 bias testbenches first failed their operating point at ss and 0 °C from scratch; they now start
 the bias loop near its level.
+
+UI mismatch with the clock high 60 ps
+-------------------------------------
+
+Bench dcc meets the 1.5 ps limit at every corner with the bench clock high 65 ps (-1.16, -0.88
+and -0.72 ps at tt, ss and ff) and at tt with 60 ps (-0.37 ps). At ss and ff with the clock high
+60 ps the logic's first calibration on the model runs the trim to 63 and ends in dcc_fail, and
+the transistors at trim 63 read 4.52 and 1.89 ps, past the zero, so a lower trim would have met
+the limit. Over five mismatch seeds at tt (dcc_mc) 4 of 10 calibrations ended the same way, with
+2.41 ps worst.
+
+1. The model's ck8-to-pad mismatch was first the pad's duty on 1010 less the clock's, which counts
+   the driver's pulse width as even/odd mismatch. It is now half the difference of 1010 and 0101.
+   At tt the trims did not move (23 and 46) and at ss and ff the calibration still ends at 63.
+2. With the wire loads doubled the same calibrations end at 63, and the pad then reads -3.44 ps
+   at ss and +0.73 ps at ff: at trim 63 the DCC's output moves by several ps with its wire load,
+   where the model's table and the lane's ck8 already differ by 4 to 8 ps at ss.
+
+The model's DCC table for the 60 ps clock at the slow and fast corners does not match the
+transistors near the top of the trim, where the trimmed edge is slowest, and the DCC's range and
+step miss their budgets at the fast and slow corners (Crossed corners). The mend still to be made
+is in the DCC block, a range that does not scale with process, and in the table's sweep, which
+sets each trim while the clock runs.
