@@ -342,8 +342,8 @@ UI mismatch with the clock high 60 ps
 Bench dcc meets the 1.5 ps limit at every corner with the bench clock high 65 ps (-1.16, -0.88
 and -0.72 ps at tt, ss and ff) and at tt with 60 ps (-0.37 ps). At ss and ff with the clock high
 60 ps the logic's first calibration on the model runs the trim to 63 and ends in dcc_fail, and
-the transistors at trim 63 read 4.52 and 1.89 ps, past the zero, so a lower trim would have met
-the limit. Over five mismatch seeds at tt (dcc_mc) 4 of 10 calibrations ended the same way, with
+the transistors at trim 63 read 4.52 and 1.89 ps, of the sign that shows the zero at the pad
+below trim 63 (no lower trim was run on the transistors). Over five mismatch seeds at tt (dcc_mc) 4 of 10 calibrations ended the same way, with
 2.41 ps worst.
 
 1. The model's ck8-to-pad mismatch was first the pad's duty on 1010 less the clock's, which counts
