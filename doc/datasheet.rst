@@ -866,7 +866,7 @@ reset_unknowns 0 and cases 14 in 91 CPU s.
 CPU time
 --------
 
-.. list-table:: CPU seconds of each bench at one corner, schematic and model
+.. list-table:: CPU seconds of each bench at one corner, schematic and model (clean-clone CI run of ca78b40)
    :header-rows: 1
 
    * - Bench
@@ -874,13 +874,33 @@ CPU time
      - ss
      - ff
    * - lane (characterisation, training, transistor lane, comparison)
-     - 1081
-     - 950
-     - 1242
+     - 1059
+     - 933
+     - 1252
    * - model (characterisation, training, statistical eye)
-     - 225
-     - 192
-     - 230
+     - 207
+     - 184
+     - 233
+   * - dcc (characterisation at both clocks, two trainings, two transistor checks)
+     - 1747
+     - 1489
+     - 1945
+   * - rl (characterisation, training, 16 ac runs)
+     - 254
+     - 209
+     - 263
+   * - ffe
+     - 69
+     - 71
+     - 79
+   * - ffe_mc (five seeds)
+     - 400
+     - not run
+     - not run
+   * - dcc_mc (five seeds, make dcc-mc, outside CI)
+     - about 8300
+     - not run
+     - not run
    * - logic (no corner, listed under tt)
      - 91
      - not run

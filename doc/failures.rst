@@ -358,3 +358,15 @@ transistors near the top of the trim, where the trimmed edge is slowest, and the
 step miss their budgets at the fast and slow corners (Crossed corners). The mend still to be made
 is in the DCC block, a range that does not scale with process, and in the table's sweep, which
 sets each trim while the clock runs.
+
+CI over 30 minutes
+------------------
+
+With benches rl, ffe, ffe_mc and dcc and the planted fault_circuit added, the clean-clone CI run
+of ca78b40 took 2263 s (37.7 minutes) on 8 cores against 30, with exit 0 and every figure as in
+the runs alone. The signoff run's spec stage took 1937 s. Bench dcc alone costs 1500 to 1950 CPU s
+a corner, about 600 bits of the transistor chain at 2.5 CPU s a bit, on top of the three lanes of
+about 1000 to 1250 s, and up to three runs of unrelated work shared the machine during part of
+the run. Bench dcc_mc was already moved out of CI for this reason. Not tried yet: a 4 ps largest
+step for the dcc runs (the lane's 2 ps step was chosen for the eye), and a pad run that stops
+after its 254 bits and the latency.
