@@ -1004,54 +1004,54 @@ stimulus, at tt unless a column says otherwise.
      - UI mismatch at ck8 for the 65/60 input: -11.8, 5.1 and 21.2 ps at trims 0, 32 and 63 at tt
        (-41.4, 6.5 and 38.6 ps at ss); step 0.50 ps about 32 at tt, 0.83 to 1.15 ps at ss;
        473 µA
-     - dcc, dcc_ss
+     - dcc
    * - tspc_div2
      - 23
      - clock to q 37 to 40 ps at tt, 50 to 52 ps at ss; divides from every start state at tt
        and ss; 59 µA (first) and 35 µA (second)
-     - tspc_div2, tspc_div2_ss
+     - tspc_div2
    * - ser8to2
      - 508
      - streams loaded by the three muxes and the select path: ck8 to stream 32.5 to 35.0 ps at tt
        and 41.8 to 46.5 ps at ss, select margin 26.3 to 26.8 ps at tt and 22.1 to 22.7 ps at ss
        over five divider-delay cases; 212 µA at tt with the mux gates
-     - ser8to2_tt, ser8to2_ss
+     - ser8to2
    * - cml_clkbuf
      - 3
      - 2.5 mA from a degenerated copy of the driver's unit tail into 170 Ω; swing 0.427 V at tt and
        0.390 V at ss into the three select pairs; ck8 to the clkp and clkn crossing 5.4 ps
-     - cml_mux_tt, cml_mux_ss
+     - cml_mux
    * - cml_mux
      - 7
      - 2 mA into 175 Ω with 192-fin data pairs, high level 60 mV under vdd; main mux swing 0.330 V
        at tt and 0.307 V at ss into the driver; select to output 9.6 ps at tt; the three muxes and
        the clock buffer draw 8.17 mA at tt
-     - cml_mux_tt, cml_mux_ss
+     - cml_mux
    * - ffe_driver
      - 551
      - 63 post units of 50 µA and 15 pre units of 75 µA, each a main pair and a tap pair of rvt
        over degenerated lvt tails, and a fixed main part of 3.725 mA; tail sum 8.103 mA at every
        post code with the bias from vdd; output 50.87 and 52.00 Ω single-ended (one data state);
-       lowest tail VDS 0.184 V; de-emphasis 13.44 dB at post 63; 72 and 33 fF on the conducting
+       lowest tail VDS 0.184 V; de-emphasis 13.44 dB at post 63; 72 and 33 fF (ideal gate sources; 148 fF at tt from the real muxes, see Crossed corners) on the conducting
        and the other side at 8 GHz
-     - ffe_driver_dc
+     - ffe_driver
    * - bias
      - 7
      - replica of two driver units; tail sum 8.103, 8.245 and 8.059 mA at tt, ss and ff with the
        bias current fed from vdd, ibias pin 0.415, 0.448 and 0.391 V
-     - bias_corners_tt, _ss, _ff
+     - bias
    * - duty_det
      - 16
      - poles 6.9 and 2.6 ns; ripple 9.4 µVpp differential on 1010 at 400 mVppd; 1.60 mV per ps of
        UI mismatch, inverted by swap, 52 nV with short; pad load 0.009 fF in parallel with 10 kΩ
        at 8 GHz
-     - duty_det_tt, duty_det_ff
+     - duty_det
    * - strongarm
      - 77
      - trip point -0.44 mV at code 32; -74.2 and +71.6 mV at codes 0 and 63 at tt (-87.4 and
        +84.6 mV at ss); steps 1.6 to 2.5 mV about 32 at tt, up to 3.0 mV at ss; 0.4 mV resolved
        in 78 ps at ss
-     - strongarm_tt, strongarm_ss
+     - strongarm
    * - pad
      - 0
      - 150 fF times cfac on each side

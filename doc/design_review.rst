@@ -70,7 +70,7 @@ and rows L1 to L6 from a reading of the first transistor lane's netlists and run
        Mux output common mode shifted down. 52 Ω terminations with a high-impedance stack.
      - Bench rout, far end attached, every data state at the four extreme codes: rout 51.12 to
        52.00 Ω at tt, 50.41 to 54.59 Ω at ss, 49.01 to 49.40 Ω at ff, tail sum 7.76 to 7.89 mA
-       over the corners. Unit testbench ffe_driver_dc at tt, every post code: tail sum 8.103 mA,
+       over the corners. Unit testbench ffe_driver (then ffe_driver_dc) at tt, every post code: tail sum 8.103 mA,
        lowest tail VDS 0.184 V. The other 1020 codes are not run (rout_every_code in
        signoff/pending).
    * - DR6

@@ -370,3 +370,60 @@ about 1000 to 1250 s, and up to three runs of unrelated work shared the machine 
 the run. Bench dcc_mc was already moved out of CI for this reason. Not tried yet: a 4 ps largest
 step for the dcc runs (the lane's 2 ps step was chosen for the eye), and a pad run that stops
 after its 254 bits and the latency.
+
+Driver unit testbench on a false operating point at ff
+------------------------------------------------------
+
+The one-deck driver testbench, with its inputs from the real muxes, first swept the post code in
+one dc sweep. At ff it settled at codes 36 to 54 on a false solution (vbn near -926 V, a tail sum
+of 1222 mA) and ngspice reported nothing. An operating point for each code fixed ff, but two codes
+at ss_cold did not converge, and itl1 of 500 with 20 gmin steps did not help. A nodeset of ibias
+and vbn at 0.65 vdd converged every code at all seven corners, and the testbench now fails a run
+whose vbn or pad voltages leave the supply. Bench rout has no such guard yet.
+
+cml_mux swing at ss with low passives
+-------------------------------------
+
+At ss_passives the mux swung 0.286 V (main) and 0.283 V (pre) against 0.3 V. Its tail is a fixed
+ratio of the bench's 100 µA, so the swing follows the load resistors (5% low) while the ss stack
+sags the tail to 1.85 mA. Attempts on a copy of the block, unit testbench cml_mux at all seven
+corners:
+
+1. Loads of 185 Ω: 0.296 and 0.294 V at ss_passives.
+2. Loads of 185 Ω with 190 Ω in the clock buffer: 0.302 and 0.300 V.
+3. A 2.2 mA tail (352 fins over 22.7 Ω) with 175 Ω loads: 0.295 and 0.292 V, the tail reaching
+   only 1.94 mA at ss.
+4. Loads of 195 Ω: at least 0.303 V at every corner (0.306 V at ss_passives). Bench rout stays
+   inside 45 to 55 Ω (46.94 to 49.40 Ω at ss_passives), the driver's main pair reads -1 mV of VDS
+   over VDSAT at ff_hot_low, and the stack at ss falls from 502 to 491 Ω.
+
+The fourth is not applied to spice/cml_mux.sp yet, since the lane and the model have not been run
+with it.
+
+StrongARM trim over the pad common mode
+---------------------------------------
+
+The trim reached only -68.4 and +65.8 mV at ff against ±70 mV, and its step about code 32 was 3.25
+and 3.38 mV at ss and ss_cold against 3 mV. Its gain follows the input common mode against rails
+that are fixed fractions of vdd. Attempts on a copy, unit testbench strongarm:
+
+1. The bench's common mode at the rails' centre: steps 2.06 to 2.5 mV, but the range -70.3 and
+   +67.9 mV at ss.
+2. Rails taken from the inputs (1 MΩ from each input to a mid node, ±13 mV about it): steps 2.12
+   to 2.38 mV at all seven corners, range only -63.9 to -69.8 and +61.6 to +67.2 mV.
+3. The same with ±15.6 mV: met at every corner (-75.9 to -82.8 and +73.1 to +79.8 mV, steps 2.50
+   to 2.75 mV, 0.4 mV resolved in 43 to 77 ps). The detector's gain falls from 1.60 to
+   1.52 mV/ps under this load, and its ff run stopped on a time step too small.
+
+The third is not applied to spice/strongarm.sp yet, since the detector, the model and the lane
+have not been run with it.
+
+DCC trim gain over corners
+--------------------------
+
+The DCC's average step over the whole trim runs from 0.31 ps a code at ff to 1.27 ps at ss, a
+factor of four, because the trimmed nodes are driven by devices whose current follows process.
+With 31.5 codes on each side, ±16 ps needs at least 0.51 ps a code while the step budget allows
+0.5 ps, so the two budgets hold together only with a gain constant over corners within a few
+percent. No fix has been tried. It needs a trim whose gain does not follow process, or more
+trim bits.
