@@ -6,11 +6,11 @@ import os
 import pathlib
 import re
 import resource
-import sys
 
 import numpy as np
 
-from .lane import OptionError, Parser, locked_corners
+from . import lane
+from .lane import Parser, parse_seeds
 from .spice import ROOT, SpiceError, check_corner, check_transistors, kit_files, run_spice
 
 POST_CODES = 64
@@ -251,26 +251,13 @@ def sweep(folder, header, netlist, seed=None, jobs=JOBS):
 LEAVES_USED = ("bias", "cml_clkbuf", "cml_mux", "ffe_driver", "pad", "duty_det")
 
 
-def parse_seeds(text):
-    """Mismatch seeds as positive integers, each once."""
-    try:
-        seeds = [int(value) for value in text.split(",")]
-    except ValueError:
-        raise OptionError(f"--seeds takes positive integers separated by commas, not {text!r}") from None
-    if min(seeds) < 1 or len(set(seeds)) != len(seeds):
-        raise OptionError(f"--seeds takes positive integers, each once, not {text!r}")
-    return seeds
-
-
 def parse(argv):
     parser = Parser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--seeds", help="comma-separated mismatch seeds, each a sample of 12 mV sigma")
     args = parser.parse_args(argv)
-    corners = locked_corners()
-    if args.corner not in corners:
-        raise OptionError(f"corner {args.corner} is not one of the locked corners ({', '.join(corners)})")
+    lane.check_locked_corner(args)
     if args.seeds is not None:
         args.seeds = parse_seeds(args.seeds)
     return args
@@ -322,8 +309,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SpiceError, ValueError, OSError, RuntimeError) as error:
-        print(f"ffe: {error}", file=sys.stderr)
-        sys.exit(1)
+    lane.run_bench(main, "ffe")

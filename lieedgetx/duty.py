@@ -7,13 +7,12 @@ import importlib
 import os
 import pathlib
 import resource
-import subprocess
 import sys
 
 import numpy as np
 
 from . import lane, measure, model
-from .lane import OptionError, Parser
+from .lane import OptionError, Parser, parse_seeds
 from .model.parameters import TRIMS
 from .model.response import mismatch as model_mismatch
 from .prbs import prbs7
@@ -124,17 +123,6 @@ def clock_mismatch(time, wave, level, start):
     return float(np.mean(highs) - np.mean(lows))
 
 
-def parse_seeds(text):
-    """Seeds as positive integers, each once."""
-    try:
-        seeds = [int(value) for value in text.split(",")]
-    except ValueError:
-        raise OptionError(f"--seeds takes positive integers separated by commas, not {text!r}") from None
-    if min(seeds) < 1 or len(set(seeds)) != len(seeds):
-        raise OptionError(f"--seeds takes positive integers, each once, not {text!r}")
-    return seeds
-
-
 def parse(argv):
     parser = Parser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -146,10 +134,7 @@ def parse(argv):
     parser.add_argument("--plot-scan", help="PNG of UI mismatch against trim, model and schematic")
     args = parser.parse_args(argv)
 
-    corners = lane.locked_corners()
-    if args.corner not in corners:
-        raise OptionError(f"corner {args.corner} is not one of the locked corners ({', '.join(corners)})")
-    args.vdd = float(os.environ.get("SIGNOFF_VDD", corners[args.corner]["vdd"]))
+    lane.check_locked_corner(args)
     if args.seeds is not None:
         args.seeds = parse_seeds(args.seeds)
         if args.plot_scan:
@@ -331,8 +316,4 @@ def plot_scan(results, path, title):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SpiceError, model.ModelError, ValueError, OSError, RuntimeError, subprocess.SubprocessError) as error:
-        print(f"duty: {error}", file=sys.stderr)
-        sys.exit(1)
+    lane.run_bench(main, "duty")

@@ -172,9 +172,37 @@ def parse_codes(text):
     return pre, post
 
 
+def parse_seeds(text):
+    """Mismatch seeds as positive integers, each once."""
+    try:
+        seeds = [int(value) for value in text.split(",")]
+    except ValueError:
+        raise OptionError(f"--seeds takes positive integers separated by commas, not {text!r}") from None
+    if min(seeds) < 1 or len(set(seeds)) != len(seeds):
+        raise OptionError(f"--seeds takes positive integers, each once, not {text!r}")
+    return seeds
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise OptionError(message)
+
+
+def check_locked_corner(args):
+    """Refuses a corner outside the locked ones and sets args.vdd, which signoff's --at may override."""
+    corners = locked_corners()
+    if args.corner not in corners:
+        raise OptionError(f"corner {args.corner} is not one of the locked corners ({', '.join(corners)})")
+    args.vdd = float(os.environ.get("SIGNOFF_VDD", corners[args.corner]["vdd"]))
+
+
+def run_bench(main, name):
+    """A bench's entry: its figures, or one line on stderr and exit 1 when a run or an input fails."""
+    try:
+        sys.exit(main())
+    except (SpiceError, model.ModelError, ValueError, OSError, RuntimeError, subprocess.SubprocessError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def parse(argv):
@@ -195,10 +223,7 @@ def parse(argv):
     parser.add_argument("--step", default=STEP, help="transient step, which is also the largest step")
     args = parser.parse_args(argv)
 
-    corners = locked_corners()
-    if args.corner not in corners:
-        raise OptionError(f"corner {args.corner} is not one of the locked corners ({', '.join(corners)})")
-    args.vdd = float(os.environ.get("SIGNOFF_VDD", corners[args.corner]["vdd"]))
+    check_locked_corner(args)
     args.standins = {name for name in args.standins.split(",") if name}
     if args.standins - set(LEAVES):
         raise OptionError(f"no such block: {', '.join(sorted(args.standins - set(LEAVES)))}")
@@ -393,8 +418,4 @@ def plot_eye(time, wave, result, path, title):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SpiceError, model.ModelError, ValueError, OSError, RuntimeError, subprocess.SubprocessError) as error:
-        print(f"lane: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "lane")

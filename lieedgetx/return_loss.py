@@ -19,7 +19,7 @@ import sys
 import numpy as np
 
 from . import deemphasis, lane, model
-from .lane import OptionError, Parser, locked_corners, parse_codes
+from .lane import Parser, parse_codes
 from .spice import ROOT, SpiceError, check_corner, check_transistors, kit_files, run_spice
 
 BAND = (100e6, 8e9)
@@ -146,10 +146,7 @@ def parse(argv):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--codes", help="fixed pre,post in place of the codes that the logic trains")
     args = parser.parse_args(argv)
-    corners = locked_corners()
-    if args.corner not in corners:
-        raise OptionError(f"corner {args.corner} is not one of the locked corners ({', '.join(corners)})")
-    args.vdd = float(os.environ.get("SIGNOFF_VDD", corners[args.corner]["vdd"]))
+    lane.check_locked_corner(args)
     if args.codes is not None:
         args.codes = parse_codes(args.codes)
     args.trim = None
@@ -196,8 +193,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SpiceError, model.ModelError, ValueError, OSError, RuntimeError) as error:
-        print(f"rl: {error}", file=sys.stderr)
-        sys.exit(1)
+    lane.run_bench(main, "rl")
