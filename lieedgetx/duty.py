@@ -32,6 +32,9 @@ WORDS = SETTLE_WORDS + -(-(2 * PERIOD + 1) // WORD)
 # from a capture edge of ck2 to its word's first bit at the pad, 0.68 ns at tt
 LATENCY_ALLOWANCE = 1.0e-9
 LIMIT_PS = 1.5
+# the pad runs' largest step: at tt 4 ps read -1.150 and -0.161 ps, 3 ps -1.160 and -0.043, 2 ps -1.163
+# and -0.370, so the step moves the figure less than the runs scatter, and 4 ps costs a fifth less
+PAD_STEP = "4p"
 SEEDS_MAX = 5
 # decks of a sample that carry its device offsets: those whose blocks are instanced as in tx_analog
 SEEDED = ("dcc_low", "dcc_high", "pad_mismatch", "pad_mismatch_inverted", "detector", "comparator", "pad")
@@ -72,7 +75,7 @@ class Check:
     bits_read: int
 
 
-def pad_check(folder, header, netlist, vdd, high_ps, codes, bits, state=0, step=lane.STEP,
+def pad_check(folder, header, netlist, vdd, high_ps, codes, bits, state=0, step=PAD_STEP,
               options=lane.OPTIONS, deck_filter=None):
     """UI mismatch at the pad (ps) over two PRBS7 periods of bits, after SETTLE_WORDS words."""
     pre, post, trim, ost = codes
@@ -130,7 +133,7 @@ def parse(argv):
     parser.add_argument("--seeds", help="comma-separated mismatch seeds, each its own sample of 12 mV sigma")
     parser.add_argument("--jobs", type=int, default=SEEDS_MAX, help="samples at once, one ngspice run each")
     parser.add_argument("--state", type=int, choices=(0, 1), default=0, help="dividers' start state")
-    parser.add_argument("--step", default=lane.STEP, help="transient step of the pad runs, also the largest step")
+    parser.add_argument("--step", default=PAD_STEP, help="transient step of the pad runs, also the largest step")
     parser.add_argument("--plot-scan", help="PNG of UI mismatch against trim, model and schematic")
     args = parser.parse_args(argv)
 

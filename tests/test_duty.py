@@ -38,7 +38,7 @@ def test_options_out_of_range_are_refused(monkeypatch, options, message):
 
 def test_good_seeds_and_defaults():
     args = duty.parse(["--seeds", "1,2,3,4,5", "--corner", "tt"])
-    assert args.seeds == [1, 2, 3, 4, 5] and args.jobs == 5 and args.step == lane.STEP
+    assert args.seeds == [1, 2, 3, 4, 5] and args.jobs == 5 and args.step == duty.PAD_STEP
 
 
 @pytest.mark.parametrize("sign, width", [("high", "55p"), ("low", "50p")])
