@@ -44,19 +44,7 @@ def bench(vdd, pre, post, trim, ost, state, high_ps):
     """tx_analog whole with the line's odd-mode impedance at the pad in place of the channel."""
     sources = "\n".join([lane.code_sources("pre", pre, 4), lane.code_sources("post", post, 6),
                          lane.code_sources("t", trim, 6), lane.code_sources("ost", ost, 6)])
-    return f"""
-vdd vdd 0 {{vdd}}
-vbench vbench 0 {{vdd}}
-{characterisation.clock_bench(high_ps)}
-ib 0 ibias 100u
-rb ibias 0 200k
-vhigh high 0 {{vdd}}
-vlow low 0 0
-{sources}
-xtx ckin t0 t1 t2 t3 t4 t5 d0 d1 d2 d3 d4 d5 d6 d7 ibias high
-+ pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5 low low low
-+ ost0 ost1 ost2 ost3 ost4 ost5 txp txn decision ck2 vdd 0 tx_analog
-cck2 ck2 0 8f
+    return f"""{lane.transmitter(characterisation.clock_bench(high_ps), sources, "ost0 ost1 ost2 ost3 ost4 ost5")}
 * the line's odd-mode impedance for the first round trip
 rline txp txn 100
 {lane.start_state(state, vdd)}

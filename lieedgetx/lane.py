@@ -49,14 +49,12 @@ def code_sources(name, value, width):
     return "\n".join(f"v{name}{bit} {name}{bit} 0 {'{vdd}' if (value >> bit) & 1 else '0'}" for bit in range(width))
 
 
-def bench(vdd, codes, trim, state):
-    pre, post = codes
-    sources = "\n".join([code_sources("pre", pre, 4), code_sources("post", post, 6), code_sources("t", trim, 6)])
+def transmitter(clock, sources, ost="low low low low low high"):
+    """Supplies, bench clock, bias current and tx_analog with its swap, short and strobe held low."""
     return f"""
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
-vck ckraw 0 pulse(0 {{vdd}} 20p 10p 10p 55p 125p)
-rck ckraw ckin 50
+{clock}
 ib 0 ibias 100u
 rb ibias 0 200k
 vhigh high 0 {{vdd}}
@@ -64,8 +62,15 @@ vlow low 0 0
 {sources}
 xtx ckin t0 t1 t2 t3 t4 t5 d0 d1 d2 d3 d4 d5 d6 d7 ibias high
 + pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5 low low low
-+ low low low low low high txp txn decision ck2 vdd 0 tx_analog
-cck2 ck2 0 8f
++ {ost} txp txn decision ck2 vdd 0 tx_analog
+cck2 ck2 0 8f"""
+
+
+def bench(vdd, codes, trim, state):
+    pre, post = codes
+    sources = "\n".join([code_sources("pre", pre, 4), code_sources("post", post, 6), code_sources("t", trim, 6)])
+    clock = "vck ckraw 0 pulse(0 {vdd} 20p 10p 10p 55p 125p)\nrck ckraw ckin 50"
+    return f"""{transmitter(clock, sources)}
 xch txp txn farp farn channel
 cfarp farp 0 150f
 cfarn farn 0 150f
