@@ -96,7 +96,10 @@ vdd vdd 0 {{vdd}}
 vck ckraw 0 pulse(0 {{vdd}} 20p 10p 10p 55p 125p)
 rck ckraw ckin 50
 {code_sources("t", trim, 6)}
-xdcc ckin t0 t1 t2 t3 t4 t5 ck8 ck8b vdd 0 dcc
+ib 0 ibias 100u
+rb ibias 0 200k
+xbias ibias vdd vbn vdd 0 bias
+xdcc ckin t0 t1 t2 t3 t4 t5 ibias ck8 ck8b vdd 0 dcc
 xdiv4 ck8 ck4 ck4b vdd 0 tspc_div2
 xdiv2 ck4 ck2 ck2b vdd 0 tspc_div2
 cl8 ck8 0 30f

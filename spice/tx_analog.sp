@@ -4,7 +4,7 @@
 + ost0 ost1 ost2 ost3 ost4 ost5 txp txn decision ck2 vdd vss
 
 * clocks
-Xdcc ckin t0 t1 t2 t3 t4 t5 ck8 ck8b vdd vss dcc
+Xdcc ckin t0 t1 t2 t3 t4 t5 ibias ck8 ck8b vdd vss dcc
 Xdiv4 ck8 ck4 ck4b vdd vss tspc_div2
 Xdiv2 ck4 ck2 ck2b vdd vss tspc_div2
 Xclkbuf ck8 ck8b vbn clkp clkn vdd vss cml_clkbuf

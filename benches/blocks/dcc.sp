@@ -2,6 +2,7 @@ dcc unit bench with both dividers
 .include header.spice
 .include ../../spice/dcc.sp
 .include ../../spice/tspc_div2.sp
+.include ../../spice/bias.sp
 
 * bench clock: 50 ohm source, 10 ps edges, 65 ps high and 60 ps low at half supply
 Vsource source 0 pulse(0 {vdd} 0 10p 10p 55p 125p)
@@ -21,7 +22,12 @@ Vdd_dcc vdd_dcc 0 {vdd}
 Vdd_first vdd_first 0 {vdd}
 Vdd_second vdd_second 0 {vdd}
 
-Xdcc ckin t0 t1 t2 t3 t4 t5 ck8 ck8b vdd_dcc 0 dcc
+* bench bias current, as the lane's; the bias block stays disabled, as before the logic enables it
+Ibias 0 ibias 100u
+Rbias ibias 0 200k
+Xbias ibias 0 vbn vdd 0 bias
+
+Xdcc ckin t0 t1 t2 t3 t4 t5 ibias ck8 ck8b vdd_dcc 0 dcc
 
 * ser8to2 latches and cml_clkbuf
 Cck8 ck8 0 30f

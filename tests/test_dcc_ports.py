@@ -1,0 +1,73 @@
+import importlib
+import re
+
+import pytest
+
+from lieedgetx import lane
+from lieedgetx.spice import ROOT, SpiceError
+
+# the package exports a function of the same name
+characterise = importlib.import_module("lieedgetx.model.characterise")
+
+
+def ports(name):
+    text = (ROOT / "spice" / f"{name}.sp").read_text()
+    return re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE).group(1).split()
+
+
+def dcc_instances(deck):
+    """Node lists of the deck's dcc instances, continuation lines joined."""
+    lines = re.sub(r"\n\+", " ", deck).splitlines()
+    return [line.split()[1:-1] for line in lines if line[:1] in ("x", "X") and line.split()[-1] == "dcc"]
+
+
+def bias_node(deck, nodes):
+    """The dcc's ibias node, and whether a bench source and a bias block sit on it."""
+    node = nodes[ports("dcc").index("ibias")]
+    current = re.search(rf"^i\w*\s+0\s+{node}\s+100u", deck, re.IGNORECASE | re.MULTILINE)
+    block = re.search(rf"^x\w*\s+{node}\s+\S+\s+\S+\s+\S+\s+\S+\s+bias$", deck, re.IGNORECASE | re.MULTILINE)
+    return node, current is not None and block is not None
+
+
+def test_the_trim_bias_port_follows_t5():
+    names = ports("dcc")
+    assert names[names.index("t5") + 1] == "ibias"
+    assert ports("dcc") == (ROOT / "benches" / "standins" / "dcc.sp").read_text().splitlines()[1].split()[2:]
+
+
+@pytest.mark.parametrize("deck", [
+    characterise.dcc_deck("* header", "* cells", 0.7, range(4)),
+    characterise.pad_mismatch_deck("* header", "* cells", 0.7),
+    (ROOT / "benches" / "blocks" / "dcc.sp").read_text(),
+], ids=["dcc_deck", "pad_mismatch_deck", "unit_testbench"])
+def test_every_dcc_sees_the_bench_current_and_a_bias_block(deck):
+    instances = dcc_instances(deck)
+    assert len(instances) == 1 and len(instances[0]) == len(ports("dcc"))
+    node, fed = bias_node(deck, instances[0])
+    assert fed, f"nothing feeds the dcc's ibias node {node}"
+
+
+def test_the_clock_path_run_feeds_the_dcc(monkeypatch, tmp_path):
+    decks = []
+
+    def run(folder, name, deck):
+        decks.append(deck)
+        raise SpiceError("no simulation in this test")
+
+    monkeypatch.setattr(lane, "run_spice", run)
+    with pytest.raises(SpiceError, match="no simulation"):
+        lane.find_captures(tmp_path, "* header", "* cells", 32, 0, 0.7, 2e-9)
+    instances = dcc_instances(decks[0])
+    assert len(instances) == 1 and len(instances[0]) == len(ports("dcc"))
+    assert bias_node(decks[0], instances[0])[1]
+
+
+def test_tx_analog_passes_its_own_ibias():
+    instances = dcc_instances((ROOT / "spice" / "tx_analog.sp").read_text())
+    assert len(instances) == 1
+    assert dict(zip(ports("dcc"), instances[0]))["ibias"] == "ibias"
+
+
+def test_a_deck_without_the_bias_fails_the_check():
+    deck = characterise.pad_mismatch_deck("* header", "* cells", 0.7).replace("ib 0 ibias 100u", "")
+    assert not bias_node(deck, dcc_instances(deck)[0])[1]
