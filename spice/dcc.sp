@@ -6,11 +6,11 @@
 * 4 fins over 2 kohm: a quarter of the replica tail, 25 uA
 Nreference bias_p ibias reference_degen vss nmos_lvt nfin=4
 Rreference reference_degen vss {2k*rfac}
-* 4 fins: about 6 uA a fin, so the 16-fin source copies it 4 times
+* 4 fins: about 6 uA a fin, so the 14-fin source copies it 3.5 times
 Nbias_p bias_p bias_p vdd vdd pmos_lvt nfin=4
 * 4 fins: 25 uA into the nmos diode
 Nmirror bias_n bias_p vdd vdd pmos_lvt nfin=4
-* 4 fins: about 6 uA a fin, so the 16-fin source copies it 4 times
+* 4 fins: about 6 uA a fin, so the 20-fin source copies it 5 times
 Nbias_n bias_n bias_n vss vss nmos_lvt nfin=4
 * 40 fF: holds the gates of the sources against the kick of their drains
 Cbias_p vdd bias_p {40f*cfac}
