@@ -6,7 +6,8 @@ lieedgetx transmits 16 Gb/s NRZ from eight bits at 2 GHz. The logic, tx_core, se
 one pair for each of three CML 2:1 muxes (pre, main, post), and the muxes drive a 3-tap
 current-mode FFE driver of 8 mA with 52 Ω to the supply on each side. The 8 GHz clock passes a
 switched-capacitor DCC, whose output clocks two TSPC dividers (4 and 2 GHz), the serialiser's
-retiming and the CMOS-to-CML clock buffer. duty_det and strongarm sense the duty at the pad for
+retiming and the CMOS-to-CML clock buffer. The DCC's trimmed edges are ramps of a current
+mirrored from the bench's bias current, so its trim step does not follow process. duty_det and strongarm sense the duty at the pad for
 the DCC loop of the logic.
 
 At bring-up the logic nulls the comparator's offset, calibrates the DCC, trains the FFE on the
@@ -36,7 +37,8 @@ Ports of tx_analog
      - data at 2 GHz, captured on the rising edge of ck2, d0 sent first as an even bit
    * - ibias, en
      - in
-     - 100 µA bias current, bias enable
+     - 100 µA bias current, bias enable; the DCC mirrors a quarter of the current whether en is
+       high or low, because the logic's clock passes the DCC before the bias is enabled
    * - pre0 to pre3, post0 to post5
      - in
      - FFE codes, 75 µA and 50 µA a step
@@ -785,12 +787,14 @@ ss_passives, inside 45 to 55 Ω, with the smallest mux swing 0.296 V at ss_passi
 
 Every block works at every crossing: the dividers toggle from all four start states, the
 serialiser keeps at least 20.6 ps of select margin and the three muxes pass their data without
-error. These budgets are missed and are listed in signoff/pending, none of them mended yet:
+error. The DCC rows are from its present design, whose trimmed edges are ramps of a current
+mirrored from the bench's 100 µA; its unit testbench was run again at the seven corners after
+that change, and the other blocks' rows are from the runs before it, which the change does not
+touch. These budgets are missed and are listed in signoff/pending:
 
-* The DCC's range is ±9.2 to 10.5 ps at ff and 11.4 to 13.1 ps at the fast crossings against
-  ±16 ps, and its step about trim 32 is 0.90 to 1.15 ps at the slow corners against 0.5 ps. The
-  trim capacitors load starved inverters whose current follows process, so the range scales with
-  the corner.
+* The DCC's step about trim 32 is 0.55 to 0.82 ps against 0.5 ps. Its range is now met at every
+  corner (16.3 ps lowest, ff_hot_low), and 31 codes above trim 32 cannot give 16 ps in steps of
+  0.5 ps even at a gain constant over corners (doc/failures.rst, DCC trim gain over corners).
 * The cml_mux swing is 0.283 to 0.286 V at ss_passives against 0.3 V. The load resistors are 5%
   low while the tail current is that of ss.
 * The driver's stack resistance is 502, 939 and 736 Ω at ss, ss_cold and ss_passives against
@@ -1000,10 +1004,10 @@ stimulus, at tt unless a column says otherwise.
      - Figures (schematic)
      - Testbench
    * - dcc
-     - 85
-     - UI mismatch at ck8 for the 65/60 input: -11.8, 5.1 and 21.2 ps at trims 0, 32 and 63 at tt
-       (-41.4, 6.5 and 38.6 ps at ss); step 0.50 ps about 32 at tt, 0.83 to 1.15 ps at ss;
-       473 µA
+     - 95
+     - UI mismatch at ck8 for the 65/60 input: -14.0, 5.7 and 26.6 ps at trims 0, 32 and 63 at tt
+       (-22.6, 4.5 and 31.6 ps at ss); step 0.68 ps about 32 at tt, 0.82 ps at ss; trimmed edges
+       ramp on 88 and 125 µA mirrored from the bench's 100 µA; 549 µA
      - dcc
    * - tspc_div2
      - 23
