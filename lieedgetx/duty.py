@@ -44,7 +44,7 @@ def bench(vdd, pre, post, trim, ost, state, high_ps):
     """tx_analog whole with the line's odd-mode impedance at the pad in place of the channel."""
     sources = "\n".join([lane.code_sources("pre", pre, 4), lane.code_sources("post", post, 6),
                          lane.code_sources("t", trim, 6), lane.code_sources("ost", ost, 6)])
-    return f"""{lane.transmitter(characterisation.clock_bench(high_ps), sources, "ost0 ost1 ost2 ost3 ost4 ost5")}
+    return f"""{lane.transmitter(vdd, characterisation.clock_bench(high_ps), sources, "ost0 ost1 ost2 ost3 ost4 ost5")}
 * the line's odd-mode impedance for the first round trip
 rline txp txn 100
 {lane.start_state(state, vdd)}

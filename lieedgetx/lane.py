@@ -12,7 +12,8 @@ import numpy as np
 
 from . import ffe, measure, model
 from .prbs import prbs7
-from .spice import LEAVES, ROOT, SpiceError, check_corner, check_transistors, kit_files, pwl, read_table, run_spice
+from .spice import (LEAVES, ROOT, SpiceError, check_corner, check_transistors, dcc_nodesets, kit_files, pwl, read_table,
+                    run_spice)
 UI = 62.5e-12
 WORD = 8
 SETTLE_WORDS = 2
@@ -49,9 +50,9 @@ def code_sources(name, value, width):
     return "\n".join(f"v{name}{bit} {name}{bit} 0 {'{vdd}' if (value >> bit) & 1 else '0'}" for bit in range(width))
 
 
-def transmitter(clock, sources, ost="low low low low low high"):
+def transmitter(vdd, clock, sources, ost="low low low low low high"):
     """Supplies, bench clock, bias current and tx_analog with its swap, short and strobe held low."""
-    return f"""
+    return f"""{dcc_nodesets('xtx.xdcc', vdd)}
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 {clock}
@@ -70,7 +71,7 @@ def bench(vdd, codes, trim, state):
     pre, post = codes
     sources = "\n".join([code_sources("pre", pre, 4), code_sources("post", post, 6), code_sources("t", trim, 6)])
     clock = "vck ckraw 0 pulse(0 {vdd} 20p 10p 10p 55p 125p)\nrck ckraw ckin 50"
-    return f"""{transmitter(clock, sources)}
+    return f"""{transmitter(vdd, clock, sources)}
 xch txp txn farp farn channel
 cfarp farp 0 150f
 cfarn farn 0 150f
@@ -105,6 +106,7 @@ ib 0 ibias 100u
 rb ibias 0 200k
 xbias ibias vdd vbn vdd 0 bias
 xdcc ckin t0 t1 t2 t3 t4 t5 ibias ck8 ck8b vdd 0 dcc
+{dcc_nodesets('xdcc', vdd)}
 xdiv4 ck8 ck4 ck4b vdd 0 tspc_div2
 xdiv2 ck4 ck2 ck2b vdd 0 tspc_div2
 cl8 ck8 0 30f

@@ -84,6 +84,15 @@ def check_corner(header, corner):
         raise SpiceError(f"the header does not load the {process} models")
 
 
+def dcc_nodesets(path, vdd):
+    """Nodesets for the DCC's two trim bias diodes at half supply (0.34 to 0.37 V at ff).
+
+    Without them the operating point of the whole transmitter at ff failed in gmin and source
+    stepping, the bias diodes going to NaN, on one of the dcc bench's two clocks.
+    """
+    return f".nodeset v({path}.bias_p)={vdd / 2:.4g} v({path}.bias_n)={vdd / 2:.4g}"
+
+
 def pwl(times, levels, edge=10e-12):
     points = [(0.0, levels[0])]
     for time, previous, level in zip(times[1:], levels[:-1], levels[1:]):

@@ -4,7 +4,7 @@ import re
 import pytest
 
 from lieedgetx import lane
-from lieedgetx.spice import ROOT, SpiceError
+from lieedgetx.spice import ROOT, SpiceError, dcc_nodesets
 
 # the package exports a function of the same name
 characterise = importlib.import_module("lieedgetx.model.characterise")
@@ -71,3 +71,20 @@ def test_tx_analog_passes_its_own_ibias():
 def test_a_deck_without_the_bias_fails_the_check():
     deck = characterise.pad_mismatch_deck("* header", "* cells", 0.7).replace("ib 0 ibias 100u", "")
     assert not bias_node(deck, dcc_instances(deck)[0])[1]
+
+
+def test_nodesets_name_the_dcc_bias_diodes_at_half_supply():
+    line = dcc_nodesets("xtx.xdcc", 0.735)
+    assert line == ".nodeset v(xtx.xdcc.bias_p)=0.3675 v(xtx.xdcc.bias_n)=0.3675"
+    body = (ROOT / "spice" / "dcc.sp").read_text()
+    for node in re.findall(r"v\(xtx\.xdcc\.(\w+)\)", line):
+        assert re.search(rf"^N\w+\s+{node}\s+{node}\s", body, re.MULTILINE), f"{node} is no diode of the dcc"
+
+
+@pytest.mark.parametrize("deck", [
+    characterise.dcc_deck("* header", "* cells", 0.7, range(4)),
+    characterise.pad_mismatch_deck("* header", "* cells", 0.7),
+    lane.transmitter(0.7, "* clock", "* sources"),
+], ids=["dcc_deck", "pad_mismatch_deck", "transmitter"])
+def test_every_deck_of_the_whole_dcc_starts_from_the_nodesets(deck):
+    assert re.search(r"^\.nodeset v\((xtx\.)?xdcc\.bias_p\)=0\.35 v\((xtx\.)?xdcc\.bias_n\)=0\.35$", deck, re.MULTILINE)

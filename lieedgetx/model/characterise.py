@@ -13,7 +13,8 @@ import sys
 import numpy as np
 from scipy.optimize import least_squares
 
-from ..spice import ROOT, SpiceError, check_corner, check_transistors, kit_files, pwl, read_table, run_spice
+from ..spice import (ROOT, SpiceError, check_corner, check_transistors, dcc_nodesets, kit_files, pwl, read_table,
+                     run_spice)
 from .parameters import CLOCK_HIGH_PS, STEP_PERIOD, TRIMS, UI, ModelError, Parameters
 
 TERMINATION = 52.0
@@ -318,6 +319,7 @@ def dcc_deck(header, netlist, vdd, codes, high_ps=CLOCK_HIGH_PS):
 {clock_bench(high_ps)}
 {chr(10).join(sources)}
 xdcc ckin t0 t1 t2 t3 t4 t5 clock_ibias ck8 ck8b vdd 0 dcc
+{dcc_nodesets('xdcc', vdd)}
 {clock_load()}
 .options {LANE_OPTIONS}
 .control
@@ -345,7 +347,7 @@ def pad_mismatch_deck(header, netlist, vdd, high_ps=CLOCK_HIGH_PS, pattern="1010
     if pattern not in ("1010", "0101"):
         raise ModelError(f"the pad mismatch deck sends 1010 or 0101, not {pattern}")
     lines = [supplies(), clock_bench(high_ps),
-             "xdcc ckin low low low low low high ibias ck8 ck8b vdd 0 dcc",
+             "xdcc ckin low low low low low high ibias ck8 ck8b vdd 0 dcc", dcc_nodesets("xdcc", vdd),
              "cl8 ck8 0 20f\ncl8b ck8b 0 20f",
              "ib 0 ibias 100u\nrb ibias 0 200k\nxbias ibias high vbn vdd 0 bias",
              "xclkbuf ck8 ck8b vbn clkp clkn vdd 0 cml_clkbuf",
