@@ -367,9 +367,12 @@ of ca78b40 took 2263 s (37.7 minutes) on 8 cores against 30, with exit 0 and eve
 the runs alone. The signoff run's spec stage took 1937 s. Bench dcc alone costs 1500 to 1950 CPU s
 a corner, about 600 bits of the transistor chain at 2.5 CPU s a bit, on top of the three lanes of
 about 1000 to 1250 s, and up to three runs of unrelated work shared the machine during part of
-the run. Bench dcc_mc was already moved out of CI for this reason. Not tried yet: a 4 ps largest
-step for the dcc runs (the lane's 2 ps step was chosen for the eye), and a pad run that stops
-after its 254 bits and the latency.
+the run. Bench dcc_mc was already moved out of CI for this reason.
+
+The pad runs of bench dcc now take a largest step of 4 ps, where the lane keeps 2 ps for its eye.
+At tt the worse sign read -1.150 ps at 4 ps, -1.160 ps at 3 ps and -1.163 ps at 2 ps, and the
+other sign -0.161, -0.043 and -0.370 ps, so the step moves the figure less than the runs scatter.
+The bench's CPU at tt fell from 1747 to 1350 s (python -m lieedgetx.duty --step, first DCC).
 
 Driver unit testbench on a false operating point at ff
 ------------------------------------------------------
