@@ -19,7 +19,9 @@ WORD = 8
 SETTLE_WORDS = 2
 PERIOD = 127
 CHANNEL_DELAY = 2.0e-9
-OPTIONS = "method=gear reltol=3e-3 chgtol=1e-16 abstol=1e-10 klu"
+# rshunt: 1 Tohm from every node to ground, 0.7 pA at most; without it the pad run's operating point
+# failed at tt (trim 40, with the DCC's bias nodesets) and at ff (trim 24, without them)
+OPTIONS = "method=gear reltol=3e-3 chgtol=1e-16 abstol=1e-10 klu rshunt=1e12"
 LATENCY_ALLOWANCE = 3.5e-9
 # 2 ps moves the eye by 1% or less against 1 ps at every corner and saves a third of the CPU time
 STEP = "2p"
