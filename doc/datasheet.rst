@@ -763,7 +763,7 @@ transistors' figures at the found trims, is doc/ui_mismatch_tt.png.
 
 Bench dcc_mc (make dcc-mc, python -m lieedgetx.duty --seeds 1,2,3,4,5) repeats bench dcc at tt
 over five fixed seeds of 12 mV sigma on every device, each seed's own trip points, detector and
-trim tables fed to the model. It costs about 8300 CPU s, more than CI allows beside the other
+trim tables fed to the model. It costs about 10000 CPU s, more than CI allows beside the other
 benches, so it runs outside CI. Its last whole run gave 2.41 ps worst (seed 2; seeds 2.04, 2.41,
 1.33, 0.85 and 1.56 ps), and 4 of its 10 calibrations ended at trim 63 in dcc_fail with the clock
 high 60 ps. That run preceded the last change of the model's pad mismatch (half the difference of
@@ -902,7 +902,7 @@ CPU time
      - not run
      - not run
    * - dcc_mc (five seeds, make dcc-mc, outside CI)
-     - about 8300
+     - about 10000
      - not run
      - not run
    * - logic (no corner, listed under tt)

@@ -353,11 +353,35 @@ below trim 63 (no lower trim was run on the transistors). Over five mismatch see
    at ss and +0.73 ps at ff: at trim 63 the DCC's output moves by several ps with its wire load,
    where the model's table and the lane's ck8 already differ by 4 to 8 ps at ss.
 
-The model's DCC table for the 60 ps clock at the slow and fast corners does not match the
-transistors near the top of the trim, where the trimmed edge is slowest, and the DCC's range and
-step miss their budgets at the fast and slow corners (Crossed corners). The mend still to be made
-is in the DCC block, a range that does not scale with process, and in the table's sweep, which
-sets each trim while the clock runs.
+3. The DCC redesigned with trimmed edges of constant current mirrored from the bench current
+   (DCC trim gain over corners). Its range no longer follows process, and at ss with the 60 ps
+   clock trim 63 reads +20.8 ps in the model's table where the first DCC read +7.0 ps. Bench dcc
+   then calibrated inside the trim at every corner, and the pad read 0.608 ps at tt (trims 23
+   and 40, python -m lieedgetx.duty --corner tt, 593 bits), 0.461 ps at ss (trims 23 and 38, 594
+   bits) and 0.365 ps at ff (trims 24 and 42, 592 bits; both signoff sim signoff/lane.toml dcc),
+   worse sign each, against 1.5 ps.
+
+The model's table for the first DCC at the slow and fast corners did not match the transistors
+near the top of the trim, where the trimmed edge was slowest; the redesigned DCC keeps its
+calibrations away from the ends of the trim.
+
+UI mismatch over mismatch seeds
+-------------------------------
+
+With the current-mode DCC, bench dcc_mc (make dcc-mc, five seeds of 12 mV sigma at tt, 2966 bits
+of the transistor chain, 10053 CPU s) calibrated inside the trim every time (trims 8 to 53) and
+gave 0.909, 1.088, 0.390, 1.615 and 1.539 ps, worse sign of each seed, against 1.5 ps. The two
+misses follow the model: at seed 4 with the clock high 65 ps the model expected -0.090 ps at the
+pad and read 4.881 ps at ck8 where the lane's ck8 read 6.610 ps, and at seed 5 with 60 ps it
+expected -0.054 ps and 5.360 ps where the lane read -1.539 and 4.188 ps. Without mismatch the model
+and the lane's ck8 agree within 0.6 ps (bench dcc at tt).
+
+Cause found: the trim table's deck named the bias block xclock_bias where tx_analog names it xbias,
+and an offset is drawn by the device's path, so under a seed the table's DCC ran on another bias
+block's offsets, and with them another ramp current, than the lane's. The deck now names it xbias,
+and a test holds every single-chain deck of the model to tx_analog's instance names. The tap
+current decks (steps, operating) hold one driver chain for each tap or code under its own prefix,
+so their devices still draw offsets of their own.
 
 CI over 30 minutes
 ------------------
@@ -383,6 +407,17 @@ of 1222 mA) and ngspice reported nothing. An operating point for each code fixed
 at ss_cold did not converge, and itl1 of 500 with 20 gmin steps did not help. A nodeset of ibias
 and vbn at 0.65 vdd converged every code at all seven corners, and the testbench now fails a run
 whose vbn or pad voltages leave the supply. Bench rout has no such guard yet.
+
+Pad run's operating point with the current-mode DCC
+---------------------------------------------------
+
+With the DCC's trim bias diodes (bias_p and bias_n) the transmitter's operating point became
+fragile. At ff the pad run with trim 24 failed it (bias_p went to NaN, and gmin and source stepping
+failed). Nodesets of both diodes at vdd/2 fixed ff, but then the pad run at tt with trim 40 failed
+in the same way, although the diodes sit at 0.314 and 0.355 V there, near the nodeset. One Tohm
+from every node to ground (rshunt=1e12, 0.7 pA at most) converged all four cases, with and without
+the nodesets, at the same CPU time over 3 ns (124 and 126 s). The lane decks now carry it and keep
+the nodesets.
 
 cml_mux swing at ss with low passives
 -------------------------------------

@@ -333,9 +333,11 @@ tran 2p {stop:.4e} 0 2p
 
 def clock_load():
     """ck8's load: the clock buffer driving the three muxes' selects, and ser8to2 and a divider as capacitance."""
+    # xbias as in tx_analog, so that a mismatch seed draws the bias block's offsets, and with them
+    # the DCC's ramp current, as in the lane
     lines = ["cl8 ck8 0 20f", "cl8b ck8b 0 20f",
              "ibclock 0 clock_ibias 100u", "rbclock clock_ibias 0 200k",
-             "xclock_bias clock_ibias high clock_vbn vdd 0 bias",
+             "xbias clock_ibias high clock_vbn vdd 0 bias",
              "xclkbuf ck8 ck8b clock_vbn clkp clkn vdd 0 cml_clkbuf"]
     for tap in ("pre", "main", "post"):
         lines.append(f"xmux_{tap} high low low high clkp clkn clock_vbn {tap}p {tap}n vdd 0 cml_mux")

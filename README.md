@@ -76,7 +76,7 @@ Yosys with read_slang, Python 3 with venv, and `signoff`, the project's sign-off
 | `make channel` | regenerates benches/channel.sp and doc/channel_loss.png |
 | `make crossed` | every unit testbench at the locked corners and the crossed ones (slow and cold, fast and hot at low supply, passives against transistors) |
 | `make wire-loads` | every bench at every corner with the wire loads doubled, and the table of each margin's move (doc/wire_loads.rst) |
-| `make dcc-mc` | UI mismatch over five mismatch seeds at tt, about 8300 CPU s |
+| `make dcc-mc` | UI mismatch over five mismatch seeds at tt, about 10000 CPU s |
 
 `make lane`, `make model` and `make check` take CORNER=ss or CORNER=ff where it applies, and set
 up a virtual environment with pinned numpy, scipy, matplotlib, scikit-rf, pytest and cocotb on
