@@ -376,7 +376,7 @@ pad and read 4.881 ps at ck8 where the lane's ck8 read 6.610 ps, and at seed 5 w
 expected -0.054 ps and 5.360 ps where the lane read -1.539 and 4.188 ps. Without mismatch the model
 and the lane's ck8 agree within 0.6 ps (bench dcc at tt).
 
-Cause found: the trim table's deck named the bias block xclock_bias where tx_analog names it xbias,
+A cause found, not yet shown to be the whole of it: the trim table's deck named the bias block xclock_bias where tx_analog names it xbias,
 and an offset is drawn by the device's path, so under a seed the table's DCC ran on another bias
 block's offsets, and with them another ramp current, than the lane's. The deck now names it xbias,
 and a test holds every single-chain deck of the model to tx_analog's instance names. The tap
@@ -397,6 +397,17 @@ The pad runs of bench dcc now take a largest step of 4 ps, where the lane keeps 
 At tt the worse sign read -1.150 ps at 4 ps, -1.160 ps at 3 ps and -1.163 ps at 2 ps, and the
 other sign -0.161, -0.043 and -0.370 ps, so the step moves the figure less than the runs scatter.
 The bench's CPU at tt fell from 1747 to 1350 s (python -m lieedgetx.duty --step, first DCC).
+
+With the current-mode DCC the clean-clone CI run of 0fa6f7f, alone on the machine, took 1962 s
+(32.7 minutes): spec 1598 s, faults 294 s, the tests 24 s. Bench dcc cost 1890, 1460 and 2149
+CPU s at tt, ss and ff, and the lane 1230, 957 and 1326. The lane, model, rl and dcc benches each
+ran the same eleven characterisation decks at each corner (the same text but for the title and the
+cell file's comment), about 200 CPU s each time, and the model bench under the planted fault ran
+its decks two at a time on an otherwise idle machine. The benches that run ngspice now share the
+decks already run in one signoff run (run_spice with LIEEDGETX_SPICE_CACHE, keyed by the deck
+without comments, its name and the files it includes), and the model's decks run four at a time.
+Bench model and bench rl run together at tt then ran the eleven decks once between them, with
+the same figures as in CI (72.57 mVppd, 11.47 dB).
 
 Driver unit testbench on a false operating point at ff
 ------------------------------------------------------

@@ -186,7 +186,7 @@ def seeded(seed):
     return apply
 
 
-def sample(folder, header, netlist, args, seed=None, workers=2):
+def sample(folder, header, netlist, args, seed=None, workers=4):
     """Characterisation, training and the pad runs at both clocks for one sample of the devices."""
     deck_filter = None if seed is None else seeded(seed)
     params = {"high": model.characterise(header, netlist, folder / "model_high", args.vdd, args.corner,

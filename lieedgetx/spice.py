@@ -1,9 +1,12 @@
 """ngspice runs of the benches: the corner's kit files, deck checks, runs and tables."""
 
+import fcntl
+import hashlib
 import os
 import pathlib
 import re
 import resource
+import shutil
 import subprocess
 
 import numpy as np
@@ -101,11 +104,33 @@ def pwl(times, levels, edge=10e-12):
     return " ".join(f"{time:.4e} {level}" for time, level in points)
 
 
-def run_spice(folder, name, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\n" f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
-    (folder / f"{name}.sp").write_text(deck)
+# a folder of decks already run, shared by the benches of one signoff run (signoff/lane.toml sets it)
+CACHE_VARIABLE = "LIEEDGETX_SPICE_CACHE"
+
+
+def deck_key(name, deck, init, folder):
+    """What fixes a run's results: the deck without its title and comment lines, its name, .spiceinit,
+    and the path, size and time of each file that it includes or loads, and of ngspice itself."""
+    body = [line for line in deck.splitlines()[1:] if not line.lstrip().startswith("*")]
+    files = re.findall(r"^\s*(?:\.include|\.lib|osdi)\s+['\"]?([^\s'\"]+)", deck + "\n" + init,
+                       flags=re.MULTILINE | re.IGNORECASE)
+    ngspice = shutil.which("ngspice")
+    stamps = []
+    for path in files + ([ngspice] if ngspice else []):
+        path = str(pathlib.Path(folder, path).resolve())
+        stat = os.stat(path) if os.path.exists(path) else None
+        stamps.append(f"{path} {stat.st_size} {stat.st_mtime_ns}" if stat else f"{path} missing")
+    text = "\n".join([name, init, *stamps, *body])
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def deck_outputs(name, deck):
+    """The files that a run leaves: its log and every file that wrdata or write names."""
+    written = re.findall(r"^\s*(?:wrdata|write)\s+(\S+)", deck, flags=re.MULTILINE | re.IGNORECASE)
+    return [f"{name}.log", *sorted(set(written))]
+
+
+def simulate(folder, name):
     log = folder / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log.open("w"),
@@ -116,6 +141,43 @@ def run_spice(folder, name, deck):
     if result.returncode != 0 or line is not None:
         raise SpiceError(f"ngspice failed on {name} ({line or 'exit ' + str(result.returncode)}), log in {log}")
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def run_spice(folder, name, deck):
+    """Run the deck in folder and return its CPU seconds.
+
+    With LIEEDGETX_SPICE_CACHE set, a deck that another bench of the run has already run with the same
+    key (deck_key) is not run again: its outputs are copied, name.cached says from where, and the CPU
+    returned is 0. Only a run that ngspice ended without error is kept, and one run at a time holds a key.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    init = "set num_threads=1\n" f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n"
+    (folder / ".spiceinit").write_text(init)
+    (folder / f"{name}.sp").write_text(deck)
+    cache = os.environ.get(CACHE_VARIABLE)
+    if not cache:
+        return simulate(folder, name)
+    entry = pathlib.Path(cache).resolve() / deck_key(name, deck, init, folder)
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    outputs = deck_outputs(name, deck)
+    with open(f"{entry}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = entry / "done"
+        if done.exists():
+            for output in outputs:
+                if not (entry / output).exists():
+                    raise SpiceError(f"the cache entry {entry} lacks {output}")
+                shutil.copyfile(entry / output, folder / output)
+            (folder / f"{name}.cached").write_text(f"outputs copied from the run in {done.read_text().strip()}\n")
+            return 0.0
+        cpu = simulate(folder, name)
+        if all((folder / output).exists() for output in outputs):
+            shutil.rmtree(entry, ignore_errors=True)
+            entry.mkdir()
+            for output in outputs:
+                shutil.copyfile(folder / output, entry / output)
+            done.write_text(f"{folder.resolve()}\n")
+        return cpu
 
 
 def read_table(path, names, stop=None):

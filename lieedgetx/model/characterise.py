@@ -573,7 +573,7 @@ def read_duty(folder):
     return [round(trims[code], 4) for code in range(TRIMS)], round(mismatch * 1e12, 4), round(pulse_width * 1e12, 4)
 
 
-def run_decks(folder, decks, deck_filter=None, workers=2):
+def run_decks(folder, decks, deck_filter=None, workers=4):
     """Run the decks in folder, workers at once, each through deck_filter(name, deck) first if one is given."""
     if deck_filter is not None:
         decks = {name: deck_filter(name, deck) for name, deck in decks.items()}
@@ -583,7 +583,7 @@ def run_decks(folder, decks, deck_filter=None, workers=2):
             run.result()
 
 
-def duty_tables(header, netlist, folder, vdd, high_ps, deck_filter=None, workers=2):
+def duty_tables(header, netlist, folder, vdd, high_ps, deck_filter=None, workers=4):
     """Trim table, ck8 to pad mismatch and pad pulse width (ps) for a bench clock high for high_ps."""
     folder = pathlib.Path(folder)
     run_decks(folder, duty_decks(header, netlist, vdd, high_ps), deck_filter, workers)
@@ -591,7 +591,7 @@ def duty_tables(header, netlist, folder, vdd, high_ps, deck_filter=None, workers
 
 
 def characterise(header: str, netlist: str, folder: pathlib.Path, vdd: float, corner: str,
-                 clock_high_ps: float = CLOCK_HIGH_PS, deck_filter=None, workers: int = 2) -> Parameters:
+                 clock_high_ps: float = CLOCK_HIGH_PS, deck_filter=None, workers: int = 4) -> Parameters:
     """Every deck of the model at the corner; deck_filter(name, deck), if given, rewrites each deck before it runs."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
