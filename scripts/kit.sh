@@ -6,9 +6,10 @@ out=$root/build/kit
 mkdir -p "$out"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
-# a file is replaced only when it changes, and then in one step, so a run reading it never sees it half written
+# a file is replaced only when it changes, and then in one step, so a run reading it never sees it half
+# written; the new file is this process's own, so that two runs of the script at once do not share it
 settle() {
-    if cmp -s "$1.new" "$1"; then rm "$1.new"; else mv "$1.new" "$1"; fi
+    if cmp -s "$1.new.$$" "$1"; then rm "$1.new.$$"; else mv "$1.new.$$" "$1"; fi
 }
 
 corner() {
@@ -24,7 +25,7 @@ corner() {
 .param cfac=$cfac
 .param cwire=$cwire
 SPICE
-    } > "$out/$name.spice.new"
+    } > "$out/$name.spice.new.$$"
     settle "$out/$name.spice"
 }
 
@@ -38,7 +39,7 @@ corner ff_hot_low ff 0.665 100 0.95 0.90 1.5e-16 "crossed corner, not signed off
 corner ss_passives ss 0.665 100 0.95 0.90 1.5e-16 "crossed corner, not signed off: ss transistors with low resistors and capacitors"
 corner ff_passives ff 0.735 0 1.05 1.10 1.5e-16 "crossed corner, not signed off: ff transistors with high resistors and capacitors"
 
-cat > "$out/spiceinit.new" <<SPICE
+cat > "$out/spiceinit.new.$$" <<SPICE
 set num_threads=1
 osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 SPICE
