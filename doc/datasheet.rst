@@ -408,7 +408,7 @@ mission mode. The training trace at tt is doc/training_tt.png (codes against coe
 update). The logic starts the far end's training afresh on entering the training step and ends
 it on the far end's done.
 
-.. list-table:: Codes and trim found by the logic on the model
+.. list-table:: Codes and trim found by the logic on the model (clean-clone CI run of 0fa6f7f, benches lane and model)
    :header-rows: 1
 
    * - Corner
@@ -417,21 +417,21 @@ it on the far end's done.
      - DCC trim
    * - tt
      - 8
-     - 43
+     - 44
      - 23
    * - ss
-     - 9
+     - 10
      - 44
-     - 25
+     - 23
    * - ff
      - 8
      - 44
-     - 21
+     - 24
 
 The peak-distortion optimum of the channel's pulse response with an ideal driver is pre 7 and post
 45 (python -m lieedgetx.ffe), which the bring-up below still uses.
 
-.. list-table:: Model estimates at the trained codes (model, python -m lieedgetx.lane --bench model)
+.. list-table:: Model estimates at the trained codes (model, bench model in the clean-clone CI run of 0fa6f7f)
    :header-rows: 1
 
    * - Corner
@@ -439,12 +439,12 @@ The peak-distortion optimum of the channel's pulse response with an ideal driver
      - Eye width at 1e-12 (UI)
      - BER at eye centre
    * - tt
-     - 72.22
-     - 0.730
+     - 72.57
+     - 0.729
      - below 1e-40
    * - ss
-     - 68.70
-     - 0.697
+     - 66.19
+     - 0.689
      - below 1e-40
    * - ff
      - 71.98
@@ -466,7 +466,7 @@ settling words, and the last 127 bits are compared at the centre of the far-end 
 bit counts the supply and the bias source over 127 UI. The lane refuses a leaf, or a subcircuit
 of a leaf, that holds an ideal element, and a header that is not the corner's.
 
-.. list-table:: Lane with the trained codes, schematic
+.. list-table:: Lane with the trained codes, schematic (the first three: bench lane in the clean-clone CI run of 0fa6f7f)
    :header-rows: 1
 
    * - Run
@@ -478,47 +478,47 @@ of a leaf, that holds an ideal element, and a header that is not the corner's.
      - Eye width (UI)
      - Energy (pJ/bit)
      - CPU s a bit
-   * - python -m lieedgetx.lane --corner tt
-     - 8, 43, 23
+   * - lane at tt
+     - 8, 44, 23
      - 0
      - 127
      - 339
-     - 78.08
-     - 0.860
-     - 0.711
-     - 2.498
-   * - python -m lieedgetx.lane --corner ss
-     - 9, 44, 25
+     - 80.26
+     - 0.865
+     - 0.714
+     - 2.819
+   * - lane at ss
+     - 10, 44, 23
      - 0
      - 127
      - 339
-     - 77.65
-     - 0.850
-     - 0.631
-     - 2.231
-   * - python -m lieedgetx.lane --corner ff
-     - 8, 44, 21
+     - 73.91
+     - 0.835
+     - 0.635
+     - 2.129
+   * - lane at ff
+     - 8, 44, 24
      - 0
      - 127
      - 338
-     - 80.09
-     - 0.860
-     - 0.767
-     - 2.959
+     - 80.36
+     - 0.870
+     - 0.771
+     - 3.093
    * - python -m lieedgetx.lane --corner tt --state 1
-     - 8, 43, 23
+     - 8, 44, 23
      - 0
      - 127
      - 337
-     - 78.08
-     - 0.860
-     - 0.711
-     - 1.995
+     - 80.26
+     - 0.865
+     - 0.714
+     - 2.747
 
-The first three runs ran at once with the three model benches, the logic bench and other work on
-the same machine, which raises the CPU time a bit; the run with the dividers started in state 1
-(both q outputs high) ran later with fewer beside it. The far-end eye at tt is doc/eye_tt.png. A
-transient of 339 UI proves no low error rate, since ngspice's devices are silent in transient.
+The first three ran at once with the other benches of the CI run, the run with the dividers
+started in state 1 (both q outputs high) beside bench dcc_mc and other lane runs. The far-end eye
+at tt is doc/eye_tt.png and at ss doc/eye_ss.png (make lane, the same figures). A transient of
+339 UI proves no low error rate, since ngspice's devices are silent in transient.
 
 Margin of each mux input to its select window (DR1), from the same runs, in ps (the budget is
 15 ps):
@@ -535,24 +535,24 @@ Margin of each mux input to its select window (DR1), from the same runs, in ps (
      - post_l
    * - tt
      - 25.6
-     - 25.1
+     - 25.0
      - 27.0
      - 26.5
-     - 25.8
+     - 25.9
      - 25.3
    * - ss
-     - 21.8
-     - 21.6
-     - 21.9
-     - 21.7
      - 22.3
-     - 22.0
+     - 21.8
+     - 22.3
+     - 21.8
+     - 22.8
+     - 22.2
    * - ff
      - 19.9
      - 19.4
-     - 20.8
+     - 20.6
      - 20.4
-     - 20.2
+     - 20.1
      - 19.7
 
 The model's deterministic eye of the same bits and codes, against the transistors' (the
@@ -569,26 +569,26 @@ specification's limit is 20%):
      - Model width (UI)
      - Error (%)
    * - tt
-     - 78.08
-     - 80.20
-     - 2.7
-     - 0.860
+     - 80.26
+     - 81.30
+     - 1.3
      - 0.865
-     - 0.6
+     - 0.865
+     - 0.0
    * - ss
-     - 77.65
-     - 77.73
-     - 0.1
-     - 0.850
-     - 0.855
-     - 0.6
+     - 73.91
+     - 74.53
+     - 0.8
+     - 0.835
+     - 0.845
+     - 1.2
    * - ff
-     - 80.09
+     - 80.36
      - 80.97
-     - 1.1
+     - 0.8
+     - 0.870
      - 0.860
-     - 0.865
-     - 0.6
+     - 1.1
 
 Driver and CML stages
 ---------------------
@@ -730,7 +730,7 @@ periods (254 bits) as twice the difference of the mean crossing offsets of the e
 boundaries, rising and falling edges together (even UI minus odd UI). The figure is the worse of
 the two signs.
 
-.. list-table:: Bench dcc, logic on the model and schematic check (clean-clone CI run of ca78b40)
+.. list-table:: Bench dcc, logic on the model and schematic check (clean-clone CI run of 0fa6f7f)
    :header-rows: 1
 
    * - Figure
@@ -738,36 +738,71 @@ the two signs.
      - ss
      - ff
    * - clock high 65 ps: trim found, UI mismatch at the pad (ps)
-     - 23, -1.163
-     - 25, -0.878
-     - 21, -0.723
+     - 23, -0.544
+     - 23, -0.459
+     - 24, -0.348
    * - clock high 60 ps: trim found, UI mismatch at the pad (ps)
-     - 46, -0.370
-     - 63 (dcc_fail), 4.523
-     - 63 (dcc_fail), 1.894
+     - 40, -0.608
+     - 38, -0.192
+     - 42, -0.379
+   * - the model's UI mismatch at the same trims, 65 and 60 ps (ps)
+     - -0.108, 0.456
+     - 0.155, -0.135
+     - 0.164, -0.204
    * - UI mismatch, worse sign (ps), against at most 1.5
-     - 1.163
-     - 4.523 (missed)
-     - 1.894 (missed)
+     - 0.608
+     - 0.459
+     - 0.379
    * - bits simulated, both signs
      - 593
-     - 596
-     - 593
+     - 594
+     - 592
+   * - CPU (s)
+     - 1890
+     - 1460
+     - 2149
 
-With the clock high 60 ps at ss and ff, the logic's first calibration on the model runs the trim
-to 63 and ends in dcc_fail, so training never runs and the codes stay at 0, and the transistors
-at trim 63 are past the zero at the pad. The row stays pending (doc/failures.rst, UI mismatch
-with the clock high 60 ps). The pad's pulse width (ones wider than zeros) in the same runs is
-under 0.02 ps. UI mismatch against trim at tt, the model's table for each sign with the
-transistors' figures at the found trims, is doc/ui_mismatch_tt.png.
+Every calibration ends inside the trim, at 23 to 42, and training then runs. The transistors
+read within 1.07 ps of the model at every corner and sign (1.06 ps at tt with 60 ps, 0.61 ps or
+less elsewhere). The pad's pulse width (ones wider than
+zeros) in the same runs is under 0.02 ps. UI mismatch against trim at tt, the model's table for
+each sign with the transistors' figures at the found trims, is doc/ui_mismatch_tt.png (python -m
+lieedgetx.duty --corner tt, the same figures as the CI run). The first DCC, whose trim gain
+followed process, ran the trim to 63 at ss and ff with the clock high 60 ps and missed there
+(doc/failures.rst, UI mismatch with the clock high 60 ps).
 
 Bench dcc_mc (make dcc-mc, python -m lieedgetx.duty --seeds 1,2,3,4,5) repeats bench dcc at tt
 over five fixed seeds of 12 mV sigma on every device, each seed's own trip points, detector and
 trim tables fed to the model. It costs about 10000 CPU s, more than CI allows beside the other
-benches, so it runs outside CI. Its last whole run gave 2.41 ps worst (seed 2; seeds 2.04, 2.41,
-1.33, 0.85 and 1.56 ps), and 4 of its 10 calibrations ended at trim 63 in dcc_fail with the clock
-high 60 ps. That run preceded the last change of the model's pad mismatch (half the difference of
-1010 and 0101), and the runs after that change were stopped before they ended.
+benches, so it runs outside CI and signoff does not judge it (ui_mismatch_samples in
+signoff/pending). Its last run (make dcc-mc at 0fa6f7f, 2966 bits of the transistor chain, 9780
+CPU s) gave 0.876 ps worst (seed 1), met against 1.5 ps:
+
+.. list-table:: Bench dcc_mc, schematic, clock high 65 and 60 ps
+   :header-rows: 1
+
+   * - Seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - trims found
+     - 19, 39
+     - 23, 43
+     - 10, 29
+     - 35, 52
+     - 8, 26
+   * - UI mismatch at the pad (ps)
+     - -0.851, -0.876
+     - -0.514, -0.514
+     - -0.417, -0.132
+     - 0.347, 0.021
+     - -0.415, -0.414
+
+The run before it, whose model characterised the DCC's trim table on a bias block named otherwise
+than the lane's and so on other offsets, gave 1.615 ps worst (doc/failures.rst, UI mismatch over
+mismatch seeds).
 
 Crossed corners
 ---------------

@@ -23,8 +23,8 @@ and rows L1 to L6 from a reading of the first transistor lane's netlists and run
      - ser8to2 gives each mux its own pair from a chain of half-period latches on alternate
        ck8 phases (pre, main, post).
      - The lane prints each mux input's margin to its select window (select_margin_*). Since
-       the serialiser's output buffers were rebuilt (L4) the smallest margin is 25.1 ps at tt,
-       21.6 ps at ss and 19.4 ps at ff against the 15 ps budget, and the eye at ss is met with
+       the serialiser's output buffers were rebuilt (L4) the smallest margin is 25.0 ps at tt,
+       21.8 ps at ss and 19.4 ps at ff against the 15 ps budget (clean-clone CI run of 0fa6f7f), and the eye at ss is met with
        the codes that the logic trained (lane runs in the datasheet).
    * - DR2
      - The dividers had a reset that the sequencer released, but the sequencer runs on ck2,
@@ -33,7 +33,7 @@ and rows L1 to L6 from a reading of the first transistor lane's netlists and run
      - The dividers have no reset and run from power-up. The logic synchronises the chip reset
        and sets the word boundary with its own counter.
      - The lane with trained codes from both divider start states at tt: 0 errors of 127 from
-       each, 78.08 mVppd and 0.860 UI both times (datasheet). Logic bench cases divider_state_00 to _11: ck2 from a
+       each, 80.26 mVppd and 0.865 UI both times (datasheet). Logic bench cases divider_state_00 to _11: ck2 from a
        divider model clocked by ck8 and started in each of its states, reset applied with ck8
        running, mission mode reached from every state (bench logic).
    * - DR3
@@ -46,8 +46,8 @@ and rows L1 to L6 from a reading of the first transistor lane's netlists and run
        comparator in the model, the offset null ends at ost 4 and 60 and the DCC trim at 24,
        the same as without the offset (bench logic, model case of tt). Bench dcc_mc (make
        dcc-mc, five seeds of 12 mV sigma at tt, each seed's own trip points, detector and trim
-       tables fed to the model) gave 2.41 ps worst (seed 2), and 4 of its 10 calibrations ended
-       in dcc_fail at trim 63 with the clock high 60 ps, so ui_mismatch_samples is pending. The
+       tables fed to the model) gave 0.876 ps worst (seed 1), every calibration inside the trim
+       (make dcc-mc at 0fa6f7f); it runs outside CI, so ui_mismatch_samples stays pending. The
        trim's range and step are measured in the unit testbench of strongarm.
    * - DR4
      - On 1010 every one is an even bit, so pulse-width distortion reads as even/odd mismatch
@@ -57,11 +57,10 @@ and rows L1 to L6 from a reading of the first transistor lane's netlists and run
        Calibration repeats at the trained codes. UI mismatch is measured on PRBS7 crossings.
      - Logic bench case pulse_width: 4 ps of pulse-width distortion planted in the model, the
        mean of the four searches still sets trim 24 (bench logic). Bench dcc, schematic check
-       at the trims that the logic found on the model: met at tt (-1.16 and -0.37 ps for the
-       clock high 65 and 60 ps), met at ss and ff with 65 ps (-0.88 and -0.72 ps), missed at ss
-       and ff with 60 ps, where the calibration on the model ends in dcc_fail at trim 63 (4.52
-       and 1.89 ps); ui_mismatch is pending. The pad's pulse width in the same runs is under
-       0.02 ps.
+       at the trims that the logic found on the model, clock high 65 and 60 ps: -0.544 and
+       -0.608 ps at tt, -0.459 and -0.192 ps at ss, -0.348 and -0.379 ps at ff, every
+       calibration inside the trim (23 to 42), met (clean-clone CI run of 0fa6f7f). The pad's
+       pulse width in the same runs is under 0.02 ps.
    * - DR5
      - The far-end 100 Ω floats, so all 8 mA returns through the on-die resistors, the output
        low is 0.35 V at ss, and a pair over a tail at 0.3 V leaves saturation.
@@ -114,8 +113,8 @@ and rows L1 to L6 from a reading of the first transistor lane's netlists and run
      - Bench dcc reads UI mismatch at the pad over 254 bits of the logic's PRBS7 in each run
        (about 300 bits simulated a clock sign), even against odd boundaries with rising and
        falling edges together (lieedgetx.measure, with tests of known mismatch, swapped parity and
-       pulse-width distortion). Schematic at tt: -1.16 ps with the clock high 65 ps and -0.37 ps
-       with 60 ps (python -m lieedgetx.duty).
+       pulse-width distortion). Schematic at tt: -0.544 ps with the clock high 65 ps and -0.608 ps
+       with 60 ps (python -m lieedgetx.duty, and the clean-clone CI run of 0fa6f7f).
    * - R2
      - Training leaves post near 30 and recalibration sends 1010. The far end keeps issuing
        sign-sign requests, which on 1010 all have one sign, so post walks to a limit while the

@@ -376,12 +376,14 @@ pad and read 4.881 ps at ck8 where the lane's ck8 read 6.610 ps, and at seed 5 w
 expected -0.054 ps and 5.360 ps where the lane read -1.539 and 4.188 ps. Without mismatch the model
 and the lane's ck8 agree within 0.6 ps (bench dcc at tt).
 
-A cause found, not yet shown to be the whole of it: the trim table's deck named the bias block xclock_bias where tx_analog names it xbias,
+Cause: the trim table's deck named the bias block xclock_bias where tx_analog names it xbias,
 and an offset is drawn by the device's path, so under a seed the table's DCC ran on another bias
 block's offsets, and with them another ramp current, than the lane's. The deck now names it xbias,
 and a test holds every single-chain deck of the model to tx_analog's instance names. The tap
 current decks (steps, operating) hold one driver chain for each tap or code under its own prefix,
-so their devices still draw offsets of their own.
+so their devices still draw offsets of their own. Bench dcc_mc again (make dcc-mc, 2966 bits,
+9780 CPU s): 0.876, 0.514, 0.417, 0.347 and 0.415 ps, worse sign of each seed, met, with the
+model's ck8 within 1.06 ps of the lane's at every seed and sign.
 
 CI over 30 minutes
 ------------------
@@ -418,6 +420,14 @@ of 1222 mA) and ngspice reported nothing. An operating point for each code fixed
 at ss_cold did not converge, and itl1 of 500 with 20 gmin steps did not help. A nodeset of ibias
 and vbn at 0.65 vdd converged every code at all seven corners, and the testbench now fails a run
 whose vbn or pad voltages leave the supply. Bench rout has no such guard yet.
+
+Kit headers written by two runs at once
+---------------------------------------
+
+make lane CORNER=tt and make model CORNER=ss started together both ran scripts/kit.sh, which
+wrote each header to NAME.spice.new and then moved or removed it, so one run found the other's
+file gone and stopped. Each run of the script now writes a file of its own (NAME.spice.new.PID),
+and six runs at once left every header in place.
 
 Pad run's operating point with the current-mode DCC
 ---------------------------------------------------

@@ -20,33 +20,35 @@ link model at each corner, and the transistor lane then carries the logic's own 
 codes and trim that it found. Every transistor figure below is from the schematic, simulated in
 ngspice with the device capacitances of the kit's models and an estimated wire load of 0.15 fF on
 every local net, and every model figure says so. The AMI model and the logic's OpenROAD flow are
-not built yet. UI mismatch after correction is met at tt but not at ss and ff with the clock's
-duty distortion of one sign, and signoff/pending lists that with every other open item.
+not built yet. UI mismatch after correction is met at tt, ss and ff but not yet over five
+mismatch seeds, and signoff/pending lists that with every other open item.
 
 ## Results
 
 | Figure | tt | ss | ff | Source and run |
 |---|---|---|---|---|
-| Codes found by the logic on the model (pre, post, DCC trim) | 8, 43, 23 | 9, 44, 25 | 8, 44, 21 | model, `make lane` |
-| Bit errors at the far end, PRBS7 from the logic | 0 of 127 | 0 of 127 | 0 of 127 | schematic, `make lane` |
-| Bits simulated | 339 | 339 | 338 | schematic, `make lane` |
-| Far-end eye height (mVppd) | 78.08 | 77.65 | 80.09 | schematic, `make lane` |
-| Far-end eye width (UI) | 0.860 | 0.850 | 0.860 | schematic, `make lane` |
-| Model against transistors, eye height and width (%) | 2.7, 0.6 | 0.1, 0.6 | 1.1, 0.6 | model and schematic, `make lane` |
-| Eye height at 1e-12 (mVppd, estimate) | 72.22 | 68.70 | 71.98 | model, `make model` |
-| Eye width at 1e-12 (UI, estimate) | 0.730 | 0.697 | 0.735 | model, `make model` |
-| BER at eye centre (estimate) | below 1e-40 | below 1e-40 | below 1e-40 | model, `make model` |
+| Codes found by the logic on the model (pre, post, DCC trim) | 8, 44, 23 | 10, 44, 23 | 8, 44, 24 | model, bench lane |
+| Bit errors at the far end, PRBS7 from the logic | 0 of 127 | 0 of 127 | 0 of 127 | schematic, bench lane |
+| Bits simulated | 339 | 339 | 338 | schematic, bench lane |
+| Far-end eye height (mVppd) | 80.26 | 73.91 | 80.36 | schematic, bench lane |
+| Far-end eye width (UI) | 0.865 | 0.835 | 0.870 | schematic, bench lane |
+| Model against transistors, eye height and width (%) | 1.3, 0.0 | 0.8, 1.2 | 0.8, 1.1 | model and schematic, bench lane |
+| Eye height at 1e-12 (mVppd, estimate) | 72.57 | 66.19 | 71.98 | model, bench model |
+| Eye width at 1e-12 (UI, estimate) | 0.729 | 0.689 | 0.735 | model, bench model |
+| BER at eye centre (estimate) | below 1e-40 | below 1e-40 | below 1e-40 | model, bench model |
 | Output resistance, lowest and highest (ohm) | 51.12, 52.00 | 50.41, 54.59 | 49.01, 49.40 | schematic, bench rout, four extreme codes |
 | Driver tail sum (mA) | 7.84 to 7.86 | 7.76 to 7.85 | 7.88 to 7.89 | schematic, bench rout |
-| Energy per bit (pJ/bit) | 0.711 | 0.631 | 0.767 | schematic, `make lane` |
+| Energy per bit (pJ/bit) | 0.714 | 0.635 | 0.771 | schematic, bench lane |
 | Return loss, lowest from 100 MHz to 8 GHz (dB) | 11.47 | 10.66 | 12.19 | schematic, bench rl, trained codes and codes 0 |
 | De-emphasis at post 63, largest step (dB) | 13.45, 0.496 | 13.41, 0.496 | 13.45, 0.496 | schematic, bench ffe |
 | Largest de-emphasis step over five mismatch seeds (dB) | 0.656 | | | schematic, bench ffe_mc, 12 mV sigma |
-| UI mismatch after correction, clock high 65 ps and 60 ps (ps) | -1.16, -0.37 | -0.88, 4.52 (missed) | -0.72, 1.89 (missed) | model calibration, schematic check, bench dcc |
-| UI mismatch over five mismatch seeds, worst (ps) | 2.41 (missed) | | | bench dcc_mc, `make dcc-mc`, outside CI |
+| UI mismatch after correction, clock high 65 ps and 60 ps (ps) | -0.544, -0.608 | -0.459, -0.192 | -0.348, -0.379 | model calibration, schematic check, bench dcc |
+| UI mismatch over five mismatch seeds, worst (ps) | 0.876 | | | schematic, bench dcc_mc, `make dcc-mc` at 0fa6f7f, outside CI |
 | Logic bench: failed cases, unknown outputs after reset | 0, 0 of 14 cases | | | Icarus with the model of tt, `make logic` |
 
-`make lane` is `python -m lieedgetx.lane --corner C` at each corner; the three ran at once. The
+Every figure of the table but UI mismatch over five seeds is from the clean-clone CI run of 0fa6f7f
+(`signoff run signoff/lane.toml`, its benches lane, model, rout, rl, ffe, ffe_mc, dcc and logic at
+each corner); `make lane` runs bench lane alone (`python -m lieedgetx.lane --corner C`). The
 model's estimates assume 0.3 ps rms random jitter and the driver noise of a .noise run (249, 205
 and 264 uV rms at the far end at tt, ss and ff). A short transient proves no low error rate:
 ngspice's devices are silent in transient, so 0 errors in 127 bits says the eye is open, not that
