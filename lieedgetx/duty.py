@@ -26,9 +26,17 @@ WORD = lane.WORD
 PERIOD = lane.PERIOD
 # the bench clock's high time at half supply, each sign of the 5 ps of distortion
 CLOCKS = {"high": 65.0, "low": 60.0}
+# the lane bench's clock (lane.bench), whose sign reads UI mismatch from the lane's own run
+LANE_CLOCK_HIGH = 65.0
 SETTLE_WORDS = lane.SETTLE_WORDS
 FIRST = SETTLE_WORDS * WORD
 WORDS = SETTLE_WORDS + -(-(2 * PERIOD + 1) // WORD)
+# the two pad runs, each (first word sent, words sent, first bit read in the run): the first reads the
+# boundaries of stream bits 16 to 142, the second those of 143 to 269, the next period, so that every
+# boundary occurs at both parities; each has at least SETTLE_WORDS words before its first bit read
+SECOND = PERIOD // WORD
+RUNS = ((0, -(-(FIRST + PERIOD) // WORD), FIRST),
+        (SECOND, -(-(FIRST + 2 * PERIOD - SECOND * WORD) // WORD), FIRST + PERIOD - SECOND * WORD))
 # from a capture edge of ck2 to its word's first bit at the pad, 0.68 ns at tt
 LATENCY_ALLOWANCE = 1.0e-9
 LIMIT_PS = 1.5
@@ -37,7 +45,7 @@ LIMIT_PS = 1.5
 PAD_STEP = "4p"
 SEEDS_MAX = 5
 # decks of a sample that carry its device offsets: those whose blocks are instanced as in tx_analog
-SEEDED = ("dcc_low", "dcc_high", "pad_mismatch", "pad_mismatch_inverted", "detector", "comparator", "pad")
+SEEDED = ("dcc_low", "dcc_high", "pad_mismatch", "pad_mismatch_inverted", "detector", "comparator", "pad", "lane")
 
 
 def bench(vdd, pre, post, trim, ost, state, high_ps):
@@ -65,18 +73,26 @@ class Check:
 
 def pad_check(folder, header, netlist, vdd, high_ps, codes, bits, state=0, step=PAD_STEP,
               options=lane.OPTIONS, deck_filter=None):
-    """UI mismatch at the pad (ps) over two PRBS7 periods of bits, after SETTLE_WORDS words."""
+    """UI mismatch at the pad (ps) over two PRBS7 periods of bits, read in two runs at once, one period
+    each (RUNS), each after SETTLE_WORDS words of its own."""
     pre, post, trim, ost = codes
     folder.mkdir(parents=True, exist_ok=True)
+    if len(bits) < max((start + words) * WORD for start, words, _ in RUNS):
+        raise SpiceError(f"{len(bits)} bits are fewer than the two pad runs send")
     # the ck2 edges of the lane's clock time the data sources, which change 250 ps from any capture
-    captures, _ = lane.find_captures(folder, header, netlist, trim, state, vdd, 2e-9 + WORDS * 500e-12)
-    last = FIRST + 2 * PERIOD - (WORDS - 1) * WORD
-    stop = captures[WORDS - 1] + LATENCY_ALLOWANCE + last * UI
-    deck = f"""pad ui mismatch, clock high {high_ps:g} ps
+    longest = max(words for _, words, _ in RUNS)
+    captures, _ = lane.find_captures(folder, header, netlist, trim, state, vdd, 2e-9 + longest * 500e-12)
+
+    def run(index):
+        start, words, first = RUNS[index]
+        sent = bits[start * WORD:(start + words) * WORD]
+        last = first + PERIOD - (words - 1) * WORD
+        stop = captures[words - 1] + LATENCY_ALLOWANCE + last * UI
+        deck = f"""pad ui mismatch, clock high {high_ps:g} ps, words {start} to {start + words - 1}
 {header}
 {netlist}
 {bench(vdd, pre, post, trim, ost, state, high_ps)}
-{lane.data_sources(bits, captures)}
+{lane.data_sources(sent, captures)}
 .options {options}
 .tran {step} {stop:.4e}
 .control
@@ -87,10 +103,40 @@ wrdata pad.dat v(txp)-v(txn) v(xtx.ck8)
 .endc
 .end
 """
+        if deck_filter is not None:
+            deck = deck_filter("pad", deck)
+        place = folder / f"words_{start}"
+        run_spice(place, "pad", deck)
+        time, columns = read_table(place / "pad.dat", ["pad", "ck8"], stop)
+        return time, columns, sent, first, start * WORD + first, stop
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
+        runs = list(pool.map(run, range(len(RUNS))))
+    result = measure.ui_mismatch_two_runs([(time, columns["pad"], sent, first, at)
+                                           for time, columns, sent, first, at, _ in runs], UI)
+    clock = np.mean([clock_mismatch(time, columns["ck8"], vdd / 2, begin + (first - 1) * UI)
+                     for (time, columns, _, first, _, _), begin in zip(runs, result["starts"])])
+    simulated = sum(stop for *_, stop in runs) / UI
+    return Check(1e12 * result["mismatch"], 1e12 * result["pulse_width"], 1e12 * clock, simulated,
+                 result["crossings"], result["bits_read"])
+
+
+def lane_check(folder, header, netlist, vdd, codes, bits, state=0, step=lane.STEP, options=lane.OPTIONS,
+               deck_filter=None):
+    """UI mismatch at the pad (ps) over two PRBS7 periods of the lane's own run, for the lane's clock.
+
+    netlist holds the cells, tx_analog and the channel, as in the lane bench, so that at the same codes,
+    bits, step and options the deck is the lane's, and run_spice's cache serves it to both benches."""
+    pre, post, trim, ost = codes
+    folder.mkdir(parents=True, exist_ok=True)
+    words = len(bits) // WORD
+    captures, _ = lane.find_captures(folder, header, netlist, trim, state, vdd, 2e-9 + words * 500e-12)
+    deck, stop, names = lane.lane_deck("lane, UI mismatch at the pad", header, netlist, vdd, (pre, post), trim, ost,
+                                       state, bits, captures, step, options)
     if deck_filter is not None:
-        deck = deck_filter("pad", deck)
-    run_spice(folder, "pad", deck)
-    time, columns = read_table(folder / "pad.dat", ["pad", "ck8"], stop)
+        deck = deck_filter("lane", deck)
+    run_spice(folder, "lane", deck)
+    time, columns = read_table(folder / "lane.dat", names, stop)
     result = measure.ui_mismatch(time, columns["pad"], bits, UI, FIRST, 2 * PERIOD)
     clock = clock_mismatch(time, columns["ck8"], vdd / 2, result["start"] + (FIRST - 1) * UI)
     return Check(1e12 * result["mismatch"], 1e12 * result["pulse_width"], 1e12 * clock, stop / UI,
@@ -121,7 +167,7 @@ def parse(argv):
     parser.add_argument("--seeds", help="comma-separated mismatch seeds, each its own sample of 12 mV sigma")
     parser.add_argument("--jobs", type=int, default=SEEDS_MAX, help="samples at once, one ngspice run each")
     parser.add_argument("--state", type=int, choices=(0, 1), default=0, help="dividers' start state")
-    parser.add_argument("--step", default=PAD_STEP, help="transient step of the pad runs, also the largest step")
+    parser.add_argument("--step", default=PAD_STEP, help="transient step of the pad runs of the clock that is not the lane's, also the largest step")
     parser.add_argument("--plot-scan", help="PNG of UI mismatch against trim, model and schematic")
     args = parser.parse_args(argv)
 
@@ -197,10 +243,15 @@ def sample(folder, header, netlist, args, seed=None, workers=4):
     trained = train_signs(folder, params)
 
     netlist = netlist + "\n" + (ROOT / "spice" / "tx_analog.sp").read_text()
+    with_channel = netlist + "\n" + (ROOT / "benches" / "channel.sp").read_text()
 
     def check(sign):
         run = trained[sign]
         codes = (run["pre"], run["post"], run["trim"], run["ost"])
+        if CLOCKS[sign] == LANE_CLOCK_HIGH:
+            # the lane's own clock: the lane's run, channel and far end attached
+            return lane_check(folder / f"lane_{sign}", header, with_channel, args.vdd, codes, mission_bits(run),
+                              args.state, deck_filter=deck_filter)
         return pad_check(folder / f"pad_{sign}", header, netlist, args.vdd, CLOCKS[sign], codes, mission_bits(run),
                          args.state, args.step, deck_filter=deck_filter)
 

@@ -23,8 +23,11 @@ CHANNEL_DELAY = 2.0e-9
 # failed at tt (trim 40, with the DCC's bias nodesets) and at ff (trim 24, without them)
 OPTIONS = "method=gear reltol=3e-3 chgtol=1e-16 abstol=1e-10 klu rshunt=1e12"
 LATENCY_ALLOWANCE = 3.5e-9
-# 2 ps moves the eye by 1% or less against 1 ps at every corner and saves a third of the CPU time
-STEP = "2p"
+# the comparator's offset trim when no training gave one: the middle code
+OST_DEFAULT = 32
+# 2 ps moved the eye by 1% or less against 1 ps at every corner and saved a third of the CPU time; 4 ps
+# moves it by 0.4% (height) and 0.6% (width) against 2 ps at ss and saves a sixth
+STEP = "4p"
 
 
 def start_state(state, vdd, prefix="xtx."):
@@ -69,11 +72,12 @@ xtx ckin t0 t1 t2 t3 t4 t5 d0 d1 d2 d3 d4 d5 d6 d7 ibias high
 cck2 ck2 0 8f"""
 
 
-def bench(vdd, codes, trim, state):
+def bench(vdd, codes, trim, state, ost=OST_DEFAULT):
     pre, post = codes
-    sources = "\n".join([code_sources("pre", pre, 4), code_sources("post", post, 6), code_sources("t", trim, 6)])
+    sources = "\n".join([code_sources("pre", pre, 4), code_sources("post", post, 6), code_sources("t", trim, 6),
+                         code_sources("ost", ost, 6)])
     clock = "vck ckraw 0 pulse(0 {vdd} 20p 10p 10p 55p 125p)\nrck ckraw ckin 50"
-    return f"""{transmitter(vdd, clock, sources)}
+    return f"""{transmitter(vdd, clock, sources, "ost0 ost1 ost2 ost3 ost4 ost5")}
 xch txp txn farp farn channel
 cfarp farp 0 150f
 cfarn farn 0 150f
@@ -93,6 +97,34 @@ def data_sources(bits, captures):
         lines.append(f"Ndp{index} d{index} dn{index} vbench vbench pmos_lvt nfin=4")
         lines.append(f"Ndn{index} d{index} dn{index} 0 0 nmos_lvt nfin=4")
     return "\n".join(lines)
+
+
+def lane_deck(title, header, netlist, vdd, codes, trim, ost, state, bits, captures, step, options):
+    """The lane's deck: tx_analog at the codes through the channel into the far end, d[7:0] from bits.
+
+    Returns the deck, its stop time and the names of lane.dat's columns. Bench dcc runs the same deck
+    for the lane's clock, so that one run serves both benches (run_spice's deck cache)."""
+    words = len(bits) // WORD
+    stop = captures[words - 1] + LATENCY_ALLOWANCE + WORD * UI
+    probes = (["v(farp)-v(farn)", "i(vdd)", "v(ibias)", "v(xtx.clkp)", "v(xtx.clkn)"] + [f"v(xtx.{s})" for s in STREAMS]
+              + ["v(txp)-v(txn)", "v(xtx.ck8)"])
+    names = ["far", "ivdd", "vbias", "clkp", "clkn", *STREAMS, "pad", "ck8"]
+    deck = f"""{title}
+{header}
+{netlist}
+{bench(vdd, codes, trim, state, ost)}
+{data_sources(bits, captures)}
+.options {options}
+.tran {step} {stop:.4e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata lane.dat {' '.join(probes)}
+.endc
+.end
+"""
+    return deck, stop, names
 
 
 def find_captures(folder, header, netlist, trim, state, vdd, stop):
@@ -326,24 +358,8 @@ def main(argv=None):
     netlist += "\n" + pathlib.Path(args.channel).read_text()
     compare = np.arange(SETTLE_WORDS * WORD + PERIOD, SETTLE_WORDS * WORD + 2 * PERIOD)
     captures, _ = find_captures(folder, header, netlist, trim, args.state, args.vdd, 2e-9 + words * 500e-12)
-    stop = captures[words - 1] + LATENCY_ALLOWANCE + WORD * UI
-    probes = ["v(farp)-v(farn)", "i(vdd)", "v(ibias)", "v(xtx.clkp)", "v(xtx.clkn)"] + [f"v(xtx.{s})" for s in STREAMS]
-    names = ["far", "ivdd", "vbias", "clkp", "clkn", *STREAMS]
-    deck = f"""lane {args.corner}
-{header}
-{netlist}
-{bench(args.vdd, (pre, post), trim, args.state)}
-{data_sources(bits, captures)}
-.options {args.options}
-.tran {args.step} {stop:.4e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata lane.dat {' '.join(probes)}
-.endc
-.end
-"""
+    deck, stop, names = lane_deck(f"lane {args.corner}", header, netlist, args.vdd, (pre, post), trim,
+                                  trained.get("ost", OST_DEFAULT), args.state, bits, captures, args.step, args.options)
     lane_cpu = run_spice(folder, "lane", deck)
     time, columns = read_table(folder / "lane.dat", names, stop)
 

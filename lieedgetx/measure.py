@@ -140,10 +140,50 @@ def ui_mismatch(time, wave, bits, ui, first, count=254, level=0.0, period=127):
     number of double periods of the pattern, so that every boundary occurs at both parities. The
     pulse width is the mean falling offset minus the mean rising offset (ones wider than zeros).
     """
-    time, wave = _checked(time, wave)
-    bits = np.asarray(bits, dtype=np.int8)
     if count <= 0 or count % (2 * period):
         raise ValueError(f"{count} boundaries are not a whole number of double periods of {period} bits")
+    offsets, edges, start = _boundary_offsets(time, wave, bits, ui, first, count, level)
+    even, odd = np.mean(offsets[0]), np.mean(offsets[1])
+    return {"mismatch": float(2 * (odd - even)), "pulse_width": float(np.mean(edges[0]) - np.mean(edges[1])),
+            "start": start, "crossings": len(offsets[0]) + len(offsets[1]), "bits_read": count + 1}
+
+
+def ui_mismatch_two_runs(runs, ui, level=0.0, period=127):
+    """ui_mismatch over two periods of one stream read in two runs, one period each.
+
+    runs holds two (time, wave, bits, first, position): a run's waveform, the bits that it sent, the
+    first bit whose boundary it reads, and that bit's place in the whole stream. The second run must
+    read the period that follows the first's (position one period later), so that every boundary of
+    the pattern occurs once at each parity, as over two periods of one run. Parity is the place in the
+    stream, so each run must start on an even place. Each run's grid is its own, which cancels in its
+    even minus odd difference, and the figure is the mean of the two runs' figures; as each boundary
+    weighs the same in both, the pattern's edges after repeated bits cancel as in one run.
+    """
+    if len(runs) != 2:
+        raise ValueError(f"{len(runs)} runs, not two")
+    (_, _, _, first_a, place_a), (_, _, _, first_b, place_b) = runs
+    if place_b - place_a != period:
+        raise ValueError(f"the second run reads from place {place_b}, not one period after {place_a}")
+    if (place_a - first_a) % 2 or (place_b - first_b) % 2:
+        raise ValueError("a run starts on an odd place of the stream, which swaps its parity")
+    figures = []
+    for time, wave, bits, first, _ in runs:
+        offsets, edges, start = _boundary_offsets(time, wave, bits, ui, first, period, level)
+        figures.append((2 * (np.mean(offsets[1]) - np.mean(offsets[0])), np.mean(edges[0]) - np.mean(edges[1]),
+                        start, len(offsets[0]) + len(offsets[1])))
+    return {"mismatch": float(np.mean([figure[0] for figure in figures])),
+            "pulse_width": float(np.mean([figure[1] for figure in figures])),
+            "starts": [figure[2] for figure in figures], "crossings": sum(figure[3] for figure in figures),
+            "bits_read": 2 * (period + 1)}
+
+
+def _boundary_offsets(time, wave, bits, ui, first, count, level):
+    """Crossing offsets of the boundaries that begin bits first to first + count - 1, by parity and by
+    the bit that the edge begins, against one UI grid fitted to the crossings (see ui_mismatch)."""
+    time, wave = _checked(time, wave)
+    bits = np.asarray(bits, dtype=np.int8)
+    if count <= 0:
+        raise ValueError("no boundaries to read")
     if first < 1 or first + count > bits.size:
         raise ValueError(f"bits {first - 1} to {first + count - 1} are not all among the {bits.size} bits sent")
     rising = crossings(time, wave, level, "rise")
@@ -191,10 +231,9 @@ def ui_mismatch(time, wave, bits, ui, first, count=254, level=0.0, period=127):
             raise ValueError(f"the boundary before bit {n} holds no single crossing of the right direction")
         offsets[n % 2].append(moments[found[0]] - phase - (start + n) * ui)
         edges[int(bits[n])].append(offsets[n % 2][-1])
-    even, odd = np.mean(offsets[0]), np.mean(offsets[1])
-    return {"mismatch": float(2 * (odd - even)), "pulse_width": float(np.mean(edges[0]) - np.mean(edges[1])),
-            "start": float(phase + start * ui),
-            "crossings": len(offsets[0]) + len(offsets[1]), "bits_read": count + 1}
+    if not all(offsets.values()) or not all(edges.values()):
+        raise ValueError("the boundaries read hold no crossing of one parity or one direction")
+    return offsets, edges, float(phase + start * ui)
 
 
 def worst(values):

@@ -1,6 +1,8 @@
 import dataclasses
 import pathlib
 
+import re
+
 import numpy as np
 import pytest
 
@@ -87,12 +89,18 @@ def clock_wave(time, high, start=0.0, period=125e-12):
 def odd_late(bits, mismatch, start):
     """Pad differential whose odd boundaries come mismatch / 2 late, and a clock high 3 ps longer than low."""
     time = np.arange(0, start + (len(bits) + 12) * UI, 0.5e-12)
-    wave = np.full(time.size, -0.2)
+    wave = np.full(time.size, 0.2 if bits[0] else -0.2)
     for n in range(1, len(bits)):
         if bits[n] != bits[n - 1]:
             boundary = start + n * UI + (mismatch / 2 if n % 2 else 0.0)
             wave += (0.4 if bits[n] else -0.4) * np.clip((time - boundary) / 15e-12 + 0.5, 0, 1)
     return time, wave, clock_wave(time, UI + 1.5e-12, start)
+
+
+def sent_by(deck, bits):
+    """The bits that a pad run's deck sends, from the words named in its title."""
+    first, last = map(int, re.search(r"words (\d+) to (\d+)", deck.splitlines()[0]).groups())
+    return bits[first * 8:(last + 1) * 8]
 
 
 @pytest.mark.parametrize("mismatch", [1.2e-12, -2.0e-12])
@@ -102,8 +110,9 @@ def test_pad_check_reads_a_known_wave(monkeypatch, tmp_path, mismatch):
     decks = {}
 
     def run(folder, name, deck):
-        decks[name] = deck
-        time, wave, clock = odd_late(bits, mismatch, captures[0] + 0.68e-9)
+        folder.mkdir(parents=True, exist_ok=True)
+        decks[folder.name] = deck
+        time, wave, clock = odd_late(sent_by(deck, bits), mismatch, captures[0] + 0.68e-9)
         table = np.column_stack([time, wave, clock])
         np.savetxt(folder / "pad.dat", table, header="time pad ck8", comments="")
         return 1.0
@@ -115,8 +124,18 @@ def test_pad_check_reads_a_known_wave(monkeypatch, tmp_path, mismatch):
     assert check.mismatch_ps == pytest.approx(1e12 * mismatch, abs=0.05)
     assert check.clock_ps == pytest.approx(3.0, abs=0.05)
     assert check.pulse_width_ps == pytest.approx(0.0, abs=0.05)
-    assert check.crossings == 128 and check.bits_read == 255
-    assert decks["pad"].endswith("* pad\n") and "50p 125p" in decks["pad"]
+    assert check.crossings == 128 and check.bits_read == 256
+    assert sorted(decks) == ["words_0", "words_15"]
+    assert all(deck.endswith("* pad\n") and "50p 125p" in deck for deck in decks.values())
+    assert "words 0 to 17" in decks["words_0"] and "words 15 to 33" in decks["words_15"]
+
+
+def test_the_second_pad_run_reads_the_next_period_after_its_own_settling():
+    (start_a, words_a, first_a), (start_b, words_b, first_b) = duty.RUNS
+    assert start_a == 0 and first_a == duty.FIRST
+    assert start_b * 8 + first_b == first_a + duty.PERIOD
+    assert first_b >= duty.SETTLE_WORDS * 8 and (start_b + words_b) * 8 >= first_a + 2 * duty.PERIOD + 1
+    assert words_a * 8 >= first_a + duty.PERIOD and start_b + words_b <= duty.WORDS
 
 
 def test_pad_check_fails_on_a_wave_that_ends_early(monkeypatch, tmp_path):
@@ -124,8 +143,9 @@ def test_pad_check_fails_on_a_wave_that_ends_early(monkeypatch, tmp_path):
     captures = 0.7e-9 + np.arange(duty.WORDS + 40) * 500e-12
 
     def run(folder, name, deck):
-        time, wave, clock = odd_late(bits, 0.0, captures[0] + 0.68e-9)
-        keep = time < 150 * UI
+        folder.mkdir(parents=True, exist_ok=True)
+        time, wave, clock = odd_late(sent_by(deck, bits), 0.0, captures[0] + 0.68e-9)
+        keep = time < 100 * UI
         np.savetxt(folder / "pad.dat", np.column_stack([time, wave, clock])[keep], header="time pad ck8", comments="")
         return 1.0
 
@@ -133,6 +153,11 @@ def test_pad_check_fails_on_a_wave_that_ends_early(monkeypatch, tmp_path):
     monkeypatch.setattr(duty, "run_spice", run)
     with pytest.raises(SpiceError, match="ends at"):
         duty.pad_check(tmp_path, "* header", "* cells", 0.7, 65.0, (8, 43, 23, 33), bits)
+
+
+def test_pad_check_refuses_too_few_bits(tmp_path):
+    with pytest.raises(SpiceError, match="fewer than"):
+        duty.pad_check(tmp_path, "* header", "* cells", 0.7, 65.0, (8, 43, 23, 33), prbs7(200))
 
 
 def test_clock_mismatch_of_a_known_clock_and_a_stuck_one():
@@ -181,3 +206,44 @@ def test_seeded_filter_leaves_the_tap_current_decks_nominal():
     for name in ("steps", "operating", "output", "noise", "transimpedance"):
         assert apply(name, deck) == deck
     assert apply("dcc_low", deck) == duty.seeded(3)("dcc_low", deck) != duty.seeded(4)("dcc_low", deck)
+
+
+def test_lane_check_runs_the_lanes_own_deck_and_reads_its_pad(monkeypatch, tmp_path):
+    from lieedgetx import spice
+
+    bits = prbs7(duty.WORDS * 8)
+    captures = 0.7e-9 + np.arange(duty.WORDS + 40) * 500e-12
+    decks = {}
+    _, _, names = lane.lane_deck("t", "* header", "* cells", 0.7, (8, 43), 23, 33, 0, bits, captures,
+                                 lane.STEP, lane.OPTIONS)
+
+    def run(folder, name, deck):
+        decks[name] = deck
+        # the lane runs on past the last bit for the channel's delay: the last bit held
+        held = np.concatenate([bits, np.full(60, bits[-1])]).astype(np.int8)
+        time, wave, clock = odd_late(held, 1.5e-12, captures[0] + 0.68e-9)
+        columns = {name: np.zeros(time.size) for name in names}
+        columns["pad"], columns["ck8"] = wave, clock
+        np.savetxt(folder / "lane.dat", np.column_stack([time] + [columns[name] for name in names]),
+                   header="time " + " ".join(names), comments="")
+        return 1.0
+
+    monkeypatch.setattr(lane, "find_captures", lambda *args: (captures, 0.0))
+    monkeypatch.setattr(duty, "run_spice", run)
+    check = duty.lane_check(tmp_path, "* header", "* cells", 0.7, (8, 43, 23, 33), bits)
+    assert check.mismatch_ps == pytest.approx(1.5, abs=0.05) and check.clock_ps == pytest.approx(3.0, abs=0.05)
+    assert check.crossings == 128 and check.bits_read == 255
+    # the lane bench's deck at the same codes differs in its title alone, so both share one run
+    own, _, _ = lane.lane_deck("lane tt", "* header", "* cells", 0.7, (8, 43), 23, 33, 0, bits, captures,
+                               lane.STEP, lane.OPTIONS)
+    assert decks["lane"] != own
+    assert spice.deck_key("lane", decks["lane"], "", tmp_path) == spice.deck_key("lane", own, "", tmp_path)
+    other, _, _ = lane.lane_deck("lane tt", "* header", "* cells", 0.7, (8, 43), 23, 34, 0, bits, captures,
+                                 lane.STEP, lane.OPTIONS)
+    assert spice.deck_key("lane", other, "", tmp_path) != spice.deck_key("lane", own, "", tmp_path)
+
+
+def test_the_lanes_clock_is_one_of_the_bench_clocks():
+    assert duty.LANE_CLOCK_HIGH in duty.CLOCKS.values()
+    assert "10p 55p 125p" in lane.bench(0.7, (8, 43), 23, 0)
+    assert "lane" in duty.SEEDED and "pad" in duty.SEEDED

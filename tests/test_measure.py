@@ -225,3 +225,63 @@ def test_worst_of_nothing_or_nan_fails():
         measure.worst([])
     with pytest.raises(ValueError):
         measure.worst([1.0, float("nan")])
+
+
+def two_runs(mismatch=0.0, rise=0.0, fall=0.0, second=120, place=143):
+    """The stream BITS read in two runs: words 0 to 17 from bit 16, then from bit second on."""
+    first_bits = BITS[:144]
+    second_bits = BITS[second:second + 152]
+    runs = []
+    for bits, first, at in ((first_bits, 16, 16), (second_bits, place - second, place)):
+        time, wave = pad(bits, mismatch, rise, fall)
+        # pad() starts every wave low
+        runs.append((time, wave + (0.2 if bits[0] else 0.0), bits, first, at))
+    return runs
+
+
+@pytest.mark.parametrize("mismatch", [2e-12, -3e-12])
+def test_ui_mismatch_of_two_runs_of_a_known_skew(mismatch):
+    result = measure.ui_mismatch_two_runs(two_runs(mismatch), UI)
+    assert result["mismatch"] == pytest.approx(mismatch, abs=0.1e-12)
+    assert result["crossings"] == 128 and result["bits_read"] == 256 and len(result["starts"]) == 2
+
+
+def test_two_runs_agree_with_one_run_over_two_periods():
+    for mismatch, rise, fall in ((2e-12, 0.0, 0.0), (1e-12, -3e-12, 1e-12)):
+        time, wave = pad(BITS, mismatch, rise, fall)
+        whole = measure.ui_mismatch(time, wave, BITS, UI, 16)
+        split = measure.ui_mismatch_two_runs(two_runs(mismatch, rise, fall), UI)
+        assert split["mismatch"] == pytest.approx(whole["mismatch"], abs=0.05e-12)
+        assert split["pulse_width"] == pytest.approx(whole["pulse_width"], abs=0.05e-12)
+
+
+def test_two_runs_refuse_a_run_that_starts_on_an_odd_place():
+    runs = []
+    for _, _, bits, first, at in two_runs():
+        # one bit more in front: the run's own bit n is the stream's bit n - 1, so its parity is swapped
+        shifted = np.concatenate([[0], bits]).astype(np.int8)
+        time, wave = pad(shifted, 2e-12)
+        runs.append((time, wave, shifted, first + 1, at))
+    with pytest.raises(ValueError, match="odd place"):
+        measure.ui_mismatch_two_runs(runs, UI)
+
+
+@pytest.mark.parametrize("place", [142, 144, 270])
+def test_two_runs_must_read_the_next_period(place):
+    with pytest.raises(ValueError, match="not one period after"):
+        measure.ui_mismatch_two_runs(two_runs(2e-12, place=place), UI)
+
+
+def test_two_runs_refuse_one_or_three_runs_or_a_garbled_run():
+    runs = two_runs(2e-12)
+    with pytest.raises(ValueError, match="not two"):
+        measure.ui_mismatch_two_runs(runs[:1], UI)
+    with pytest.raises(ValueError, match="not two"):
+        measure.ui_mismatch_two_runs(runs + runs[:1], UI)
+    time, wave, bits, first, at = runs[1]
+    sent = bits.copy()
+    sent[60] ^= 1
+    with pytest.raises(ValueError, match="do not match"):
+        measure.ui_mismatch_two_runs([runs[0], (time, wave, sent, first, at)], UI)
+    with pytest.raises(ValueError):
+        measure.ui_mismatch_two_runs([runs[0], (time, np.full(time.size, 0.1), bits, first, at)], UI)
