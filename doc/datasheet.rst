@@ -462,7 +462,8 @@ bytes that tx_core sent in mission mode with PRBS7 selected, through bench inver
 training on the model of the same corner. The clock comes from a 50 Ω source with 10 ps edges,
 high 65 ps and low 60 ps, and the bias from 100 µA in parallel with 200 kΩ. The pads drive the
 30 cm channel into 150 fF on each side and a floating 100 Ω. Two PRBS7 periods run after two
-settling words, and the last 127 bits are compared at the centre of the far-end eye. Energy per
+settling words, at a largest step of 4 ps, and the last 127 bits are compared at the centre of the
+far-end eye. Energy per
 bit counts the supply and the bias source over 127 UI. The lane refuses a leaf, or a subcircuit
 of a leaf, that holds an ideal element, and a header that is not the corner's.
 
@@ -724,11 +725,17 @@ Bench dcc (python -m lieedgetx.duty) characterises the model at its corner in fu
 DCC trim table and the ck8-to-pad mismatch again for the bench clock of the other sign (high 65
 and low 60 ps, and the reverse), and lets the logic run its whole bring-up on the model of each
 sign. The transistors then run at the trim and codes that the logic found, with the same clock
-and the logic's mission PRBS7, every block of the clock and data path, the pads and the line's
-100 Ω odd-mode load in place of the channel. UI mismatch is read at the pad over two whole PRBS7
-periods (254 bits) as twice the difference of the mean crossing offsets of the even and the odd
-boundaries, rising and falling edges together (even UI minus odd UI). The figure is the worse of
-the two signs.
+and the logic's mission PRBS7 and every block of the clock and data path. For the clock high
+65 ps, the lane's own clock, the run is the lane bench's deck itself (channel and far end
+attached, 4 ps step), which the deck cache of one signoff run serves to both benches. For the
+clock high 60 ps the pads drive the line's 100 Ω odd-mode load in place of the channel, in two
+runs at once (4 ps step), each of one PRBS7 period after at least two settling words of its own:
+the first reads the boundaries of stream bits 16 to 142, the second those of 143 to 269, so every
+boundary occurs at both parities. UI mismatch is read at the pad over those two whole periods
+(254 boundaries) as twice the difference of the mean crossing offsets of the even and the odd
+boundaries, rising and falling edges together (even UI minus odd UI); for the two runs it is the
+mean of each run's figure (lieedgetx.measure, ui_mismatch_two_runs, which at tt read -0.576 ps
+where one run of two periods read -0.608 ps). The figure is the worse of the two signs.
 
 .. list-table:: Bench dcc, logic on the model and schematic check (clean-clone CI run of 0fa6f7f)
    :header-rows: 1

@@ -110,10 +110,12 @@ and rows L1 to L6 from a reading of the first transistor lane's netlists and run
      - UI mismatch is read over two whole PRBS7 periods (254 bits, where each parity has 64
        transitions, 32 after a repeated bit), and the CPU budget of dcc and dcc_mc is set for
        that.
-     - Bench dcc reads UI mismatch at the pad over 254 bits of the logic's PRBS7 in each run
-       (about 300 bits simulated a clock sign), even against odd boundaries with rising and
-       falling edges together (lieedgetx.measure, with tests of known mismatch, swapped parity and
-       pulse-width distortion). Schematic at tt: -0.544 ps with the clock high 65 ps and -0.608 ps
+     - Bench dcc reads UI mismatch at the pad over 254 boundaries of the logic's PRBS7 for each
+       clock, even against odd boundaries with rising and falling edges together: from the lane's
+       own run for the clock high 65 ps, and for 60 ps from two runs of one period each, the second
+       reading the period after the first's, so that each boundary occurs at both parities
+       (lieedgetx.measure, ui_mismatch and ui_mismatch_two_runs, with tests of known mismatch,
+       swapped parity, pulse-width distortion and a second run one bit off). Schematic at tt: -0.544 ps with the clock high 65 ps and -0.608 ps
        with 60 ps (python -m lieedgetx.duty, and the clean-clone CI run of 0fa6f7f).
    * - R2
      - Training leaves post near 30 and recalibration sends 1010. The far end keeps issuing

@@ -409,7 +409,20 @@ its decks two at a time on an otherwise idle machine. The benches that run ngspi
 decks already run in one signoff run (run_spice with LIEEDGETX_SPICE_CACHE, keyed by the deck
 without comments, its name and the files it includes), and the model's decks run four at a time.
 Bench model and bench rl run together at tt then ran the eleven decks once between them, with
-the same figures as in CI (72.57 mVppd, 11.47 dB).
+the same figures as in CI (72.57 mVppd, 11.47 dB). The clean-clone CI run of 8455bde with this
+took 1982 s: the faults stage fell from 294 to 214 s, but the spec stage rose from 1598 to 1691 s.
+signoff starts the benches in the order of the locked rows (lane, rl, rout, ffe, ffe_mc, dcc,
+model, logic), so bench dcc starts 240 to 310 s in, and its two pad runs of about 1000 CPU s each
+and the lanes of 1270 to 1440 CPU s, single ngspice runs, set the end; more decks at once in the
+characterisation only raised the load on them.
+
+The next mend cuts those runs. Bench dcc reads the clock high 65 ps, the lane's own clock, from
+the lane bench's own deck (the lane now takes the trained comparator trim, and its data file
+holds the pad and ck8), so the deck cache serves one run to both benches; the clock high 60 ps
+is read from two runs of one period at once. At tt the two runs read -0.576 ps where one run of
+two periods read -0.608 ps (signoff sim, bench dcc). The lane's largest step went from 2 to 4 ps,
+which at ss moved its eye from 73.91 to 73.60 mVppd and 0.835 to 0.830 UI at 805 CPU s in place of
+975 (python -m lieedgetx.lane --step 4p).
 
 Driver unit testbench on a false operating point at ff
 ------------------------------------------------------

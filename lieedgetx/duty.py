@@ -69,6 +69,8 @@ class Check:
     bits_simulated: float
     crossings: int
     bits_read: int
+    # bits of runs that another bench of the signoff run had already made (run_spice's cache)
+    bits_shared: float = 0.0
 
 
 def pad_check(folder, header, netlist, vdd, high_ps, codes, bits, state=0, step=PAD_STEP,
@@ -135,12 +137,12 @@ def lane_check(folder, header, netlist, vdd, codes, bits, state=0, step=lane.STE
                                        state, bits, captures, step, options)
     if deck_filter is not None:
         deck = deck_filter("lane", deck)
-    run_spice(folder, "lane", deck)
+    shared = (folder / "lane.cached").exists() if run_spice(folder, "lane", deck) == 0.0 else False
     time, columns = read_table(folder / "lane.dat", names, stop)
     result = measure.ui_mismatch(time, columns["pad"], bits, UI, FIRST, 2 * PERIOD)
     clock = clock_mismatch(time, columns["ck8"], vdd / 2, result["start"] + (FIRST - 1) * UI)
     return Check(1e12 * result["mismatch"], 1e12 * result["pulse_width"], 1e12 * clock, stop / UI,
-                 result["crossings"], result["bits_read"])
+                 result["crossings"], result["bits_read"], stop / UI if shared else 0.0)
 
 
 def clock_mismatch(time, wave, level, start):
@@ -269,7 +271,8 @@ def sample(folder, header, netlist, args, seed=None, workers=4):
             "model_ps": 1e12 * model_mismatch(params[sign], run["trim"]),
             "trim": run["trim"], "pre": run["pre"], "post": run["post"], "ost": run["ost"],
             "failed": int(run["state"] != "mission"), "state": run["state"],
-            "bits_simulated": checks[sign].bits_simulated, "params": params[sign],
+            "bits_simulated": checks[sign].bits_simulated, "bits_shared": checks[sign].bits_shared,
+            "params": params[sign],
         }
     results["pad_cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return results
@@ -309,8 +312,12 @@ def main(argv=None):
         report(results)
         print(f"training_failed = {int(any(results[sign]['failed'] for sign in CLOCKS))}")
         bits = sum(results[sign]["bits_simulated"] for sign in CLOCKS)
+        shared = sum(results[sign]["bits_shared"] for sign in CLOCKS)
         print(f"bits_simulated = {bits:.0f}")
-        print(f"cpu_s_per_bit = {results['pad_cpu_s'] / bits:.3f}")
+        # the bits of the lane's own run, when bench lane of the same signoff run made it
+        print(f"bits_shared_with_lane = {shared:.0f}")
+        if bits > shared:
+            print(f"cpu_s_per_bit = {results['pad_cpu_s'] / (bits - shared):.3f}")
         if args.plot_scan:
             plot_scan(results, args.plot_scan, f"UI mismatch at the pad, {args.corner} (python -m lieedgetx.duty)")
     else:
