@@ -442,6 +442,17 @@ wrote each header to NAME.spice.new and then moved or removed it, so one run fou
 file gone and stopped. Each run of the script now writes a file of its own (NAME.spice.new.PID),
 and six runs at once left every header in place.
 
+.spiceinit written by runs at once
+----------------------------------
+
+Every run writes .spiceinit into its folder before ngspice starts, and the model's decks run four at
+a time in one folder. In the clean-clone CI run of 2782c4d the operating deck of bench lane at tt
+started while another run was rewriting the file, read it empty, loaded no OSDI models ("Unknown
+model type bsimcmg_va", then no nmos_rvt), and the bench stopped; signoff reported every row of
+bench lane at tt as giving no value. The file is now written under a name of the run's own and
+renamed in one step, and only when its text changes, and a test runs eight decks at once in one
+folder, each needing the kit's models.
+
 Pad run's operating point with the current-mode DCC
 ---------------------------------------------------
 

@@ -8,6 +8,7 @@ import re
 import resource
 import shutil
 import subprocess
+import threading
 
 import numpy as np
 
@@ -130,11 +131,31 @@ def deck_outputs(name, deck):
     return [f"{name}.log", *sorted(set(written))]
 
 
+# decks that decide the end of a signoff run keep the normal priority, the others run at NICE so that
+# those get a whole core when more runs than cores are ready: the lane's transistor run, which bench
+# dcc shares, is the longest single run
+CRITICAL = ("lane",)
+NICE = 5
+
+
+def write_init(folder, init):
+    """.spiceinit, replaced in one step: several runs in one folder at once each write it, and a run
+    that read it half written started without the kit's OSDI models."""
+    path = folder / ".spiceinit"
+    if path.exists() and path.read_text() == init:
+        return
+    own = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    own.write_text(init)
+    os.replace(own, path)
+
+
 def simulate(folder, name):
     log = folder / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log.open("w"),
-                            stderr=subprocess.STDOUT)
+    command = ["ngspice", "-b", f"{name}.sp"]
+    if name not in CRITICAL:
+        command = ["nice", "-n", str(NICE), *command]
+    result = subprocess.run(command, cwd=folder, stdout=log.open("w"), stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log.read_text(errors="replace")
     line = failure(text)
@@ -152,7 +173,7 @@ def run_spice(folder, name, deck):
     """
     folder.mkdir(parents=True, exist_ok=True)
     init = "set num_threads=1\n" f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n"
-    (folder / ".spiceinit").write_text(init)
+    write_init(folder, init)
     (folder / f"{name}.sp").write_text(deck)
     cache = os.environ.get(CACHE_VARIABLE)
     if not cache:

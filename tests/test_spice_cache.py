@@ -109,3 +109,24 @@ def test_an_included_file_is_in_the_key(tmp_path):
 
 def test_outputs_named_by_the_deck():
     assert spice.deck_outputs("div", divider()) == ["div.log", "div.dat"]
+
+
+def test_many_runs_at_once_in_one_folder_all_load_the_kit(tmp_path, monkeypatch):
+    # each run writes .spiceinit; a run that read it half written would miss the OSDI models
+    monkeypatch.delenv(spice.CACHE_VARIABLE, raising=False)
+    names = [f"div{index}" for index in range(8)]
+    models = f"{os.environ['PDK_ROOT']}/asap7/models/ngspice/7nm_TT.pm"
+    deck = divider().replace("r1 in mid 1k", f".include {models}\nr1 in mid 1k\nNprobe mid mid 0 0 nmos_lvt nfin=1")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=8) as pool:
+        list(pool.map(lambda name: run_spice(tmp_path, name, deck.replace("div.dat", f"{name}.dat")), names))
+    assert all((tmp_path / f"{name}.dat").exists() for name in names)
+    assert not list(tmp_path.glob(".spiceinit.*"))
+
+
+def test_init_is_replaced_only_when_it_changes(tmp_path):
+    spice.write_init(tmp_path, "set num_threads=1\n")
+    stamp = (tmp_path / ".spiceinit").stat().st_mtime_ns
+    spice.write_init(tmp_path, "set num_threads=1\n")
+    assert (tmp_path / ".spiceinit").stat().st_mtime_ns == stamp
+    spice.write_init(tmp_path, "set num_threads=2\n")
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=2\n"
