@@ -408,7 +408,7 @@ mission mode. The training trace at tt is doc/training_tt.png (codes against coe
 update). The logic starts the far end's training afresh on entering the training step and ends
 it on the far end's done.
 
-.. list-table:: Codes and trim found by the logic on the model (clean-clone CI run of 0fa6f7f, benches lane and model)
+.. list-table:: Codes and trim found by the logic on the model (clean-clone CI run of 02c991d, benches lane and model)
    :header-rows: 1
 
    * - Corner
@@ -431,7 +431,7 @@ it on the far end's done.
 The peak-distortion optimum of the channel's pulse response with an ideal driver is pre 7 and post
 45 (python -m lieedgetx.ffe), which the bring-up below still uses.
 
-.. list-table:: Model estimates at the trained codes (model, bench model in the clean-clone CI run of 0fa6f7f)
+.. list-table:: Model estimates at the trained codes (model, bench model in the clean-clone CI run of 02c991d)
    :header-rows: 1
 
    * - Corner
@@ -467,7 +467,7 @@ far-end eye. Energy per
 bit counts the supply and the bias source over 127 UI. The lane refuses a leaf, or a subcircuit
 of a leaf, that holds an ideal element, and a header that is not the corner's.
 
-.. list-table:: Lane with the trained codes, schematic (the first three: bench lane in the clean-clone CI run of 0fa6f7f)
+.. list-table:: Lane with the trained codes, schematic (the first three: bench lane in the clean-clone CI run of 02c991d, 4 ps step)
    :header-rows: 1
 
    * - Run
@@ -484,29 +484,29 @@ of a leaf, that holds an ideal element, and a header that is not the corner's.
      - 0
      - 127
      - 339
-     - 80.26
+     - 80.13
      - 0.865
      - 0.714
-     - 2.819
+     - 3.003
    * - lane at ss
      - 10, 44, 23
      - 0
      - 127
      - 339
-     - 73.91
-     - 0.835
+     - 73.60
+     - 0.830
      - 0.635
-     - 2.129
+     - 2.273
    * - lane at ff
      - 8, 44, 24
      - 0
      - 127
      - 338
-     - 80.36
-     - 0.870
+     - 80.37
+     - 0.865
      - 0.771
-     - 3.093
-   * - python -m lieedgetx.lane --corner tt --state 1
+     - 3.518
+   * - python -m lieedgetx.lane --corner tt --state 1, 2 ps step (before the change to 4 ps)
      - 8, 44, 23
      - 0
      - 127
@@ -516,10 +516,13 @@ of a leaf, that holds an ideal element, and a header that is not the corner's.
      - 0.714
      - 2.747
 
-The first three ran at once with the other benches of the CI run, the run with the dividers
-started in state 1 (both q outputs high) beside bench dcc_mc and other lane runs. The far-end eye
-at tt is doc/eye_tt.png and at ss doc/eye_ss.png (make lane, the same figures). A transient of
-339 UI proves no low error rate, since ngspice's devices are silent in transient.
+The first three ran at once with the other benches of the CI run; the run with the dividers
+started in state 1 (both q outputs high) ran earlier at the 2 ps step, beside bench dcc_mc, and
+read the same as state 0 at that step (80.26 mVppd, 0.865 UI). At 4 ps against 2 ps the eye moved
+by 0.2% at tt, 0.4% at ss and 0.1% at ff in height and by at most 0.6% in width (python -m
+lieedgetx.lane --step 4p). The far-end eyes doc/eye_tt.png and doc/eye_ss.png are of make lane at
+the 2 ps step (80.26 and 73.91 mVppd). A transient of 339 UI proves no low error rate, since
+ngspice's devices are silent in transient.
 
 Margin of each mux input to its select window (DR1), from the same runs, in ps (the budget is
 15 ps):
@@ -535,26 +538,26 @@ Margin of each mux input to its select window (DR1), from the same runs, in ps (
      - post_h
      - post_l
    * - tt
-     - 25.6
+     - 25.8
      - 25.0
-     - 27.0
+     - 27.1
      - 26.5
-     - 25.9
+     - 26.0
      - 25.3
    * - ss
-     - 22.3
-     - 21.8
-     - 22.3
-     - 21.8
-     - 22.8
+     - 21.5
+     - 21.6
+     - 21.5
+     - 21.6
+     - 22.1
      - 22.2
    * - ff
      - 19.9
-     - 19.4
+     - 19.5
      - 20.6
      - 20.4
      - 20.1
-     - 19.7
+     - 19.8
 
 The model's deterministic eye of the same bits and codes, against the transistors' (the
 specification's limit is 20%):
@@ -570,26 +573,26 @@ specification's limit is 20%):
      - Model width (UI)
      - Error (%)
    * - tt
-     - 80.26
+     - 80.13
      - 81.30
-     - 1.3
+     - 1.5
      - 0.865
      - 0.865
      - 0.0
    * - ss
-     - 73.91
+     - 73.60
      - 74.53
-     - 0.8
-     - 0.835
+     - 1.3
+     - 0.830
      - 0.845
-     - 1.2
+     - 1.8
    * - ff
-     - 80.36
+     - 80.37
      - 80.97
-     - 0.8
-     - 0.870
+     - 0.7
+     - 0.865
      - 0.860
-     - 1.1
+     - 0.6
 
 Driver and CML stages
 ---------------------
@@ -645,7 +648,7 @@ taps, at the codes that the logic trained on the model of the corner and at code
 1 A test current from txn into txp gives the differential impedance, and Sdd11 is taken against
 100 Ω from 100 MHz to 8 GHz. The figure is the lowest over states, codes and frequency.
 
-.. list-table:: Bench rl, schematic (python -m lieedgetx.return_loss --corner C)
+.. list-table:: Bench rl, schematic (clean-clone CI run of 02c991d)
    :header-rows: 1
 
    * - Figure
@@ -657,21 +660,21 @@ taps, at the codes that the logic trained on the model of the corner and at code
      - 10.66
      - 12.19
    * - at the trained codes, at codes 0 (dB)
-     - 11.76, 11.47
-     - 10.83, 10.66
+     - 11.77, 11.47
+     - 10.84, 10.66
      - 12.57, 12.19
    * - trained codes (pre, post)
-     - 8, 43
-     - 9, 44
+     - 8, 44
+     - 10, 44
      - 8, 44
    * - capacitance at each pad at 8 GHz (fF)
      - 224.4
      - 248.6
      - 207.1
-   * - CPU (s), about 200 of it in characterisation and training
-     - 255
-     - 203
-     - 248
+   * - CPU (s), with the characterisation decks that bench lane had not yet run
+     - 233
+     - 73
+     - 182
 
 De-emphasis
 -----------
@@ -737,44 +740,45 @@ boundaries, rising and falling edges together (even UI minus odd UI); for the tw
 mean of each run's figure (lieedgetx.measure, ui_mismatch_two_runs, which at tt read -0.576 ps
 where one run of two periods read -0.608 ps). The figure is the worse of the two signs.
 
-.. list-table:: Bench dcc, logic on the model and schematic check (clean-clone CI run of 0fa6f7f)
+.. list-table:: Bench dcc, logic on the model and schematic check (clean-clone CI run of 02c991d)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - clock high 65 ps: trim found, UI mismatch at the pad (ps)
-     - 23, -0.544
-     - 23, -0.459
-     - 24, -0.348
-   * - clock high 60 ps: trim found, UI mismatch at the pad (ps)
-     - 40, -0.608
-     - 38, -0.192
-     - 42, -0.379
+   * - clock high 65 ps (the lane's own run): trim found, UI mismatch at the pad (ps)
+     - 23, -0.546
+     - 23, -0.480
+     - 24, -0.358
+   * - clock high 60 ps (two runs of one period): trim found, UI mismatch at the pad (ps)
+     - 40, -0.576
+     - 38, -0.197
+     - 42, -0.366
    * - the model's UI mismatch at the same trims, 65 and 60 ps (ps)
      - -0.108, 0.456
      - 0.155, -0.135
      - 0.164, -0.204
    * - UI mismatch, worse sign (ps), against at most 1.5
-     - 0.608
-     - 0.459
-     - 0.379
-   * - bits simulated, both signs
-     - 593
-     - 594
-     - 592
-   * - CPU (s)
-     - 1890
-     - 1460
-     - 2149
+     - 0.576
+     - 0.480
+     - 0.366
+   * - bits simulated, both signs, of which the lane's own run
+     - 685, 339
+     - 687, 339
+     - 684, 338
+   * - CPU (s), the lane's run not counted
+     - 1233
+     - 965
+     - 1430
 
 Every calibration ends inside the trim, at 23 to 42, and training then runs. The transistors
-read within 1.07 ps of the model at every corner and sign (1.06 ps at tt with 60 ps, 0.61 ps or
+read within 1.04 ps of the model at every corner and sign (1.03 ps at tt with 60 ps, 0.64 ps or
 less elsewhere). The pad's pulse width (ones wider than
 zeros) in the same runs is under 0.02 ps. UI mismatch against trim at tt, the model's table for
 each sign with the transistors' figures at the found trims, is doc/ui_mismatch_tt.png (python -m
-lieedgetx.duty --corner tt, the same figures as the CI run). The first DCC, whose trim gain
+lieedgetx.duty --corner tt, run before the read of the lane's own run and the two-run read,
+-0.544 and -0.608 ps). The first DCC, whose trim gain
 followed process, ran the trim to 63 at ss and ff with the clock high 60 ps and missed there
 (doc/failures.rst, UI mismatch with the clock high 60 ps).
 
@@ -782,7 +786,7 @@ Bench dcc_mc (make dcc-mc, python -m lieedgetx.duty --seeds 1,2,3,4,5) repeats b
 over five fixed seeds of 12 mV sigma on every device, each seed's own trip points, detector and
 trim tables fed to the model. It costs about 10000 CPU s, more than CI allows beside the other
 benches, so it runs outside CI and signoff does not judge it (ui_mismatch_samples in
-signoff/pending). Its last run (make dcc-mc at 0fa6f7f, 2966 bits of the transistor chain, 9780
+signoff/pending). Its last run (make dcc-mc at 0fa6f7f, each clock from one pad run of two periods, 2966 bits of the transistor chain, 9780
 CPU s) gave 0.876 ps worst (seed 1), met against 1.5 ps:
 
 .. list-table:: Bench dcc_mc, schematic, clock high 65 and 60 ps
@@ -862,6 +866,12 @@ operating points, so their swings, output resistance and de-emphasis cannot move
 capacitance and are listed only to show that. Bench dcc_mc was not run at 2x. The table is
 generated and committed with its generator.
 
+The table was made with the first DCC, whose trim gain followed process, and with the lane at a
+2 ps step. The current-mode DCC, the lane at 4 ps, bench dcc's read of the lane's own run and the
+two-run read of the other clock came after it, and make wire-loads has not been run again since,
+so its lane, model and dcc rows are of the earlier design (wire_loads_current_design in
+signoff/pending).
+
 .. include:: wire_loads.rst
 
 The select margins at ss fall from 21.6 ps to 11.7 ps, under the 15 ps budget, with no bit
@@ -912,7 +922,7 @@ reset_unknowns 0 and cases 14 in 91 CPU s.
 CPU time
 --------
 
-.. list-table:: CPU seconds of each bench at one corner, schematic and model (clean-clone CI run of ca78b40)
+.. list-table:: CPU seconds of each bench at one corner, schematic and model (clean-clone CI run of 02c991d)
    :header-rows: 1
 
    * - Bench
@@ -920,44 +930,41 @@ CPU time
      - ss
      - ff
    * - lane (characterisation, training, transistor lane, comparison)
-     - 1059
-     - 933
-     - 1252
-   * - model (characterisation, training, statistical eye)
-     - 207
-     - 184
+     - 1150
+     - 994
+     - 1380
+   * - model (training and statistical eye; its decks came from the run's other benches)
+     - 10
+     - 13
+     - 12
+   * - dcc (duty tables of the 60 ps clock, two trainings, two runs of one period; the lane's run not counted)
+     - 1233
+     - 965
+     - 1430
+   * - rl (characterisation decks not yet run, training, 16 ac runs)
      - 233
-   * - dcc (characterisation at both clocks, two trainings, two transistor checks)
-     - 1747
-     - 1489
-     - 1945
-   * - rl (characterisation, training, 16 ac runs)
-     - 254
-     - 209
-     - 263
+     - 73
+     - 182
    * - ffe
-     - 69
+     - 81
      - 71
-     - 79
+     - 83
    * - ffe_mc (five seeds)
-     - 400
+     - 406
      - not run
      - not run
    * - dcc_mc (five seeds, make dcc-mc, outside CI)
      - about 10000
      - not run
      - not run
-   * - logic (no corner, listed under tt)
-     - 91
-     - not run
-     - not run
-   * - rout
-     - about 75
-     - about 75
-     - about 75
 
-These runs shared the machine with up to nine others, as the benches do under signoff. The
-characterisation alone takes 180 to 210 CPU s of each lane and model run.
+The benches that run ngspice share the decks already run in one signoff run (run_spice's cache,
+keyed by the deck without its title and comments, its name and the files that it includes), so
+the eleven characterisation decks of a corner run once, in whichever bench reaches them first,
+and bench dcc takes the lane's own run. A run that another bench made costs the taker no CPU.
+Every deck but the lane's transistor run runs at nice 5, so the lane, the longest single run, has
+a whole core. The whole clean-clone CI run of 02c991d took 1678 s on 8 cores (spec 1368 s, faults
+218 s, the tests 33 s) with nothing else on the machine.
 
 Bring-up
 --------

@@ -24,7 +24,7 @@ and rows L1 to L6 from a reading of the first transistor lane's netlists and run
        ck8 phases (pre, main, post).
      - The lane prints each mux input's margin to its select window (select_margin_*). Since
        the serialiser's output buffers were rebuilt (L4) the smallest margin is 25.0 ps at tt,
-       21.8 ps at ss and 19.4 ps at ff against the 15 ps budget (clean-clone CI run of 0fa6f7f), and the eye at ss is met with
+       21.5 ps at ss and 19.5 ps at ff against the 15 ps budget (clean-clone CI run of 02c991d), and the eye at ss is met with
        the codes that the logic trained (lane runs in the datasheet).
    * - DR2
      - The dividers had a reset that the sequencer released, but the sequencer runs on ck2,
@@ -57,9 +57,9 @@ and rows L1 to L6 from a reading of the first transistor lane's netlists and run
        Calibration repeats at the trained codes. UI mismatch is measured on PRBS7 crossings.
      - Logic bench case pulse_width: 4 ps of pulse-width distortion planted in the model, the
        mean of the four searches still sets trim 24 (bench logic). Bench dcc, schematic check
-       at the trims that the logic found on the model, clock high 65 and 60 ps: -0.544 and
-       -0.608 ps at tt, -0.459 and -0.192 ps at ss, -0.348 and -0.379 ps at ff, every
-       calibration inside the trim (23 to 42), met (clean-clone CI run of 0fa6f7f). The pad's
+       at the trims that the logic found on the model, clock high 65 and 60 ps: -0.546 and
+       -0.576 ps at tt, -0.480 and -0.197 ps at ss, -0.358 and -0.366 ps at ff, every
+       calibration inside the trim (23 to 42), met (clean-clone CI run of 02c991d). The pad's
        pulse width in the same runs is under 0.02 ps.
    * - DR5
      - The far-end 100 Ω floats, so all 8 mA returns through the on-die resistors, the output
@@ -115,8 +115,8 @@ and rows L1 to L6 from a reading of the first transistor lane's netlists and run
        own run for the clock high 65 ps, and for 60 ps from two runs of one period each, the second
        reading the period after the first's, so that each boundary occurs at both parities
        (lieedgetx.measure, ui_mismatch and ui_mismatch_two_runs, with tests of known mismatch,
-       swapped parity, pulse-width distortion and a second run one bit off). Schematic at tt: -0.544 ps with the clock high 65 ps and -0.608 ps
-       with 60 ps (python -m lieedgetx.duty, and the clean-clone CI run of 0fa6f7f).
+       swapped parity, pulse-width distortion and a second run one bit off). Schematic at tt: -0.546 ps with the clock high 65 ps and -0.576 ps
+       with 60 ps (clean-clone CI run of 02c991d).
    * - R2
      - Training leaves post near 30 and recalibration sends 1010. The far end keeps issuing
        sign-sign requests, which on 1010 all have one sign, so post walks to a limit while the

@@ -424,6 +424,13 @@ two periods read -0.608 ps (signoff sim, bench dcc). The lane's largest step wen
 which at ss moved its eye from 73.91 to 73.60 mVppd and 0.835 to 0.830 UI at 805 CPU s in place of
 975 (python -m lieedgetx.lane --step 4p).
 
+The clean-clone CI run of 2782c4d with these failed on a race (.spiceinit written by runs at once).
+With that mended, and every deck but the lane's transistor run at nice 5 so that the three lanes
+each keep a whole core (they had read 1270 to 1590 CPU s under the load, against about 1050 at tt
+alone), the clean-clone CI run of 02c991d took 1678 s (28.0 minutes) on 8 cores with nothing else
+running: spec 1368 s, faults 218 s, the tests 33 s, SIGNOFF OPEN with every open item on the
+pending list.
+
 Driver unit testbench on a false operating point at ff
 ------------------------------------------------------
 

@@ -30,9 +30,9 @@ mismatch seeds, and signoff/pending lists that with every other open item.
 | Codes found by the logic on the model (pre, post, DCC trim) | 8, 44, 23 | 10, 44, 23 | 8, 44, 24 | model, bench lane |
 | Bit errors at the far end, PRBS7 from the logic | 0 of 127 | 0 of 127 | 0 of 127 | schematic, bench lane |
 | Bits simulated | 339 | 339 | 338 | schematic, bench lane |
-| Far-end eye height (mVppd) | 80.26 | 73.91 | 80.36 | schematic, bench lane |
-| Far-end eye width (UI) | 0.865 | 0.835 | 0.870 | schematic, bench lane |
-| Model against transistors, eye height and width (%) | 1.3, 0.0 | 0.8, 1.2 | 0.8, 1.1 | model and schematic, bench lane |
+| Far-end eye height (mVppd) | 80.13 | 73.60 | 80.37 | schematic, bench lane |
+| Far-end eye width (UI) | 0.865 | 0.830 | 0.865 | schematic, bench lane |
+| Model against transistors, eye height and width (%) | 1.5, 0.0 | 1.3, 1.8 | 0.7, 0.6 | model and schematic, bench lane |
 | Eye height at 1e-12 (mVppd, estimate) | 72.57 | 66.19 | 71.98 | model, bench model |
 | Eye width at 1e-12 (UI, estimate) | 0.729 | 0.689 | 0.735 | model, bench model |
 | BER at eye centre (estimate) | below 1e-40 | below 1e-40 | below 1e-40 | model, bench model |
@@ -42,11 +42,11 @@ mismatch seeds, and signoff/pending lists that with every other open item.
 | Return loss, lowest from 100 MHz to 8 GHz (dB) | 11.47 | 10.66 | 12.19 | schematic, bench rl, trained codes and codes 0 |
 | De-emphasis at post 63, largest step (dB) | 13.45, 0.496 | 13.41, 0.496 | 13.45, 0.496 | schematic, bench ffe |
 | Largest de-emphasis step over five mismatch seeds (dB) | 0.656 | | | schematic, bench ffe_mc, 12 mV sigma |
-| UI mismatch after correction, clock high 65 ps and 60 ps (ps) | -0.544, -0.608 | -0.459, -0.192 | -0.348, -0.379 | model calibration, schematic check, bench dcc |
+| UI mismatch after correction, clock high 65 ps and 60 ps (ps) | -0.546, -0.576 | -0.480, -0.197 | -0.358, -0.366 | model calibration, schematic check, bench dcc |
 | UI mismatch over five mismatch seeds, worst (ps) | 0.876 | | | schematic, bench dcc_mc, `make dcc-mc` at 0fa6f7f, outside CI |
 | Logic bench: failed cases, unknown outputs after reset | 0, 0 of 14 cases | | | Icarus with the model of tt, `make logic` |
 
-Every figure of the table but UI mismatch over five seeds is from the clean-clone CI run of 0fa6f7f
+Every figure of the table but UI mismatch over five seeds is from the clean-clone CI run of 02c991d
 (`signoff run signoff/lane.toml`, its benches lane, model, rout, rl, ffe, ffe_mc, dcc and logic at
 each corner); `make lane` runs bench lane alone (`python -m lieedgetx.lane --corner C`). The
 model's estimates assume 0.3 ps rms random jitter and the driver noise of a .noise run (249, 205
