@@ -90,21 +90,10 @@ def pad_check(folder, header, netlist, vdd, high_ps, codes, bits, state=0, step=
         sent = bits[start * WORD:(start + words) * WORD]
         last = first + PERIOD - (words - 1) * WORD
         stop = captures[words - 1] + LATENCY_ALLOWANCE + last * UI
-        deck = f"""pad ui mismatch, clock high {high_ps:g} ps, words {start} to {start + words - 1}
-{header}
-{netlist}
-{bench(vdd, pre, post, trim, ost, state, high_ps)}
-{lane.data_sources(sent, captures)}
-.options {options}
-.tran {step} {stop:.4e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata pad.dat v(txp)-v(txn) v(xtx.ck8)
-.endc
-.end
-"""
+        deck = lane.transient_deck(f"pad ui mismatch, clock high {high_ps:g} ps, words {start} to {start + words - 1}",
+                                   header, netlist,
+                                   f"{bench(vdd, pre, post, trim, ost, state, high_ps)}\n{lane.data_sources(sent, captures)}",
+                                   options, step, stop, "pad.dat", ["v(txp)-v(txn)", "v(xtx.ck8)"])
         if deck_filter is not None:
             deck = deck_filter("pad", deck)
         place = folder / f"words_{start}"
@@ -137,7 +126,8 @@ def lane_check(folder, header, netlist, vdd, codes, bits, state=0, step=lane.STE
                                        state, bits, captures, step, options)
     if deck_filter is not None:
         deck = deck_filter("lane", deck)
-    shared = (folder / "lane.cached").exists() if run_spice(folder, "lane", deck) == 0.0 else False
+    run_spice(folder, "lane", deck, critical=True)
+    shared = (folder / "lane.cached").exists()
     time, columns = read_table(folder / "lane.dat", names, stop)
     result = measure.ui_mismatch(time, columns["pad"], bits, UI, FIRST, 2 * PERIOD)
     clock = clock_mismatch(time, columns["ck8"], vdd / 2, result["start"] + (FIRST - 1) * UI)

@@ -99,6 +99,24 @@ def data_sources(bits, captures):
     return "\n".join(lines)
 
 
+def transient_deck(title, header, netlist, body, options, step, stop, data, probes):
+    """A deck of one transient from time 0 to stop, writing probes to the file data."""
+    return f"""{title}
+{header}
+{netlist}
+{body}
+.options {options}
+.tran {step} {stop:.4e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {data} {' '.join(probes)}
+.endc
+.end
+"""
+
+
 def lane_deck(title, header, netlist, vdd, codes, trim, ost, state, bits, captures, step, options):
     """The lane's deck: tx_analog at the codes through the channel into the far end, d[7:0] from bits.
 
@@ -109,22 +127,8 @@ def lane_deck(title, header, netlist, vdd, codes, trim, ost, state, bits, captur
     probes = (["v(farp)-v(farn)", "i(vdd)", "v(ibias)", "v(xtx.clkp)", "v(xtx.clkn)"] + [f"v(xtx.{s})" for s in STREAMS]
               + ["v(txp)-v(txn)", "v(xtx.ck8)"])
     names = ["far", "ivdd", "vbias", "clkp", "clkn", *STREAMS, "pad", "ck8"]
-    deck = f"""{title}
-{header}
-{netlist}
-{bench(vdd, codes, trim, state, ost)}
-{data_sources(bits, captures)}
-.options {options}
-.tran {step} {stop:.4e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata lane.dat {' '.join(probes)}
-.endc
-.end
-"""
-    return deck, stop, names
+    body = f"{bench(vdd, codes, trim, state, ost)}\n{data_sources(bits, captures)}"
+    return transient_deck(title, header, netlist, body, options, step, stop, "lane.dat", probes), stop, names
 
 
 def find_captures(folder, header, netlist, trim, state, vdd, stop):
@@ -360,7 +364,7 @@ def main(argv=None):
     captures, _ = find_captures(folder, header, netlist, trim, args.state, args.vdd, 2e-9 + words * 500e-12)
     deck, stop, names = lane_deck(f"lane {args.corner}", header, netlist, args.vdd, (pre, post), trim,
                                   trained.get("ost", OST_DEFAULT), args.state, bits, captures, args.step, args.options)
-    lane_cpu = run_spice(folder, "lane", deck)
+    lane_cpu = run_spice(folder, "lane", deck, critical=True)
     time, columns = read_table(folder / "lane.dat", names, stop)
 
     result = measure.eye(time, columns["far"], bits, UI, compare)

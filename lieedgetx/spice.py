@@ -131,10 +131,8 @@ def deck_outputs(name, deck):
     return [f"{name}.log", *sorted(set(written))]
 
 
-# decks that decide the end of a signoff run keep the normal priority, the others run at NICE so that
-# those get a whole core when more runs than cores are ready: the lane's transistor run, which bench
-# dcc shares, is the longest single run
-CRITICAL = ("lane",)
+# runs other than those that decide the end of a signoff run (run_spice's critical) run at NICE, so
+# that those get a whole core when more runs than cores are ready
 NICE = 5
 
 
@@ -149,11 +147,11 @@ def write_init(folder, init):
     os.replace(own, path)
 
 
-def simulate(folder, name):
+def simulate(folder, name, critical=False):
     log = folder / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     command = ["ngspice", "-b", f"{name}.sp"]
-    if name not in CRITICAL:
+    if not critical:
         command = ["nice", "-n", str(NICE), *command]
     result = subprocess.run(command, cwd=folder, stdout=log.open("w"), stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -164,8 +162,9 @@ def simulate(folder, name):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def run_spice(folder, name, deck):
-    """Run the deck in folder and return its CPU seconds.
+def run_spice(folder, name, deck, critical=False):
+    """Run the deck in folder and return its CPU seconds; critical keeps ngspice at normal priority
+    (the lane's transistor run, the longest single run, which bench dcc shares).
 
     With LIEEDGETX_SPICE_CACHE set, a deck that another bench of the run has already run with the same
     key (deck_key) is not run again: its outputs are copied, name.cached says from where, and the CPU
@@ -175,9 +174,11 @@ def run_spice(folder, name, deck):
     init = "set num_threads=1\n" f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n"
     write_init(folder, init)
     (folder / f"{name}.sp").write_text(deck)
+    # a marker left by an earlier run in the folder would say that this one was copied
+    (folder / f"{name}.cached").unlink(missing_ok=True)
     cache = os.environ.get(CACHE_VARIABLE)
     if not cache:
-        return simulate(folder, name)
+        return simulate(folder, name, critical)
     entry = pathlib.Path(cache).resolve() / deck_key(name, deck, init, folder)
     entry.parent.mkdir(parents=True, exist_ok=True)
     outputs = deck_outputs(name, deck)
@@ -191,7 +192,7 @@ def run_spice(folder, name, deck):
                 shutil.copyfile(entry / output, folder / output)
             (folder / f"{name}.cached").write_text(f"outputs copied from the run in {done.read_text().strip()}\n")
             return 0.0
-        cpu = simulate(folder, name)
+        cpu = simulate(folder, name, critical)
         if all((folder / output).exists() for output in outputs):
             shutil.rmtree(entry, ignore_errors=True)
             entry.mkdir()

@@ -217,8 +217,9 @@ def test_lane_check_runs_the_lanes_own_deck_and_reads_its_pad(monkeypatch, tmp_p
     _, _, names = lane.lane_deck("t", "* header", "* cells", 0.7, (8, 43), 23, 33, 0, bits, captures,
                                  lane.STEP, lane.OPTIONS)
 
-    def run(folder, name, deck):
+    def run(folder, name, deck, critical=False):
         decks[name] = deck
+        assert critical
         # the lane runs on past the last bit for the channel's delay: the last bit held
         held = np.concatenate([bits, np.full(60, bits[-1])]).astype(np.int8)
         time, wave, clock = odd_late(held, 1.5e-12, captures[0] + 0.68e-9)
