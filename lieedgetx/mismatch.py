@@ -1,6 +1,9 @@
 """Device mismatch for the kit, which has none: a threshold offset on every transistor of a deck."""
 
+import ast
 import hashlib
+import math
+import operator
 import re
 
 import numpy as np
@@ -35,6 +38,52 @@ def logical_lines(text):
     return lines
 
 
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+def evaluate(text, params):
+    """A number, or a {expression} of numbers and the subcircuit's parameters with + - * /."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id.lower() not in params:
+                raise MismatchError(f"{text!r} names {node.id}, which the subcircuit does not pass")
+            return params[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -value(node.operand)
+        raise MismatchError(f"{text!r} is not an expression of numbers and parameters")
+
+    try:
+        tree = ast.parse(text, mode="eval")
+    except SyntaxError:
+        raise MismatchError(f"{text!r} is not an expression of numbers and parameters") from None
+    return value(tree.body)
+
+
+def assignments(line):
+    """name=value tokens of a line, by lower-case name, with spaces around = closed up."""
+    line = re.sub(r"\s*=\s*", "=", line)
+    return {name.lower(): value for name, value in re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line)}
+
+
+def multiplier(line, params):
+    """The device's m, 1 when it has none; it must be a whole number of one or more."""
+    m = assignments(line).get("m")
+    if m is None:
+        return 1
+    count = evaluate(m, params)
+    if count < 1 or count != int(count):
+        raise MismatchError(f"m of {line.split()[0]} is {count:g}, not a whole number of one or more")
+    return int(count)
+
+
 def subcircuit_of(line):
     """The subcircuit that an instance line names: its last token that is not a parameter."""
     tokens = [token for token in line.split()[1:] if "=" not in token and token.lower() != "params:"]
@@ -47,7 +96,9 @@ def apply(deck, seed, sigma=SIGMA):
     """The deck with every transistor inside a subcircuit given its own delvtrand.
 
     Each subcircuit instanced from the top level is copied once for each instance path, so every
-    unit of an array draws its own offset. Top-level devices are bench parts and keep none.
+    unit of an array draws its own offset. A device line with m stands for m units in parallel and
+    draws sigma over the root of m, the mean of their offsets. Top-level devices are bench parts and
+    keep none.
     """
     title, *rest = deck.split("\n", 1) + [""]
     lines = logical_lines(rest[0])
@@ -73,10 +124,11 @@ def apply(deck, seed, sigma=SIGMA):
 
     copies = []
 
-    def copy(name, path):
+    def copy(name, path, passed):
         if name not in bodies:
             raise MismatchError(f"no subcircuit {name} for instance {path}")
         _, header, body = bodies[name]
+        params = passed_params(header, {}) | passed
         unique = f"{name}__{len(copies)}"
         copies.append(None)
         index = len(copies) - 1
@@ -88,11 +140,12 @@ def apply(deck, seed, sigma=SIGMA):
                     raise MismatchError(f"{path}.{line.split()[0]} already has delvtrand")
                 device = f"{path}.{line.split()[0]}".lower()
                 device = device[len(TOP):] if device.startswith(TOP) else device
-                line = f"{line} delvtrand={offset(seed, device, sigma):.6e}"
+                spread = sigma / math.sqrt(multiplier(line, params))
+                line = f"{line} delvtrand={offset(seed, device, spread):.6e}"
             elif kind == "x":
                 child = subcircuit_of(line)
                 instance = f"{path}.{line.split()[0]}".lower()
-                line = replace_subcircuit(line, child, copy(child.lower(), instance))
+                line = replace_subcircuit(line, child, copy(child.lower(), instance, passed_params(line, params)))
             lines.append(line)
         lines.append(f".ends {unique}")
         copies[index] = "\n".join(lines)
@@ -108,11 +161,23 @@ def apply(deck, seed, sigma=SIGMA):
         if not control and word[0] == "x":
             name = subcircuit_of(line)
             path = line.split()[0].lower()
-            line = replace_subcircuit(line, name, copy(name.lower(), path))
+            line = replace_subcircuit(line, name, copy(name.lower(), path, passed_params(line, {})))
         out.append(line)
     originals = [f"{header}\n" + "\n".join(body) + f"\n.ends {name}" for name, header, body in bodies.values()]
     place = len(out) if place is None else place
     return "\n".join([title, *out[:place], *originals, *copies, *out[place:]]) + "\n"
+
+
+def passed_params(line, params):
+    """Numeric parameters that an instance line passes, evaluated in its parent's parameters; those
+    that name a corner parameter (rfac, cwire) are left to ngspice, since no m may use them."""
+    passed = {}
+    for key, value in assignments(line).items():
+        try:
+            passed[key] = evaluate(value, params)
+        except MismatchError:
+            continue
+    return passed
 
 
 def replace_subcircuit(line, name, unique):

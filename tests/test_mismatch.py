@@ -103,3 +103,36 @@ print i(va) i(vb)
     currents = [float(value) for value in re.findall(r"i\(v[ab]\) = (\S+)", result.stdout)]
     assert len(currents) == 2
     assert abs(currents[0] / currents[1] - 1) > 0.02
+
+
+SLICE = """.subckt slice a b vss params: units=1
+N1 a b vss vss nmos_lvt nfin=1 m={units}
+N2 b a vss vss nmos_lvt nfin=1 m=4
+N3 a a vss vss nmos_lvt nfin=1
+.ends slice
+"""
+
+
+def test_a_device_drawn_m_times_draws_sigma_over_the_root_of_m():
+    deck = mismatch.apply("title\n" + SLICE + "Xs p q 0 slice units=16\n.end\n", seed=2)
+    drawn = dict(re.findall(r"^(N\d) .*delvtrand=(\S+)", deck, flags=re.MULTILINE))
+    assert float(drawn["N1"]) == pytest.approx(mismatch.offset(2, "xs.n1", mismatch.SIGMA / 4), rel=1e-6)
+    assert float(drawn["N2"]) == pytest.approx(mismatch.offset(2, "xs.n2", mismatch.SIGMA / 2), rel=1e-6)
+    assert float(drawn["N3"]) == pytest.approx(mismatch.offset(2, "xs.n3", mismatch.SIGMA), rel=1e-6)
+
+
+def test_m_takes_the_subcircuit_default_and_a_parent_s_expression():
+    parent = ".subckt pair a b vss params: count=2\nXs a b vss slice units={count*4}\n.ends pair\n"
+    alone = mismatch.apply("title\n" + SLICE + "Xs p q 0 slice\n.end\n", seed=2)
+    nested = mismatch.apply("title\n" + SLICE + parent + "Xp p q 0 pair\n.end\n", seed=2)
+    first = float(re.search(r"^N1 .*delvtrand=(\S+)", alone, flags=re.MULTILINE).group(1))
+    inner = float(re.search(r"^N1 .*delvtrand=(\S+)", nested, flags=re.MULTILINE).group(1))
+    assert first == pytest.approx(mismatch.offset(2, "xs.n1", mismatch.SIGMA), rel=1e-6)
+    assert inner == pytest.approx(mismatch.offset(2, "xp.xs.n1", mismatch.SIGMA / 8 ** 0.5), rel=1e-6)
+
+
+@pytest.mark.parametrize("m", ["{size}", "2.5", "0", "{units/3}"])
+def test_an_m_that_is_no_whole_count_is_refused(m):
+    body = f".subckt bad a b vss params: units=1\nN1 a b vss vss nmos_lvt nfin=1 m={m}\n.ends bad\n"
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.apply("title\n" + body + "Xb p q 0 bad\n.end\n", seed=1)
