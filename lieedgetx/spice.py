@@ -1,12 +1,9 @@
 """ngspice runs of the benches: the corner's kit files, deck checks, runs and tables."""
 
-import fcntl
-import hashlib
 import os
 import pathlib
 import re
 import resource
-import shutil
 import subprocess
 import threading
 
@@ -105,32 +102,6 @@ def pwl(times, levels, edge=10e-12):
     return " ".join(f"{time:.4e} {level}" for time, level in points)
 
 
-# a folder of decks already run, shared by the benches of one signoff run (signoff/lane.toml sets it)
-CACHE_VARIABLE = "LIEEDGETX_SPICE_CACHE"
-
-
-def deck_key(name, deck, init, folder):
-    """What fixes a run's results: the deck without its title and comment lines, its name, .spiceinit,
-    and the path, size and time of each file that it includes or loads, and of ngspice itself."""
-    body = [line for line in deck.splitlines()[1:] if not line.lstrip().startswith("*")]
-    files = re.findall(r"^\s*(?:\.include|\.lib|osdi)\s+['\"]?([^\s'\"]+)", deck + "\n" + init,
-                       flags=re.MULTILINE | re.IGNORECASE)
-    ngspice = shutil.which("ngspice")
-    stamps = []
-    for path in files + ([ngspice] if ngspice else []):
-        path = str(pathlib.Path(folder, path).resolve())
-        stat = os.stat(path) if os.path.exists(path) else None
-        stamps.append(f"{path} {stat.st_size} {stat.st_mtime_ns}" if stat else f"{path} missing")
-    text = "\n".join([name, init, *stamps, *body])
-    return hashlib.sha256(text.encode()).hexdigest()
-
-
-def deck_outputs(name, deck):
-    """The files that a run leaves: its log and every file that wrdata or write names."""
-    written = re.findall(r"^\s*(?:wrdata|write)\s+(\S+)", deck, flags=re.MULTILINE | re.IGNORECASE)
-    return [f"{name}.log", *sorted(set(written))]
-
-
 # runs other than those that decide the end of a signoff run (run_spice's critical) run at NICE, so
 # that those get a whole core when more runs than cores are ready
 NICE = 5
@@ -164,42 +135,12 @@ def simulate(folder, name, critical=False):
 
 def run_spice(folder, name, deck, critical=False):
     """Run the deck in folder and return its CPU seconds; critical keeps ngspice at normal priority
-    (the lane's transistor run, the longest single run, which bench dcc shares).
-
-    With LIEEDGETX_SPICE_CACHE set, a deck that another bench of the run has already run with the same
-    key (deck_key) is not run again: its outputs are copied, name.cached says from where, and the CPU
-    returned is 0. Only a run that ngspice ended without error is kept, and one run at a time holds a key.
-    """
+    (the lane's transistor run, the longest single run)."""
     folder.mkdir(parents=True, exist_ok=True)
     init = "set num_threads=1\n" f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n"
     write_init(folder, init)
     (folder / f"{name}.sp").write_text(deck)
-    # a marker left by an earlier run in the folder would say that this one was copied
-    (folder / f"{name}.cached").unlink(missing_ok=True)
-    cache = os.environ.get(CACHE_VARIABLE)
-    if not cache:
-        return simulate(folder, name, critical)
-    entry = pathlib.Path(cache).resolve() / deck_key(name, deck, init, folder)
-    entry.parent.mkdir(parents=True, exist_ok=True)
-    outputs = deck_outputs(name, deck)
-    with open(f"{entry}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = entry / "done"
-        if done.exists():
-            for output in outputs:
-                if not (entry / output).exists():
-                    raise SpiceError(f"the cache entry {entry} lacks {output}")
-                shutil.copyfile(entry / output, folder / output)
-            (folder / f"{name}.cached").write_text(f"outputs copied from the run in {done.read_text().strip()}\n")
-            return 0.0
-        cpu = simulate(folder, name, critical)
-        if all((folder / output).exists() for output in outputs):
-            shutil.rmtree(entry, ignore_errors=True)
-            entry.mkdir()
-            for output in outputs:
-                shutil.copyfile(folder / output, entry / output)
-            done.write_text(f"{folder.resolve()}\n")
-        return cpu
+    return simulate(folder, name, critical)
 
 
 def read_table(path, names, stop=None):
