@@ -1,6 +1,7 @@
 """The lane bench: PRBS7 from d[7:0] through every block, the pads and the channel, at one corner."""
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import resource
@@ -16,8 +17,10 @@ from .spice import (LEAVES, ROOT, SpiceError, check_corner, check_transistors, d
                     run_spice)
 UI = 62.5e-12
 WORD = 8
-SETTLE_WORDS = 2
 PERIOD = 127
+# the far end is judged, and UI mismatch read at the pad, on the first whole period after the channel
+# has settled from the idle start: windows from bit 16 or 48 on still held errors, from bit 80 on none
+FIRST_COMPARED = 80
 CHANNEL_DELAY = 2.0e-9
 # rshunt: 1 Tohm from every node to ground, 0.7 pA at most; without it the pad run's operating point
 # failed at tt (trim 40, with the DCC's bias nodesets) and at ff (trim 24, without them)
@@ -28,6 +31,14 @@ OST_DEFAULT = 32
 # 2 ps moved the eye by 1% or less against 1 ps at every corner and saved a third of the CPU time; 4 ps
 # moves it by 0.4% (height) and 0.6% (width) against 2 ps at ss and saves a sixth
 STEP = "4p"
+STEP_RANGE = (0.5e-12, 5e-12)
+
+
+def lane_words(periods=1):
+    """Words that the lane sends: through the last bit compared and the one after it, which the UI
+    mismatch fit reads as history."""
+    last = FIRST_COMPARED + periods * PERIOD - 1 + max(max(pair) for pair in measure.HISTORY)
+    return last // WORD + 1
 
 
 def start_state(state, vdd, prefix="xtx."):
@@ -120,8 +131,7 @@ wrdata {data} {' '.join(probes)}
 def lane_deck(title, header, netlist, vdd, codes, trim, ost, state, bits, captures, step, options):
     """The lane's deck: tx_analog at the codes through the channel into the far end, d[7:0] from bits.
 
-    Returns the deck, its stop time and the names of lane.dat's columns. Bench dcc runs the same deck
-    for the lane's clock, so that one run serves both benches (run_spice's deck cache)."""
+    Returns the deck, its stop time and the names of lane.dat's columns."""
     words = len(bits) // WORD
     stop = captures[words - 1] + LATENCY_ALLOWANCE + WORD * UI
     probes = (["v(farp)-v(farn)", "i(vdd)", "v(ibias)", "v(xtx.clkp)", "v(xtx.clkn)"] + [f"v(xtx.{s})" for s in STREAMS]
@@ -220,6 +230,17 @@ def parse_codes(text):
     return pre, post
 
 
+def parse_step(text):
+    """A transient step such as 4p or 4e-12, in seconds, inside STEP_RANGE."""
+    try:
+        step = float(text.lower().removesuffix("p")) * 1e-12 if text.lower().endswith("p") else float(text)
+    except ValueError:
+        raise OptionError(f"--step takes a time such as 2p, not {text!r}") from None
+    if not STEP_RANGE[0] <= step <= STEP_RANGE[1]:
+        raise OptionError(f"--step {text} lies outside {STEP_RANGE[0] * 1e12:g} to {STEP_RANGE[1] * 1e12:g} ps")
+    return step
+
+
 def parse_seeds(text):
     """Mismatch seeds as positive integers, each once."""
     try:
@@ -266,6 +287,9 @@ def parse(argv):
     parser.add_argument("--plot", help="PNG of the far-end eye")
     parser.add_argument("--plot-bathtub", help="PNG of the model's bathtub at the trained codes")
     parser.add_argument("--plot-training", help="PNG of the codes against update during training")
+    parser.add_argument("--plot-scan", help="PNG of UI mismatch against trim, model and schematic")
+    parser.add_argument("--periods", type=int, choices=(1, 2), default=1,
+                        help="2 also sends the next PRBS7 period and prints its far-end eye")
     parser.add_argument("--channel", default=str(ROOT / "benches" / "channel.sp"))
     parser.add_argument("--options", default=OPTIONS, help="ngspice .options of the lane deck")
     parser.add_argument("--step", default=STEP, help="transient step, which is also the largest step")
@@ -285,6 +309,9 @@ def parse(argv):
         raise OptionError("stand-ins have no model, so they run the lane alone with --codes")
     if args.plot_training and args.codes is not None:
         raise OptionError("--plot-training needs training, so it does not go with --codes")
+    if args.plot_scan and (args.codes is not None or args.bench == "model"):
+        raise OptionError("--plot-scan needs the lane's training at both clocks")
+    parse_step(args.step)
     return args
 
 
@@ -296,7 +323,7 @@ def bits_of(words):
 def check_prbs7(bits):
     """The logic's mission bits follow x^7 + x^6 + 1 and are not all zero."""
     bits = np.asarray(bits, dtype=np.int8)
-    if bits.size < 2 * PERIOD or not bits.any() or np.any(bits[7:] != bits[:-7] ^ bits[1:-6]):
+    if bits.size < PERIOD or not bits.any() or np.any(bits[7:] != bits[:-7] ^ bits[1:-6]):
         raise SpiceError("the words that the logic sent in mission mode are not PRBS7")
 
 
@@ -305,15 +332,33 @@ def fixed_codes(args):
 
 
 def train_on_model(header, netlist, folder, args):
-    """Characterise the blocks at the corner, then let the logic train on the model."""
-    from tb.train import train
+    """Characterise the blocks at the corner and let the logic train on the model, by bench clock.
 
-    params = model.characterise(header, netlist, folder / "model", args.vdd, args.corner)
-    path = folder / "model" / "parameters.json"
-    params.save(path)
+    Bench lane trains on the model of each sign of the clock's duty distortion, the 60 ps clock's
+    duty decks run again on top of the lane's characterisation; bench model and fixed codes take the
+    lane's clock alone.
+    """
+    from . import duty
+
+    params = {"high": model.characterise(header, netlist, folder / "model", args.vdd, args.corner)}
     if args.codes is not None:
-        return params, fixed_codes(args)
-    return params, train(path, folder / "training")
+        return params, {"high": fixed_codes(args)}
+    if args.bench == "lane":
+        tables = duty.characterisation.duty_tables(header, netlist, folder / "model_low", args.vdd, duty.CLOCKS["low"])
+        params["low"] = duty.sign_parameters(params["high"], tables, duty.CLOCKS["low"])
+    return params, duty.train_signs(folder, params)
+
+
+def run_lane(folder, header, netlist, args, codes, bits):
+    """The transistor lane at the codes through the channel into the far end, and its waveforms."""
+    pre, post, trim, ost = codes
+    words = len(bits) // WORD
+    captures, clock_cpu = find_captures(folder, header, netlist, trim, args.state, args.vdd, 2e-9 + words * 500e-12)
+    deck, stop, names = lane_deck(f"lane {args.corner}", header, netlist, args.vdd, (pre, post), trim, ost,
+                                  args.state, bits, captures, args.step, args.options)
+    cpu = run_spice(folder, "lane", deck, critical=True)
+    time, columns = read_table(folder / "lane.dat", names, stop)
+    return time, columns, stop, clock_cpu + cpu
 
 
 def main(argv=None):
@@ -323,32 +368,32 @@ def main(argv=None):
     check_corner(header, args.corner)
     check_transistors(netlist, [leaf for leaf in LEAVES if leaf not in args.standins])
 
-    words = SETTLE_WORDS + -(-2 * PERIOD // WORD)
+    from . import duty
+
+    words = lane_words(args.periods)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     if args.standins:
-        params, trained = None, fixed_codes(args)
+        params, trained = {}, {"high": fixed_codes(args)}
     else:
         params, trained = train_on_model(header, netlist, folder, args)
-    pre, post, trim = trained["pre"], trained["post"], trained["trim"]
-    if trained.get("words"):
-        bits = bits_of(trained["words"][:words])
-        check_prbs7(bits)
-    else:
-        # fixed codes, or a logic that never reached mission mode and so sent no PRBS7
-        bits = prbs7(words * WORD)
-    if "state" in trained:
+    runs = {sign: duty.mission_bits(run, words) for sign, run in trained.items()}
+    failed = [sign for sign, run in trained.items() if run.get("state", "mission") != "mission"]
+    if "state" in trained["high"]:
         # a sequencer that ends in a failure state still holds codes, and the eye is judged at those
-        print(f"training_failed = {int(trained['state'] != 'mission')}")
-        if trained["state"] != "mission":
-            print(f"lane: training on the model ended in state {trained['state']}", file=sys.stderr)
+        print(f"training_failed = {len(failed)}")
+        for sign in failed:
+            print(f"lane: training on the model of the clock high {duty.CLOCKS[sign]:g} ps ended in state "
+                  f"{trained[sign]['state']}", file=sys.stderr)
+    high = trained["high"]
+    pre, post, trim = high["pre"], high["post"], high["trim"]
     print(f"pre_code = {pre}")
     print(f"post_code = {post}")
     print(f"trim_code = {trim}")
-    if "trace" in trained and args.plot_training:
-        plot_training(trained["trace"], args.plot_training, f"training on the model, {args.corner}")
+    if "trace" in high and args.plot_training:
+        plot_training(high["trace"], args.plot_training, f"training on the model, {args.corner}")
 
     if args.bench == "model":
-        estimate = model.statistical_eye(params, pre, post, trim)
+        estimate = model.statistical_eye(params["high"], pre, post, trim)
         print(f"eye_height_mv = {1e3 * estimate['eye_height']:.2f}")
         print(f"eye_width_ui = {estimate['eye_width_ui']:.3f}")
         print(f"ber_log10 = {estimate['ber_log10']:.1f}")
@@ -359,21 +404,28 @@ def main(argv=None):
         return 0
 
     netlist += "\n" + (ROOT / "spice" / "tx_analog.sp").read_text()
-    netlist += "\n" + pathlib.Path(args.channel).read_text()
-    compare = np.arange(SETTLE_WORDS * WORD + PERIOD, SETTLE_WORDS * WORD + 2 * PERIOD)
-    captures, _ = find_captures(folder, header, netlist, trim, args.state, args.vdd, 2e-9 + words * 500e-12)
-    deck, stop, names = lane_deck(f"lane {args.corner}", header, netlist, args.vdd, (pre, post), trim,
-                                  trained.get("ost", OST_DEFAULT), args.state, bits, captures, args.step, args.options)
-    lane_cpu = run_spice(folder, "lane", deck, critical=True)
-    time, columns = read_table(folder / "lane.dat", names, stop)
+    with_channel = netlist + "\n" + pathlib.Path(args.channel).read_text()
+    codes = {sign: (run["pre"], run["post"], run["trim"], run.get("ost", OST_DEFAULT)) for sign, run in trained.items()}
+    # the 60 ps clock's pad run beside the lane, in its own folder
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        lane_run = pool.submit(run_lane, folder, header, with_channel, args, codes["high"], runs["high"])
+        pads = {sign: pool.submit(duty.pad_check, folder / f"pad_{sign}", header, netlist, args.vdd, duty.CLOCKS[sign],
+                                  codes[sign], runs[sign], args.state, args.step, args.options)
+                for sign in codes if sign != "high"}
+        time, columns, stop, lane_cpu = lane_run.result()
+        checks = {sign: pad.result() for sign, pad in pads.items()}
+    bits = runs["high"]
+    simulated = stop / UI
+    checks = {"high": duty.read_check(time, columns["pad"], columns["ck8"], bits, FIRST_COMPARED, args.vdd,
+                                      simulated, lane_cpu), **checks}
 
+    compare = np.arange(FIRST_COMPARED, FIRST_COMPARED + PERIOD)
     result = measure.eye(time, columns["far"], bits, UI, compare)
     last = time[0] + compare[-1] * UI + (result["centre"] - time[0]) + UI / 2
     window = (last - CHANNEL_DELAY - PERIOD * UI, last - CHANNEL_DELAY)
     supply = measure.delivered_energy(time, np.full(time.size, args.vdd), columns["ivdd"], *window)
     bias = measure.delivered_energy(time, columns["vbias"], np.full(time.size, -100e-6), *window)
     margins = select_margins(time, columns, args.vdd)
-    simulated = stop / UI
 
     print(f"bits_simulated = {simulated:.0f}")
     print(f"bit_errors = {result['bit_errors']}")
@@ -384,9 +436,30 @@ def main(argv=None):
     print(f"cpu_s_per_bit = {lane_cpu / simulated:.3f}")
     for stream, margin in margins.items():
         print(f"select_margin_{stream}_ps = {1e12 * margin:.1f}")
+    if args.periods == 2:
+        following = measure.eye(time, columns["far"], bits, UI, compare + PERIOD)
+        print(f"next_bit_errors = {following['bit_errors']}")
+        print(f"next_eye_height_mv = {1e3 * following['eye_height']:.2f}")
+        print(f"next_eye_width_ui = {following['eye_width_ui']:.3f}")
 
-    if params is not None:
-        model_time, model_wave = model.far_end_wave(params, bits, pre, post, trim)
+    if len(checks) == len(duty.CLOCKS):
+        print(f"ui_mismatch_ps = {abs(measure.worst([check.mismatch_ps for check in checks.values()])):.3f}")
+    for sign, check in checks.items():
+        print(f"ui_mismatch_{sign}_ps = {check.mismatch_ps:.3f}")
+        if sign in params:
+            model_ps = 1e12 * duty.model_mismatch(params[sign], codes[sign][2])
+            print(f"model_ui_mismatch_{sign}_ps = {model_ps:.3f}")
+        print(f"pulse_width_{sign}_ps = {check.pulse_width_ps:.3f}")
+        print(f"ck8_ui_mismatch_{sign}_ps = {check.clock_ps:.3f}")
+        print(f"trim_{sign} = {codes[sign][2]}")
+        if sign != "high":
+            print(f"pre_code_{sign} = {codes[sign][0]}")
+            print(f"post_code_{sign} = {codes[sign][1]}")
+            print(f"pad_bits_simulated_{sign} = {check.bits_simulated:.0f}")
+            print(f"pad_cpu_s_{sign} = {check.cpu_s:.1f}")
+
+    if "high" in params:
+        model_time, model_wave = model.far_end_wave(params["high"], bits, pre, post, trim)
         estimate = measure.eye(model_time, model_wave, bits, UI, compare)
         print(f"model_eye_height_mv = {1e3 * estimate['eye_height']:.2f}")
         print(f"model_eye_width_ui = {estimate['eye_width_ui']:.3f}")
@@ -398,6 +471,8 @@ def main(argv=None):
     if args.plot:
         source = f"stand-ins for {', '.join(sorted(args.standins))}" if args.standins else "schematic"
         plot_eye(time, columns["far"], result, args.plot, f"far-end eye, {args.corner}, {source}, {len(compare)} bits")
+    if args.plot_scan:
+        plot_scan(params, codes, checks, args.plot_scan, f"UI mismatch at the pad, {args.corner} (python -m lieedgetx.lane)")
     return 0
 
 
@@ -421,6 +496,33 @@ def plot_training(trace, path, title):
     axes.set_ylabel("code")
     axes.set_title(title, fontsize=9)
     axes.legend(fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_scan(params, codes, checks, path, title):
+    """The model's UI mismatch against trim for each clock, with the transistors' figure at the trim found."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from .duty import CLOCKS, LIMIT_PS
+
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=72)
+    trims = np.arange(len(params["high"].trim_mismatch_ps))
+    for sign, colour in zip(CLOCKS, ("tab:blue", "tab:orange")):
+        curve = np.asarray(params[sign].trim_mismatch_ps) + params[sign].pad_mismatch_ps
+        axes.plot(trims, curve, color=colour, linewidth=1, label=f"model, clock high {CLOCKS[sign]:g} ps")
+        axes.plot([codes[sign][2]], [checks[sign].mismatch_ps], "o", color=colour, markersize=5,
+                  label=f"schematic at trim {codes[sign][2]}")
+    for limit, label in ((LIMIT_PS, f"limit, \u00b1{LIMIT_PS:g} ps"), (-LIMIT_PS, None)):
+        axes.axhline(limit, color="tab:red", linewidth=0.8, linestyle="--", label=label)
+    axes.set_xlabel("DCC trim")
+    axes.set_ylabel("even UI minus odd UI (ps)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)

@@ -148,38 +148,9 @@ def ui_mismatch(time, wave, bits, ui, first, count=254, level=0.0, period=127):
             "start": start, "crossings": len(offsets[0]) + len(offsets[1]), "bits_read": count + 1}
 
 
-def ui_mismatch_two_runs(runs, ui, level=0.0, period=127):
-    """ui_mismatch over two periods of one stream read in two runs, one period each.
-
-    runs holds two (time, wave, bits, first, position): a run's waveform, the bits that it sent, the
-    first bit whose boundary it reads, and that bit's place in the whole stream. The second run must
-    read the period that follows the first's (position one period later), so that every boundary of
-    the pattern occurs once at each parity, as over two periods of one run. Parity is the place in the
-    stream, so each run must start on an even place. Each run's grid is its own, which cancels in its
-    even minus odd difference, and the figure is the mean of the two runs' figures; as each boundary
-    weighs the same in both, the pattern's edges after repeated bits cancel as in one run.
-    """
-    if len(runs) != 2:
-        raise ValueError(f"{len(runs)} runs, not two")
-    (_, _, _, first_a, place_a), (_, _, _, first_b, place_b) = runs
-    if place_b - place_a != period:
-        raise ValueError(f"the second run reads from place {place_b}, not one period after {place_a}")
-    if (place_a - first_a) % 2 or (place_b - first_b) % 2:
-        raise ValueError("a run starts on an odd place of the stream, which swaps its parity")
-    figures = []
-    for time, wave, bits, first, _ in runs:
-        offsets, edges, start = _boundary_offsets(time, wave, bits, ui, first, period, level)
-        figures.append((2 * (np.mean(offsets[1]) - np.mean(offsets[0])), np.mean(edges[0]) - np.mean(edges[1]),
-                        start, len(offsets[0]) + len(offsets[1])))
-    return {"mismatch": float(np.mean([figure[0] for figure in figures])),
-            "pulse_width": float(np.mean([figure[1] for figure in figures])),
-            "starts": [figure[2] for figure in figures], "crossings": sum(figure[3] for figure in figures),
-            "bits_read": 2 * (period + 1)}
-
-
-def _boundary_offsets(time, wave, bits, ui, first, count, level):
-    """Crossing offsets of the boundaries that begin bits first to first + count - 1, by parity and by
-    the bit that the edge begins, against one UI grid fitted to the crossings (see ui_mismatch)."""
+def _boundaries(time, wave, bits, ui, first, count, level):
+    """Bit index and crossing offset of each boundary between unequal bits among those that begin
+    bits first to first + count - 1, against one UI grid fitted to the crossings (see ui_mismatch)."""
     time, wave = _checked(time, wave)
     bits = np.asarray(bits, dtype=np.int8)
     if count <= 0:
@@ -219,8 +190,7 @@ def _boundary_offsets(time, wave, bits, ui, first, count, level):
     index = np.arange(first, first + count)
     slot = np.rint((moments - phase) / ui).astype(int) - start
     direction = np.concatenate([np.ones(rising.size, dtype=np.int8), np.zeros(falling.size, dtype=np.int8)])
-    offsets = {0: [], 1: []}
-    edges = {0: [], 1: []}
+    read = []
     for n in index:
         found = np.nonzero(slot == n)[0]
         if bits[n] == bits[n - 1]:
@@ -229,11 +199,59 @@ def _boundary_offsets(time, wave, bits, ui, first, count, level):
             continue
         if found.size != 1 or direction[found[0]] != bits[n]:
             raise ValueError(f"the boundary before bit {n} holds no single crossing of the right direction")
-        offsets[n % 2].append(moments[found[0]] - phase - (start + n) * ui)
-        edges[int(bits[n])].append(offsets[n % 2][-1])
-    if not all(offsets.values()) or not all(edges.values()):
+        read.append((n, moments[found[0]] - phase - (start + n) * ui))
+    numbers = np.array([n for n, _ in read], dtype=int)
+    offsets = np.array([offset for _, offset in read])
+    if numbers.size == 0 or len(set(numbers % 2)) < 2 or len(set(bits[numbers])) < 2:
         raise ValueError("the boundaries read hold no crossing of one parity or one direction")
-    return offsets, edges, float(phase + start * ui)
+    return numbers, offsets, float(phase + start * ui)
+
+
+def _boundary_offsets(time, wave, bits, ui, first, count, level):
+    """Crossing offsets of the boundaries read (see _boundaries), by parity and by the bit that the
+    edge begins."""
+    numbers, values, start = _boundaries(time, wave, bits, ui, first, count, level)
+    bits = np.asarray(bits, dtype=np.int8)
+    offsets = {parity: list(values[numbers % 2 == parity]) for parity in (0, 1)}
+    edges = {bit: list(values[bits[numbers] == bit]) for bit in (0, 1)}
+    return offsets, edges, start
+
+
+# the bits around a boundary before bit n whose equality moves its crossing: the pre tap's next bit,
+# then the post tap's and the settling driver's earlier bits
+HISTORY = ((1, 0), (-2, -1), (-3, -2), (-4, -3))
+
+
+def ui_mismatch_fit(time, wave, bits, ui, first, count=127, level=0.0):
+    """Even UI minus odd UI (s) from one period of boundaries, fitted jointly with the pulse width and
+    the intersymbol terms.
+
+    Over one period of an odd-length pattern every boundary occurs at one parity only, so the plain
+    means of ui_mismatch would take the pattern's intersymbol interference for mismatch. Each
+    crossing offset is fitted by least squares as c + s m/4 + d p/2 + sum of a_k e_k, with s = -1 for
+    a boundary into an even bit and +1 into an odd one, d = -1 rising and +1 falling, and e_k = 1
+    where the pair of bits HISTORY[k] around the boundary are equal. m is the mismatch (even UI minus
+    odd UI, as ui_mismatch) and p the pulse width (ones wider than zeros).
+    """
+    if count <= 0:
+        raise ValueError("no boundaries to read")
+    bits = np.asarray(bits, dtype=np.int8)
+    earliest = min(min(pair) for pair in HISTORY)
+    latest = max(max(pair) for pair in HISTORY)
+    if first + earliest < 0 or first + count - 1 + latest >= bits.size:
+        raise ValueError(f"bits {first + earliest} to {first + count - 1 + latest} are not all among the "
+                         f"{bits.size} bits sent, which the history of the boundaries read needs")
+    numbers, offsets, start = _boundaries(time, wave, bits, ui, first, count, level)
+    columns = [np.ones(numbers.size), np.where(numbers % 2, 1.0, -1.0) / 4, np.where(bits[numbers], -1.0, 1.0) / 2]
+    columns += [(bits[numbers + a] == bits[numbers + b]).astype(float) for a, b in HISTORY]
+    matrix = np.column_stack(columns)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise ValueError("the boundaries read do not separate mismatch, pulse width and history")
+    solution, *_ = np.linalg.lstsq(matrix, offsets, rcond=None)
+    residual = offsets - matrix @ solution
+    return {"mismatch": float(solution[1]), "pulse_width": float(solution[2]), "start": start,
+            "crossings": int(numbers.size), "bits_read": count + 1,
+            "residual_rms": float(np.sqrt(np.mean(residual ** 2)))}
 
 
 def worst(values):

@@ -1,5 +1,5 @@
 """Bench rl: differential return loss at the pad from 100 MHz to 8 GHz, driver biased and far end
-attached, at the codes that the logic trains on the model and at codes 0.
+attached, at the extreme codes of the taps.
 
 ngspice has no periodic small-signal analysis, so the .ac is taken about the operating point of
 each static data state of the three taps (eight states). The far end sets the operating point
@@ -14,11 +14,10 @@ import concurrent.futures
 import itertools
 import os
 import pathlib
-import sys
 
 import numpy as np
 
-from . import deemphasis, lane, model
+from . import deemphasis, lane
 from .lane import Parser, parse_codes
 from .spice import ROOT, SpiceError, check_corner, check_transistors, kit_files, run_spice
 
@@ -28,6 +27,8 @@ REFERENCE = 100.0
 STATES = list(itertools.product((0, 1), repeat=3))
 OPTIONS = deemphasis.OPTIONS
 JOBS = 2
+# codes 0, each tap at its largest code, and both taps as high as 3 pre + 2 post <= 140 allows with pre at 15
+EXTREME_CODES = ((0, 0), (15, 0), (0, 63), (15, 47))
 
 
 class MeasureError(ValueError):
@@ -144,12 +145,10 @@ def parse(argv):
     parser = Parser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--codes", help="fixed pre,post in place of the codes that the logic trains")
+    parser.add_argument("--codes", help="one pre,post in place of the extreme codes")
     args = parser.parse_args(argv)
     lane.check_locked_corner(args)
-    if args.codes is not None:
-        args.codes = parse_codes(args.codes)
-    args.trim = None
+    args.codes = EXTREME_CODES if args.codes is None else (parse_codes(args.codes),)
     return args
 
 
@@ -161,22 +160,10 @@ def main(argv=None):
     check_transistors(netlist, LEAVES_USED)
     before = deemphasis.cpu_seconds()
 
-    if args.codes is None:
-        check_transistors(netlist, lane.LEAVES)
-        _, trained = lane.train_on_model(header, netlist, folder, args)
-        print(f"training_failed = {int(trained['state'] != 'mission')}")
-        if trained["state"] != "mission":
-            print(f"rl: training on the model ended in state {trained['state']}", file=sys.stderr)
-        codes = trained["pre"], trained["post"]
-    else:
-        codes = args.codes
-    print(f"pre_code = {codes[0]}")
-    print(f"post_code = {codes[1]}")
-
     folder.mkdir(parents=True, exist_ok=True)
     library = (folder / "library.sp").resolve()
     library.write_text(deemphasis.library(header, netlist, tee=True))
-    results = {"trained": traces(folder, library, *codes), "codes0": traces(folder, library, 0, 0)}
+    results = {f"pre{pre}_post{post}": traces(folder, library, pre, post) for pre, post in args.codes}
 
     worst = {}
     for name, runs in results.items():

@@ -25,7 +25,7 @@ MARGINS = [
     ("rl", "return_loss_db", "return loss, lowest", "dB", "low"),
     ("ffe", "deemph_range_db", "de-emphasis at post 63", "dB", "low"),
     ("ffe", "deemph_step_db", "largest de-emphasis step", "dB", "high"),
-    ("dcc", "ui_mismatch_ps", "UI mismatch after correction, worse sign", "ps", "high"),
+    ("lane", "ui_mismatch_ps", "UI mismatch after correction, worse sign", "ps", "high"),
     ("model", "eye_height_mv", "model eye height at 1e-12 (estimate)", "mVppd", "low"),
     ("model", "eye_width_ui", "model eye width at 1e-12 (estimate)", "UI", "low"),
     ("ffe_mc", "deemph_step_db", "largest de-emphasis step, worst of five seeds", "dB", "high"),

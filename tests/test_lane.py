@@ -159,6 +159,12 @@ def test_the_header_must_load_the_corner():
     (["--trim", "30"], "goes with --codes"),
     (["--standins", "dcc"], "stand-ins have no model"),
     (["--standins", "nothing", "--codes", "7,45"], "no such block"),
+    (["--step", "abc"], "--step takes a time"),
+    (["--step", "9p"], "outside 0.5 to 5 ps"),
+    (["--step", "0.1p"], "outside 0.5 to 5 ps"),
+    (["--step", "1e-9"], "outside 0.5 to 5 ps"),
+    (["--periods", "3"], "invalid choice"),
+    (["--codes", "7,45", "--plot-scan", "scan.png"], "--plot-scan"),
 ])
 def test_options_out_of_range_fail_before_any_run(argv, words, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
@@ -202,7 +208,38 @@ def test_the_logic_words_must_be_prbs7():
     with pytest.raises(spice.SpiceError):
         lane.check_prbs7(np.zeros(300, dtype=np.int8))
     with pytest.raises(spice.SpiceError):
-        lane.check_prbs7(bits[:200])
+        lane.check_prbs7(bits[:126])
+    lane.check_prbs7(bits[:127])
+
+
+def test_a_good_step_is_read_in_seconds():
+    assert lane.parse_step("4p") == pytest.approx(4e-12)
+    assert lane.parse_step("2.5e-12") == pytest.approx(2.5e-12)
+    assert lane.parse(["--step", "2p", "--codes", "7,45"]).step == "2p"
+
+
+def test_the_lane_sends_the_first_settled_period_and_the_bit_after_it():
+    assert lane.lane_words() == 26 and lane.lane_words(2) == 42
+    assert lane.lane_words() * 8 > lane.FIRST_COMPARED + lane.PERIOD
+    assert lane.lane_words() * 8 - 1 < lane.FIRST_COMPARED + lane.PERIOD + 8
+
+
+def test_scan_plot_is_a_small_png(tmp_path):
+    import dataclasses
+    import pathlib
+
+    from lieedgetx import duty
+    from lieedgetx.model import Parameters
+
+    params = Parameters.load(pathlib.Path(__file__).resolve().parent / "cases" / "model_tt.json")
+    params = {"high": params, "low": dataclasses.replace(params, clock_high_ps=60.0)}
+    codes = {"high": (8, 43, 20, 33), "low": (8, 43, 44, 33)}
+    checks = {sign: duty.Check(value, 0.0, 3.0, 275.0, 64, 128, 1.0) for sign, value in (("high", 0.4), ("low", -1.1))}
+    path = tmp_path / "scan.png"
+    lane.plot_scan(params, codes, checks, path, "UI mismatch at the pad, tt")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    from matplotlib import image
+    assert image.imread(path).shape[:2] == (230, 360)
 
 
 def test_agreement_is_relative_to_the_transistors():

@@ -227,61 +227,50 @@ def test_worst_of_nothing_or_nan_fails():
         measure.worst([1.0, float("nan")])
 
 
-def two_runs(mismatch=0.0, rise=0.0, fall=0.0, second=120, place=143):
-    """The stream BITS read in two runs: words 0 to 17 from bit 16, then from bit second on."""
-    first_bits = BITS[:144]
-    second_bits = BITS[second:second + 152]
-    runs = []
-    for bits, first, at in ((first_bits, 16, 16), (second_bits, place - second, place)):
-        time, wave = pad(bits, mismatch, rise, fall)
-        # pad() starts every wave low
-        runs.append((time, wave + (0.2 if bits[0] else 0.0), bits, first, at))
-    return runs
+# one period: the stream's first 150 bits, so that the period read matches the pad at one latency
+ONE = BITS[:150]
 
 
 @pytest.mark.parametrize("mismatch", [2e-12, -3e-12])
-def test_ui_mismatch_of_two_runs_of_a_known_skew(mismatch):
-    result = measure.ui_mismatch_two_runs(two_runs(mismatch), UI)
-    assert result["mismatch"] == pytest.approx(mismatch, abs=0.1e-12)
-    assert result["crossings"] == 128 and result["bits_read"] == 256 and len(result["starts"]) == 2
+@pytest.mark.parametrize("rise, fall", [(1e-12, 0.0), (0.0, 1e-12)])
+def test_fit_over_one_period_reads_a_known_skew_and_pulse_width(mismatch, rise, fall):
+    time, wave = pad(ONE, mismatch, rise, fall)
+    result = measure.ui_mismatch_fit(time, wave, ONE, UI, 17)
+    assert result["mismatch"] == pytest.approx(mismatch, abs=0.01e-12)
+    assert result["pulse_width"] == pytest.approx(fall - rise, abs=0.01e-12)
+    assert result["crossings"] == 64 and result["bits_read"] == 128
 
 
-def test_two_runs_agree_with_one_run_over_two_periods():
-    for mismatch, rise, fall in ((2e-12, 0.0, 0.0), (1e-12, -3e-12, 1e-12)):
-        time, wave = pad(BITS, mismatch, rise, fall)
-        whole = measure.ui_mismatch(time, wave, BITS, UI, 16)
-        split = measure.ui_mismatch_two_runs(two_runs(mismatch, rise, fall), UI)
-        assert split["mismatch"] == pytest.approx(whole["mismatch"], abs=0.05e-12)
-        assert split["pulse_width"] == pytest.approx(whole["pulse_width"], abs=0.05e-12)
+def test_fit_over_one_period_follows_the_parity_of_the_bits_sent():
+    time, wave = pad(ONE, 2e-12)
+    shifted = np.concatenate([[0], ONE]).astype(np.int8)
+    assert measure.ui_mismatch_fit(time, wave, shifted, UI, 18)["mismatch"] == pytest.approx(-2e-12, abs=0.01e-12)
 
 
-def test_two_runs_refuse_a_run_that_starts_on_an_odd_place():
-    runs = []
-    for _, _, bits, first, at in two_runs():
-        # one bit more in front: the run's own bit n is the stream's bit n - 1, so its parity is swapped
-        shifted = np.concatenate([[0], bits]).astype(np.int8)
-        time, wave = pad(shifted, 2e-12)
-        runs.append((time, wave, shifted, first + 1, at))
-    with pytest.raises(ValueError, match="odd place"):
-        measure.ui_mismatch_two_runs(runs, UI)
+@pytest.mark.parametrize("mismatch", [0.0, 2e-12, -3e-12])
+def test_fit_over_one_period_agrees_with_two_periods_where_plain_means_do_not(mismatch):
+    # a slow pad: 25 ps of low-pass leaves intersymbol interference that one period's means take for mismatch
+    time, wave = pad(ONE, mismatch, 1e-12, 0.0, tau=25e-12)
+    fitted = measure.ui_mismatch_fit(time, wave, ONE, UI, 17)["mismatch"]
+    offsets, _, _ = measure._boundary_offsets(time, wave, ONE, UI, 17, 127, 0.0)
+    plain = 2 * (np.mean(offsets[1]) - np.mean(offsets[0]))
+    time, wave = pad(BITS, mismatch, 1e-12, 0.0, tau=25e-12)
+    both = measure.ui_mismatch(time, wave, BITS, UI, 17)["mismatch"]
+    assert fitted == pytest.approx(both, abs=0.1e-12)
+    assert abs(plain - both) > 0.5e-12
 
 
-@pytest.mark.parametrize("place", [142, 144, 270])
-def test_two_runs_must_read_the_next_period(place):
-    with pytest.raises(ValueError, match="not one period after"):
-        measure.ui_mismatch_two_runs(two_runs(2e-12, place=place), UI)
-
-
-def test_two_runs_refuse_one_or_three_runs_or_a_garbled_run():
-    runs = two_runs(2e-12)
-    with pytest.raises(ValueError, match="not two"):
-        measure.ui_mismatch_two_runs(runs[:1], UI)
-    with pytest.raises(ValueError, match="not two"):
-        measure.ui_mismatch_two_runs(runs + runs[:1], UI)
-    time, wave, bits, first, at = runs[1]
-    sent = bits.copy()
-    sent[60] ^= 1
+def test_fit_refuses_other_bits_a_short_history_and_a_flat_wave():
+    time, wave = pad(ONE)
+    sent = ONE.copy()
+    sent[100] ^= 1
     with pytest.raises(ValueError, match="do not match"):
-        measure.ui_mismatch_two_runs([runs[0], (time, wave, sent, first, at)], UI)
+        measure.ui_mismatch_fit(time, wave, sent, UI, 17)
+    with pytest.raises(ValueError, match="history"):
+        measure.ui_mismatch_fit(time, wave, ONE[:144], UI, 17)
+    with pytest.raises(ValueError, match="history"):
+        measure.ui_mismatch_fit(time, wave, ONE, UI, 3)
     with pytest.raises(ValueError):
-        measure.ui_mismatch_two_runs([runs[0], (time, np.full(time.size, 0.1), bits, first, at)], UI)
+        measure.ui_mismatch_fit(time, np.full(time.size, 0.1), ONE, UI, 17)
+    with pytest.raises(ValueError, match="no boundaries"):
+        measure.ui_mismatch_fit(time, wave, ONE, UI, 17, count=0)

@@ -96,5 +96,7 @@ def test_options_out_of_range_are_refused(argv):
         return_loss.parse(argv)
 
 
-def test_fixed_codes_are_read():
-    assert return_loss.parse(["--codes", "8,43"]).codes == (8, 43)
+def test_fixed_codes_are_read_and_the_default_is_the_extreme_codes():
+    assert return_loss.parse(["--codes", "8,43"]).codes == ((8, 43),)
+    assert return_loss.parse([]).codes == ((0, 0), (15, 0), (0, 63), (15, 47))
+    assert all(3 * pre + 2 * post <= 140 for pre, post in return_loss.EXTREME_CODES)

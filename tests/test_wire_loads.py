@@ -22,8 +22,8 @@ def test_a_margin_that_falls_is_marked_worse(tmp_path):
 
 
 def test_a_rise_of_a_figure_bounded_above_is_worse_and_a_fall_is_not(tmp_path):
-    write(tmp_path, "dcc", "ss", wire_loads.SINGLE, "ui_mismatch_ps = 0.4\n")
-    write(tmp_path, "dcc", "ss", wire_loads.DOUBLE, "ui_mismatch_ps = 0.9\n")
+    write(tmp_path, "lane", "ss", wire_loads.SINGLE, "ui_mismatch_ps = 0.4\n")
+    write(tmp_path, "lane", "ss", wire_loads.DOUBLE, "ui_mismatch_ps = 0.9\n")
     write(tmp_path, "rl", "ss", wire_loads.SINGLE, "return_loss_db = 9.0\n")
     write(tmp_path, "rl", "ss", wire_loads.DOUBLE, "return_loss_db = 9.5\n")
     rows = wire_loads.table(tmp_path, ["ss"])

@@ -591,8 +591,14 @@ def duty_tables(header, netlist, folder, vdd, high_ps, deck_filter=None, workers
 
 
 def characterise(header: str, netlist: str, folder: pathlib.Path, vdd: float, corner: str,
-                 clock_high_ps: float = CLOCK_HIGH_PS, deck_filter=None, workers: int = 4) -> Parameters:
-    """Every deck of the model at the corner; deck_filter(name, deck), if given, rewrites each deck before it runs."""
+                 clock_high_ps: float = CLOCK_HIGH_PS, deck_filter=None, workers: int = 4,
+                 driver: Parameters | None = None) -> Parameters:
+    """Every deck of the model at the corner; deck_filter(name, deck), if given, rewrites each deck before it runs.
+
+    With driver, the parameters of an earlier characterisation in the same bench, only the duty
+    path's decks run (DCC, ck8 to pad, detector, comparator), and the driver, channel and noise
+    figures are taken from driver: a mismatch sample of the duty path with a nominal driver.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -601,17 +607,70 @@ def characterise(header: str, netlist: str, folder: pathlib.Path, vdd: float, co
     channel = (ROOT / "benches" / "channel.sp").read_text()
 
     decks = {
-        "steps": steps_deck(header, netlist, common),
-        "operating": operating_deck(header, netlist, common, vdd),
-        "output": output_deck(header, netlist, common),
         **duty_decks(header, netlist, vdd, clock_high_ps),
         "detector": detector_deck(header, netlist, common),
         "comparator": comparator_deck(header, netlist, common, vdd, COMPARATOR_CODES),
-        "noise": noise_deck(header, netlist, channel, common),
     }
+    if driver is None:
+        decks |= {
+            "steps": steps_deck(header, netlist, common),
+            "operating": operating_deck(header, netlist, common, vdd),
+            "output": output_deck(header, netlist, common),
+            "noise": noise_deck(header, netlist, channel, common),
+        }
     run_decks(folder, decks, deck_filter, workers)
+    if driver is None:
+        figures = driver_figures(folder, header, netlist, channel, common, deck_filter)
+    else:
+        figures = {name: getattr(driver, name) for name in DRIVER_FIELDS}
+        figures["notes"] = {"step_currents": driver.notes["step_currents"]}
 
-    # driver output admittance, then the transimpedance through pads and channel
+    # dcc table and the extra mismatch from ck8 to the pads
+    trim_table, pad_mismatch, pulse_width = read_duty(folder)
+
+    # detector
+    gain_dc = echoed(folder, "detector")["gain"][0][0]
+    time, columns = read_table(folder / "detector.dat", ["diff"])
+    after = time > 1.005e-9
+    rise = (columns["diff"][after] - columns["diff"][0]) / 0.01
+    gain, slow, fast, misfit = fit_two_poles(time[after] - 1.005e-9, rise)
+    if misfit > 0.02:
+        raise SpiceError(f"the detector's step is not two poles (misfit {100 * misfit:.1f}%)")
+    settle = math.ceil(10 * slow / STEP_PERIOD)
+
+    # comparator, referred to the detector's output
+    trips = dict((int(code), value * gain_dc) for code, value in echoed(folder, "comparator")["trip"])
+    if sorted(trips) != COMPARATOR_CODES:
+        raise SpiceError("the comparator search did not give every code")
+    for code, value in trips.items():
+        if abs(value) > 0.99 * TRIP_RANGE * gain_dc:
+            raise SpiceError(f"the comparator's trip point at code {code} lies outside the search range")
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    notes = figures.pop("notes")
+    return Parameters(
+        corner=corner, vdd=vdd, source="schematic",
+        generated_by=f"lieedgetx.model.characterise.characterise, from the schematic at {corner}",
+        sample_period=SAMPLE, **figures,
+        trim_mismatch_ps=trim_table, pad_mismatch_ps=pad_mismatch, clock_high_ps=float(clock_high_ps),
+        detector_gain=float(gain_dc), detector_tau_fast=float(fast), detector_tau_slow=float(slow),
+        detector_settle_cycles=int(settle),
+        comparator_codes=COMPARATOR_CODES, comparator_trip_volts=[trips[code] for code in COMPARATOR_CODES],
+        cpu_seconds=round(cpu, 1),
+        notes={**notes, "detector_step_gain": float(gain), "pad_pulse_width_ps": pulse_width},
+    )
+
+
+# the figures that the driver, pads, channel and noise decks give
+DRIVER_FIELDS = ("pad_steps", "far_end_step", "pad_resistance", "pre_bit_currents", "post_bit_currents",
+                 "main_zero_current", "main_pre_bit_currents", "main_post_bit_currents", "noise_rms_volts",
+                 "noise_band", "output_resistance", "output_capacitance", "common_mode")
+
+
+def driver_figures(folder, header, netlist, channel, common, deck_filter=None):
+    """The driver's steps, code currents, output admittance and noise from their decks' outputs, after
+    the transimpedance run through pads and channel that the output admittance sets."""
     output = echoed(folder, "output")
     conductance, capacitance = output["conductance"][0][0], output["capacitance"][0][0]
     run_decks(folder, {"transimpedance": transimpedance_deck(header, netlist, channel, 1 / conductance, capacitance)},
@@ -637,55 +696,22 @@ def characterise(header: str, netlist: str, folder: pathlib.Path, vdd: float, co
     pre_current = (table[1] - table[0]) / 2
     post_current = (table[2] - table[0]) / 2
     main_current = table[0] + pre_current + post_current
-    pre_bits = [float(value) for value in pre_current[1:5]]
-    post_bits = [float(value) for value in post_current[5:11]]
-    main_pre = [float(main_current[0] - value) for value in main_current[1:5]]
-    main_post = [float(main_current[0] - value) for value in main_current[5:11]]
-
-    # dcc table and the extra mismatch from ck8 to the pads
-    trim_table, pad_mismatch, pulse_width = read_duty(folder)
-
-    # detector
-    gain_dc = echoed(folder, "detector")["gain"][0][0]
-    time, columns = read_table(folder / "detector.dat", ["diff"])
-    after = time > 1.005e-9
-    rise = (columns["diff"][after] - columns["diff"][0]) / 0.01
-    gain, slow, fast, misfit = fit_two_poles(time[after] - 1.005e-9, rise)
-    if misfit > 0.02:
-        raise SpiceError(f"the detector's step is not two poles (misfit {100 * misfit:.1f}%)")
-    settle = math.ceil(10 * slow / STEP_PERIOD)
-
-    # comparator, referred to the detector's output
-    trips = dict((int(code), value * gain_dc) for code, value in echoed(folder, "comparator")["trip"])
-    if sorted(trips) != COMPARATOR_CODES:
-        raise SpiceError("the comparator search did not give every code")
-    for code, value in trips.items():
-        if abs(value) > 0.99 * TRIP_RANGE * gain_dc:
-            raise SpiceError(f"the comparator's trip point at code {code} lies outside the search range")
-
-    noise = echoed(folder, "noise")["noise"][0][0]
-
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return Parameters(
-        corner=corner, vdd=vdd, source="schematic",
-        generated_by=f"lieedgetx.model.characterise.characterise, from the schematic at {corner}",
-        sample_period=SAMPLE, pad_steps=pad_steps,
-        far_end_step=[round(float(value), 7) for value in far_end_step(freq, far)],
-        pad_resistance=pad_resistance,
-        pre_bit_currents=pre_bits, post_bit_currents=post_bits,
-        main_zero_current=float(main_current[0]),
-        main_pre_bit_currents=main_pre, main_post_bit_currents=main_post,
-        trim_mismatch_ps=trim_table, pad_mismatch_ps=pad_mismatch, clock_high_ps=float(clock_high_ps),
-        detector_gain=float(gain_dc), detector_tau_fast=float(fast), detector_tau_slow=float(slow),
-        detector_settle_cycles=int(settle),
-        comparator_codes=COMPARATOR_CODES, comparator_trip_volts=[trips[code] for code in COMPARATOR_CODES],
-        noise_rms_volts=float(noise), noise_band=list(NOISE_BAND),
-        output_resistance=float(1 / conductance), output_capacitance=float(capacitance),
-        common_mode=float(common), cpu_seconds=round(cpu, 1),
-        notes={"step_currents": {tap: list(values) for tap, values in step_currents.items()},
-               "detector_step_gain": float(gain), "pad_pulse_width_ps": pulse_width},
-    )
+    return {
+        "pad_steps": pad_steps,
+        "far_end_step": [round(float(value), 7) for value in far_end_step(freq, far)],
+        "pad_resistance": pad_resistance,
+        "pre_bit_currents": [float(value) for value in pre_current[1:5]],
+        "post_bit_currents": [float(value) for value in post_current[5:11]],
+        "main_zero_current": float(main_current[0]),
+        "main_pre_bit_currents": [float(main_current[0] - value) for value in main_current[1:5]],
+        "main_post_bit_currents": [float(main_current[0] - value) for value in main_current[5:11]],
+        "noise_rms_volts": float(echoed(folder, "noise")["noise"][0][0]),
+        "noise_band": list(NOISE_BAND),
+        "output_resistance": float(1 / conductance),
+        "output_capacitance": float(capacitance),
+        "common_mode": float(common),
+        "notes": {"step_currents": {tap: list(values) for tap, values in step_currents.items()}},
+    }
 
 
 def main(argv=None):
