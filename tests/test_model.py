@@ -7,6 +7,8 @@ from scipy.special import ndtri
 
 from lieedgetx import measure
 from lieedgetx.model import Link, ModelError, Parameters, far_end_wave, statistical_eye
+from lieedgetx.model.eye import isi_pdf
+from lieedgetx.model.link import POST_CURSORS
 from lieedgetx.model.response import responses
 from lieedgetx.prbs import prbs7
 
@@ -131,6 +133,32 @@ def test_statistical_eye_of_a_known_pulse_is_its_peak_distortion():
     assert estimate["ber_log10"] == -40.0
 
 
+def echoed(main=7.5, echo=0.0, lag=0):
+    """Far-end step of a main cursor and one echo (ohm), the echo lag UI after the main or before it if lag is negative."""
+    time = np.arange(LENGTH) * SAMPLE
+    def edge(delay):
+        return np.clip((time - (DELAY + max(-lag, 0)) * SAMPLE - delay) / 20e-12, 0, 1)
+    return main * edge(0.0) + echo * edge(lag * UI)
+
+
+def test_statistical_eye_without_echo_is_twice_the_main_cursor():
+    estimate = statistical_eye(synthetic(echoed()), 0, 0, 32, jitter_rms=0.0, noise_rms=0.0)
+    # 8 mA on 7.5 ohm puts each sample 60 mV from 0 V
+    assert estimate["eye_height"] == pytest.approx(0.120, abs=0.1e-3)
+    # with neither noise nor jitter only the crossing itself closes
+    assert estimate["eye_width_ui"] == 1.0
+
+
+@pytest.mark.parametrize("lag", [2, 3, 7, 20, 100, -1, -2, -3])
+@pytest.mark.parametrize("echo", [2.5, -1.0])
+def test_statistical_eye_loses_twice_an_echo(lag, echo):
+    estimate = statistical_eye(synthetic(echoed(echo=echo, lag=lag)), 0, 0, 32, jitter_rms=0.0, noise_rms=0.0)
+    # an echo of 8 mA x |echo| adds to or takes from every sample, so the ones' lowest level and the
+    # zeros' highest each move that far in: the eye of 120 mVppd loses twice it, whichever bit the echo
+    # comes from (positive lags are earlier bits, negative lags later ones)
+    assert estimate["eye_height"] == pytest.approx(0.120 - 2 * 8e-3 * abs(echo), abs=0.1e-3)
+
+
 def test_statistical_eye_of_a_long_tail_counts_only_its_likely_sums():
     # 0.25^k cursors: at 1e-12 every sign pattern of the cursors above 20 nV is likely enough
     params = synthetic(exponential(0.25))
@@ -163,6 +191,47 @@ def test_even_odd_mismatch_of_either_sign_narrows_the_eye_alike(trim):
 def test_statistical_eye_refuses_a_bad_target():
     with pytest.raises(ModelError):
         statistical_eye(synthetic(ramp()), 0, 0, 32, target=0.0)
+
+
+@pytest.mark.parametrize("lag", [7, 100, -2])
+def test_far_end_wave_places_an_echo_lag_bits_after_its_bit(lag):
+    params = synthetic(echoed(echo=2.5, lag=lag))
+    bits = np.zeros(160, dtype=np.int8)
+    bits[40] = 1
+    time, wave = far_end_wave(params, bits, 0, 0, 32)
+    peak = responses(params).peak
+    samples = np.interp((40 + np.array([0, lag, 50])) * UI + peak, time, wave)
+    # zeros rest at -80 mV, and the one lifts its main cursor by 2 x 60 mV and its echo by 2 x 20 mV
+    assert samples == pytest.approx([0.040, -0.040, -0.080], abs=1e-6)
+
+
+@pytest.mark.parametrize("lag", [7, 20, 100, -2])
+def test_link_weighs_the_bit_lag_ui_earlier_with_the_echo(lag):
+    link = Link(synthetic(echoed(echo=2.5, lag=lag)))
+    link.step(0, 0, 0, 32, 32, False, False, False, True)
+    # the judged byte's bit 3 sits POST_CURSORS + 3 into the history, oldest bit first
+    judged = POST_CURSORS + 3
+    expected = np.zeros(link.matrix.shape[1])
+    expected[judged] = 0.060
+    expected[judged - lag] = 0.020
+    assert link.matrix[3] == pytest.approx(expected, abs=1e-6)
+
+
+def test_isi_pdf_of_two_cursors_holds_their_four_sums():
+    grid, pdf = isi_pdf(np.array([1e-3, -0.4e-3]))
+    assert grid[pdf > 0] == pytest.approx([-1.4e-3, -0.6e-3, 0.6e-3, 1.4e-3], abs=1e-12)
+    assert pdf[pdf > 0] == pytest.approx([0.25] * 4, abs=1e-12)
+
+
+@pytest.mark.parametrize("outer", [np.full(40, 1e-6), np.concatenate([[4e-3, -1.3e-3, 0.31e-3], np.full(30, -2e-6)])])
+def test_isi_pdf_keeps_the_spread_of_cursors_under_a_bin(outer):
+    grid, pdf = isi_pdf(outer)
+    # on a bare 20 uV grid forty 1 uV cursors would show twenty times their variance and reach 800 uV
+    assert pdf.sum() == pytest.approx(1.0, abs=1e-12)
+    assert grid @ pdf == pytest.approx(0.0, abs=1e-12)
+    assert (grid ** 2) @ pdf == pytest.approx((outer ** 2).sum(), rel=0.01)
+    # sharing may carry the extreme sum one 20 uV bin further
+    assert np.abs(grid).max() <= np.abs(outer).sum() + 20e-6
 
 
 def run_training(params, steps=40000):
@@ -307,7 +376,7 @@ def test_parameters_missing_file(tmp_path):
         Parameters.load(tmp_path / "absent.json")
 
 
-@pytest.mark.parametrize("edit", ["garbled", "missing", "short", "nan", "unknown"])
+@pytest.mark.parametrize("edit", ["garbled", "missing", "short", "nan", "unknown", "tail"])
 def test_parameters_refuse_a_bad_file(tmp_path, edit):
     path = tmp_path / "model.json"
     synthetic(ramp()).save(path)
@@ -323,6 +392,9 @@ def test_parameters_refuse_a_bad_file(tmp_path, edit):
             data["post_bit_currents"][2] = float("nan")
         elif edit == "unknown":
             data["trim"] = 3
+        elif edit == "tail":
+            # a step under 128 UI can't carry the post-cursors that the eye folds
+            data["far_end_step"] = data["far_end_step"][:7999]
         path.write_text(json.dumps(data))
     with pytest.raises(ModelError) as raised:
         Parameters.load(path)

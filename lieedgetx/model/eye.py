@@ -10,9 +10,8 @@ RANDOM_JITTER = 0.3e-12
 TARGET = 1e-12
 FLOOR = -40.0
 CENTRAL = 2
-PRE_CURSORS = 6
-POST_CURSORS = 140
 BIN = 20e-6
+RESOLUTION = 16
 PHASES = 48
 EDGE_STEPS = 8
 LOG10 = math.log(10)
@@ -28,18 +27,23 @@ class Cursors:
     """Far-end contributions to the sample of a bit n of one parity, for the bits n + j around it.
 
     Bit n + j adds s pulses[j] (s = +-1), the pulse response built from rising steps at the nominal
-    edges. An edge into bit n + j adds rise[j] or fall[j] to that, for its own step shape and the
-    pulse-width distortion, and has the slope slope_rise[j] or slope_fall[j] on each tap.
+    edges. Earlier bits (j < 0) give the post-cursors and later bits (j > 0) the pre-cursors. An edge
+    into bit n + j adds rise[j] or fall[j] to that, for its own step shape and the pulse-width
+    distortion, and has the slope slope_rise[j] or slope_fall[j] on each tap.
     """
 
     def __init__(self, model, currents, even_odd, pulse_width, parity, phase):
-        self.lags = np.arange(-PRE_CURSORS, POST_CURSORS + 1)
+        sample = parity * model.ui + phase
+        # every earlier bit that the far-end step still reaches and every later bit whose edge can come
+        # before the sample, but never fewer than the central block and a neighbour on each side
+        earlier = int(math.ceil(model.length * model.sample / model.ui)) + 3
+        later = max(int(math.ceil(sample / model.ui)) + 2, CENTRAL + 2)
+        self.lags = np.arange(-earlier, later + 1)
         self.pulses = np.zeros(self.lags.size)
         self.rise = np.zeros(self.lags.size)
         self.fall = np.zeros(self.lags.size)
         self.slope_rise = np.zeros((self.lags.size, 3))
         self.slope_fall = np.zeros((self.lags.size, 3))
-        sample = parity * model.ui + phase
         for column, tap in enumerate(TAPS):
             scale = SIGNS[tap] * currents[tap]
             # bit n + j rides on this tap in slot n + j - offset, whose start is the edge into it
@@ -96,23 +100,42 @@ def block_levels(cursors, jitter):
     return patterns, values, variance, cursors.pulses[outer]
 
 
+def halved(pdf):
+    """A pdf centred on its middle bin, moved to bins twice as wide, odd bins shared between neighbours."""
+    if pdf.size // 2 % 2:
+        pdf = np.pad(pdf, 1)
+    coarse = pdf[0::2].copy()
+    coarse[:-1] += 0.5 * pdf[1::2]
+    coarse[1:] += 0.5 * pdf[1::2]
+    return coarse
+
+
 def isi_pdf(outer):
-    """pdf of the sum of +-c over the outer cursors, on a grid of BIN, with linear sharing between bins."""
-    outer = outer[np.abs(outer) > 1e-3 * BIN]
-    reach = int(math.ceil(np.abs(outer).sum() / BIN)) + 2
-    pdf = np.zeros(2 * reach + 1)
-    pdf[reach] = 1.0
-    for value in outer:
-        shift = abs(value) / BIN
-        whole = int(shift)
-        part = shift - whole
-        moved = np.zeros_like(pdf)
-        for sign in (1, -1):
-            near = np.roll(pdf, sign * whole)
-            far = np.roll(pdf, sign * (whole + 1))
-            moved += 0.5 * ((1 - part) * near + part * far)
+    """pdf of the sum of +-c over the outer cursors, on a grid of at most BIN, with linear sharing.
+
+    The cursors are added smallest first, each on a grid at least RESOLUTION times finer than itself,
+    and the grid is coarsened by halves up to BIN as they grow. Sharing a cursor between two bins
+    widens the sum, so on a grid of BIN the many sub-bin cursors of a long tail would reach several
+    bins past their true sum at 1e-12.
+    """
+    magnitudes = np.sort(np.abs(outer[np.abs(outer) > 1e-3 * BIN]))
+    step = BIN
+    if magnitudes.size:
+        step *= 2.0 ** min(0, math.floor(math.log2(magnitudes[0] / (RESOLUTION * BIN))))
+    pdf = np.ones(1)
+    for value in magnitudes:
+        while 2 * step <= BIN and value >= 2 * RESOLUTION * step:
+            pdf = halved(pdf)
+            step *= 2
+        whole = int(value / step)
+        part = value / step - whole
+        moved = np.zeros(pdf.size + 2 * whole + 2)
+        for shift, weight in ((whole, 1 - part), (whole + 1, part)):
+            for sign in (1, -1):
+                first = whole + 1 + sign * shift
+                moved[first: first + pdf.size] += 0.5 * weight * pdf
         pdf = moved
-    grid = (np.arange(pdf.size) - reach) * BIN
+    grid = (np.arange(pdf.size) - pdf.size // 2) * step
     keep = pdf > 1e-300
     return grid[keep], pdf[keep]
 
@@ -167,11 +190,12 @@ def statistical_eye(params, pre, post, trim, jitter_rms=RANDOM_JITTER, noise_rms
 
     The central block (the main bit and CENTRAL bits on each side) is summed from the taps' separate
     rising and falling step responses at their even or odd edge times, so duty-cycle distortion and
-    pulse-width jitter appear, and every other cursor (PRE_CURSORS before, POST_CURSORS after) is
-    folded in as a pulse-response pdf. The estimate assumes jitter_rms of Gaussian random jitter on
-    every transmitter edge, applied through the slope of its step, and Gaussian noise of noise_rms at
-    the far end (the driver's .noise figure unless given). The sampling clock runs at one UI and the
-    threshold is 0 V.
+    pulse-width jitter appear. Every other cursor is folded in as a pulse-response pdf: the
+    post-cursors of all earlier bits that the far-end step reaches (at least 128 UI) and the
+    pre-cursors of the later bits whose edges come before the sample. The estimate assumes jitter_rms
+    of Gaussian random jitter on every transmitter edge, applied through the slope of its step, and
+    Gaussian noise of noise_rms at the far end (the driver's .noise figure unless given). The sampling
+    clock runs at one UI and the threshold is 0 V.
 
     Returns eye_height (V, peak to peak differential) and eye_width_ui at target, ber_log10 at the
     eye centre (log10, never under FLOOR), and the bathtub (phase in UI from the eye centre, log10 BER).
