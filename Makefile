@@ -21,31 +21,35 @@ kit:
 # the logic trained on the model at one corner, then the transistor lane with its codes and trim
 lane: setup
 	$(PY) -m lieedgetx.lane --corner $(CORNER) --plot build/lane/$(CORNER)/eye.png \
-		--plot-training build/lane/$(CORNER)/training.png
+		--plot-training build/lane/$(CORNER)/training.png --plot-scan build/lane/$(CORNER)/ui_mismatch.png
 	@echo "far-end eye: build/lane/$(CORNER)/eye.png, training: build/lane/$(CORNER)/training.png"
+
+# the lane sending a second PRBS7 period, whose far-end eye it prints beside the first's
+.PHONY: lane-periods
+lane-periods: setup
+	$(PY) -m lieedgetx.lane --corner $(CORNER) --periods 2 --folder build/lane_periods/$(CORNER)
 
 # the model's figures at one corner, with its bathtub
 model: setup
 	$(PY) -m lieedgetx.lane --bench model --corner $(CORNER) --plot-bathtub build/model/$(CORNER)/bathtub.png
 	@echo "bathtub: build/model/$(CORNER)/bathtub.png"
 
-# the committed plots: the lane's eye and training at tt, its eye at ss, the model's bathtub at ss,
-# and UI mismatch against trim at tt
+# the committed plots: the lane's eye, training and UI mismatch against trim at tt, its eye at ss,
+# and the model's bathtub at ss
 plots: setup
 	$(MAKE) lane CORNER=tt
 	$(MAKE) lane CORNER=ss
 	$(MAKE) model CORNER=ss
-	$(PY) -m lieedgetx.duty --corner tt --folder build/dcc/tt --plot-scan build/dcc/tt/ui_mismatch.png
 	cp build/lane/tt/eye.png doc/eye_tt.png
 	cp build/lane/ss/eye.png doc/eye_ss.png
 	cp build/lane/tt/training.png doc/training_tt.png
+	cp build/lane/tt/ui_mismatch.png doc/ui_mismatch_tt.png
 	cp build/model/ss/bathtub.png doc/bathtub_ss.png
-	cp build/dcc/tt/ui_mismatch.png doc/ui_mismatch_tt.png
 
-# UI mismatch over five mismatch seeds at tt (bench dcc_mc), longer than CI allows
+# UI mismatch over five mismatch seeds at tt (bench dcc_mc, also in CI)
 .PHONY: dcc-mc
 dcc-mc: setup
-	$(PY) -m lieedgetx.duty --corner tt --seeds 1,2,3,4,5 --folder build/dcc_mc/tt
+	$(PY) -m lieedgetx.duty --corner tt --folder build/dcc_mc/tt
 
 # the lane from each start state of the dividers
 lane-states: setup

@@ -36,7 +36,9 @@ def kit_files(corner, standins):
     return kit.read_text(), "\n".join(cells)
 
 
-IDEAL = re.compile(r"^\s*[abefghisvw]", re.IGNORECASE)
+# the kit's FinFET models, by device line's model name: a leaf holds these, resistors, capacitors and
+# instances of its own subcircuits, and nothing else
+KIT_MODELS = {f"{kind}_{flavour}" for kind in ("nmos", "pmos") for flavour in ("lvt", "rvt", "slvt", "sram")}
 
 
 def statements(body):
@@ -52,9 +54,23 @@ def statements(body):
     return joined
 
 
+def foreign(line):
+    """The reason a subcircuit line is not one of the kit's FinFETs, a resistor, a capacitor, an
+    instance or a .param line, or None."""
+    kind = line[:1].lower()
+    if kind in "rcx" or line.lower().startswith(".param"):
+        return None
+    if kind == "n":
+        tokens = line.split()
+        if len(tokens) >= 6 and tokens[5].lower() in KIT_MODELS:
+            return None
+        return f"a device that is not one of the kit's FinFETs: {line}"
+    return f"an element that is not a FinFET, resistor, capacitor or instance: {line}"
+
+
 def check_transistors(netlist, leaves):
-    """Every listed leaf is present and holds, through its own subcircuits too, only transistors,
-    resistors, capacitors and instances."""
+    """Every listed leaf is present and holds, through its own subcircuits too, only the kit's FinFETs,
+    resistors, capacitors and instances, and at least one FinFET."""
     bodies = {name.lower(): statements(body) for name, body in re.findall(
         r"^\.subckt\s+(\S+).*?\n(.*?)^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)}
     for leaf in leaves:
@@ -68,9 +84,10 @@ def check_transistors(netlist, leaves):
             seen.add(name)
             if name not in bodies:
                 raise SpiceError(f"{leaf} instances {name}, which the netlist does not hold")
-            ideal = [line for line in bodies[name] if IDEAL.match(line)]
-            if ideal:
-                raise SpiceError(f"{leaf} holds an ideal element in {name}: {ideal[0]}")
+            for line in bodies[name]:
+                reason = foreign(line)
+                if reason:
+                    raise SpiceError(f"{leaf} holds {reason} (in {name})")
             transistors += sum(line[:1] in "Nn" for line in bodies[name])
             pending += [[token for token in line.split()[1:] if "=" not in token][-1].lower()
                         for line in bodies[name] if line[:1] in "Xx"]

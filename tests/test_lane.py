@@ -103,6 +103,13 @@ def test_every_leaf_of_spice_is_transistors():
     "a1 [in] [out] bridge\nNm1 out in 0 0 nmos_lvt nfin=1",
     "s1 out 0 in 0 switch\nNm1 out in 0 0 nmos_lvt nfin=1",
     "r1 out in 1k",
+    "l1 out in 1n\nNm1 out in 0 0 nmos_lvt nfin=1",
+    "d1 out in diode\nNm1 out in 0 0 nmos_lvt nfin=1",
+    "t1 out 0 in 0 z0=50 td=10p\nNm1 out in 0 0 nmos_lvt nfin=1",
+    "m1 out in 0 0 nmos_level1 w=1u l=0.1u\nNm1 out in 0 0 nmos_lvt nfin=1",
+    "Nm2 out in 0 0 nmos_level1 w=1u l=0.1u\nNm1 out in 0 0 nmos_lvt nfin=1",
+    "Nm2 out in 0 0\nNm1 out in 0 0 nmos_lvt nfin=1",
+    ".model sw sw\nNm1 out in 0 0 nmos_lvt nfin=1",
 ])
 def test_an_ideal_or_empty_leaf_fails(body):
     netlist = f".subckt leaf in out\n{body}\n.ends leaf\n"
@@ -122,7 +129,18 @@ def test_an_ideal_or_empty_unit_inside_a_leaf_fails(unit):
         spice.check_transistors(netlist, ["leaf"])
 
 
+@pytest.mark.parametrize("line, kind", [("l1 out in 1n", "FinFET"), ("d1 out in diode", "FinFET"),
+                                        ("t1 out 0 in 0 z0=50 td=10p", "FinFET"), ("m1 out in 0 0 nmos w=1u", "FinFET")])
+def test_each_foreign_element_is_named(line, kind):
+    netlist = f".subckt leaf in out\nNm1 out in 0 0 nmos_lvt nfin=1\n{line}\n.ends leaf\n"
+    with pytest.raises(spice.SpiceError, match=kind) as error:
+        spice.check_transistors(netlist, ["leaf"])
+    assert line in str(error.value)
+
+
 def test_a_leaf_of_transistor_units_passes():
+    spice.check_transistors(".subckt leaf a b params: units=1\n.param half={units/2}\nNp a b 0 0 pmos_slvt nfin=1 m={units}\n"
+                            "Rl a b {1k*rfac}\nCl a 0 {1f*cfac}\n.ends leaf\n", ["leaf"])
     netlist = (".subckt unit in out vss\nNm1 out in vss vss nmos_lvt nfin=1\n.ends unit\n"
                ".subckt leaf in out vss\nXa in mid vss unit\nXb mid\n+ out vss unit m=1\n.ends leaf\n")
     spice.check_transistors(netlist, ["leaf"])

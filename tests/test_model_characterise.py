@@ -104,6 +104,24 @@ def test_case_file_loads_and_says_how_it_was_made():
     assert params.trim_mismatch_ps[63] - params.trim_mismatch_ps[0] > 20
 
 
+def test_case_file_was_made_from_the_netlists_under_spice():
+    # regenerate with the command in its generated_by when this fails after a design change
+    notes = Parameters.load(CASE).notes
+    assert notes["netlists"] == list(characterise.LEAVES_USED)
+    assert notes["netlist_digest"] == characterise.netlist_digest(notes["netlists"])
+
+
+def test_the_netlist_digest_follows_every_leaf(tmp_path, monkeypatch):
+    for leaf in characterise.LEAVES_USED:
+        (tmp_path / "spice").mkdir(exist_ok=True)
+        (tmp_path / "spice" / f"{leaf}.sp").write_text(f"* {leaf}\n")
+    monkeypatch.setattr(characterise, "ROOT", tmp_path)
+    before = characterise.netlist_digest()
+    (tmp_path / "spice" / "strongarm.sp").write_text("* strongarm, one fin more\n")
+    assert characterise.netlist_digest() != before
+    assert len(before) == 64
+
+
 def test_detector_poles_from_ngspice(tmp_path):
     header, netlist = kit_files("tt", set())
     run_spice(tmp_path, "detector", characterise.detector_deck(header, netlist, 0.492))

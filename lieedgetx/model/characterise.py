@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import hashlib
 import math
 import os
 import pathlib
@@ -714,6 +715,15 @@ def driver_figures(folder, header, netlist, channel, common, deck_filter=None):
     }
 
 
+def netlist_digest(leaves=LEAVES_USED):
+    """sha256 of the leaves' netlists under spice/, in the order given, each behind its name."""
+    digest = hashlib.sha256()
+    for leaf in leaves:
+        digest.update(f"{leaf}\n".encode())
+        digest.update((ROOT / "spice" / f"{leaf}.sp").read_bytes())
+    return digest.hexdigest()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=("tt", "ss", "ff"))
@@ -729,6 +739,8 @@ def main(argv=None):
     params = characterise(header, netlist, folder.resolve(), vdd, args.corner)
     params.generated_by = (f"python -m lieedgetx.model.characterise {' '.join(shlex.quote(arg) for arg in argv or sys.argv[1:])}"
                            f", from the schematic at {args.corner}")
+    # the netlists it was made from, so that a case file left behind by a design change is found
+    params.notes |= {"netlists": list(LEAVES_USED), "netlist_digest": netlist_digest()}
     params.save(args.out)
     figures = {
         "main_current_ma": 1e3 * params.main_zero_current,
