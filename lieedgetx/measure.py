@@ -134,8 +134,8 @@ def ui_mismatch(time, wave, bits, ui, first, count=254, level=0.0, period=127):
     """Even UI minus odd UI (s) from the crossings of level at the boundaries that begin bits first to
     first + count - 1, rising and falling edges together. Bit n is even when n is.
 
-    The crossings set the UI grid and the data sets the latency and parity: every bit from first - 1
-    to first + count - 1 must read as sent at its centre, a boundary between unequal bits must hold
+    The crossings set the UI grid and the data sets the latency and parity: every bit sent from
+    first - 1 on must read as sent at its centre, a boundary between unequal bits must hold
     exactly one crossing of the right direction and one between equal bits none. count is a whole
     number of double periods of the pattern, so that every boundary occurs at both parities. The
     pulse width is the mean falling offset minus the mean rising offset (ones wider than zeros).
@@ -173,7 +173,9 @@ def _boundaries(time, wave, bits, ui, first, count, level):
     for _ in range(2):
         slots = np.arange(np.ceil((time[0] - phase) / ui), np.floor((time[-1] - phase) / ui)).astype(int)
         decided = (np.interp(phase + (slots + 0.5) * ui, time, wave) > level).astype(np.int8)
-        sent = bits[first - 1: first + count]
+        # every bit sent from first - 1 on, so that a pattern sent for more than one period still
+        # matches the pad at one latency alone
+        sent = bits[first - 1:]
         if decided.size < sent.size:
             raise ValueError(f"the waveform holds {decided.size} bits, fewer than the {sent.size} read")
         windows = np.lib.stride_tricks.sliding_window_view(decided, sent.size)

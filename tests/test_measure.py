@@ -241,6 +241,16 @@ def test_fit_over_one_period_reads_a_known_skew_and_pulse_width(mismatch, rise, 
     assert result["crossings"] == 64 and result["bits_read"] == 128
 
 
+def test_fit_over_one_period_of_a_longer_stream_reads_it_at_its_one_latency():
+    # two periods and more sent: the period read matches the pad at one latency when every bit sent is matched
+    time, wave = pad(BITS, 2e-12)
+    result = measure.ui_mismatch_fit(time, wave, BITS, UI, 17)
+    assert result["mismatch"] == pytest.approx(2e-12, abs=0.01e-12) and result["crossings"] == 64
+    # read from the second period on, the bits sent also match the pad one period earlier
+    with pytest.raises(ValueError, match="more than one latency"):
+        measure.ui_mismatch_fit(time, wave, BITS, UI, 17 + 127)
+
+
 def test_fit_over_one_period_follows_the_parity_of_the_bits_sent():
     time, wave = pad(ONE, 2e-12)
     shifted = np.concatenate([[0], ONE]).astype(np.int8)
