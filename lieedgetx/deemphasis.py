@@ -164,7 +164,7 @@ def read_nodes(path):
             if "#" not in name and not name.startswith("n.") and "branch" not in name}
 
 
-BIT_NODE = re.compile(r"^(?:post(\d)|xdrv\.post(\d)_(?:main|tap)|xdrv\.xsteer_post(\d)\..*|xdrv\.xpost(\d)_\d+\..*)$")
+BIT_NODE = re.compile(r"^(?:post(\d)|xdrv\.post(\d)_(?:main|tap)|xdrv\.xsteer_post(\d)\..*|xdrv\.xpost(\d)\..*)$")
 
 
 def starting_point(code, low, high):

@@ -1,43 +1,46 @@
 * ffe_driver mainp mainn prep pren postp postn pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5 vbn txp txn vdd vss
 
-* post unit, 50 uA to the main or the tap pair
-.subckt ffe_post_unit mainp mainn tapp tapn main_gate tap_gate txp txn vss
+* post slice, units of 50 uA to the main or the tap pair, every device and resistor drawn m={units}
+.subckt ffe_post_unit mainp mainn tapp tapn main_gate tap_gate txp txn vss params: units=1
 * 12 fins of rvt: 4 uA per fin keeps the pair saturated over its tail at the 0.33 V low level of ss
-Nmain_p txn mainp main_source vss nmos_rvt nfin=12
+Nmain_p txn mainp main_source vss nmos_rvt nfin=12 m={units}
 * 12 fins: matches Nmain_p
-Nmain_n txp mainn main_source vss nmos_rvt nfin=12
+Nmain_n txp mainn main_source vss nmos_rvt nfin=12 m={units}
 * 12 fins: matches Nmain_p, crossed so that the tap subtracts
-Ntap_p txp tapp tap_source vss nmos_rvt nfin=12
+Ntap_p txp tapp tap_source vss nmos_rvt nfin=12 m={units}
 * 12 fins: matches Nmain_p
-Ntap_n txn tapn tap_source vss nmos_rvt nfin=12
+Ntap_n txn tapn tap_source vss nmos_rvt nfin=12 m={units}
 * 8 fins over 1 kohm: 50 mV of degeneration halves the threshold mismatch and raises the tail resistance
-Nmain_tail main_source main_gate main_degen vss nmos_lvt nfin=8
-Rmain_degen main_degen vss {1k*rfac}
+* m on a resistor divides its value in ngspice, so each degeneration is units of 1 kohm in parallel
+Nmain_tail main_source main_gate main_degen vss nmos_lvt nfin=8 m={units}
+Rmain_degen main_degen vss {1k*rfac} m={units}
 * 8 fins over 1 kohm: matches Nmain_tail
-Ntap_tail tap_source tap_gate tap_degen vss nmos_lvt nfin=8
-Rtap_degen tap_degen vss {1k*rfac}
+Ntap_tail tap_source tap_gate tap_degen vss nmos_lvt nfin=8 m={units}
+Rtap_degen tap_degen vss {1k*rfac} m={units}
+* one wire load a net, since the units' inner nets are one net here
 Cw_main_source main_source vss {cwire*cfac}
 Cw_tap_source tap_source vss {cwire*cfac}
 Cw_main_degen main_degen vss {cwire*cfac}
 Cw_tap_degen tap_degen vss {cwire*cfac}
 .ends ffe_post_unit
 
-* pre unit, 75 uA to the main or the tap pair
-.subckt ffe_pre_unit mainp mainn tapp tapn main_gate tap_gate txp txn vss
+* pre slice, units of 75 uA to the main or the tap pair, drawn as the post slice
+.subckt ffe_pre_unit mainp mainn tapp tapn main_gate tap_gate txp txn vss params: units=1
 * 18 fins: 1.5 post units at the same 4 uA per fin
-Nmain_p txn mainp main_source vss nmos_rvt nfin=18
+Nmain_p txn mainp main_source vss nmos_rvt nfin=18 m={units}
 * 18 fins: matches Nmain_p
-Nmain_n txp mainn main_source vss nmos_rvt nfin=18
+Nmain_n txp mainn main_source vss nmos_rvt nfin=18 m={units}
 * 18 fins: matches Nmain_p, crossed so that the tap subtracts
-Ntap_p txp tapp tap_source vss nmos_rvt nfin=18
+Ntap_p txp tapp tap_source vss nmos_rvt nfin=18 m={units}
 * 18 fins: matches Nmain_p
-Ntap_n txn tapn tap_source vss nmos_rvt nfin=18
+Ntap_n txn tapn tap_source vss nmos_rvt nfin=18 m={units}
 * 12 fins over 667 ohm: 1.5 post tails, same 50 mV of degeneration
-Nmain_tail main_source main_gate main_degen vss nmos_lvt nfin=12
-Rmain_degen main_degen vss {667*rfac}
+Nmain_tail main_source main_gate main_degen vss nmos_lvt nfin=12 m={units}
+Rmain_degen main_degen vss {667*rfac} m={units}
 * 12 fins over 667 ohm: matches Nmain_tail
-Ntap_tail tap_source tap_gate tap_degen vss nmos_lvt nfin=12
-Rtap_degen tap_degen vss {667*rfac}
+Ntap_tail tap_source tap_gate tap_degen vss nmos_lvt nfin=12 m={units}
+Rtap_degen tap_degen vss {667*rfac} m={units}
+* one wire load a net, since the units' inner nets are one net here
 Cw_main_source main_source vss {cwire*cfac}
 Cw_tap_source tap_source vss {cwire*cfac}
 Cw_main_degen main_degen vss {cwire*cfac}
@@ -90,103 +93,19 @@ Xsteer_pre1 pre1 vbn pre1_main pre1_tap vdd vss ffe_steer
 Xsteer_pre2 pre2 vbn pre2_main pre2_tap vdd vss ffe_steer
 Xsteer_pre3 pre3 vbn pre3_main pre3_tap vdd vss ffe_steer
 
-* post0, 1 unit of 50 uA
-Xpost0_0 mainp mainn postp postn post0_main post0_tap txp txn vss ffe_post_unit
+* post weights, one slice a bit
+Xpost0 mainp mainn postp postn post0_main post0_tap txp txn vss ffe_post_unit units=1
+Xpost1 mainp mainn postp postn post1_main post1_tap txp txn vss ffe_post_unit units=2
+Xpost2 mainp mainn postp postn post2_main post2_tap txp txn vss ffe_post_unit units=4
+Xpost3 mainp mainn postp postn post3_main post3_tap txp txn vss ffe_post_unit units=8
+Xpost4 mainp mainn postp postn post4_main post4_tap txp txn vss ffe_post_unit units=16
+Xpost5 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit units=32
 
-* post1, 2 units of 50 uA
-Xpost1_0 mainp mainn postp postn post1_main post1_tap txp txn vss ffe_post_unit
-Xpost1_1 mainp mainn postp postn post1_main post1_tap txp txn vss ffe_post_unit
-
-* post2, 4 units of 50 uA
-Xpost2_0 mainp mainn postp postn post2_main post2_tap txp txn vss ffe_post_unit
-Xpost2_1 mainp mainn postp postn post2_main post2_tap txp txn vss ffe_post_unit
-Xpost2_2 mainp mainn postp postn post2_main post2_tap txp txn vss ffe_post_unit
-Xpost2_3 mainp mainn postp postn post2_main post2_tap txp txn vss ffe_post_unit
-
-* post3, 8 units of 50 uA
-Xpost3_0 mainp mainn postp postn post3_main post3_tap txp txn vss ffe_post_unit
-Xpost3_1 mainp mainn postp postn post3_main post3_tap txp txn vss ffe_post_unit
-Xpost3_2 mainp mainn postp postn post3_main post3_tap txp txn vss ffe_post_unit
-Xpost3_3 mainp mainn postp postn post3_main post3_tap txp txn vss ffe_post_unit
-Xpost3_4 mainp mainn postp postn post3_main post3_tap txp txn vss ffe_post_unit
-Xpost3_5 mainp mainn postp postn post3_main post3_tap txp txn vss ffe_post_unit
-Xpost3_6 mainp mainn postp postn post3_main post3_tap txp txn vss ffe_post_unit
-Xpost3_7 mainp mainn postp postn post3_main post3_tap txp txn vss ffe_post_unit
-
-* post4, 16 units of 50 uA
-Xpost4_0 mainp mainn postp postn post4_main post4_tap txp txn vss ffe_post_unit
-Xpost4_1 mainp mainn postp postn post4_main post4_tap txp txn vss ffe_post_unit
-Xpost4_2 mainp mainn postp postn post4_main post4_tap txp txn vss ffe_post_unit
-Xpost4_3 mainp mainn postp postn post4_main post4_tap txp txn vss ffe_post_unit
-Xpost4_4 mainp mainn postp postn post4_main post4_tap txp txn vss ffe_post_unit
-Xpost4_5 mainp mainn postp postn post4_main post4_tap txp txn vss ffe_post_unit
-Xpost4_6 mainp mainn postp postn post4_main post4_tap txp txn vss ffe_post_unit
-Xpost4_7 mainp mainn postp postn post4_main post4_tap txp txn vss ffe_post_unit
-Xpost4_8 mainp mainn postp postn post4_main post4_tap txp txn vss ffe_post_unit
-Xpost4_9 mainp mainn postp postn post4_main post4_tap txp txn vss ffe_post_unit
-Xpost4_10 mainp mainn postp postn post4_main post4_tap txp txn vss ffe_post_unit
-Xpost4_11 mainp mainn postp postn post4_main post4_tap txp txn vss ffe_post_unit
-Xpost4_12 mainp mainn postp postn post4_main post4_tap txp txn vss ffe_post_unit
-Xpost4_13 mainp mainn postp postn post4_main post4_tap txp txn vss ffe_post_unit
-Xpost4_14 mainp mainn postp postn post4_main post4_tap txp txn vss ffe_post_unit
-Xpost4_15 mainp mainn postp postn post4_main post4_tap txp txn vss ffe_post_unit
-
-* post5, 32 units of 50 uA
-Xpost5_0 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_1 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_2 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_3 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_4 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_5 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_6 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_7 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_8 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_9 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_10 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_11 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_12 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_13 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_14 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_15 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_16 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_17 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_18 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_19 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_20 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_21 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_22 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_23 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_24 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_25 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_26 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_27 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_28 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_29 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_30 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-Xpost5_31 mainp mainn postp postn post5_main post5_tap txp txn vss ffe_post_unit
-
-* pre0, 1 unit of 75 uA
-Xpre0_0 mainp mainn prep pren pre0_main pre0_tap txp txn vss ffe_pre_unit
-
-* pre1, 2 units of 75 uA
-Xpre1_0 mainp mainn prep pren pre1_main pre1_tap txp txn vss ffe_pre_unit
-Xpre1_1 mainp mainn prep pren pre1_main pre1_tap txp txn vss ffe_pre_unit
-
-* pre2, 4 units of 75 uA
-Xpre2_0 mainp mainn prep pren pre2_main pre2_tap txp txn vss ffe_pre_unit
-Xpre2_1 mainp mainn prep pren pre2_main pre2_tap txp txn vss ffe_pre_unit
-Xpre2_2 mainp mainn prep pren pre2_main pre2_tap txp txn vss ffe_pre_unit
-Xpre2_3 mainp mainn prep pren pre2_main pre2_tap txp txn vss ffe_pre_unit
-
-* pre3, 8 units of 75 uA
-Xpre3_0 mainp mainn prep pren pre3_main pre3_tap txp txn vss ffe_pre_unit
-Xpre3_1 mainp mainn prep pren pre3_main pre3_tap txp txn vss ffe_pre_unit
-Xpre3_2 mainp mainn prep pren pre3_main pre3_tap txp txn vss ffe_pre_unit
-Xpre3_3 mainp mainn prep pren pre3_main pre3_tap txp txn vss ffe_pre_unit
-Xpre3_4 mainp mainn prep pren pre3_main pre3_tap txp txn vss ffe_pre_unit
-Xpre3_5 mainp mainn prep pren pre3_main pre3_tap txp txn vss ffe_pre_unit
-Xpre3_6 mainp mainn prep pren pre3_main pre3_tap txp txn vss ffe_pre_unit
-Xpre3_7 mainp mainn prep pren pre3_main pre3_tap txp txn vss ffe_pre_unit
+* pre weights, one slice a bit
+Xpre0 mainp mainn prep pren pre0_main pre0_tap txp txn vss ffe_pre_unit units=1
+Xpre1 mainp mainn prep pren pre1_main pre1_tap txp txn vss ffe_pre_unit units=2
+Xpre2 mainp mainn prep pren pre2_main pre2_tap txp txn vss ffe_pre_unit units=4
+Xpre3 mainp mainn prep pren pre3_main pre3_tap txp txn vss ffe_pre_unit units=8
 
 * wire loads
 Cw_post0_main post0_main vss {cwire*cfac}

@@ -105,14 +105,14 @@ def test_swapped_transition_and_steady_give_a_negative_range():
 
 
 def test_starting_point_takes_each_bit_from_its_own_solution():
-    low = {"txp": 0.6, "post5": 0.0, "xdrv.post5_tap": 0.0, "xdrv.xpost5_3.tap_source": 0.56,
-           "xdrv.xpost0_0.tap_source": 0.56, "xdrv.xsteer_post0.codeb": 0.7, "xch.a1p": 0.5}
-    high = {"txp": 0.3, "post5": 0.7, "xdrv.post5_tap": 0.41, "xdrv.xpost5_3.tap_source": 0.1,
-            "xdrv.xpost0_0.tap_source": 0.1, "xdrv.xsteer_post0.codeb": 0.0, "xch.a1p": 0.2}
+    low = {"txp": 0.6, "post5": 0.0, "xdrv.post5_tap": 0.0, "xdrv.xpost5.tap_source": 0.56,
+           "xdrv.xpost0.tap_source": 0.56, "xdrv.xsteer_post0.codeb": 0.7, "xch.a1p": 0.5}
+    high = {"txp": 0.3, "post5": 0.7, "xdrv.post5_tap": 0.41, "xdrv.xpost5.tap_source": 0.1,
+            "xdrv.xpost0.tap_source": 0.1, "xdrv.xsteer_post0.codeb": 0.0, "xch.a1p": 0.2}
     guess = deemphasis.starting_point(32, low, high)
     assert guess["post5"] == 0.7 and guess["xdrv.post5_tap"] == 0.41
-    assert guess["xdrv.xpost5_3.tap_source"] == 0.1
-    assert guess["xdrv.xpost0_0.tap_source"] == 0.56 and guess["xdrv.xsteer_post0.codeb"] == 0.7
+    assert guess["xdrv.xpost5.tap_source"] == 0.1
+    assert guess["xdrv.xpost0.tap_source"] == 0.56 and guess["xdrv.xsteer_post0.codeb"] == 0.7
     assert guess["txp"] == pytest.approx(0.6 - 0.3 * 32 / 63)
     assert "xch.a1p" not in guess
 

@@ -101,7 +101,7 @@ while case < 66
   let tail_vds = v(xdriver.main_source) - v(xdriver.main_degen)
   foreach tap post0 post1 post2 post3 post4 post5 pre0 pre1 pre2 pre3
     foreach side main tap
-      let vds = v(xdriver.x{$tap}_0.{$side}_source) - v(xdriver.x{$tap}_0.{$side}_degen) + (v(xdriver.{$tap}_$side) lt 0.1)
+      let vds = v(xdriver.x{$tap}.{$side}_source) - v(xdriver.x{$tap}.{$side}_degen) + (v(xdriver.{$tap}_$side) lt 0.1)
       let tail_vds = tail_vds*(tail_vds le vds) + vds*(tail_vds gt vds)
     end
   end
