@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from lieedgetx import mismatch
+from lieedgetx.spice import ROOT
 
 UNIT = """.subckt unit a b vss
 N1 a b vss vss nmos_lvt nfin=2
@@ -136,3 +137,29 @@ def test_an_m_that_is_no_whole_count_is_refused(m):
     body = f".subckt bad a b vss params: units=1\nN1 a b vss vss nmos_lvt nfin=1 m={m}\n.ends bad\n"
     with pytest.raises(mismatch.MismatchError):
         mismatch.apply("title\n" + body + "Xb p q 0 bad\n.end\n", seed=1)
+
+
+def test_each_driver_weight_is_one_slice_drawn_m_times(monkeypatch):
+    driver = (ROOT / "spice" / "ffe_driver.sp").read_text()
+    ports = driver.splitlines()[0].split()[2:]
+    spreads = {}
+
+    def record(seed, path, sigma=mismatch.SIGMA):
+        spreads[path] = sigma
+        return 0.0
+
+    monkeypatch.setattr(mismatch, "offset", record)
+    mismatch.apply("title\n" + driver + f"Xdrv {' '.join(ports)} ffe_driver\n.end\n", seed=1)
+    # 60 slice devices, 80 in the code steering and 3 in the fixed main part
+    assert len(spreads) == 143
+    devices = ("nmain_p", "nmain_n", "ntap_p", "ntap_n", "nmain_tail", "ntap_tail")
+    for tap, bits in (("post", 6), ("pre", 4)):
+        for bit in range(bits):
+            for device in devices:
+                assert spreads[f"xdrv.x{tap}{bit}.{device}"] == pytest.approx(mismatch.SIGMA / 2 ** (bit / 2))
+
+    # the kit's FinFETs ignore m on an instance, so it sits on every line of the slice
+    for name in ("ffe_post_unit", "ffe_pre_unit"):
+        body = re.search(rf"^\.subckt {name} .*?^\.ends", driver, flags=re.MULTILINE | re.DOTALL).group(0)
+        lines = [line for line in body.splitlines() if line[:1] in "NR"]
+        assert len(lines) == 8 and all(line.endswith(" m={units}") for line in lines)
