@@ -30,7 +30,13 @@ LANE_CLOCK_HIGH = 65.0
 # a pad run reads the boundaries of bits FIRST to FIRST + PERIOD - 1, after two settling words, and
 # sends the bits that their history needs (measure.HISTORY)
 FIRST = 2 * WORD
-LAST_SENT = FIRST + PERIOD - 1 + max(max(pair) for pair in measure.HISTORY)
+
+
+def last_sent(periods=1):
+    return FIRST + periods * PERIOD - 1 + max(max(pair) for pair in measure.HISTORY)
+
+
+LAST_SENT = last_sent()
 WORDS = LAST_SENT // WORD + 1
 # from a capture edge of ck2 to its word's first bit at the pad, 0.68 ns at tt
 LATENCY_ALLOWANCE = 1.0e-9
@@ -66,39 +72,46 @@ class Check:
     crossings: int
     bits_read: int
     cpu_s: float
+    # with a second period sent, the plain two-period reading (measure.ui_mismatch) beside the fit
+    two_periods_ps: float | None = None
 
 
 def pad_check(folder, header, netlist, vdd, high_ps, codes, bits, state=0, step=PAD_STEP,
-              options=lane.OPTIONS, deck_filter=None):
+              options=lane.OPTIONS, deck_filter=None, periods=1):
     """UI mismatch at the pad (ps) over one PRBS7 period of bits after two settling words, fitted with
-    the pulse width and the intersymbol terms (measure.ui_mismatch_fit)."""
+    the pulse width and the intersymbol terms (measure.ui_mismatch_fit). With periods 2 the run sends
+    a second period, and the plain two-period reading is given beside the fit."""
     pre, post, trim, ost = codes
     folder.mkdir(parents=True, exist_ok=True)
-    if len(bits) < WORDS * WORD:
-        raise SpiceError(f"{len(bits)} bits are fewer than the {WORDS * WORD} that the pad run sends")
-    sent = bits[:WORDS * WORD]
+    last = last_sent(periods)
+    words = last // WORD + 1
+    if len(bits) < words * WORD:
+        raise SpiceError(f"{len(bits)} bits are fewer than the {words * WORD} that the pad run sends")
+    sent = bits[:words * WORD]
     # the ck2 edges of the run's own clock path time the data sources, which change 250 ps from any capture
-    captures, clock_cpu = lane.find_captures(folder, header, netlist, trim, state, vdd, 2e-9 + WORDS * 500e-12)
-    stop = captures[LAST_SENT // WORD] + LATENCY_ALLOWANCE + (LAST_SENT % WORD + 1) * UI
-    deck = lane.transient_deck(f"pad ui mismatch, clock high {high_ps:g} ps, {WORDS} words", header, netlist,
+    captures, clock_cpu = lane.find_captures(folder, header, netlist, trim, state, vdd, 2e-9 + words * 500e-12)
+    stop = captures[last // WORD] + LATENCY_ALLOWANCE + (last % WORD + 1) * UI
+    deck = lane.transient_deck(f"pad ui mismatch, clock high {high_ps:g} ps, {words} words", header, netlist,
                                f"{bench(vdd, pre, post, trim, ost, state, high_ps)}\n{lane.data_sources(sent, captures)}",
                                options, step, stop, "pad.dat", ["v(txp)-v(txn)", "v(xtx.ck8)"])
     if deck_filter is not None:
         deck = deck_filter("pad", deck)
     cpu = run_spice(folder, "pad", deck)
     time, columns = read_table(folder / "pad.dat", ["pad", "ck8"], stop)
-    return read_check(time, columns["pad"], columns["ck8"], sent, FIRST, vdd, stop / UI, clock_cpu + cpu)
+    return read_check(time, columns["pad"], columns["ck8"], sent, FIRST, vdd, stop / UI, clock_cpu + cpu, periods)
 
 
-def read_check(time, pad, ck8, bits, first, vdd, simulated, cpu):
-    """UI mismatch over the period of boundaries from first, and ck8's own mismatch over the same time."""
+def read_check(time, pad, ck8, bits, first, vdd, simulated, cpu, periods=1):
+    """UI mismatch over the period of boundaries from first, and ck8's own mismatch over the same time;
+    with periods 2, also the plain reading over both periods."""
     try:
         result = measure.ui_mismatch_fit(time, pad, bits, UI, first, PERIOD)
+        both = measure.ui_mismatch(time, pad, bits, UI, first, 2 * PERIOD)["mismatch"] if periods == 2 else None
     except ValueError as error:
         raise SpiceError(f"the pad's UI mismatch could not be read: {error}") from None
     clock = clock_mismatch(time, ck8, vdd / 2, result["start"] + (first - 1) * UI)
     return Check(1e12 * result["mismatch"], 1e12 * result["pulse_width"], 1e12 * clock, simulated,
-                 result["crossings"], result["bits_read"], cpu)
+                 result["crossings"], result["bits_read"], cpu, None if both is None else 1e12 * both)
 
 
 def clock_mismatch(time, wave, level, start):

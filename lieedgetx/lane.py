@@ -377,6 +377,8 @@ def main(argv=None):
     else:
         params, trained = train_on_model(header, netlist, folder, args)
     runs = {sign: duty.mission_bits(run, words) for sign, run in trained.items()}
+    runs |= {sign: duty.mission_bits(run, duty.last_sent(args.periods) // WORD + 1)
+             for sign, run in trained.items() if sign != "high"}
     failed = [sign for sign, run in trained.items() if run.get("state", "mission") != "mission"]
     if "state" in trained["high"]:
         # a sequencer that ends in a failure state still holds codes, and the eye is judged at those
@@ -410,14 +412,14 @@ def main(argv=None):
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         lane_run = pool.submit(run_lane, folder, header, with_channel, args, codes["high"], runs["high"])
         pads = {sign: pool.submit(duty.pad_check, folder / f"pad_{sign}", header, netlist, args.vdd, duty.CLOCKS[sign],
-                                  codes[sign], runs[sign], args.state, args.step, args.options)
+                                  codes[sign], runs[sign], args.state, args.step, args.options, periods=args.periods)
                 for sign in codes if sign != "high"}
         time, columns, stop, lane_cpu = lane_run.result()
         checks = {sign: pad.result() for sign, pad in pads.items()}
     bits = runs["high"]
     simulated = stop / UI
     checks = {"high": duty.read_check(time, columns["pad"], columns["ck8"], bits, FIRST_COMPARED, args.vdd,
-                                      simulated, lane_cpu), **checks}
+                                      simulated, lane_cpu, args.periods), **checks}
 
     compare = np.arange(FIRST_COMPARED, FIRST_COMPARED + PERIOD)
     result = measure.eye(time, columns["far"], bits, UI, compare)
@@ -449,6 +451,8 @@ def main(argv=None):
         if sign in params:
             model_ps = 1e12 * duty.model_mismatch(params[sign], codes[sign][2])
             print(f"model_ui_mismatch_{sign}_ps = {model_ps:.3f}")
+        if check.two_periods_ps is not None:
+            print(f"ui_mismatch_two_periods_{sign}_ps = {check.two_periods_ps:.3f}")
         print(f"pulse_width_{sign}_ps = {check.pulse_width_ps:.3f}")
         print(f"ck8_ui_mismatch_{sign}_ps = {check.clock_ps:.3f}")
         print(f"trim_{sign} = {codes[sign][2]}")

@@ -181,3 +181,14 @@ def test_the_lanes_clock_is_one_of_the_bench_clocks():
     assert duty.LANE_CLOCK_HIGH in duty.CLOCKS.values()
     assert "10p 55p 125p" in lane.bench(0.7, (8, 43), 23, 0)
     assert "pad" in duty.SEEDED and "lane" not in duty.SEEDED
+
+
+def test_two_periods_give_the_plain_reading_beside_the_fit():
+    bits = prbs7(40 * 8)
+    held = np.concatenate([bits[:34 * 8], np.full(40, bits[34 * 8 - 1])]).astype(np.int8)
+    time, wave, clock = odd_late(held, -1.5e-12, 1e-9)
+    check = duty.read_check(time, wave, clock, bits[:34 * 8], duty.FIRST, 0.7, 300.0, 1.0, periods=2)
+    assert check.mismatch_ps == pytest.approx(-1.5, abs=0.01)
+    assert check.two_periods_ps == pytest.approx(-1.5, abs=0.05)
+    assert duty.read_check(time, wave, clock, bits[:34 * 8], duty.FIRST, 0.7, 300.0, 1.0).two_periods_ps is None
+    assert duty.last_sent(2) // 8 + 1 == 34
