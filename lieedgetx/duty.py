@@ -218,8 +218,7 @@ def main(argv=None):
     check_transistors(netlist, LEAVES)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    nominal = model.characterise(header, netlist, folder / "nominal", args.vdd, args.corner, LANE_CLOCK_HIGH,
-                                 workers=args.jobs)
+    nominal = characterisation.characterise_driver(header, netlist, folder / "driver", args.vdd, 2 * args.jobs)
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         runs = {seed: pool.submit(sample, folder / f"seed_{seed}", header, netlist, args, nominal, seed)
                 for seed in args.seeds}

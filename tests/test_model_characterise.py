@@ -254,3 +254,28 @@ def test_clock_of_the_table_is_kept_and_checked(tmp_path):
     (tmp_path / "bad.json").write_text(json.dumps(data))
     with pytest.raises(ModelError, match="clock_high_ps"):
         Parameters.load(tmp_path / "bad.json")
+
+
+def test_a_sample_on_a_nominal_driver_runs_the_duty_path_alone(monkeypatch, tmp_path):
+    ran = []
+
+    class Stop(Exception):
+        pass
+
+    def run(folder, decks, deck_filter=None, workers=4):
+        ran.extend(decks)
+        raise Stop
+
+    monkeypatch.setattr(characterise, "run_decks", run)
+    header, netlist = kit_files("tt", set())
+    with pytest.raises(Stop):
+        characterise.characterise(header, netlist, tmp_path, 0.7, "tt", driver={"pad_steps": {}})
+    assert sorted(ran) == ["comparator", "dcc_high", "dcc_low", "detector", "pad_mismatch", "pad_mismatch_inverted"]
+    ran.clear()
+    with pytest.raises(Stop):
+        characterise.characterise(header, netlist, tmp_path, 0.7, "tt")
+    assert {"steps", "operating", "output", "noise", "dcc_low", "comparator"} <= set(ran)
+    ran.clear()
+    with pytest.raises(Stop):
+        characterise.characterise_driver(header, netlist, tmp_path, 0.7)
+    assert sorted(ran) == ["noise", "operating", "output", "steps"]

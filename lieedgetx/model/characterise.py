@@ -593,12 +593,12 @@ def duty_tables(header, netlist, folder, vdd, high_ps, deck_filter=None, workers
 
 def characterise(header: str, netlist: str, folder: pathlib.Path, vdd: float, corner: str,
                  clock_high_ps: float = CLOCK_HIGH_PS, deck_filter=None, workers: int = 4,
-                 driver: Parameters | None = None) -> Parameters:
+                 driver: dict | None = None) -> Parameters:
     """Every deck of the model at the corner; deck_filter(name, deck), if given, rewrites each deck before it runs.
 
-    With driver, the parameters of an earlier characterisation in the same bench, only the duty
-    path's decks run (DCC, ck8 to pad, detector, comparator), and the driver, channel and noise
-    figures are taken from driver: a mismatch sample of the duty path with a nominal driver.
+    With driver, the figures of characterise_driver in the same bench, only the duty path's decks
+    run (DCC, ck8 to pad, detector, comparator): a mismatch sample of the duty path with a nominal
+    driver.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -613,18 +613,9 @@ def characterise(header: str, netlist: str, folder: pathlib.Path, vdd: float, co
         "comparator": comparator_deck(header, netlist, common, vdd, COMPARATOR_CODES),
     }
     if driver is None:
-        decks |= {
-            "steps": steps_deck(header, netlist, common),
-            "operating": operating_deck(header, netlist, common, vdd),
-            "output": output_deck(header, netlist, common),
-            "noise": noise_deck(header, netlist, channel, common),
-        }
+        decks |= driver_decks(header, netlist, channel, common, vdd)
     run_decks(folder, decks, deck_filter, workers)
-    if driver is None:
-        figures = driver_figures(folder, header, netlist, channel, common, deck_filter)
-    else:
-        figures = {name: getattr(driver, name) for name in DRIVER_FIELDS}
-        figures["notes"] = {"step_currents": driver.notes["step_currents"]}
+    figures = dict(driver_figures(folder, header, netlist, channel, common, deck_filter) if driver is None else driver)
 
     # dcc table and the extra mismatch from ck8 to the pads
     trim_table, pad_mismatch, pulse_width = read_duty(folder)
@@ -663,10 +654,22 @@ def characterise(header: str, netlist: str, folder: pathlib.Path, vdd: float, co
     )
 
 
-# the figures that the driver, pads, channel and noise decks give
-DRIVER_FIELDS = ("pad_steps", "far_end_step", "pad_resistance", "pre_bit_currents", "post_bit_currents",
-                 "main_zero_current", "main_pre_bit_currents", "main_post_bit_currents", "noise_rms_volts",
-                 "noise_band", "output_resistance", "output_capacitance", "common_mode")
+def driver_decks(header, netlist, channel, common, vdd):
+    return {
+        "steps": steps_deck(header, netlist, common),
+        "operating": operating_deck(header, netlist, common, vdd),
+        "output": output_deck(header, netlist, common),
+        "noise": noise_deck(header, netlist, channel, common),
+    }
+
+
+def characterise_driver(header, netlist, folder, vdd, workers=4):
+    """The driver, pad, channel and noise figures alone, for characterise's driver."""
+    folder = pathlib.Path(folder)
+    common = vdd - TOTAL_CURRENT / 2 * TERMINATION * corner_value(header, "rfac")
+    channel = (ROOT / "benches" / "channel.sp").read_text()
+    run_decks(folder, driver_decks(header, netlist, channel, common, vdd), None, workers)
+    return driver_figures(folder, header, netlist, channel, common)
 
 
 def driver_figures(folder, header, netlist, channel, common, deck_filter=None):
