@@ -46,10 +46,14 @@ plots: setup
 	cp build/lane/tt/ui_mismatch.png doc/ui_mismatch_tt.png
 	cp build/model/ss/bathtub.png doc/bathtub_ss.png
 
-# UI mismatch over five mismatch seeds at tt (bench dcc_mc, also in CI)
-.PHONY: dcc-mc
+# UI mismatch over five mismatch seeds at tt (bench dcc_mc, also in CI), and the same with two PRBS7
+# periods a seed, whose plain two-period reading is printed beside the fit, outside CI
+.PHONY: dcc-mc dcc-mc-periods
 dcc-mc: setup
 	$(PY) -m lieedgetx.duty --corner tt --folder build/dcc_mc/tt
+
+dcc-mc-periods: setup
+	$(PY) -m lieedgetx.duty --corner tt --periods 2 --folder build/dcc_mc_periods/tt
 
 # the lane from each start state of the dividers
 lane-states: setup

@@ -185,6 +185,8 @@ def parse(argv):
     parser.add_argument("--jobs", type=int, default=2, help="samples at once")
     parser.add_argument("--state", type=int, choices=(0, 1), default=0, help="dividers' start state")
     parser.add_argument("--step", default=PAD_STEP, help="transient step of the pad runs, also the largest step")
+    parser.add_argument("--periods", type=int, choices=(1, 2), default=1,
+                        help="2 sends a second PRBS7 period and prints the plain two-period reading beside the fit")
     args = parser.parse_args(argv)
 
     lane.check_locked_corner(args)
@@ -204,8 +206,8 @@ def sample(folder, header, netlist, args, nominal, seed):
     trained = train_signs(folder, {"high": params})["high"]
     codes = (trained["pre"], trained["post"], trained["trim"], trained["ost"])
     check = pad_check(folder / "pad", header, netlist + "\n" + (ROOT / "spice" / "tx_analog.sp").read_text(),
-                      args.vdd, LANE_CLOCK_HIGH, codes, mission_bits(trained, WORDS), args.state, args.step,
-                      deck_filter=deck_filter)
+                      args.vdd, LANE_CLOCK_HIGH, codes, mission_bits(trained, last_sent(args.periods) // WORD + 1),
+                      args.state, args.step, deck_filter=deck_filter, periods=args.periods)
     return {"check": check, "trained": trained, "model_ps": 1e12 * model_mismatch(params, trained["trim"]),
             "trips_mv": [1e3 * value for value in params.comparator_trip_volts]}
 
@@ -233,6 +235,8 @@ def main(argv=None):
             failed += 1
             print(f"dcc_mc: seed {seed}: bring-up on the model ended in state {trained['state']}", file=sys.stderr)
         print(f"ui_mismatch_seed_{seed}_ps = {check.mismatch_ps:.3f}")
+        if check.two_periods_ps is not None:
+            print(f"ui_mismatch_two_periods_seed_{seed}_ps = {check.two_periods_ps:.3f}")
         print(f"model_ui_mismatch_seed_{seed}_ps = {result['model_ps']:.3f}")
         print(f"pulse_width_seed_{seed}_ps = {check.pulse_width_ps:.3f}")
         print(f"ck8_ui_mismatch_seed_{seed}_ps = {check.clock_ps:.3f}")

@@ -22,10 +22,11 @@ PERIOD = 127
 # has settled from the idle start: windows from bit 16 or 48 on still held errors, from bit 80 on none
 FIRST_COMPARED = 80
 CHANNEL_DELAY = 2.0e-9
-# rshunt: 100 Gohm from every node to ground, 7 pA at most; at 1 Tohm the lane's operating point failed
-# at tt with the driver's weights drawn as m-slices (gmin and source stepping both failed, ibias going
-# to nan), and before that, without rshunt, the pad run's failed at tt and ff
-OPTIONS = "method=gear reltol=3e-3 chgtol=1e-16 abstol=1e-10 klu rshunt=1e11"
+# rshunt: 10 Gohm from every node to ground, 74 pA at most; with the driver's weights drawn as m-slices
+# the lane's operating point failed at tt with 1 Tohm and at ff with 100 Gohm (gmin and source stepping
+# both failed, singular at the FinFETs' thermal nodes, ibias going to nan), and before that, without
+# rshunt, the pad run's failed at tt and ff
+OPTIONS = "method=gear reltol=3e-3 chgtol=1e-16 abstol=1e-10 klu rshunt=1e10"
 LATENCY_ALLOWANCE = 3.5e-9
 # the comparator's offset trim when no training gave one: the middle code
 OST_DEFAULT = 32

@@ -29,6 +29,7 @@ def test_bad_seeds_are_refused_before_any_run(monkeypatch, seeds):
     (["--step", "two"], "--step"),
     (["--step", "9p"], "--step"),
     (["--state", "2"], "state"),
+    (["--periods", "3"], "invalid choice"),
 ])
 def test_options_out_of_range_are_refused(monkeypatch, options, message):
     monkeypatch.setattr(duty, "kit_files", lambda *args: pytest.fail("a run started"))
