@@ -15,7 +15,7 @@ from . import lane, measure, model
 from .lane import OptionError, Parser, parse_seeds
 from .model.response import mismatch as model_mismatch
 from .prbs import prbs7
-from .spice import LEAVES, ROOT, SpiceError, check_corner, check_transistors, kit_files, read_table, run_spice
+from .spice import LEAVES, ROOT, SpiceError, check_corner, check_transistors, kit_files, read_table, run_transient
 
 # the package exports characterise() under the module's own name
 characterisation = importlib.import_module(".model.characterise", __package__)
@@ -96,7 +96,7 @@ def pad_check(folder, header, netlist, vdd, high_ps, codes, bits, state=0, step=
                                options, step, stop, "pad.dat", ["v(txp)-v(txn)", "v(xtx.ck8)"])
     if deck_filter is not None:
         deck = deck_filter("pad", deck)
-    cpu = run_spice(folder, "pad", deck)
+    cpu = run_transient(folder, "pad", deck)
     time, columns = read_table(folder / "pad.dat", ["pad", "ck8"], stop)
     return read_check(time, columns["pad"], columns["ck8"], sent, FIRST, vdd, stop / UI, clock_cpu + cpu, periods)
 

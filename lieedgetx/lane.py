@@ -14,7 +14,7 @@ import numpy as np
 from . import ffe, measure, model
 from .prbs import prbs7
 from .spice import (LEAVES, ROOT, SpiceError, check_corner, check_transistors, dcc_nodesets, kit_files, pwl, read_table,
-                    run_spice)
+                    run_spice, run_transient)
 UI = 62.5e-12
 WORD = 8
 PERIOD = 127
@@ -22,10 +22,8 @@ PERIOD = 127
 # has settled from the idle start: windows from bit 16 or 48 on still held errors, from bit 80 on none
 FIRST_COMPARED = 80
 CHANNEL_DELAY = 2.0e-9
-# rshunt: 10 Gohm from every node to ground, 74 pA at most; with the driver's weights drawn as m-slices
-# the lane's operating point failed at tt with 1 Tohm and at ff with 100 Gohm (gmin and source stepping
-# both failed, singular at the FinFETs' thermal nodes, ibias going to nan), and before that, without
-# rshunt, the pad run's failed at tt and ff
+# rshunt: 10 Gohm from every node to ground, 74 pA at most, stepped by run_transient when the operating
+# point fails; without rshunt the pad run's operating point failed at tt and ff
 OPTIONS = "method=gear reltol=3e-3 chgtol=1e-16 abstol=1e-10 klu rshunt=1e10"
 LATENCY_ALLOWANCE = 3.5e-9
 # the comparator's offset trim when no training gave one: the middle code
@@ -358,7 +356,7 @@ def run_lane(folder, header, netlist, args, codes, bits):
     captures, clock_cpu = find_captures(folder, header, netlist, trim, args.state, args.vdd, 2e-9 + words * 500e-12)
     deck, stop, names = lane_deck(f"lane {args.corner}", header, netlist, args.vdd, (pre, post), trim, ost,
                                   args.state, bits, captures, args.step, args.options)
-    cpu = run_spice(folder, "lane", deck, critical=True)
+    cpu = run_transient(folder, "lane", deck, critical=True)
     time, columns = read_table(folder / "lane.dat", names, stop)
     return time, columns, stop, clock_cpu + cpu
 

@@ -19,6 +19,14 @@ class SpiceError(RuntimeError):
     pass
 
 
+class OperatingPointError(SpiceError):
+    """A run whose operating point failed, with the CPU seconds that it took."""
+
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
+
+
 def kit_files(corner, standins):
     """Header and cell netlist: signoff's own when it runs the bench, else the kit's and spice/."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -143,11 +151,40 @@ def simulate(folder, name, critical=False):
         command = ["nice", "-n", str(NICE), *command]
     result = subprocess.run(command, cwd=folder, stdout=log.open("w"), stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     text = log.read_text(errors="replace")
     line = failure(text)
     if result.returncode != 0 or line is not None:
-        raise SpiceError(f"ngspice failed on {name} ({line or 'exit ' + str(result.returncode)}), log in {log}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        message = f"ngspice failed on {name} ({line or 'exit ' + str(result.returncode)}), log in {log}"
+        if OPERATING_POINT_FAILED.search(text):
+            raise OperatingPointError(message, cpu)
+        raise SpiceError(message)
+    return cpu
+
+
+OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
+# the whole transmitter's operating point fails or converges by the path that ngspice's gmin and source
+# stepping take, and rshunt, which alone holds the FinFETs' internal nodes, changes that path: at tt
+# the lane failed at 1e12 and 1e9 and converged at 1e11 and 1e10, its pad run failed at 1e10 and
+# converged at 1e12, 1e11 and 1e9, and at ff the lane failed at 1e11 and converged at 1e10 and 1e9
+RSHUNTS = ("1e10", "1e11", "1e12", "1e9")
+
+
+def run_transient(folder, name, deck, critical=False):
+    """run_spice of a deck whose .options hold rshunt, run again at the next of RSHUNTS while its operating
+    point fails; returns the CPU seconds of every try. The log of each failed try is kept as name.opN.log."""
+    if not re.search(r"^\.options\b.*\brshunt=\S+", deck, flags=re.IGNORECASE | re.MULTILINE):
+        raise SpiceError(f"{name} has no rshunt in its .options to step")
+    cpu = 0.0
+    for attempt, value in enumerate(RSHUNTS):
+        text = re.sub(r"^(\.options\b.*\brshunt=)\S+", rf"\g<1>{value}", deck, flags=re.IGNORECASE | re.MULTILINE)
+        try:
+            return cpu + run_spice(folder, name, text, critical)
+        except OperatingPointError as error:
+            cpu += error.cpu
+            os.replace(folder / f"{name}.log", folder / f"{name}.op{attempt}.log")
+    raise SpiceError(f"the operating point of {name} failed at every rshunt of {', '.join(RSHUNTS)}, "
+                     f"logs {name}.op*.log in {folder}")
 
 
 def run_spice(folder, name, deck, critical=False):

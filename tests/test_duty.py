@@ -118,7 +118,7 @@ def test_pad_check_reads_a_known_wave(monkeypatch, tmp_path, mismatch):
         return 7.0
 
     monkeypatch.setattr(lane, "find_captures", lambda *args: (captures, 2.0))
-    monkeypatch.setattr(duty, "run_spice", run)
+    monkeypatch.setattr(duty, "run_transient", run)
     check = duty.pad_check(tmp_path, "* header", "* cells", 0.7, 60.0, (8, 43, 23, 33), bits,
                            deck_filter=lambda name, deck: deck + f"* {name}\n")
     assert check.mismatch_ps == pytest.approx(1e12 * mismatch, abs=0.01)
@@ -141,7 +141,7 @@ def test_pad_check_fails_on_a_wave_that_ends_early(monkeypatch, tmp_path):
         return 1.0
 
     monkeypatch.setattr(lane, "find_captures", lambda *args: (captures, 0.0))
-    monkeypatch.setattr(duty, "run_spice", run)
+    monkeypatch.setattr(duty, "run_transient", run)
     with pytest.raises(SpiceError, match="ends at"):
         duty.pad_check(tmp_path, "* header", "* cells", 0.7, 65.0, (8, 43, 23, 33), bits)
 

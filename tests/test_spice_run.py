@@ -3,6 +3,7 @@ once in one folder all load the kit."""
 
 import concurrent.futures
 import os
+import re
 
 import pytest
 
@@ -65,3 +66,56 @@ def test_init_is_replaced_only_when_it_changes(tmp_path):
     assert (tmp_path / ".spiceinit").stat().st_mtime_ns == stamp
     spice.write_init(tmp_path, "set num_threads=2\n")
     assert (tmp_path / ".spiceinit").read_text() == "set num_threads=2\n"
+
+
+def test_an_operating_point_that_fails_is_run_again_at_the_next_rshunt(tmp_path, monkeypatch):
+    tried = []
+
+    def simulate(folder, name, critical=False):
+        value = re.search(r"rshunt=(\S+)", (folder / f"{name}.sp").read_text()).group(1)
+        tried.append(value)
+        (folder / f"{name}.log").write_text(f"rshunt {value}\n")
+        if value in ("1e10", "1e11"):
+            raise spice.OperatingPointError("Error: The operating point could not be simulated successfully.", 5.0)
+        return 7.0
+
+    monkeypatch.setattr(spice, "simulate", simulate)
+    cpu = spice.run_transient(tmp_path, "lane", "lane\n.options klu rshunt=1e10\n.tran 4p 1n\n.end\n")
+    assert tried == ["1e10", "1e11", "1e12"] and cpu == 17.0
+    assert (tmp_path / "lane.op0.log").read_text() == "rshunt 1e10\n"
+    assert (tmp_path / "lane.op1.log").read_text() == "rshunt 1e11\n"
+    assert "rshunt=1e12" in (tmp_path / "lane.sp").read_text()
+
+
+def test_other_failures_and_a_deck_without_rshunt_are_not_stepped(tmp_path, monkeypatch):
+    def simulate(folder, name, critical=False):
+        raise SpiceError("ngspice failed on lane (Error: no such vector farp)")
+
+    monkeypatch.setattr(spice, "simulate", simulate)
+    with pytest.raises(SpiceError, match="no such vector"):
+        spice.run_transient(tmp_path, "lane", "lane\n.options klu rshunt=1e10\n.end\n")
+    with pytest.raises(SpiceError, match="no rshunt"):
+        spice.run_transient(tmp_path, "lane", "lane\n.options klu\n.end\n")
+
+
+def test_an_operating_point_failing_at_every_rshunt_fails(tmp_path, monkeypatch):
+    def simulate(folder, name, critical=False):
+        (folder / f"{name}.log").write_text("failed\n")
+        raise spice.OperatingPointError("Transient op failed", 1.0)
+
+    monkeypatch.setattr(spice, "simulate", simulate)
+    with pytest.raises(SpiceError, match="every rshunt"):
+        spice.run_transient(tmp_path, "pad", "pad\n.options rshunt=1e10\n.end\n")
+    assert len(list(tmp_path.glob("pad.op*.log"))) == len(spice.RSHUNTS)
+
+
+@pytest.mark.parametrize("line, operating_point", [
+    ("Error: The operating point could not be simulated successfully.", True),
+    ("Error: Transient op failed, timestep too small", True),
+    ("Error: no such vector farp", False),
+])
+def test_a_failed_operating_point_is_told_apart_from_other_failures(tmp_path, line, operating_point):
+    deck = f"told apart\nr1 a 0 1k\n.control\necho {line}\n.endc\n.end\n"
+    with pytest.raises(SpiceError) as error:
+        run_spice(tmp_path, "told", deck)
+    assert isinstance(error.value, spice.OperatingPointError) == operating_point
