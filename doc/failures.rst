@@ -551,3 +551,58 @@ The design taken meets the range at all seven corners (16.3 ps lowest, ff_hot_lo
 4% over the seven corners (88.7 to 91.0 uA rising, 119.0 to 128.4 uA falling). The 0.5 ps step
 cannot hold together with a 16 ps range over 31 codes above trim 32 even at a constant gain, and
 the remaining 1.4 times spread between ss and ff comes from the stages after the trimmed nodes.
+
+Statistical eye folded future bits
+----------------------------------
+
+The statistical eye folded its outer cursors over lags -6 to +140, where a positive lag is a later
+bit. Only six earlier bits were counted, so the channel's tail beyond 6 UI was dropped, and a
+7.5 Ω main cursor with a 2.5 Ω echo at 7 UI or later read 120 mVppd in place of 80 mVppd. The
+window now covers every earlier bit that the far-end step reaches (at least 128 UI) and every later
+bit whose edge comes before the sample. Folding the long tail also showed that sharing each
+cursor between two bins of a fixed 20 µV grid widens the sum by a bin for every cursor smaller
+than a bin, so the ISI pdf is built smallest cursor first on grids at least 16 times finer than
+each cursor. With the parameter files of the design before the driver's m-slices, the model's eye
+at 1e-12 became 66.01, 60.80 and 65.73 mVppd at tt, ss and ff (0.677, 0.641 and 0.685 UI), against
+72.57, 66.19 and 71.98 mVppd (0.729, 0.689 and 0.735 UI) before (python -m lieedgetx.lane --bench
+model). The far-end waveform and the bit-by-bit training model already counted earlier bits
+correctly.
+
+Lane operating point with the driver as m-slices
+------------------------------------------------
+
+With each binary weight of the driver drawn as one slice with m on its devices, the lane's
+transient operating point at tt failed (dynamic and true gmin stepping and source stepping all
+failed, singular matrices at internal nodes of the FinFETs and at latch nodes, ibias going to
+nan), where the same deck with 551 separate unit devices had converged. Runs of the failing decks
+cut to 40 ps showed no setting that held everywhere:
+
+1. rshunt 1e11 in place of 1e12: the lane converged at tt and ss but failed at ff.
+2. rshunt 1e10: the lane converged at tt, ss and ff, and the 60 ps clock's pad run at tt failed.
+3. rshunt 1e9: the lane at ff and the pad run at tt converged, the lane at tt failed.
+4. reltol 1e-3 converged at tt and failed at ff. KLU off converged at tt and was not tried
+   further, being slower. At tt, abstol 1e-12 alone, gmin 1e-15, itl1 and itl6 of 500, gminsteps
+   and srcsteps of 100 and a nodeset of ibias at 0.41 V each failed, and at ff nodesets of ibias
+   and vbn at 0.53 and 0.65 of the supply failed.
+
+Cause: the kit's FinFETs have internal nodes that only rshunt holds, and which of ngspice's
+stepping paths converges turns on small changes of the matrix. A lane or pad run whose operating
+point fails now runs again at the next rshunt of 1e10, 1e11, 1e12 and 1e9 (lieedgetx.spice,
+run_transient), keeping the log of each failed try. The CPU of a failed try counts in the bench's
+cpu_s. rshunt of 1e9 leaks 0.7 nA from a node at the supply, under 1e-5 of the bias current.
+
+UI mismatch over one period
+---------------------------
+
+Over one PRBS7 period each boundary occurs at one parity only, so the plain means of the even and
+the odd crossings take the pattern's intersymbol interference for mismatch (R1 in the design
+review), and the 60 ps clock's pad runs had to carry two periods. The pad's UI mismatch is now
+fitted over one period: each crossing offset is fitted by least squares with the even/odd
+mismatch, the pulse width, a constant and four intersymbol terms, one for each pair of bits
+around the boundary that can be equal (the next bit, and the pairs two, three and four bits back),
+lieedgetx.measure, ui_mismatch_fit. On a synthetic pad with 25 ps of low-pass the fit over one
+period reads within 0.1 ps of the two-period reading, where the plain one-period means are off by
+0.5 ps or more (tests/test_measure.py). On the schematic at tt (python -m lieedgetx.lane --corner tt
+--periods 2, which sends a second period and prints both readings) the fit over the first settled
+period read -0.607 ps where the two periods read -0.666 ps with the clock high 65 ps, and -1.059 ps
+against -1.013 ps with 60 ps.
