@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design by reading and hand calculation. Each finding below was
 shown with a failing case and fixed in the plan. The last column names the test or run that
 covers it, and what has been run so far. Rows R1 and R2 come from a second reading of the plan,
-and rows L1 to L6 from a reading of the first transistor lane's netlists and runs.
+rows L1 to L6 from a reading of the first transistor lane's netlists and runs, rows T1 to T15 from
+a review of the trained lane, and rows P1 to P4 from a reading of the plan's changes after it.
+A row marked open is not mended yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -176,3 +178,116 @@ and rows L1 to L6 from a reading of the first transistor lane's netlists and run
      - scikit-rf's distributed line of the same RLGC is the channel test's reference.
      - tests/test_channel.py: the line gives 13.95 dB at 8 GHz, and the ngspice ladder stays
        within 0.14 dB of it from 0.1 to 16 GHz.
+   * - T1
+     - Benches shared runs through a deck cache, so the model bench printed its figures with no
+       ngspice run of its own, and the dcc bench read the lane's transient.
+     - serious
+     - The cache and its variable are gone, and every bench runs its own decks.
+     - lieedgetx.spice has no cache (tests/test_spice_run.py). Every bench prints its own cpu_s
+       (CPU table in the datasheet, clean-clone CI run named there).
+   * - T2
+     - CI cost about 13,800 CPU s without the cache, over what a 2-core machine finishes in two
+       hours.
+     - serious
+     - The driver's weights drawn as m-slices, the lane judged on the first settled period, the
+       60 ps clock's pad run of one period with a joint fit, dcc_mc on a driver characterised
+       once.
+     - CPU table of every bench and the total of .ci/run in the datasheet (CPU time).
+   * - T3
+     - The statistical eye folded future bits in place of past ones and dropped the channel's
+       tail beyond 6 UI.
+     - serious
+     - Every past bit that the far-end step reaches is folded (at least 128 UI).
+     - tests/test_model.py: an echo at 2, 3, 7, 20 and 100 UI before the bit, and 1 to 3 UI
+       after it, lowers a 120 mVppd eye by exactly twice its amplitude. Bench model's figures in
+       the datasheet.
+   * - T4
+     - The logic bench's case file held the first DCC's trim table.
+     - moderate
+     - The case file is made again with its generator and records a digest of the netlists it
+       was made from.
+     - tests/test_model_characterise.py fails when the digest differs from spice/.
+   * - T5
+     - The comparator's trip point had a sigma of 49 mV over per-device mismatch against a trim
+       reach of about ±80 mV, so about one part in ten could not null its offset.
+     - serious
+     - See the StrongARM section of the datasheet.
+     - Bench strongarm_mc, at least 64 fixed seeds at every corner, with the project row
+       comparator_unnulled.
+   * - T6
+     - The cml_mux and cml_clkbuf tails sit in triode at ss, so the stack sets their current.
+     - moderate
+     - Open.
+     - signoff/pending, block_cml_tail_headroom.
+   * - T7
+     - One 16-fin replica device sets every CML current, so 12 mV on it moves the tail sum 5% at ss.
+     - moderate
+     - Open.
+     - signoff/pending, block_bias_replica.
+   * - T8
+     - The DCC step about trim 32 is 0.55 to 0.82 ps against 0.5 ps.
+     - moderate
+     - Open.
+     - signoff/pending, block_dcc_range.
+   * - T9
+     - The ck8-to-stream delay spreads 26.7 to 46.5 ps over corners, so with doubled wire loads
+       the select margin falls to 11.7 ps at ss.
+     - moderate
+     - Open.
+     - signoff/pending, wire_loads_select_margin and wire_loads_current_design.
+   * - T10
+     - No bench starts the design from power-up.
+     - serious
+     - Open.
+     - signoff/pending, bench_startup.
+   * - T11
+     - check_transistors passed a leaf holding an inductor, diode, T line or level-1 MOSFET beside
+       a FinFET.
+     - minor
+     - A leaf may hold only the kit's FinFETs, resistors, capacitors, instances and .param lines.
+     - tests/test_lane.py, a leaf with each of an l, d, t and m line and a FinFET line of a model
+       that is not the kit's.
+   * - T12
+     - tx_core missed setup by 224 ps at the flow's slow corner.
+     - serious
+     - Open.
+     - signoff/pending, flow and the flow rows.
+   * - T13
+     - d[7:0] reached its pins 262 to 267 ps after ck2 against a half-period capture.
+     - serious
+     - Open.
+     - signoff/pending, whole_period_capture.
+   * - T14
+     - seq skipped the bias wait one time in 512.
+     - serious
+     - Open.
+     - signoff/pending, seq_prescaler_restart.
+   * - T15
+     - The logic bench could not catch a broken combined limit or a calibration time-out.
+     - moderate
+     - Open.
+     - signoff/pending, logic_bench_limit_cases.
+   * - P1
+     - The first CPU table could not be met without shared runs.
+     - serious
+     - Bench dcc goes: the lane reads UI mismatch at the pad from its own run and runs the 60 ps
+       clock's pad check beside it, and rl runs at the extreme codes without training.
+     - Bench lane prints ui_mismatch_ps from both clocks. Bench rl at codes 0 and 0, pre 15,
+       post 63, and pre 15 with post 47.
+   * - P2
+     - Single-device trim weights alone give the trip point a sigma of 0.42 times the trim's half
+       range.
+     - serious
+     - Trim weights drawn as m one-fin devices.
+     - Bench strongarm_mc.
+   * - P3
+     - A replica of two slices and a main part of one 596-fin tail cannot hold ±3% for one device.
+     - moderate
+     - Open.
+     - signoff/pending, block_bias_replica.
+   * - P4
+     - About 220 bits cannot hold a settled channel.
+     - minor
+     - The lane compares the first whole period from bit 80, about 275 bits in all.
+     - python -m lieedgetx.lane --corner tt --periods 2 (make lane-periods): 0 errors in both
+       periods, the first's eye against the next's in the datasheet.

@@ -66,19 +66,21 @@ Yosys with read_slang, Python 3 with venv, and `signoff`, the project's sign-off
 
 | Command | What it does |
 |---|---|
-| `make lane` | characterises the blocks at tt, trains the logic on the model, runs the transistor lane with its codes, trim and PRBS7, and compares it with the model; writes the far-end eye and the training trace under build/lane/tt |
+| `make lane` | characterises the blocks at tt, trains the logic on the model of each clock, runs the transistor lane with its codes, trim and PRBS7 and the 60 ps clock's pad run beside it, and compares the lane with the model; writes the far-end eye, the training trace and UI mismatch against trim under build/lane/tt |
 | `make model` | characterises the blocks at tt, trains the logic on the model and prints the model's eye, width and error rate at 1e-12 (estimates), with its bathtub |
 | `make logic` | the logic bench: tx_core's cases and reset test on Icarus, closed around the model |
 | `make rtl-lint` | tx_core read by Yosys through slang |
 | `make plots` | the committed plots: the eye and training trace at tt, the bathtub at ss |
 | `make check` | tx_core's lint, the tests (pytest), then `signoff run signoff/lane.toml` whole |
+| `make lane-periods` | the lane sending a second PRBS7 period, with its far-end eye and the two-period UI mismatch beside the first period's |
 | `make lane-states` | the lane from each start state of the dividers |
 | `make bringup` | the lane on behavioural stand-ins, then one block at a time as transistors |
 | `make blocks` | every unit testbench under benches/blocks at tt, ss and ff (CORNERS=...), with a table against each block's budget |
 | `make channel` | regenerates benches/channel.sp and doc/channel_loss.png |
 | `make crossed` | every unit testbench at the locked corners and the crossed ones (slow and cold, fast and hot at low supply, passives against transistors) |
 | `make wire-loads` | every bench at every corner with the wire loads doubled, and the table of each margin's move (doc/wire_loads.rst) |
-| `make dcc-mc` | UI mismatch over five mismatch seeds at tt, about 10000 CPU s |
+| `make dcc-mc` | bench dcc_mc alone: UI mismatch over five mismatch seeds at tt, about 1800 CPU s |
+| `make dcc-mc-periods` | the same with two PRBS7 periods a seed and the two-period reading beside the fit |
 
 `make lane`, `make model` and `make check` take CORNER=ss or CORNER=ff where it applies, and set
 up a virtual environment with pinned numpy, scipy, matplotlib, scikit-rf, pytest and cocotb on
