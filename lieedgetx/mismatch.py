@@ -92,14 +92,19 @@ def subcircuit_of(line):
     return tokens[-1]
 
 
-def apply(deck, seed, sigma=SIGMA):
+def apply(deck, seed, sigma=SIGMA, aliases=None, draw=offset):
     """The deck with every transistor inside a subcircuit given its own delvtrand.
 
     Each subcircuit instanced from the top level is copied once for each instance path, so every
     unit of an array draws its own offset. A device line with m stands for m units in parallel and
     draws sigma over the root of m, the mean of their offsets. Top-level devices are bench parts and
     keep none.
+
+    aliases maps a top-level instance name to the (seed, path) that its devices draw under, so that
+    several draws of one block can share a deck and still draw as that block does alone. draw(seed,
+    path, spread) gives each offset.
     """
+    aliases = {name.lower(): alias for name, alias in (aliases or {}).items()}
     title, *rest = deck.split("\n", 1) + [""]
     lines = logical_lines(rest[0])
     bodies, top, current, place = {}, [], None, None
@@ -124,7 +129,7 @@ def apply(deck, seed, sigma=SIGMA):
 
     copies = []
 
-    def copy(name, path, passed):
+    def copy(name, path, passed, seed):
         if name not in bodies:
             raise MismatchError(f"no subcircuit {name} for instance {path}")
         _, header, body = bodies[name]
@@ -141,11 +146,11 @@ def apply(deck, seed, sigma=SIGMA):
                 device = f"{path}.{line.split()[0]}".lower()
                 device = device[len(TOP):] if device.startswith(TOP) else device
                 spread = sigma / math.sqrt(multiplier(line, params))
-                line = f"{line} delvtrand={offset(seed, device, spread):.6e}"
+                line = f"{line} delvtrand={draw(seed, device, spread):.6e}"
             elif kind == "x":
                 child = subcircuit_of(line)
                 instance = f"{path}.{line.split()[0]}".lower()
-                line = replace_subcircuit(line, child, copy(child.lower(), instance, passed_params(line, params)))
+                line = replace_subcircuit(line, child, copy(child.lower(), instance, passed_params(line, params), seed))
             lines.append(line)
         lines.append(f".ends {unique}")
         copies[index] = "\n".join(lines)
@@ -161,8 +166,11 @@ def apply(deck, seed, sigma=SIGMA):
         if not control and word[0] == "x":
             name = subcircuit_of(line)
             path = line.split()[0].lower()
-            line = replace_subcircuit(line, name, copy(name.lower(), path, passed_params(line, {})))
+            own_seed, path = aliases.pop(path, (seed, path))
+            line = replace_subcircuit(line, name, copy(name.lower(), path.lower(), passed_params(line, {}), own_seed))
         out.append(line)
+    if aliases:
+        raise MismatchError(f"no top-level instance {sorted(aliases)[0]} to alias")
     originals = [f"{header}\n" + "\n".join(body) + f"\n.ends {name}" for name, header, body in bodies.values()]
     place = len(out) if place is None else place
     return "\n".join([title, *out[:place], *originals, *copies, *out[place:]]) + "\n"

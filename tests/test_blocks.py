@@ -74,12 +74,12 @@ def test_budget_from_a_number_or_a_printed_figure():
 def test_table_marks_misses_failed_runs_and_missing_logs(tmp_path):
     log = tmp_path / "tt" / "strongarm" / "run.log"
     log.parent.mkdir(parents=True)
-    log.write_text("trip_code_0_mv = -74.2\ntrip_code_31_mv = -2.0\ntrip_code_32_mv = -0.4\n"
-                   "trip_code_33_mv = 3.5\ntrip_code_63_mv = 71.6\ndelay_ps = 78\n")
+    log.write_text("trip_code_0_mv = -88.2\ntrip_code_31_mv = -2.0\ntrip_code_32_mv = -0.4\n"
+                   "trip_code_33_mv = 3.5\ntrip_code_63_mv = 85.6\ndelay_ps = 78\n")
     text, misses = blocks.table(["tt", "ss", "ff"], ["strongarm"], tmp_path, failed={("ff", "strongarm")})
     rows = re.findall(r"\* - strongarm\n((?:     - .*\n)+)", text)
     cells = {row.splitlines()[0][7:]: [line[7:] for line in row.splitlines()[2:]] for row in rows}
-    assert cells["trip point at code 0 (mV)"] == ["-74.2", "no log", "run failed"]
+    assert cells["trip point at code 0 (mV)"] == ["-88.2", "no log", "run failed"]
     assert cells["largest step about code 32 (mV)"] == ["3.90 (miss)", "no log", "run failed"]
     assert cells["decision time for 0.4 mV (ps)"] == ["78", "no log", "run failed"]
     assert misses == 1 + 2 * len(cells)

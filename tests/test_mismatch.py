@@ -136,3 +136,29 @@ def test_an_m_that_is_no_whole_count_is_refused(m):
     body = f".subckt bad a b vss params: units=1\nN1 a b vss vss nmos_lvt nfin=1 m={m}\n.ends bad\n"
     with pytest.raises(mismatch.MismatchError):
         mismatch.apply("title\n" + body + "Xb p q 0 bad\n.end\n", seed=1)
+
+
+def test_aliased_instances_draw_as_their_own_seed_and_path_alone():
+    text = "title\n" + UNIT + "Xone p q 0 unit\nXtwo r s 0 unit\n.end\n"
+    both = mismatch.apply(text, seed=1, aliases={"Xone": (7, "xa"), "xtwo": (9, "xa")})
+    alone = [mismatch.apply("title\n" + UNIT + "Xa p q 0 unit\n.end\n", seed=seed) for seed in (7, 9)]
+    assert values(both) == values(alone[0]) + values(alone[1])
+    assert len(set(values(both))) == 4
+
+
+def test_an_alias_of_no_instance_is_refused():
+    with pytest.raises(mismatch.MismatchError, match="no top-level instance"):
+        mismatch.apply("title\n" + UNIT + "Xa p q 0 unit\n.end\n", seed=1, aliases={"xb": (2, "xa")})
+
+
+def test_the_draw_function_gives_each_offset_from_seed_path_and_spread():
+    calls = []
+
+    def draw(seed, path, spread):
+        calls.append((seed, path, spread))
+        return 0.001 * len(calls)
+
+    deck = mismatch.apply("title\n" + SLICE + "Xs p q 0 slice units=4\n.end\n", seed=3, draw=draw)
+    assert calls == [(3, "xs.n1", pytest.approx(mismatch.SIGMA / 2)), (3, "xs.n2", pytest.approx(mismatch.SIGMA / 2)),
+                     (3, "xs.n3", pytest.approx(mismatch.SIGMA))]
+    assert values(deck) == pytest.approx([0.001, 0.002, 0.003])
