@@ -139,7 +139,7 @@ def test_an_m_that_is_no_whole_count_is_refused(m):
         mismatch.apply("title\n" + body + "Xb p q 0 bad\n.end\n", seed=1)
 
 
-def test_each_driver_weight_is_one_slice_drawn_m_times(monkeypatch):
+def test_each_driver_weight_is_one_slice_drawn_m_times():
     driver = (ROOT / "spice" / "ffe_driver.sp").read_text()
     ports = driver.splitlines()[0].split()[2:]
     spreads = {}
@@ -148,8 +148,7 @@ def test_each_driver_weight_is_one_slice_drawn_m_times(monkeypatch):
         spreads[path] = sigma
         return 0.0
 
-    monkeypatch.setattr(mismatch, "offset", record)
-    mismatch.apply("title\n" + driver + f"Xdrv {' '.join(ports)} ffe_driver\n.end\n", seed=1)
+    mismatch.apply("title\n" + driver + f"Xdrv {' '.join(ports)} ffe_driver\n.end\n", seed=1, draw=record)
     # 60 slice devices, 80 in the code steering and 3 in the fixed main part
     assert len(spreads) == 143
     devices = ("nmain_p", "nmain_n", "ntap_p", "ntap_n", "nmain_tail", "ntap_tail")
@@ -163,3 +162,29 @@ def test_each_driver_weight_is_one_slice_drawn_m_times(monkeypatch):
         body = re.search(rf"^\.subckt {name} .*?^\.ends", driver, flags=re.MULTILINE | re.DOTALL).group(0)
         lines = [line for line in body.splitlines() if line[:1] in "NR"]
         assert len(lines) == 8 and all(line.endswith(" m={units}") for line in lines)
+
+
+def test_aliased_instances_draw_as_their_own_seed_and_path_alone():
+    text = "title\n" + UNIT + "Xone p q 0 unit\nXtwo r s 0 unit\n.end\n"
+    both = mismatch.apply(text, seed=1, aliases={"Xone": (7, "xa"), "xtwo": (9, "xa")})
+    alone = [mismatch.apply("title\n" + UNIT + "Xa p q 0 unit\n.end\n", seed=seed) for seed in (7, 9)]
+    assert values(both) == values(alone[0]) + values(alone[1])
+    assert len(set(values(both))) == 4
+
+
+def test_an_alias_of_no_instance_is_refused():
+    with pytest.raises(mismatch.MismatchError, match="no top-level instance"):
+        mismatch.apply("title\n" + UNIT + "Xa p q 0 unit\n.end\n", seed=1, aliases={"xb": (2, "xa")})
+
+
+def test_the_draw_function_gives_each_offset_from_seed_path_and_spread():
+    calls = []
+
+    def draw(seed, path, spread):
+        calls.append((seed, path, spread))
+        return 0.001 * len(calls)
+
+    deck = mismatch.apply("title\n" + SLICE + "Xs p q 0 slice units=4\n.end\n", seed=3, draw=draw)
+    assert calls == [(3, "xs.n1", pytest.approx(mismatch.SIGMA / 2)), (3, "xs.n2", pytest.approx(mismatch.SIGMA / 2)),
+                     (3, "xs.n3", pytest.approx(mismatch.SIGMA))]
+    assert values(deck) == pytest.approx([0.001, 0.002, 0.003])
