@@ -1,5 +1,8 @@
 import math
+import os
 import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -275,3 +278,29 @@ def test_the_default_is_64_seeds_at_the_signoff_corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
     args = mc.parse([])
     assert (args.corner, args.vdd, args.seeds) == ("ss", 0.665, tuple(range(1, 65)))
+
+
+# failures end the bench with one line and a non-zero exit
+
+def run_bench(tmp_path, netlist):
+    (tmp_path / "cells.sp").write_text(netlist)
+    env = dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_DIR=str(tmp_path / "run"),
+               SIGNOFF_HEADER=str(mc.lane.ROOT / "build" / "kit" / "tt.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.sp"))
+    return subprocess.run([sys.executable, "-m", "lieedgetx.strongarm_mc"], cwd=mc.lane.ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def test_a_missing_cell_fails_the_bench(tmp_path):
+    result = run_bench(tmp_path, (mc.lane.ROOT / "spice" / "duty_det.sp").read_text())
+    assert result.returncode == 1
+    assert result.stderr.strip() == "strongarm_mc: the netlist has no subcircuit strongarm"
+    assert "cpu_s" not in result.stdout
+
+
+def test_a_failed_ngspice_run_fails_the_bench(tmp_path):
+    broken = (".subckt strongarm inp inn strobe ost0 ost1 ost2 ost3 ost4 ost5 decision vdd vss\n"
+              "Ninput decision inp vss vss nmos_nokit nfin=1\n.ends strongarm\n")
+    result = run_bench(tmp_path, (mc.lane.ROOT / "spice" / "duty_det.sp").read_text() + broken)
+    assert result.returncode == 1
+    assert result.stderr.startswith("strongarm_mc: ngspice failed on operating")
+    assert len(result.stderr.strip().splitlines()) == 1
