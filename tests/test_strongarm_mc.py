@@ -298,8 +298,9 @@ def test_a_missing_cell_fails_the_bench(tmp_path):
 
 
 def test_a_failed_ngspice_run_fails_the_bench(tmp_path):
+    # a leaf of the kit's devices that ngspice cannot read: a resistor on a parameter nobody sets
     broken = (".subckt strongarm inp inn strobe ost0 ost1 ost2 ost3 ost4 ost5 decision vdd vss\n"
-              "Ninput decision inp vss vss nmos_nokit nfin=1\n.ends strongarm\n")
+              "Ninput decision inp vss vss nmos_lvt nfin=1\nRbroken decision vss {nowhere*rfac}\n.ends strongarm\n")
     result = run_bench(tmp_path, (mc.lane.ROOT / "spice" / "duty_det.sp").read_text() + broken)
     assert result.returncode == 1
     assert result.stderr.startswith("strongarm_mc: ngspice failed on operating")

@@ -393,6 +393,12 @@ vshort short 0 0
 vp txp 0 pwl(0 {common + step / 2:.6f} 1n {common + step / 2:.6f} 1.01n {common + step:.6f})
 vn txn 0 pwl(0 {common - step / 2:.6f} 1n {common - step / 2:.6f} 1.01n {common - step:.6f})
 xdet txp txn swap short inp inn vdd 0 duty_det
+* the comparator's inputs load the filter, about 15 fF a side, which slows the slow pole by a tenth
+vstrobe strobe 0 0
+{chr(10).join(f'vost{bit} ost{bit} 0 {{vdd*{(32 >> bit) & 1}}}' for bit in range(6))}
+xcmp inp inn strobe ost0 ost1 ost2 ost3 ost4 ost5 decision vdd 0 strongarm
+cdecision decision 0 2f
+.ic v(xcmp.hold_b)={{vdd}}
 .options reltol=1e-5 vntol=1e-9
 .control
 op
