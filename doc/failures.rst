@@ -606,3 +606,37 @@ period reads within 0.1 ps of the two-period reading, where the plain one-period
 --periods 2, which sends a second period and prints both readings) the fit over the first settled
 period read -0.607 ps where the two periods read -0.666 ps with the clock high 65 ps, and -1.059 ps
 against -1.013 ps with 60 ps.
+
+StrongARM offset against its trim
+---------------------------------
+
+Bench strongarm_mc (64 seeds of 12 mV on every device, the comparator behind duty_det) read a
+trip-point sigma of 58.5, 77.3 and 48.6 mV at tt, ss and ff with the first comparator, and 10 of
+64 draws at each corner lay beyond what the trim could null. One sigma on a device moved the trip
+point 12.0 mV (each input device), 18.5 mV (a latch nmos) and up to 25.2 mV (the 32-fin trim
+weight); their root-sum-square was 47.5 mV. The trim pairs stood beside the input pair and took
+four fifths of the tail. Attempts:
+
+1. Trim pairs with their gates on rails from a supply divider. Their gain followed the rails'
+   common mode against the pad's, 1.0 to 1.4% a mV, so with 52 mV between the rails the reach
+   was 88.9, 108.1 and 73.1 mV at tt, ss and ff. Ideal rails that follow the pad's common mode
+   gave 84.8, 83.6 and 85.7 mV.
+2. Rails taken from the inputs through 1.5 MΩ. The gate leakage of 128 trim fins, 32 to 39 nA,
+   pulled them 21 mV below the inputs, and the best network left ±6 mV of corner error (about
+   ±8% of reach) and took 3% of the detector's gain.
+3. A capacitive trim, the design taken. On the rising strobe each binary weight and a fixed
+   centre unit drive 0.232 fF a unit onto inp or inn, as its ost bit selects, 27 to 51 ps before
+   the tail opens, and the input pair of 32 fins carries the whole tail. Kicks started together
+   with the tail reached only 42, 36 and 47 mV, because the pair integrated before they had
+   settled; pmos-only passes reached 90% only 55 ps after the strobe at ss (78.3 mV of reach).
+   Transmission gates from a 64-fin strobe driver settle within 15 ps.
+
+The design taken reads a trip-point sigma of 16.85, 16.79 and 17.09 mV at tt, ss and ff, a reach of
+-89.1 and +85.9, -84.3 and +81.5, -93.4 and +90.0 mV, steps of 2.91 mV or less, and no draw that
+the trim cannot null (python -m lieedgetx.strongarm_mc, unit testbench strongarm). The old unit
+testbench drove the inputs from ideal sources, which took up the kicks, so its trip points are now
+taken behind duty_det. At a 2 ps step the trip points of drawn comparators moved by up to 1.8 mV
+against 0.5 ps, at 1 ps by 0.3 mV, so the bench runs at 1 ps. The comparator's inputs load the
+detector's filter by about 15 fF a side, which moved its slow pole from 7.06 to 7.73 ns at tt; the
+model's detector deck now holds the comparator, so the logic's wait after a trim change stays ten
+time constants.
