@@ -724,23 +724,20 @@ each unit its own draw (lieedgetx.mismatch).
 UI mismatch after correction
 ----------------------------
 
-Bench dcc (python -m lieedgetx.duty) characterises the model at its corner in full, then the
-DCC trim table and the ck8-to-pad mismatch again for the bench clock of the other sign (high 65
-and low 60 ps, and the reverse), and lets the logic run its whole bring-up on the model of each
-sign. The transistors then run at the trim and codes that the logic found, with the same clock
-and the logic's mission PRBS7 and every block of the clock and data path. For the clock high
-65 ps, the lane's own clock, the run is the lane bench's deck itself (channel and far end
-attached, 4 ps step), which the deck cache of one signoff run serves to both benches. For the
-clock high 60 ps the pads drive the line's 100 Ω odd-mode load in place of the channel, in two
-runs at once (4 ps step), each of one PRBS7 period after at least two settling words of its own:
-the first reads the boundaries of stream bits 16 to 142, the second those of 143 to 269, so every
-boundary occurs at both parities. UI mismatch is read at the pad over those two whole periods
-(254 boundaries) as twice the difference of the mean crossing offsets of the even and the odd
-boundaries, rising and falling edges together (even UI minus odd UI); for the two runs it is the
-mean of each run's figure (lieedgetx.measure, ui_mismatch_two_runs, which at tt read -0.576 ps
-where one run of two periods read -0.608 ps). The figure is the worse of the two signs.
+Bench lane lets the logic run its whole bring-up on the model of each sign of the bench clock's
+duty distortion (high 65 and low 60 ps, and the reverse): the model of the lane's characterisation
+for 65 ps, and for 60 ps the same with the DCC trim table and the ck8-to-pad mismatch run again at
+that clock. The clock high 65 ps is the lane's own, so its UI mismatch is read at the pad of the
+lane's transistor run. For 60 ps a pad run beside the lane, in its own folder, holds tx_analog
+whole with the line's 100 Ω odd-mode load in place of the channel (4 ps step), and sends the
+logic's PRBS7 of that clock's training for two settling words and one period. UI mismatch is read
+over one settled PRBS7 period of boundaries, from bit 80 in the lane and from bit 16 in the pad
+run. Over one period of an odd-length pattern each boundary occurs at one parity only, so the
+crossing offsets are fitted by least squares with the even/odd mismatch, the pulse width and the
+intersymbol terms of the bits around each boundary (lieedgetx.measure, ui_mismatch_fit). The
+figure is even UI minus odd UI, and ui_mismatch_ps is the worse of the two signs.
 
-.. list-table:: Bench dcc, logic on the model and schematic check (clean-clone CI run of 02c991d)
+.. list-table:: Bench lane, logic on the model and schematic check (RUNNAME)
    :header-rows: 1
 
    * - Figure
@@ -748,48 +745,41 @@ where one run of two periods read -0.608 ps). The figure is the worse of the two
      - ss
      - ff
    * - clock high 65 ps (the lane's own run): trim found, UI mismatch at the pad (ps)
-     - 23, -0.546
-     - 23, -0.480
-     - 24, -0.358
-   * - clock high 60 ps (two runs of one period): trim found, UI mismatch at the pad (ps)
-     - 40, -0.576
-     - 38, -0.197
-     - 42, -0.366
+     - UMH_TT
+     - UMH_SS
+     - UMH_FF
+   * - clock high 60 ps (pad run of one period): trim found, UI mismatch at the pad (ps)
+     - UML_TT
+     - UML_SS
+     - UML_FF
    * - the model's UI mismatch at the same trims, 65 and 60 ps (ps)
-     - -0.108, 0.456
-     - 0.155, -0.135
-     - 0.164, -0.204
+     - UMM_TT
+     - UMM_SS
+     - UMM_FF
    * - UI mismatch, worse sign (ps), against at most 1.5
-     - 0.576
-     - 0.480
-     - 0.366
-   * - bits simulated, both signs, of which the lane's own run
-     - 685, 339
-     - 687, 339
-     - 684, 338
-   * - CPU (s), the lane's run not counted
-     - 1233
-     - 965
-     - 1430
+     - UMW_TT
+     - UMW_SS
+     - UMW_FF
+   * - bits simulated by the 60 ps pad run, its CPU (s)
+     - UMP_TT
+     - UMP_SS
+     - UMP_FF
 
-Every calibration ends inside the trim, at 23 to 42, and training then runs. The transistors
-read within 1.04 ps of the model at every corner and sign (1.03 ps at tt with 60 ps, 0.64 ps or
-less elsewhere). The pad's pulse width (ones wider than
-zeros) in the same runs is under 0.02 ps. UI mismatch against trim at tt, the model's table for
-each sign with the transistors' figures at the found trims, is doc/ui_mismatch_tt.png (python -m
-lieedgetx.duty --corner tt, run before the read of the lane's own run and the two-run read,
--0.544 and -0.608 ps). The first DCC, whose trim gain
-followed process, ran the trim to 63 at ss and ff with the clock high 60 ps and missed there
-(doc/failures.rst, UI mismatch with the clock high 60 ps).
+The one-period fit was held against the plain two-period reading in one run at tt that sends a
+second period (python -m lieedgetx.lane --corner tt --periods 2, make lane-periods, at a955869):
+with the clock high 65 ps the fit over the lane's first settled period read -0.607 ps against
+-0.666 ps over two periods, and with 60 ps -1.059 ps against -1.013 ps. UI mismatch against trim at
+tt, the model's table for each sign with the transistors' figures at the found trims, is
+doc/ui_mismatch_tt.png (make lane, at DCC_PLOT_RUN).
 
-Bench dcc_mc (make dcc-mc, python -m lieedgetx.duty --seeds 1,2,3,4,5) repeats bench dcc at tt
-over five fixed seeds of 12 mV sigma on every device, each seed's own trip points, detector and
-trim tables fed to the model. It costs about 10000 CPU s, more than CI allows beside the other
-benches, so it runs outside CI and signoff does not judge it (ui_mismatch_samples in
-signoff/pending). Its last run (make dcc-mc at 0fa6f7f, each clock from one pad run of two periods, 2966 bits of the transistor chain, 9780
-CPU s) gave 0.876 ps worst (seed 1), met against 1.5 ps:
+Bench dcc_mc (python -m lieedgetx.duty, make dcc-mc) draws five fixed seeds of 12 mV sigma on every
+device at tt. It characterises the nominal driver, pads and channel once, and for each seed the
+duty path with that seed's offsets (the DCC trim table at the lane's clock, the ck8-to-pad mismatch,
+the detector and the comparator), lets the logic run its bring-up on that seed's model, and reads
+UI mismatch at the pad in a pad run of one period at the trim and codes found, as above, with the
+seed's offsets on every device.
 
-.. list-table:: Bench dcc_mc, schematic, clock high 65 and 60 ps
+.. list-table:: Bench dcc_mc at tt, clock high 65 ps, schematic (RUNNAME)
    :header-rows: 1
 
    * - Seed
@@ -798,22 +788,9 @@ CPU s) gave 0.876 ps worst (seed 1), met against 1.5 ps:
      - 3
      - 4
      - 5
-   * - trims found
-     - 19, 39
-     - 23, 43
-     - 10, 29
-     - 35, 52
-     - 8, 26
-   * - UI mismatch at the pad (ps)
-     - -0.851, -0.876
-     - -0.514, -0.514
-     - -0.417, -0.132
-     - 0.347, 0.021
-     - -0.415, -0.414
+MCTABLE
 
-The run before it, whose model characterised the DCC's trim table on a bias block named otherwise
-than the lane's and so on other offsets, gave 1.615 ps worst (doc/failures.rst, UI mismatch over
-mismatch seeds).
+MCTEXT
 
 Crossed corners
 ---------------

@@ -5,13 +5,12 @@ import concurrent.futures
 import os
 import pathlib
 import re
-import resource
 
 import numpy as np
 
 from . import lane
 from .lane import Parser, parse_seeds
-from .spice import ROOT, SpiceError, check_corner, check_transistors, kit_files, run_spice
+from .spice import ROOT, SpiceError, check_corner, check_transistors, cpu_seconds, kit_files, run_spice
 
 POST_CODES = 64
 # main data and post data of each static state; a post bit equal to the main bit subtracts
@@ -261,11 +260,6 @@ def parse(argv):
     if args.seeds is not None:
         args.seeds = parse_seeds(args.seeds)
     return args
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):

@@ -19,7 +19,7 @@ import numpy as np
 
 from . import deemphasis, lane
 from .lane import Parser, parse_codes
-from .spice import ROOT, SpiceError, check_corner, check_transistors, kit_files, run_spice
+from .spice import ROOT, SpiceError, check_corner, check_transistors, cpu_seconds, kit_files, run_spice
 
 BAND = (100e6, 8e9)
 POINTS = 80
@@ -158,7 +158,7 @@ def main(argv=None):
     header, netlist = kit_files(args.corner, set())
     check_corner(header, args.corner)
     check_transistors(netlist, LEAVES_USED)
-    before = deemphasis.cpu_seconds()
+    before = cpu_seconds()
 
     folder.mkdir(parents=True, exist_ok=True)
     library = (folder / "library.sp").resolve()
@@ -175,7 +175,7 @@ def main(argv=None):
     print(f"worst_frequency_ghz = {frequency / 1e9:.2f}")
     capacitance = max(capacitance_ff(*run) for runs in results.values() for run in runs.values())
     print(f"pad_capacitance_ff = {capacitance:.1f}")
-    print(f"cpu_s = {deemphasis.cpu_seconds() - before:.1f}")
+    print(f"cpu_s = {cpu_seconds() - before:.1f}")
     return 0
 
 

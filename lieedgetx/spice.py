@@ -103,6 +103,12 @@ def check_transistors(netlist, leaves):
             raise SpiceError(f"{leaf} holds no transistor")
 
 
+def cpu_seconds():
+    """CPU seconds of every child process that has ended so far, ngspice runs among them."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def check_corner(header, corner):
     """The header loads the models of the corner that the bench was asked for."""
     process = os.environ.get("SIGNOFF_PROCESS", corner)

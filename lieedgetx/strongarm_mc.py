@@ -6,7 +6,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 
 import numpy as np
 
@@ -14,7 +13,7 @@ from . import lane
 from .lane import OptionError, Parser, parse_seeds
 from .mismatch import apply, offset
 from .model.characterise import TERMINATION, TOTAL_CURRENT, corner_value
-from .spice import SpiceError, check_corner, check_transistors, kit_files, run_spice
+from .spice import SpiceError, check_corner, check_transistors, cpu_seconds, kit_files, run_spice
 
 LEAVES_USED = ("duty_det", "strongarm")
 SEEDS = tuple(range(1, 65))
@@ -373,11 +372,6 @@ def parse(argv):
     if not args.sensitivity and len(args.seeds) < 2:
         raise OptionError("--seeds needs two seeds or more for a spread")
     return args
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):
