@@ -363,7 +363,7 @@ For the agreement rows the model forms the deterministic far-end wave of the ver
 that the transistor lane carried, with no jitter or noise, and the lane's own eye measurement is
 applied to both.
 
-.. list-table:: Characterisation (schematic, python -m lieedgetx.lane --bench model)
+.. list-table:: Characterisation, schematic (bench model in the clean-clone CI run of 812ac92, its parameters.json)
    :header-rows: 1
 
    * - Figure
@@ -379,25 +379,29 @@ applied to both.
      - 1.099, 3.079
      - 1.109, 3.105
    * - DCC UI mismatch at ck8, trims 0, 32 and 63 (ps)
-     - -9.2, 7.0, 22.5
-     - -32.7, 9.4, 36.1
-     - -3.4, 5.4, 15.6
+     - -11.8, 7.6, 28.0
+     - -16.6, 8.1, 32.0
+     - -10.4, 6.6, 24.6
    * - extra mismatch from ck8 to the pad (ps)
-     - -2.71
-     - -2.06
-     - -2.37
-   * - detector poles (ns)
-     - 7.06, 2.72
-     - 8.37, 3.27
-     - 5.93, 2.26
+     - -2.50
+     - -1.32
+     - -2.13
+   * - detector poles with the comparator on its outputs (ns)
+     - 7.73, 2.87
+     - 9.20, 3.43
+     - 6.48, 2.39
    * - comparator trip at ost 0 and 63 (mV)
-     - -82.8, 79.7
-     - -102.2, 98.4
-     - -67.2, 64.1
+     - -89.1, 85.9
+     - -84.7, 81.6
+     - -93.4, 89.7
    * - driver noise at the far end, 10 MHz to 16 GHz (µV rms)
      - 249
      - 205
      - 264
+   * - CPU of the characterisation (s)
+     - 95
+     - 86
+     - 122
 
 Training and trained codes
 --------------------------
@@ -408,7 +412,7 @@ mission mode. The training trace at tt is doc/training_tt.png (codes against coe
 update). The logic starts the far end's training afresh on entering the training step and ends
 it on the far end's done.
 
-.. list-table:: Codes and trim found by the logic on the model (clean-clone CI run of 02c991d, benches lane and model)
+.. list-table:: Codes and trim found by the logic on the model, clock high 65 ps and 60 ps (bench lane in the clean-clone CI run of 812ac92)
    :header-rows: 1
 
    * - Corner
@@ -416,22 +420,22 @@ it on the far end's done.
      - post
      - DCC trim
    * - tt
-     - 8
-     - 44
-     - 23
+     - 8, 8
+     - 44, 44
+     - 23, 40
    * - ss
-     - 10
-     - 44
-     - 23
+     - 10, 9
+     - 44, 44
+     - 23, 38
    * - ff
-     - 8
-     - 44
-     - 24
+     - 7, 8
+     - 44, 44
+     - 24, 42
 
 The peak-distortion optimum of the channel's pulse response with an ideal driver is pre 7 and post
 45 (python -m lieedgetx.ffe), which the bring-up below still uses.
 
-.. list-table:: Model estimates at the trained codes (model, bench model in the clean-clone CI run of 02c991d)
+.. list-table:: Model estimates at the trained codes (model, bench model in the clean-clone CI run of 812ac92)
    :header-rows: 1
 
    * - Corner
@@ -439,18 +443,21 @@ The peak-distortion optimum of the channel's pulse response with an ideal driver
      - Eye width at 1e-12 (UI)
      - BER at eye centre
    * - tt
-     - 72.57
-     - 0.729
+     - 66.05
+     - 0.677
      - below 1e-40
    * - ss
-     - 66.19
-     - 0.689
+     - 60.80
+     - 0.641
      - below 1e-40
    * - ff
-     - 71.98
-     - 0.735
+     - 67.44
+     - 0.690
      - below 1e-40
 
+The eye folds every earlier bit that the channel's far-end step reaches, 203 UI at these corners,
+and the later bits whose edges come before the sample. Before that mend it folded six earlier
+bits only and read about 9% high (doc/failures.rst, Statistical eye folded future bits).
 The estimate's floor is 1e-40, so a centre below it is printed as -40. The bathtub at ss is
 doc/bathtub_ss.png.
 
@@ -461,16 +468,19 @@ The lane bench (lieedgetx/lane.py) builds tx_analog from its leaves and feeds d[
 bytes that tx_core sent in mission mode with PRBS7 selected, through bench inverters, after
 training on the model of the same corner. The clock comes from a 50 Ω source with 10 ps edges,
 high 65 ps and low 60 ps, and the bias from 100 µA in parallel with 200 kΩ. The pads drive the
-30 cm channel into 150 fF on each side and a floating 100 Ω. Two PRBS7 periods run after two
-settling words, at a largest step of 4 ps, and the last 127 bits are compared at the centre of the
-far-end eye. Energy per
-bit counts the supply and the bias source over 127 UI. The lane refuses a leaf, or a subcircuit
-of a leaf, that holds an ideal element, and a header that is not the corner's.
+30 cm channel into 150 fF on each side and a floating 100 Ω. The lane sends 26 words, about 275 UI
+in all with the channel's delay, at a largest step of 4 ps, and compares the first whole PRBS7
+period after the channel has settled from the idle start, bits 80 to 206, at the centre of the
+far-end eye. Energy per bit counts the supply and the bias source over 127 UI. The lane refuses a
+leaf, or a subcircuit of a leaf, that holds anything but the kit's FinFETs, resistors, capacitors
+and instances, and a header that is not the corner's. A lane or pad run whose operating point
+fails runs again at the next rshunt (doc/failures.rst, Lane operating point with the driver as
+m-slices).
 
-.. list-table:: Lane with the trained codes, schematic (the first three: bench lane in the clean-clone CI run of 02c991d, 4 ps step)
+.. list-table:: Lane with the trained codes, schematic (bench lane in the clean-clone CI run of 812ac92, 4 ps step)
    :header-rows: 1
 
-   * - Run
+   * - Corner
      - Codes (pre, post, trim)
      - Bit errors
      - Bits checked
@@ -479,55 +489,46 @@ of a leaf, that holds an ideal element, and a header that is not the corner's.
      - Eye width (UI)
      - Energy (pJ/bit)
      - CPU s a bit
-   * - lane at tt
+   * - tt
      - 8, 44, 23
      - 0
      - 127
-     - 339
-     - 80.13
-     - 0.865
-     - 0.714
-     - 3.003
-   * - lane at ss
+     - 275
+     - 80.57
+     - 0.860
+     - 0.713
+     - 2.066
+   * - ss
      - 10, 44, 23
      - 0
      - 127
-     - 339
-     - 73.60
-     - 0.830
-     - 0.635
-     - 2.273
-   * - lane at ff
-     - 8, 44, 24
+     - 275
+     - 73.96
+     - 0.820
+     - 0.634
+     - 1.685
+   * - ff
+     - 7, 44, 24
      - 0
      - 127
-     - 338
-     - 80.37
-     - 0.865
+     - 274
+     - 81.17
+     - 0.880
      - 0.771
-     - 3.518
-   * - python -m lieedgetx.lane --corner tt --state 1, 2 ps step (before the change to 4 ps)
-     - 8, 44, 23
-     - 0
-     - 127
-     - 337
-     - 80.26
-     - 0.865
-     - 0.714
-     - 2.747
+     - 2.414
 
-The first three ran at once with the other benches of the CI run; the run with the dividers
-started in state 1 (both q outputs high) ran earlier at the 2 ps step, beside bench dcc_mc, and
-read the same as state 0 at that step (80.26 mVppd, 0.865 UI). At 4 ps against 2 ps the eye moved
-by 0.2% at tt, 0.4% at ss and 0.1% at ff in height and by at most 0.6% in width (python -m
-lieedgetx.lane --step 4p). The far-end eyes doc/eye_tt.png and doc/eye_ss.png are of make lane at
-the 2 ps step (80.26 and 73.91 mVppd). A transient of 339 UI proves no low error rate, since
-ngspice's devices are silent in transient.
+The window was held against the next period in one run at tt that sends a second period (python -m
+lieedgetx.lane --corner tt --periods 2, make lane-periods, at e36a6d2, 403 bits simulated): bits 80
+to 206 gave 0 errors, 80.42 mVppd and 0.875 UI, and bits 207 to 333 gave 0 errors, 78.99 mVppd and
+0.855 UI. A transient of 275 UI proves no low error rate, since ngspice's devices are silent in
+transient. The far-end eyes doc/eye_tt.png and doc/eye_ss.png are of the lanes of make plots at
+b888e9a (80.57 and 73.96 mVppd, as in CI), drawn over the compared period by the plot of the
+following commit.
 
 Margin of each mux input to its select window (DR1), from the same runs, in ps (the budget is
 15 ps):
 
-.. list-table:: Select margins, schematic
+.. list-table:: Select margins, schematic (bench lane in the clean-clone CI run of 812ac92)
    :header-rows: 1
 
    * - Corner
@@ -538,31 +539,31 @@ Margin of each mux input to its select window (DR1), from the same runs, in ps (
      - post_h
      - post_l
    * - tt
-     - 25.8
+     - 25.7
      - 25.0
-     - 27.1
+     - 27.0
      - 26.5
-     - 26.0
+     - 25.9
      - 25.3
    * - ss
      - 21.5
      - 21.6
-     - 21.5
+     - 21.6
      - 21.6
      - 22.1
      - 22.2
    * - ff
      - 19.9
-     - 19.5
+     - 19.4
      - 20.6
      - 20.4
-     - 20.1
-     - 19.8
+     - 20.2
+     - 19.7
 
 The model's deterministic eye of the same bits and codes, against the transistors' (the
 specification's limit is 20%):
 
-.. list-table:: Model against transistors, same bits and codes
+.. list-table:: Model against transistors, same bits and codes (bench lane in the clean-clone CI run of 812ac92)
    :header-rows: 1
 
    * - Corner
@@ -573,26 +574,26 @@ specification's limit is 20%):
      - Model width (UI)
      - Error (%)
    * - tt
-     - 80.13
-     - 81.30
-     - 1.5
-     - 0.865
-     - 0.865
+     - 80.57
+     - 81.53
+     - 1.2
+     - 0.860
+     - 0.860
      - 0.0
    * - ss
-     - 73.60
-     - 74.53
-     - 1.3
-     - 0.830
+     - 73.96
+     - 74.35
+     - 0.5
+     - 0.820
      - 0.845
-     - 1.8
+     - 3.0
    * - ff
-     - 80.37
-     - 80.97
-     - 0.7
-     - 0.865
-     - 0.860
-     - 0.6
+     - 81.17
+     - 82.62
+     - 1.8
+     - 0.880
+     - 0.870
+     - 1.1
 
 Driver and CML stages
 ---------------------
@@ -604,7 +605,7 @@ single-ended output resistance from probe currents into txp and txn in every dat
 four extreme codes (0 and 0, pre 15, post 63, both). The other codes are not run
 (rout_every_code in signoff/pending).
 
-.. list-table:: Bench rout, schematic (signoff sim signoff/lane.toml rout, and the deck run alone at each corner)
+.. list-table:: Bench rout, schematic (bench rout in the clean-clone CI run of 812ac92, the driver's weights drawn as m-slices)
    :header-rows: 1
 
    * - Figure
@@ -644,11 +645,13 @@ high, the three muxes, the driver, the pads and the duty detector, with the chan
 end hung on a bench bias tee (1 H), so that the far end sets the operating point while the
 return loss is the transmitter port's own. ngspice has no periodic small-signal analysis, so the
 driver is taken about its operating point in each of the eight static data states of the three
-taps, at the codes that the logic trained on the model of the corner and at codes 0. A floating
-1 A test current from txn into txp gives the differential impedance, and Sdd11 is taken against
-100 Ω from 100 MHz to 8 GHz. The figure is the lowest over states, codes and frequency.
+taps, at the extreme codes: 0 and 0, pre 15, post 63, and pre 15 with post 47, the largest post
+that 3·pre + 2·post ≤ 140 allows with pre at 15. The bench needs no characterisation or training.
+A floating 1 A test current from txn into txp gives the differential impedance, and Sdd11 is
+taken against 100 Ω from 100 MHz to 8 GHz. The figure is the lowest over states, codes and
+frequency.
 
-.. list-table:: Bench rl, schematic (clean-clone CI run of 02c991d)
+.. list-table:: Bench rl, schematic (clean-clone CI run of 812ac92)
    :header-rows: 1
 
    * - Figure
@@ -656,25 +659,21 @@ taps, at the codes that the logic trained on the model of the corner and at code
      - ss
      - ff
    * - return loss, lowest (dB), at 8.00 GHz in every case
-     - 11.47
-     - 10.66
+     - 11.50
+     - 10.74
      - 12.19
-   * - at the trained codes, at codes 0 (dB)
-     - 11.77, 11.47
-     - 10.84, 10.66
-     - 12.57, 12.19
-   * - trained codes (pre, post)
-     - 8, 44
-     - 10, 44
-     - 8, 44
-   * - capacitance at each pad at 8 GHz (fF)
-     - 224.4
-     - 248.6
-     - 207.1
-   * - CPU (s), with the characterisation decks that bench lane had not yet run
-     - 233
-     - 73
-     - 182
+   * - at codes 0 and 0, pre 15, post 63, pre 15 and post 47 (dB)
+     - 11.50, 11.64, 11.79, 11.85
+     - 10.74, 10.84, 10.92, 10.97
+     - 12.19, 12.36, 12.57, 12.63
+   * - capacitance at each pad at 8 GHz, largest (fF)
+     - 223.3
+     - 245.4
+     - 206.9
+   * - CPU (s)
+     - 17
+     - 16
+     - 24
 
 De-emphasis
 -----------
@@ -686,10 +685,15 @@ states: main data of either sign with the post data opposite (the transition lev
 for each sign of the main data, and the worse sign gives the figures. Codes 0 and 63 are solved
 from scratch, every code is solved from a start built from those two, and the two ways agree
 within 1.4 µV at every corner (doc/failures.rst, De-emphasis over every post code). Bench ffe_mc
-runs the same over five fixed seeds at tt with a 12 mV sigma threshold offset on every device,
-each unit its own draw (lieedgetx.mismatch).
+runs the same over five fixed seeds at tt with a 12 mV sigma threshold offset on every device
+(lieedgetx.mismatch). Each binary weight of the driver is one slice drawn with m on its devices,
+so its offset is drawn as 12 mV over the root of m, the mean of m unit offsets. The seeds drew
+other samples than with the weights as separate units (the device paths changed), which read
+0.489, 0.543, 0.429, 0.656 and 0.516 dB of largest step at tt. Drawn as slices, the driver's
+static figures moved by under 5.3 nA a code bit, and the tt lane deck cut to 5 ns ran in 24% less
+CPU.
 
-.. list-table:: Benches ffe and ffe_mc, schematic (python -m lieedgetx.deemphasis --corner C, and --seeds 1,2,3,4,5 at tt)
+.. list-table:: Benches ffe and ffe_mc, schematic (clean-clone CI run of 812ac92)
    :header-rows: 1
 
    * - Figure
@@ -709,17 +713,17 @@ each unit its own draw (lieedgetx.mismatch).
      - 0.108
      - 0.109
    * - five seeds: largest step (dB), each seed
-     - 0.489, 0.543, 0.429, 0.656, 0.516
+     - 0.509, 0.536, 0.533, 0.569, 0.532
      - not run
      - not run
    * - five seeds: de-emphasis at post 63 (dB), each seed
-     - 13.63, 13.30, 12.24, 14.85, 13.37
+     - 13.32, 13.46, 12.41, 14.53, 13.40
      - not run
      - not run
    * - CPU (s)
-     - 70 (ffe_mc 446)
-     - 76
-     - 82
+     - 17 (ffe_mc 102)
+     - 16
+     - 18
 
 UI mismatch after correction
 ----------------------------
@@ -737,7 +741,7 @@ crossing offsets are fitted by least squares with the even/odd mismatch, the pul
 intersymbol terms of the bits around each boundary (lieedgetx.measure, ui_mismatch_fit). The
 figure is even UI minus odd UI, and ui_mismatch_ps is the worse of the two signs.
 
-.. list-table:: Bench lane, logic on the model and schematic check (RUNNAME)
+.. list-table:: Bench lane, logic on the model and schematic check (clean-clone CI run of 812ac92)
    :header-rows: 1
 
    * - Figure
@@ -745,32 +749,32 @@ figure is even UI minus odd UI, and ui_mismatch_ps is the worse of the two signs
      - ss
      - ff
    * - clock high 65 ps (the lane's own run): trim found, UI mismatch at the pad (ps)
-     - UMH_TT
-     - UMH_SS
-     - UMH_FF
+     - 23, -0.646
+     - 23, -0.535
+     - 24, -0.288
    * - clock high 60 ps (pad run of one period): trim found, UI mismatch at the pad (ps)
-     - UML_TT
-     - UML_SS
-     - UML_FF
+     - 40, -0.418
+     - 38, -0.253
+     - 42, -0.288
    * - the model's UI mismatch at the same trims, 65 and 60 ps (ps)
-     - UMM_TT
-     - UMM_SS
-     - UMM_FF
+     - -0.106, 0.497
+     - 0.155, -0.139
+     - 0.110, -0.178
    * - UI mismatch, worse sign (ps), against at most 1.5
-     - UMW_TT
-     - UMW_SS
-     - UMW_FF
+     - 0.646
+     - 0.535
+     - 0.288
    * - bits simulated by the 60 ps pad run, its CPU (s)
-     - UMP_TT
-     - UMP_SS
-     - UMP_FF
+     - 171, 215
+     - 171, 170
+     - 170, 260
 
 The one-period fit was held against the plain two-period reading in one run at tt that sends a
-second period (python -m lieedgetx.lane --corner tt --periods 2, make lane-periods, at a955869):
+second period (python -m lieedgetx.lane --corner tt --periods 2, make lane-periods, at e36a6d2):
 with the clock high 65 ps the fit over the lane's first settled period read -0.607 ps against
 -0.666 ps over two periods, and with 60 ps -1.059 ps against -1.013 ps. UI mismatch against trim at
 tt, the model's table for each sign with the transistors' figures at the found trims, is
-doc/ui_mismatch_tt.png (make lane, at DCC_PLOT_RUN).
+doc/ui_mismatch_tt.png (make lane, at b888e9a).
 
 Bench dcc_mc (python -m lieedgetx.duty, make dcc-mc) draws five fixed seeds of 12 mV sigma on every
 device at tt. It characterises the nominal driver, pads and channel once, and for each seed the
@@ -779,7 +783,7 @@ the detector and the comparator), lets the logic run its bring-up on that seed's
 UI mismatch at the pad in a pad run of one period at the trim and codes found, as above, with the
 seed's offsets on every device.
 
-.. list-table:: Bench dcc_mc at tt, clock high 65 ps, schematic (RUNNAME)
+.. list-table:: Bench dcc_mc at tt, clock high 65 ps, schematic (clean-clone CI run of 812ac92)
    :header-rows: 1
 
    * - Seed
@@ -788,9 +792,50 @@ seed's offsets on every device.
      - 3
      - 4
      - 5
-MCTABLE
+   * - UI mismatch at the pad (ps)
+     - -0.905
+     - -0.377
+     - -0.242
+     - 0.320
+     - -4.448
+   * - the model's UI mismatch at the trim found (ps)
+     - 0.298
+     - -0.098
+     - -0.024
+     - 0.218
+     - -3.838
+   * - DCC trim, comparator offset code found
+     - 19, 31
+     - 23, 28
+     - 10, 29
+     - 35, 27
+     - 1, 34
+   * - comparator trip at ost 32, referred to the pad (mV)
+     - 0.94
+     - 9.06
+     - 5.94
+     - 11.56
+     - -2.81
+   * - pad pulse width, ones wider than zeros (ps)
+     - -0.353
+     - -1.559
+     - -0.461
+     - 0.791
+     - -0.064
+   * - state at the end of bring-up
+     - mission
+     - mission
+     - mission
+     - mission
+     - dcc_fail
 
-MCTEXT
+The five pad runs simulated 853 bits, and the bench took 1494 CPU s. Seeds 1 to 4 read 0.905 ps
+or less. At seed 5 the calibration on the seed's model ended in dcc_fail at trim 1, and the pad
+run at that trim read -4.448 ps, so ui_mismatch_samples and the project row dcc_mc_training stay in
+signoff/pending. The seed's DCC zero lies at trim 7.7, the offset null stopped at ost 34 with
++2.7 mV (1.7 ps) left over, and the model's 1010 and 0101 levels differ by a term that does not
+follow the pattern (2.3 ps), so the straight search on 0101 centres near trim 1 and steps onto
+trim 0 (doc/failures.rst, UI mismatch over mismatch seeds).
 
 Crossed corners
 ---------------
@@ -824,8 +869,10 @@ touch. These budgets are missed and are listed in signoff/pending:
   1 kΩ (the rout rows are still met, 54.60 Ω highest).
 * The driver's conducting side shows 138 to 180 fF at 8 GHz against the 120 fF budget, so the
   pad sees 207 to 249 fF; return loss is still met at every corner (10.66 dB lowest, bench rl).
-* The StrongARM's offset trim reaches -68.4 and +65.8 mV at ff against ±70 mV, and its step is
-  3.25 and 3.38 mV at ss and ss_cold against 3 mV.
+* The first StrongARM's offset trim reached -68.4 and +65.8 mV at ff against ±70 mV, and its step
+  was 3.25 and 3.38 mV at ss and ss_cold against 3 mV. The present comparator's capacitive trim
+  reaches -84.4 and +80.7 mV or more at every crossing (ff_hot_low lowest) with steps of 2.92 mV
+  or less (unit testbench strongarm at the seven corners), and its row is met.
 
 Wire loads doubled
 ------------------
@@ -844,10 +891,10 @@ capacitance and are listed only to show that. Bench dcc_mc was not run at 2x. Th
 generated and committed with its generator.
 
 The table was made with the first DCC, whose trim gain followed process, and with the lane at a
-2 ps step. The current-mode DCC, the lane at 4 ps, bench dcc's read of the lane's own run and the
-two-run read of the other clock came after it, and make wire-loads has not been run again since,
-so its lane, model and dcc rows are of the earlier design (wire_loads_current_design in
-signoff/pending).
+2 ps step. The current-mode DCC, the lane at 4 ps, the driver's weights as m-slices, the
+capacitive StrongARM and the lane's one-period window came after it, and make wire-loads has not
+been run again since, so its lane, model and dcc rows are of the earlier design
+(wire_loads_current_design in signoff/pending). Its dcc rows now belong to bench lane.
 
 .. include:: wire_loads.rst
 
@@ -899,49 +946,51 @@ reset_unknowns 0 and cases 14 in 91 CPU s.
 CPU time
 --------
 
-.. list-table:: CPU seconds of each bench at one corner, schematic and model (clean-clone CI run of 02c991d)
+Every bench runs its own simulations, and nothing is shared between benches or kept between runs.
+Each bench prints the CPU of its own ngspice runs and Icarus runs as cpu_s. The table is from the
+clean-clone CI run of 812ac92, with the benches' own figures.
+
+.. list-table:: CPU seconds of each bench at one corner, schematic and model (clean-clone CI run of 812ac92)
    :header-rows: 1
 
    * - Bench
      - tt
      - ss
      - ff
-   * - lane (characterisation, training, transistor lane, comparison)
-     - 1150
-     - 994
-     - 1380
-   * - model (training and statistical eye; its decks came from the run's other benches)
-     - 10
-     - 13
-     - 12
-   * - dcc (duty tables of the 60 ps clock, two trainings, two runs of one period; the lane's run not counted)
-     - 1233
-     - 965
-     - 1430
-   * - rl (characterisation decks not yet run, training, 16 ac runs)
-     - 233
-     - 73
-     - 182
+   * - lane (characterisation, duty tables of the 60 ps clock, two trainings, the lane of 275 UI and the 60 ps pad run of 171 UI)
+     - 748
+     - 626
+     - 865
+   * - model (characterisation, training and statistical eye)
+     - 103
+     - 92
+     - 127
+   * - dcc_mc (the driver once, five seeds of the duty path, five trainings and five pad runs of 171 UI)
+     - 1494
+     - not run
+     - not run
+   * - strongarm_mc (64 seeds)
+     - 147
+     - 173
+     - 128
+   * - rl (32 ac runs)
+     - 17
+     - 16
+     - 24
    * - ffe
-     - 81
-     - 71
-     - 83
+     - 17
+     - 16
+     - 18
    * - ffe_mc (five seeds)
-     - 406
-     - not run
-     - not run
-   * - dcc_mc (five seeds, make dcc-mc, outside CI)
-     - about 10000
+     - 102
      - not run
      - not run
 
-The benches that run ngspice share the decks already run in one signoff run (run_spice's cache,
-keyed by the deck without its title and comments, its name and the files that it includes), so
-the eleven characterisation decks of a corner run once, in whichever bench reaches them first,
-and bench dcc takes the lane's own run. A run that another bench made costs the taker no CPU.
-Every deck but the lane's transistor run runs at nice 5, so the lane, the longest single run, has
-a whole core. The whole clean-clone CI run of 02c991d took 1678 s on 8 cores (spec 1368 s, faults
-218 s, the tests 33 s) with nothing else on the machine.
+Bench rout, a deck, prints no CPU; run alone with signoff sim it took 14, 11 and 17 s at tt, ss
+and ff, and the logic bench about 49 s (make logic). The benches' figures add up to about 4,760
+CPU s. The whole clean-clone CI run of 812ac92 took 1190 s on 8 cores (19 min 50 s) and 5,534 CPU s of user and system
+time: the spec stage 1031 s, the three planted faults 101 s and the tests 28 s, SIGNOFF OPEN with
+every open item on the pending list. Every deck but the lane's transistor run runs at nice 5.
 
 Bring-up
 --------
@@ -1058,12 +1107,13 @@ stimulus, at tt unless a column says otherwise.
        the clock buffer draw 8.17 mA at tt
      - cml_mux
    * - ffe_driver
-     - 551
-     - 63 post units of 50 µA and 15 pre units of 75 µA, each a main pair and a tap pair of rvt
-       over degenerated lvt tails, and a fixed main part of 3.725 mA; tail sum 8.103 mA at every
-       post code with the bias from vdd; output 50.87 and 52.00 Ω single-ended (one data state);
-       lowest tail VDS 0.184 V; de-emphasis 13.44 dB at post 63; 72 and 33 fF (ideal gate sources; 148 fF at tt from the real muxes, see Crossed corners) on the conducting
-       and the other side at 8 GHz
+     - 143 device lines
+     - six post slices of 1 to 32 units of 50 µA and four pre slices of 1 to 8 units of 75 µA,
+       each unit a main pair and a tap pair of rvt over degenerated lvt tails drawn with m, and a
+       fixed main part of 3.725 mA; tail sum 8.103 mA at every post code with the bias from vdd;
+       output 50.87 and 52.00 Ω single-ended (one data state); lowest tail VDS 0.184 V;
+       de-emphasis 13.44 dB at post 63; 142.4 and 121.0 fF at post 0 and 63 on the conducting
+       side at 8 GHz with the real muxes
      - ffe_driver
    * - bias
      - 7
@@ -1077,10 +1127,13 @@ stimulus, at tt unless a column says otherwise.
        at 8 GHz
      - duty_det
    * - strongarm
-     - 77
-     - trip point -0.44 mV at code 32; -74.2 and +71.6 mV at codes 0 and 63 at tt (-87.4 and
-       +84.6 mV at ss); steps 1.6 to 2.5 mV about 32 at tt, up to 3.0 mV at ss; 0.4 mV resolved
-       in 78 ps at ss
+     - 83 device lines
+     - capacitive offset trim: on the rising strobe each of six binary weights and a centre unit
+       drives 0.232 fF a unit onto inp or inn, 27 to 51 ps before the tail opens; trip point
+       behind duty_det -89.0 and +85.7 mV at codes 0 and 63 at tt (-84.5 and +81.5 at ss, -93.4
+       and +89.8 at ff); largest step about 32 2.76, 2.63 and 2.91 mV; 0.4 mV resolved in 100,
+       138 and 77 ps; trip-point sigma 16.9, 16.8 and 17.1 mV over 64 draws of 12 mV a device
+       (bench strongarm_mc, every draw nulled)
      - strongarm
    * - pad
      - 0

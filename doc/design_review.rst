@@ -26,7 +26,7 @@ A row marked open is not mended yet and stands in signoff/pending.
        ck8 phases (pre, main, post).
      - The lane prints each mux input's margin to its select window (select_margin_*). Since
        the serialiser's output buffers were rebuilt (L4) the smallest margin is 25.0 ps at tt,
-       21.5 ps at ss and 19.5 ps at ff against the 15 ps budget (clean-clone CI run of 02c991d), and the eye at ss is met with
+       21.5 ps at ss and 19.4 ps at ff against the 15 ps budget (clean-clone CI run of 812ac92), and the eye at ss is met with
        the codes that the logic trained (lane runs in the datasheet).
    * - DR2
      - The dividers had a reset that the sequencer released, but the sequencer runs on ck2,
@@ -45,12 +45,13 @@ A row marked open is not mended yet and stands in signoff/pending.
      - The StrongARM has an offset trim of ±70 mV in steps of 3 mV or less, nulled first with
        both inputs tied to one filtered pad. The DCC range is ±16 ps in 0.5 ps steps.
      - Logic bench cases offset_plus and offset_minus: with +70 and -70 mV added to the
-       comparator in the model, the offset null ends at ost 4 and 60 and the DCC trim at 24,
-       the same as without the offset (bench logic, model case of tt). Bench dcc_mc (make
-       dcc-mc, five seeds of 12 mV sigma at tt, each seed's own trip points, detector and trim
-       tables fed to the model) gave 0.876 ps worst (seed 1), every calibration inside the trim
-       (make dcc-mc at 0fa6f7f); it runs outside CI, so ui_mismatch_samples stays pending. The
-       trim's range and step are measured in the unit testbench of strongarm.
+       comparator in the model, the offset null and the DCC calibration end inside their trims
+       (bench logic, model case of tt). Bench dcc_mc (five seeds of 12 mV sigma at tt, each
+       seed's own duty path fed to the model, a pad run at the trim found) read -0.905, -0.377,
+       -0.242 and 0.320 ps at seeds 1 to 4, and seed 5 ended its calibration in dcc_fail at trim 1
+       (clean-clone CI run of 812ac92); ui_mismatch_samples stays pending (doc/failures.rst, UI mismatch over mismatch
+       seeds). Bench strongarm_mc: trip-point sigma 16.9, 16.8 and 17.1 mV at tt, ss and ff, every
+       one of 64 draws nulled.
    * - DR4
      - On 1010 every one is an even bit, so pulse-width distortion reads as even/odd mismatch
        and the swap negates both. The select skews of pre and post were never sensed.
@@ -58,11 +59,10 @@ A row marked open is not mended yet and stands in signoff/pending.
      - Four searches, on 1010 and 0101, straight and swapped, with the trim at their mean.
        Calibration repeats at the trained codes. UI mismatch is measured on PRBS7 crossings.
      - Logic bench case pulse_width: 4 ps of pulse-width distortion planted in the model, the
-       mean of the four searches still sets trim 24 (bench logic). Bench dcc, schematic check
-       at the trims that the logic found on the model, clock high 65 and 60 ps: -0.546 and
-       -0.576 ps at tt, -0.480 and -0.197 ps at ss, -0.358 and -0.366 ps at ff, every
-       calibration inside the trim (23 to 42), met (clean-clone CI run of 02c991d). The pad's
-       pulse width in the same runs is under 0.02 ps.
+       mean of the four searches still sets the trim (bench logic). Bench lane, schematic check at
+       the trims that the logic found on the model, clock high 65 and 60 ps: -0.646 and -0.418 ps
+       at tt, -0.535 and -0.253 ps at ss, -0.288 and -0.288 ps at ff, every calibration inside the
+       trim (23 to 42), met (clean-clone CI run of 812ac92). The pad's pulse width in the same runs is under 0.03 ps.
    * - DR5
      - The far-end 100 Ω floats, so all 8 mA returns through the on-die resistors, the output
        low is 0.35 V at ss, and a pair over a tail at 0.3 V leaves saturation.
@@ -89,9 +89,8 @@ A row marked open is not mended yet and stands in signoff/pending.
      - moderate
      - Tap current steps at the pad over about 10 UI, the channel applied in Python, and a
        CPU column for each bench.
-     - Every bench prints its CPU time (cpu_s), and the datasheet keeps them. The lane's
-       transient costs about 2 CPU s a bit since the driver and serialiser grew, over the plan's
-       one second (doc/failures.rst).
+     - Every bench prints its CPU time (cpu_s), and the datasheet keeps them. The clean-clone CI run of 812ac92 took
+       5,534 CPU s and 19 min 50 s on 8 cores, with every bench running its own decks.
    * - DR8
      - With binary weights, one LSB of error at the upper carries makes a 0.97 dB step against
        the 1 dB limit.
@@ -100,8 +99,8 @@ A row marked open is not mended yet and stands in signoff/pending.
        of the step is added.
      - Bench ffe, every post code at pre 0, far end attached: largest step 0.496 dB (post 62 to
        63) and range 13.45, 13.41 and 13.45 dB at tt, ss and ff. Bench ffe_mc, five seeds of
-       12 mV sigma at tt: largest step 0.656 dB (seed 4), smallest range 12.24 dB (seed 3), and
-       the curve rises at every code in every seed. Schematic, python -m lieedgetx.deemphasis.
+       12 mV sigma at tt, each weight one slice drawn 12 mV over the root of its units: largest
+       step 0.569 dB (seed 4), smallest range 12.41 dB (seed 3) (clean-clone CI run of 812ac92).
    * - R1
      - PRBS7 has an odd period, so over one period each bit boundary occurs at one parity only.
        Of the transitions in one 127-bit window, 22 of 36 at one parity follow a repeated bit
@@ -109,16 +108,15 @@ A row marked open is not mended yet and stands in signoff/pending.
        near 2 mA such edges cross about 4 ps early, so the UI mismatch read over one period is
        off by about 2 ps against a 1.5 ps limit.
      - serious
-     - UI mismatch is read over two whole PRBS7 periods (254 bits, where each parity has 64
-       transitions, 32 after a repeated bit), and the CPU budget of dcc and dcc_mc is set for
-       that.
-     - Bench dcc reads UI mismatch at the pad over 254 boundaries of the logic's PRBS7 for each
-       clock, even against odd boundaries with rising and falling edges together: from the lane's
-       own run for the clock high 65 ps, and for 60 ps from two runs of one period each, the second
-       reading the period after the first's, so that each boundary occurs at both parities
-       (lieedgetx.measure, ui_mismatch and ui_mismatch_two_runs, with tests of known mismatch,
-       swapped parity, pulse-width distortion and a second run one bit off). Schematic at tt: -0.546 ps with the clock high 65 ps and -0.576 ps
-       with 60 ps (clean-clone CI run of 02c991d).
+     - UI mismatch was read over two whole PRBS7 periods (254 bits, where each parity has 64
+       transitions, 32 after a repeated bit). It is now read over one period with the
+       intersymbol terms fitted, which halves the pad runs.
+     - UI mismatch is read over one settled period with a joint least-squares fit of the
+       even/odd mismatch, the pulse width and the intersymbol terms of the bits around each
+       boundary (lieedgetx.measure, ui_mismatch_fit, tested on known mismatch, swapped parity,
+       pulse-width distortion and a slow pad against two periods). On the schematic at tt the
+       fit read -0.607 ps against -0.666 ps over two periods with the clock high 65 ps, and
+       -1.059 against -1.013 ps with 60 ps (python -m lieedgetx.lane --periods 2 at e36a6d2).
    * - R2
      - Training leaves post near 30 and recalibration sends 1010. The far end keeps issuing
        sign-sign requests, which on 1010 all have one sign, so post walks to a limit while the
@@ -183,8 +181,8 @@ A row marked open is not mended yet and stands in signoff/pending.
        ngspice run of its own, and the dcc bench read the lane's transient.
      - serious
      - The cache and its variable are gone, and every bench runs its own decks.
-     - lieedgetx.spice has no cache (tests/test_spice_run.py). Every bench prints its own cpu_s
-       (CPU table in the datasheet, clean-clone CI run named there).
+     - lieedgetx.spice has no cache (tests/test_spice_run.py). Every bench prints its own cpu_s,
+       bench model 103, 92 and 127 s at tt, ss and ff (clean-clone CI run of 812ac92).
    * - T2
      - CI cost about 13,800 CPU s without the cache, over what a 2-core machine finishes in two
        hours.
@@ -192,7 +190,8 @@ A row marked open is not mended yet and stands in signoff/pending.
      - The driver's weights drawn as m-slices, the lane judged on the first settled period, the
        60 ps clock's pad run of one period with a joint fit, dcc_mc on a driver characterised
        once.
-     - CPU table of every bench and the total of .ci/run in the datasheet (CPU time).
+     - CPU table of every bench in the datasheet (CPU time): the clean-clone CI run of 812ac92 took 5,534 CPU s
+       and 19 min 50 s on 8 cores.
    * - T3
      - The statistical eye folded future bits in place of past ones and dropped the channel's
        tail beyond 6 UI.
@@ -211,9 +210,13 @@ A row marked open is not mended yet and stands in signoff/pending.
      - The comparator's trip point had a sigma of 49 mV over per-device mismatch against a trim
        reach of about ±80 mV, so about one part in ten could not null its offset.
      - serious
-     - See the StrongARM section of the datasheet.
-     - Bench strongarm_mc, at least 64 fixed seeds at every corner, with the project row
-       comparator_unnulled.
+     - A capacitive offset trim that kicks the inputs before the tail opens, so no trim device
+       stands beside the input pair, an input pair of 32 fins carrying the whole tail, and a
+       latch of one-fin units drawn with m.
+     - Bench strongarm_mc, 64 fixed seeds at every corner, with the project row
+       comparator_unnulled: trip-point sigma 16.85, 16.79 and 17.09 mV and no draw that the trim
+       cannot null at tt, ss and ff; reach -89.1 and +85.8, -84.4 and +81.4, -93.5 and +89.9 mV
+       (clean-clone CI run of 812ac92).
    * - T6
      - The cml_mux and cml_clkbuf tails sit in triode at ss, so the stack sets their current.
      - moderate

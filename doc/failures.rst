@@ -385,6 +385,24 @@ so their devices still draw offsets of their own. Bench dcc_mc again (make dcc-m
 9780 CPU s): 0.876, 0.514, 0.417, 0.347 and 0.415 ps, worse sign of each seed, met, with the
 model's ck8 within 1.06 ps of the lane's at every seed and sign.
 
+Bench dcc_mc now runs in CI at the lane's clock alone: the nominal driver once, each seed's duty
+path with its offsets, the logic's bring-up on that seed's model, and a pad run of one period at
+the trim found, read with the one-period fit. With the capacitive StrongARM (clean-clone CI run of
+812ac92, 853 bits, 1494 CPU s) seeds 1 to 4 read -0.905, -0.377, -0.242 and 0.320 ps, and seed 5
+ended its bring-up in dcc_fail at trim 1, where the pad read -4.448 ps. The first comparator's
+run of the same bench (python -m lieedgetx.duty at 60bb919, outside CI) calibrated seed 5 to
+trim 8 with ost 16 and read 0.904 ps worst over the five seeds.
+
+Cause: seed 5's DCC zero lies at trim 7.7, near the bottom of the trim, since the lane's clock is
+high 5 ps longer and the seed's offsets add about 9 ps. The offset null stops at the first turn of
+its decision, here ost 34 with +2.7 mV (1.7 ps) left over, and the model's levels on 1010 and 0101
+differ by a term that does not follow the pattern, -3.6 mV (2.3 ps), from the rising and falling
+step shapes. The straight search on 0101 then centres near trim 1 and steps onto trim 0, which
+fails the calibration as the architecture asks. The mean of the four searches would have set
+trim 8. This is one attempt. The mends open are a wider DCC range (a seventh trim bit or a coarse
+range bit, design review T8) and an offset null that dithers about its turn, and
+ui_mismatch_samples and dcc_mc_training stay in signoff/pending with the figure above.
+
 CI over 30 minutes
 ------------------
 
@@ -566,7 +584,8 @@ each cursor. With the parameter files of the design before the driver's m-slices
 at 1e-12 became 66.01, 60.80 and 65.73 mVppd at tt, ss and ff (0.677, 0.641 and 0.685 UI), against
 72.57, 66.19 and 71.98 mVppd (0.729, 0.689 and 0.735 UI) before (python -m lieedgetx.lane --bench
 model). The far-end waveform and the bit-by-bit training model already counted earlier bits
-correctly.
+correctly. With the present design the model reads 66.05, 60.80 and 67.44 mVppd (clean-clone CI
+run of 812ac92, bench model).
 
 Lane operating point with the driver as m-slices
 ------------------------------------------------
@@ -603,7 +622,7 @@ around the boundary that can be equal (the next bit, and the pairs two, three an
 lieedgetx.measure, ui_mismatch_fit. On a synthetic pad with 25 ps of low-pass the fit over one
 period reads within 0.1 ps of the two-period reading, where the plain one-period means are off by
 0.5 ps or more (tests/test_measure.py). On the schematic at tt (python -m lieedgetx.lane --corner tt
---periods 2, which sends a second period and prints both readings) the fit over the first settled
+--periods 2 at e36a6d2, which sends a second period and prints both readings) the fit over the first settled
 period read -0.607 ps where the two periods read -0.666 ps with the clock high 65 ps, and -1.059 ps
 against -1.013 ps with 60 ps.
 
@@ -640,3 +659,23 @@ against 0.5 ps, at 1 ps by 0.3 mV, so the bench runs at 1 ps. The comparator's i
 detector's filter by about 15 fF a side, which moved its slow pole from 7.06 to 7.73 ns at tt; the
 model's detector deck now holds the comparator, so the logic's wait after a trim change stays ten
 time constants.
+
+CI time without shared runs
+---------------------------
+
+Without the deck cache the benches of d22c18f would have cost about 13,800 CPU s, over the
+10,000 that a 2-core machine can finish inside CI's two hours. The lane cost 2.4 to 3.7 CPU s a bit
+with the driver's 551 unit devices. Mends, each measured on its own:
+
+1. Each binary weight of the driver drawn as one slice with m on its devices (143 device lines in
+   place of 551): the driver's unit testbench fell from 91, 122 and 196 CPU s to 22, 23 and 43 s at
+   tt, ss and ff, bench ffe from 63 to 22 s at tt, and the tt lane deck cut to 5 ns from 150 to
+   115 CPU s, with the far end within 1.0 mV and every static figure unchanged.
+2. The lane judged on the first settled PRBS7 period, bits 80 to 206, with UI mismatch read from
+   the same run's pad over that period: 275 UI simulated in place of 339.
+3. The 60 ps clock's pad run of one period (171 UI) with the one-period fit, in place of two runs
+   of one period each.
+4. dcc_mc on a driver characterised once, each seed running its duty path alone.
+
+The clean-clone CI run of 812ac92, which runs every bench's own decks with no cache and adds
+benches dcc_mc and strongarm_mc, took 1190 s on 8 cores and 5,534 CPU s.

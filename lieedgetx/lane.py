@@ -538,8 +538,9 @@ def plot_eye(time, wave, result, path, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    # the compared period, from the centre of the bit before it to the centre of the bit after it
     start = result["centre"] - UI
-    keep = time > start + 130 * UI
+    keep = (time > start + FIRST_COMPARED * UI) & (time < start + (FIRST_COMPARED + PERIOD + 1) * UI)
     phase = ((time[keep] - start) % (2 * UI)) / UI
     trace = wave[keep]
     breaks = np.nonzero(np.diff(phase) < 0)[0] + 1

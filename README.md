@@ -20,41 +20,44 @@ link model at each corner, and the transistor lane then carries the logic's own 
 codes and trim that it found. Every transistor figure below is from the schematic, simulated in
 ngspice with the device capacitances of the kit's models and an estimated wire load of 0.15 fF on
 every local net, and every model figure says so. The AMI model and the logic's OpenROAD flow are
-not built yet. UI mismatch after correction is met at tt, ss and ff but not yet over five
-mismatch seeds, and signoff/pending lists that with every other open item.
+not built yet. UI mismatch after correction is met at tt, ss and ff, and over four of five
+mismatch seeds; at the fifth the DCC calibration runs out of trim, and signoff/pending lists that
+with every other open item.
 
 ## Results
 
 | Figure | tt | ss | ff | Source and run |
 |---|---|---|---|---|
-| Codes found by the logic on the model (pre, post, DCC trim) | 8, 44, 23 | 10, 44, 23 | 8, 44, 24 | model, bench lane |
+| Codes found by the logic on the model (pre, post, DCC trim) | 8, 44, 23 | 10, 44, 23 | 7, 44, 24 | model, bench lane |
 | Bit errors at the far end, PRBS7 from the logic | 0 of 127 | 0 of 127 | 0 of 127 | schematic, bench lane |
-| Bits simulated | 339 | 339 | 338 | schematic, bench lane |
-| Far-end eye height (mVppd) | 80.13 | 73.60 | 80.37 | schematic, bench lane |
-| Far-end eye width (UI) | 0.865 | 0.830 | 0.865 | schematic, bench lane |
-| Model against transistors, eye height and width (%) | 1.5, 0.0 | 1.3, 1.8 | 0.7, 0.6 | model and schematic, bench lane |
-| Eye height at 1e-12 (mVppd, estimate) | 72.57 | 66.19 | 71.98 | model, bench model |
-| Eye width at 1e-12 (UI, estimate) | 0.729 | 0.689 | 0.735 | model, bench model |
+| Bits simulated | 275 | 275 | 274 | schematic, bench lane |
+| Far-end eye height (mVppd) | 80.57 | 73.96 | 81.17 | schematic, bench lane |
+| Far-end eye width (UI) | 0.860 | 0.820 | 0.880 | schematic, bench lane |
+| Model against transistors, eye height and width (%) | 1.2, 0.0 | 0.5, 3.0 | 1.8, 1.1 | model and schematic, bench lane |
+| Eye height at 1e-12 (mVppd, estimate) | 66.05 | 60.80 | 67.44 | model, bench model |
+| Eye width at 1e-12 (UI, estimate) | 0.677 | 0.641 | 0.690 | model, bench model |
 | BER at eye centre (estimate) | below 1e-40 | below 1e-40 | below 1e-40 | model, bench model |
 | Output resistance, lowest and highest (ohm) | 51.12, 52.00 | 50.41, 54.59 | 49.01, 49.40 | schematic, bench rout, four extreme codes |
 | Driver tail sum (mA) | 7.84 to 7.86 | 7.76 to 7.85 | 7.88 to 7.89 | schematic, bench rout |
-| Energy per bit (pJ/bit) | 0.714 | 0.635 | 0.771 | schematic, bench lane |
-| Return loss, lowest from 100 MHz to 8 GHz (dB) | 11.47 | 10.66 | 12.19 | schematic, bench rl, trained codes and codes 0 |
+| Energy per bit (pJ/bit) | 0.713 | 0.634 | 0.771 | schematic, bench lane |
+| Return loss, lowest from 100 MHz to 8 GHz (dB) | 11.50 | 10.74 | 12.19 | schematic, bench rl, four extreme codes |
 | De-emphasis at post 63, largest step (dB) | 13.45, 0.496 | 13.41, 0.496 | 13.45, 0.496 | schematic, bench ffe |
-| Largest de-emphasis step over five mismatch seeds (dB) | 0.656 | | | schematic, bench ffe_mc, 12 mV sigma |
-| UI mismatch after correction, clock high 65 ps and 60 ps (ps) | -0.546, -0.576 | -0.480, -0.197 | -0.358, -0.366 | model calibration, schematic check, bench dcc |
-| UI mismatch over five mismatch seeds, worst (ps) | 0.876 | | | schematic, bench dcc_mc, `make dcc-mc` at 0fa6f7f, outside CI |
-| Logic bench: failed cases, unknown outputs after reset | 0, 0 of 14 cases | | | Icarus with the model of tt, `make logic` |
+| Largest de-emphasis step over five mismatch seeds (dB) | 0.569 | | | schematic, bench ffe_mc, 12 mV sigma |
+| UI mismatch after correction, clock high 65 ps and 60 ps (ps) | -0.646, -0.418 | -0.535, -0.253 | -0.288, -0.288 | model calibration, schematic check, bench lane |
+| UI mismatch over five mismatch seeds, each (ps) | -0.905, -0.377, -0.242, 0.320, -4.448 (seed 5 ends in dcc_fail, not met) | | | schematic, bench dcc_mc, 12 mV sigma |
+| Comparator trip-point sigma over 64 draws (mV), draws not nulled | 16.85, 0 | 16.79, 0 | 17.09, 0 | schematic, bench strongarm_mc, 12 mV sigma |
+| Logic bench: failed cases, unknown outputs after reset | 0, 0 of 14 cases | | | Icarus with the model of tt, bench logic |
 
-Every figure of the table but UI mismatch over five seeds is from the clean-clone CI run of 02c991d
-(`signoff run signoff/lane.toml`, its benches lane, model, rout, rl, ffe, ffe_mc, dcc and logic at
-each corner); `make lane` runs bench lane alone (`python -m lieedgetx.lane --corner C`). The
-model's estimates assume 0.3 ps rms random jitter and the driver noise of a .noise run (249, 205
-and 264 uV rms at the far end at tt, ss and ff). A short transient proves no low error rate:
-ngspice's devices are silent in transient, so 0 errors in 127 bits says the eye is open, not that
-the error rate is low. The far-end eye at tt is doc/eye_tt.png and at ss doc/eye_ss.png, UI mismatch against trim at
-tt doc/ui_mismatch_tt.png, the training trace
-doc/training_tt.png and the model's bathtub at ss doc/bathtub_ss.png. The datasheet
+Every figure of the table is from the clean-clone CI run of 812ac92 (`signoff run
+signoff/lane.toml`, its benches lane, model, dcc_mc, strongarm_mc, rout, rl, ffe, ffe_mc and logic),
+which took 19 min 50 s on 8 cores and 5,534 CPU s; `make lane` runs bench lane alone (`python -m
+lieedgetx.lane --corner C`). Every bench runs its own simulations, with nothing shared between
+benches or kept between runs. The model's estimates assume 0.3 ps rms random jitter and the driver
+noise of a .noise run (249, 205 and 264 uV rms at the far end at tt, ss and ff). A short transient
+proves no low error rate: ngspice's devices are silent in transient, so 0 errors in 127 bits says
+the eye is open, not that the error rate is low. The far-end eye at tt is doc/eye_tt.png and at ss
+doc/eye_ss.png, UI mismatch against trim at tt doc/ui_mismatch_tt.png, the training trace
+doc/training_tt.png and the model's bathtub at ss doc/bathtub_ss.png (make plots). The datasheet
 (doc/datasheet.rst) lists every figure with its run, and signoff/pending lists every row that is
 not met yet.
 
@@ -79,7 +82,7 @@ Yosys with read_slang, Python 3 with venv, and `signoff`, the project's sign-off
 | `make channel` | regenerates benches/channel.sp and doc/channel_loss.png |
 | `make crossed` | every unit testbench at the locked corners and the crossed ones (slow and cold, fast and hot at low supply, passives against transistors) |
 | `make wire-loads` | every bench at every corner with the wire loads doubled, and the table of each margin's move (doc/wire_loads.rst) |
-| `make dcc-mc` | bench dcc_mc alone: UI mismatch over five mismatch seeds at tt, about 1800 CPU s |
+| `make dcc-mc` | bench dcc_mc alone: UI mismatch over five mismatch seeds at tt, about 1500 CPU s |
 | `make dcc-mc-periods` | the same with two PRBS7 periods a seed and the two-period reading beside the fit |
 
 `make lane`, `make model` and `make check` take CORNER=ss or CORNER=ff where it applies, and set
