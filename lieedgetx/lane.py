@@ -12,7 +12,6 @@ import tomllib
 import numpy as np
 
 from . import ffe, measure, model
-from .prbs import prbs7
 from .spice import (LEAVES, ROOT, SpiceError, check_corner, check_transistors, dcc_nodesets, kit_files, pwl, read_table,
                     run_spice, run_transient)
 UI = 62.5e-12
@@ -376,9 +375,9 @@ def main(argv=None):
         params, trained = {}, {"high": fixed_codes(args)}
     else:
         params, trained = train_on_model(header, netlist, folder, args)
-    runs = {sign: duty.mission_bits(run, words) for sign, run in trained.items()}
-    runs |= {sign: duty.mission_bits(run, duty.last_sent(args.periods) // WORD + 1)
-             for sign, run in trained.items() if sign != "high"}
+    # the lane's clock sends the lane's words, the other clock those of its pad run
+    pad_words = duty.last_sent(args.periods) // WORD + 1
+    runs = {sign: duty.mission_bits(run, words if sign == "high" else pad_words) for sign, run in trained.items()}
     failed = [sign for sign, run in trained.items() if run.get("state", "mission") != "mission"]
     if "state" in trained["high"]:
         # a sequencer that ends in a failure state still holds codes, and the eye is judged at those
