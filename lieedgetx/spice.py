@@ -151,13 +151,12 @@ def write_init(folder, init):
 
 def simulate(folder, name, critical=False):
     log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = cpu_seconds()
     command = ["ngspice", "-b", f"{name}.sp"]
     if not critical:
         command = ["nice", "-n", str(NICE), *command]
     result = subprocess.run(command, cwd=folder, stdout=log.open("w"), stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    cpu = cpu_seconds() - before
     text = log.read_text(errors="replace")
     line = failure(text)
     if result.returncode != 0 or line is not None:
