@@ -150,17 +150,24 @@ def write_init(folder, init):
 
 
 def simulate(folder, name, critical=False):
+    """Run ngspice on name.sp in folder and return its own CPU seconds.
+
+    The CPU is that of this ngspice process alone, from its own wait, since runs in other threads of
+    the bench end while it runs and the children's total would count them too.
+    """
     log = folder / f"{name}.log"
-    before = cpu_seconds()
     command = ["ngspice", "-b", f"{name}.sp"]
     if not critical:
         command = ["nice", "-n", str(NICE), *command]
-    result = subprocess.run(command, cwd=folder, stdout=log.open("w"), stderr=subprocess.STDOUT)
-    cpu = cpu_seconds() - before
+    with log.open("w") as out:
+        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     line = failure(text)
-    if result.returncode != 0 or line is not None:
-        message = f"ngspice failed on {name} ({line or 'exit ' + str(result.returncode)}), log in {log}"
+    if returncode != 0 or line is not None:
+        message = f"ngspice failed on {name} ({line or 'exit ' + str(returncode)}), log in {log}"
         if OPERATING_POINT_FAILED.search(text):
             raise OperatingPointError(message, cpu)
         raise SpiceError(message)

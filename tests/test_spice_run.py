@@ -119,3 +119,17 @@ def test_a_failed_operating_point_is_told_apart_from_other_failures(tmp_path, li
     with pytest.raises(SpiceError) as error:
         run_spice(tmp_path, "told", deck)
     assert isinstance(error.value, spice.OperatingPointError) == operating_point
+
+
+def test_each_run_counts_its_own_cpu_while_others_run_at_once(tmp_path):
+    # a run that ends while a longer one runs must not be counted in the longer one's CPU, as the
+    # children's total would count it
+    short = divider().replace("tran 0.1n 10n", "tran 1p 300n")
+    long = divider().replace("tran 0.1n 10n", "tran 1p 600n")
+    alone = run_spice(tmp_path / "alone", "div", long)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        other = pool.submit(run_spice, tmp_path / "short", "div", short)
+        together = run_spice(tmp_path / "long", "div", long)
+        short_cpu = other.result()
+    assert short_cpu > 0.2 * alone
+    assert together == pytest.approx(alone, rel=0.25)
