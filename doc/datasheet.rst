@@ -991,6 +991,11 @@ and ff, and the logic bench about 49 s (make logic). The benches' figures add up
 CPU s. The whole clean-clone CI run of 812ac92 took 1190 s on 8 cores (19 min 50 s) and 5,534 CPU s of user and system
 time: the spec stage 1031 s, the three planted faults 101 s and the tests 28 s, SIGNOFF OPEN with
 every open item on the pending list. Every deck but the lane's transistor run runs at nice 5.
+In that run the CPU of a single ngspice run (the lane's CPU a bit, the pad run's CPU) was the
+children's total over the run, which also counts a run of another thread of the bench that ended
+meanwhile, so those figures are rough; the benches' totals above are not affected. Each run now
+takes its CPU from its own wait. The clean-clone CI run of c992ca8 gave the same figures to the last
+digit, in 19 min 25 s and 5,935 CPU s.
 
 Bring-up
 --------
