@@ -12,7 +12,7 @@ import numpy as np
 from . import lane
 from .lane import OptionError, Parser, parse_seeds
 from .mismatch import apply, offset
-from .model.characterise import TERMINATION, TOTAL_CURRENT, corner_value
+from .model.characterise import common_mode
 from .spice import SpiceError, check_corner, check_transistors, cpu_seconds, kit_files, run_spice
 
 LEAVES_USED = ("duty_det", "strongarm")
@@ -245,7 +245,7 @@ class Corner:
 
     def __init__(self, corner, folder, header, netlist, vdd):
         self.corner, self.folder, self.header, self.netlist, self.vdd = corner, folder, header, netlist, vdd
-        self.common = vdd - TOTAL_CURRENT / 2 * TERMINATION * corner_value(header, "rfac")
+        self.common = common_mode(header, vdd)
         self.nodesets = {code: nominal_nodes(folder / f"operating_{code}", header, netlist, self.common, code)
                          for code in CODES}
         self.stop = None

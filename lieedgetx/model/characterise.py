@@ -54,6 +54,11 @@ def corner_value(header, name):
     return float(value)
 
 
+def common_mode(header, vdd):
+    """The pads' dc level: half the driver's current through each on-die termination of the corner."""
+    return vdd - TOTAL_CURRENT / 2 * TERMINATION * corner_value(header, "rfac")
+
+
 def echoed(folder, name):
     """Lines 'key value ...' that a deck echoed into its log, as {key: [floats]}."""
     values = {}
@@ -609,8 +614,7 @@ def characterise(header: str, netlist: str, folder: pathlib.Path, vdd: float, co
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    rfac = corner_value(header, "rfac")
-    common = vdd - TOTAL_CURRENT / 2 * TERMINATION * rfac
+    common = common_mode(header, vdd)
     channel = (ROOT / "benches" / "channel.sp").read_text()
 
     decks = {
@@ -672,7 +676,7 @@ def driver_decks(header, netlist, channel, common, vdd):
 def characterise_driver(header, netlist, folder, vdd, workers=4):
     """The driver, pad, channel and noise figures alone, for characterise's driver."""
     folder = pathlib.Path(folder)
-    common = vdd - TOTAL_CURRENT / 2 * TERMINATION * corner_value(header, "rfac")
+    common = common_mode(header, vdd)
     channel = (ROOT / "benches" / "channel.sp").read_text()
     run_decks(folder, driver_decks(header, netlist, channel, common, vdd), None, workers)
     return driver_figures(folder, header, netlist, channel, common)
