@@ -36,8 +36,13 @@ def last_sent(periods=1):
     return FIRST + periods * PERIOD - 1 + max(max(pair) for pair in measure.HISTORY)
 
 
+def pad_words(periods=1):
+    """Words that a pad run sends, through the last bit that its fit reads."""
+    return last_sent(periods) // WORD + 1
+
+
 LAST_SENT = last_sent()
-WORDS = LAST_SENT // WORD + 1
+WORDS = pad_words()
 # from a capture edge of ck2 to its word's first bit at the pad, 0.68 ns at tt
 LATENCY_ALLOWANCE = 1.0e-9
 LIMIT_PS = 1.5
@@ -84,7 +89,7 @@ def pad_check(folder, header, netlist, vdd, high_ps, codes, bits, state=0, step=
     pre, post, trim, ost = codes
     folder.mkdir(parents=True, exist_ok=True)
     last = last_sent(periods)
-    words = last // WORD + 1
+    words = pad_words(periods)
     if len(bits) < words * WORD:
         raise SpiceError(f"{len(bits)} bits are fewer than the {words * WORD} that the pad run sends")
     sent = bits[:words * WORD]
@@ -206,10 +211,10 @@ def sample(folder, header, netlist, args, nominal, seed):
     trained = train_signs(folder, {"high": params})["high"]
     codes = (trained["pre"], trained["post"], trained["trim"], trained["ost"])
     check = pad_check(folder / "pad", header, netlist + "\n" + (ROOT / "spice" / "tx_analog.sp").read_text(),
-                      args.vdd, LANE_CLOCK_HIGH, codes, mission_bits(trained, last_sent(args.periods) // WORD + 1),
+                      args.vdd, LANE_CLOCK_HIGH, codes, mission_bits(trained, pad_words(args.periods)),
                       args.state, args.step, deck_filter=deck_filter, periods=args.periods)
     return {"check": check, "trained": trained, "model_ps": 1e12 * model_mismatch(params, trained["trim"]),
-            "trips_mv": [1e3 * value for value in params.comparator_trip_volts]}
+            "trip_32_mv": 1e3 * params.comparator_trip_volts[params.comparator_codes.index(32)]}
 
 
 def main(argv=None):
@@ -242,7 +247,7 @@ def main(argv=None):
         print(f"ck8_ui_mismatch_seed_{seed}_ps = {check.clock_ps:.3f}")
         print(f"trim_seed_{seed} = {trained['trim']}")
         print(f"ost_seed_{seed} = {trained['ost']}")
-        print(f"comparator_trip_32_seed_{seed}_mv = {result['trips_mv'][2]:.2f}")
+        print(f"comparator_trip_32_seed_{seed}_mv = {result['trip_32_mv']:.2f}")
     print(f"training_failed = {failed}")
     print(f"bits_simulated = {sum(result['check'].bits_simulated for result in samples.values()):.0f}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

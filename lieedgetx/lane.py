@@ -376,8 +376,8 @@ def main(argv=None):
     else:
         params, trained = train_on_model(header, netlist, folder, args)
     # the lane's clock sends the lane's words, the other clock those of its pad run
-    pad_words = duty.last_sent(args.periods) // WORD + 1
-    runs = {sign: duty.mission_bits(run, words if sign == "high" else pad_words) for sign, run in trained.items()}
+    runs = {sign: duty.mission_bits(run, words if sign == "high" else duty.pad_words(args.periods))
+            for sign, run in trained.items()}
     failed = [sign for sign, run in trained.items() if run.get("state", "mission") != "mission"]
     if "state" in trained["high"]:
         # a sequencer that ends in a failure state still holds codes, and the eye is judged at those
