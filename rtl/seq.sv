@@ -29,12 +29,18 @@ module seq (
     localparam logic [3:0] TRAINING_FAIL = 4'd12;
     localparam logic [3:0] RECAL_FAIL    = 4'd13;
 
-    // bias settles within 512 cycles (256 ns)
-    localparam logic [8:0] BIAS_WAIT = 9'd511;
+    // Bias is given 512 cycles (256 ns). The count is 0 in the step's second cycle, so a flag
+    // registered at 509 ends the step in its 512th cycle.
+    localparam logic [8:0]  BIAS_LAST    = 9'd509;
+    localparam logic [11:0] PRESCALE_END = 12'd4094;
 
     logic [3:0]  state_before;
     logic        entered;
+    logic [5:0]  prescale_low;
+    logic [5:0]  prescale_high;
     logic [11:0] prescale;
+    logic        low_wraps;
+    logic        prescale_wraps;
     logic [7:0]  ticks;
     logic [7:0]  limit;
     logic        expired;
@@ -44,17 +50,17 @@ module seq (
     logic        done_seen_low;
     logic [3:0]  state_next;
 
-
-    // time-out of the step, in units of 4096 cycles from its entry
-    // The counters restart and the time-out is registered one cycle after a
-    // state change, which keeps the compare off the path to the next state.
-    assign entered = state != state_before;
-    assign limit   = training ? training_timeout : calibration_timeout;
-    assign timeout = expired && !entered;
+    // step timer
+    // The prescaler and the ticks restart in the first cycle of every step. Their compares are
+    // registered a cycle ahead, so the next-state logic reads flops alone. The time-out flag is
+    // masked in a step's first cycle, where it still holds the step before's compare, and the
+    // bias flag is raised in bias alone.
+    assign entered  = state != state_before;
+    assign prescale = {prescale_high, prescale_low};
+    assign limit    = training ? training_timeout : calibration_timeout;
+    assign timeout  = expired && !entered;
 
     assign failed = calibration_range_failure || timeout;
-
-    assign bias_waited = prescale[8:0] == BIAS_WAIT;
 
     always_comb begin
         state_next = state;
@@ -75,18 +81,22 @@ module seq (
 
     always_ff @(posedge ck2 or negedge reset_n) begin
         if (!reset_n) begin
-            state         <= IDLE;
-            state_before  <= IDLE;
-            run_offset    <= 1'b0;
-            run_dcc       <= 1'b0;
-            training      <= 1'b0;
-            expired       <= 1'b0;
-            bias_en       <= 1'b0;
-            prescale      <= 12'd0;
-            ticks         <= 8'd0;
-            done_seen_low <= 1'b0;
-            timed_out     <= 1'b0;
-            out_of_range  <= 1'b0;
+            state          <= IDLE;
+            state_before   <= IDLE;
+            run_offset     <= 1'b0;
+            run_dcc        <= 1'b0;
+            training       <= 1'b0;
+            expired        <= 1'b0;
+            bias_en        <= 1'b0;
+            prescale_low   <= 6'd0;
+            prescale_high  <= 6'd0;
+            low_wraps      <= 1'b0;
+            prescale_wraps <= 1'b0;
+            bias_waited    <= 1'b0;
+            ticks          <= 8'd0;
+            done_seen_low  <= 1'b0;
+            timed_out      <= 1'b0;
+            out_of_range   <= 1'b0;
         end else begin
             state        <= state_next;
             state_before <= state;
@@ -95,15 +105,22 @@ module seq (
             run_dcc      <= state_next == DCC || state_next == RECAL;
             training     <= state_next == TRAINING;
 
+            // prescaler in two halves, the upper one stepped by the lower one's registered wrap
             if (entered) begin
-                prescale <= 12'd0;
-                ticks    <= 8'd0;
+                prescale_low  <= 6'd0;
+                prescale_high <= 6'd0;
+                ticks         <= 8'd0;
             end else begin
-                prescale <= prescale + 12'd1;
-                if (prescale == 12'hFFF && !expired)
+                prescale_low <= prescale_low + 6'd1;
+                if (low_wraps)
+                    prescale_high <= prescale_high + 6'd1;
+                if (prescale_wraps && !expired)
                     ticks <= ticks + 8'd1;
             end
-            expired <= !entered && ticks == limit;
+            low_wraps      <= !entered && prescale_low == 6'd62;
+            prescale_wraps <= !entered && prescale == PRESCALE_END;
+            bias_waited    <= !entered && state == BIAS && prescale[8:0] == BIAS_LAST;
+            expired        <= !entered && ticks == limit;
 
             // a done left over from before the step does not end training
             done_seen_low <= training && (done_seen_low || !done);
