@@ -3,6 +3,7 @@ module dcc_ctrl (
     input  logic       reset_n,
     input  logic       run_offset,
     input  logic       run_dcc,
+    input  logic       step_failed,
     input  logic [7:0] settle,
     input  logic       decision,
     output logic [5:0] trim,
@@ -33,6 +34,9 @@ module dcc_ctrl (
     localparam logic [1:0] HIGH_END = 2'd1;
     localparam logic [1:0] SEARCH   = 2'd2;
 
+    // no correction, where a failed job leaves its code
+    localparam logic [5:0] MID_CODE = 6'd32;
+
     phase_t      phase;
     logic        offset_job;
     logic [1:0]  stage;
@@ -45,9 +49,14 @@ module dcc_ctrl (
     logic        sample_turned;
     logic        have_last;
     logic [1:0]  turns;
-    logic [9:0]  turn_sum;
+    logic [5:0]  turn_low;
+    logic        turn_carry;
+    logic [3:0]  turn_high;
     logic [10:0] settle_wait;
-    logic [10:0] wait_count;
+    logic [4:0]  wait_low;
+    logic [5:0]  wait_high;
+    logic        low_empty;
+    logic        waited;
     logic [1:0]  strobe_count;
     logic        running;
     logic        job_ended;
@@ -88,6 +97,15 @@ module dcc_ctrl (
             settle_wait <= {1'b0, settle, 2'd0} + 11'd16;
     end
 
+    // The settle count is split in two, with the lower half's borrow registered, and its end
+    // is flagged a cycle ahead. A load is always 16 or more, so the flag is low on entry.
+    always_ff @(posedge ck2 or negedge reset_n) begin
+        if (!reset_n)
+            waited <= 1'b0;
+        else
+            waited <= phase == SETTLE && wait_high == 6'd0 && wait_low == 5'd1;
+    end
+
     // Results are registered, and each completion names its job, so that one
     // still held when the step changes is not taken by the next step.
     always_ff @(posedge ck2 or negedge reset_n) begin
@@ -116,15 +134,25 @@ module dcc_ctrl (
             sample_turned <= 1'b0;
             have_last     <= 1'b0;
             turns         <= 2'd0;
-            turn_sum      <= 10'd0;
-            wait_count    <= 11'd0;
+            turn_low      <= 6'd0;
+            turn_carry    <= 1'b0;
+            turn_high     <= 4'd0;
+            wait_low      <= 5'd0;
+            wait_high     <= 6'd0;
+            low_empty     <= 1'b0;
             strobe_count  <= 2'd0;
             strobe        <= 1'b0;
-            trim          <= 6'd32;
-            ost           <= 6'd32;
+            trim          <= MID_CODE;
+            ost           <= MID_CODE;
         end else if (phase != IDLE && job_ended) begin
             phase  <= IDLE;
             strobe <= 1'b0;
+            if (step_failed) begin
+                if (offset_job)
+                    ost <= MID_CODE;
+                else
+                    trim <= MID_CODE;
+            end
         end else begin
             case (phase)
                 IDLE: if (running) begin
@@ -133,21 +161,27 @@ module dcc_ctrl (
                     search     <= 2'd0;
                     have_last  <= 1'b0;
                     turns      <= 2'd0;
-                    turn_sum   <= 10'd8;
+                    turn_low   <= 6'd8;
+                    turn_carry <= 1'b0;
+                    turn_high  <= 4'd0;
                     if (run_offset)
                         ost <= 6'd0;
                     else
                         trim <= 6'd0;
-                    wait_count <= settle_wait;
                     phase      <= SETTLE;
+                    low_empty  <= settle_wait[4:0] == 5'd0;
+                    {wait_high, wait_low} <= settle_wait;
                 end
 
-                SETTLE: if (wait_count == 11'd0) begin
+                SETTLE: if (waited) begin
                     strobe       <= 1'b1;
                     strobe_count <= 2'd3;
                     phase        <= STROBE;
                 end else begin
-                    wait_count <= wait_count - 11'd1;
+                    wait_low  <= wait_low - 5'd1;
+                    low_empty <= wait_low == 5'd1;
+                    if (low_empty)
+                        wait_high <= wait_high - 6'd1;
                 end
 
                 // strobe high two cycles, decision read three cycles after it falls
@@ -168,8 +202,9 @@ module dcc_ctrl (
                 end
 
                 DECIDE: begin
-                    phase      <= SETTLE;
-                    wait_count <= settle_wait;
+                    phase     <= SETTLE;
+                    low_empty <= settle_wait[4:0] == 5'd0;
+                    {wait_high, wait_low} <= settle_wait;
                     case (stage)
                         LOW_END: begin
                             low_decision <= sample;
@@ -186,9 +221,9 @@ module dcc_ctrl (
                             if (sample == low_decision)
                                 phase <= FAILED;
                             else if (offset_job)
-                                ost <= 6'd32;
+                                ost <= MID_CODE;
                             else
-                                trim <= 6'd32;
+                                trim <= MID_CODE;
                         end
 
                         default: if (offset_job) begin
@@ -201,32 +236,35 @@ module dcc_ctrl (
                                 ost <= ost_step;
                             last_decision <= sample;
                             have_last     <= 1'b1;
-                        end else if (sample_turned && turns == 2'd3) begin
-                            // fourth turn ends this search, the next starts here
-                            turn_sum      <= turn_sum + {4'd0, trim};
-                            turns         <= 2'd0;
-                            have_last     <= 1'b0;
-                            search        <= search + 2'd1;
-                            if (search == 2'd3)
-                                phase <= MEAN;
                         end else begin
+                            // The turn sum adds in six bits, and its carry reaches the upper four
+                            // bits at the next turn or at the mean.
                             if (sample_turned) begin
-                                turn_sum <= turn_sum + {4'd0, trim};
-                                turns    <= turns + 2'd1;
+                                {turn_carry, turn_low} <= {1'b0, turn_low} + {1'b0, trim};
+                                turn_high <= turn_high + {3'd0, turn_carry};
+                                turns     <= turns + 2'd1;
                             end
-                            last_decision <= sample;
-                            have_last     <= 1'b1;
-                            if (trim_end)
-                                phase <= FAILED;
-                            else
-                                trim <= trim_step;
+                            if (sample_turned && turns == 2'd3) begin
+                                // fourth turn ends this search, the next starts here
+                                have_last <= 1'b0;
+                                search    <= search + 2'd1;
+                                if (search == 2'd3)
+                                    phase <= MEAN;
+                            end else begin
+                                last_decision <= sample;
+                                have_last     <= 1'b1;
+                                if (trim_end)
+                                    phase <= FAILED;
+                                else
+                                    trim <= trim_step;
+                            end
                         end
                     endcase
                 end
 
-                // turn_sum started at 8, so this is the rounded mean of the four dither centres
+                // the sum started at 8, so this is the rounded mean of the four dither centres
                 MEAN: begin
-                    trim  <= turn_sum[9:4];
+                    trim  <= {turn_high + {3'd0, turn_carry}, turn_low[5:4]};
                     phase <= COMPLETE;
                 end
 

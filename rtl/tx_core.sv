@@ -189,6 +189,7 @@ module tx_core (
         .reset_n         (reset_n),
         .run_offset      (run_offset),
         .run_dcc         (run_dcc),
+        .step_failed     (state[3]),
         .settle          (settle),
         .decision        (decision_q),
         .trim            (trim),
