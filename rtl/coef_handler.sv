@@ -21,6 +21,11 @@ module coef_handler (
     localparam logic [1:0] INCREMENT = 2'b01;
     localparam logic [1:0] DECREMENT = 2'b10;
 
+    // 3*pre + 2*post must stay at 140 or less (pre plus post within 3.5 mA)
+    localparam int SUM_LIMIT   = 140;
+    localparam int PRE_WEIGHT  = 3;
+    localparam int POST_WEIGHT = 2;
+
     // A request is decided in one cycle and applied in the next, so the
     // adders never wait on a decision. A request that arrives in the cycle
     // after a taken one is ignored, because the codes it would be checked
@@ -28,7 +33,6 @@ module coef_handler (
     // is dropped, so that no code moves after the step.
     logic       take;
     logic       applying;
-    logic [7:0] sum;
     logic       fits_pre;
     logic       fits_post;
     logic       fits_both;
@@ -46,14 +50,25 @@ module coef_handler (
     logic       pre_at_maximum_q;
     logic       post_at_minimum_q;
     logic       post_at_maximum_q;
-    logic [7:0] sum_step;
 
     assign take = training && request_valid && !applying;
 
-    // sum holds 3*pre + 2*post, which must stay at 140 or less (pre plus post within 3.5 mA)
-    assign fits_pre  = sum <= 8'd137;
-    assign fits_post = sum <= 8'd138;
-    assign fits_both = sum <= 8'd135;
+    // The combined limit is read from tables indexed by {pre, post}, one for each step that
+    // may be taken, so that no adder stands in the decision.
+    function automatic logic [1023:0] room(input int pre_step, input int post_step);
+        logic [1023:0] fits;
+        for (int code = 0; code < 1024; code++)
+            fits[code] = PRE_WEIGHT * (code / 64 + pre_step) + POST_WEIGHT * (code % 64 + post_step) <= SUM_LIMIT;
+        return fits;
+    endfunction
+
+    localparam logic [1023:0] ROOM_PRE  = room(1, 0);
+    localparam logic [1023:0] ROOM_POST = room(0, 1);
+    localparam logic [1023:0] ROOM_BOTH = room(1, 1);
+
+    assign fits_pre  = ROOM_PRE[{pre, post}];
+    assign fits_post = ROOM_POST[{pre, post}];
+    assign fits_both = ROOM_BOTH[{pre, post}];
 
     // pre is decided first, and post is checked against the new pre
     assign pre_up_ok  = pre < pre_limit && fits_pre;
@@ -90,25 +105,11 @@ module coef_handler (
         end
     end
 
-    // change of 3*pre + 2*post
-    always_comb begin
-        sum_step = 8'd0;
-        if (pre_up_q)
-            sum_step = 8'd3;
-        else if (pre_down_q)
-            sum_step = -8'd3;
-        if (post_up_q)
-            sum_step = sum_step + 8'd2;
-        else if (post_down_q)
-            sum_step = sum_step - 8'd2;
-    end
-
     // codes and answers, moved only by requests taken in training
     always_ff @(posedge ck2 or negedge reset_n) begin
         if (!reset_n) begin
             pre             <= 4'd0;
             post            <= 6'd0;
-            sum             <= 8'd0;
             pre_updated     <= 1'b0;
             pre_at_minimum  <= 1'b0;
             pre_at_maximum  <= 1'b0;
@@ -124,7 +125,6 @@ module coef_handler (
                 post <= post + 6'd1;
             else if (post_down_q)
                 post <= post - 6'd1;
-            sum             <= sum + sum_step;
             pre_updated     <= pre_up_q || pre_down_q;
             pre_at_minimum  <= pre_at_minimum_q;
             pre_at_maximum  <= pre_at_maximum_q;
