@@ -43,6 +43,14 @@ PATTERNS = {"word": 0, "prbs7": 1, "prbs31": 2, "1010": 3}
 TIMEOUT_UNIT = 4096
 SUM_LIMIT = 140
 
+# failure register bits
+TIMED_OUT = 0b01
+OUT_OF_RANGE = 0b10
+
+# tap_status bits
+PRE_AT_MAXIMUM = 0b000100
+POST_AT_MAXIMUM = 0b100000
+
 # request encoding at tx_core: bit 0 increment, bit 1 decrement
 REQUEST_BITS = {1: 0b01, -1: 0b10, 0: 0b00}
 
@@ -80,6 +88,8 @@ class Bench:
         self.dut = dut
         self.link = None
         self.far_end = None
+        self.comparator = None
+        self.status = 0
         self.cycle = 0
         self.release_cycle = None
         self.state = "idle"
@@ -110,7 +120,7 @@ class Bench:
             Clock(dut.ck8, CK8_PS, unit="ps", period_high=CK8_HIGH_PS).start()
         await Timer(3 * CK2_PS, unit="ps")
 
-    async def reset(self, params=None, far_end=None, **model):
+    async def reset(self, params=None, far_end=None, comparator=None, **model):
         """Chip reset, released away from any ck2 edge and through the synchroniser.
 
         With params, the model is stepped from the first cycle in reset on.
@@ -118,7 +128,7 @@ class Bench:
         self.dut.rst_n.value = 0
         await Timer(CK2_PS + 37, unit="ps")
         if params is not None:
-            self.close(params, far_end, **model)
+            self.close(params, far_end, comparator, **model)
         await Timer(10 * CK2_PS, unit="ps")
         self.dut.rst_n.value = 1
         self.release_cycle = self.cycle
@@ -139,10 +149,15 @@ class Bench:
         await FallingEdge(self.dut.ck2)
         return self.dut.dut.register_read_data.value.to_unsigned()
 
-    def close(self, params, far_end, **model):
-        """Step the model on every ck2 cycle from now on."""
+    def close(self, params, far_end=None, comparator=None, **model):
+        """Step the model on every ck2 cycle from now on.
+
+        far_end(bench, state, request) may replace the far end's requests and comparator(bench,
+        decision) the model's decision.
+        """
         self.link = Link(params, **{"seed": 1, **model})
         self.far_end = far_end
+        self.comparator = comparator
         cocotb.start_soon(self._loop())
 
     async def _loop(self):
@@ -170,10 +185,11 @@ class Bench:
                     self.final.set()
             pre = (value >> 20) & 15
             post = (value >> 24) & 63
+            self.status = (value >> 39) & 63
             # a change seen now was decided in the state of the cycle before
             if (pre, post) != last_codes:
                 last_codes = (pre, post)
-                self.codes.append((self.cycle, previous, pre, post, (value >> 39) & 63))
+                self.codes.append((self.cycle, previous, pre, post, self.status))
             result = step(
                 d=value & 255,
                 pre=pre,
@@ -189,8 +205,11 @@ class Bench:
             if self.far_end is not None:
                 request = self.far_end(self, state, request)
             valid, pre_request, post_request, done = request
+            decision = result.decision
+            if self.comparator is not None:
+                decision = self.comparator(self, decision)
             inputs.value = (
-                result.decision
+                decision
                 | int(bool(valid)) << 1
                 | REQUEST_BITS[pre_request] << 2
                 | REQUEST_BITS[post_request] << 4
@@ -211,13 +230,20 @@ class Bench:
     async def cycles(self, count):
         await ClockCycles(self.dut.ck2, count, rising=False)
 
-    async def bring_up(self, params, cycles, divider_state=None, far_end=None, **model):
-        """Clocks, reset, settle register and start, then run to a final state."""
+    async def bring_up(self, params, cycles, divider_state=None, far_end=None, comparator=None, registers=None,
+                       **model):
+        """Clocks, reset, settle register, any other registers and start, then run to a final state."""
         await self.start(divider_state)
-        await self.reset(params, far_end, **model)
+        await self.reset(params, far_end, comparator, **model)
         await self.write("settle", settle_setting(params))
+        for name, value in (registers or {}).items():
+            await self.write(name, value)
         await self.write("control", 1)
         return await self.finish(cycles)
+
+    def spent(self, first, last):
+        """Cycles from entering state first to entering state last."""
+        return self.entered[last] - self.entered[first]
 
     def mission_cycles(self):
         return self.entered["mission"] - self.release_cycle

@@ -9,14 +9,21 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from lieedgetx.prbs import prbs7, prbs31
-from tb.bench import CK2_PS, FINAL, PATTERNS, SUM_LIMIT, TIMEOUT_UNIT, Bench, parameters
+from tb.bench import (CK2_PS, FINAL, OUT_OF_RANGE, PATTERNS, POST_AT_MAXIMUM, PRE_AT_MAXIMUM, STATES, SUM_LIMIT,
+                      TIMED_OUT, TIMEOUT_UNIT, Bench, parameters, settle_setting)
 from tb.prbs import locate, pack
 
 # cycles a case may run before it counts as hung
 CASE_CYCLES = 400_000
 
 # cycles from a time-out's count to the failure state
-TIMEOUT_LATENCY = 4
+TIMEOUT_LATENCY = 3
+
+# state codes of the state register
+CODES = {name: code for code, name in STATES.items()}
+
+# a failed calibration leaves the code it searched here
+MID_CODE = 32
 
 # trims within this many steps count as the same calibration
 TRIM_STEPS = 3
@@ -96,6 +103,7 @@ async def bring_up(dut):
     bench = Bench(dut)
     trim = await mission(bench, "bring-up")
     reference["trim"] = trim
+    reference["ost"] = await bench.read("ost")
     pre, post = await bench.read("pre"), await bench.read("post")
     best = best_trim(parameters())
     check(abs(trim - best) <= TRIM_STEPS, f"trim {trim} against the model's best {best}")
@@ -201,19 +209,100 @@ async def requests_in_recal(dut):
     check_codes(bench)
 
 
+async def check_failure(bench, state, cause, spent):
+    """State and failure registers of a failure state, codes at rest and the cycles it took."""
+    check(await bench.read("state") == CODES[state], f"state register does not report {state}")
+    failure = await bench.read("failure")
+    check(failure == cause, f"failure register {failure:02b}, not {cause:02b}")
+    step = state.removesuffix("_fail")
+    taken = bench.spent(step, state)
+    check(taken == spent, f"{state} after {taken} cycles in {step}, not {spent}")
+    trim, ost = await bench.read("trim"), await bench.read("ost")
+    bench.dut._log.info(f"{state} after {taken} cycles in {step}, failure {failure:02b}, trim {trim}, ost {ost}")
+    return trim, ost
+
+
+def decision_cycles(settle):
+    """Cycles of one comparator decision: the wait, two of strobe, three to the read, read and step."""
+    return 4 * settle + 16 + 7
+
+
+def stuck(level):
+    def comparator(bench, decision):
+        return level
+    return comparator
+
+
+async def stuck_case(dut, level):
+    """A comparator whose decision never changes fails the offset null by range at its two end reads."""
+    bench = Bench(dut)
+    params = parameters()
+    state = await bench.bring_up(params, CASE_CYCLES, comparator=stuck(level))
+    check(state == "offset_fail", f"comparator stuck at {level} {ended(state)}")
+    # Both end reads agree, so the null fails at the second read, long before its time-out: a cycle
+    # to start the job, two decisions, and two to register the failure and change state.
+    spent = 1 + 2 * decision_cycles(settle_setting(params)) + 2
+    trim, ost = await check_failure(bench, "offset_fail", OUT_OF_RANGE, spent)
+    check(ost == MID_CODE and trim == MID_CODE, f"offset_fail left ost {ost} and trim {trim}, not {MID_CODE}")
+
+
+@cocotb.test()
+async def comparator_stuck_low(dut):
+    await stuck_case(dut, 0)
+
+
+@cocotb.test()
+async def comparator_stuck_high(dut):
+    await stuck_case(dut, 1)
+
+
+# The longest settle makes each decision 1043 cycles, so the searches below outlast
+# a time-out register of a few units.
+SLOW_SETTLE = 255
+
+
+@cocotb.test()
+async def offset_timeout(dut):
+    """An offset null that outlasts a one-unit time-out ends in offset_fail at the time-out's exact cycle."""
+    # 70 mV of offset puts the null 26 decisions from ost 32, about 29,000 cycles at this settle
+    bench = Bench(dut)
+    limit = 1
+    state = await bench.bring_up(parameters(), CASE_CYCLES, comparator_offset_mv=OFFSET_MV,
+                                 registers={"settle": SLOW_SETTLE, "calibration_timeout": limit})
+    check(state == "offset_fail", f"offset null with a time-out of {limit} {ended(state)}")
+    trim, ost = await check_failure(bench, "offset_fail", TIMED_OUT, limit * TIMEOUT_UNIT + TIMEOUT_LATENCY)
+    check(ost == MID_CODE and trim == MID_CODE, f"offset_fail left ost {ost} and trim {trim}, not {MID_CODE}")
+
+
+@cocotb.test()
+async def dcc_timeout(dut):
+    """A DCC calibration that outlasts a three-unit time-out ends in dcc_fail at the time-out's exact
+    cycle, with the trim at its mid code and the null's ost kept."""
+    check("ost" in reference, "the bring-up gave no ost")
+    bench = Bench(dut)
+    limit = 3
+    state = await bench.bring_up(parameters(), CASE_CYCLES,
+                                 registers={"settle": SLOW_SETTLE, "calibration_timeout": limit})
+    check(state == "dcc_fail", f"calibration with a time-out of {limit} {ended(state)}")
+    trim, ost = await check_failure(bench, "dcc_fail", TIMED_OUT, limit * TIMEOUT_UNIT + TIMEOUT_LATENCY)
+    check(trim == MID_CODE, f"dcc_fail left trim {trim}, not {MID_CODE}")
+    check(ost == reference["ost"], f"dcc_fail moved ost to {ost} from the null's {reference['ost']}")
+
+
 @cocotb.test()
 async def calibration_failure(dut):
-    """An even/odd mismatch beyond the DCC range ends in dcc_fail within its time-out."""
+    """An even/odd mismatch beyond the DCC range ends in dcc_fail by range at the end reads, with the
+    trim at its mid code and the null's ost kept."""
+    check("ost" in reference, "the bring-up gave no ost")
     bench = Bench(dut)
-    state = await bench.bring_up(parameters(), CASE_CYCLES, extra_mismatch_ps=BEYOND_RANGE_PS)
+    params = parameters()
+    state = await bench.bring_up(params, CASE_CYCLES, extra_mismatch_ps=BEYOND_RANGE_PS)
     check(state == "dcc_fail", f"calibration beyond range {ended(state)}")
-    limit = await bench.read("calibration_timeout") * TIMEOUT_UNIT
-    spent = bench.entered["dcc_fail"] - bench.entered["dcc"]
-    check(spent <= limit + TIMEOUT_LATENCY, f"dcc_fail after {spent} cycles, time-out {limit}")
-    check(await bench.read("state") == 11, "state register does not report dcc_fail")
-    failure = await bench.read("failure")
-    check(failure != 0, "failure register reports no cause")
-    dut._log.info("dcc_fail after %d cycles in dcc, failure register %s", spent, f"{failure:02b}")
+    # as at a stuck comparator, with a cycle more to start since the null's job is closed first
+    spent = 2 + 2 * decision_cycles(settle_setting(params)) + 2
+    trim, ost = await check_failure(bench, "dcc_fail", OUT_OF_RANGE, spent)
+    check(trim == MID_CODE, f"dcc_fail left trim {trim}, not {MID_CODE}")
+    check(ost == reference["ost"], f"dcc_fail moved ost to {ost} from the null's {reference['ost']}")
 
 
 def never_done(bench, state, request):
@@ -223,7 +312,7 @@ def never_done(bench, state, request):
 
 @cocotb.test()
 async def training_timeout(dut):
-    """A far end that never declares done ends in training_fail by the time-out."""
+    """A far end that never declares done ends in training_fail at the time-out's exact cycle."""
     bench = Bench(dut)
     params = parameters()
     await bench.start()
@@ -232,10 +321,87 @@ async def training_timeout(dut):
     await bench.write("control", 1)
     state = await bench.finish(CASE_CYCLES)
     check(state == "training_fail", f"training without done {ended(state)}")
-    spent = bench.entered["training_fail"] - bench.entered["training"]
-    check(TIMEOUT_UNIT <= spent <= TIMEOUT_UNIT + TIMEOUT_LATENCY,
-          f"training_fail after {spent} cycles, time-out {TIMEOUT_UNIT}")
-    check(await bench.read("failure") == 0b01, "failure register does not report a time-out")
+    await check_failure(bench, "training_fail", TIMED_OUT, TIMEOUT_UNIT + TIMEOUT_LATENCY)
+
+
+# prescaler phases at the first bias cycle: the last before the bias wait's 512 and the tick's 4096, and past them
+PHASES = (508, 509, 510, 511, 512, 4092, 4093, 4094, 4095, 4096)
+BIAS_CYCLES = 512
+
+
+async def bias_cycles(bench, phase):
+    """Cycles in bias for a start that meets the free-running prescaler at phase in the first bias cycle."""
+    # rst_n rises at a falling edge, so the prescaler is 0 from the second rising edge on and a
+    # start written at falling edge n after the release meets phase n two cycles later
+    dut = bench.dut
+    dut.rst_n.value = 0
+    await bench.cycles(4)
+    dut.rst_n.value = 1
+    await bench.cycles(phase - 1)
+    await bench.write("control", 1)
+    entered = None
+    for cycle in range(2 * BIAS_CYCLES):
+        await FallingEdge(dut.ck2)
+        state = STATES.get((dut.loop_out.value.to_unsigned() >> 34) & 15, "unknown")
+        if state == "bias" and entered is None:
+            entered = cycle
+        elif state != "idle" and state != "bias":
+            check(entered is not None and state == "offset", f"start at phase {phase}: {state} after idle")
+            return cycle - entered
+    raise AssertionError(f"start at phase {phase}: still in bias after {2 * BIAS_CYCLES} cycles")
+
+
+@cocotb.test()
+async def bias_wait_phases(dut):
+    """T14: the bias step lasts 512 cycles whatever the prescaler's phase at the start."""
+    bench = Bench(dut)
+    await bench.start()
+    lengths = {phase: await bias_cycles(bench, phase) for phase in PHASES}
+    dut._log.info("bias cycles by phase: %s", lengths)
+    wrong = {phase: length for phase, length in lengths.items() if length != BIAS_CYCLES}
+    check(not wrong, f"bias cycles by start phase {wrong}, not {BIAS_CYCLES}")
+
+
+class PostFirst:
+    """A far end that raises post alone until it is refused, then pre alone until it is refused."""
+
+    def __init__(self):
+        self.raising = "post"
+        self.refused = {}
+
+    def __call__(self, bench, state, request):
+        if state != "training":
+            return False, 0, 0, False
+        pre, post = bench.codes[-1][2:4]
+        if self.raising == "post" and bench.status & POST_AT_MAXIMUM:
+            self.refused["post"] = (pre, post)
+            self.raising = "pre"
+        if self.raising == "pre" and bench.status & PRE_AT_MAXIMUM:
+            self.refused["pre"] = (pre, post)
+            self.raising = None
+        if self.raising == "post":
+            return True, 0, 1, False
+        if self.raising == "pre":
+            return True, 1, 0, False
+        return False, 0, 0, True
+
+
+@cocotb.test()
+async def post_first_limit(dut):
+    """DR6: post raised alone stops at its limit, then pre stops exactly where 3*pre + 2*post would pass 140,
+    and no code applied on the way breaks it."""
+    bench = Bench(dut)
+    far_end = PostFirst()
+    await mission(bench, "post first", far_end=far_end)
+    pre, post = await bench.read("pre"), await bench.read("post")
+    post_limit = await bench.read("post_limit")
+    pre_top = (SUM_LIMIT - 2 * post_limit) // 3
+    dut._log.info("post first: refused at %s, codes pre %d post %d", far_end.refused, pre, post)
+    check(far_end.refused.get("post") == (0, post_limit), f"post refused at {far_end.refused.get('post')}, "
+          f"not at pre 0 post {post_limit}")
+    check(far_end.refused.get("pre") == (pre_top, post_limit), f"pre refused at {far_end.refused.get('pre')}, "
+          f"not at pre {pre_top} post {post_limit}")
+    check((pre, post) == (pre_top, post_limit), f"codes pre {pre} post {post}, not pre {pre_top} post {post_limit}")
 
 
 async def capture_words(bench, count):

@@ -106,3 +106,33 @@ def test_train_refuses_missing_parameters(tmp_path):
     from tb.train import train
     with pytest.raises(RuntimeError, match="training did not run"):
         train(tmp_path / "nokit.json", tmp_path / "run")
+
+
+def test_decision_cycles():
+    from tb.cases import decision_cycles
+    assert decision_cycles(39) == 179
+    assert decision_cycles(255) == 1043
+
+
+def test_post_first_raises_post_then_pre_then_ends():
+    from tb.bench import POST_AT_MAXIMUM, PRE_AT_MAXIMUM
+    from tb.cases import PostFirst
+    far_end = PostFirst()
+    bench = SimpleNamespace(codes=[(1, "training", 0, 5, 0)], status=0)
+    assert far_end(bench, "dcc", (True, 1, 1, True)) == (False, 0, 0, False)
+    assert far_end(bench, "training", (False, 0, 0, False)) == (True, 0, 1, False)
+
+    # a refused pre increment is not taken for the end of post
+    bench.status = PRE_AT_MAXIMUM
+    assert far_end(bench, "training", None) == (True, 0, 1, False)
+
+    bench.codes.append((9, "training", 0, 63, POST_AT_MAXIMUM))
+    bench.status = POST_AT_MAXIMUM
+    assert far_end(bench, "training", None) == (True, 1, 0, False)
+    assert far_end.refused == {"post": (0, 63)}
+
+    bench.codes.append((19, "training", 4, 63, PRE_AT_MAXIMUM))
+    bench.status = PRE_AT_MAXIMUM
+    assert far_end(bench, "training", None) == (False, 0, 0, True)
+    assert far_end.refused == {"post": (0, 63), "pre": (4, 63)}
+    assert far_end(bench, "training", None) == (False, 0, 0, True)
