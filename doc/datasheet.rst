@@ -185,7 +185,7 @@ The word counter marks the last cycle of every word. At that edge ser32to8 loads
 Sequence
 ~~~~~~~~
 
-Writing 1 to control starts the sequence, which runs once after every reset. Each step that waits on the analog side or the far end has a time-out, counted in units of 4096 ck2 cycles from its entry, that ends in its own failure state at most four cycles after the count is reached. A failure state is left only by reset. A time-out register of 0 fails its step at once.
+Writing 1 to control starts the sequence, which runs once after every reset. Each step that waits on the analog side or the far end has a time-out, counted in units of 4096 ck2 cycles from its entry. A register value of L enters the step's failure state exactly L·4096 + 3 cycles after the step's entry, so a value of 0 fails the step three cycles after entry. The prescaler restarts on entering every step, so no wait or time-out is cut short by the phase at which the step began, and bias lasts exactly 512 cycles. A failure state is left only by reset.
 
 .. list-table::
    :header-rows: 1
@@ -224,20 +224,22 @@ Writing 1 to control starts the sequence, which runs once after every reset. Eac
      - reset
    * - offset_fail
      - 10
-     - 
+     - ost back to 32
      - reset
    * - dcc_fail
      - 11
-     - 
+     - trim back to 32
      - reset
    * - training_fail
      - 12
-     - 
+     - codes and trims held
      - reset
    * - recal_fail
      - 13
-     - 
+     - trim back to 32
      - reset
+
+When a calibration fails, at either end of its search or by its time-out, the code it was searching returns to 32 (no correction) in the cycle after the failure state is entered. The other code keeps its value.
 
 Training ends only on a done that rises inside the training step. A done left asserted from an earlier training does not end it, so the far end must be told to restart its training when state enters training.
 
@@ -246,7 +248,7 @@ DCC loop
 
 Every decision is taken the same way. After the controls change, dcc_ctrl waits 4·settle + 16 cycles, raises strobe for two cycles and reads the decision three cycles after strobe falls. The sixteen extra cycles cover the pattern's path to d. The settle register must cover ten time constants of the detector's slower pole (detector_settle_cycles in the model's parameters).
 
-The offset null reads the comparator with its inputs tied at ost 0 and at ost 63. Equal decisions mean that the offset is beyond the trim, and the step fails. Otherwise the search starts at ost 32 and steps towards the code whose end decision differs from its own, and it stops at the first turn.
+The offset null reads the comparator with its inputs tied at ost 0 and at ost 63. Equal decisions mean that the offset is beyond the trim, and the step fails. Otherwise the search starts at ost 32 and steps towards the code whose end decision differs from its own, and it stops at the first turn. A comparator stuck at either level reads alike at both ends, so the null fails by range after its second read, 2·(4·settle + 23) + 3 cycles after entry (361 cycles at the settle value of 39 that the bench takes from the model of tt), long before any time-out.
 
 The DCC calibration reads the decision on 1010 at trim 0 and at trim 63 in the same way, which gives the sign of the loop, and fails on equal decisions. Four bang-bang searches follow, on 1010 straight, 1010 swapped, 0101 straight and 0101 swapped. The first starts at trim 32, and each of the others starts where the previous one ended. A search ends at its fourth turn of the decision, and the trims at which the decision turned are summed over all four searches. The trim is set to (sum + 8) / 16, the rounded mean of the four dither centres. A search that steps onto trim 0 or 63 fails the calibration. Pulse-width distortion reads with opposite signs on 1010 and 0101, and the comparator's remaining offset with opposite signs straight and swapped, so both cancel in the mean.
 
@@ -918,30 +920,51 @@ requests back. Each case has its own pass criterion.
    * - Case
      - What it shows
    * - bring_up
-     - mission mode at pre 8, post 44 and trim 24, with the trim next to the model's best
+     - mission mode after 17,690 cycles at pre 9, post 44 and trim 23, the model's best trim
    * - divider_state_00 to _11
      - ck2 from a divider model clocked by ck8 and started in each state, reset applied with ck8
        running, mission mode from every state (DR2)
    * - offset_plus, offset_minus
-     - 70 mV of comparator offset either way, nulled at ost 4 and 60, trim 24 both times (DR3)
+     - 70 mV of comparator offset either way, nulled at ost 6 and 58, trim 23 and 24 (DR3)
    * - pulse_width
-     - 4 ps of pulse-width distortion planted in the model, trim 24 (DR4)
+     - 4 ps of pulse-width distortion planted in the model, trim 23 (DR4)
    * - increments_at_limit
      - a far end that keeps asking for increments stops at pre 15 and post 47 with at maximum on
        both taps (DR6)
+   * - post_first_limit
+     - a far end that raises post alone is refused at post 63, then raises pre and is refused at
+       pre 4, where 3·pre + 2·post is 138 and one more step would pass 140; no applied code breaks
+       the limit (DR6)
    * - requests_in_recal
      - requests kept active through the recalibration move no code (R2)
+   * - comparator_stuck_low, comparator_stuck_high
+     - a decision that never changes ends in offset_fail (failure 10b) exactly 361 cycles after
+       the step's entry, with ost and trim at 32
+   * - offset_timeout
+     - settle 255 and calibration_timeout 1 (shortened through the register so that the null
+       outlasts it): offset_fail with failure 01b exactly 4,099 cycles after entry, ost 32
+   * - dcc_timeout
+     - settle 255 and calibration_timeout 3: dcc_fail with failure 01b exactly 12,291 cycles after
+       entry, trim 32 and ost kept from the null
    * - calibration_failure
-     - 40 ps of extra mismatch, beyond the DCC's range, ends in dcc_fail within its time-out
+     - 40 ps of extra mismatch, beyond the DCC's range, ends in dcc_fail with failure 10b exactly
+       362 cycles after entry, trim 32 and ost kept
    * - training_timeout
-     - a far end that never sends done ends in training_fail by its time-out
+     - a far end that never sends done ends in training_fail exactly 4,099 cycles after entry
+   * - bias_wait_phases
+     - a start that meets the prescaler at each phase from 508 to 512 and from 4092 to 4096 gives
+       a bias step of exactly 512 cycles (T14)
    * - patterns
      - PRBS31 and PRBS7 words against a reference sequence, and the core word in order
    * - registers
      - reset values, writes and read-only registers
 
-The reset test counts the output bits that are X or Z after reset. The bench gave failures 0,
-reset_unknowns 0 and cases 14 in 91 CPU s.
+The reset test counts the output bits that are X or Z after reset. The bench (make logic at
+01e8b5a) gave failures 0, reset_unknowns 0 and cases 20 in 36 CPU s. Before the prescaler restart
+and the codes left by a failure, the same cases on the earlier logic gave failures 6: both stuck
+cases, offset_timeout, dcc_timeout and calibration_failure left their code where the search
+stopped, and bias_wait_phases found a bias step of one cycle at phases 511 and 4095 and of 513
+cycles at every other.
 
 CPU time
 --------

@@ -263,13 +263,18 @@ A row marked open is not mended yet and stands in signoff/pending.
    * - T14
      - seq skipped the bias wait one time in 512.
      - serious
-     - Open.
-     - signoff/pending, seq_prescaler_restart.
+     - The prescaler restarts on entering every step, with its compares registered a cycle
+       ahead.
+     - Bench logic, case bias_wait_phases: 512 cycles at phases 508 to 512 and 4092 to 4096
+       (make logic at 01e8b5a; the earlier seq gave one cycle at 511 and 4095).
    * - T15
      - The logic bench could not catch a broken combined limit or a calibration time-out.
      - moderate
-     - Open.
-     - signoff/pending, logic_bench_limit_cases.
+     - A post-first far end, stuck comparators, offset and DCC time-outs with the register
+       shortened, and exact failure codes. A stuck comparator fails the null by range after two
+       reads, so it cannot reach the time-out.
+     - Bench logic, cases post_first_limit, comparator_stuck_low and _high, offset_timeout,
+       dcc_timeout and calibration_failure (make logic at 01e8b5a, 20 cases, 0 failures).
    * - P1
      - The first CPU table could not be met without shared runs.
      - serious

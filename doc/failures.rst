@@ -679,3 +679,26 @@ with the driver's 551 unit devices. Mends, each measured on its own:
 
 The clean-clone CI run of 812ac92, which runs every bench's own decks with no cache and adds
 benches dcc_mc and strongarm_mc, took 1190 s on 8 cores and 5,534 CPU s.
+
+Bias wait cut short by the prescaler's phase
+--------------------------------------------
+
+seq compared the prescaler left over from idle in the first cycle of bias, so a start that met
+the prescaler at phase 511 or 4095 gave a bias step of one cycle, and every other start gave 513.
+The logic bench had no start near the prescaler's wrap, so it never saw it. The prescaler now
+restarts on entering every step, its compares are registered a cycle ahead, and the bias flag is
+raised in bias alone. Case bias_wait_phases starts at phases 508 to 512 and 4092 to 4096 and finds
+512 cycles at each (make logic at 01e8b5a).
+
+Logic bench blind to the combined limit and the time-outs
+---------------------------------------------------------
+
+A far end that raises both taps stops pre at its own limit before the combined limit binds, so a
+broken pre-side or combined check passed. No case reached a calibration time-out, and the failure
+case accepted any nonzero failure code. Case post_first_limit raises post alone until refused and
+then pre, and catches two broken copies (pre's combined check dropped, and pre checked against
+138) that increments_at_limit passes. A comparator stuck at one level cannot reach the time-out,
+since equal reads at ost 0 and 63 fail the null by range after two decisions, so the stuck cases
+check that exact failure and offset_timeout and dcc_timeout reach the time-out with the register
+shortened. Every failure case now checks its state, its failure bits, its cycle and the codes it
+leaves.
