@@ -16,7 +16,9 @@ from concurrent.futures import ThreadPoolExecutor
 from typing import Callable, NamedTuple, Optional, Union
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-DECKS = ("bias", "cml_mux", "dcc", "duty_det", "ffe_driver", "ser8to2", "strongarm", "tspc_div2")
+DECKS = ("bias", "cml_mux", "dcc", "duty_det", "ffe_driver", "ser8to2", "ser8to2_capture", "strongarm", "tspc_div2")
+# decks whose figures a Python measurement reads from the waveforms that they write, its output in measure.log
+MEASURED = {"ser8to2_capture": "lieedgetx.capture"}
 LOCKED = ("tt", "ss", "ff")
 CROSSED = ("ss_cold", "ff_hot_low", "ss_passives", "ff_passives")
 
@@ -151,6 +153,14 @@ FIGURES = (
     Figure("ser8to2", "ck8 to stream, earliest (ps)", "ser8to2", lowest("stream_delay_min_ps")),
     Figure("ser8to2", "ck8 to stream, latest (ps)", "ser8to2", highest("stream_delay_max_ps")),
     Figure("ser8to2", "supply current, largest (uA)", "ser8to2", highest("supply_ua"), digits=0),
+    Figure("ser8to2", "capture setup (ps)", "ser8to2_capture", first("capture_setup_ps"), high="budget_setup_ps",
+           digits=2, budget="at most capture_setup_ps"),
+    Figure("ser8to2", "capture hold (ps)", "ser8to2_capture", first("capture_hold_ps"), high="budget_hold_ps",
+           digits=2, budget="at most capture_hold_ps"),
+    Figure("ser8to2", "capture clock to output, shortest (ps)", "ser8to2_capture", first("clock_to_output_min_ps"),
+           digits=2),
+    Figure("ser8to2", "capture clock to output, longest (ps)", "ser8to2_capture", first("clock_to_output_max_ps"),
+           digits=2),
     Figure("cml_clkbuf", "swing (V)", "cml_mux", first("clock_swing"), low=0.3, digits=3, budget="at least 0.3"),
     Figure("cml_clkbuf", "ck8 to select, rising (ps)", "cml_mux", scaled(first("clock_delay_rise"), 1e12)),
     Figure("cml_clkbuf", "current (mA)", "cml_mux", scaled(first("i_clock"), -1e3), digits=2),
@@ -203,19 +213,20 @@ FIGURES = (
 )
 
 
-def run_log(folder, corner, deck):
-    return folder / corner / deck / "run.log"
+def run_logs(folder, corner, deck):
+    place = folder / corner / deck
+    return [place / "run.log"] + ([place / "measure.log"] if deck in MEASURED else [])
 
 
 def cell(figure, corner, folder, failed):
     """(text, miss) of one figure at one corner; a failed run or an unreadable figure is a miss."""
     if (corner, figure.deck) in failed:
         return "run failed", True
-    log = run_log(folder, corner, figure.deck)
-    if not log.exists():
+    logs = run_logs(folder, corner, figure.deck)
+    if not all(log.exists() for log in logs):
         return "no log", True
     try:
-        value, met = judge(figure, printed(log.read_text(errors="replace")))
+        value, met = judge(figure, printed("".join(log.read_text(errors="replace") for log in logs)))
     except BlockError as error:
         return f"unread: {error}", True
     text = f"{value:.{figure.digits}f}"
@@ -250,16 +261,27 @@ def known_corners():
     return sorted(path.stem for path in kit.glob("*.spice"))
 
 
+def wait(command, stdout, stderr):
+    """(exit code, CPU seconds) of one child, from its own wait."""
+    process = subprocess.Popen(command, stdout=stdout, stderr=stderr, cwd=ROOT)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run_one(corner, deck, folder):
-    """Runs one deck at one corner through scripts/spicerun; (ok, CPU seconds)."""
+    """Runs one deck at one corner through scripts/spicerun, and its measurement if it has one; (ok, CPU seconds)."""
     place = folder / corner / deck
     place.mkdir(parents=True, exist_ok=True)
+    (place / "measure.log").unlink(missing_ok=True)
     with open(place / "spicerun.txt", "w") as out:
-        process = subprocess.Popen([str(ROOT / "scripts" / "spicerun"), str(ROOT / "benches" / "blocks" / f"{deck}.sp"),
-                                    corner, str(place)], stdout=subprocess.DEVNULL, stderr=out)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode == 0, usage.ru_utime + usage.ru_stime
+        status, seconds = wait([str(ROOT / "scripts" / "spicerun"), str(ROOT / "benches" / "blocks" / f"{deck}.sp"),
+                                corner, str(place)], subprocess.DEVNULL, out)
+        if status == 0 and deck in MEASURED:
+            with open(place / "measure.log", "w") as log:
+                status, more = wait([sys.executable, "-m", MEASURED[deck], str(place)], log, out)
+            seconds += more
+    return status == 0, seconds
 
 
 def main(argv=None):

@@ -151,3 +151,47 @@ def test_spicerun_gives_the_deck_its_corner(tmp_path, corner, supply, temperatur
     assert read(values, "temperature_c") == [pytest.approx(temperature, abs=0.01)]
     header = (tmp_path / "run" / "header.spice").read_text()
     assert header == (blocks.ROOT / "build" / "kit" / f"{corner}.spice").read_text()
+
+
+MEASURED = ("capture_setup_ps = 27.00\ncapture_hold_ps = -6.10\nclock_to_output_min_ps = 3.49\n"
+            "clock_to_output_max_ps = 10.40\nbudget_setup_ps = {setup}\nbudget_hold_ps = -1\n")
+
+
+def capture_cells(folder):
+    text, misses = blocks.table(["ss"], ["ser8to2_capture"], folder)
+    rows = re.findall(r"\* - ser8to2\n((?:     - .*\n)+)", text)
+    return {row.splitlines()[0][7:]: row.splitlines()[2][7:] for row in rows}, misses
+
+
+def test_a_measured_deck_is_read_from_its_measurement_log(tmp_path):
+    place = tmp_path / "ss" / "ser8to2_capture"
+    place.mkdir(parents=True)
+    (place / "run.log").write_text("Note: Simulation executed from .control section\n")
+    cells, misses = capture_cells(tmp_path)
+    assert set(cells.values()) == {"no log"} and misses == 4
+    (place / "measure.log").write_text(MEASURED.format(setup=27))
+    cells, misses = capture_cells(tmp_path)
+    assert cells == {"capture setup (ps)": "27.00", "capture hold (ps)": "-6.10",
+                     "capture clock to output, shortest (ps)": "3.49",
+                     "capture clock to output, longest (ps)": "10.40"}
+    assert misses == 0
+    (place / "measure.log").write_text(MEASURED.format(setup=26))
+    cells, misses = capture_cells(tmp_path)
+    assert cells["capture setup (ps)"] == "27.00 (miss)" and misses == 1
+
+
+@pytest.mark.parametrize("statuses, ok", [((0, 0), True), ((0, 1), False), ((1, None), False)])
+def test_a_measured_deck_runs_its_measurement_after_ngspice(tmp_path, monkeypatch, statuses, ok):
+    commands = []
+
+    def wait(command, stdout, stderr):
+        commands.append(command)
+        return statuses[len(commands) - 1], 2.0
+
+    monkeypatch.setattr(blocks, "wait", wait)
+    assert blocks.run_one("ss", "ser8to2_capture", tmp_path) == (ok, 2.0 * len(commands))
+    assert commands[0][0].endswith("scripts/spicerun")
+    if statuses[0] == 0:
+        assert commands[1][1:] == ["-m", "lieedgetx.capture", str(tmp_path / "ss" / "ser8to2_capture")]
+    else:
+        assert len(commands) == 1
