@@ -1,4 +1,5 @@
 # d[7:0] against ser8to2's capture flop, in ps from the rising edge of ck2 at the pins
-# provisional values, to be replaced by the capture flop's unit testbench at ss and ff
-set capture_setup_ps 30
-set capture_hold_ps 20
+# setup is the worst of ss and tt, hold the worst of ff and tt, each rounded up to a whole ps, from
+# python -m lieedgetx.blocks --corners "tt ss ff" --decks ser8to2_capture
+set capture_setup_ps 27
+set capture_hold_ps -1

@@ -173,6 +173,7 @@ def test_a_missing_or_garbled_sweep_file_fails(tmp_path, capsys):
 def test_the_budget_file_is_read():
     budget = read_budget()
     assert isinstance(budget, Budget)
+    assert "provisional" not in capture.BUDGET.read_text().lower()
 
 
 def test_a_good_budget_file(tmp_path):
