@@ -132,7 +132,8 @@ def relaxed_delays(trials):
     for flop in sorted({trial.flop for trial in trials}):
         for sense in (False, True):
             if (flop, sense) not in delays:
-                raise CaptureError(f"flop {flop} has no relaxed trial with its output {'rising' if sense else 'falling'}")
+                sense = "rising" if sense else "falling"
+                raise CaptureError(f"flop {flop} has no relaxed trial with its output {sense}")
     return {key: float(np.mean(values)) for key, values in delays.items()}
 
 
