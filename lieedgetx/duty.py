@@ -82,7 +82,7 @@ class Check:
 
 
 def pad_check(folder, header, netlist, vdd, high_ps, codes, bits, state=0, step=PAD_STEP,
-              options=lane.OPTIONS, deck_filter=None, periods=1):
+              options=lane.OPTIONS, deck_filter=None, periods=1, *, corner, budget=None):
     """UI mismatch at the pad (ps) over one PRBS7 period of bits after two settling words, fitted with
     the pulse width and the intersymbol terms (measure.ui_mismatch_fit). With periods 2 the run sends
     a second period, and the plain two-period reading is given beside the fit."""
@@ -93,11 +93,11 @@ def pad_check(folder, header, netlist, vdd, high_ps, codes, bits, state=0, step=
     if len(bits) < words * WORD:
         raise SpiceError(f"{len(bits)} bits are fewer than the {words * WORD} that the pad run sends")
     sent = bits[:words * WORD]
-    # the ck2 edges of the run's own clock path time the data sources, which change 250 ps from any capture
+    # the ck2 edges of the run's own clock path time the data sources
     captures, clock_cpu = lane.find_captures(folder, header, netlist, trim, state, vdd, 2e-9 + words * 500e-12)
     stop = captures[last // WORD] + LATENCY_ALLOWANCE + (last % WORD + 1) * UI
-    deck = lane.transient_deck(f"pad ui mismatch, clock high {high_ps:g} ps, {words} words", header, netlist,
-                               f"{bench(vdd, pre, post, trim, ost, state, high_ps)}\n{lane.data_sources(sent, captures)}",
+    body = f"{bench(vdd, pre, post, trim, ost, state, high_ps)}\n{lane.data_sources(sent, captures, corner, budget)}"
+    deck = lane.transient_deck(f"pad ui mismatch, clock high {high_ps:g} ps, {words} words", header, netlist, body,
                                options, step, stop, "pad.dat", ["v(txp)-v(txn)", "v(xtx.ck8)"])
     if deck_filter is not None:
         deck = deck_filter("pad", deck)
@@ -212,7 +212,7 @@ def sample(folder, header, netlist, args, nominal, seed):
     codes = (trained["pre"], trained["post"], trained["trim"], trained["ost"])
     check = pad_check(folder / "pad", header, netlist + "\n" + (ROOT / "spice" / "tx_analog.sp").read_text(),
                       args.vdd, LANE_CLOCK_HIGH, codes, mission_bits(trained, pad_words(args.periods)),
-                      args.state, args.step, deck_filter=deck_filter, periods=args.periods)
+                      args.state, args.step, deck_filter=deck_filter, periods=args.periods, corner=args.corner)
     return {"check": check, "trained": trained, "model_ps": 1e12 * model_mismatch(params, trained["trim"]),
             "trip_32_mv": 1e3 * params.comparator_trip_volts[params.comparator_codes.index(32)]}
 

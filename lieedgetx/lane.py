@@ -11,7 +11,7 @@ import tomllib
 
 import numpy as np
 
-from . import ffe, measure, model
+from . import capture, ffe, measure, model
 from .spice import (LEAVES, ROOT, SpiceError, check_corner, check_transistors, dcc_nodesets, kit_files, pwl, read_table,
                     run_spice, run_transient)
 UI = 62.5e-12
@@ -31,6 +31,12 @@ OST_DEFAULT = 32
 # moves it by 0.4% (height) and 0.6% (width) against 2 ps at ss and saves a sixth
 STEP = "4p"
 STEP_RANGE = (0.5e-12, 5e-12)
+CK2_PERIOD = 500e-12
+# d[7:0] ramps over 20 ps straight at the pins, as in ser8to2's capture testbench, so that it crosses half
+# supply at the time set
+DATA_RAMP = 20e-12
+# the SDC's latest arrival of d[7:0] at ss and tt, its earliest at ff
+ARRIVAL = {"tt": "setup", "ss": "setup", "ff": "hold"}
 
 
 def lane_words(periods=1):
@@ -96,17 +102,55 @@ rterm farp farn 100
 """
 
 
-def data_sources(bits, captures):
-    """d[7:0] behind bench inverters: word w changes half a ck2 period before capture edge w."""
+def change_times(captures, words, corner, budget):
+    """Half-supply crossings of the changes to words 1 onwards at the d pins: capture_setup_ps before the
+    word's own capture edge at ss and tt, capture_hold_ps after the edge before it at ff. Word w is
+    captured at captures[w], and word 0 is on the pins from the start."""
+    if corner not in ARRIVAL:
+        raise OptionError(f"no arrival of d[7:0] is set for corner {corner}")
+    captures = np.asarray(captures, dtype=float)
+    if captures.size < words:
+        raise SpiceError(f"{captures.size} capture edges are fewer than the {words} words sent")
+    if ARRIVAL[corner] == "setup":
+        return captures[1:words] - 1e-12 * budget.setup_ps
+    return captures[:words - 1] + 1e-12 * budget.hold_ps
+
+
+def data_sources(bits, captures, corner, budget=None):
+    """d[7:0] from PWL sources straight at the pins, each word changing at the edge of its budget."""
+    budget = capture.read_budget() if budget is None else budget
+    words = len(bits) // WORD
+    times = [0.0, *change_times(captures, words, corner, budget)]
     lines = []
-    half = 250e-12
-    changes = [0.0] + [edge - half for edge in captures[: len(bits) // WORD]]
     for index in range(WORD):
-        levels = ["{vdd}"] + ["0" if bits[WORD * word + index] else "{vdd}" for word in range(len(changes) - 1)]
-        lines.append(f"vdn{index} dn{index} 0 pwl({pwl(changes, levels)})")
-        lines.append(f"Ndp{index} d{index} dn{index} vbench vbench pmos_lvt nfin=4")
-        lines.append(f"Ndn{index} d{index} dn{index} 0 0 nmos_lvt nfin=4")
+        levels = ["{vdd}" if bits[WORD * word + index] else "0" for word in range(words)]
+        lines.append(f"vd{index} d{index} 0 pwl({pwl(times, levels, DATA_RAMP, digits=7)})")
     return "\n".join(lines)
+
+
+def data_margins(time, clock, data, captures, changes, vdd):
+    """Least setup and hold (s) of d[7:0] against the run's own ck2 at the pins. Each change of the d pins
+    is the change of the word whose planned time lies nearest, and is held against the rising edges of
+    ck2 nearest that word's capture edge and the one before it."""
+    edges = measure.crossings(time, clock, vdd / 2, "rise")
+    changes = np.asarray(changes, dtype=float)
+
+    def edge(index):
+        if edges.size == 0 or np.min(np.abs(edges - captures[index])) > CK2_PERIOD / 10:
+            raise SpiceError(f"ck2 does not rise near capture edge {index} in the run")
+        return edges[np.argmin(np.abs(edges - captures[index]))]
+
+    setups, holds = [], []
+    for wave in data:
+        for moment in measure.crossings(time, wave, vdd / 2):
+            word = int(np.argmin(np.abs(changes - moment))) + 1
+            if abs(changes[word - 1] - moment) > DATA_RAMP:
+                raise SpiceError(f"d[7:0] changes at {moment * 1e12:.1f} ps, away from every planned change")
+            setups.append(edge(word) - moment)
+            holds.append(moment - edge(word - 1))
+    if not setups:
+        raise SpiceError("d[7:0] never changes in the run")
+    return min(setups), min(holds)
 
 
 def transient_deck(title, header, netlist, body, options, step, stop, data, probes):
@@ -127,21 +171,25 @@ wrdata {data} {' '.join(probes)}
 """
 
 
-def lane_deck(title, header, netlist, vdd, codes, trim, ost, state, bits, captures, step, options):
+def lane_deck(title, header, netlist, vdd, codes, trim, ost, state, bits, captures, step, options, corner, budget):
     """The lane's deck: tx_analog at the codes through the channel into the far end, d[7:0] from bits.
 
     Returns the deck, its stop time and the names of lane.dat's columns."""
     words = len(bits) // WORD
     stop = captures[words - 1] + LATENCY_ALLOWANCE + WORD * UI
     probes = (["v(farp)-v(farn)", "i(vdd)", "v(ibias)", "v(xtx.clkp)", "v(xtx.clkn)"] + [f"v(xtx.{s})" for s in STREAMS]
-              + ["v(txp)-v(txn)", "v(xtx.ck8)"])
-    names = ["far", "ivdd", "vbias", "clkp", "clkn", *STREAMS, "pad", "ck8"]
-    body = f"{bench(vdd, codes, trim, state, ost)}\n{data_sources(bits, captures)}"
+              + ["v(txp)-v(txn)", "v(xtx.ck8)", "v(ck2)"] + [f"v(d{index})" for index in range(WORD)])
+    names = ["far", "ivdd", "vbias", "clkp", "clkn", *STREAMS, "pad", "ck8", "ck2", *DATA]
+    body = f"{bench(vdd, codes, trim, state, ost)}\n{data_sources(bits, captures, corner, budget)}"
     return transient_deck(title, header, netlist, body, options, step, stop, "lane.dat", probes), stop, names
 
 
 def find_captures(folder, header, netlist, trim, state, vdd, stop):
-    """Rising edges of ck2 from a short run of the clock path alone."""
+    """Rising edges of ck2 at ser8to2's pin from a short run of the clock path, loaded as in tx_analog.
+
+    The last edge of the run, the most settled, sets the phase. With lumped loads in place of ser8to2
+    and cml_clkbuf, ck2 rose 10 to 15 ps later than in tx_analog.
+    """
     deck = f"""lane clock path
 {header}
 {netlist}
@@ -156,12 +204,11 @@ xdcc ckin t0 t1 t2 t3 t4 t5 ibias ck8 ck8b vdd 0 dcc
 {dcc_nodesets('xdcc', vdd)}
 xdiv4 ck8 ck4 ck4b vdd 0 tspc_div2
 xdiv2 ck4 ck2 ck2b vdd 0 tspc_div2
-cl8 ck8 0 30f
-cl8b ck8b 0 30f
-cl4 ck4 0 6f
-cl4b ck4b 0 6f
+xser 0 0 0 0 0 0 0 0 ck2 ck2b ck4 ck4b ck8 ck8b pre_h pre_hb pre_l pre_lb main_h main_hb main_l main_lb
++ post_h post_hb post_l post_lb vdd 0 ser8to2
+xclkbuf ck8 ck8b vbn clkp clkn vdd 0 cml_clkbuf
+* tx_core's ck2 pin
 cl2 ck2 0 8f
-cl2b ck2b 0 8f
 {start_state(state, vdd, prefix='')}
 .tran 1p 1.6n
 .control
@@ -178,11 +225,12 @@ wrdata clock.dat v(ck2)
     rises = rises[rises > 0.3e-9]
     if rises.size == 0:
         raise SpiceError("ck2 does not toggle in the clock-path run")
-    first = rises[0]
-    return first + np.arange(int((stop - first) / 500e-12) + 1) * 500e-12, cpu
+    first = rises[-1] - (rises.size - 1) * CK2_PERIOD
+    return first + np.arange(int((stop - first) / CK2_PERIOD) + 1) * CK2_PERIOD, cpu
 
 
 STREAMS = ("pre_h", "pre_l", "main_h", "main_l", "post_h", "post_l")
+DATA = tuple(f"d{index}" for index in range(WORD))
 
 
 def select_margins(time, columns, vdd):
@@ -348,16 +396,19 @@ def train_on_model(header, netlist, folder, args):
     return params, duty.train_signs(folder, params)
 
 
-def run_lane(folder, header, netlist, args, codes, bits):
-    """The transistor lane at the codes through the channel into the far end, and its waveforms."""
+def run_lane(folder, header, netlist, args, codes, bits, budget):
+    """The transistor lane at the codes through the channel into the far end, its waveforms and the least
+    setup and hold of d[7:0] in it."""
     pre, post, trim, ost = codes
     words = len(bits) // WORD
     captures, clock_cpu = find_captures(folder, header, netlist, trim, args.state, args.vdd, 2e-9 + words * 500e-12)
     deck, stop, names = lane_deck(f"lane {args.corner}", header, netlist, args.vdd, (pre, post), trim, ost,
-                                  args.state, bits, captures, args.step, args.options)
+                                  args.state, bits, captures, args.step, args.options, args.corner, budget)
     cpu = run_transient(folder, "lane", deck, critical=True)
     time, columns = read_table(folder / "lane.dat", names, stop)
-    return time, columns, stop, clock_cpu + cpu
+    margins = data_margins(time, columns["ck2"], [columns[name] for name in DATA], captures,
+                           change_times(captures, words, args.corner, budget), args.vdd)
+    return time, columns, stop, clock_cpu + cpu, margins
 
 
 def main(argv=None):
@@ -408,12 +459,14 @@ def main(argv=None):
     with_channel = netlist + "\n" + pathlib.Path(args.channel).read_text()
     codes = {sign: (run["pre"], run["post"], run["trim"], run.get("ost", OST_DEFAULT)) for sign, run in trained.items()}
     # the 60 ps clock's pad run beside the lane, in its own folder
+    budget = capture.read_budget()
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        lane_run = pool.submit(run_lane, folder, header, with_channel, args, codes["high"], runs["high"])
+        lane_run = pool.submit(run_lane, folder, header, with_channel, args, codes["high"], runs["high"], budget)
         pads = {sign: pool.submit(duty.pad_check, folder / f"pad_{sign}", header, netlist, args.vdd, duty.CLOCKS[sign],
-                                  codes[sign], runs[sign], args.state, args.step, args.options, periods=args.periods)
+                                  codes[sign], runs[sign], args.state, args.step, args.options, periods=args.periods,
+                                  corner=args.corner, budget=budget)
                 for sign in codes if sign != "high"}
-        time, columns, stop, lane_cpu = lane_run.result()
+        time, columns, stop, lane_cpu, (setup, hold) = lane_run.result()
         checks = {sign: pad.result() for sign, pad in pads.items()}
     bits = runs["high"]
     simulated = stop / UI
@@ -435,6 +488,8 @@ def main(argv=None):
     print(f"eye_width_ui = {result['eye_width_ui']:.3f}")
     print(f"energy_pj_per_bit = {1e12 * (supply + bias) / PERIOD:.3f}")
     print(f"cpu_s_per_bit = {lane_cpu / simulated:.3f}")
+    print(f"d_setup_ps = {1e12 * setup:.2f}")
+    print(f"d_hold_ps = {1e12 * hold:.2f}")
     for stream, margin in margins.items():
         print(f"select_margin_{stream}_ps = {1e12 * margin:.1f}")
     if args.periods == 2:

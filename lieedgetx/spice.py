@@ -125,12 +125,14 @@ def dcc_nodesets(path, vdd):
     return f".nodeset v({path}.bias_p)={vdd / 2:.4g} v({path}.bias_n)={vdd / 2:.4g}"
 
 
-def pwl(times, levels, edge=10e-12):
+def pwl(times, levels, edge=10e-12, digits=4):
+    """Points of a PWL source that holds levels[0] from time 0 and ramps to each level over edge, centred
+    on its time."""
     points = [(0.0, levels[0])]
     for time, previous, level in zip(times[1:], levels[:-1], levels[1:]):
         if level != previous:
             points += [(time - edge / 2, previous), (time + edge / 2, level)]
-    return " ".join(f"{time:.4e} {level}" for time, level in points)
+    return " ".join(f"{time:.{digits}e} {level}" for time, level in points)
 
 
 # runs other than those that decide the end of a signoff run (run_spice's critical) run at NICE, so

@@ -120,7 +120,7 @@ def test_pad_check_reads_a_known_wave(monkeypatch, tmp_path, mismatch):
     monkeypatch.setattr(lane, "find_captures", lambda *args: (captures, 2.0))
     monkeypatch.setattr(duty, "run_transient", run)
     check = duty.pad_check(tmp_path, "* header", "* cells", 0.7, 60.0, (8, 43, 23, 33), bits,
-                           deck_filter=lambda name, deck: deck + f"* {name}\n")
+                           deck_filter=lambda name, deck: deck + f"* {name}\n", corner="tt")
     assert check.mismatch_ps == pytest.approx(1e12 * mismatch, abs=0.01)
     assert check.clock_ps == pytest.approx(3.0, abs=0.05)
     assert check.pulse_width_ps == pytest.approx(0.0, abs=0.01)
@@ -143,12 +143,12 @@ def test_pad_check_fails_on_a_wave_that_ends_early(monkeypatch, tmp_path):
     monkeypatch.setattr(lane, "find_captures", lambda *args: (captures, 0.0))
     monkeypatch.setattr(duty, "run_transient", run)
     with pytest.raises(SpiceError, match="ends at"):
-        duty.pad_check(tmp_path, "* header", "* cells", 0.7, 65.0, (8, 43, 23, 33), bits)
+        duty.pad_check(tmp_path, "* header", "* cells", 0.7, 65.0, (8, 43, 23, 33), bits, corner="ff")
 
 
 def test_pad_check_refuses_too_few_bits(tmp_path):
     with pytest.raises(SpiceError, match="fewer than"):
-        duty.pad_check(tmp_path, "* header", "* cells", 0.7, 65.0, (8, 43, 23, 33), prbs7(100))
+        duty.pad_check(tmp_path, "* header", "* cells", 0.7, 65.0, (8, 43, 23, 33), prbs7(100), corner="ss")
 
 
 def test_a_wave_that_is_not_the_bits_sent_fails_the_check():

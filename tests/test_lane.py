@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from lieedgetx import lane, spice, spicelog
+from lieedgetx.capture import Budget
 from lieedgetx.prbs import prbs7
 
 PERIOD = 125e-12
@@ -266,3 +267,105 @@ def test_agreement_is_relative_to_the_transistors():
     assert lane.agreement(0.04, 0.08) == pytest.approx(50)
     with pytest.raises(ValueError):
         lane.agreement(0.05, 0.0)
+
+
+CAPTURES = 0.6431e-9 + np.arange(20) * 500e-12
+EDGE = Budget(setup_ps=27.0, hold_ps=-2.0)
+
+
+def pwl_points(deck, name):
+    """Times and levels (as fractions of vdd) of one PWL source of a deck."""
+    line = next(line for line in deck.splitlines() if line.split()[:1] == [f"vd{name[1:]}"])
+    assert line.split()[1:3] == [name, "0"], line
+    tokens = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return np.array([float(token) for token in tokens[0::2]]), np.array([1.0 if level == "{vdd}" else
+                                                                          float(level) for level in tokens[1::2]])
+
+
+@pytest.mark.parametrize("corner, planned", [
+    ("ss", CAPTURES[1:12] - 27e-12), ("tt", CAPTURES[1:12] - 27e-12), ("ff", CAPTURES[0:11] - 2e-12)])
+def test_each_word_crosses_half_supply_at_the_edge_of_its_budget(corner, planned):
+    bits = prbs7(12 * 8)
+    deck = lane.data_sources(bits, CAPTURES, corner, EDGE)
+    assert not [line for line in deck.splitlines() if line[:1] in "Nn"]
+    for index in range(8):
+        times, levels = pwl_points(deck, f"d{index}")
+        assert levels[0] == bits[index]
+        starts = times[1::2]
+        assert np.allclose(times[2::2] - starts, lane.DATA_RAMP, atol=1e-18)
+        crossings = starts + lane.DATA_RAMP / 2
+        changed = [word for word in range(1, 12) if bits[8 * word + index] != bits[8 * (word - 1) + index]]
+        assert np.allclose(crossings, planned[[word - 1 for word in changed]], rtol=0, atol=1e-17)
+        # word w holds the pins from its own change to the next
+        moments = np.concatenate([[0.0], planned, [planned[-1] + 500e-12]])
+        assert np.array_equal(np.interp((moments[:-1] + moments[1:]) / 2, times, levels), bits[index::8][:12])
+
+
+def test_an_arrival_for_an_unknown_corner_fails():
+    with pytest.raises(lane.OptionError, match="nokit"):
+        lane.data_sources(prbs7(64), CAPTURES, "nokit", EDGE)
+    with pytest.raises(spice.SpiceError, match="fewer"):
+        lane.data_sources(prbs7(8 * 30), CAPTURES, "ss", EDGE)
+
+
+def test_the_data_sources_read_the_budget_file(monkeypatch):
+    monkeypatch.setattr(lane.capture, "read_budget", lambda: Budget(11.0, 3.0))
+    deck = lane.data_sources(np.array([0] * 8 + [1] * 8, dtype=np.int8), CAPTURES, "ff", None)
+    times, _ = pwl_points(deck, "d0")
+    assert times[1] + lane.DATA_RAMP / 2 == pytest.approx(CAPTURES[0] + 3e-12, abs=1e-17)
+
+
+def pins(shift, late_pin, late_ps):
+    """ck2 of a run whose edges come shift after the planned captures, and d[7:0] changing at the planned
+    times of the ss budget, with one pin late_ps later."""
+    time = np.arange(0, 7e-9, 0.25e-12)
+    edges = CAPTURES[:12] + shift
+    rising = lambda moment: np.clip((time - moment) / 15e-12 + 0.5, 0, 1)
+    clock = 0.7 * sum(rising(edge) - rising(edge + 250e-12) for edge in edges)
+    changes = lane.change_times(CAPTURES, 12, "ss", EDGE)
+    data = []
+    for index in range(8):
+        moments = changes + (late_ps * 1e-12 if index == late_pin else 0.0)
+        data.append(0.7 * (sum((-1) ** word * rising(moment) for word, moment in enumerate(moments)) % 2))
+    return time, clock, data, changes
+
+
+@pytest.mark.parametrize("late_pin", [2, 6])
+def test_the_data_margins_are_read_against_the_run_own_ck2(late_pin):
+    time, clock, data, changes = pins(1.5e-12, late_pin, 4.0)
+    setup, hold = lane.data_margins(time, clock, data, CAPTURES, changes, 0.7)
+    assert setup == pytest.approx(27e-12 + 1.5e-12 - 4e-12, abs=0.05e-12)
+    assert hold == pytest.approx(500e-12 - 27e-12 - 1.5e-12, abs=0.05e-12)
+
+
+def test_data_margins_fail_on_a_stray_change_or_a_missing_edge():
+    time, clock, data, changes = pins(0.0, 3, 60.0)
+    with pytest.raises(spice.SpiceError, match="away from every planned change"):
+        lane.data_margins(time, clock, data, CAPTURES, changes, 0.7)
+    time, clock, data, changes = pins(80e-12, 3, 0.0)
+    with pytest.raises(spice.SpiceError, match="does not rise near capture edge"):
+        lane.data_margins(time, clock, data, CAPTURES, changes, 0.7)
+    with pytest.raises(spice.SpiceError, match="never changes"):
+        lane.data_margins(time, clock, [np.zeros(time.size)] * 8, CAPTURES, changes, 0.7)
+
+
+def test_the_clock_path_run_loads_ck2_as_tx_analog_and_takes_its_phase_from_the_last_edge(monkeypatch, tmp_path):
+    decks = []
+
+    def run(folder, name, deck):
+        decks.append(deck)
+        time = np.arange(0, 1.6e-9, 1e-12)
+        # the first edge comes 0.4 ps early, as the bias settles
+        rising = lambda moment: np.clip((time - moment) / 15e-12 + 0.5, 0, 1)
+        wave = 0.7 * sum(rising(edge) - rising(edge + 250e-12) for edge in (143.0e-12, 642.8e-12, 1143.2e-12))
+        np.savetxt(folder / "clock.dat", np.column_stack([time, wave]), header="time v(ck2)", comments="")
+        return 3.0
+
+    monkeypatch.setattr(lane, "run_spice", run)
+    captures, cpu = lane.find_captures(tmp_path, "* header", "* cells", 32, 0, 0.7, 3e-9)
+    assert cpu == 3.0
+    assert captures[0] == pytest.approx(643.2e-12, abs=0.01e-12)
+    assert np.allclose(np.diff(captures), 500e-12)
+    lines = [line.split() for line in decks[0].splitlines()]
+    assert any(line[:1] == ["xser"] and line[9:11] == ["ck2", "ck2b"] for line in lines)
+    assert any(line[:1] == ["xclkbuf"] and line[-1] == "cml_clkbuf" for line in lines)
