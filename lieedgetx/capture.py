@@ -132,8 +132,8 @@ def relaxed_delays(trials):
     for flop in sorted({trial.flop for trial in trials}):
         for sense in (False, True):
             if (flop, sense) not in delays:
-                sense = "rising" if sense else "falling"
-                raise CaptureError(f"flop {flop} has no relaxed trial with its output {sense}")
+                direction = "rising" if sense else "falling"
+                raise CaptureError(f"flop {flop} has no relaxed trial with its output {direction}")
     return {key: float(np.mean(values)) for key, values in delays.items()}
 
 
