@@ -467,8 +467,13 @@ Lane
 ----
 
 The lane bench (lieedgetx/lane.py) builds tx_analog from its leaves and feeds d[7:0] with the
-bytes that tx_core sent in mission mode with PRBS7 selected, through bench inverters, after
-training on the model of the same corner. The clock comes from a 50 Ω source with 10 ps edges,
+bytes that tx_core sent in mission mode with PRBS7 selected, after training on the model of the
+same corner. PWL sources drive the d pins with 20 ps ramps at the edges of the capture budget in
+flow/capture.tcl, the same constants that the flow's SDC reads. At ss and tt each word crosses half
+supply capture_setup_ps (27 ps) before its capture edge, the latest arrival that the SDC allows,
+and at ff capture_hold_ps (-1 ps) after the edge before it, the earliest. The edges come from a
+clock-path run that carries tx_analog's clock loads, and the lane prints the least setup and hold
+of d against its own ck2 (d_setup_ps, d_hold_ps). The clock comes from a 50 Ω source with 10 ps edges,
 high 65 ps and low 60 ps, and the bias from 100 µA in parallel with 200 kΩ. The pads drive the
 30 cm channel into 150 fF on each side and a floating 100 Ω. The lane sends 26 words, about 275 UI
 in all with the channel's delay, at a largest step of 4 ps, and compares the first whole PRBS7
@@ -1121,8 +1126,10 @@ stimulus, at tt unless a column says otherwise.
      - 508
      - streams loaded by the three muxes and the select path: ck8 to stream 32.5 to 35.0 ps at tt
        and 41.8 to 46.5 ps at ss, select margin 26.3 to 26.8 ps at tt and 22.1 to 22.7 ps at ss
-       over five divider-delay cases; 212 µA at tt with the mux gates
-     - ser8to2
+       over five divider-delay cases; 212 µA at tt with the mux gates; capture flops against ck2
+       at the pin, setup 19.71, 27.00 and 16.17 ps and hold -2.36, -6.10 and -1.42 ps at tt, ss
+       and ff, clock to output 2.6 to 10.4 ps
+     - ser8to2, ser8to2_capture
    * - cml_clkbuf
      - 3
      - 2.5 mA from a degenerated copy of the driver's unit tail into 170 Ω; swing 0.427 V at tt and

@@ -702,3 +702,14 @@ since equal reads at ost 0 and 63 fail the null by range after two decisions, so
 check that exact failure and offset_timeout and dcc_timeout reach the time-out with the register
 shortened. Every failure case now checks its state, its failure bits, its cycle and the codes it
 leaves.
+
+Capture edges from a lumped clock load
+--------------------------------------
+
+The lane's clock-path run, which places d[7:0] against ck2, loaded ck8 with 30 fF and ck4 and ck2
+with 6 and 8 fF in place of ser8to2 and cml_clkbuf. Against the real loads its ck2 edges came
+15.4 ps late at tt and 10.2 ps late at ff, so data placed at the 27 ps setup edge at ss would have
+arrived about 15 ps inside the budget. The clock-path run now instantiates ser8to2 with d tied
+low, cml_clkbuf and tx_core's 8 fF ck2 pin, and takes its phase from its last, most settled edge.
+In the ss lane its edges stayed within 0.8 ps of the lane's own ck2 (d_setup_ps 26.22 against
+27 ps).
