@@ -104,3 +104,10 @@ logic: $(VENV)/done
 .PHONY: wire-loads
 wire-loads: setup
 	$(PY) -m lieedgetx.wire_loads --out build/wire_loads --jobs 8
+
+# tx_core through the stock OpenROAD flow as bench flow does, then the picture of the routed layout;
+# doc/tx_core_layout.png is generated here
+.PHONY: flow
+flow: $(VENV)/done
+	$(PY) flow/flow.py --folder build/flow --gds
+	$(PYTHON_EXE) flow/picture.py build/flow/results/asap7/tx_core/base/6_final.gds doc/tx_core_layout.png
