@@ -20,7 +20,7 @@ RESULTS = ("results", "logs", "reports", "objects")
 PATH_ROW = re.compile(r"^(\S+) \([^)]*\)\s+(\S+) \([^)]*\)\s+(-?\d+(?:\.\d+)?)$")
 ELAPSED = re.compile(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. "
                      r"CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?)")
-STEP_LOG = re.compile(r"^\d_\d?_?\w+\.log$")
+STEP_LOG = re.compile(r"^\d_\w+\.log$")
 UNITS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0}
 
 # what a derate applies to
