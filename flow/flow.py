@@ -14,7 +14,7 @@ CONFIG = ROOT / "flow" / "config.mk"
 REPORT = ROOT / "flow" / "report.tcl"
 DESIGN = Path("asap7") / "tx_core" / "base"
 CORNERS = ("slow", "fast")
-CHECKS = (("setup", "max"), ("hold", "min"))
+CHECKS = ("setup", "hold")
 RESULTS = ("results", "logs", "reports", "objects")
 
 PATH_ROW = re.compile(r"^(\S+) \([^)]*\)\s+(\S+) \([^)]*\)\s+(-?\d+(?:\.\d+)?)$")
@@ -217,7 +217,7 @@ def figures(report, markers, route_log):
     paths = []
     for prefix, name in (("", "{check} {corner}"), ("data_", "data {check} {corner}")):
         for corner in CORNERS:
-            for check, _ in CHECKS:
+            for check in CHECKS:
                 slack, start, end = worst_path(section(found, name.format(check=check, corner=corner)))
                 lines.append(f"{prefix}{check}_slack_{corner}_ns = {slack * unit:.4f}")
                 paths.append(f"worst {name.format(check=check, corner=corner)}: {start} to {end}, "
