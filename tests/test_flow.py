@@ -31,11 +31,11 @@ def path_section(slack):
     return f"{SETUP.splitlines()[0]}\n{SETUP.splitlines()[1]}\nck2_reg/Q (DFFHQNx1) d[0] (output)   {slack}\n"
 
 
-def report(**slacks):
+def report(corners=("slow", "fast"), **slacks):
     text = "read_liberty noise before the sections\n== units\n time 1ps\n capacitance 1fF\n"
     text += "== clocks\nClock                   Period          Waveform\n"
     text += "----------------------------------------------------\nck2   500.00   0.00   250.00\n"
-    for corner in ("slow", "fast"):
+    for corner in corners:
         for check in ("setup", "hold"):
             text += f"== {check} {corner}\n" + path_section(slacks.get(f"{check}_{corner}", "10.00"))
             text += f"== data {check} {corner}\n" + path_section("100.00")
@@ -171,6 +171,16 @@ def test_figures_in_ns():
     assert "cells = 2148" in found and "flops = 298" in found
     assert "area_um2 = 286" in found
     assert any(line.startswith("worst setup slow: ck2_reg/Q to d[0], -12.5 ps") for line in paths)
+
+
+def test_figures_keep_corners_apart_in_either_order():
+    slacks = {"setup_slow": "-5.00", "setup_fast": "7.00", "hold_slow": "30.00", "hold_fast": "2.00"}
+    for corners in (("slow", "fast"), ("fast", "slow")):
+        found, _ = figures(report(corners, **slacks), "", "Number of violations = 0.\n")
+        assert "setup_slack_slow_ns = -0.0050" in found
+        assert "setup_slack_fast_ns = 0.0070" in found
+        assert "hold_slack_slow_ns = 0.0300" in found
+        assert "hold_slack_fast_ns = 0.0020" in found
 
 
 def test_figures_missing_section():
