@@ -341,6 +341,85 @@ Registers
 
 Addresses 14 and 15 read 0. Writes to read-only registers are ignored.
 
+
+Timing
+~~~~~~
+
+tx_core goes through the stock OpenROAD flow on asap7 by flow/flow.py (bench flow, or make flow
+with the picture). Synthesis maps to the slow Liberty with the platform's adder map cleared, so
+adders and counters are left to ABC, and cells may be LVT or RVT. The SDC (flow/tx_core.sdc)
+sets ck2 at 500 ps with a 5% derate early and late on cells and nets. d[7:0] has output delays
+from ser8to2's capture flops in flow/capture.tcl, 27 ps for setup and -1 ps for hold against ck2
+at the pin, so each word is captured a whole period after launch and the logic's clock tree counts
+in the launch. The other inputs and outputs come from or go to flops on the same tree and have
+200 ps from outside, counted from the registers' mean clock arrival. rst_n is a false path, since
+it is released through reset_sync. Repair runs at both corners, and again after the clock tree
+with the port budgets against the built tree. The flow's make lvs fails as installed and is not
+run.
+
+.. list-table:: Logic timing after routing (flow, make flow at f763fd9, NUM_CORES 4)
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack
+     - Hold slack
+     - d[7:0] setup
+     - d[7:0] hold
+   * - slow, 0.63 V, 100 °C
+     - +23.4 ps
+     - +11.6 ps
+     - +261.0 ps
+     - +178.7 ps
+   * - fast, 0.77 V, 25 °C
+     - +163.6 ps
+     - +12.7 ps
+     - +361.8 ps
+     - +95.3 ps
+
+.. list-table:: Worst paths (same run)
+   :header-rows: 1
+
+   * - Check
+     - Start
+     - End
+     - Slack
+   * - setup, slow
+     - register_address[0]
+     - regs.settle[2]
+     - +23.4 ps
+   * - setup, slow, register to register
+     - coef_handler.pre[0]
+     - coef_handler.pre_at_maximum_q
+     - +32.2 ps
+   * - setup, slow, register to register
+     - dcc_ctrl.phase[0]
+     - dcc_ctrl.wait_high[5]
+     - +45.8 ps
+   * - hold, fast
+     - pre_request[1]
+     - pre_request_q[1]
+     - +12.7 ps
+   * - hold, fast, register to register
+     - reset_sync.first
+     - reset_sync.reset_n
+     - +23.7 ps
+   * - recovery, slow
+     - reset_sync.reset_n
+     - regs.calibration_timeout[5]
+     - +165.0 ps
+
+The clock tree's mean arrival at the registers is about 106 ps at slow and 58 ps at fast. The
+routed block has 2,131 cells (fill and tap cells aside) with 296 flops, 284 µm² at 62% of a
+23.3 µm square core, and no detailed-route violation. The run took 319 s wall and 602 CPU s
+beside another bench (detailed route 118 s and 349 CPU s). Alone, the same flow on the sources
+before the logic's last changes took 260 s and 481 CPU s at 4 threads and 372 s and 542 CPU s
+at 2 threads, with the same figures at both.
+
+.. figure:: tx_core_layout.png
+   :width: 50%
+
+   The routed tx_core (make flow at f763fd9), d[7:0] and ck2 on the right edge facing ser8to2.
+
 Model
 -----
 

@@ -253,13 +253,22 @@ A row marked open is not mended yet and stands in signoff/pending.
    * - T12
      - tx_core missed setup by 224 ps at the flow's slow corner.
      - serious
-     - Open.
-     - signoff/pending, flow and the flow rows.
+     - The platform's adder map cleared, LVT and RVT cells, repair at both corners, and in the
+       logic registered terminal counts, split counters and limit tables in place of the sums.
+     - Bench flow: setup +23.4 and +163.6 ps and hold +11.6 and +12.7 ps at the slow and fast
+       corners with the 5% derate, no route violation (make flow at f763fd9; datasheet,
+       Timing).
    * - T13
      - d[7:0] reached its pins 262 to 267 ps after ck2 against a half-period capture.
      - serious
-     - Open.
-     - signoff/pending, whole_period_capture.
+     - ser8to2 captures each word on the ck2 edge after its launch. The SDC's output delays,
+       27 ps setup and -1 ps hold, come from ser8to2's capture flops (flow/capture.tcl), and the
+       lane's data sources change at those edges.
+     - Unit testbench ser8to2_capture: setup 19.71, 27.00 and 16.17 ps, hold -2.36, -6.10 and
+       -1.42 ps at tt, ss and ff. Bench flow: d[7:0] slack +261.0 ps setup at slow and +95.3 ps
+       hold at fast (make flow at f763fd9). Bench lane with d at the setup edge at ss and tt and
+       at the hold edge at ff: 0 errors of 127 at each (signoff sim, lane at each corner, on the
+       capture sources before the logic's merge).
    * - T14
      - seq skipped the bias wait one time in 512.
      - serious

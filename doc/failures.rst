@@ -713,3 +713,21 @@ arrived about 15 ps inside the budget. The clock-path run now instantiates ser8t
 low, cml_clkbuf and tx_core's 8 fF ck2 pin, and takes its phase from its last, most settled edge.
 In the ss lane its edges stayed within 0.8 ps of the lane's own ck2 (d_setup_ps 26.22 against
 27 ps).
+
+Register inputs at half the period
+----------------------------------
+
+With the register and far-end inputs given half the period from outside (250 ps against the
+registers' mean clock arrival), the register read path to register_read_data closed at only
++2.8 ps at the flow's slow corner. Those inputs come from flops on the same ck2 tree, so they now
+have 200 ps from outside, and the path closes at +25 ps (make flow).
+
+A layout fault that the flow absorbed
+-------------------------------------
+
+Pin slips were tried first for the planted layout fault. Two pins on one track stop global routing
+(GRT-0080, invalid pin placement), which is a crash and no catch. With -force_to_die_boundary the
+pin placer moves one pin to the next free track and routing is clean, so nothing is caught. Pin
+positions do not reach timing either, since d[7:0] keeps 80 to 237 ps of slack. fault_layout
+therefore constrains ck2 at the word clock's 2000 ps, which row flow_period catches from the
+period that the timer reports.
