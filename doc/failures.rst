@@ -403,6 +403,13 @@ trim 8. This is one attempt. The mends open are a wider DCC range (a seventh tri
 range bit, design review T8) and an offset null that dithers about its turn, and
 ui_mismatch_samples and dcc_mc_training stay in signoff/pending with the figure above.
 
+A failed calibration now returns the trim to 32, no correction, in place of leaving it where the
+search stopped. Bench dcc_mc on that logic (signoff sim dcc_mc at ac16232, 852 bits, 1281 CPU s)
+read -0.877, -0.352, -0.266 and 0.299 ps at seeds 1 to 4, and 12.621 ps at seed 5, whose
+calibration again ends in dcc_fail and whose pad run now sends at trim 32, 24 codes from its zero.
+The row's figure is worse, but it is the figure of the code that a failed part is left at, and the
+failure is reported in the failure register either way.
+
 CI over 30 minutes
 ------------------
 

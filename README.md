@@ -64,7 +64,7 @@ not met yet.
 ## Set-up and use
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Icarus Verilog,
-Yosys with read_slang, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
+Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
 `signoff run signoff/lane.toml` is signed off.
 
 | Command | What it does |
@@ -73,6 +73,7 @@ Yosys with read_slang, Python 3 with venv, and `signoff`, the project's sign-off
 | `make model` | characterises the blocks at tt, trains the logic on the model and prints the model's eye, width and error rate at 1e-12 (estimates), with its bathtub |
 | `make logic` | the logic bench: tx_core's cases and reset test on Icarus, closed around the model |
 | `make rtl-lint` | tx_core read by Yosys through slang |
+| `make flow` | tx_core through the stock OpenROAD flow on asap7 as bench flow runs it, its timing at the slow and fast corners, and the picture doc/tx_core_layout.png |
 | `make plots` | the committed plots: the eye and training trace at tt, the bathtub at ss |
 | `make check` | tx_core's lint, the tests (pytest), then `signoff run signoff/lane.toml` whole |
 | `make lane-periods` | the lane sending a second PRBS7 period, with its far-end eye and the two-period UI mismatch beside the first period's |
