@@ -444,7 +444,7 @@ For the agreement rows the model forms the deterministic far-end wave of the ver
 that the transistor lane carried, with no jitter or noise, and the lane's own eye measurement is
 applied to both.
 
-.. list-table:: Characterisation, schematic (bench model in the clean-clone CI run of 812ac92, its parameters.json)
+.. list-table:: Characterisation, schematic (bench model in the clean-clone CI run of 58da68c, its parameters.json)
    :header-rows: 1
 
    * - Figure
@@ -480,9 +480,9 @@ applied to both.
      - 205
      - 264
    * - CPU of the characterisation (s)
-     - 95
-     - 86
-     - 122
+     - 89
+     - 79
+     - 107
 
 Training and trained codes
 --------------------------
@@ -493,7 +493,7 @@ mission mode. The training trace at tt is doc/training_tt.png (codes against coe
 update). The logic starts the far end's training afresh on entering the training step and ends
 it on the far end's done.
 
-.. list-table:: Codes and trim found by the logic on the model, clock high 65 ps and 60 ps (bench lane in the clean-clone CI run of 812ac92)
+.. list-table:: Codes and trim found by the logic on the model, clock high 65 ps and 60 ps (bench lane in the clean-clone CI run of 58da68c)
    :header-rows: 1
 
    * - Corner
@@ -501,12 +501,12 @@ it on the far end's done.
      - post
      - DCC trim
    * - tt
-     - 8, 8
+     - 9, 8
      - 44, 44
      - 23, 40
    * - ss
-     - 10, 9
-     - 44, 44
+     - 9, 10
+     - 44, 45
      - 23, 38
    * - ff
      - 7, 8
@@ -516,7 +516,7 @@ it on the far end's done.
 The peak-distortion optimum of the channel's pulse response with an ideal driver is pre 7 and post
 45 (python -m lieedgetx.ffe), which the bring-up below still uses.
 
-.. list-table:: Model estimates at the trained codes (model, bench model in the clean-clone CI run of 812ac92)
+.. list-table:: Model estimates at the trained codes (model, bench model in the clean-clone CI run of 58da68c)
    :header-rows: 1
 
    * - Corner
@@ -524,16 +524,16 @@ The peak-distortion optimum of the channel's pulse response with an ideal driver
      - Eye width at 1e-12 (UI)
      - BER at eye centre
    * - tt
-     - 66.05
-     - 0.677
+     - 64.15
+     - 0.671
      - below 1e-40
    * - ss
-     - 60.80
-     - 0.641
+     - 62.82
+     - 0.646
      - below 1e-40
    * - ff
-     - 67.44
-     - 0.690
+     - 65.79
+     - 0.685
      - below 1e-40
 
 The eye folds every earlier bit that the channel's far-end step reaches, 203 UI at these corners,
@@ -563,7 +563,7 @@ and instances, and a header that is not the corner's. A lane or pad run whose op
 fails runs again at the next rshunt (doc/failures.rst, Lane operating point with the driver as
 m-slices).
 
-.. list-table:: Lane with the trained codes, schematic (bench lane in the clean-clone CI run of 812ac92, 4 ps step)
+.. list-table:: Lane with the trained codes, schematic (bench lane in the clean-clone CI run of 58da68c, 4 ps step)
    :header-rows: 1
 
    * - Corner
@@ -576,45 +576,44 @@ m-slices).
      - Energy (pJ/bit)
      - CPU s a bit
    * - tt
-     - 8, 44, 23
-     - 0
-     - 127
-     - 275
-     - 80.57
-     - 0.860
-     - 0.713
-     - 2.066
-   * - ss
-     - 10, 44, 23
-     - 0
-     - 127
-     - 275
-     - 73.96
-     - 0.820
-     - 0.634
-     - 1.685
-   * - ff
-     - 7, 44, 24
+     - 9, 44, 23
      - 0
      - 127
      - 274
-     - 81.17
-     - 0.880
+     - 78.18
+     - 0.850
+     - 0.713
+     - 1.181
+   * - ss
+     - 9, 44, 23
+     - 0
+     - 127
+     - 275
+     - 75.83
+     - 0.830
+     - 0.634
+     - 0.944
+   * - ff
+     - 8, 44, 24
+     - 0
+     - 127
+     - 274
+     - 80.30
+     - 0.865
      - 0.771
-     - 2.414
+     - 1.440
 
 The window was held against the next period in one run at tt that sends a second period (python -m
 lieedgetx.lane --corner tt --periods 2, make lane-periods, at e36a6d2, 403 bits simulated): bits 80
 to 206 gave 0 errors, 80.42 mVppd and 0.875 UI, and bits 207 to 333 gave 0 errors, 78.99 mVppd and
 0.855 UI. A transient of 275 UI proves no low error rate, since ngspice's devices are silent in
-transient. The far-end eyes doc/eye_tt.png and doc/eye_ss.png are of the lanes of make plots at
-b888e9a (80.57 and 73.96 mVppd, as in CI), drawn over the compared period by the plot of the
-following commit.
+transient. The far-end eyes doc/eye_tt.png and doc/eye_ss.png, the training trace
+and the bathtub are from make plots at 58da68c (78.18 and 75.83 mVppd, as in CI).
 
 Margin of each mux input to its select window (DR1), from the same runs, in ps (the budget is
 15 ps):
 
-.. list-table:: Select margins, schematic (bench lane in the clean-clone CI run of 812ac92)
+.. list-table:: Select margins, schematic (bench lane in the clean-clone CI run of 58da68c)
    :header-rows: 1
 
    * - Corner
@@ -632,24 +631,24 @@ Margin of each mux input to its select window (DR1), from the same runs, in ps (
      - 25.9
      - 25.3
    * - ss
-     - 21.5
-     - 21.6
-     - 21.6
-     - 21.6
+     - 21.7
+     - 21.4
      - 22.1
+     - 21.6
      - 22.2
+     - 22.0
    * - ff
      - 19.9
      - 19.4
-     - 20.6
+     - 20.5
      - 20.4
-     - 20.2
+     - 20.1
      - 19.7
 
 The model's deterministic eye of the same bits and codes, against the transistors' (the
 specification's limit is 20%):
 
-.. list-table:: Model against transistors, same bits and codes (bench lane in the clean-clone CI run of 812ac92)
+.. list-table:: Model against transistors, same bits and codes (bench lane in the clean-clone CI run of 58da68c)
    :header-rows: 1
 
    * - Corner
@@ -660,26 +659,26 @@ specification's limit is 20%):
      - Model width (UI)
      - Error (%)
    * - tt
-     - 80.57
-     - 81.53
-     - 1.2
-     - 0.860
-     - 0.860
-     - 0.0
+     - 78.18
+     - 79.27
+     - 1.4
+     - 0.850
+     - 0.855
+     - 0.6
    * - ss
-     - 73.96
-     - 74.35
-     - 0.5
-     - 0.820
-     - 0.845
+     - 75.83
+     - 78.04
+     - 2.9
+     - 0.830
+     - 0.855
      - 3.0
    * - ff
-     - 81.17
-     - 82.62
-     - 1.8
-     - 0.880
-     - 0.870
-     - 1.1
+     - 80.30
+     - 81.38
+     - 1.4
+     - 0.865
+     - 0.865
+     - 0.0
 
 Driver and CML stages
 ---------------------
@@ -691,7 +690,7 @@ single-ended output resistance from probe currents into txp and txn in every dat
 four extreme codes (0 and 0, pre 15, post 63, both). The other codes are not run
 (rout_every_code in signoff/pending).
 
-.. list-table:: Bench rout, schematic (bench rout in the clean-clone CI run of 812ac92, the driver's weights drawn as m-slices)
+.. list-table:: Bench rout, schematic (bench rout in the clean-clone CI run of 58da68c, the driver's weights drawn as m-slices)
    :header-rows: 1
 
    * - Figure
@@ -737,7 +736,7 @@ A floating 1 A test current from txn into txp gives the differential impedance, 
 taken against 100 Ω from 100 MHz to 8 GHz. The figure is the lowest over states, codes and
 frequency.
 
-.. list-table:: Bench rl, schematic (clean-clone CI run of 812ac92)
+.. list-table:: Bench rl, schematic (clean-clone CI run of 58da68c)
    :header-rows: 1
 
    * - Figure
@@ -757,9 +756,9 @@ frequency.
      - 245.4
      - 206.9
    * - CPU (s)
-     - 17
-     - 16
-     - 24
+     - 14
+     - 13
+     - 18
 
 De-emphasis
 -----------
@@ -779,7 +778,7 @@ other samples than with the weights as separate units (the device paths changed)
 static figures moved by under 5.3 nA a code bit, and the tt lane deck cut to 5 ns ran in 24% less
 CPU.
 
-.. list-table:: Benches ffe and ffe_mc, schematic (clean-clone CI run of 812ac92)
+.. list-table:: Benches ffe and ffe_mc, schematic (clean-clone CI run of 58da68c)
    :header-rows: 1
 
    * - Figure
@@ -807,9 +806,9 @@ CPU.
      - not run
      - not run
    * - CPU (s)
-     - 17 (ffe_mc 102)
+     - 15 (ffe_mc 82)
+     - 14
      - 16
-     - 18
 
 UI mismatch after correction
 ----------------------------
@@ -827,7 +826,7 @@ crossing offsets are fitted by least squares with the even/odd mismatch, the pul
 intersymbol terms of the bits around each boundary (lieedgetx.measure, ui_mismatch_fit). The
 figure is even UI minus odd UI, and ui_mismatch_ps is the worse of the two signs.
 
-.. list-table:: Bench lane, logic on the model and schematic check (clean-clone CI run of 812ac92)
+.. list-table:: Bench lane, logic on the model and schematic check (clean-clone CI run of 58da68c)
    :header-rows: 1
 
    * - Figure
@@ -835,32 +834,32 @@ figure is even UI minus odd UI, and ui_mismatch_ps is the worse of the two signs
      - ss
      - ff
    * - clock high 65 ps (the lane's own run): trim found, UI mismatch at the pad (ps)
-     - 23, -0.646
-     - 23, -0.535
-     - 24, -0.288
+     - 23, -0.635
+     - 23, -0.649
+     - 24, -0.369
    * - clock high 60 ps (pad run of one period): trim found, UI mismatch at the pad (ps)
-     - 40, -0.418
-     - 38, -0.253
-     - 42, -0.288
+     - 40, -0.482
+     - 38, -0.251
+     - 42, -0.237
    * - the model's UI mismatch at the same trims, 65 and 60 ps (ps)
      - -0.106, 0.497
      - 0.155, -0.139
      - 0.110, -0.178
    * - UI mismatch, worse sign (ps), against at most 1.5
-     - 0.646
-     - 0.535
-     - 0.288
+     - 0.635
+     - 0.649
+     - 0.369
    * - bits simulated by the 60 ps pad run, its CPU (s)
-     - 171, 215
-     - 171, 170
-     - 170, 260
+     - 170, 193
+     - 171, 161
+     - 170, 239
 
 The one-period fit was held against the plain two-period reading in one run at tt that sends a
 second period (python -m lieedgetx.lane --corner tt --periods 2, make lane-periods, at e36a6d2):
 with the clock high 65 ps the fit over the lane's first settled period read -0.607 ps against
 -0.666 ps over two periods, and with 60 ps -1.059 ps against -1.013 ps. UI mismatch against trim at
 tt, the model's table for each sign with the transistors' figures at the found trims, is
-doc/ui_mismatch_tt.png (make lane, at b888e9a).
+doc/ui_mismatch_tt.png (make plots, at 58da68c).
 
 Bench dcc_mc (python -m lieedgetx.duty, make dcc-mc) draws five fixed seeds of 12 mV sigma on every
 device at tt. It characterises the nominal driver, pads and channel once, and for each seed the
@@ -869,7 +868,7 @@ the detector and the comparator), lets the logic run its bring-up on that seed's
 UI mismatch at the pad in a pad run of one period at the trim and codes found, as above, with the
 seed's offsets on every device.
 
-.. list-table:: Bench dcc_mc at tt, clock high 65 ps, schematic (clean-clone CI run of 812ac92)
+.. list-table:: Bench dcc_mc at tt, clock high 65 ps, schematic (clean-clone CI run of 58da68c)
    :header-rows: 1
 
    * - Seed
@@ -879,23 +878,23 @@ seed's offsets on every device.
      - 4
      - 5
    * - UI mismatch at the pad (ps)
-     - -0.905
-     - -0.377
-     - -0.242
-     - 0.320
-     - -4.448
+     - -0.877
+     - -0.352
+     - -0.266
+     - 0.299
+     - 12.621
    * - the model's UI mismatch at the trim found (ps)
      - 0.298
      - -0.098
      - -0.024
      - 0.218
-     - -3.838
+     - 13.383
    * - DCC trim, comparator offset code found
      - 19, 31
      - 23, 28
      - 10, 29
      - 35, 27
-     - 1, 34
+     - 32, 34
    * - comparator trip at ost 32, referred to the pad (mV)
      - 0.94
      - 9.06
@@ -903,11 +902,11 @@ seed's offsets on every device.
      - 11.56
      - -2.81
    * - pad pulse width, ones wider than zeros (ps)
-     - -0.353
-     - -1.559
-     - -0.461
-     - 0.791
-     - -0.064
+     - -0.456
+     - -1.514
+     - -0.494
+     - 0.793
+     - -0.060
    * - state at the end of bring-up
      - mission
      - mission
@@ -915,10 +914,11 @@ seed's offsets on every device.
      - mission
      - dcc_fail
 
-The five pad runs simulated 853 bits, and the bench took 1494 CPU s. Seeds 1 to 4 read 0.905 ps
-or less. At seed 5 the calibration on the seed's model ended in dcc_fail at trim 1, and the pad
-run at that trim read -4.448 ps, so ui_mismatch_samples and the project row dcc_mc_training stay in
-signoff/pending. The seed's DCC zero lies at trim 7.7, the offset null stopped at ost 34 with
+The five pad runs simulated 852 bits, and the bench took 1332 CPU s. Seeds 1 to 4 read 0.877 ps
+or less. At seed 5 the calibration on the seed's model ended in dcc_fail, which returns the trim to
+32, and the pad run at that trim read 12.621 ps, so ui_mismatch_samples and the project row
+dcc_mc_training stay in signoff/pending. Before a failed calibration returned the trim to 32 the
+same seed stopped at trim 1 and read -4.448 ps (clean-clone CI run of 812ac92). The seed's DCC zero lies at trim 7.7, the offset null stopped at ost 34 with
 +2.7 mV (1.7 ps) left over, and the model's 1010 and 0101 levels differ by a term that does not
 follow the pattern (2.3 ps), so the straight search on 0101 centres near trim 1 and steps onto
 trim 0 (doc/failures.rst, UI mismatch over mismatch seeds).
@@ -1055,54 +1055,56 @@ CPU time
 
 Every bench runs its own simulations, and nothing is shared between benches or kept between runs.
 Each bench prints the CPU of its own ngspice runs and Icarus runs as cpu_s. The table is from the
-clean-clone CI run of 812ac92, with the benches' own figures.
+clean-clone CI run of 58da68c, with the benches' own figures.
 
-.. list-table:: CPU seconds of each bench at one corner, schematic and model (clean-clone CI run of 812ac92)
+.. list-table:: CPU seconds of each bench at one corner, schematic, model and flow (clean-clone CI run of 58da68c)
    :header-rows: 1
 
    * - Bench
      - tt
      - ss
      - ff
-   * - lane (characterisation, duty tables of the 60 ps clock, two trainings, the lane of 275 UI and the 60 ps pad run of 171 UI)
-     - 748
-     - 626
-     - 865
+   * - lane (characterisation, duty tables of the 60 ps clock, two trainings, two clock-path runs, the lane of 275 UI and the 60 ps pad run of 171 UI)
+     - 678
+     - 561
+     - 820
    * - model (characterisation, training and statistical eye)
-     - 103
-     - 92
-     - 127
+     - 95
+     - 85
+     - 112
    * - dcc_mc (the driver once, five seeds of the duty path, five trainings and five pad runs of 171 UI)
-     - 1494
+     - 1332
      - not run
      - not run
    * - strongarm_mc (64 seeds)
-     - 147
-     - 173
-     - 128
+     - 123
+     - 146
+     - 107
    * - rl (32 ac runs)
-     - 17
-     - 16
-     - 24
-   * - ffe
-     - 17
-     - 16
+     - 14
+     - 13
      - 18
+   * - ffe
+     - 15
+     - 14
+     - 16
    * - ffe_mc (five seeds)
-     - 102
+     - 82
      - not run
      - not run
+   * - flow (no corners: the stock OpenROAD flow at 4 threads and its report session)
+     - 590
+     - 
+     - 
 
 Bench rout, a deck, prints no CPU; run alone with signoff sim it took 14, 11 and 17 s at tt, ss
-and ff, and the logic bench about 49 s (make logic). The benches' figures add up to about 4,760
-CPU s. The whole clean-clone CI run of 812ac92 took 1190 s on 8 cores (19 min 50 s) and 5,534 CPU s of user and system
-time: the spec stage 1031 s, the three planted faults 101 s and the tests 28 s, SIGNOFF OPEN with
+and ff, and the logic bench about 36 s (make logic). The flow took 354 s of wall time in that run.
+The benches' figures add up to about 4,900 CPU s. The whole clean-clone CI run of 58da68c took
+1322 s on 8 cores (22 min 2 s) and 6,023 CPU s of user and system time: the spec stage 970 s, the
+four planted faults 299 s (fault_layout reruns the flow) and the tests 29 s, SIGNOFF OPEN with
 every open item on the pending list. Every deck but the lane's transistor run runs at nice 5.
-In that run the CPU of a single ngspice run (the lane's CPU a bit, the pad run's CPU) was the
-children's total over the run, which also counts a run of another thread of the bench that ended
-meanwhile, so those figures are rough; the benches' totals above are not affected. Each run now
-takes its CPU from its own wait. The clean-clone CI run of c992ca8 gave the same figures to the last
-digit, in 19 min 25 s and 5,935 CPU s.
+Since b0f789b each ngspice run takes its CPU from its own wait, so the lane's CPU a bit and the pad
+run's CPU are those of the run alone.
 
 Bring-up
 --------

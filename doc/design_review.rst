@@ -26,7 +26,7 @@ A row marked open is not mended yet and stands in signoff/pending.
        ck8 phases (pre, main, post).
      - The lane prints each mux input's margin to its select window (select_margin_*). Since
        the serialiser's output buffers were rebuilt (L4) the smallest margin is 25.0 ps at tt,
-       21.5 ps at ss and 19.4 ps at ff against the 15 ps budget (clean-clone CI run of 812ac92), and the eye at ss is met with
+       21.4 ps at ss and 19.4 ps at ff against the 15 ps budget (clean-clone CI run of 58da68c), and the eye at ss is met with
        the codes that the logic trained (lane runs in the datasheet).
    * - DR2
      - The dividers had a reset that the sequencer released, but the sequencer runs on ck2,
@@ -47,9 +47,9 @@ A row marked open is not mended yet and stands in signoff/pending.
      - Logic bench cases offset_plus and offset_minus: with +70 and -70 mV added to the
        comparator in the model, the offset null and the DCC calibration end inside their trims
        (bench logic, model case of tt). Bench dcc_mc (five seeds of 12 mV sigma at tt, each
-       seed's own duty path fed to the model, a pad run at the trim found) read -0.905, -0.377,
-       -0.242 and 0.320 ps at seeds 1 to 4, and seed 5 ended its calibration in dcc_fail at trim 1
-       (clean-clone CI run of 812ac92); ui_mismatch_samples stays pending (doc/failures.rst, UI mismatch over mismatch
+       seed's own duty path fed to the model, a pad run at the trim found) read -0.877, -0.352,
+       -0.266 and 0.299 ps at seeds 1 to 4, and seed 5 ended its calibration in dcc_fail, which
+       returns the trim to 32, and read 12.621 ps (clean-clone CI run of 58da68c); ui_mismatch_samples stays pending (doc/failures.rst, UI mismatch over mismatch
        seeds). Bench strongarm_mc: trip-point sigma 16.9, 16.8 and 17.1 mV at tt, ss and ff, every
        one of 64 draws nulled.
    * - DR4
@@ -60,9 +60,9 @@ A row marked open is not mended yet and stands in signoff/pending.
        Calibration repeats at the trained codes. UI mismatch is measured on PRBS7 crossings.
      - Logic bench case pulse_width: 4 ps of pulse-width distortion planted in the model, the
        mean of the four searches still sets the trim (bench logic). Bench lane, schematic check at
-       the trims that the logic found on the model, clock high 65 and 60 ps: -0.646 and -0.418 ps
-       at tt, -0.535 and -0.253 ps at ss, -0.288 and -0.288 ps at ff, every calibration inside the
-       trim (23 to 42), met (clean-clone CI run of 812ac92). The pad's pulse width in the same runs is under 0.03 ps.
+       the trims that the logic found on the model, clock high 65 and 60 ps: -0.635 and -0.482 ps
+       at tt, -0.649 and -0.251 ps at ss, -0.369 and -0.237 ps at ff, every calibration inside the
+       trim (23 to 42), met (clean-clone CI run of 58da68c). The pad's pulse width in the same runs is under 0.03 ps.
    * - DR5
      - The far-end 100 Ω floats, so all 8 mA returns through the on-die resistors, the output
        low is 0.35 V at ss, and a pair over a tail at 0.3 V leaves saturation.
@@ -89,8 +89,8 @@ A row marked open is not mended yet and stands in signoff/pending.
      - moderate
      - Tap current steps at the pad over about 10 UI, the channel applied in Python, and a
        CPU column for each bench.
-     - Every bench prints its CPU time (cpu_s), and the datasheet keeps them. The clean-clone CI run of 812ac92 took
-       5,534 CPU s and 19 min 50 s on 8 cores, with every bench running its own decks.
+     - Every bench prints its CPU time (cpu_s), and the datasheet keeps them. The clean-clone CI run of 58da68c took
+       6,023 CPU s and 22 min 2 s on 8 cores, with every bench running its own decks and the flow.
    * - DR8
      - With binary weights, one LSB of error at the upper carries makes a 0.97 dB step against
        the 1 dB limit.
@@ -100,7 +100,7 @@ A row marked open is not mended yet and stands in signoff/pending.
      - Bench ffe, every post code at pre 0, far end attached: largest step 0.496 dB (post 62 to
        63) and range 13.45, 13.41 and 13.45 dB at tt, ss and ff. Bench ffe_mc, five seeds of
        12 mV sigma at tt, each weight one slice drawn 12 mV over the root of its units: largest
-       step 0.569 dB (seed 4), smallest range 12.41 dB (seed 3) (clean-clone CI run of 812ac92).
+       step 0.569 dB (seed 4), smallest range 12.41 dB (seed 3) (clean-clone CI run of 58da68c).
    * - R1
      - PRBS7 has an odd period, so over one period each bit boundary occurs at one parity only.
        Of the transitions in one 127-bit window, 22 of 36 at one parity follow a repeated bit
@@ -182,7 +182,7 @@ A row marked open is not mended yet and stands in signoff/pending.
      - serious
      - The cache and its variable are gone, and every bench runs its own decks.
      - lieedgetx.spice has no cache (tests/test_spice_run.py). Every bench prints its own cpu_s,
-       bench model 103, 92 and 127 s at tt, ss and ff (clean-clone CI run of 812ac92).
+       bench model 95, 85 and 112 s at tt, ss and ff (clean-clone CI run of 58da68c).
    * - T2
      - CI cost about 13,800 CPU s without the cache, over what a 2-core machine finishes in two
        hours.
@@ -190,8 +190,8 @@ A row marked open is not mended yet and stands in signoff/pending.
      - The driver's weights drawn as m-slices, the lane judged on the first settled period, the
        60 ps clock's pad run of one period with a joint fit, dcc_mc on a driver characterised
        once.
-     - CPU table of every bench in the datasheet (CPU time): the clean-clone CI run of 812ac92 took 5,534 CPU s
-       and 19 min 50 s on 8 cores.
+     - CPU table of every bench in the datasheet (CPU time): the clean-clone CI run of 58da68c took 6,023 CPU s
+       and 22 min 2 s on 8 cores, the flow and its planted fault included.
    * - T3
      - The statistical eye folded future bits in place of past ones and dropped the channel's
        tail beyond 6 UI.
@@ -216,7 +216,7 @@ A row marked open is not mended yet and stands in signoff/pending.
      - Bench strongarm_mc, 64 fixed seeds at every corner, with the project row
        comparator_unnulled: trip-point sigma 16.85, 16.79 and 17.09 mV and no draw that the trim
        cannot null at tt, ss and ff; reach -89.1 and +85.8, -84.4 and +81.4, -93.5 and +89.9 mV
-       (clean-clone CI run of 812ac92).
+       (clean-clone CI run of 58da68c).
    * - T6
      - The cml_mux and cml_clkbuf tails sit in triode at ss, so the stack sets their current.
      - moderate

@@ -19,8 +19,8 @@ This is a pre-layout design. The logic, tx_core, runs its bring-up and training 
 link model at each corner, and the transistor lane then carries the logic's own PRBS7 with the
 codes and trim that it found. Every transistor figure below is from the schematic, simulated in
 ngspice with the device capacitances of the kit's models and an estimated wire load of 0.15 fF on
-every local net, and every model figure says so. The AMI model and the logic's OpenROAD flow are
-not built yet. UI mismatch after correction is met at tt, ss and ff, and over four of five
+every local net, and every model figure says so. The logic closes 2 GHz through the stock OpenROAD
+flow at its slow and fast corners. The AMI model is not built yet. UI mismatch after correction is met at tt, ss and ff, and over four of five
 mismatch seeds; at the fifth the DCC calibration runs out of trim, and signoff/pending lists that
 with every other open item.
 
@@ -28,14 +28,14 @@ with every other open item.
 
 | Figure | tt | ss | ff | Source and run |
 |---|---|---|---|---|
-| Codes found by the logic on the model (pre, post, DCC trim) | 8, 44, 23 | 10, 44, 23 | 7, 44, 24 | model, bench lane |
+| Codes found by the logic on the model (pre, post, DCC trim) | 9, 44, 23 | 9, 44, 23 | 8, 44, 24 | model, bench lane |
 | Bit errors at the far end, PRBS7 from the logic | 0 of 127 | 0 of 127 | 0 of 127 | schematic, bench lane |
-| Bits simulated | 275 | 275 | 274 | schematic, bench lane |
-| Far-end eye height (mVppd) | 80.57 | 73.96 | 81.17 | schematic, bench lane |
-| Far-end eye width (UI) | 0.860 | 0.820 | 0.880 | schematic, bench lane |
-| Model against transistors, eye height and width (%) | 1.2, 0.0 | 0.5, 3.0 | 1.8, 1.1 | model and schematic, bench lane |
-| Eye height at 1e-12 (mVppd, estimate) | 66.05 | 60.80 | 67.44 | model, bench model |
-| Eye width at 1e-12 (UI, estimate) | 0.677 | 0.641 | 0.690 | model, bench model |
+| Bits simulated | 274 | 275 | 274 | schematic, bench lane |
+| Far-end eye height (mVppd) | 78.18 | 75.83 | 80.30 | schematic, bench lane |
+| Far-end eye width (UI) | 0.850 | 0.830 | 0.865 | schematic, bench lane |
+| Model against transistors, eye height and width (%) | 1.4, 0.6 | 2.9, 3.0 | 1.4, 0.0 | model and schematic, bench lane |
+| Eye height at 1e-12 (mVppd, estimate) | 64.15 | 62.82 | 65.79 | model, bench model |
+| Eye width at 1e-12 (UI, estimate) | 0.671 | 0.646 | 0.685 | model, bench model |
 | BER at eye centre (estimate) | below 1e-40 | below 1e-40 | below 1e-40 | model, bench model |
 | Output resistance, lowest and highest (ohm) | 51.12, 52.00 | 50.41, 54.59 | 49.01, 49.40 | schematic, bench rout, four extreme codes |
 | Driver tail sum (mA) | 7.84 to 7.86 | 7.76 to 7.85 | 7.88 to 7.89 | schematic, bench rout |
@@ -43,14 +43,16 @@ with every other open item.
 | Return loss, lowest from 100 MHz to 8 GHz (dB) | 11.50 | 10.74 | 12.19 | schematic, bench rl, four extreme codes |
 | De-emphasis at post 63, largest step (dB) | 13.45, 0.496 | 13.41, 0.496 | 13.45, 0.496 | schematic, bench ffe |
 | Largest de-emphasis step over five mismatch seeds (dB) | 0.569 | | | schematic, bench ffe_mc, 12 mV sigma |
-| UI mismatch after correction, clock high 65 ps and 60 ps (ps) | -0.646, -0.418 | -0.535, -0.253 | -0.288, -0.288 | model calibration, schematic check, bench lane |
-| UI mismatch over five mismatch seeds, each (ps) | -0.905, -0.377, -0.242, 0.320, -4.448 (seed 5 ends in dcc_fail, not met) | | | schematic, bench dcc_mc, 12 mV sigma |
+| UI mismatch after correction, clock high 65 ps and 60 ps (ps) | -0.635, -0.482 | -0.649, -0.251 | -0.369, -0.237 | model calibration, schematic check, bench lane |
+| UI mismatch over five mismatch seeds, each (ps) | -0.877, -0.352, -0.266, 0.299, 12.621 (seed 5 ends in dcc_fail with the trim back at 32, not met) | | | schematic, bench dcc_mc, 12 mV sigma |
 | Comparator trip-point sigma over 64 draws (mV), draws not nulled | 16.85, 0 | 16.79, 0 | 17.09, 0 | schematic, bench strongarm_mc, 12 mV sigma |
-| Logic bench: failed cases, unknown outputs after reset | 0, 0 of 14 cases | | | Icarus with the model of tt, bench logic |
+| Logic bench: failed cases, unknown outputs after reset | 0, 0 of 20 cases | | | Icarus with the model of tt, bench logic |
+| Logic at 2 GHz after routing, setup and hold slack, 5% derate (ps) | slow corner (0.63 V, 100 °C): +23.4, +11.6; fast (0.77 V, 25 °C): +163.6, +12.7 | | | flow, bench flow, stock OpenROAD flow on asap7 |
+| Logic after routing: cells, flops, area, route violations | 2,131, 296, 284 µm², 0 | | | flow, bench flow |
 
-Every figure of the table is from the clean-clone CI run of 812ac92 (`signoff run
-signoff/lane.toml`, its benches lane, model, dcc_mc, strongarm_mc, rout, rl, ffe, ffe_mc and logic),
-which took 19 min 50 s on 8 cores and 5,534 CPU s; `make lane` runs bench lane alone (`python -m
+Every figure of the table is from the clean-clone CI run of 58da68c (`signoff run
+signoff/lane.toml`, its benches lane, model, dcc_mc, strongarm_mc, rout, rl, ffe, ffe_mc, logic and
+flow), which took 22 min 2 s on 8 cores and 6,023 CPU s; `make lane` runs bench lane alone (`python -m
 lieedgetx.lane --corner C`). Every bench runs its own simulations, with nothing shared between
 benches or kept between runs. The model's estimates assume 0.3 ps rms random jitter and the driver
 noise of a .noise run (249, 205 and 264 uV rms at the far end at tt, ss and ff). A short transient
