@@ -6,7 +6,6 @@ build/kit/CORNER.spice into the run's folder.
 
 import argparse
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -14,6 +13,8 @@ import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from typing import Callable, NamedTuple, Optional, Union
+
+from .spice import run_child
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ("bias", "cml_mux", "dcc", "duty_det", "ffe_driver", "ser8to2", "ser8to2_capture", "strongarm", "tspc_div2")
@@ -261,25 +262,17 @@ def known_corners():
     return sorted(path.stem for path in kit.glob("*.spice"))
 
 
-def wait(command, stdout, stderr):
-    """(exit code, CPU seconds) of one child, from its own wait."""
-    process = subprocess.Popen(command, stdout=stdout, stderr=stderr, cwd=ROOT)
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
-
-
 def run_one(corner, deck, folder):
     """Runs one deck at one corner through scripts/spicerun, and its measurement if it has one; (ok, CPU seconds)."""
     place = folder / corner / deck
     place.mkdir(parents=True, exist_ok=True)
     (place / "measure.log").unlink(missing_ok=True)
     with open(place / "spicerun.txt", "w") as out:
-        status, seconds = wait([str(ROOT / "scripts" / "spicerun"), str(ROOT / "benches" / "blocks" / f"{deck}.sp"),
-                                corner, str(place)], subprocess.DEVNULL, out)
+        status, seconds = run_child([str(ROOT / "scripts" / "spicerun"), str(ROOT / "benches" / "blocks" / f"{deck}.sp"),
+                                     corner, str(place)], subprocess.DEVNULL, out, ROOT)
         if status == 0 and deck in MEASURED:
             with open(place / "measure.log", "w") as log:
-                status, more = wait([sys.executable, "-m", MEASURED[deck], str(place)], log, out)
+                status, more = run_child([sys.executable, "-m", MEASURED[deck], str(place)], log, out, ROOT)
             seconds += more
     return status == 0, seconds
 

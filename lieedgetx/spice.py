@@ -151,21 +151,24 @@ def write_init(folder, init):
     os.replace(own, path)
 
 
-def simulate(folder, name, critical=False):
-    """Run ngspice on name.sp in folder and return its own CPU seconds.
+def run_child(command, stdout, stderr, cwd=None):
+    """(exit code, CPU seconds) of one child process, the CPU from its own wait.
 
-    The CPU is that of this ngspice process alone, from its own wait, since runs in other threads of
-    the bench end while it runs and the children's total would count them too.
+    Runs in other threads end while this one runs, and the children's total would count them too.
     """
+    process = subprocess.Popen(command, cwd=cwd, stdout=stdout, stderr=stderr)
+    _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
+def simulate(folder, name, critical=False):
+    """Run ngspice on name.sp in folder and return its own CPU seconds."""
     log = folder / f"{name}.log"
     command = ["ngspice", "-b", f"{name}.sp"]
     if not critical:
         command = ["nice", "-n", str(NICE), *command]
     with log.open("w") as out:
-        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
+        returncode, cpu = run_child(command, out, subprocess.STDOUT, folder)
     text = log.read_text(errors="replace")
     line = failure(text)
     if returncode != 0 or line is not None:

@@ -184,11 +184,11 @@ def test_a_measured_deck_is_read_from_its_measurement_log(tmp_path):
 def test_a_measured_deck_runs_its_measurement_after_ngspice(tmp_path, monkeypatch, statuses, ok):
     commands = []
 
-    def wait(command, stdout, stderr):
+    def run_child(command, stdout, stderr, cwd=None):
         commands.append(command)
         return statuses[len(commands) - 1], 2.0
 
-    monkeypatch.setattr(blocks, "wait", wait)
+    monkeypatch.setattr(blocks, "run_child", run_child)
     assert blocks.run_one("ss", "ser8to2_capture", tmp_path) == (ok, 2.0 * len(commands))
     assert commands[0][0].endswith("scripts/spicerun")
     if statuses[0] == 0:
