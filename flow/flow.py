@@ -235,6 +235,8 @@ def main(argv=None):
     parser.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES", "4")), help="threads")
     parser.add_argument("--gds", action="store_true", help="also stream out the final GDS")
     args = parser.parse_args(argv)
+    if args.cores < 1:
+        parser.error(f"--cores {args.cores}: the flow needs at least one thread")
     folder = (args.folder or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow"))).resolve()
     results = folder / "results" / DESIGN
     logs = folder / "logs" / DESIGN

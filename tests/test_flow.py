@@ -193,3 +193,13 @@ def test_no_flow_home(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
     assert main(["--folder", str(tmp_path / "run")]) == 1
     assert "FLOW_HOME" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cores", ["0", "-2", "four"])
+def test_cores_refused_before_the_flow(tmp_path, monkeypatch, capsys, cores):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
+    with pytest.raises(SystemExit) as stop:
+        main(["--folder", str(tmp_path / "run"), "--cores", cores])
+    assert stop.value.code == 2
+    assert "--cores" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
