@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup kit lane model plots lane-states check test signoff channel blocks bringup clean
+.PHONY: all setup kit lane model plots lane-states check test signoff channel blocks bringup clean ami ami-data touchstone
 
 all: check
 
@@ -60,17 +60,37 @@ lane-states: setup
 	$(PY) -m lieedgetx.lane --corner tt --state 0 --folder build/lane/state0
 	$(PY) -m lieedgetx.lane --corner tt --state 1 --folder build/lane/state1
 
-test: setup
+test: setup ami
 	$(PY) -m pytest -q tests
 
 signoff: setup
 	signoff run signoff/lane.toml
 
-check: rtl-lint test signoff
+check: rtl-lint ami test signoff
 
 # generated: the channel's netlist and its loss plot
 channel: setup
 	$(PY) -m lieedgetx.channel
+
+# the IBIS-AMI library for board teams, beside its .ibs and .ami (bench model builds its own copy)
+AMI_LIBRARY := ami/lieedgetx_tx_x86_amd64.so
+ami: $(AMI_LIBRARY)
+
+$(AMI_LIBRARY): ami/transmitter.cpp ami/lieedgetx_tx.cpp ami/parameters.h $(VENV)/done
+	$(PY) -m lieedgetx.ami --build ami
+
+# generated: the AMI model's .ami, .ibs and parameter source from characterisations at tt, ss and ff
+AMI_DATA := build/ami_data
+ami-data: setup
+	for corner in tt ss ff; do \
+		$(PY) -m lieedgetx.model.characterise --corner $$corner --out $(AMI_DATA)/$$corner.json \
+			--folder $(AMI_DATA)/$$corner || exit 1; \
+	done
+	$(PY) -m ami.lieedgetx_tx --tt $(AMI_DATA)/tt.json --ss $(AMI_DATA)/ss.json --ff $(AMI_DATA)/ff.json
+
+# generated: the channel of benches/channel.sp as a differential 2-port Touchstone file
+touchstone: setup
+	$(PY) -m lieedgetx.touchstone --out ami/lieedgetx_channel.s2p
 
 # every unit testbench at the locked corners, or at CORNERS, with a table against each block's budget
 CORNERS ?= tt ss ff

@@ -1,0 +1,227 @@
+"""The IBIS-AMI model of the transmitter, built, loaded through pyibis-ami and held against the link model."""
+
+import argparse
+import logging
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+from .model import ModelError, far_end_wave
+from .model.parameters import UI
+from .spice import ROOT
+
+SOURCE = ROOT / "ami"
+IBIS = SOURCE / "lieedgetx_tx.ibs"
+SOURCES = ("transmitter.cpp", "lieedgetx_tx.cpp")
+COMPILE = ("g++", "-O2", "-fPIC", "-shared", "-std=c++17", "-Wall")
+# the IBIS model's columns
+SELECTIONS = {"tt": "typ", "ss": "min", "ff": "max"}
+SAMPLES_PER_UI = 32
+# 64 UI holds the channel's delay and 30 UI of tail; pyibis-ami solves a square system of the record's
+# length to return the model alone, which takes about 4 CPU s at 2048 samples and 14 s at 3200
+RECORD_UI = 64
+# every tap is one UI late in the AMI model, so that the pre tap is causal
+LATENCY_UI = 1
+# the lone bit of the model's pulse, even as in the lane, with a bit of zeros before its pre tap
+LONE_BIT = 4
+# bits of zeros ahead of the lone bit in GetWave's stimulus
+LEAD_BITS = 2
+
+
+class AmiError(ModelError):
+    def __init__(self, message):
+        super().__init__(" ".join(str(message).split()))
+
+
+def build(folder, source=SOURCE):
+    """Compile the library into folder beside copies of the .ibs and .ami; the .ibs, in folder, is returned."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("lieedgetx_tx.ibs", "lieedgetx_tx.ami"):
+        if not (source / name).is_file():
+            raise AmiError(f"no AMI model file {source / name}")
+        shutil.copyfile(source / name, folder / name)
+    if shutil.which(COMPILE[0]) is None:
+        raise AmiError(f"{COMPILE[0]} is not installed, so the AMI library can't be built")
+    library = folder / library_name(folder / "lieedgetx_tx.ibs")
+    command = [*COMPILE, "-o", str(library), *(str(source / name) for name in SOURCES)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        lines = (result.stderr or result.stdout).strip().splitlines()
+        raise AmiError(f"the AMI library did not build: {lines[0] if lines else 'no message'}")
+    return folder / "lieedgetx_tx.ibs"
+
+
+def library_name(ibis):
+    """The library that the .ibs names for 64-bit Linux."""
+    for line in pathlib.Path(ibis).read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "Executable" and words[1].startswith("linux") and words[1].endswith("_64"):
+            return words[2]
+    raise AmiError(f"{ibis} names no 64-bit Linux library")
+
+
+def quiet():
+    # pyibis-ami logs its parse warnings, which would join the bench's one line on failure
+    logging.getLogger("pyibisami").setLevel(logging.CRITICAL)
+
+
+def load(ibis, corner, pre, post):
+    """The AMI model of the .ibs, with its .ami parameters at the corner's column and the codes."""
+    quiet()
+    from pyibisami.ami.configurator import AMIParamConfigurator
+    from pyibisami.ami.model import AMIModel
+    from pyibisami.ibis.file import IBISModel
+
+    if corner not in SELECTIONS:
+        raise AmiError(f"no IBIS column is set for corner {corner}")
+    ibis = pathlib.Path(ibis)
+    if not ibis.is_file():
+        raise AmiError(f"no IBIS file {ibis}")
+    try:
+        model = IBISModel(str(ibis))
+    except Exception as error:
+        raise AmiError(f"{ibis.name} is not a readable IBIS file: {error}") from None
+    library, parameters = model.dll_path, model.ami_path
+    if library is None or not library.is_file():
+        raise AmiError(f"no AMI library {library}")
+    if parameters is None or not parameters.is_file():
+        raise AmiError(f"no AMI parameter file {parameters}")
+    try:
+        configurator = AMIParamConfigurator(parameters.read_text())
+    except Exception as error:
+        raise AmiError(f"{parameters.name} is not a readable AMI file: {error}") from None
+    configurator.sim_corner = SELECTIONS[corner]
+    for name, value in (("pre", pre), ("post", post)):
+        if name not in configurator.model_specific_dict:
+            raise AmiError(f"{parameters.name} has no parameter {name}")
+        try:
+            configurator.set_param_val(["Model_Specific", name], value)
+        except Exception as error:
+            raise AmiError(f"{parameters.name} refuses {name} {value}: {error}") from None
+    try:
+        library_model = AMIModel(str(library))
+    except (OSError, AttributeError) as error:
+        raise AmiError(f"{library.name} is not an AMI library: {error}") from None
+    return library_model, configurator
+
+
+def channel_impulse(params, sample):
+    """The pad-current-to-far-end impulse (V/A/s) on the AMI grid, as backward differences of the
+    characterised far-end step, so that a running sum gives back the step at the sample times."""
+    far = np.asarray(params.far_end_step, dtype=float)
+    times = np.arange(RECORD_UI * SAMPLES_PER_UI) * sample
+    step = np.interp(times, np.arange(far.size) * params.sample_period, far)
+    return np.diff(step, prepend=0.0) / sample
+
+
+def initialise(model, configurator, impulse, sample):
+    from ctypes import c_double
+
+    from pyibisami.ami.model import AMIModelInitializer
+
+    initializer = AMIModelInitializer(configurator.input_ami_params, info_params=configurator.info_ami_params,
+                                      sample_interval=c_double(sample), bit_time=c_double(UI))
+    initializer.channel_response = impulse
+    model.initialize(initializer)
+    message = (model.msg or b"").decode(errors="replace")
+    if not message.startswith(f"{configurator.root_name}:"):
+        raise AmiError(f"AMI_Init failed: {message or 'no message'}")
+    return message
+
+
+def ami_pulses(ibis, corner, params, pre, post):
+    """The AMI model's pulse of a lone one through the channel (V), from Init and from GetWave, on the
+    AMI grid whose sample 0 is the pre tap's edge."""
+    sample = UI / SAMPLES_PER_UI
+    impulse = channel_impulse(params, sample)
+    model, configurator = load(ibis, corner, pre, post)
+    initialise(model, configurator, impulse, sample)
+    responses = model.get_responses(calc_getw=False)
+    if not responses:
+        raise AmiError("the AMI model returned no impulse response from Init")
+    from pyibisami.ami.model import OUT_RESP_INIT
+
+    time, _, _, pulse, _, _ = responses[OUT_RESP_INIT]
+    start = int(np.argmin(np.abs(time)))
+    init_pulse = np.asarray(pulse[start:], dtype=float)
+
+    # GetWave from its own Init, the lone bit in a stimulus of +-0.5, then through the channel as a tool does
+    initialise(model, configurator, impulse, sample)
+    bits = np.zeros(LEAD_BITS + RECORD_UI, dtype=float)
+    bits[LEAD_BITS] = 1.0
+    stimulus = bits.repeat(SAMPLES_PER_UI) - 0.5
+    wave, _, _ = model.getWave(stimulus, bits_per_call=RECORD_UI)
+    current = np.asarray(wave, dtype=float)[LEAD_BITS * SAMPLES_PER_UI:]
+    current = current - current[0]
+    wave_pulse = np.convolve(current, impulse)[: impulse.size] * sample
+    for name, values in (("Init", init_pulse), ("GetWave", wave_pulse)):
+        if not np.all(np.isfinite(values)):
+            raise AmiError(f"the AMI model's {name} pulse is not finite")
+    return init_pulse, wave_pulse
+
+
+def model_pulse(params, pre, post, trim, count):
+    """The link model's pulse of a lone even one through the channel (V), count samples from its pre
+    tap's edge on the AMI grid."""
+    sample = UI / SAMPLES_PER_UI
+    bits = np.zeros(LONE_BIT + 4, dtype=np.int8)
+    start = (LONE_BIT - LATENCY_UI) * UI
+    _, lone = far_end_wave(params, np.where(np.arange(bits.size) == LONE_BIT, 1, 0), pre, post, trim, start, sample)
+    _, zeros = far_end_wave(params, bits, pre, post, trim, start, sample)
+    return (lone - zeros)[:count]
+
+
+def pulse_error_pct(ami, model):
+    """Largest difference of the AMI pulse from the model's, in percent of the model's main cursor, over
+    the samples that both hold."""
+    ami, model = np.asarray(ami, dtype=float), np.asarray(model, dtype=float)
+    if ami.ndim != 1 or model.ndim != 1 or min(ami.size, model.size) < 2 * SAMPLES_PER_UI:
+        raise AmiError("a pulse holds fewer than two UI of samples")
+    if not (np.all(np.isfinite(ami)) and np.all(np.isfinite(model))):
+        raise AmiError("a pulse holds a value that is not finite")
+    main = model.max()
+    if main <= 0:
+        raise AmiError("the model's pulse has no positive main cursor")
+    count = min(ami.size, model.size)
+    return float(100 * np.max(np.abs(ami[:count] - model[:count])) / main)
+
+
+def compare(ibis, corner, params, pre, post, trim):
+    """Percent errors of the AMI model's Init and GetWave pulses against the link model's."""
+    init_pulse, wave_pulse = ami_pulses(ibis, corner, params, pre, post)
+    reference = model_pulse(params, pre, post, trim, max(init_pulse.size, wave_pulse.size))
+    return {"init": pulse_error_pct(init_pulse, reference), "getwave": pulse_error_pct(wave_pulse, reference)}
+
+
+def worst_error(errors):
+    """The larger of the Init and GetWave errors."""
+    values = [errors[name] for name in ("init", "getwave")]
+    if not all(np.isfinite(values)):
+        raise AmiError("an AMI pulse error is not finite")
+    return max(values)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", required=True, help="folder to build the library in, beside the .ibs and .ami")
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.build).resolve()
+    if folder == SOURCE:
+        library = SOURCE / library_name(IBIS)
+        command = [*COMPILE, "-o", str(library), *(str(SOURCE / name) for name in SOURCES)]
+        subprocess.run(command, check=True)
+    else:
+        build(folder)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (AmiError, OSError, subprocess.SubprocessError) as error:
+        print(f"ami: {error}", file=sys.stderr)
+        sys.exit(1)
