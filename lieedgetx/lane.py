@@ -11,7 +11,7 @@ import tomllib
 
 import numpy as np
 
-from . import capture, ffe, measure, model
+from . import ami, capture, ffe, measure, model
 from .spice import (LEAVES, ROOT, SpiceError, check_corner, check_transistors, dcc_nodesets, kit_files, pwl, read_table,
                     run_spice, run_transient)
 UI = 62.5e-12
@@ -451,6 +451,10 @@ def main(argv=None):
         print(f"ber_log10 = {estimate['ber_log10']:.1f}")
         if args.plot_bathtub:
             model.plot_bathtub(estimate, args.plot_bathtub, f"model bathtub at 1e-12, {args.corner}, pre {pre}, post {post}")
+        errors = ami.compare(ami.build(folder / "ami"), args.corner, params["high"], pre, post, trim)
+        print(f"ami_init_error_pct = {errors['init']:.2f}")
+        print(f"ami_getwave_error_pct = {errors['getwave']:.2f}")
+        print(f"ami_pulse_error_pct = {ami.worst_error(errors):.2f}")
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
         return 0
