@@ -139,7 +139,10 @@ def main(argv=None):
               "from python -m lieedgetx.model.characterise at tt, ss and ff on the schematic,",
               f"netlist digest {', '.join(sorted(digests))}"]
     description = ("lieedgetx 16 Gb/s NRZ transmitter with a 3-tap current-mode FFE, as tap currents and pad current "
-                   f"steps of each tap at the corner; {' '.join(source)}")
+                   "steps of each tap at the corner. Init and GetWave give the differential pad current (A) for a "
+                   "stimulus of +-0.5, one UI late, so the channel's impulse response runs from pad current to "
+                   "far-end voltage (V/A/s) with the pads, the driver's output admittance and the far-end load in it; "
+                   f"{' '.join(source)}")
     mk_model(ibis_parameters(corners, "\n".join(source)), ami_parameters(corners), MODEL_NAME, description,
              out_dir=args.out)
     return 0

@@ -223,13 +223,18 @@ void configure(Transmitter &model, const char *text) {
                     " at corner " + (child(root, "corner").values.empty() ? "?" : child(root, "corner").values[0]);
 }
 
-// the transmitter's impulse per unit input: centred differences of the mean step, so that the
-// tool's running sum of the output rebuilds the step at the sample times
-std::vector<double> impulse(const Transmitter &model) {
+// samples until the latest tap's slowest step has settled, and two more
+size_t response_length(const Transmitter &model) {
     double span = 0.0;
     for (int tap = 0; tap < TAPS; ++tap)
         span = std::fmax(span, std::fmax(model.rise[tap].span(), model.fall[tap].span()));
-    size_t length = static_cast<size_t>(std::ceil((span + DELAYS[POST] * model.bit_time) / model.sample)) + 2;
+    return static_cast<size_t>(std::ceil((span + DELAYS[POST] * model.bit_time) / model.sample)) + 2;
+}
+
+// the transmitter's impulse per unit input: centred differences of the mean step, so that the
+// tool's running sum of the output rebuilds the step at the sample times
+std::vector<double> impulse(const Transmitter &model) {
+    size_t length = response_length(model);
     std::vector<double> result(length, 0.0);
     for (int tap = 0; tap < TAPS; ++tap) {
         double weight = SIGNS[tap] * 2.0 * model.currents[tap];
@@ -246,10 +251,7 @@ std::vector<double> impulse(const Transmitter &model) {
 }
 
 void prepare_wave(Transmitter &model) {
-    double span = 0.0;
-    for (int tap = 0; tap < TAPS; ++tap)
-        span = std::fmax(span, std::fmax(model.rise[tap].span(), model.fall[tap].span()));
-    size_t length = static_cast<size_t>(std::ceil((span + DELAYS[POST] * model.bit_time) / model.sample)) + 2;
+    size_t length = response_length(model);
     model.rise_response.assign(length, 0.0);
     model.fall_response.assign(length, 0.0);
     model.gain = 0.0;

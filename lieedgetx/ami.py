@@ -44,15 +44,18 @@ def build(folder, source=SOURCE):
         if not (source / name).is_file():
             raise AmiError(f"no AMI model file {source / name}")
         shutil.copyfile(source / name, folder / name)
+    compile_library(folder / library_name(folder / "lieedgetx_tx.ibs"), source)
+    return folder / "lieedgetx_tx.ibs"
+
+
+def compile_library(library, source=SOURCE):
     if shutil.which(COMPILE[0]) is None:
         raise AmiError(f"{COMPILE[0]} is not installed, so the AMI library can't be built")
-    library = folder / library_name(folder / "lieedgetx_tx.ibs")
     command = [*COMPILE, "-o", str(library), *(str(source / name) for name in SOURCES)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         lines = (result.stderr or result.stdout).strip().splitlines()
         raise AmiError(f"the AMI library did not build: {lines[0] if lines else 'no message'}")
-    return folder / "lieedgetx_tx.ibs"
 
 
 def library_name(ibis):
@@ -211,9 +214,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.build).resolve()
     if folder == SOURCE:
-        library = SOURCE / library_name(IBIS)
-        command = [*COMPILE, "-o", str(library), *(str(SOURCE / name) for name in SOURCES)]
-        subprocess.run(command, check=True)
+        compile_library(SOURCE / library_name(IBIS))
     else:
         build(folder)
     return 0
