@@ -738,3 +738,17 @@ pin placer moves one pin to the next free track and routing is clean, so nothing
 positions do not reach timing either, since d[7:0] keeps 80 to 237 ps of slack. fault_layout
 therefore constrains ck2 at the word clock's 2000 ps, which row flow_period catches from the
 period that the timer reports.
+
+AMI pulse against the model
+---------------------------
+
+The first comparison of the AMI model's pulse with the link model's read 33.9% (Init) and 34.6%
+(GetWave) of the main cursor at tt, pre 5 and post 20 (Python runs on one characterisation of the
+schematic). The model's far-end wave places edges only up to its last bit, so a lone one as the
+last bit lost the post tap's falling edge and the pulse settled at -45 mV. Four zero bits now
+follow the lone one, which gave 7.5%. Compared at trim 32 the model still carried about 5 ps of
+even/odd mismatch, which the AMI model does not hold, so the comparison is made at the trained
+trim (6.5% Init, 3.1% GetWave at trim 23). The Init pulse then came one sample (2 ps) early,
+because the channel's impulse response was formed by forward differences of its far-end step.
+Backward differences let pyibis-ami's running sum rebuild the step at the sample times, and Init
+read 2.4% and GetWave 1.0%.
