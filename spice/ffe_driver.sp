@@ -70,14 +70,15 @@ Rn vdd txn {52*rfac}
 Cw_txp txp vss {cwire*cfac}
 Cw_txn txn vss {cwire*cfac}
 
-* fixed main part, 3.725 mA: 74.5 post units drawn as one pair over one tail
-* 894 fins: 74.5 post pairs
-Nmain_p txn mainp main_source vss nmos_rvt nfin=894
-* 894 fins: matches Nmain_p
-Nmain_n txp mainn main_source vss nmos_rvt nfin=894
-* 596 fins over 13.42 ohm: 74.5 post tails
-Nmain_tail main_source vbn main_degen vss nmos_lvt nfin=596
-Rmain_degen main_degen vss {13.42*rfac}
+* fixed main part, 3.725 mA: 149 half post units of 25 uA, drawn m=149 so that each line's offset
+* averages over its units as the weights' do
+* 6 fins: half a post pair
+Nmain_p txn mainp main_source vss nmos_rvt nfin=6 m=149
+* 6 fins: matches Nmain_p
+Nmain_n txp mainn main_source vss nmos_rvt nfin=6 m=149
+* 4 fins over 2 kohm: half a post tail, same 50 mV of degeneration
+Nmain_tail main_source vbn main_degen vss nmos_lvt nfin=4 m=149
+Rmain_degen main_degen vss {2k*rfac} m=149
 Cw_main_source main_source vss {cwire*cfac}
 Cw_main_degen main_degen vss {cwire*cfac}
 
