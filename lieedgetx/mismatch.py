@@ -195,3 +195,23 @@ def replace_subcircuit(line, name, unique):
             tokens[position] = unique
             return " ".join(tokens)
     raise MismatchError(f"no subcircuit name in {line}")
+
+
+def spreads(deck, sigma=SIGMA):
+    """{device path: its one-sigma offset} of every transistor that apply() would draw, in deck order."""
+    found = {}
+
+    def record(seed, device, spread):
+        found[device] = spread
+        return 0.0
+
+    apply(deck, 0, sigma, draw=record)
+    return found
+
+
+def one_device(deck, device, sigma=SIGMA, sign=1):
+    """The deck with one device line alone given its one-sigma offset, sigma over the root of its m,
+    and every other transistor none."""
+    if device not in spreads(deck, sigma):
+        raise MismatchError(f"no transistor {device} in the deck")
+    return apply(deck, 0, sigma, draw=lambda seed, path, spread: sign * spread if path == device else 0.0)

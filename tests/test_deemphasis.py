@@ -148,3 +148,60 @@ def test_seeds_are_read_in_order():
 def test_an_unknown_corner_is_refused():
     with pytest.raises(OptionError, match="nokit"):
         deemphasis.parse(["--corner", "nokit"])
+
+
+def test_tail_sum_error_is_a_percentage_of_the_reference_at_the_same_code():
+    reference = {(0, 0): 8.0, (0, 63): 7.5}
+    errors = deemphasis.percent_of({"up": ((0, 0), 8.24), "down": ((0, 63), 7.275), "same": ((0, 0), 8.0)}, reference)
+    assert errors == {"up": pytest.approx(3.0), "down": pytest.approx(-3.0), "same": 0.0}
+
+
+@pytest.mark.parametrize("sums, reference", [
+    ({"a": ((15, 63), 8.0)}, {(0, 0): 8.0}),
+    ({"a": ((0, 0), 8.0)}, {}),
+    ({"a": ((0, 0), float("nan"))}, {(0, 0): 8.0}),
+    ({"a": ((0, 0), 8.0)}, {(0, 0): 0.0}),
+])
+def test_a_tail_sum_without_a_usable_reference_fails(sums, reference):
+    with pytest.raises(deemphasis.MeasureError):
+        deemphasis.percent_of(sums, reference)
+
+
+def test_the_worst_error_is_the_largest_in_size_in_either_order():
+    assert deemphasis.worst_error({"a": 1.0, "b": -2.5, "c": 2.0}) == ("b", -2.5)
+    assert deemphasis.worst_error({"c": 2.0, "b": -2.5, "a": 1.0}) == ("b", -2.5)
+    assert deemphasis.worst_error({"a": -0.5, "b": 0.75}) == ("b", 0.75)
+    assert deemphasis.worst_error({"b": 0.75, "a": -0.5}) == ("b", 0.75)
+    with pytest.raises(deemphasis.MeasureError):
+        deemphasis.worst_error({})
+
+
+def test_bias_lines_and_driver_tails_each_at_a_code_that_turns_them_on():
+    spreads = {"xbias.ntail": 0.012, "xbias.npair": 0.012, "xdrv.nmain_tail": 0.001, "xdrv.nmain_p": 0.001,
+               "xdrv.xpost5.nmain_tail": 0.002, "xdrv.xpost5.ntap_tail": 0.002, "xmux_main.ntail": 0.012}
+    lines = deemphasis.tail_lines(spreads)
+    assert lines == {"xbias.ntail": deemphasis.MAIN_CODE, "xbias.npair": deemphasis.MAIN_CODE,
+                     "xdrv.nmain_tail": deemphasis.MAIN_CODE, "xdrv.xpost5.nmain_tail": deemphasis.MAIN_CODE,
+                     "xdrv.xpost5.ntap_tail": deemphasis.TAP_CODE}
+    assert deemphasis.TAP_CODE == (15, 63)
+    with pytest.raises(deemphasis.MeasureError, match="bias"):
+        deemphasis.tail_lines({"xdrv.nmain_tail": 0.001})
+    with pytest.raises(deemphasis.MeasureError, match="tail of the driver"):
+        deemphasis.tail_lines({"xbias.ntail": 0.012, "xdrv.nmain_p": 0.001})
+
+
+def test_tail_sum_is_the_driver_supply_current_in_ma():
+    assert deemphasis.tail_sum_ma({"vdriver#branch": -8.0e-3, "vdd#branch": -2e-3}, "here") == pytest.approx(8.0)
+    with pytest.raises(SpiceError, match="here"):
+        deemphasis.tail_sum_ma({"vdd#branch": -8.0e-3}, "here")
+
+
+def test_the_driver_has_its_own_supply_in_the_chain():
+    lines = deemphasis.chain()
+    assert "vdriver vdd_driver 0 {vdd}" in lines
+    assert next(line for line in lines if line.startswith("xdrv ")).split()[-3:] == ["vdd_driver", "0", "ffe_driver"]
+
+
+def test_devices_and_seeds_are_not_run_together():
+    with pytest.raises(OptionError):
+        deemphasis.parse(["--devices", "--seeds", "1,2"])

@@ -157,6 +157,10 @@ def test_each_driver_weight_is_one_slice_drawn_m_times():
             for device in devices:
                 assert spreads[f"xdrv.x{tap}{bit}.{device}"] == pytest.approx(mismatch.SIGMA / 2 ** (bit / 2))
 
+    # the fixed main part averages over its 149 half units on each line
+    for device in ("nmain_p", "nmain_n", "nmain_tail"):
+        assert spreads[f"xdrv.{device}"] == pytest.approx(mismatch.SIGMA / 149 ** 0.5)
+
     # the kit's FinFETs ignore m on an instance, so it sits on every line of the slice
     for name in ("ffe_post_unit", "ffe_pre_unit"):
         body = re.search(rf"^\.subckt {name} .*?^\.ends", driver, flags=re.MULTILINE | re.DOTALL).group(0)
@@ -188,3 +192,25 @@ def test_the_draw_function_gives_each_offset_from_seed_path_and_spread():
     assert calls == [(3, "xs.n1", pytest.approx(mismatch.SIGMA / 2)), (3, "xs.n2", pytest.approx(mismatch.SIGMA / 2)),
                      (3, "xs.n3", pytest.approx(mismatch.SIGMA))]
     assert values(deck) == pytest.approx([0.001, 0.002, 0.003])
+
+
+def test_spreads_list_every_drawn_line_with_its_one_sigma():
+    found = mismatch.spreads("title\n" + SLICE + "Xs p q 0 slice units=9\nNbench p q 0 0 nmos_lvt nfin=1\n.end\n")
+    assert found == {"xs.n1": pytest.approx(mismatch.SIGMA / 3), "xs.n2": pytest.approx(mismatch.SIGMA / 2),
+                     "xs.n3": pytest.approx(mismatch.SIGMA)}
+
+
+def test_one_device_alone_takes_its_one_sigma_and_the_rest_none():
+    text = "title\n" + SLICE + "Xs p q 0 slice units=9\nXt p q 0 slice\n.end\n"
+    deck = mismatch.one_device(text, "xs.n1")
+    drawn = [float(value) for value in re.findall(r"delvtrand=(\S+)", deck)]
+    assert len(drawn) == 6
+    assert sorted(drawn)[-1] == pytest.approx(mismatch.SIGMA / 3, rel=1e-5)
+    assert sorted(drawn)[:-1] == [0.0] * 5
+    lowered = [float(value) for value in re.findall(r"delvtrand=(\S+)", mismatch.one_device(text, "xt.n2", sign=-1))]
+    assert min(lowered) == pytest.approx(-mismatch.SIGMA / 2, rel=1e-5) and max(lowered) == 0.0
+
+
+def test_one_device_of_no_such_line_is_refused():
+    with pytest.raises(mismatch.MismatchError, match="xs.n9"):
+        mismatch.one_device("title\n" + SLICE + "Xs p q 0 slice\n.end\n", "xs.n9")
