@@ -752,3 +752,45 @@ trim (6.5% Init, 3.1% GetWave at trim 23). The Init pulse then came one sample (
 because the channel's impulse response was formed by forward differences of its far-end step.
 Backward differences let pyibis-ami's running sum rebuild the step at the sample times, and Init
 read 2.4% and GetWave 1.0%.
+
+Driver stack and conducting-side capacitance
+--------------------------------------------
+
+The driver's stack is about 0.5 kΩ at ss against the planned 1 kΩ (502, 939 and 736 Ω at ss,
+ss_cold and ss_passives), and its conducting side shows 121 to 168 fF at 8 GHz against 120 fF
+(unit testbench ffe_driver). At ss the output low is 0.343 V and the degeneration takes 52 mV,
+which leaves 0.29 V for the pair and the tail, whose VDSAT are 0.146 and 0.165 V. The pair sits
+5 mV over VDSAT (gm/gds 5.6) and the tail 26 mV under it. Of the 142 fF at tt and post 0, about
+70 fF is the conducting pairs' gate-drain capacitance seen through the mux output (72 fF with the
+driver's gates held at ac ground), and about 37 fF comes from the pairs of the off half, whose
+gates are high while their drains sit at the low output. The pair's margin follows the mux high
+level, its threshold and the output low, not its fin count, so what the pair gains the tail loses.
+Attempts on a copy, unit testbench benches/blocks/ffe_driver.sp run by scripts/spicerun at each
+corner, schematic (stack attempts 3 to 5 of the note above and attempt 4 of the cml_mux note come
+first):
+
+1. Pairs of 8 fins a post unit (12 a pre unit): 99.7, 115.9 and 121.4 fF at tt, ss and
+   ff_hot_low, stack 544 Ω at ss, but a tail sum of 7.49, 7.54 and 7.59 mA at ss, ss_cold and
+   ss_passives, under 7.6 mA.
+2. The same with the replica's pair at 16 fins: 7.90 mA at ss, but 129.7 fF at ss and 126.0 fF at
+   ff_hot_low, and a stack of 365 Ω.
+3. Lvt pairs of 6 fins: 106.2, 107.8 and 125.1 fF at tt, ss and ff_hot_low, the pair in triode at
+   every corner, a stack of 271 Ω and rout_low 45.4 Ω at ss.
+4. Neutralising capacitors of 24, 9.5 and 3.4 fF from each pad to the opposite gates: under
+   differential drive the conducting side fell from 135 to 109 fF at tt and from 161 to 111 fF at
+   ss, but the other side rose from 32 to 72 fF and the single-ended figure to 168 and 186 fF.
+5. Pairs of 16 fins: stack 485 Ω at ss and 1024 Ω at ss_cold, 208 fF at ss.
+6. Tails of 16 fins with a 32-fin replica tail: stack 610 and 1440 Ω at ss and ss_cold, but 183
+   and 187 fF at tt and ss.
+7. Stacked tails of two 16-fin devices, the replica likewise: stack 506 and 978 Ω at ss and
+   ss_cold.
+8. No degeneration, the replica likewise: stack 573, 1182 and 801 Ω at ss, ss_cold and
+   ss_passives with the pair 9 mV into triode, and with 8-fin pairs as well 415 Ω and 128.6 fF at
+   ss.
+9. Slvt pairs without degeneration over 16-fin tails, the replica following: the pair 39 mV over
+   VDSAT but the tail in triode, a stack of 484 Ω and a tail sum of 8.67 mA at ss.
+
+The design is unchanged. Both budgets need more headroom at the slow corners than 0.665 V
+leaves under a 0.343 V output low, and both rows stay open. The rows they protect are met: rout
+reads 54.60 Ω at most, and return loss holds because the other side carries about 31 fF where
+the budget allowed 120 fF.
