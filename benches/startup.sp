@@ -1,7 +1,6 @@
 startup: clock path, dividers and bias from a supply ramp with the bench clock running
 .include ../spice/dcc.sp
 .include ../spice/tspc_div2.sp
-.include ../spice/ser8to2.sp
 .include ../spice/cml_clkbuf.sp
 .include ../spice/cml_mux.sp
 .include ../spice/bias.sp
@@ -28,17 +27,31 @@ Xdcc ckin 0 0 0 0 0 vdd ibias ck8 ck8b vdd 0 dcc
 Xdiv4 ck8 ck4 ck4b vdd 0 tspc_div2
 Xdiv2 ck4 ck2 ck2b vdd 0 tspc_div2
 Xclkbuf ck8 ck8b vbn clkp clkn vdd 0 cml_clkbuf
-Xser 0 0 0 0 0 0 0 0 ck2 ck2b ck4 ck4b ck8 ck8b
-+ pre_h pre_hb pre_l pre_lb main_h main_hb main_l main_lb post_h post_hb post_l post_lb vdd 0 ser8to2
-Xmux_pre pre_h pre_hb pre_l pre_lb clkp clkn vbn prep pren vdd 0 cml_mux
-Xmux_main main_h main_hb main_l main_lb clkp clkn vbn mainp mainn vdd 0 cml_mux
-Xmux_post post_h post_hb post_l post_lb clkp clkn vbn postp postn vdd 0 cml_mux
+Xmux_pre vdd 0 vdd 0 clkp clkn vbn prep pren vdd 0 cml_mux
+Xmux_main vdd 0 vdd 0 clkp clkn vbn mainp mainn vdd 0 cml_mux
+Xmux_post vdd 0 vdd 0 clkp clkn vbn postp postn vdd 0 cml_mux
 Xbias ibias en vbn vdd 0 bias
-Xdriver mainp mainn prep pren postp postn 0 0 0 0 0 0 0 0 0 0 vbn txp txn vdd_driver 0 ffe_driver
+Xdrv mainp mainn prep pren postp postn 0 0 0 0 0 0 0 0 0 0 vbn txp txn vdd_driver 0 ffe_driver
 Xpad txp txn vdd 0 pad
 
 * tx_core's ck2 pin
 Cck2 ck2 0 8f
+
+* ser8to2 as its clock load: the gate fins of its flops, latches and muxes on each clock net, on one
+* device a side. Its 522 devices took two thirds of the CPU and changed no figure by more than 3 ps.
+* With d[7:0] low its streams stand still, so the muxes' data gates are tied to fixed levels
+Nser_ck8_n 0 ck8 0 0 nmos_lvt nfin=26
+Nser_ck8_p vdd ck8 vdd vdd pmos_lvt nfin=28
+Nser_ck8b_n 0 ck8b 0 0 nmos_lvt nfin=28
+Nser_ck8b_p vdd ck8b vdd vdd pmos_lvt nfin=26
+Nser_ck4_n 0 ck4 0 0 nmos_lvt nfin=20
+Nser_ck4_p vdd ck4 vdd vdd pmos_lvt nfin=18
+Nser_ck4b_n 0 ck4b 0 0 nmos_lvt nfin=18
+Nser_ck4b_p vdd ck4b vdd vdd pmos_lvt nfin=20
+Nser_ck2_n 0 ck2 0 0 nmos_lvt nfin=36
+Nser_ck2_p vdd ck2 vdd vdd pmos_lvt nfin=40
+Nser_ck2b_n 0 ck2b 0 0 nmos_lvt nfin=40
+Nser_ck2b_p vdd ck2b vdd vdd pmos_lvt nfin=36
 
 * channel dc path and the floating far end, as in bench rout
 Rline_p txp farp 1.2
@@ -177,7 +190,8 @@ foreach delay 0 375 250 125
       let divider_state = state
       print ck2_settle_ns divider_state
 
-      * final tail sum from the last three 1 ns spans, as a geometric approach where it still moves
+      * final tail sum from the last three 1 ns spans, as a geometric approach where it still moves;
+      * where it can't be trusted the last span's mean is printed
       let boundary_charge[windows] = charge[n-1]
       let means = (boundary_charge[1,windows] - boundary_charge[0,windows-1])/window
       let last = mean(means[windows - span, windows - 1])
@@ -202,7 +216,7 @@ foreach delay 0 375 250 125
       end
       let settled = trusted & (inside ge span)
       let tail_settle_ns = (k + 1)*window*1e9*settled + unsettled_ns*(1 - settled)
-      let tail_sum_ma = final*1e3
+      let tail_sum_ma = (final*trusted + last*(1 - trusted))*1e3
       print tail_settle_ns tail_sum_ma
     else
       echo divider_state_ramp_delay_{$delay}ps = $&state

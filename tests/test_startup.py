@@ -28,24 +28,6 @@ aout [dq dqb] [q qb] dac
 """
 
 LOADS = """
-.subckt ser8to2 d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b
-+ pre_h pre_hb pre_l pre_lb main_h main_hb main_l main_lb post_h post_hb post_l post_lb vdd vss
-c2 ck2 vss 2f
-c4 ck4 vss 2f
-c8 ck8 vss 2f
-r1 pre_h vss 1k
-r2 pre_hb vss 1k
-r3 pre_l vss 1k
-r4 pre_lb vss 1k
-r5 main_h vss 1k
-r6 main_hb vss 1k
-r7 main_l vss 1k
-r8 main_lb vss 1k
-r9 post_h vss 1k
-r10 post_hb vss 1k
-r11 post_l vss 1k
-r12 post_lb vss 1k
-.ends ser8to2
 .subckt cml_clkbuf ck8 ck8b vbn clkp clkn vdd vss
 r1 vdd clkp 1k
 r2 vdd clkn 1k
@@ -81,6 +63,8 @@ def run_deck(folder, hold="350p", tail=SETTLING.format(start="1n", tau="2.2n"), 
     """benches/startup.sp with behavioural stand-ins in place of the cells, and its printed figures."""
     title, *body = (ROOT / "benches" / "startup.sp").read_text().splitlines()
     body = [line for line in body if not line.startswith(".include ../spice/")]
+    # the kit's FinFETs of ser8to2's clock load as capacitors
+    body = [re.sub(r"^N(\S+) \S+ (\S+) .*", r"c\1 \2 0 1f", line) for line in body]
     if renamed:
         body = [re.sub(rf"^{renamed} ", "Vrenamed ", line) for line in body]
     header = ".param vdd=0.7 rfac=1 cfac=1 cwire=1e-16"
@@ -135,3 +119,67 @@ def test_tail_that_never_settles_fails(tmp_path, tail):
 def test_missing_vector_fails(tmp_path):
     with pytest.raises(SpiceError, match=r"i\(vdriver\)"):
         run_deck(tmp_path, renamed="Vdriver")
+
+
+def test_blocks_are_wired_as_in_tx_analog():
+    """Every block of tx_analog in the deck has tx_analog's instance name, and each of its ports on a
+    clock or bias net meets the same net as in tx_analog."""
+    nets = {"ckin", "ibias", "ck8", "ck8b", "ck4", "ck4b", "ck2", "ck2b", "clkp", "clkn", "vbn", "en", "txp", "txn"}
+
+    def instances(path):
+        text = re.sub(r"\n\+", " ", path.read_text())
+        return {line.split()[0].lower(): line.split()[1:] for line in text.splitlines() if re.match(r"^X\w+\s", line)}
+
+    design = instances(ROOT / "spice" / "tx_analog.sp")
+    deck = instances(ROOT / "benches" / "startup.sp")
+    for name in ("xdcc", "xdiv4", "xdiv2", "xclkbuf", "xmux_pre", "xmux_main", "xmux_post", "xbias", "xdrv", "xpad"):
+        assert deck[name][-1] == design[name][-1]
+        assert len(deck[name]) == len(design[name])
+        for ours, theirs in zip(deck[name], design[name]):
+            if theirs in nets:
+                assert ours == theirs, f"{name}: {ours} where tx_analog has {theirs}"
+
+
+def gate_fins(netlist, cell, ports):
+    """{(port, model): fins} of every FinFET gate in cell, through its own subcircuits, on the given ports."""
+    text = re.sub(r"\n\+", " ", netlist)
+    cells = {match[1].lower(): ([word for word in match[2].split() if "=" not in word], match[3].splitlines())
+             for match in re.finditer(r"^\.subckt\s+(\S+)\s+(.*?)\n(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)}
+    found = {}
+    _, body = cells[cell]
+    for line in body:
+        words = line.split()
+        if words and words[0][0] in "Nn" and words[2] in ports:
+            key = (ports[words[2]], words[5])
+            found[key] = found.get(key, 0) + int(re.search(r"nfin=(\d+)", line)[1])
+        elif words and words[0][0] in "Xx":
+            nodes = [word for word in words[1:] if "=" not in word]
+            inner = {port: ports[node] for port, node in zip(cells[nodes[-1].lower()][0], nodes[:-1]) if node in ports}
+            for key, fins in gate_fins(netlist, nodes[-1].lower(), inner).items():
+                found[key] = found.get(key, 0) + fins
+    return found
+
+
+def test_ser8to2_load_has_its_gate_fins():
+    clocks = ("ck2", "ck2b", "ck4", "ck4b", "ck8", "ck8b")
+    design = gate_fins((ROOT / "spice" / "ser8to2.sp").read_text(), "ser8to2", {net: net for net in clocks})
+    deck = (ROOT / "benches" / "startup.sp").read_text()
+    load = {(gate, model): int(fins) for gate, model, fins in
+            re.findall(r"^Nser_\w+ \S+ (\S+) \S+ \S+ (\S+) nfin=(\d+)$", deck, re.MULTILINE)}
+    assert len(design) == 12
+    assert load == design
+
+
+def test_gate_fins_follow_a_subcircuit_port_once():
+    netlist = """.subckt inner a b
+n1 x a x x nmos_lvt nfin=3
+n2 x b x x pmos_lvt nfin=2
+.ends inner
+.subckt outer ck ckb
+xone ck ckb inner
+xtwo ckb ck inner
+n3 y ck y y nmos_lvt nfin=5
+.ends outer
+"""
+    found = gate_fins(netlist, "outer", {"ck": "ck", "ckb": "ckb"})
+    assert found == {("ck", "nmos_lvt"): 8, ("ck", "pmos_lvt"): 2, ("ckb", "nmos_lvt"): 3, ("ckb", "pmos_lvt"): 2}
