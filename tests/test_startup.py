@@ -5,8 +5,8 @@ import pytest
 
 from lieedgetx.spice import ROOT, SpiceError, run_spice
 
-# ck8 follows the bench clock 14 ps late (20 fF into 1 kohm), so the bench clock's edge k gives a
-# ck8 edge at 39 ps + k*125 ps; each divider is held until {hold} after the supply is final
+# ck8 follows the bench clock through 1 kohm and 20 fF, about 19 ps late, so the bench clock's edge k
+# gives a ck8 edge near 44 ps + k*125 ps; each divider is held until {hold} after the supply is final
 CLOCK_PATH = """
 .subckt dcc ckin t0 t1 t2 t3 t4 t5 ibias ck8 ck8b vdd vss
 r1 ckin slow 1k
@@ -74,12 +74,11 @@ def run_deck(folder, hold="350p", tail=SETTLING.format(start="1n", tau="2.2n"), 
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE)}
 
 
-def first_division(hold, ramp_delay=0.0):
-    """ck8 edge number and time of the first ck2 rise from the stand-ins: each divider is released
-    hold after the supply is final, and the first ck8 edge after that starts both."""
-    release = ramp_delay + 1e-9 + hold
-    edge = math.ceil((release - 39e-12) / 125e-12)
-    return edge, 39e-12 + edge * 125e-12
+def first_division(hold):
+    """Number and time of the ck8 edge that starts the stand-in dividers, released hold after the
+    supply is final."""
+    edge = math.ceil((1e-9 + hold - 44e-12) / 125e-12)
+    return edge, 44e-12 + edge * 125e-12
 
 
 @pytest.mark.parametrize("hold, state", [("350p", 1), ("475p", 0)])
@@ -88,8 +87,8 @@ def test_division_settles_when_the_dividers_start(tmp_path, hold, state):
     edge, rise = first_division(float(hold[:-1]) * 1e-12)
     assert (-edge) % 4 == state
     assert figures["divider_state"] == state
-    # two flops of 10 ps and their bridges after the ck8 edge
-    assert figures["ck2_settle_ns"] == pytest.approx(rise * 1e9 + 0.03, abs=0.01)
+    # two flops of 10 ps, each with 1 ps in and half of a 10 ps edge out
+    assert figures["ck2_settle_ns"] == pytest.approx(rise * 1e9 + 0.032, abs=0.005)
     # the delayed ramps reach the other start state
     assert figures["divider_states_reached"] == 2
     assert figures[f"divider_state_ramp_delay_{375 if state == 0 else 125}ps"] == 1 - state
