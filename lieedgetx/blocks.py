@@ -76,6 +76,11 @@ def largest_step(names):
                               for before, after in zip(names, names[1:]))
 
 
+def largest_steps(groups):
+    """Largest change between neighbouring codes over several runs of codes, each in code order."""
+    return lambda values: max(largest_step(names)(values) for names in groups)
+
+
 def offset(name, reference):
     """name less reference, each its first printed value."""
     return lambda values: read(values, name)[0] - read(values, reference)[0]
@@ -121,21 +126,22 @@ def judge(figure, values):
     return value, (low is None or value >= low) and (high is None or value <= high)
 
 
-DCC_STEP = [f"mismatch_65_trim_{code}_ps" for code in (31, 32, 33)]
+# the steps about the mid code and at the carries of the trim's top bit on each side
+DCC_STEPS = [[f"mismatch_65_trim_{code}_ps" for code in codes] for codes in ((31, 32), (62, 63, 64, 65, 66), (95, 96))]
 STRONGARM_STEP = [f"trip_code_{code}_mv" for code in (31, 32, 33)]
 TSPC_PERIODS = {f"period_ck{ratio}_{chain}_ps": 1000.0 / ratio for ratio in (4, 2) for chain in "abcd"}
 DCC_PERIODS = {f"chain_{chain}_ck{ratio}_period_ps": 1000.0 / ratio for ratio in (4, 2) for chain in "ab"}
 ROUT = [f"rout_post_{code}_{side}_ohm" for code in (0, 63) for side in "pn"]
 
 FIGURES = (
-    Figure("dcc", "range below trim 32 (ps)", "dcc", offset("mismatch_65_trim_0_ps", "mismatch_65_trim_32_ps"),
+    Figure("dcc", "range below trim 64 (ps)", "dcc", offset("mismatch_65_trim_0_ps", "mismatch_65_trim_64_ps"),
            high=-16, budget="at most -16"),
-    Figure("dcc", "range above trim 32 (ps)", "dcc", offset("mismatch_65_trim_63_ps", "mismatch_65_trim_32_ps"),
+    Figure("dcc", "range above trim 64 (ps)", "dcc", offset("mismatch_65_trim_127_ps", "mismatch_65_trim_64_ps"),
            low=16, budget="at least 16"),
-    Figure("dcc", "largest step about trim 32 (ps)", "dcc", largest_step(DCC_STEP), high=0.5, digits=2,
-           budget="at most 0.5"),
-    Figure("dcc", "own mismatch at trim 32 (ps)", "dcc",
-           average("mismatch_65_trim_32_ps", "mismatch_60_trim_32_ps"), digits=2),
+    Figure("dcc", "largest step, trims 31 to 32, 62 to 66 and 95 to 96 (ps)", "dcc", largest_steps(DCC_STEPS),
+           high=0.5, digits=2, budget="at most 0.5"),
+    Figure("dcc", "own mismatch at trim 64 (ps)", "dcc",
+           average("mismatch_65_trim_64_ps", "mismatch_60_trim_64_ps"), digits=2),
     Figure("dcc", "ckin to ck8 (ps)", "dcc", first("ckin_to_ck8_delay_ps")),
     Figure("dcc", "dividers' largest period error (ps)", "dcc", period_error(DCC_PERIODS), high=5, digits=2,
            budget="at most 5"),

@@ -1,17 +1,46 @@
-* dcc ckin t0 t1 t2 t3 t4 t5 ibias ck8 ck8b vdd vss
-.subckt dcc ckin t0 t1 t2 t3 t4 t5 ibias ck8 ck8b vdd vss
+* dcc ckin t0 t1 t2 t3 t4 t5 t6 ibias ck8 ck8b vdd vss
+.subckt dcc ckin t0 t1 t2 t3 t4 t5 t6 ibias ck8 ck8b vdd vss
 
 * trim bias
 * ibias only reaches this gate, so no edge of the clock path can kick the bias block's replica
-* 4 fins over 2 kohm: a quarter of the replica tail, 25 uA
-Nreference bias_p ibias reference_degen vss nmos_lvt nfin=4
-Rreference reference_degen vss {2k*rfac}
-* 4 fins: about 6 uA a fin, so the 14-fin source copies it 3.5 times
-Nbias_p bias_p bias_p vdd vdd pmos_lvt nfin=4
-* 4 fins: 25 uA into the nmos diode
-Nmirror bias_n bias_p vdd vdd pmos_lvt nfin=4
-* 4 fins: about 6 uA a fin, so the 20-fin source copies it 5 times
-Nbias_n bias_n bias_n vss vss nmos_lvt nfin=4
+* every mirror device is eight or more one-fin slices, so one device's offset moves the ramps by an eighth as much
+* 8 fins over 1 kohm: half the replica tail, 50 uA
+Nreference0 bias_p ibias reference_degen vss nmos_lvt nfin=1
+Nreference1 bias_p ibias reference_degen vss nmos_lvt nfin=1
+Nreference2 bias_p ibias reference_degen vss nmos_lvt nfin=1
+Nreference3 bias_p ibias reference_degen vss nmos_lvt nfin=1
+Nreference4 bias_p ibias reference_degen vss nmos_lvt nfin=1
+Nreference5 bias_p ibias reference_degen vss nmos_lvt nfin=1
+Nreference6 bias_p ibias reference_degen vss nmos_lvt nfin=1
+Nreference7 bias_p ibias reference_degen vss nmos_lvt nfin=1
+Rreference reference_degen vss {1k*rfac}
+* 8 fins: about 6 uA a fin, so the 14-fin source copies it 1.75 times
+Nbias_p0 bias_p bias_p vdd vdd pmos_lvt nfin=1
+Nbias_p1 bias_p bias_p vdd vdd pmos_lvt nfin=1
+Nbias_p2 bias_p bias_p vdd vdd pmos_lvt nfin=1
+Nbias_p3 bias_p bias_p vdd vdd pmos_lvt nfin=1
+Nbias_p4 bias_p bias_p vdd vdd pmos_lvt nfin=1
+Nbias_p5 bias_p bias_p vdd vdd pmos_lvt nfin=1
+Nbias_p6 bias_p bias_p vdd vdd pmos_lvt nfin=1
+Nbias_p7 bias_p bias_p vdd vdd pmos_lvt nfin=1
+* 8 fins: 50 uA into the nmos diode
+Nmirror0 bias_n bias_p vdd vdd pmos_lvt nfin=1
+Nmirror1 bias_n bias_p vdd vdd pmos_lvt nfin=1
+Nmirror2 bias_n bias_p vdd vdd pmos_lvt nfin=1
+Nmirror3 bias_n bias_p vdd vdd pmos_lvt nfin=1
+Nmirror4 bias_n bias_p vdd vdd pmos_lvt nfin=1
+Nmirror5 bias_n bias_p vdd vdd pmos_lvt nfin=1
+Nmirror6 bias_n bias_p vdd vdd pmos_lvt nfin=1
+Nmirror7 bias_n bias_p vdd vdd pmos_lvt nfin=1
+* 8 fins: about 6 uA a fin, so the 20-fin source copies it 2.5 times
+Nbias_n0 bias_n bias_n vss vss nmos_lvt nfin=1
+Nbias_n1 bias_n bias_n vss vss nmos_lvt nfin=1
+Nbias_n2 bias_n bias_n vss vss nmos_lvt nfin=1
+Nbias_n3 bias_n bias_n vss vss nmos_lvt nfin=1
+Nbias_n4 bias_n bias_n vss vss nmos_lvt nfin=1
+Nbias_n5 bias_n bias_n vss vss nmos_lvt nfin=1
+Nbias_n6 bias_n bias_n vss vss nmos_lvt nfin=1
+Nbias_n7 bias_n bias_n vss vss nmos_lvt nfin=1
 * 40 fF: holds the gates of the sources against the kick of their drains
 Cbias_p vdd bias_p {40f*cfac}
 Cbias_n bias_n vss {40f*cfac}
@@ -30,8 +59,21 @@ Cw_entry entry vss {cwire*cfac}
 * the rising edge is a ramp of constant current, so a trim capacitor adds a delay of about c*vdd/2/i.
 * the sources sit at the rails, so the switches' drop never reaches their gate-source voltage
 * the two ramps run at different currents so that the path's own mismatch at trim 32 stays near zero
-* 14 fins: 88 uA source, 3.5 times the diode
-Np2 rise_source bias_p vdd vdd pmos_lvt nfin=14
+* 14 fins: 88 uA source, 1.75 times the diode
+Np2_0 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Np2_1 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Np2_2 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Np2_3 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Np2_4 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Np2_5 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Np2_6 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Np2_7 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Np2_8 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Np2_9 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Np2_10 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Np2_11 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Np2_12 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Np2_13 rise_source bias_p vdd vdd pmos_lvt nfin=1
 * 8 fins: switch, its drop under 0.1 V at 88 uA
 Np3 rise_trim entry rise_source vdd pmos_lvt nfin=8
 * 24 fins: seven times the ramp current at ss, so the trim capacitors barely slow the other edge
@@ -51,8 +93,17 @@ Cw_sense sense vss {cwire*cfac}
 Np5 fall_trim sense vdd vdd pmos_lvt nfin=32
 * 8 fins: switch, its drop under 0.1 V at 125 uA
 Nn4 fall_trim sense fall_source vss nmos_lvt nfin=8
-* 20 fins: 125 uA source, five times the diode
-Nn5 fall_source bias_n vss vss nmos_lvt nfin=20
+* 20 fins: 125 uA source, 2.5 times the diode
+Nn5_0 fall_source bias_n vss vss nmos_lvt nfin=2
+Nn5_1 fall_source bias_n vss vss nmos_lvt nfin=2
+Nn5_2 fall_source bias_n vss vss nmos_lvt nfin=2
+Nn5_3 fall_source bias_n vss vss nmos_lvt nfin=2
+Nn5_4 fall_source bias_n vss vss nmos_lvt nfin=2
+Nn5_5 fall_source bias_n vss vss nmos_lvt nfin=2
+Nn5_6 fall_source bias_n vss vss nmos_lvt nfin=2
+Nn5_7 fall_source bias_n vss vss nmos_lvt nfin=2
+Nn5_8 fall_source bias_n vss vss nmos_lvt nfin=2
+Nn5_9 fall_source bias_n vss vss nmos_lvt nfin=2
 Cw_fall_source fall_source vss {cwire*cfac}
 Cw_fall_trim fall_trim vss {cwire*cfac}
 
@@ -128,26 +179,33 @@ Np18 t5b t5 vdd vdd pmos_lvt nfin=1
 * 1 fin: static trim input
 Nn18 t5b t5 vss vss nmos_lvt nfin=1
 Cw_t5b t5b vss {cwire*cfac}
+* 1 fin: static trim input
+Np19 t6b t6 vdd vdd pmos_lvt nfin=1
+* 1 fin: static trim input
+Nn19 t6b t6 vss vss nmos_lvt nfin=1
+Cw_t6b t6b vss {cwire*cfac}
 
-* codes above 32 switch capacitors onto the falling-edge node and lengthen the high time.
-* codes below 32 switch them onto the rising-edge node, one step more than the code gives, and shorten it.
+* codes above 64 switch capacitors onto the falling-edge node and lengthen the high time.
+* codes below 64 switch them onto the rising-edge node, one step more than the code gives, and shorten it.
 * the capacitors are fitted, not set in binary ratio, because an open switch leaves its plate on
 * wire and drain capacitance and the delay grows faster than the capacitor
 * rise side
-Xrise0 rise_trim t5 t0 vdd vss dcc_trim_bit capacitance=0.14f fins=1
-Xrise1 rise_trim t5 t1 vdd vss dcc_trim_bit capacitance=0.222f fins=1
-Xrise2 rise_trim t5 t2 vdd vss dcc_trim_bit capacitance=0.374f fins=2
-Xrise3 rise_trim t5 t3 vdd vss dcc_trim_bit capacitance=0.65f fins=3
-Xrise4 rise_trim t5 t4 vdd vss dcc_trim_bit capacitance=1.206f fins=6
-* one step, on for every code below 32
-Xrise_extra rise_trim t5 vss vdd vss dcc_trim_bit capacitance=0.14f fins=1
+Xrise0 rise_trim t6 t0 vdd vss dcc_trim_bit capacitance=0.094f fins=1
+Xrise1 rise_trim t6 t1 vdd vss dcc_trim_bit capacitance=0.147f fins=1
+Xrise2 rise_trim t6 t2 vdd vss dcc_trim_bit capacitance=0.226f fins=1
+Xrise3 rise_trim t6 t3 vdd vss dcc_trim_bit capacitance=0.38f fins=2
+Xrise4 rise_trim t6 t4 vdd vss dcc_trim_bit capacitance=0.661f fins=3
+Xrise5 rise_trim t6 t5 vdd vss dcc_trim_bit capacitance=1.218f fins=6
+* one step, on for every code below 64
+Xrise_extra rise_trim t6 vss vdd vss dcc_trim_bit capacitance=0.092f fins=1
 
 * fall side
-Xfall0 fall_trim t5b t0b vdd vss dcc_trim_bit capacitance=0.185f fins=1
-Xfall1 fall_trim t5b t1b vdd vss dcc_trim_bit capacitance=0.298f fins=1
-Xfall2 fall_trim t5b t2b vdd vss dcc_trim_bit capacitance=0.515f fins=2
-Xfall3 fall_trim t5b t3b vdd vss dcc_trim_bit capacitance=0.925f fins=3
-Xfall4 fall_trim t5b t4b vdd vss dcc_trim_bit capacitance=1.739f fins=6
+Xfall0 fall_trim t6b t0b vdd vss dcc_trim_bit capacitance=0.114f fins=1
+Xfall1 fall_trim t6b t1b vdd vss dcc_trim_bit capacitance=0.185f fins=1
+Xfall2 fall_trim t6b t2b vdd vss dcc_trim_bit capacitance=0.291f fins=1
+Xfall3 fall_trim t6b t3b vdd vss dcc_trim_bit capacitance=0.504f fins=2
+Xfall4 fall_trim t6b t4b vdd vss dcc_trim_bit capacitance=0.904f fins=3
+Xfall5 fall_trim t6b t5b vdd vss dcc_trim_bit capacitance=1.687f fins=6
 
 .ends dcc
 

@@ -1,10 +1,10 @@
-* tx_analog ckin t0 t1 t2 t3 t4 t5 d0 d1 d2 d3 d4 d5 d6 d7 ibias en pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5 swap short strobe ost0 ost1 ost2 ost3 ost4 ost5 txp txn decision ck2 vdd vss
-.subckt tx_analog ckin t0 t1 t2 t3 t4 t5 d0 d1 d2 d3 d4 d5 d6 d7 ibias en
+* tx_analog ckin t0 t1 t2 t3 t4 t5 t6 d0 d1 d2 d3 d4 d5 d6 d7 ibias en pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5 swap short strobe ost0 ost1 ost2 ost3 ost4 ost5 txp txn decision ck2 vdd vss
+.subckt tx_analog ckin t0 t1 t2 t3 t4 t5 t6 d0 d1 d2 d3 d4 d5 d6 d7 ibias en
 + pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5 swap short strobe
 + ost0 ost1 ost2 ost3 ost4 ost5 txp txn decision ck2 vdd vss
 
 * clocks
-Xdcc ckin t0 t1 t2 t3 t4 t5 ibias ck8 ck8b vdd vss dcc
+Xdcc ckin t0 t1 t2 t3 t4 t5 t6 ibias ck8 ck8b vdd vss dcc
 Xdiv4 ck8 ck4 ck4b vdd vss tspc_div2
 Xdiv2 ck4 ck2 ck2b vdd vss tspc_div2
 Xclkbuf ck8 ck8b vbn clkp clkn vdd vss cml_clkbuf

@@ -29,9 +29,9 @@ def bias_node(deck, nodes):
     return node, current is not None and block is not None
 
 
-def test_the_trim_bias_port_follows_t5():
+def test_the_trim_bias_port_follows_t6():
     names = ports("dcc")
-    assert names[names.index("t5") + 1] == "ibias"
+    assert names[names.index("t6") + 1] == "ibias"
     assert ports("dcc") == (ROOT / "benches" / "standins" / "dcc.sp").read_text().splitlines()[1].split()[2:]
 
 

@@ -14,7 +14,8 @@ Vt1 t1 0 0
 Vt2 t2 0 0
 Vt3 t3 0 0
 Vt4 t4 0 0
-Vt5 t5 0 {vdd}
+Vt5 t5 0 0
+Vt6 t6 0 {vdd}
 
 * separate supplies for current
 Vsupply vdd 0 {vdd}
@@ -27,7 +28,7 @@ Ibias 0 ibias 100u
 Rbias ibias 0 200k
 Xbias ibias 0 vbn vdd 0 bias
 
-Xdcc ckin t0 t1 t2 t3 t4 t5 ibias ck8 ck8b vdd_dcc 0 dcc
+Xdcc ckin t0 t1 t2 t3 t4 t5 t6 ibias ck8 ck8b vdd_dcc 0 dcc
 
 * ser8to2 latches and cml_clkbuf
 Cck8 ck8 0 30f
@@ -72,13 +73,13 @@ set edge_high = "$&edge_high"
 foreach input 65 60
   if $input = 60
     alter @vsource[pulse] = [ 0 $supply 0 10p 10p 50p 125p ]
-    set codes = ( 32 42 )
+    set codes = ( 64 84 )
   else
-    set codes = ( 0 16 31 32 33 48 63 )
+    set codes = ( 0 31 32 62 63 64 65 66 95 96 127 )
   end
   foreach code $codes
     let bits = $code
-    foreach bit 0 1 2 3 4 5
+    foreach bit 0 1 2 3 4 5 6
       let level = (bits - 2*floor(bits/2))*$supply
       alter vt$bit dc = level
       let bits = floor(bits/2)
@@ -100,7 +101,7 @@ foreach input 65 60
   end
 end
 
-* the last run is the 60/65 input at trim 42
+* the last run is the 60/65 input at trim 84
 meas tran r when v(ck8)=$half rise=1 td=0.5n
 meas tran rb when v(ck8b)=$half fall=1 td=r-20p
 meas tran f when v(ck8)=$half fall=1 td=r

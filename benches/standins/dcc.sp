@@ -1,5 +1,5 @@
-* dcc ckin t0 t1 t2 t3 t4 t5 ibias ck8 ck8b vdd vss
-.subckt dcc ckin t0 t1 t2 t3 t4 t5 ibias ck8 ck8b vdd vss
+* dcc ckin t0 t1 t2 t3 t4 t5 t6 ibias ck8 ck8b vdd vss
+.subckt dcc ckin t0 t1 t2 t3 t4 t5 t6 ibias ck8 ck8b vdd vss
 cin ckin vss 2f
 btrue nt vss v = {vdd}*0.5*(1+tanh(40*(v(ckin)-{vdd}/2)))
 bcomp nc vss v = {vdd}*0.5*(1-tanh(40*(v(ckin)-{vdd}/2)))
