@@ -6,7 +6,7 @@ module dcc_ctrl (
     input  logic       step_failed,
     input  logic [7:0] settle,
     input  logic       decision,
-    output logic [5:0] trim,
+    output logic [6:0] trim,
     output logic [5:0] ost,
     output logic       swap,
     output logic       tie,
@@ -29,13 +29,14 @@ module dcc_ctrl (
         FAILED
     } phase_t;
 
-    // stages of a job: reads at code 0 and 63, then the search
+    // stages of a job: reads at both end codes, then the search
     localparam logic [1:0] LOW_END  = 2'd0;
     localparam logic [1:0] HIGH_END = 2'd1;
     localparam logic [1:0] SEARCH   = 2'd2;
 
     // no correction, where a failed job leaves its code
-    localparam logic [5:0] MID_CODE = 6'd32;
+    localparam logic [6:0] TRIM_MID = 7'd64;
+    localparam logic [5:0] OST_MID  = 6'd32;
 
     phase_t      phase;
     logic        offset_job;
@@ -49,7 +50,7 @@ module dcc_ctrl (
     logic        sample_turned;
     logic        have_last;
     logic [1:0]  turns;
-    logic [5:0]  turn_low;
+    logic [6:0]  turn_low;
     logic        turn_carry;
     logic [3:0]  turn_high;
     logic [10:0] settle_wait;
@@ -62,7 +63,7 @@ module dcc_ctrl (
     logic        job_ended;
     logic        above;
     logic        turned;
-    logic [5:0]  trim_step;
+    logic [6:0]  trim_step;
     logic [5:0]  ost_step;
     logic        trim_end;
     logic        ost_end;
@@ -78,9 +79,9 @@ module dcc_ctrl (
     assign turned = have_last && (decision != last_decision);
 
     // next code of a step, and whether the step would leave the trim's range
-    assign trim_step = sample_above ? trim - 6'd1 : trim + 6'd1;
+    assign trim_step = sample_above ? trim - 7'd1 : trim + 7'd1;
     assign ost_step  = sample_above ? ost - 6'd1 : ost + 6'd1;
-    assign trim_end  = sample_above ? trim == 6'd1 : trim == 6'd62;
+    assign trim_end  = sample_above ? trim == 7'd1 : trim == 7'd126;
     assign ost_end   = sample_above ? ost == 6'd0 : ost == 6'd63;
 
     assign swap          = !offset_job && phase != IDLE && search[0];
@@ -134,7 +135,7 @@ module dcc_ctrl (
             sample_turned <= 1'b0;
             have_last     <= 1'b0;
             turns         <= 2'd0;
-            turn_low      <= 6'd0;
+            turn_low      <= 7'd0;
             turn_carry    <= 1'b0;
             turn_high     <= 4'd0;
             wait_low      <= 5'd0;
@@ -142,16 +143,16 @@ module dcc_ctrl (
             low_empty     <= 1'b0;
             strobe_count  <= 2'd0;
             strobe        <= 1'b0;
-            trim          <= MID_CODE;
-            ost           <= MID_CODE;
+            trim          <= TRIM_MID;
+            ost           <= OST_MID;
         end else if (phase != IDLE && job_ended) begin
             phase  <= IDLE;
             strobe <= 1'b0;
             if (step_failed) begin
                 if (offset_job)
-                    ost <= MID_CODE;
+                    ost <= OST_MID;
                 else
-                    trim <= MID_CODE;
+                    trim <= TRIM_MID;
             end
         end else begin
             case (phase)
@@ -161,13 +162,13 @@ module dcc_ctrl (
                     search     <= 2'd0;
                     have_last  <= 1'b0;
                     turns      <= 2'd0;
-                    turn_low   <= 6'd8;
+                    turn_low   <= 7'd8;
                     turn_carry <= 1'b0;
                     turn_high  <= 4'd0;
                     if (run_offset)
                         ost <= 6'd0;
                     else
-                        trim <= 6'd0;
+                        trim <= 7'd0;
                     phase      <= SETTLE;
                     low_empty  <= settle_wait[4:0] == 5'd0;
                     {wait_high, wait_low} <= settle_wait;
@@ -212,7 +213,7 @@ module dcc_ctrl (
                             if (offset_job)
                                 ost <= 6'd63;
                             else
-                                trim <= 6'd63;
+                                trim <= 7'd127;
                         end
 
                         HIGH_END: begin
@@ -221,9 +222,9 @@ module dcc_ctrl (
                             if (sample == low_decision)
                                 phase <= FAILED;
                             else if (offset_job)
-                                ost <= MID_CODE;
+                                ost <= OST_MID;
                             else
-                                trim <= MID_CODE;
+                                trim <= TRIM_MID;
                         end
 
                         default: if (offset_job) begin
@@ -237,7 +238,7 @@ module dcc_ctrl (
                             last_decision <= sample;
                             have_last     <= 1'b1;
                         end else begin
-                            // The turn sum adds in six bits, and its carry reaches the upper four
+                            // The turn sum adds in seven bits, and its carry reaches the upper four
                             // bits at the next turn or at the mean.
                             if (sample_turned) begin
                                 {turn_carry, turn_low} <= {1'b0, turn_low} + {1'b0, trim};
@@ -264,7 +265,7 @@ module dcc_ctrl (
 
                 // the sum started at 8, so this is the rounded mean of the four dither centres
                 MEAN: begin
-                    trim  <= {turn_high + {3'd0, turn_carry}, turn_low[5:4]};
+                    trim  <= {turn_high + {3'd0, turn_carry}, turn_low[6:4]};
                     phase <= COMPLETE;
                 end
 

@@ -14,7 +14,7 @@ module regs (
     output logic [7:0] training_timeout,
     input  logic [3:0] pre,
     input  logic [5:0] post,
-    input  logic [5:0] trim,
+    input  logic [6:0] trim,
     input  logic [5:0] ost,
     input  logic [3:0] state,
     input  logic       timed_out,
@@ -76,7 +76,7 @@ module regs (
                 TRAINING_TIMEOUT:    register_read_data <= training_timeout;
                 PRE:                 register_read_data <= {4'd0, pre};
                 POST:                register_read_data <= {2'd0, post};
-                TRIM:                register_read_data <= {2'd0, trim};
+                TRIM:                register_read_data <= {1'b0, trim};
                 OST:                 register_read_data <= {2'd0, ost};
                 STATE:               register_read_data <= {4'd0, state};
                 FAILURE:             register_read_data <= {6'd0, out_of_range, timed_out};

@@ -7,7 +7,7 @@ module tx_core (
     output logic [7:0]  d,
 
     output logic        bias_en,
-    output logic [5:0]  trim,
+    output logic [6:0]  trim,
     output logic [5:0]  ost,
     output logic        swap,
     output logic        tie,

@@ -173,7 +173,7 @@ class Bench:
             await edge
             self.cycle += 1
             value = outputs.value.to_unsigned()
-            state = STATES.get((value >> 34) & 15, "unknown")
+            state = STATES.get((value >> 35) & 15, "unknown")
             previous = self.state
             if state != previous:
                 self.state = state
@@ -183,9 +183,9 @@ class Bench:
                     self.link.restart_training()
                 if state in FINAL:
                     self.final.set()
-            pre = (value >> 20) & 15
-            post = (value >> 24) & 63
-            self.status = (value >> 39) & 63
+            pre = (value >> 21) & 15
+            post = (value >> 25) & 63
+            self.status = (value >> 40) & 63
             # a change seen now was decided in the state of the cycle before
             if (pre, post) != last_codes:
                 last_codes = (pre, post)
@@ -194,12 +194,12 @@ class Bench:
                 d=value & 255,
                 pre=pre,
                 post=post,
-                trim=(value >> 8) & 63,
-                ost=(value >> 14) & 63,
-                swap=bool((value >> 31) & 1),
-                tie=bool((value >> 32) & 1),
-                strobe=bool((value >> 33) & 1),
-                bias_en=bool((value >> 30) & 1),
+                trim=(value >> 8) & 127,
+                ost=(value >> 15) & 63,
+                swap=bool((value >> 32) & 1),
+                tie=bool((value >> 33) & 1),
+                strobe=bool((value >> 34) & 1),
+                bias_en=bool((value >> 31) & 1),
             )
             request = (result.request_valid, result.pre_request, result.post_request, result.done)
             if self.far_end is not None:

@@ -9,15 +9,15 @@ module bench_top (
     input  logic        register_write,
     input  logic [7:0]  register_write_data,
     output logic        ck2,
-    output logic [44:0] loop_out,
-    output logic [52:0] outputs
+    output logic [45:0] loop_out,
+    output logic [53:0] outputs
 );
 
     logic        divided_ck2;
     logic        word_clk;
     logic [7:0]  d;
     logic        bias_en;
-    logic [5:0]  trim;
+    logic [6:0]  trim;
     logic [5:0]  ost;
     logic        swap;
     logic        tie;

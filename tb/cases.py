@@ -23,7 +23,8 @@ TIMEOUT_LATENCY = 3
 CODES = {name: code for code, name in STATES.items()}
 
 # a failed calibration leaves the code it searched here
-MID_CODE = 32
+TRIM_MID = 64
+OST_MID = 32
 
 # trims within this many steps count as the same calibration
 TRIM_STEPS = 3
@@ -169,6 +170,31 @@ async def pulse_width(dut):
           f"trim {trim} with {PULSE_WIDTH_PS} ps of pulse-width distortion against {reference['trim']} without")
 
 
+async def zero_case(dut, target):
+    """An even/odd mismatch planted so that the model's zero lies at the target trim: mission with the
+    trim near the model's best there."""
+    bench = Bench(dut)
+    params = parameters()
+    planted = -(params.trim_mismatch_ps[target] + params.pad_mismatch_ps)
+    trim = await mission(bench, f"zero at trim {target}", extra_mismatch_ps=planted)
+    mismatch = [value + params.pad_mismatch_ps + planted for value in params.trim_mismatch_ps]
+    best = min(range(len(mismatch)), key=lambda code: abs(mismatch[code]))
+    dut._log.info("zero planted at trim %d: trim %d (best %d)", target, trim, best)
+    check(abs(trim - best) <= TRIM_STEPS, f"trim {trim} against the model's best {best} with the zero at {target}")
+
+
+# Near the bottom the straight 0101 search runs closest to trim 0. Near the top the sum of the
+# sixteen turns passes 1024, so the mean needs the turn sum's top bit.
+@cocotb.test()
+async def zero_near_bottom(dut):
+    await zero_case(dut, 8)
+
+
+@cocotb.test()
+async def zero_near_top(dut):
+    await zero_case(dut, 120)
+
+
 TRAINING_INCREMENTS = 400
 
 
@@ -243,7 +269,7 @@ async def stuck_case(dut, level):
     # to start the job, two decisions, and two to register the failure and change state.
     spent = 1 + 2 * decision_cycles(settle_setting(params)) + 2
     trim, ost = await check_failure(bench, "offset_fail", OUT_OF_RANGE, spent)
-    check(ost == MID_CODE and trim == MID_CODE, f"offset_fail left ost {ost} and trim {trim}, not {MID_CODE}")
+    check(ost == OST_MID and trim == TRIM_MID, f"offset_fail left ost {ost} and trim {trim}, not {OST_MID} and {TRIM_MID}")
 
 
 @cocotb.test()
@@ -271,7 +297,7 @@ async def offset_timeout(dut):
                                  registers={"settle": SLOW_SETTLE, "calibration_timeout": limit})
     check(state == "offset_fail", f"offset null with a time-out of {limit} {ended(state)}")
     trim, ost = await check_failure(bench, "offset_fail", TIMED_OUT, limit * TIMEOUT_UNIT + TIMEOUT_LATENCY)
-    check(ost == MID_CODE and trim == MID_CODE, f"offset_fail left ost {ost} and trim {trim}, not {MID_CODE}")
+    check(ost == OST_MID and trim == TRIM_MID, f"offset_fail left ost {ost} and trim {trim}, not {OST_MID} and {TRIM_MID}")
 
 
 @cocotb.test()
@@ -285,7 +311,7 @@ async def dcc_timeout(dut):
                                  registers={"settle": SLOW_SETTLE, "calibration_timeout": limit})
     check(state == "dcc_fail", f"calibration with a time-out of {limit} {ended(state)}")
     trim, ost = await check_failure(bench, "dcc_fail", TIMED_OUT, limit * TIMEOUT_UNIT + TIMEOUT_LATENCY)
-    check(trim == MID_CODE, f"dcc_fail left trim {trim}, not {MID_CODE}")
+    check(trim == TRIM_MID, f"dcc_fail left trim {trim}, not {TRIM_MID}")
     check(ost == reference["ost"], f"dcc_fail moved ost to {ost} from the null's {reference['ost']}")
 
 
@@ -301,7 +327,7 @@ async def calibration_failure(dut):
     # as at a stuck comparator, with a cycle more to start since the null's job is closed first
     spent = 2 + 2 * decision_cycles(settle_setting(params)) + 2
     trim, ost = await check_failure(bench, "dcc_fail", OUT_OF_RANGE, spent)
-    check(trim == MID_CODE, f"dcc_fail left trim {trim}, not {MID_CODE}")
+    check(trim == TRIM_MID, f"dcc_fail left trim {trim}, not {TRIM_MID}")
     check(ost == reference["ost"], f"dcc_fail moved ost to {ost} from the null's {reference['ost']}")
 
 
@@ -463,7 +489,7 @@ async def registers(dut):
     await bench.reset()
     expected = {"control": 0, "pattern": 1, "settle": 64, "pre_limit": 15, "post_limit": 63,
                 "calibration_timeout": 32, "training_timeout": 255, "pre": 0, "post": 0,
-                "trim": 32, "ost": 32, "state": 0, "failure": 0, "tap_status": 0}
+                "trim": TRIM_MID, "ost": OST_MID, "state": 0, "failure": 0, "tap_status": 0}
     for name, value in expected.items():
         got = await bench.read(name)
         check(got == value, f"register {name} reads {got} after reset, not {value}")

@@ -23,6 +23,8 @@ CASES = [
     "offset_plus",
     "offset_minus",
     "pulse_width",
+    "zero_near_bottom",
+    "zero_near_top",
     "increments_at_limit",
     "requests_in_recal",
     "post_first_limit",
