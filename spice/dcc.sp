@@ -3,8 +3,8 @@
 
 * trim bias
 * ibias only reaches this gate, so no edge of the clock path can kick the bias block's replica
-* every mirror device is eight or more one-fin slices, so one device's offset moves the ramps by an eighth as much
-* 8 fins over 1 kohm: half the replica tail, 50 uA
+* each mirror is drawn as eight or more slices, each its own device, so that no single offset sets a ramp current
+* 8 one-fin slices over 1 kohm: half the replica tail, 50 uA
 Nreference0 bias_p ibias reference_degen vss nmos_lvt nfin=1
 Nreference1 bias_p ibias reference_degen vss nmos_lvt nfin=1
 Nreference2 bias_p ibias reference_degen vss nmos_lvt nfin=1
@@ -14,7 +14,7 @@ Nreference5 bias_p ibias reference_degen vss nmos_lvt nfin=1
 Nreference6 bias_p ibias reference_degen vss nmos_lvt nfin=1
 Nreference7 bias_p ibias reference_degen vss nmos_lvt nfin=1
 Rreference reference_degen vss {1k*rfac}
-* 8 fins: about 6 uA a fin, so the 14-fin source copies it 1.75 times
+* 8 one-fin slices: about 6 uA a fin, so the 14-fin source copies it 1.75 times
 Nbias_p0 bias_p bias_p vdd vdd pmos_lvt nfin=1
 Nbias_p1 bias_p bias_p vdd vdd pmos_lvt nfin=1
 Nbias_p2 bias_p bias_p vdd vdd pmos_lvt nfin=1
@@ -23,7 +23,7 @@ Nbias_p4 bias_p bias_p vdd vdd pmos_lvt nfin=1
 Nbias_p5 bias_p bias_p vdd vdd pmos_lvt nfin=1
 Nbias_p6 bias_p bias_p vdd vdd pmos_lvt nfin=1
 Nbias_p7 bias_p bias_p vdd vdd pmos_lvt nfin=1
-* 8 fins: 50 uA into the nmos diode
+* 8 one-fin slices: 50 uA into the nmos diode
 Nmirror0 bias_n bias_p vdd vdd pmos_lvt nfin=1
 Nmirror1 bias_n bias_p vdd vdd pmos_lvt nfin=1
 Nmirror2 bias_n bias_p vdd vdd pmos_lvt nfin=1
@@ -32,7 +32,7 @@ Nmirror4 bias_n bias_p vdd vdd pmos_lvt nfin=1
 Nmirror5 bias_n bias_p vdd vdd pmos_lvt nfin=1
 Nmirror6 bias_n bias_p vdd vdd pmos_lvt nfin=1
 Nmirror7 bias_n bias_p vdd vdd pmos_lvt nfin=1
-* 8 fins: about 6 uA a fin, so the 20-fin source copies it 2.5 times
+* 8 one-fin slices: about 6 uA a fin, so the 20-fin source copies it 2.5 times
 Nbias_n0 bias_n bias_n vss vss nmos_lvt nfin=1
 Nbias_n1 bias_n bias_n vss vss nmos_lvt nfin=1
 Nbias_n2 bias_n bias_n vss vss nmos_lvt nfin=1
@@ -58,22 +58,22 @@ Cw_entry entry vss {cwire*cfac}
 * rising-edge trim stage
 * the rising edge is a ramp of constant current, so a trim capacitor adds a delay of about c*vdd/2/i.
 * the sources sit at the rails, so the switches' drop never reaches their gate-source voltage
-* the two ramps run at different currents so that the path's own mismatch at trim 32 stays near zero
-* 14 fins: 88 uA source, 1.75 times the diode
-Np2_0 rise_source bias_p vdd vdd pmos_lvt nfin=1
-Np2_1 rise_source bias_p vdd vdd pmos_lvt nfin=1
-Np2_2 rise_source bias_p vdd vdd pmos_lvt nfin=1
-Np2_3 rise_source bias_p vdd vdd pmos_lvt nfin=1
-Np2_4 rise_source bias_p vdd vdd pmos_lvt nfin=1
-Np2_5 rise_source bias_p vdd vdd pmos_lvt nfin=1
-Np2_6 rise_source bias_p vdd vdd pmos_lvt nfin=1
-Np2_7 rise_source bias_p vdd vdd pmos_lvt nfin=1
-Np2_8 rise_source bias_p vdd vdd pmos_lvt nfin=1
-Np2_9 rise_source bias_p vdd vdd pmos_lvt nfin=1
-Np2_10 rise_source bias_p vdd vdd pmos_lvt nfin=1
-Np2_11 rise_source bias_p vdd vdd pmos_lvt nfin=1
-Np2_12 rise_source bias_p vdd vdd pmos_lvt nfin=1
-Np2_13 rise_source bias_p vdd vdd pmos_lvt nfin=1
+* the two ramps run at different currents so that the path's own mismatch at trim 64 stays near zero
+* 14 one-fin slices: 88 uA source, 1.75 times the diode
+Nrise_source0 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source1 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source2 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source3 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source4 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source5 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source6 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source7 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source8 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source9 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source10 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source11 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source12 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source13 rise_source bias_p vdd vdd pmos_lvt nfin=1
 * 8 fins: switch, its drop under 0.1 V at 88 uA
 Np3 rise_trim entry rise_source vdd pmos_lvt nfin=8
 * 24 fins: seven times the ramp current at ss, so the trim capacitors barely slow the other edge
@@ -93,17 +93,17 @@ Cw_sense sense vss {cwire*cfac}
 Np5 fall_trim sense vdd vdd pmos_lvt nfin=32
 * 8 fins: switch, its drop under 0.1 V at 125 uA
 Nn4 fall_trim sense fall_source vss nmos_lvt nfin=8
-* 20 fins: 125 uA source, 2.5 times the diode
-Nn5_0 fall_source bias_n vss vss nmos_lvt nfin=2
-Nn5_1 fall_source bias_n vss vss nmos_lvt nfin=2
-Nn5_2 fall_source bias_n vss vss nmos_lvt nfin=2
-Nn5_3 fall_source bias_n vss vss nmos_lvt nfin=2
-Nn5_4 fall_source bias_n vss vss nmos_lvt nfin=2
-Nn5_5 fall_source bias_n vss vss nmos_lvt nfin=2
-Nn5_6 fall_source bias_n vss vss nmos_lvt nfin=2
-Nn5_7 fall_source bias_n vss vss nmos_lvt nfin=2
-Nn5_8 fall_source bias_n vss vss nmos_lvt nfin=2
-Nn5_9 fall_source bias_n vss vss nmos_lvt nfin=2
+* 20 fins in 2-fin slices: 125 uA source, 2.5 times the diode
+Nfall_source0 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source1 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source2 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source3 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source4 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source5 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source6 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source7 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source8 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source9 fall_source bias_n vss vss nmos_lvt nfin=2
 Cw_fall_source fall_source vss {cwire*cfac}
 Cw_fall_trim fall_trim vss {cwire*cfac}
 
@@ -190,22 +190,22 @@ Cw_t6b t6b vss {cwire*cfac}
 * the capacitors are fitted, not set in binary ratio, because an open switch leaves its plate on
 * wire and drain capacitance and the delay grows faster than the capacitor
 * rise side
-Xrise0 rise_trim t6 t0 vdd vss dcc_trim_bit capacitance=0.094f fins=1
-Xrise1 rise_trim t6 t1 vdd vss dcc_trim_bit capacitance=0.147f fins=1
-Xrise2 rise_trim t6 t2 vdd vss dcc_trim_bit capacitance=0.226f fins=1
-Xrise3 rise_trim t6 t3 vdd vss dcc_trim_bit capacitance=0.38f fins=2
-Xrise4 rise_trim t6 t4 vdd vss dcc_trim_bit capacitance=0.661f fins=3
-Xrise5 rise_trim t6 t5 vdd vss dcc_trim_bit capacitance=1.218f fins=6
+Xrise0 rise_trim t6 t0 vdd vss dcc_trim_bit capacitance=0.097f fins=1
+Xrise1 rise_trim t6 t1 vdd vss dcc_trim_bit capacitance=0.151f fins=1
+Xrise2 rise_trim t6 t2 vdd vss dcc_trim_bit capacitance=0.233f fins=1
+Xrise3 rise_trim t6 t3 vdd vss dcc_trim_bit capacitance=0.391f fins=2
+Xrise4 rise_trim t6 t4 vdd vss dcc_trim_bit capacitance=0.681f fins=3
+Xrise5 rise_trim t6 t5 vdd vss dcc_trim_bit capacitance=1.255f fins=6
 * one step, on for every code below 64
-Xrise_extra rise_trim t6 vss vdd vss dcc_trim_bit capacitance=0.092f fins=1
+Xrise_extra rise_trim t6 vss vdd vss dcc_trim_bit capacitance=0.095f fins=1
 
 * fall side
-Xfall0 fall_trim t6b t0b vdd vss dcc_trim_bit capacitance=0.114f fins=1
-Xfall1 fall_trim t6b t1b vdd vss dcc_trim_bit capacitance=0.185f fins=1
-Xfall2 fall_trim t6b t2b vdd vss dcc_trim_bit capacitance=0.291f fins=1
-Xfall3 fall_trim t6b t3b vdd vss dcc_trim_bit capacitance=0.504f fins=2
-Xfall4 fall_trim t6b t4b vdd vss dcc_trim_bit capacitance=0.904f fins=3
-Xfall5 fall_trim t6b t5b vdd vss dcc_trim_bit capacitance=1.687f fins=6
+Xfall0 fall_trim t6b t0b vdd vss dcc_trim_bit capacitance=0.117f fins=1
+Xfall1 fall_trim t6b t1b vdd vss dcc_trim_bit capacitance=0.191f fins=1
+Xfall2 fall_trim t6b t2b vdd vss dcc_trim_bit capacitance=0.3f fins=1
+Xfall3 fall_trim t6b t3b vdd vss dcc_trim_bit capacitance=0.519f fins=2
+Xfall4 fall_trim t6b t4b vdd vss dcc_trim_bit capacitance=0.931f fins=3
+Xfall5 fall_trim t6b t5b vdd vss dcc_trim_bit capacitance=1.738f fins=6
 
 .ends dcc
 
