@@ -13,6 +13,7 @@ import numpy as np
 
 from . import lane, measure, model
 from .lane import OptionError, Parser, parse_seeds
+from .model.parameters import TRIM_BITS
 from .model.response import mismatch as model_mismatch
 from .prbs import prbs7
 from .spice import LEAVES, ROOT, SpiceError, check_corner, check_transistors, kit_files, read_table, run_transient
@@ -58,7 +59,7 @@ SEEDED = ("dcc_low", "dcc_high", "pad_mismatch", "pad_mismatch_inverted", "detec
 def bench(vdd, pre, post, trim, ost, state, high_ps):
     """tx_analog whole with the line's odd-mode impedance at the pad in place of the channel."""
     sources = "\n".join([lane.code_sources("pre", pre, 4), lane.code_sources("post", post, 6),
-                         lane.code_sources("t", trim, 6), lane.code_sources("ost", ost, 6)])
+                         lane.code_sources("t", trim, TRIM_BITS), lane.code_sources("ost", ost, 6)])
     return f"""{lane.transmitter(vdd, characterisation.clock_bench(high_ps), sources, "ost0 ost1 ost2 ost3 ost4 ost5")}
 * the line's odd-mode impedance for the first round trip
 rline txp txn 100

@@ -12,6 +12,7 @@ import tomllib
 import numpy as np
 
 from . import capture, ffe, measure, model
+from .model.parameters import MID_TRIM, TRIM_BITS, TRIMS
 from .spice import (LEAVES, ROOT, SpiceError, check_corner, check_transistors, dcc_nodesets, kit_files, pwl, read_table,
                     run_spice, run_transient)
 UI = 62.5e-12
@@ -82,7 +83,7 @@ rb ibias 0 200k
 vhigh high 0 {{vdd}}
 vlow low 0 0
 {sources}
-xtx ckin t0 t1 t2 t3 t4 t5 d0 d1 d2 d3 d4 d5 d6 d7 ibias high
+xtx ckin t0 t1 t2 t3 t4 t5 t6 d0 d1 d2 d3 d4 d5 d6 d7 ibias high
 + pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5 low low low
 + {ost} txp txn decision ck2 vdd 0 tx_analog
 cck2 ck2 0 8f"""
@@ -90,7 +91,7 @@ cck2 ck2 0 8f"""
 
 def bench(vdd, codes, trim, state, ost=OST_DEFAULT):
     pre, post = codes
-    sources = "\n".join([code_sources("pre", pre, 4), code_sources("post", post, 6), code_sources("t", trim, 6),
+    sources = "\n".join([code_sources("pre", pre, 4), code_sources("post", post, 6), code_sources("t", trim, TRIM_BITS),
                          code_sources("ost", ost, 6)])
     clock = "vck ckraw 0 pulse(0 {vdd} 20p 10p 10p 55p 125p)\nrck ckraw ckin 50"
     return f"""{transmitter(vdd, clock, sources, "ost0 ost1 ost2 ost3 ost4 ost5")}
@@ -196,11 +197,11 @@ def find_captures(folder, header, netlist, trim, state, vdd, stop):
 vdd vdd 0 {{vdd}}
 vck ckraw 0 pulse(0 {{vdd}} 20p 10p 10p 55p 125p)
 rck ckraw ckin 50
-{code_sources("t", trim, 6)}
+{code_sources("t", trim, TRIM_BITS)}
 ib 0 ibias 100u
 rb ibias 0 200k
 xbias ibias vdd vbn vdd 0 bias
-xdcc ckin t0 t1 t2 t3 t4 t5 ibias ck8 ck8b vdd 0 dcc
+xdcc ckin t0 t1 t2 t3 t4 t5 t6 ibias ck8 ck8b vdd 0 dcc
 {dcc_nodesets('xdcc', vdd)}
 xdiv4 ck8 ck4 ck4b vdd 0 tspc_div2
 xdiv2 ck4 ck2 ck2b vdd 0 tspc_div2
@@ -350,8 +351,8 @@ def parse(argv):
         args.codes = parse_codes(args.codes)
     if args.trim is not None and args.codes is None:
         raise OptionError("--trim goes with --codes, since training finds the trim")
-    if args.trim is not None and not 0 <= args.trim < 64:
-        raise OptionError(f"trim {args.trim} lies outside 0 to 63")
+    if args.trim is not None and not 0 <= args.trim < TRIMS:
+        raise OptionError(f"trim {args.trim} lies outside 0 to {TRIMS - 1}")
     if args.standins and (args.codes is None or args.bench == "model"):
         raise OptionError("stand-ins have no model, so they run the lane alone with --codes")
     if args.plot_training and args.codes is not None:
@@ -375,7 +376,7 @@ def check_prbs7(bits):
 
 
 def fixed_codes(args):
-    return {"pre": args.codes[0], "post": args.codes[1], "trim": 32 if args.trim is None else args.trim}
+    return {"pre": args.codes[0], "post": args.codes[1], "trim": MID_TRIM if args.trim is None else args.trim}
 
 
 def train_on_model(header, netlist, folder, args):

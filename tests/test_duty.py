@@ -54,13 +54,13 @@ def test_bench_clock_codes_and_load(sign, width):
     assert f"pulse(0 {{vdd}} 20p 10p 10p {width} 125p)" in deck
     assert "rline txp txn 100" in deck and "xch" not in deck
     levels = {line.split()[1]: line.split()[3] for line in deck.splitlines() if line.startswith("v")}
-    # 23 = 010111, 43 = 101011, 8 = 1000, 33 = 100001
-    assert [levels[f"t{bit}"] for bit in range(6)] == ["{vdd}", "{vdd}", "{vdd}", "0", "{vdd}", "0"]
+    # 23 = 0010111, 43 = 101011, 8 = 1000, 33 = 100001
+    assert [levels[f"t{bit}"] for bit in range(7)] == ["{vdd}", "{vdd}", "{vdd}", "0", "{vdd}", "0", "0"]
     assert [levels[f"post{bit}"] for bit in range(6)] == ["{vdd}", "{vdd}", "0", "{vdd}", "0", "{vdd}"]
     assert [levels[f"pre{bit}"] for bit in range(4)] == ["0", "0", "0", "{vdd}"]
     assert [levels[f"ost{bit}"] for bit in range(6)] == ["{vdd}", "0", "0", "0", "0", "{vdd}"]
     instance = " ".join(line.lstrip("+") for line in deck.splitlines() if line.startswith(("xtx", "+")))
-    assert len(instance.split()) == 1 + 42 + 1
+    assert len(instance.split()) == 1 + 43 + 1
 
 
 def test_mission_bits_are_checked_or_replaced():
@@ -75,8 +75,8 @@ def test_mission_bits_are_checked_or_replaced():
 
 def test_sign_parameters_replace_the_duty_tables_alone():
     params = Parameters.load(CASE)
-    low = duty.sign_parameters(params, ([1.0] * 64, -2.0, 0.5), 60.0)
-    assert low.trim_mismatch_ps == [1.0] * 64 and low.pad_mismatch_ps == -2.0 and low.clock_high_ps == 60.0
+    low = duty.sign_parameters(params, ([1.0] * 128, -2.0, 0.5), 60.0)
+    assert low.trim_mismatch_ps == [1.0] * 128 and low.pad_mismatch_ps == -2.0 and low.clock_high_ps == 60.0
     assert low.notes["pad_pulse_width_ps"] == 0.5 and params.notes.get("pad_pulse_width_ps") != 0.5
     assert params.clock_high_ps == 65.0 and params.trim_mismatch_ps != low.trim_mismatch_ps
     assert low.pad_steps is params.pad_steps and low.comparator_trip_volts == params.comparator_trip_volts

@@ -174,7 +174,7 @@ def test_the_header_must_load_the_corner():
     (["--codes", "7"], "two integers"),
     (["--codes", "7,4x"], "two integers"),
     (["--corner", "nokit"], "not one of the locked corners"),
-    (["--codes", "7,45", "--trim", "64"], "trim 64"),
+    (["--codes", "7,45", "--trim", "128"], "trim 128"),
     (["--trim", "30"], "goes with --codes"),
     (["--standins", "dcc"], "stand-ins have no model"),
     (["--standins", "nothing", "--codes", "7,45"], "no such block"),

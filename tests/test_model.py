@@ -49,7 +49,7 @@ def synthetic(far, fall_delay=0, noise=0.0, trims=None):
         pad_steps=steps, far_end_step=[float(value) for value in far], pad_resistance=25.0,
         pre_bit_currents=pre_bits, post_bit_currents=post_bits, main_zero_current=8e-3,
         main_pre_bit_currents=pre_bits, main_post_bit_currents=post_bits,
-        trim_mismatch_ps=trims if trims is not None else [0.5 * (code - 32) for code in range(64)],
+        trim_mismatch_ps=trims if trims is not None else [0.5 * (code - 32) for code in range(128)],
         pad_mismatch_ps=0.0, detector_gain=1.0, detector_tau_fast=2e-9, detector_tau_slow=4e-9,
         detector_settle_cycles=80, comparator_codes=[0, 16, 32, 48, 63],
         comparator_trip_volts=[2.5e-3 * (code - 32) for code in (0, 16, 32, 48, 63)],
@@ -334,7 +334,7 @@ def test_detector_settles_within_its_cycle_count():
     assert link.second_pole == pytest.approx(25 * 8e-3 * 2e-12 / UI, rel=0.01)
 
 
-@pytest.mark.parametrize("name, value", [("d", 256), ("d", -1), ("pre", 16), ("post", 64), ("trim", 64),
+@pytest.mark.parametrize("name, value", [("d", 256), ("d", -1), ("pre", 16), ("post", 64), ("trim", 128),
                                          ("ost", 64), ("pre", "3"), ("post", 2.0)])
 def test_link_refuses_an_out_of_range_input(name, value):
     link = Link(synthetic(ramp()))
@@ -387,7 +387,7 @@ def test_parameters_refuse_a_bad_file(tmp_path, edit):
         if edit == "missing":
             del data["trim_mismatch_ps"]
         elif edit == "short":
-            data["trim_mismatch_ps"] = data["trim_mismatch_ps"][:63]
+            data["trim_mismatch_ps"] = data["trim_mismatch_ps"][:127]
         elif edit == "nan":
             data["post_bit_currents"][2] = float("nan")
         elif edit == "unknown":

@@ -101,7 +101,7 @@ def test_case_file_loads_and_says_how_it_was_made():
     assert "python -m lieedgetx.model.characterise --corner tt" in json.loads(CASE.read_text())["generated_by"]
     assert sum(params.pre_bit_currents) == pytest.approx(1.125e-3, rel=0.1)
     assert sum(params.post_bit_currents) == pytest.approx(3.15e-3, rel=0.1)
-    assert params.trim_mismatch_ps[63] - params.trim_mismatch_ps[0] > 20
+    assert params.trim_mismatch_ps[127] - params.trim_mismatch_ps[0] > 20
 
 
 def test_case_file_was_made_from_the_netlists_under_spice():
@@ -194,7 +194,8 @@ def fake_duty_logs(folder, name, deck, table, pad, pulse_width=0.0):
     folder.mkdir(parents=True, exist_ok=True)
     lines = []
     if name.startswith("dcc_"):
-        codes = range(32) if name == "dcc_low" else range(32, 64)
+        half = characterise.TRIMS // 2
+        codes = range(half) if name == "dcc_low" else range(half, 2 * half)
         for code in codes:
             mismatch = table(code) * 1e-12
             lines.append(f"result_trim {code} {mismatch:.6e} {62.5e-12 + mismatch / 2:.6e} {62.5e-12 - mismatch / 2:.6e}")

@@ -16,7 +16,7 @@ from scipy.optimize import least_squares
 
 from ..spice import (ROOT, SpiceError, check_corner, check_transistors, dcc_nodesets, kit_files, pwl, read_table,
                      run_spice)
-from .parameters import CLOCK_HIGH_PS, STEP_PERIOD, TRIMS, UI, ModelError, Parameters
+from .parameters import CLOCK_HIGH_PS, MID_TRIM, STEP_PERIOD, TRIM_BITS, TRIMS, UI, ModelError, Parameters
 
 TERMINATION = 52.0
 FAR_PAD = 150e-15
@@ -309,7 +309,7 @@ def dcc_deck(header, netlist, vdd, codes, high_ps=CLOCK_HIGH_PS):
     window = 3.25 * 125e-12
     times = [0.0] + [first + index * window for index in range(len(codes))]
     sources = []
-    for bit in range(6):
+    for bit in range(TRIM_BITS):
         levels = [0] + [(code >> bit) & 1 for code in codes]
         inverted = ["{vdd}" if level == 0 else "0" for level in levels]
         sources += [f"vt{bit}_n t{bit}_n 0 pwl({pwl(times, inverted)})", bench_inverter(f"t{bit}", f"t{bit}", f"t{bit}_n")]
@@ -324,7 +324,7 @@ def dcc_deck(header, netlist, vdd, codes, high_ps=CLOCK_HIGH_PS):
 {supplies()}
 {clock_bench(high_ps)}
 {chr(10).join(sources)}
-xdcc ckin t0 t1 t2 t3 t4 t5 clock_ibias ck8 ck8b vdd 0 dcc
+xdcc ckin t0 t1 t2 t3 t4 t5 t6 clock_ibias ck8 ck8b vdd 0 dcc
 {dcc_nodesets('xdcc', vdd)}
 {clock_load()}
 .options {LANE_OPTIONS}
@@ -351,11 +351,11 @@ def clock_load():
 
 
 def pad_mismatch_deck(header, netlist, vdd, high_ps=CLOCK_HIGH_PS, pattern="1010"):
-    """1010 (or 0101) from the DCC at trim 32 through clock buffer, muxes and driver to the pads."""
+    """1010 (or 0101) from the DCC at trim 64 through clock buffer, muxes and driver to the pads."""
     if pattern not in ("1010", "0101"):
         raise ModelError(f"the pad mismatch deck sends 1010 or 0101, not {pattern}")
     lines = [supplies(), clock_bench(high_ps),
-             "xdcc ckin low low low low low high ibias ck8 ck8b vdd 0 dcc", dcc_nodesets("xdcc", vdd),
+             "xdcc ckin low low low low low low high ibias ck8 ck8b vdd 0 dcc", dcc_nodesets("xdcc", vdd),
              "cl8 ck8 0 20f\ncl8b ck8b 0 20f",
              "ib 0 ibias 100u\nrb ibias 0 200k\nxbias ibias high vbn vdd 0 bias",
              "xclkbuf ck8 ck8b vbn clkp clkn vdd 0 cml_clkbuf",
@@ -762,8 +762,8 @@ def main(argv=None):
         "output_resistance_ohm": params.output_resistance,
         "output_capacitance_ff": 1e15 * params.output_capacitance,
         "trim_0_mismatch_ps": params.trim_mismatch_ps[0],
-        "trim_32_mismatch_ps": params.trim_mismatch_ps[32],
-        "trim_63_mismatch_ps": params.trim_mismatch_ps[-1],
+        "trim_64_mismatch_ps": params.trim_mismatch_ps[MID_TRIM],
+        "trim_127_mismatch_ps": params.trim_mismatch_ps[-1],
         "pad_mismatch_ps": params.pad_mismatch_ps,
         "detector_tau_slow_ns": 1e9 * params.detector_tau_slow,
         "detector_tau_fast_ns": 1e9 * params.detector_tau_fast,

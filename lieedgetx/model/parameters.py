@@ -8,7 +8,11 @@ EDGES = ("rise", "fall")
 UI = 62.5e-12
 STEP_PERIOD = 500e-12
 PRE_BITS, POST_BITS = 4, 6
-TRIMS = 64
+TRIMS = 128
+TRIM_BITS = 7
+# the trim that gives no correction
+MID_TRIM = 64
+OST_CODES = 64
 # the lane's bench clock, high 65 ps and low 60 ps at half supply
 CLOCK_HIGH_PS = 65.0
 OPTIONAL = ("ui", "notes", "clock_high_ps")
@@ -121,7 +125,7 @@ class Parameters:
         if not 10 < self.clock_high_ps < 115:
             raise ModelError("clock_high_ps must leave room for the clock's 10 ps edges in its 125 ps period")
         if sorted(self.comparator_codes) != self.comparator_codes or self.comparator_codes[0] != 0 \
-                or self.comparator_codes[-1] != TRIMS - 1:
+                or self.comparator_codes[-1] != OST_CODES - 1:
             raise ModelError("comparator_codes must rise from 0 to 63")
         if not isinstance(self.detector_settle_cycles, int) or self.detector_settle_cycles < 1:
             raise ModelError("detector_settle_cycles must be a positive count")

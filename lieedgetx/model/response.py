@@ -7,7 +7,7 @@ from .parameters import EDGES, TAPS, ModelError
 # a tap's sign at the pad and the bit that it carries in slot n, relative to n
 SIGNS = {"pre": -1.0, "main": 1.0, "post": -1.0}
 OFFSETS = {"pre": 1, "main": 0, "post": -1}
-LIMITS = {"d": 255, "pre": 15, "post": 63, "trim": 63, "ost": 63}
+LIMITS = {"d": 255, "pre": 15, "post": 63, "trim": 127, "ost": 63}
 
 
 def checked_code(name, value):
