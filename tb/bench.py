@@ -22,6 +22,8 @@ STATES = {
     13: "recal_fail",
 }
 FINAL = {"mission", "offset_fail", "dcc_fail", "training_fail", "recal_fail"}
+# lowest bit of the state field in bench_top's loop_out
+STATE_SHIFT = 35
 
 REGISTERS = {
     "control": 0,
@@ -173,7 +175,7 @@ class Bench:
             await edge
             self.cycle += 1
             value = outputs.value.to_unsigned()
-            state = STATES.get((value >> 35) & 15, "unknown")
+            state = STATES.get((value >> STATE_SHIFT) & 15, "unknown")
             previous = self.state
             if state != previous:
                 self.state = state

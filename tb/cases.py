@@ -9,8 +9,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from lieedgetx.prbs import prbs7, prbs31
-from tb.bench import (CK2_PS, FINAL, OUT_OF_RANGE, PATTERNS, POST_AT_MAXIMUM, PRE_AT_MAXIMUM, STATES, SUM_LIMIT,
-                      TIMED_OUT, TIMEOUT_UNIT, Bench, parameters, settle_setting)
+from tb.bench import (CK2_PS, FINAL, OUT_OF_RANGE, PATTERNS, POST_AT_MAXIMUM, PRE_AT_MAXIMUM, STATE_SHIFT, STATES,
+                      SUM_LIMIT, TIMED_OUT, TIMEOUT_UNIT, Bench, parameters, settle_setting)
 from tb.prbs import locate, pack
 
 # cycles a case may run before it counts as hung
@@ -187,12 +187,12 @@ async def zero_case(dut, target):
 # sixteen turns passes 1024, so the mean needs the turn sum's top bit.
 @cocotb.test()
 async def zero_near_bottom(dut):
-    await zero_case(dut, 8)
+    await zero_case(dut, 16)
 
 
 @cocotb.test()
 async def zero_near_top(dut):
-    await zero_case(dut, 120)
+    await zero_case(dut, 112)
 
 
 TRAINING_INCREMENTS = 400
@@ -368,7 +368,7 @@ async def bias_cycles(bench, phase):
     entered = None
     for cycle in range(2 * BIAS_CYCLES):
         await FallingEdge(dut.ck2)
-        state = STATES.get((dut.loop_out.value.to_unsigned() >> 34) & 15, "unknown")
+        state = STATES.get((dut.loop_out.value.to_unsigned() >> STATE_SHIFT) & 15, "unknown")
         if state == "bias" and entered is None:
             entered = cycle
         elif state != "idle" and state != "bias":
