@@ -410,6 +410,19 @@ calibration again ends in dcc_fail and whose pad run now sends at trim 32, 24 co
 The row's figure is worse, but it is the figure of the code that a failed part is left at, and the
 failure is reported in the failure register either way.
 
+The trim then gained a seventh bit, so that trim 64 is no correction and the range is about
+±17 to ±28 ps over the seven corners (DCC step with a seventh trim bit). Bench dcc_mc on that
+design (signoff sim dcc_mc at tt, schematic, 852 bits, 2000 CPU s) read -0.941, -0.522, 0.055,
+0.047 and 0.178 ps at seeds 1 to 5, every seed in mission mode, at trims 40 to 56. Note that
+these are new samples: an offset is drawn by the device's path, and the DCC's mirrors are now
+slices of their own, so seed 5's zero no longer lies near an end. The case of a zero near an end
+is held instead by the logic bench, whose cases zero_near_bottom and zero_near_top plant the
+model's zero at trims 16 and 112 and find it there. Zeros at trims 8 and 120, about 2.5 ps from
+the ends, ended in dcc_fail, so the calibration needs about 3 to 5 ps between its zero and an end.
+The same bench at ff_hot_low, outside CI (signoff sim dcc_mc --corner ff --at vdd=0.665 --at
+temp=100, whose header matches the crossed corner, 851 bits, 1829 CPU s), read -1.148, -0.380,
+0.120, 0.219 and 0.326 ps, every seed in mission mode.
+
 CI over 30 minutes
 ------------------
 
@@ -794,3 +807,27 @@ The design is unchanged. Both budgets need more headroom at the slow corners tha
 leaves under a 0.343 V output low, and both rows stay open. The rows they protect are met: rout
 reads 54.60 Ω at most, and return loss holds because the other side carries about 31 fF where
 the budget allowed 120 fF.
+
+DCC step with a seventh trim bit
+--------------------------------
+
+With six bits the DCC's step about trim 32 was 0.55 to 0.82 ps over the locked and crossed corners
+against 0.5 ps, and 31 codes above trim 32 could not give 16 ps in 0.5 ps steps even at a constant
+gain (DCC trim gain over corners). A seventh bit (t6) now chooses the side, the rising edge below
+trim 64 and the falling edge above it, and t0 to t5 set the magnitude. The old capacitors moved up
+one bit, and a new least significant bit with a one-step extra capacitor on the rising side give
+half an old step. Fits on the unit testbench dcc at tt, ss and ff_hot_low (schematic):
+
+1. Least bits of 0.09 and 0.106 fF on the rising side and 0.114 fF on the falling side, the other
+   bits 1.06 and 1.04 times their old values: steps of 0.57 ps at trims 31 to 32 and 0.53 ps at 63
+   to 64 at ss, and -17.5 ps of range at ff_hot_low.
+2. Refitted least bits: 0.447 ps largest step at ss, range -16.61 and +16.75 ps at ff_hot_low.
+3. Every trim capacitor 3% larger, the design taken: largest step 0.30 to 0.46 ps and range -17.2
+   to -28.8 and +17.3 to +27.7 ps over the seven corners (make crossed).
+
+The unit testbench measures codes 0, 31, 32, 62 to 66, 95, 96 and 127, so the step is met at those
+codes. The model's table of all 128 codes, read from one period at a 2 ps step, shows single
+steps of up to 0.53 ps at ss and 0.57 ps at ss_cold beside smaller neighbours, which is within
+that sweep's own noise. The reference mirrors are now eight one-fin slices each, and the ramp
+sources 14 and 10 slices, with the same dc currents. The sliced mirrors add about 60 devices, and
+the characterisation's DCC sweep takes about 150 CPU s at tt against 56 s before.
