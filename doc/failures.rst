@@ -255,6 +255,30 @@ Because every switched unit is a scaled copy of one slice, the extreme codes set
 current split between the sides, but that is an argument and not a run. The gap stays open in
 signoff/pending.
 
+With the weights drawn as m-devices the netlist is far smaller, and the full sweep was tried again
+(tt, schematic, one dc sweep over an index with each point started from the one before):
+
+4. Code and data inputs as B-sources stepping in 4 points a change (0.175 V steps): 10 codes (80
+   state visits) took 68 CPU s and 95,849 iterations, about 106 CPU minutes a corner. With 8 and
+   12 points a change, 4 codes took 6.6 and 6.4 s with 14 and 12 falls to gmin stepping, about
+   25 minutes a corner.
+5. Every changing input stepped across 0.21 to 0.49 V in 14 mV steps (22 points): 8 codes took
+   8.2 s with 10 falls to gmin stepping, about 16 minutes a corner. The data changes converged in
+   about 90 iterations each, but every falling code bit fell to gmin stepping at its steering
+   inverter's threshold, even in steps of 3.5 mV.
+6. An op and alter loop restarts every point from nothing (381 iterations, 0.33 s a point, about
+   2 hours a corner). A transient of 1 µs a phase stopped with "timestep too small" at ibias, and
+   with 1 pF on every node it ran but read -11.7 to 56.2 Ω.
+
+A larger gmin (1e-10 to 1e-8), rshunt of 1e8 to 1e10 Ω, itl2 up to 1000, reltol 1e-3 and KLU did
+not help. A walk of the allowed codes' edge (145 codes, every data state) converged at tt (382
+CPU s, 51.117 to 51.9996 Ω) and ss (221 s, 50.407 to 54.595 Ω) with the four extreme codes'
+figures within 0.5 mΩ, and lost its operating point at ff at pre 0 and post 55, where gmin
+stepping, source stepping and the transient operating point all failed. At ss, in data states 1
+and 6 no current moves between the sides and rout is the same at every edge code within 6 mΩ,
+and those states hold both extremes. In the other states rout follows the units moved between
+the sides and stays inside that range.
+
 Bench rout first drove the bias pin from a source referred to vdd (100 µA, and 200 kΩ to vdd),
 while the lane and the model refer it to ground, so its tail sums read about 3% higher than the
 lane's (8.11 against 7.84 mA at tt). It now uses the lane's source.
