@@ -42,19 +42,17 @@ Cw_z z vss {cwire*cfac}
 Cw_y y vss {cwire*cfac}
 .ends ser8to2_mux
 
-* inverting output buffer into one cml_mux data gate
+* output buffer into one cml_mux data gate, two stages so that little of the stream's delay
+* follows the wire load
 .subckt ser8to2_buffer a y vdd vss
-* 1 fin: light load on the chain latch, and the stage of delay that centres the streams
-Ndelay_n delayed a vss vss nmos_lvt nfin=1
-Ndelay_p delayed a vdd vdd pmos_lvt nfin=1
-* 3 fins: fanout of three into the output stage
-Ndrive_n drive delayed vss vss nmos_lvt nfin=3
-Ndrive_p drive delayed vdd vdd pmos_lvt nfin=3
-* 10 fins: wider than the pmos, since the data gate takes twice the charge per volt above half supply
-Nout_n y drive vss vss nmos_lvt nfin=10
-* 8 fins: fanout of about ten into the 7 fF of a 192-fin data gate
-Nout_p y drive vdd vdd pmos_lvt nfin=8
-Cw_delayed delayed vss {cwire*cfac}
+* 2 fins: light load on the chain latch, fanout of about four into the output stage
+Ndrive_n drive a vss vss nmos_lvt nfin=2
+Ndrive_p drive a vdd vdd pmos_lvt nfin=2
+* 9 fins: wider than the pmos, since the data gate takes twice the charge per volt above half supply
+Nout_n y drive vss vss nmos_lvt nfin=9
+* 6 fins: fanout of about thirteen into the 7 fF of a 192-fin data gate, sized with the nmos to
+* centre the streams in their half of ck8
+Nout_p y drive vdd vdd pmos_lvt nfin=6
 Cw_drive drive vss {cwire*cfac}
 Cw_y y vss {cwire*cfac}
 .ends ser8to2_buffer
@@ -136,25 +134,26 @@ Cw_evenb evenb vss {cwire*cfac}
 Cw_oddb oddb vss {cwire*cfac}
 
 * ck8 chains, latches open on alternate halves, pre then main then post
-* Each output buffer inverts, so it is fed from the latch of the opposite chain. The buffers
-* set the streams' place in their half of ck8, so resizing them moves every select margin.
+* The buffers set the streams' place in their half of ck8, so resizing them moves every select
+* margin. A third, inverting stage fed from the opposite chain spread the margins too far over
+* the corners and wire loads.
 
 * even chain
 Xeven_true0 even even_true0 ck8b ck8 vdd vss ser8to2_latch
 Xeven_true1 even_true0 even_true1 ck8 ck8b vdd vss ser8to2_latch
 Xeven_true2 even_true1 even_true2 ck8b ck8 vdd vss ser8to2_latch
 Xeven_true3 even_true2 even_true3 ck8 ck8b vdd vss ser8to2_latch
-Xpre_l even_bar1 pre_l vdd vss ser8to2_buffer
-Xmain_hb even_bar2 main_hb vdd vss ser8to2_buffer
-Xpost_l even_bar3 post_l vdd vss ser8to2_buffer
+Xpre_l even_true1 pre_l vdd vss ser8to2_buffer
+Xmain_hb even_true2 main_hb vdd vss ser8to2_buffer
+Xpost_l even_true3 post_l vdd vss ser8to2_buffer
 
 Xeven_bar0 evenb even_bar0 ck8b ck8 vdd vss ser8to2_latch
 Xeven_bar1 even_bar0 even_bar1 ck8 ck8b vdd vss ser8to2_latch
 Xeven_bar2 even_bar1 even_bar2 ck8b ck8 vdd vss ser8to2_latch
 Xeven_bar3 even_bar2 even_bar3 ck8 ck8b vdd vss ser8to2_latch
-Xpre_lb even_true1 pre_lb vdd vss ser8to2_buffer
-Xmain_h even_true2 main_h vdd vss ser8to2_buffer
-Xpost_lb even_true3 post_lb vdd vss ser8to2_buffer
+Xpre_lb even_bar1 pre_lb vdd vss ser8to2_buffer
+Xmain_h even_bar2 main_h vdd vss ser8to2_buffer
+Xpost_lb even_bar3 post_lb vdd vss ser8to2_buffer
 
 * odd chain, one latch longer to put O[k] beside E[k+1]
 Xodd_true0 odd odd_true0 ck8b ck8 vdd vss ser8to2_latch
@@ -162,16 +161,16 @@ Xodd_true1 odd_true0 odd_true1 ck8 ck8b vdd vss ser8to2_latch
 Xodd_true2 odd_true1 odd_true2 ck8b ck8 vdd vss ser8to2_latch
 Xodd_true3 odd_true2 odd_true3 ck8 ck8b vdd vss ser8to2_latch
 Xodd_true4 odd_true3 odd_true4 ck8b ck8 vdd vss ser8to2_latch
-Xpre_hb odd_bar2 pre_hb vdd vss ser8to2_buffer
-Xmain_l odd_bar3 main_l vdd vss ser8to2_buffer
-Xpost_hb odd_bar4 post_hb vdd vss ser8to2_buffer
+Xpre_hb odd_true2 pre_hb vdd vss ser8to2_buffer
+Xmain_l odd_true3 main_l vdd vss ser8to2_buffer
+Xpost_hb odd_true4 post_hb vdd vss ser8to2_buffer
 
 Xodd_bar0 oddb odd_bar0 ck8b ck8 vdd vss ser8to2_latch
 Xodd_bar1 odd_bar0 odd_bar1 ck8 ck8b vdd vss ser8to2_latch
 Xodd_bar2 odd_bar1 odd_bar2 ck8b ck8 vdd vss ser8to2_latch
 Xodd_bar3 odd_bar2 odd_bar3 ck8 ck8b vdd vss ser8to2_latch
 Xodd_bar4 odd_bar3 odd_bar4 ck8b ck8 vdd vss ser8to2_latch
-Xpre_h odd_true2 pre_h vdd vss ser8to2_buffer
-Xmain_lb odd_true3 main_lb vdd vss ser8to2_buffer
-Xpost_h odd_true4 post_h vdd vss ser8to2_buffer
+Xpre_h odd_bar2 pre_h vdd vss ser8to2_buffer
+Xmain_lb odd_bar3 main_lb vdd vss ser8to2_buffer
+Xpost_h odd_bar4 post_h vdd vss ser8to2_buffer
 .ends ser8to2
