@@ -1,6 +1,7 @@
 """Every bench at every corner with the wire load on each local net at 1x and 2x, and the table of each margin's move."""
 
 import argparse
+import math
 import pathlib
 import re
 import subprocess
@@ -33,7 +34,7 @@ MARGINS = [
 ]
 # the mismatch benches run at tt alone
 TT_ONLY = {"ffe_mc", "dcc_mc"}
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class TableError(RuntimeError):
@@ -41,29 +42,35 @@ class TableError(RuntimeError):
 
 
 def figures(folder):
-    """'name = number' lines of a run's log: run.log of a deck, command.log of a command bench."""
+    """Every value of each 'name = value' line of a run's log (run.log of a deck, command.log of a command
+    bench), a value that is not a finite number kept as nan."""
     logs = [folder / name for name in ("run.log", "command.log") if (folder / name).exists()]
     if len(logs) != 1:
         raise TableError(f"{folder} holds {len(logs)} logs, not one")
-    log = logs[0]
     found = {}
-    for line in log.read_text(errors="replace").splitlines():
+    for line in logs[0].read_text(errors="replace").splitlines():
         match = FIGURE.match(line)
         if match:
-            found[match.group(1)] = float(match.group(2))
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                value = math.nan
+            found.setdefault(match.group(1), []).append(value if math.isfinite(value) else math.nan)
     return found
 
 
 def pick(found, pattern, worse):
-    """The figure, or the worst of those that match a pattern with *."""
-    if "*" not in pattern:
-        if pattern not in found:
-            raise KeyError(pattern)
-        return found[pattern]
+    """The worst value printed under a name, or under every name that matches a pattern with *.
+
+    A stream that never moved reads as an infinite select margin, so a value that is not a finite
+    number makes the figure missing rather than best.
+    """
     expression = re.compile("^" + re.escape(pattern).replace(r"\*", ".+") + "$")
-    matched = [value for name, value in found.items() if expression.match(name)]
+    matched = [value for name, values in found.items() if expression.match(name) for value in values]
     if not matched:
         raise KeyError(pattern)
+    if any(math.isnan(value) for value in matched):
+        raise TableError(f"{pattern} is printed without a finite number")
     return min(matched) if worse == "low" else max(matched)
 
 
@@ -125,6 +132,8 @@ def main(argv=None):
                                          "only the 2x runs are made")
     parser.add_argument("--rst", default=str(ROOT / "doc" / "wire_loads.rst"))
     parser.add_argument("--benches", help="comma-separated benches to run and table (default: every bench)")
+    parser.add_argument("--corners", default=" ".join(CORNERS),
+                        help="corners to run and table, separated by spaces (default: tt ss ff)")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -136,15 +145,23 @@ def main(argv=None):
         if unknown or not chosen:
             parser.error(f"--benches takes some of {', '.join(benches)}")
         benches = chosen
+    corners = args.corners.split()
+    if not corners or set(corners) - set(CORNERS) or len(set(corners)) != len(corners):
+        parser.error(f"--corners takes some of {' '.join(CORNERS)}, each once")
     if not args.table_only:
         loads = f"{DOUBLE:g}" if args.single else f"{SINGLE:g},{DOUBLE:g}"
-        command = ["signoff", "sim", "signoff/lane.toml", *benches, "--at", f"cwire={loads}",
+        # without --corner each bench keeps its rows' corners, so the mismatch benches stay at tt
+        chosen_corners = [] if corners == list(CORNERS) else ["--corner", ",".join(corners)]
+        command = ["signoff", "sim", "signoff/lane.toml", *benches, "--at", f"cwire={loads}", *chosen_corners,
                    "-j", str(args.jobs), "--out", args.out]
         result = subprocess.run(command, cwd=ROOT)
         if result.returncode != 0:
             print("wire_loads: signoff sim failed; the table shows what the runs printed", file=sys.stderr)
-    rows = table(args.out, single=args.single, benches=benches)
-    pathlib.Path(args.rst).write_text(rst(rows, "python -m lieedgetx.wire_loads (make wire-loads)"))
+    rows = table(args.out, corners=corners, single=args.single, benches=benches)
+    command = "python -m lieedgetx.wire_loads (make wire-loads)"
+    if args.benches or corners != list(CORNERS):
+        command = f"python -m lieedgetx.wire_loads --benches {','.join(benches)} --corners '{' '.join(corners)}'"
+    pathlib.Path(args.rst).write_text(rst(rows, command))
     missing = sum(row[-1] == "run gave no figure" for row in rows)
     print(f"wire_loads: {len(rows)} rows, {missing} without a figure, written to {args.rst}")
     return 1 if missing else 0

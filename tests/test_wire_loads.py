@@ -64,3 +64,34 @@ def test_a_run_with_two_logs_is_not_read(tmp_path):
     (wire_loads.run_folder(tmp_path, "rl", "tt", wire_loads.SINGLE) / "command.log").write_text("return_loss_db = 3\n")
     write(tmp_path, "rl", "tt", wire_loads.DOUBLE, "return_loss_db = 11.4\n", log="command.log")
     assert row(wire_loads.table(tmp_path, ["tt"]), "return loss, lowest", "tt")[3] == "missing"
+
+
+@pytest.mark.parametrize("printed", ["inf", "nan", "-", "1e"])
+def test_a_select_margin_that_is_not_a_finite_number_makes_the_row_missing(tmp_path, printed):
+    text = f"select_margin_pre_h_ps = 21.0\nselect_margin_main_l_ps = {printed}\n"
+    write(tmp_path, "lane", "ss", wire_loads.SINGLE, text)
+    write(tmp_path, "lane", "ss", wire_loads.DOUBLE, "select_margin_pre_h_ps = 18.0\nselect_margin_main_l_ps = 17.5\n")
+    entry = row(wire_loads.table(tmp_path, ["ss"]), "select margin, least of six streams", "ss")
+    assert entry[3:] == ("missing", "17.5", "run gave no figure")
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 0.4), (0.4, 0.9)])
+def test_a_figure_printed_twice_gives_its_worse_value(tmp_path, first, second):
+    text = f"ui_mismatch_ps = {first}\nui_mismatch_ps = {second}\n"
+    write(tmp_path, "lane", "ff", wire_loads.SINGLE, text)
+    write(tmp_path, "lane", "ff", wire_loads.DOUBLE, text)
+    assert row(wire_loads.table(tmp_path, ["ff"]), "UI mismatch after correction, worse sign", "ff")[3] == "0.9"
+
+
+def test_the_corners_given_are_the_only_rows(tmp_path):
+    write(tmp_path, "rl", "ss", wire_loads.SINGLE, "return_loss_db = 10.7\n")
+    write(tmp_path, "rl", "ss", wire_loads.DOUBLE, "return_loss_db = 10.6\n")
+    rows = wire_loads.table(tmp_path, ["ss"], benches=["rl"])
+    assert [(entry[0], entry[2]) for entry in rows] == [("return loss, lowest", "ss")]
+
+
+@pytest.mark.parametrize("corners", ["", "tt nokit", "ss ss"])
+def test_unknown_or_repeated_corners_are_refused(tmp_path, corners):
+    with pytest.raises(SystemExit):
+        wire_loads.main(["--table-only", "--out", str(tmp_path), "--rst", str(tmp_path / "t.rst"),
+                         "--corners", corners])
