@@ -308,6 +308,9 @@ chain. In the lane with the first muxes the margins became 17.0 to 17.9 ps at ff
 at tt and 23.8 to 30.5 ps at ss. With the rebuilt 192-fin muxes they are 19.4 to 20.8 ps at ff,
 25.1 to 27.0 ps at tt and 21.6 to 22.3 ps at ss, with no bit errors at any corner.
 
+That three-stage buffer has since been replaced by a two-stage one fed from its own chain
+(Select margin with the wire loads doubled).
+
 De-emphasis over every post code
 --------------------------------
 
@@ -348,6 +351,42 @@ least). The serialiser's CMOS latches and output buffers slow with the added cap
 slow corner while the CML select barely moves. No mend has been tried yet. The candidates are one
 inverting stage less between ser8to2's last latch and the mux, or the latch chain clocked half a
 stage earlier, each to be checked at ff, where the margin is on the other side.
+
+Each output buffer had three inverting stages (1/1, 3/3 and 10/8 fins) fed from the latch of the
+opposite chain. From 1x to 2x wire load at ss its latch output slowed by 3.7 ps and its 1-fin
+stage by 3.2 ps. Buffers tried on a copy of the ser8to2 testbench with one divider case, judged by
+the lane's margin rule (schematic, least margin at ff 1x and ss 2x):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffer
+     - ff, 1x (ps)
+     - ss, 2x (ps)
+   * - 1/1, 3/3, 10/8 from the opposite chain (as it was)
+     - 20.6
+     - 12.3
+   * - 3/3 then 10/8
+     - 15.4
+     - 24.9
+   * - 3/3 then 10/6
+     - 16.5
+     - 23.0
+   * - 2/2 then 10/6
+     - 17.8
+     - 20.7
+   * - 2/2 then 9/7
+     - 16.9
+     - 21.4
+   * - 2/2 then 9/6, from its own chain (taken)
+     - 17.7
+     - 21.6
+
+The stream delay from ck8 now spans 23.8 to 40.6 ps over tt, ss and ff, against 26.7 to 46.5 ps,
+and ser8to2 has 484 devices in place of 508. The lane (signoff sim lane, schematic, before the
+CML changes) read least select margins of 21.9, 27.9 and 16.3 ps at tt, ss and ff, and 20.9 and
+19.1 ps at ss and ff with cwire 0.30 fF, every row met. The capture flop's setup and hold did not
+move.
 
 Crossed corners
 ---------------
