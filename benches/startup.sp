@@ -22,8 +22,8 @@ Rsource source ckin 50
 Bbias 0 ibias i = 100u*v(vdd)/{vdd}
 Rbias ibias 0 200k
 
-* logic outputs at their reset values: trim 32, codes 0, d[7:0] low
-Xdcc ckin 0 0 0 0 0 vdd ibias ck8 ck8b vdd 0 dcc
+* logic outputs at their reset values: trim 64, codes 0, d[7:0] low
+Xdcc ckin 0 0 0 0 0 0 vdd ibias ck8 ck8b vdd 0 dcc
 Xdiv4 ck8 ck4 ck4b vdd 0 tspc_div2
 Xdiv2 ck4 ck2 ck2b vdd 0 tspc_div2
 Xclkbuf ck8 ck8b vbn clkp clkn vdd 0 cml_clkbuf

@@ -65,7 +65,7 @@ def test_factor_of_two_is_caught():
 
 
 def test_shifted_pulse_is_caught(params):
-    model = ami.model_pulse(params, 9, 44, 23, SAMPLES)
+    model = ami.model_pulse(params, 9, 44, 47, SAMPLES)
     assert ami.pulse_error_pct(np.roll(model, ami.SAMPLES_PER_UI // 4), model) > 20
     assert ami.pulse_error_pct(np.roll(model, -ami.SAMPLES_PER_UI // 4), model) > 20
 
@@ -84,7 +84,7 @@ def test_the_worse_error_is_taken_in_either_order(init, getwave):
 
 
 def test_pulses_match_the_model_they_were_written_from(case_model, params):
-    errors = ami.compare(case_model, "ss", params, 9, 44, 23)
+    errors = ami.compare(case_model, "ss", params, 9, 44, 47)
     assert errors["init"] < 5
     assert errors["getwave"] < 2
 
@@ -98,7 +98,7 @@ def test_doubled_currents_are_caught(case_model, params, tmp_path):
     doubled = " ".join(f"{2 * float(value):.6e}" for value in corner)
     (tmp_path / "lieedgetx_tx.ami").write_text(text[:start] + text[start:end].split("(Corner")[0]
                                                + f"(Corner {doubled} " + text[end:])
-    errors = ami.compare(ibis, "tt", params, 0, 0, 23)
+    errors = ami.compare(ibis, "tt", params, 0, 0, 47)
     assert errors["init"] > 80 and errors["getwave"] > 80
 
 

@@ -8,7 +8,7 @@ from lieedgetx.spice import ROOT, SpiceError, run_spice
 # ck8 follows the bench clock through 1 kohm and 20 fF, about 19 ps late, so the bench clock's edge k
 # gives a ck8 edge near 44 ps + k*125 ps; each divider is held until {hold} after the supply is final
 CLOCK_PATH = """
-.subckt dcc ckin t0 t1 t2 t3 t4 t5 ibias ck8 ck8b vdd vss
+.subckt dcc ckin t0 t1 t2 t3 t4 t5 t6 ibias ck8 ck8b vdd vss
 r1 ckin slow 1k
 c1 slow vss 20f
 e1 ck8 vss slow vss 1
