@@ -16,8 +16,10 @@ Ven en 0 {vdd}
 Xbias ibias en vbn vdd 0 bias
 
 * An operating point from scratch at some codes failed at ss and 0 C, with ibias running away while
-* the replica was off. Starting the bias loop near its level avoids it.
-.nodeset v(ibias)={0.65*vdd} v(vbn)={0.65*vdd}
+* the replica was off, and at ff with high passives once the CML references were added. Starting the
+* bias loop and the CML tail gates near their levels avoids both.
+.nodeset v(ibias)={0.65*vdd} v(vbn)={0.65*vdd} v(xclock.tail_gate)={0.4*vdd}
++ v(xmux_main.tail_gate)={0.4*vdd} v(xmux_pre.tail_gate)={0.4*vdd} v(xmux_post.tail_gate)={0.4*vdd}
 
 * clock held high, so each mux passes its h input: main data 1, taps 0
 Vck8 ck8 0 {vdd}
@@ -59,6 +61,9 @@ let vbn_v = -1e3
 let ibias_v = -1e3
 let main_high_v = 0
 let main_low_v = 0
+let unshifted_ma = 0
+let shift_pct = 0
+let device_shift_pct_max = 0
 let code = 0
 while code < 64
   alter vpost_code dc = code
@@ -82,6 +87,22 @@ let high_error = abs(sum_max_ma - 8)
 let worst_error_pct = 100*(low_error*(low_error ge high_error) + high_error*(low_error lt high_error))/8
 print sum_min_ma sum_max_ma vbn_v ibias_v supply_v main_high_v main_low_v
 print worst_error_pct
+
+* 12 mV either way on one device line of the bias block at a time, post code 0
+alter vpost_code dc = 0
+op
+let unshifted_ma = -i(vdriver)*1000
+foreach device xslice0.npair xslice0.ntail xslice1.npair xslice1.ntail xslice2.npair xslice2.ntail xslice3.npair xslice3.ntail xslice4.npair xslice4.ntail xslice5.npair xslice5.ntail xslice6.npair xslice6.ntail xslice7.npair xslice7.ntail nenable_p nenable_n npass_n npass_p noff
+  foreach shift 0.012 -0.012
+    alter @n.xbias.{$device}[delvtrand] = $shift
+    op
+    let shift_pct = 100*(-i(vdriver)*1000 - unshifted_ma)/unshifted_ma
+    echo "tail sum with $shift V on $device: $&shift_pct %"
+    let device_shift_pct_max = device_shift_pct_max*(device_shift_pct_max ge abs(shift_pct)) + abs(shift_pct)*(device_shift_pct_max lt abs(shift_pct))
+  end
+  alter @n.xbias.{$device}[delvtrand] = 0
+end
+print device_shift_pct_max
 
 * disabled
 alter ven dc = 0
