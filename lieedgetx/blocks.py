@@ -126,6 +126,8 @@ STRONGARM_STEP = [f"trip_code_{code}_mv" for code in (31, 32, 33)]
 TSPC_PERIODS = {f"period_ck{ratio}_{chain}_ps": 1000.0 / ratio for ratio in (4, 2) for chain in "abcd"}
 DCC_PERIODS = {f"chain_{chain}_ck{ratio}_period_ps": 1000.0 / ratio for ratio in (4, 2) for chain in "ab"}
 ROUT = [f"rout_post_{code}_{side}_ohm" for code in (0, 63) for side in "pn"]
+MUX_TAILS = {kind: [f"{mux}_tail_{kind}_v" for mux in ("main", "pre", "post")]
+             for kind in ("vds", "vdsat", "margin", "dip")}
 
 FIGURES = (
     Figure("dcc", "range below trim 32 (ps)", "dcc", offset("mismatch_65_trim_0_ps", "mismatch_65_trim_32_ps"),
@@ -165,11 +167,24 @@ FIGURES = (
     Figure("cml_clkbuf", "swing (V)", "cml_mux", first("clock_swing"), low=0.3, digits=3, budget="at least 0.3"),
     Figure("cml_clkbuf", "ck8 to select, rising (ps)", "cml_mux", scaled(first("clock_delay_rise"), 1e12)),
     Figure("cml_clkbuf", "current (mA)", "cml_mux", scaled(first("i_clock"), -1e3), digits=2),
+    Figure("cml_clkbuf", "tail VDS (V)", "cml_mux", first("clock_tail_vds_v"), digits=3),
+    Figure("cml_clkbuf", "tail VDSAT (V)", "cml_mux", first("clock_tail_vdsat_v"), digits=3),
+    Figure("cml_clkbuf", "tail VDS over VDSAT, least at the half-period centres (V)", "cml_mux",
+           first("clock_tail_margin_v"), low=0, digits=3, budget="at least 0"),
+    Figure("cml_clkbuf", "tail VDS over VDSAT, least at any instant (V)", "cml_mux", first("clock_tail_dip_v"),
+           digits=3),
     Figure("cml_mux", "main swing (V)", "cml_mux", first("main_swing"), low=0.3, digits=3, budget="at least 0.3"),
     Figure("cml_mux", "pre swing (V)", "cml_mux", first("pre_swing"), low=0.3, digits=3, budget="at least 0.3"),
+    Figure("cml_mux", "post swing (V)", "cml_mux", first("post_swing"), low=0.3, digits=3, budget="at least 0.3"),
     Figure("cml_mux", "main common mode (V)", "cml_mux", first("main_cm"), digits=3),
     Figure("cml_mux", "bit errors, three muxes", "cml_mux", first("bit_errors"), high=0, digits=0, budget="0"),
     Figure("cml_mux", "main mux current (mA)", "cml_mux", scaled(first("i_main"), -1e3), digits=2),
+    Figure("cml_mux", "tail VDS, lowest of three (V)", "cml_mux", lowest(*MUX_TAILS["vds"]), digits=3),
+    Figure("cml_mux", "tail VDSAT, highest of three (V)", "cml_mux", highest(*MUX_TAILS["vdsat"]), digits=3),
+    Figure("cml_mux", "tail VDS over VDSAT, least of three at the half-period centres (V)", "cml_mux",
+           lowest(*MUX_TAILS["margin"]), low=0, digits=3, budget="at least 0"),
+    Figure("cml_mux", "tail VDS over VDSAT, least of three at any instant (V)", "cml_mux",
+           lowest(*MUX_TAILS["dip"]), digits=3),
     Figure("ffe_driver", "tail sum, lowest (mA)", "ffe_driver", lowest("sum_min_ma"), low=7.6, digits=3,
            budget="7.6 to 8.4"),
     Figure("ffe_driver", "tail sum, highest (mA)", "ffe_driver", highest("sum_max_ma"), high=8.4, digits=3,
@@ -195,6 +210,8 @@ FIGURES = (
     Figure("bias", "tail sum, highest (mA)", "bias", first("sum_max_ma"), high=8.4, digits=3, budget="7.6 to 8.4"),
     Figure("bias", "ibias pin (V)", "bias", first("ibias_v"), high="supply_v", digits=3, budget="below vdd"),
     Figure("bias", "driver current when disabled (uA)", "bias", first("disabled_driver_ua"), digits=2),
+    Figure("bias", "tail sum moved by 12 mV on one device, largest (%)", "bias", first("device_shift_pct_max"),
+           high=3, digits=2, budget="at most 3"),
     Figure("duty_det", "ripple, differential (uVpp)", "duty_det", first("ripple_diff_uv"), high=200,
            budget="at most 200"),
     Figure("duty_det", "slow pole (ns)", "duty_det", first("tau_slow_ns"), low=2, digits=2, budget="at least 2"),

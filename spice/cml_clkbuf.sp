@@ -2,24 +2,42 @@
 .subckt cml_clkbuf ck8 ck8b vbn clkp clkn vdd vss
 
 * loads
-* 170 ohm: 0.42 V swing at 2.5 mA, enough to shut the mux select pairs
-Rp vdd clkp {170*rfac}
-* 170 ohm: matches Rp
-Rn vdd clkn {170*rfac}
+* 175 ohm: 0.35 V swing at 2 mA, which the rvt select pairs of the muxes need to shut
+Rp vdd clkp {175*rfac}
+* 175 ohm: matches Rp
+Rn vdd clkn {175*rfac}
 
 * switching pair
-* 128 fins: full-swing gate, steers 2.5 mA with a small drop
+* 128 fins: full-swing gate, steers 2 mA with about 0.1 V drop, a light load on ck8
 N1 clkn ck8 tail vss nmos_slvt nfin=128
 * 128 fins: matches N1
 N2 clkp ck8b tail vss nmos_slvt nfin=128
 
-* tail
-* 400 fins over 20 ohm: 50 driver post tails, 2.5 mA
-Ntail tail vbn degen vss nmos_lvt nfin=400
-Rdegen degen vss {20*rfac}
+* tail, 40 copies of the reference
+* 40 fins a unit at 1.25 uA a fin with no degeneration: VDSAT near 0.1 V at ss
+Ntail tail tail_gate vss vss nmos_lvt nfin=40 m=40
+
+* reference, one driver post tail mirrored onto the tail's own density
+* 8 fins over 1 kohm: copy of a driver post tail, 50 uA
+Nref ref_drain vbn ref_degen vss nmos_lvt nfin=8
+Rref ref_degen vss {1k*rfac}
+* 4 fins over 2 kohm, four units: 25 mV of degeneration at 3 uA a fin keeps the copy under 0.4 V
+Nref_p ref_drain ref_drain ref_top vdd pmos_lvt nfin=4 m=4
+Rref_p vdd ref_top {2k*rfac} m=4
+* 4 fins over 2 kohm, four units: matches Nref_p
+Nmirror_p tail_gate ref_drain mirror_top vdd pmos_lvt nfin=4 m=4
+Rmirror_p vdd mirror_top {2k*rfac} m=4
+* 40 fins: one tail unit, diode connected
+Ndiode tail_gate tail_gate vss vss nmos_lvt nfin=40
+* 50 fF: holds the tail gate against the kick of the tail node through the tail's overlap
+Ctail_gate tail_gate vss {50f*cfac}
 
 Cw_clkp clkp vss {cwire*cfac}
 Cw_clkn clkn vss {cwire*cfac}
 Cw_tail tail vss {cwire*cfac}
-Cw_degen degen vss {cwire*cfac}
+Cw_tail_gate tail_gate vss {cwire*cfac}
+Cw_ref_drain ref_drain vss {cwire*cfac}
+Cw_ref_degen ref_degen vss {cwire*cfac}
+Cw_ref_top ref_top vss {cwire*cfac}
+Cw_mirror_top mirror_top vss {cwire*cfac}
 .ends cml_clkbuf

@@ -4,31 +4,46 @@
 * loads
 * 30 ohm: the whole tail current crosses it, so both levels sit 60 mV under vdd
 Rshift vdd load {30*rfac}
-* 175 ohm: 0.35 V swing at 2 mA, 14 ps into the main pairs of the driver
+* 175 ohm: 0.35 V swing at 2 mA, 0.33 V at the low resistor corner with the kicks of unselected data
 Rp load outp {175*rfac}
 * 175 ohm: matches Rp
 Rn load outn {175*rfac}
 
 * data pairs
-* 192 fins: full-swing gate, about 70 mV drop at 2 mA at ss, kept small because ser8to2 drives it
-Nh outn h source_h vss nmos_slvt nfin=192
-* 192 fins: matches Nh
-Nhb outp hb source_h vss nmos_slvt nfin=192
-* 192 fins: matches Nh
-Nl outn l source_l vss nmos_slvt nfin=192
-* 192 fins: matches Nh
-Nlb outp lb source_l vss nmos_slvt nfin=192
+* 256 fins: full-swing gate, about 60 mV drop at 2 mA at ss, which the tail needs as headroom
+Nh outn h source_h vss nmos_slvt nfin=256
+* 256 fins: matches Nh
+Nhb outp hb source_h vss nmos_slvt nfin=256
+* 256 fins: matches Nh
+Nl outn l source_l vss nmos_slvt nfin=256
+* 256 fins: matches Nh
+Nlb outp lb source_l vss nmos_slvt nfin=256
 
 * select pair
-* 288 fins: about 40 mV drop at 2 mA, lvt keeps the off side shut at the clock low level
-Nsh source_h clkp tail vss nmos_lvt nfin=288
-* 288 fins: matches Nsh
-Nsl source_l clkn tail vss nmos_lvt nfin=288
+* 576 fins of rvt: about 30 mV drop at 2 mA, and the off side leaks little at the clock low level
+Nsh source_h clkp tail vss nmos_rvt nfin=576
+* 576 fins: matches Nsh
+Nsl source_l clkn tail vss nmos_rvt nfin=576
 
-* tail
-* 320 fins over 25 ohm: 40 driver post tails, 2 mA
-Ntail tail vbn degen vss nmos_lvt nfin=320
-Rdegen degen vss {25*rfac}
+* tail, 40 copies of the reference
+* 40 fins a unit at 1.25 uA a fin with no degeneration: VDSAT near 0.1 V at ss, where a copy of
+* the driver's tail would need 0.21 V under the two switches
+Ntail tail tail_gate vss vss nmos_lvt nfin=40 m=40
+
+* reference, one driver post tail mirrored onto the tail's own density
+* 8 fins over 1 kohm: copy of a driver post tail, 50 uA
+Nref ref_drain vbn ref_degen vss nmos_lvt nfin=8
+Rref ref_degen vss {1k*rfac}
+* 4 fins over 2 kohm, four units: 25 mV of degeneration at 3 uA a fin keeps the copy under 0.4 V
+Nref_p ref_drain ref_drain ref_top vdd pmos_lvt nfin=4 m=4
+Rref_p vdd ref_top {2k*rfac} m=4
+* 4 fins over 2 kohm, four units: matches Nref_p
+Nmirror_p tail_gate ref_drain mirror_top vdd pmos_lvt nfin=4 m=4
+Rmirror_p vdd mirror_top {2k*rfac} m=4
+* 40 fins: one tail unit, diode connected
+Ndiode tail_gate tail_gate vss vss nmos_lvt nfin=40
+* 50 fF: holds the tail gate against the kick of the tail node through the tail's overlap
+Ctail_gate tail_gate vss {50f*cfac}
 
 Cw_load load vss {cwire*cfac}
 Cw_outp outp vss {cwire*cfac}
@@ -36,5 +51,9 @@ Cw_outn outn vss {cwire*cfac}
 Cw_source_h source_h vss {cwire*cfac}
 Cw_source_l source_l vss {cwire*cfac}
 Cw_tail tail vss {cwire*cfac}
-Cw_degen degen vss {cwire*cfac}
+Cw_tail_gate tail_gate vss {cwire*cfac}
+Cw_ref_drain ref_drain vss {cwire*cfac}
+Cw_ref_degen ref_degen vss {cwire*cfac}
+Cw_ref_top ref_top vss {cwire*cfac}
+Cw_mirror_top mirror_top vss {cwire*cfac}
 .ends cml_mux

@@ -35,6 +35,16 @@ def test_lowest_and_highest_in_both_orders(order):
     assert lowest("select_margin_ps")({"select_margin_ps": list(order)}) == 45.2
 
 
+@pytest.mark.parametrize("margins", [(0.031, -0.004, 0.052), (0.052, 0.031, -0.004)])
+def test_cml_tail_margin_is_the_least_of_the_three_muxes(margins):
+    figure = next(figure for figure in blocks.FIGURES if figure.label == "tail VDS over VDSAT, least of three at the half-period centres (V)")
+    values = {name: [margin] for name, margin in zip(blocks.MUX_TAILS["margin"], margins)}
+    assert judge(figure, values) == (-0.004, False)
+    del values[blocks.MUX_TAILS["margin"][2]]
+    with pytest.raises(BlockError):
+        judge(figure, values)
+
+
 @pytest.mark.parametrize("trips", [(-1.0, 1.5, 4.5), (4.5, 1.5, -1.0)])
 def test_largest_step_takes_the_larger_of_either_sign(trips):
     names = ["trip_code_31_mv", "trip_code_32_mv", "trip_code_33_mv"]

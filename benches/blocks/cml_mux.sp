@@ -80,6 +80,7 @@ Cpostp postp 0 26f
 Cpostn postn 0 26f
 
 .control
+save all @n.xclock.ntail[vdssat] @n.xmain.ntail[vdssat] @n.xpre.ntail[vdssat] @n.xpost.ntail[vdssat]
 tran 0.5p 2350p 0 0.5p
 
 * resample on the 0.5 ps grid so that UI centres can be indexed
@@ -105,11 +106,14 @@ meas tran main_high find v(mainp) at=1537.5p
 meas tran main_low find v(mainp) at=1912.5p
 meas tran pre_high find v(prep) at=1475p
 meas tran pre_low find v(prep) at=1850p
+meas tran post_high find v(postp) at=1600p
+meas tran post_low find v(postp) at=1975p
 let main_swing = main_high - main_low
 let main_cm = (main_high + main_low) / 2
 let pre_swing = pre_high - pre_low
 let pre_cm = (pre_high + pre_low) / 2
-print main_swing main_cm pre_swing pre_cm
+let post_swing = post_high - post_low
+print main_swing main_cm pre_swing pre_cm post_swing
 
 * peaks including the kicks from unselected data
 meas tran main_peak max v(mainp) from=1100p to=2100p
@@ -148,6 +152,26 @@ meas tran i_post avg i(Vdd_post) from=1100p to=2100p
 let i_total = -(i_clock + i_main + i_pre + i_post)
 let power = i_total * supply
 print i_total power
+
+* tails over eight cycles: mean VDS and VDSAT, the least VDS over VDSAT at the centres of the sixteen
+* half periods, and its least at any instant, which the ck8 crossing sets in the clock buffer
+foreach stage clock main pre post
+  let tail_vds = v(x{$stage}.tail)
+  let tail_vdsat = @n.x{$stage}.ntail[vdssat]
+  let tail_margin = tail_vds - tail_vdsat
+  let {$stage}_tail_vds_v = mean(tail_vds[2200,4200])
+  let {$stage}_tail_vdsat_v = mean(tail_vdsat[2200,4200])
+  let {$stage}_tail_margin_v = 1e3
+  let half_period = 0
+  while half_period < 16
+    let index = 2262 + 125*half_period
+    let settled = tail_margin[index]
+    let {$stage}_tail_margin_v = {$stage}_tail_margin_v*({$stage}_tail_margin_v le settled) + settled*({$stage}_tail_margin_v gt settled)
+    let half_period = half_period + 1
+  end
+  let {$stage}_tail_dip_v = vecmin(tail_margin[2200,4200])
+  print {$stage}_tail_vds_v {$stage}_tail_vdsat_v {$stage}_tail_margin_v {$stage}_tail_dip_v
+end
 
 * sampled differential output at the centre of each UI
 compose main_bits values 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1
