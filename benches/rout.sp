@@ -58,6 +58,7 @@ Bprobe_n 0 txn i = 200u*(v(probe) > 1.5)
 
 .control
 set noaskquit
+save all @n.xclock.ntail[vdssat] @n.xmux_pre.ntail[vdssat] @n.xmux_main.ntail[vdssat] @n.xmux_post.ntail[vdssat]
 dc vprobe 0 2 1 vstate 0 31 1
 
 * three probe points a state, the far end's share of each probe current read off
@@ -99,14 +100,24 @@ print rout_min_ohm rout_max_ohm tail_sum_ma_min tail_sum_ma_max
 let ibias_pin_v = vecmax(v(ibias))
 print ibias_pin_v
 
-* CML stages: pre, main and post mux tails in that order, then the smallest swings
-let mux_tail_ma = -1000*i(vdd_pre)[0]
+* CML stages: pre, main and post mux tails in that order, each the current of its level-shift resistor,
+* then the smallest swings
+let mux_tail_ma = 1000*(v(vdd_pre)[0] - v(xmux_pre.load)[0])/@r.xmux_pre.rshift[resistance]
 print mux_tail_ma
-let mux_tail_ma = -1000*i(vdd_main)[0]
+let mux_tail_ma = 1000*(v(vdd_main)[0] - v(xmux_main.load)[0])/@r.xmux_main.rshift[resistance]
 print mux_tail_ma
-let mux_tail_ma = -1000*i(vdd_post)[0]
+let mux_tail_ma = 1000*(v(vdd_post)[0] - v(xmux_post.load)[0])/@r.xmux_post.rshift[resistance]
 print mux_tail_ma
 let clkbuf_swing_v = vecmin(abs(v(clkp) - v(clkn)))
 print mux_swing_v clkbuf_swing_v
+
+* CML tails of the clock buffer and the pre, main and post muxes in that order: least VDS, highest
+* VDSAT and least VDS over VDSAT over every point
+foreach stage clock mux_pre mux_main mux_post
+  let cml_tail_vds_v = vecmin(v(x{$stage}.tail))
+  let cml_tail_vdsat_v = vecmax(@n.x{$stage}.ntail[vdssat])
+  let cml_tail_margin_v = vecmin(v(x{$stage}.tail) - @n.x{$stage}.ntail[vdssat])
+  print cml_tail_vds_v cml_tail_vdsat_v cml_tail_margin_v
+end
 .endc
 .end

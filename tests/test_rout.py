@@ -6,16 +6,22 @@ from lieedgetx.spice import ROOT, SpiceError, run_spice
 
 STANDINS = """
 .model standin_diode d
+.model standin_nmos bsimcmg_va type=1
 .subckt bias ibias en vbn vdd vss
 r1 ibias vbn 1k
 .ends bias
 .subckt cml_clkbuf ck8 ck8b vbn clkp clkn vdd vss
 r1 ck8 clkp 1k
 r2 ck8b clkn 1k
+rtail vdd tail 10k
+ntail tail vdd vss vss standin_nmos
 .ends cml_clkbuf
 .subckt cml_mux h hb l lb clkp clkn vbn outp outn vdd vss
 r1 h outp 1k
 r2 hb outn 1k
+rshift vdd load 30
+rload load tail 10k
+ntail tail vdd vss vss standin_nmos
 .ends cml_mux
 .subckt ffe_driver mainp mainn prep pren postp postn pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5
 + vbn txp txn vdd vss
