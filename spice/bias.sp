@@ -41,6 +41,9 @@ Nenable_n enb en vss vss nmos_lvt nfin=1
 Npass_n ibias en vbn vss nmos_lvt nfin=1
 Npass_p ibias enb vbn vdd pmos_lvt nfin=1
 Noff vbn enb vss vss nmos_lvt nfin=1
+* 90 fF: the CML tails hang on their own references, so vbn needs its own charge to hold against the
+* driver tail gates' kicks behind the one-fin pass gates
+Cvbn vbn vss {90f*cfac}
 Cw_enb enb vss {cwire*cfac}
 Cw_vbn vbn vss {cwire*cfac}
 

@@ -2,7 +2,8 @@
 .subckt cml_clkbuf ck8 ck8b vbn clkp clkn vdd vss
 
 * loads
-* 175 ohm: 0.35 V swing at 2 mA, which the rvt select pairs of the muxes need to shut
+* 175 ohm: 0.35 V swing at 2 mA, enough to shut the mux select pairs, with the clock buffer's tail
+* still saturated at ss
 Rp vdd clkp {175*rfac}
 * 175 ohm: matches Rp
 Rn vdd clkn {175*rfac}
@@ -14,8 +15,8 @@ N1 clkn ck8 tail vss nmos_slvt nfin=128
 N2 clkp ck8b tail vss nmos_slvt nfin=128
 
 * tail, 40 copies of the reference
-* 40 fins a unit at 1.25 uA a fin with no degeneration: VDSAT near 0.1 V at ss
-Ntail tail tail_gate vss vss nmos_lvt nfin=40 m=40
+* 60 fins a unit at 0.8 uA a fin with no degeneration: VDSAT near 0.1 V at ss
+Ntail tail tail_gate vss vss nmos_lvt nfin=60 m=40
 
 * reference, one driver post tail mirrored onto the tail's own density
 * 8 fins over 1 kohm: copy of a driver post tail, 50 uA
@@ -27,8 +28,8 @@ Rref_p vdd ref_top {2k*rfac} m=4
 * 4 fins over 2 kohm, four units: matches Nref_p
 Nmirror_p tail_gate ref_drain mirror_top vdd pmos_lvt nfin=4 m=4
 Rmirror_p vdd mirror_top {2k*rfac} m=4
-* 40 fins: one tail unit, diode connected
-Ndiode tail_gate tail_gate vss vss nmos_lvt nfin=40
+* 60 fins: one tail unit, diode connected
+Ndiode tail_gate tail_gate vss vss nmos_lvt nfin=60
 * 50 fF: holds the tail gate against the kick of the tail node through the tail's overlap
 Ctail_gate tail_gate vss {50f*cfac}
 

@@ -2,33 +2,34 @@
 .subckt cml_mux h hb l lb clkp clkn vbn outp outn vdd vss
 
 * loads
-* 30 ohm: the whole tail current crosses it, so both levels sit 60 mV under vdd
-Rshift vdd load {30*rfac}
+* 27 ohm: the whole tail current crosses it, so at 2 mA the high level sits at the replica's 8.6% under vdd
+Rshift vdd load {27*rfac}
 * 175 ohm: 0.35 V swing at 2 mA, 0.33 V at the low resistor corner with the kicks of unselected data
 Rp load outp {175*rfac}
 * 175 ohm: matches Rp
 Rn load outn {175*rfac}
 
 * data pairs
-* 256 fins: full-swing gate, about 60 mV drop at 2 mA at ss, which the tail needs as headroom
-Nh outn h source_h vss nmos_slvt nfin=256
-* 256 fins: matches Nh
-Nhb outp hb source_h vss nmos_slvt nfin=256
-* 256 fins: matches Nh
-Nl outn l source_l vss nmos_slvt nfin=256
-* 256 fins: matches Nh
-Nlb outp lb source_l vss nmos_slvt nfin=256
+* 320 fins: full-swing gate, the drop at 2 mA kept small for the tail's headroom at ss
+Nh outn h source_h vss nmos_slvt nfin=320
+* 320 fins: matches Nh
+Nhb outp hb source_h vss nmos_slvt nfin=320
+* 320 fins: matches Nh
+Nl outn l source_l vss nmos_slvt nfin=320
+* 320 fins: matches Nh
+Nlb outp lb source_l vss nmos_slvt nfin=320
 
 * select pair
-* 576 fins of rvt: about 30 mV drop at 2 mA, and the off side leaks little at the clock low level
-Nsh source_h clkp tail vss nmos_rvt nfin=576
-* 576 fins: matches Nsh
-Nsl source_l clkn tail vss nmos_rvt nfin=576
+* 288 fins of lvt: a larger or slower select pair makes the pad's even/odd mismatch follow the
+* ck8 duty, which the model's trim table does not hold
+Nsh source_h clkp tail vss nmos_lvt nfin=288
+* 288 fins: matches Nsh
+Nsl source_l clkn tail vss nmos_lvt nfin=288
 
 * tail, 40 copies of the reference
-* 40 fins a unit at 1.25 uA a fin with no degeneration: VDSAT near 0.1 V at ss, where a copy of
+* 60 fins a unit at 0.8 uA a fin with no degeneration: VDSAT near 0.1 V at ss, where a copy of
 * the driver's tail would need 0.21 V under the two switches
-Ntail tail tail_gate vss vss nmos_lvt nfin=40 m=40
+Ntail tail tail_gate vss vss nmos_lvt nfin=60 m=40
 
 * reference, one driver post tail mirrored onto the tail's own density
 * 8 fins over 1 kohm: copy of a driver post tail, 50 uA
@@ -40,8 +41,8 @@ Rref_p vdd ref_top {2k*rfac} m=4
 * 4 fins over 2 kohm, four units: matches Nref_p
 Nmirror_p tail_gate ref_drain mirror_top vdd pmos_lvt nfin=4 m=4
 Rmirror_p vdd mirror_top {2k*rfac} m=4
-* 40 fins: one tail unit, diode connected
-Ndiode tail_gate tail_gate vss vss nmos_lvt nfin=40
+* 60 fins: one tail unit, diode connected
+Ndiode tail_gate tail_gate vss vss nmos_lvt nfin=60
 * 50 fF: holds the tail gate against the kick of the tail node through the tail's overlap
 Ctail_gate tail_gate vss {50f*cfac}
 
