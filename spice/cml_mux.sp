@@ -10,14 +10,15 @@ Rp load outp {175*rfac}
 Rn load outn {175*rfac}
 
 * data pairs
-* 320 fins: full-swing gate, the drop at 2 mA kept small for the tail's headroom at ss
-Nh outn h source_h vss nmos_slvt nfin=320
-* 320 fins: matches Nh
-Nhb outp hb source_h vss nmos_slvt nfin=320
-* 320 fins: matches Nh
-Nl outn l source_l vss nmos_slvt nfin=320
-* 320 fins: matches Nh
-Nlb outp lb source_l vss nmos_slvt nfin=320
+* 256 fins: full-swing gate, the drop at 2 mA kept small for the tail's headroom at ss, and the gate
+* no heavier, since ser8to2 drives it and its stream delay eats the select margin
+Nh outn h source_h vss nmos_slvt nfin=256
+* 256 fins: matches Nh
+Nhb outp hb source_h vss nmos_slvt nfin=256
+* 256 fins: matches Nh
+Nl outn l source_l vss nmos_slvt nfin=256
+* 256 fins: matches Nh
+Nlb outp lb source_l vss nmos_slvt nfin=256
 
 * select pair
 * 288 fins of lvt: a larger or slower select pair makes the pad's even/odd mismatch follow the
