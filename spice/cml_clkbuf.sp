@@ -9,7 +9,7 @@ Rp vdd clkp {175*rfac}
 Rn vdd clkn {175*rfac}
 
 * switching pair
-* 128 fins: full-swing gate, steers 2 mA with about 0.1 V drop, a light load on ck8
+* 128 fins: full-swing gate, steers 2 mA with about 0.1 V drop at tt, a light load on ck8
 N1 clkn ck8 tail vss nmos_slvt nfin=128
 * 128 fins: matches N1
 N2 clkp ck8b tail vss nmos_slvt nfin=128
@@ -22,7 +22,7 @@ Ntail tail tail_gate vss vss nmos_lvt nfin=60 m=40
 * 8 fins over 1 kohm: copy of a driver post tail, 50 uA
 Nref ref_drain vbn ref_degen vss nmos_lvt nfin=8
 Rref ref_degen vss {1k*rfac}
-* 4 fins over 2 kohm, four units: 25 mV of degeneration at 3 uA a fin keeps the copy under 0.4 V
+* 4 fins over 2 kohm, four units: about 0.36 V of diode at ss, so the copy stays saturated
 Nref_p ref_drain ref_drain ref_top vdd pmos_lvt nfin=4 m=4
 Rref_p vdd ref_top {2k*rfac} m=4
 * 4 fins over 2 kohm, four units: matches Nref_p

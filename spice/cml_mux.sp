@@ -2,9 +2,9 @@
 .subckt cml_mux h hb l lb clkp clkn vbn outp outn vdd vss
 
 * loads
-* 27 ohm: the whole tail current crosses it, so at 2 mA the high level sits at the replica's 8.6% under vdd
+* 27 ohm: the whole tail current crosses it, so at ss both levels sit 57 mV under vdd, the replica's 8.6%
 Rshift vdd load {27*rfac}
-* 175 ohm: 0.35 V swing at 2 mA, 0.33 V at the low resistor corner with the kicks of unselected data
+* 175 ohm: 0.35 V swing at 2 mA, 0.32 V at the low resistor corner with the kicks of unselected data
 Rp load outp {175*rfac}
 * 175 ohm: matches Rp
 Rn load outn {175*rfac}
@@ -36,7 +36,7 @@ Ntail tail tail_gate vss vss nmos_lvt nfin=60 m=40
 * 8 fins over 1 kohm: copy of a driver post tail, 50 uA
 Nref ref_drain vbn ref_degen vss nmos_lvt nfin=8
 Rref ref_degen vss {1k*rfac}
-* 4 fins over 2 kohm, four units: 25 mV of degeneration at 3 uA a fin keeps the copy under 0.4 V
+* 4 fins over 2 kohm, four units: about 0.36 V of diode at ss, so the copy stays saturated
 Nref_p ref_drain ref_drain ref_top vdd pmos_lvt nfin=4 m=4
 Rref_p vdd ref_top {2k*rfac} m=4
 * 4 fins over 2 kohm, four units: matches Nref_p
