@@ -591,6 +591,30 @@ corners:
 The fourth is not applied to spice/cml_mux.sp yet, since the lane and the model have not been run
 with it.
 
+The cause was the tail in triode (design review T6): at ss the mux and clock-buffer tails sat at a
+VDS of 0.102 and 0.092 V against a VDSAT of 0.164 and 0.166 V, so the stack and not vbn set their
+current. Each CML tail is now 40 units of 60 lvt fins without degeneration (0.8 µA a fin, VDSAT
+about 0.1 V at ss), mirrored from a local copy of one driver post tail on vbn through a pmos 1:1
+mirror, and the clock buffer runs 2 mA into 175 Ω. Steps, unit testbench cml_mux at the seven
+corners and the lane (schematic):
+
+1. Low-density tails with 576-fin rvt select pairs: every corner met in the unit testbench (0.328
+   V least swing, 10 mV of tail margin at ss), but the lane's UI mismatch at tt rose to 1.272 ps,
+   and to 1.92 ps once 90 fF on vbn moved the trim. The pad's own mismatch term came to follow the
+   ck8 duty (-1.66 ps at trim 32 and -2.19 ps at trim 22, against -2.50 and -2.46 ps before),
+   which the model's trim table takes as constant. A 432-fin lvt select pair still left 0.17 ps of
+   that difference and 288 lvt fins none.
+2. 288-fin lvt select pairs with 320-fin data pairs: the lane at tt met, but the heavier data gates
+   delayed ser8to2's streams by 7 ps at ss and the lane's select margin fell to 14.7 ps.
+3. 256-fin data pairs, the design taken: least swing 0.319 V (ss_passives), least tail margin over
+   VDSAT 7 mV (ss, pre mux) at the half-period centres, 0 mux bit errors at every corner.
+
+The tails now sit just above VDSAT at ss without degeneration, so their output resistance is low:
+11.7 mV on vbn moves a driver unit by 5.7%, the mux by 2.6% and the clock buffer by 3.3% at ss
+(an operating-point deck outside the benches). Their currents are 2.15 mA in the mux and in the
+clock buffer at ss, against 1.72 and 2.05 mA before. The four CML stages draw 8.78 mA at tt
+against 8.17 mA, 0.44 mA of it in the four references (about 0.026 pJ/bit).
+
 StrongARM trim over the pad common mode
 ---------------------------------------
 
