@@ -193,3 +193,10 @@ def test_committed_model_takes_each_corner_column(committed, params, corner):
     message = ami.initialise(model, configurator, ami.channel_impulse(params, sample), sample)
     assert message.endswith(f"at corner {corner}")
     assert np.all(np.isfinite(model.initOut)) and max(model.initOut) > 0
+
+
+def test_committed_data_were_made_from_the_netlists_under_spice():
+    from lieedgetx.model.characterise import netlist_digest
+
+    text = (ami.SOURCE / "lieedgetx_tx.ami").read_text()
+    assert f"netlist digest {netlist_digest()[:12]}" in text
