@@ -29,9 +29,9 @@ Ports of tx_analog
    * - ckin
      - in
      - 8 GHz CMOS clock from a 50 Ω source
-   * - t0 to t5
+   * - t0 to t6
      - in
-     - DCC trim, 32 is no correction
+     - DCC trim, 64 is no correction
    * - d0 to d7
      - in
      - data at 2 GHz, captured on the rising edge of ck2, d0 sent first as an even bit
@@ -98,8 +98,8 @@ Ports
      - bias enable, high from the bias step on
    * - trim
      - out
-     - 6
-     - DCC trim, 32 is no correction
+     - 7
+     - DCC trim, 64 is no correction
    * - ost
      - out
      - 6
@@ -196,7 +196,7 @@ Writing 1 to control starts the sequence, which runs once after every reset. Eac
      - Ends
    * - idle
      - 0
-     - codes 0, trim and ost 32, bias off
+     - codes 0, trim 64, ost 32, bias off
      - start
    * - bias
      - 1
@@ -228,7 +228,7 @@ Writing 1 to control starts the sequence, which runs once after every reset. Eac
      - reset
    * - dcc_fail
      - 11
-     - trim back to 32
+     - trim back to 64
      - reset
    * - training_fail
      - 12
@@ -236,10 +236,10 @@ Writing 1 to control starts the sequence, which runs once after every reset. Eac
      - reset
    * - recal_fail
      - 13
-     - trim back to 32
+     - trim back to 64
      - reset
 
-When a calibration fails, at either end of its search or by its time-out, the code it was searching returns to 32 (no correction) in the cycle after the failure state is entered. The other code keeps its value.
+When a calibration fails, at either end of its search or by its time-out, the code it was searching returns to its middle (trim 64, no correction, or ost 32) in the cycle after the failure state is entered. The other code keeps its value.
 
 Training ends only on a done that rises inside the training step. A done left asserted from an earlier training does not end it, so the far end must be told to restart its training when state enters training.
 
@@ -250,7 +250,7 @@ Every decision is taken the same way. After the controls change, dcc_ctrl waits 
 
 The offset null reads the comparator with its inputs tied at ost 0 and at ost 63. Equal decisions mean that the offset is beyond the trim, and the step fails. Otherwise the search starts at ost 32 and steps towards the code whose end decision differs from its own, and it stops at the first turn. A comparator stuck at either level reads alike at both ends, so the null fails by range after its second read, 2·(4·settle + 23) + 3 cycles after entry (361 cycles at the settle value of 39 that the bench takes from the model of tt), long before any time-out.
 
-The DCC calibration reads the decision on 1010 at trim 0 and at trim 63 in the same way, which gives the sign of the loop, and fails on equal decisions. Four bang-bang searches follow, on 1010 straight, 1010 swapped, 0101 straight and 0101 swapped. The first starts at trim 32, and each of the others starts where the previous one ended. A search ends at its fourth turn of the decision, and the trims at which the decision turned are summed over all four searches. The trim is set to (sum + 8) / 16, the rounded mean of the four dither centres. A search that steps onto trim 0 or 63 fails the calibration. Pulse-width distortion reads with opposite signs on 1010 and 0101, and the comparator's remaining offset with opposite signs straight and swapped, so both cancel in the mean.
+The DCC calibration reads the decision on 1010 at trim 0 and at trim 127 in the same way, which gives the sign of the loop, and fails on equal decisions. Four bang-bang searches follow, on 1010 straight, 1010 swapped, 0101 straight and 0101 swapped. The first starts at trim 64, and each of the others starts where the previous one ended. A search ends at its fourth turn of the decision, and the trims at which the decision turned are summed over all four searches. The trim is set to (sum + 8) / 16, the rounded mean of the four dither centres. A search that steps onto trim 0 or 127 fails the calibration. Pulse-width distortion reads with opposite signs on 1010 and 0101, and the comparator's remaining offset with opposite signs straight and swapped, so both cancel in the mean.
 
 Coefficient handler
 ~~~~~~~~~~~~~~~~~~~
@@ -316,8 +316,8 @@ Registers
    * - 9
      - trim
      - read
-     - 32
-     - [5:0]
+     - 64
+     - [6:0]
    * - 10
      - ost
      - read
