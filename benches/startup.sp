@@ -18,8 +18,9 @@ Vdriver vdd_driver 0 pulse(0 {vdd} {ramp_delay} {ramp} {ramp} 1 2)
 Vsource source 0 pulse(0 {vdd} 20p 10p 10p 55p 125p)
 Rsource source ckin 50
 
-* the bench current follows the supply, as a reference on the same supply would
-Bbias 0 ibias i = 100u*v(vdd)/{vdd}
+* the bench current follows the supply, as a reference on the same supply would, and gives out within
+* 50 mV of the supply as a pmos source does: an ideal source drove the pin 0.6 V above the ramping supply
+Bbias 0 ibias i = 100u*v(vdd)/{vdd}*min(1, max(0, (v(vdd) - v(ibias))/50m))
 Rbias ibias 0 200k
 
 * logic outputs at their reset values: trim 64, codes 0, d[7:0] low
@@ -87,8 +88,8 @@ let span = 8
 let band = 0.02
 let unsettled_ns = 1000
 * both runs end on a window boundary
-let main_stop = 12e-9
-let delayed_length = 2.5e-9
+let main_stop = 18e-9
+let delayed_length = 4e-9
 
 save v(vdd) v(ck8) v(ck4) v(ck2) i(vdriver)
 let reached = vector(4)*0

@@ -918,3 +918,16 @@ steps of up to 0.53 ps at ss and 0.57 ps at ss_cold beside smaller neighbours, w
 that sweep's own noise. The reference mirrors are now eight one-fin slices each, and the ramp
 sources 14 and 10 slices, with the same dc currents. The sliced mirrors add about 60 devices, and
 the characterisation's DCC sweep takes about 150 CPU s at tt against 56 s before.
+
+Bias pin above the ramping supply
+---------------------------------
+
+The first start-up bench drove the ibias pin from an ideal source that followed the supply. While
+the supply ramped, the replica could not sink the current, and the pin rose 0.6 V above the supply
+(0.94 V at 0.35 V of supply, tt), which a reference on the same supply cannot do. The bench source
+now gives out within 50 mV of the supply, as a pmos source does. The pin then stays inside the
+supply and vbn under 45 mV until the bias is enabled, but vbn charges from the bench's 100 µA
+alone, so the tail sum at ss settles at 13 ns where it settled at 10.4 ns, and the dividers start
+later at tt (2.03 ns against 1.52 ns) because the DCC's ramp currents come from the same pin. The
+bench's main run is now 18 ns and each delayed ramp 4 ns, so that every corner settles inside
+its run (signoff sim startup at tt, ss and ff, schematic).
