@@ -1,4 +1,4 @@
-rout: driver output resistance in every data state at the extreme codes of each tap, far end attached
+rout: driver output resistance in every data state along the four edges of the FFE code square, far end attached
 .include ../spice/bias.sp
 .include ../spice/cml_clkbuf.sp
 .include ../spice/cml_mux.sp
@@ -22,26 +22,39 @@ Vck8 ck8 0 {vdd}
 Vck8b ck8b 0 0
 Xclock ck8 ck8b vbn clkp clkn vdd 0 cml_clkbuf
 
-* data of each tap and the extreme codes of each tap from one swept state
-* a code change makes ngspice fall back to gmin stepping, about 2 s a point here, so the sweep
-* holds every data state at the four corner codes of the taps and not all 1024 codes
-Vstate state 0 0
-Bmain_data main_data 0 v = {vdd}*(floor(v(state)/1+0.01) - 2*floor(v(state)/2+0.01))
-Bpre_data pre_data 0 v = {vdd}*(floor(v(state)/2+0.01) - 2*floor(v(state)/4+0.01))
-Bpost_data post_data 0 v = {vdd}*(floor(v(state)/4+0.01) - 2*floor(v(state)/8+0.01))
+* code bits, one source a bit, set for each code by the loop below
+Vpre0 pre0 0 0
+Vpre1 pre1 0 0
+Vpre2 pre2 0 0
+Vpre3 pre3 0 0
+Vpost0 post0 0 0
+Vpost1 post1 0 0
+Vpost2 post2 0 0
+Vpost3 post3 0 0
+Vpost4 post4 0 0
+Vpost5 post5 0 0
+.csparam vdd_level={vdd}
+
+* data of each tap, state = main + 2 pre + 4 post, swept in Gray order
+* A sweep step that flips three data bits at once (state 3 to 4) ended gmin stepping on a false
+* solution with vbn at -1.2 kV (tt, pre 0, post 20), so one bit changes a step.
+Vstate index 0 0
+.func bit(n, weight) {floor(n/weight + 0.01) - 2*floor(n/(2*weight) + 0.01)}
+.func either(a, b) {a + b - 2*a*b}
+Bmain_data main_data 0 v = {vdd}*either(bit(v(index), 1), bit(v(index), 2))
+Bpre_data pre_data 0 v = {vdd}*either(bit(v(index), 2), bit(v(index), 4))
+Bpost_data post_data 0 v = {vdd}*bit(v(index), 4)
 Bmain_b main_b 0 v = {vdd} - v(main_data)
 Bpre_b pre_b 0 v = {vdd} - v(pre_data)
 Bpost_b post_b 0 v = {vdd} - v(post_data)
-Bpost_code post_all 0 v = {vdd}*(floor(v(state)/8+0.01) - 2*floor(v(state)/16+0.01))
-Bpre_code pre_all 0 v = {vdd}*(floor(v(state)/16+0.01) - 2*floor(v(state)/32+0.01))
 
 * the unselected half carries the same data
 Xmux_pre pre_data pre_b pre_data pre_b clkp clkn vbn prep pren vdd_pre 0 cml_mux
 Xmux_main main_data main_b main_data main_b clkp clkn vbn mainp mainn vdd_main 0 cml_mux
 Xmux_post post_data post_b post_data post_b clkp clkn vbn postp postn vdd_post 0 cml_mux
 
-Xdriver mainp mainn prep pren postp postn pre_all pre_all pre_all pre_all
-+ post_all post_all post_all post_all post_all post_all vbn txp txn vdd_driver 0 ffe_driver
+Xdriver mainp mainn prep pren postp postn pre0 pre1 pre2 pre3
++ post0 post1 post2 post3 post4 post5 vbn txp txn vdd_driver 0 ffe_driver
 
 * channel dc path, 1.2 ohm a side in the channel model, and the floating far end
 Vfar_p txp line_p 0
@@ -54,86 +67,184 @@ Vprobe probe 0 0
 Bprobe_p 0 txp i = 200u*(v(probe) > 0.5)*(v(probe) < 1.5)
 Bprobe_n 0 txn i = 200u*(v(probe) > 1.5)
 
-.options reltol=1e-4
+* At reltol 1e-4 the solution's error moved rout by up to 0.25 ohm between neighbouring codes, about
+* the whole spread over the codes, and ten times tighter leaves a few mohm. With itl2 cut to 15 as
+* well, a data step at ff (pre 15, post 11) failed gmin and source stepping, so itl2 stays at 50.
+.options reltol=1e-5
 
 .control
 set noaskquit
-dc vprobe 0 2 1 vstate 0 31 1
 
-* three probe points a state, the far end's share of each probe current read off
+* The loop walks the edges of the code square, each code from its own operating point: post 0 with
+* pre 0 to 15, pre 15 with post 1 to 63, post 63 with pre 14 down to 0, then pre 0 with post 62 down
+* to 1. A sweep that carries its solution across a falling code bit falls back to gmin stepping, and
+* lost the operating point at ff.
+let codes = 156
 let delta = 200u
+let rout_grid = vector(16384)*0
 let rout_min_ohm = 1e9
 let rout_max_ohm = 0
+let rout_min_pre = 0
+let rout_min_post = 0
+let rout_min_state = 0
+let rout_min_side = 0
+let rout_max_pre = 0
+let rout_max_post = 0
+let rout_max_state = 0
+let rout_max_side = 0
 let tail_sum_ma_min = 1e9
 let tail_sum_ma_max = 0
 let mux_swing_v = 1e9
-let low_at = 0
-let low_side = 0
-let high_at = 0
-let high_side = 0
+let points_run = 0
+let codes_checked = 0
+let states_checked = 0
+let clkbuf_swing_v = 0
+let pre = 0
+let post = 0
+let weight = 1
+let level = 0
+let got = 0
+let plausible = 0
 let n = 0
-while n < 32
-  let k = 3*n
-  let dvp_p = v(txp)[k+1] - v(txp)[k]
-  let dvn_p = v(txn)[k+1] - v(txn)[k]
-  let dvp_n = v(txp)[k+2] - v(txp)[k]
-  let dvn_n = v(txn)[k+2] - v(txn)[k]
-  let din_p = i(vfar_p)[k+1] - i(vfar_p)[k]
-  let dip_p = delta - din_p
-  let dip_n = -(i(vfar_p)[k+2] - i(vfar_p)[k])
-  let din_n = delta - dip_n
-  let det = dvp_p*dvn_n - dvp_n*dvn_p
-  let rout_p = det/(dip_p*dvn_n - dip_n*dvn_p)
-  let rout_n = det/(din_n*dvp_p - din_p*dvp_n)
-  if rout_p lt rout_min_ohm
-    let rout_min_ohm = rout_p
-    let low_at = n
-    let low_side = 0
+let c = 0
+while c < codes
+  let pre = c*(c lt 16) + 15*(c ge 16)*(c lt 79) + (93 - c)*(c ge 79)*(c lt 94)
+  let post = (c - 15)*(c ge 16)*(c lt 79) + 63*(c ge 79)*(c lt 94) + (156 - c)*(c ge 94)
+
+  * code bits
+  destroy all
+  let weight = 1
+  foreach bit 0 1 2 3
+    let level = vdd_level*(floor(pre/weight + 0.01) - 2*floor(pre/(2*weight) + 0.01))
+    alter vpre$bit $&level
+    let weight = 2*weight
   end
-  if rout_n lt rout_min_ohm
-    let rout_min_ohm = rout_n
-    let low_at = n
-    let low_side = 1
+  let weight = 1
+  foreach bit 0 1 2 3 4 5
+    let level = vdd_level*(floor(post/weight + 0.01) - 2*floor(post/(2*weight) + 0.01))
+    alter vpost$bit $&level
+    let weight = 2*weight
   end
-  if rout_p gt rout_max_ohm
-    let rout_max_ohm = rout_p
-    let high_at = n
-    let high_side = 0
+
+  * a sweep that ends short or on a false solution stops the bench with a failing figure
+  let got = 0
+  dc vprobe 0 2 1 vstate 0 7 1
+  let got = length(v(txp))
+  let plausible = 0
+  if got eq 24
+    let plausible = (vecmin(v(vbn)) gt 0)*(vecmax(v(vbn)) lt vdd_level)*(vecmin(v(txp)) gt 0)*(vecmin(v(txn)) gt 0)
   end
-  if rout_n gt rout_max_ohm
-    let rout_max_ohm = rout_n
-    let high_at = n
-    let high_side = 1
+  if plausible eq 0
+    echo "rout: the operating point failed at pre $&pre, post $&post ($&got of 24 points, plausible $&plausible)"
+    let rout_min_ohm = 0
+    print rout_min_ohm
+    quit 1
   end
-  let sum = -1000*i(vdriver)[k]
-  let tail_sum_ma_min = tail_sum_ma_min*(tail_sum_ma_min le sum) + sum*(tail_sum_ma_min gt sum)
-  let tail_sum_ma_max = tail_sum_ma_max*(tail_sum_ma_max ge sum) + sum*(tail_sum_ma_max lt sum)
-  foreach tap pre main post
-    let swing = abs(v({$tap}p)[k] - v({$tap}n)[k])
-    let mux_swing_v = mux_swing_v*(mux_swing_v le swing) + swing*(mux_swing_v gt swing)
+  let points_run = points_run + got
+
+  * three probe points a state, the far end's share of each probe current read off
+  let n = 0
+  while n < 8
+    let k = 3*n
+    let dvp_p = v(txp)[k+1] - v(txp)[k]
+    let dvn_p = v(txn)[k+1] - v(txn)[k]
+    let dvp_n = v(txp)[k+2] - v(txp)[k]
+    let dvn_n = v(txn)[k+2] - v(txn)[k]
+    let din_p = i(vfar_p)[k+1] - i(vfar_p)[k]
+    let dip_p = delta - din_p
+    let dip_n = -(i(vfar_p)[k+2] - i(vfar_p)[k])
+    let din_n = delta - dip_n
+    let det = dvp_p*dvn_n - dvp_n*dvn_p
+    let rout_p = det/(dip_p*dvn_n - dip_n*dvn_p)
+    let rout_n = det/(din_n*dvp_p - din_p*dvp_n)
+    let state = (v(main_data)[k] gt 0.5*vdd_level) + 2*(v(pre_data)[k] gt 0.5*vdd_level) + 4*(v(post_data)[k] gt 0.5*vdd_level)
+    let base = 16*(64*pre + post) + 2*state
+    let rout_grid[base] = rout_p
+    let rout_grid[base + 1] = rout_n
+    foreach side 0 1
+      let rout = rout_grid[base + $side]
+      if (rout gt 0) eq 0
+        echo "rout: no resistance at pre $&pre, post $&post, state $&state, side $side"
+        let rout_min_ohm = 0
+        print rout_min_ohm
+        quit 1
+      end
+      if rout lt rout_min_ohm
+        let rout_min_ohm = rout
+        let rout_min_pre = pre
+        let rout_min_post = post
+        let rout_min_state = state
+        let rout_min_side = $side
+      end
+      if rout gt rout_max_ohm
+        let rout_max_ohm = rout
+        let rout_max_pre = pre
+        let rout_max_post = post
+        let rout_max_state = state
+        let rout_max_side = $side
+      end
+    end
+    let sum = -1000*i(vdriver)[k]
+    let tail_sum_ma_min = tail_sum_ma_min*(tail_sum_ma_min le sum) + sum*(tail_sum_ma_min gt sum)
+    let tail_sum_ma_max = tail_sum_ma_max*(tail_sum_ma_max ge sum) + sum*(tail_sum_ma_max lt sum)
+    foreach tap pre main post
+      let swing = abs(v({$tap}p)[k] - v({$tap}n)[k])
+      let mux_swing_v = mux_swing_v*(mux_swing_v le swing) + swing*(mux_swing_v gt swing)
+    end
+    let n = n + 1
   end
-  let n = n + 1
+  let c = c + 1
 end
 print rout_min_ohm rout_max_ohm tail_sum_ma_min tail_sum_ma_max
 
 * place of each extreme, state = main + 2 pre + 4 post and side 0 for txp
-let rout_min_pre = 15*floor(low_at/16)
-let rout_min_post = 63*(floor(low_at/8) - 2*floor(low_at/16))
-let rout_min_state = low_at - 8*floor(low_at/8)
-let rout_min_side = low_side
-let rout_max_pre = 15*floor(high_at/16)
-let rout_max_post = 63*(floor(high_at/8) - 2*floor(high_at/16))
-let rout_max_state = high_at - 8*floor(high_at/8)
-let rout_max_side = high_side
 print rout_min_pre rout_min_post rout_min_state rout_min_side
 print rout_max_pre rout_max_post rout_max_state rout_max_side
 
 * coverage
-let codes_checked = 4
-let states_checked = n
-let points_run = length(v(txp))
+let codes_checked = c
+let states_checked = 8*c
 print codes_checked states_checked points_run
 rusage time
+
+* monotonicity along each edge, in data state and side: the largest step against the line's own
+* direction from its first code to its last, in mohm
+let reverse = vector(32)*0
+let line = 0
+while line < 4
+  let span = 16 + 48*(line ge 2)
+  let fixed = 63*(line eq 1) + 15*(line eq 3)
+  let start_at = 16*(64*fixed*(line ge 2) + fixed*(line lt 2))
+  let end_at = 16*(64*(fixed*(line ge 2) + (span - 1)*(line lt 2)) + fixed*(line lt 2) + (span - 1)*(line ge 2))
+  let direction = 2*(rout_grid[end_at, end_at + 15] ge rout_grid[start_at, start_at + 15]) - 1
+  let worst = vector(16)*0
+  let t = 1
+  while t < span
+    let here = 16*(64*(fixed*(line ge 2) + t*(line lt 2)) + fixed*(line lt 2) + t*(line ge 2))
+    let against = 1000*direction*(rout_grid[here - 16 - 1008*(line lt 2), here - 1 - 1008*(line lt 2)] - rout_grid[here, here + 15])
+    let worst = worst*(worst ge against) + against*(worst lt against)
+    let t = t + 1
+  end
+  let n = 0
+  while n < 8
+    let txp_step = worst[2*n]
+    let txn_step = worst[2*n + 1]
+    let reverse[8*line + n] = txp_step*(txp_step ge txn_step) + txn_step*(txp_step lt txn_step)
+    let n = n + 1
+  end
+  let line = line + 1
+end
+let reverse_mohm = vecmax(reverse)
+print reverse_mohm
+let n = 0
+while n < 8
+  let pre_at_post0 = reverse[n]
+  let pre_at_post63 = reverse[8 + n]
+  let post_at_pre0 = reverse[16 + n]
+  let post_at_pre15 = reverse[24 + n]
+  echo "reverse step mohm in state $&n: pre at post 0 $&pre_at_post0, pre at post 63 $&pre_at_post63, post at pre 0 $&post_at_pre0, post at pre 15 $&post_at_pre15"
+  let n = n + 1
+end
 
 let ibias_pin_v = vecmax(v(ibias))
 print ibias_pin_v
