@@ -96,6 +96,8 @@ let tail_sum_ma_min = 1e9
 let tail_sum_ma_max = 0
 let mux_swing_v = 1e9
 let points_run = 0
+let codes_retried = 0
+let attempt = 0
 let codes_checked = 0
 let states_checked = 0
 let clkbuf_swing_v = 0
@@ -112,7 +114,6 @@ while c < codes
   let post = (c - 15)*(c ge 16)*(c lt 79) + 63*(c ge 79)*(c lt 94) + (156 - c)*(c ge 94)
 
   * code bits
-  destroy all
   let weight = 1
   foreach bit 0 1 2 3
     let level = vdd_level*(floor(pre/weight + 0.01) - 2*floor(pre/(2*weight) + 0.01))
@@ -126,14 +127,29 @@ while c < codes
     let weight = 2*weight
   end
 
-  * a sweep that ends short or on a false solution stops the bench with a failing figure
-  let got = 0
-  dc vprobe 0 2 1 vstate 0 7 1
-  let got = length(v(txp))
+  * A data step can end gmin stepping on a false solution (ff, pre 0, post 61, vbn at -585 V), and
+  * one at reltol 1e-4 converged there, so such a code is run once more at that tolerance and
+  * counted. A sweep that ends short or false again stops the bench with a failing figure.
   let plausible = 0
-  if got eq 24
-    let plausible = (vecmin(v(vbn)) gt 0)*(vecmax(v(vbn)) lt vdd_level)*(vecmin(v(txp)) gt 0)*(vecmin(v(txn)) gt 0)
+  let attempt = 0
+  while plausible eq 0
+    if attempt eq 2
+      break
+    end
+    if attempt eq 1
+      option reltol=1e-4
+      let codes_retried = codes_retried + 1
+    end
+    destroy all
+    let got = 0
+    dc vprobe 0 2 1 vstate 0 7 1
+    let got = length(v(txp))
+    if got eq 24
+      let plausible = (vecmin(v(vbn)) gt 0)*(vecmax(v(vbn)) lt vdd_level)*(vecmin(v(txp)) gt 0)*(vecmin(v(txn)) gt 0)
+    end
+    let attempt = attempt + 1
   end
+  option reltol=1e-5
   if plausible eq 0
     echo "rout: the operating point failed at pre $&pre, post $&post ($&got of 24 points, plausible $&plausible)"
     let rout_min_ohm = 0
@@ -204,7 +220,7 @@ print rout_max_pre rout_max_post rout_max_state rout_max_side
 * coverage
 let codes_checked = c
 let states_checked = 8*c
-print codes_checked states_checked points_run
+print codes_checked states_checked points_run codes_retried
 rusage time
 
 * monotonicity along each edge, in data state and side: the largest step against the line's own

@@ -81,6 +81,7 @@ def code_is(pre, post):
 def test_coverage_is_printed(tmp_path):
     printed = figures(tmp_path)
     assert (printed["codes_checked"], printed["states_checked"], printed["points_run"]) == (156, 1248, 3744)
+    assert printed["codes_retried"] == 0
 
 
 @pytest.mark.parametrize("low_side, high_side", [(0, 1), (1, 0)])
