@@ -923,6 +923,55 @@ same seed stopped at trim 1 and read -4.448 ps (clean-clone CI run of 812ac92). 
 follow the pattern (2.3 ps), so the straight search on 0101 centres near trim 1 and steps onto
 trim 0 (doc/failures.rst, UI mismatch over mismatch seeds).
 
+Start-up
+--------
+
+The dividers have no reset and the bias is enabled by the logic, so the transmitter must start
+from its supply alone. Bench startup (benches/startup.sp) ramps the supply from 0 to vdd in 1 ns
+with the 8 GHz bench clock running from time zero, and no initial condition or nodeset on any
+node. It holds the clock path, both dividers, cml_clkbuf, the three muxes, the bias, the driver
+and the pads as tx_analog wires them, with ser8to2 as the gate load of its clock pins. The bias
+current follows the supply and gives out within 50 mV of it, as a pmos source on the same supply
+does. The logic's outputs sit at their reset values (trim 64, codes 0, d[7:0] low), and en rises
+200 ps after the first rising ck2 edge once the supply is final, the earliest that seq can assert
+bias_en. Times are from the start of the ramp. ck2 has settled when every later period is within
+5 ps of 500 ps, and the tail sum when it stays within 2% of its final value.
+
+The divider state names the phase of ck4 and ck2 against the bench clock's first edge, as the
+lane sets it by .ic: in state 0 ck2 rises on ck8 edges 0, 4, 8 and so on, and in state 1 on edges
+3, 7, 11. States 2 and 3 are the same division two and three ck8 periods later. The bench repeats
+the power-up with the ramp delayed by whole ck8 periods until both of the lane's states have been
+reached.
+
+STARTUP_TABLE
+
+IBIS-AMI model
+--------------
+
+The IBIS-AMI model in ami/ is a C++ library (ami/transmitter.cpp, built by make ami with g++) with
+lieedgetx_tx.ami and lieedgetx_tx.ibs. Both files are written by pyibis-ami's configuration module
+from characterisations of the schematic at tt, ss and ff (make ami-data), which are the typical,
+minimum and maximum columns. The .ami carries, for each corner, the tap current of every code bit
+and each tap's rising and falling pad-current step, sampled every 2 ps, and names the digest of
+the netlists it was made from, which a test holds to spice/. Its parameters pre (0 to 15) and post
+(0 to 63) are the codes. Init returns the channel's impulse response through the FFE with the
+mean of each tap's two steps. GetWave gives the pad current of a waveform, its rising and falling
+edges through their own steps. Both work in differential pad current for a stimulus of ±0.5 and
+are one UI late, so the channel's impulse response given to the model must run from pad current
+to far-end voltage, with the pads, the driver's output admittance and the far-end load in it. The
+.ibs buffer is pyibis-ami's generic template, with I-V tables linear from the output resistance,
+and holds no ramp of a current-mode driver. make touchstone writes the channel model as
+ami/lieedgetx_channel.s2p, a differential 2-port with a 100 Ω reference from 50 MHz to 40 GHz
+(-14.00 dB at 8 GHz).
+
+Bench model builds its own copy of the library, loads it through pyibis-ami at its corner's
+column, gives it the channel's transimpedance from its own characterisation, and compares a lone
+even one bit through the channel at the trained codes and trim with the link model's, for the
+Init pulse and for a GetWave pulse. ami_pulse_error_pct is the worse of the two largest
+differences, in percent of the model's main cursor.
+
+AMI_TABLE
+
 Crossed corners
 ---------------
 

@@ -279,6 +279,28 @@ and 6 no current moves between the sides and rout is the same at every edge code
 and those states hold both extremes. In the other states rout follows the units moved between
 the sides and stays inside that range.
 
+After these attempts the bench takes the specification's fallback. Each code bit moves 2^b units
+of 50 or 75 µA, scaled copies on one vbn, from the main pair to its crossed tap pair, so the
+conducting side's current, and with it that side's stack and rout, moves monotonically with each
+code, and is flat in the data states where the tap carries the main's data. Bench rout runs every
+data state at the 156 codes on the edges of the code square (every pre code at post 0 and 63,
+every post code at pre 0 and 15), each code from its own operating point, and prints the largest
+step of rout against each edge's direction. Two faults were met on the way:
+
+* With the data states swept in binary order, the step from state 3 to 4 changes three data bits
+  at once, and at tt (pre 0, post 20) gmin stepping ended on a false solution with vbn near -1.2 kV
+  and rout at -15.6 Ω. The states are now swept in Gray order, and a sweep whose vbn leaves 0 to
+  vdd or whose pads sit at or below 0 V is a false solution.
+* At ff, with reltol 1e-5 (at 1e-4 the solution's error moved rout by up to 0.25 Ω between
+  neighbouring codes): with itl2 of 15 a data step at pre 15 and post 11 failed gmin and source
+  stepping, with itl2 of 50 the sweep at pre 0 and post 61 ended on a false solution (vbn near
+  -585 V), and itl2 of 100 and 200 did not help. That code converged at reltol 1e-4. A code whose
+  sweep ends on a false solution now runs once more at reltol 1e-4 and is counted in
+  codes_retried, and a second failure fails the bench.
+
+Each code costs 1.1 to 2.4 CPU s, since its operating point and about five of its data steps fall
+back to gmin stepping, so the bench takes 184 to 376 CPU s a corner against the plan's 90 s.
+
 Bench rout first drove the bias pin from a source referred to vdd (100 µA, and 200 kΩ to vdd),
 while the lane and the model refer it to ground, so its tail sums read about 3% higher than the
 lane's (8.11 against 7.84 mA at tt). It now uses the lane's source.
@@ -540,7 +562,8 @@ one dc sweep. At ff it settled at codes 36 to 54 on a false solution (vbn near -
 of 1222 mA) and ngspice reported nothing. An operating point for each code fixed ff, but two codes
 at ss_cold did not converge, and itl1 of 500 with 20 gmin steps did not help. A nodeset of ibias
 and vbn at 0.65 vdd converged every code at all seven corners, and the testbench now fails a run
-whose vbn or pad voltages leave the supply. Bench rout has no such guard yet.
+whose vbn or pad voltages leave the supply. Bench rout now has the same guard (Output resistance
+over every code).
 
 Kit headers written by two runs at once
 ---------------------------------------
