@@ -508,6 +508,19 @@ The same bench at ff_hot_low, outside CI (signoff sim dcc_mc --corner ff --at vd
 temp=100, whose header matches the crossed corner, 851 bits, 1829 CPU s), read -1.148, -0.380,
 0.120, 0.219 and 0.326 ps, every seed in mission mode.
 
+With the CML tails out of triode and ser8to2's two-stage buffers merged as well, the clean-clone CI
+run of dbcb227 (bench dcc_mc at tt, schematic, 1914 CPU s) read -1.886, -0.007, 0.537, 0.005 and
+1.292 ps at seeds 1 to 5, every seed in mission mode, where the model of each seed expected 0.018,
+0.053, 0.165, 0.081 and -0.007 ps at the trims found. The model's extra mismatch from ck8 to the
+pad is characterised with pre and post at code 0 (the pad mismatch deck), so the pre and post
+muxes carry no current there and their select skews under a seed's offsets never reach the model.
+The lane's pad run sends at the trained codes, with 2.2 mA on the post tap, where those skews add
+to the even/odd mismatch (design review DR4 put them at about 1.4 ps sigma). The pad term read by
+the lane (pad against ck8) ran from -4.16 to -6.45 ps over the five seeds. The mend open is a pad
+term characterised at the trained codes, or one for each tap weighted by its current, so that the
+model's recalibration takes in the select skews that the transistor recalibration would, and
+ui_mismatch_samples stays in signoff/pending with the figure above.
+
 CI over 30 minutes
 ------------------
 
