@@ -1242,10 +1242,13 @@ stimulus, at tt unless a column says otherwise.
      - Figures (schematic)
      - Testbench
    * - dcc
-     - 95
-     - UI mismatch at ck8 for the 65/60 input: -14.0, 5.7 and 26.6 ps at trims 0, 32 and 63 at tt
-       (-22.6, 4.5 and 31.6 ps at ss); step 0.68 ps about 32 at tt, 0.82 ps at ss; trimmed edges
-       ramp on 88 and 125 µA mirrored from the bench's 100 µA; 549 µA
+     - 97 device lines
+     - seven trim bits, t6 choosing the rising edge below trim 64 and the falling edge above it;
+       range -20.8 and +21.4 ps about trim 64 at tt (-28.8 and +27.7 at ss, -17.2 and +17.3 at
+       ff_hot_low, the least of seven corners); largest step 0.37 ps at tt and 0.46 ps at ss
+       (0.30 to 0.46 ps over seven corners, at codes 31, 32, 62 to 66, 95, 96 and 127); its own
+       mismatch at trim 64 0.58 ps at tt; trimmed edges ramp on 88 and 125 µA from slices
+       mirrored from the bench's 100 µA through eight one-fin reference slices; 600 µA
      - dcc
    * - tspc_div2
      - 23
@@ -1253,37 +1256,44 @@ stimulus, at tt unless a column says otherwise.
        and ss; 59 µA (first) and 35 µA (second)
      - tspc_div2
    * - ser8to2
-     - 508
-     - streams loaded by the three muxes and the select path: ck8 to stream 32.5 to 35.0 ps at tt
-       and 41.8 to 46.5 ps at ss, select margin 26.3 to 26.8 ps at tt and 22.1 to 22.7 ps at ss
-       over five divider-delay cases; 212 µA at tt with the mux gates; capture flops against ck2
+     - 484
+     - streams loaded by the three muxes and the select path, each through a two-stage buffer
+       from its own latch chain: ck8 to stream 29.4 to 30.9 ps at tt and 38.4 to 40.6 ps at ss,
+       least select margin 23.1 ps at tt, 28.1 ps at ss and 17.7 ps at ff over five
+       divider-delay cases; 211 µA at tt with the mux gates; capture flops against ck2
        at the pin, setup 19.71, 27.00 and 16.17 ps and hold -2.36, -6.10 and -1.42 ps at tt, ss
        and ff, clock to output 2.6 to 10.4 ps
      - ser8to2, ser8to2_capture
    * - cml_clkbuf
-     - 3
-     - 2.5 mA from a degenerated copy of the driver's unit tail into 170 Ω; swing 0.427 V at tt and
-       0.390 V at ss into the three select pairs; ck8 to the clkp and clkn crossing 5.4 ps
+     - 7
+     - 2 mA into 175 Ω from a tail of 40 low-density units mirrored from a local copy of one
+       driver post tail; swing 0.395 V at tt and 0.397 V at ss into the three select pairs
+       (0.370 V least, ss_passives); tail VDS 0.125 V over VDSAT 0.097 V at ss at the half-period
+       centres; ck8 to the clkp and clkn crossing 5.4 ps
      - cml_mux
    * - cml_mux
-     - 7
-     - 2 mA into 175 Ω with 192-fin data pairs, high level 60 mV under vdd; main mux swing 0.330 V
-       at tt and 0.307 V at ss into the driver; select to output 9.6 ps at tt; the three muxes and
-       the clock buffer draw 8.17 mA at tt
+     - 11
+     - 2 mA into 175 Ω with 256-fin data pairs, 288-fin lvt select pairs and 27 Ω of level shift,
+       its tail 40 low-density units mirrored from a local copy of one driver post tail; least
+       swing 0.348 V at tt, 0.346 V at ss and 0.319 V over seven corners (ss_passives); least tail
+       VDS over VDSAT 88 mV at tt and 7 mV at ss; the three muxes and the clock buffer draw
+       8.78 mA at tt
      - cml_mux
    * - ffe_driver
      - 143 device lines
      - six post slices of 1 to 32 units of 50 µA and four pre slices of 1 to 8 units of 75 µA,
        each unit a main pair and a tap pair of rvt over degenerated lvt tails drawn with m, and a
-       fixed main part of 3.725 mA; tail sum 8.103 mA at every post code with the bias from vdd;
+       fixed main part of 3.725 mA drawn as 149 half post units with m; tail sum 8.103 mA at every post code with the bias from vdd;
        output 50.87 and 52.00 Ω single-ended (one data state); lowest tail VDS 0.184 V;
        de-emphasis 13.44 dB at post 63; 142.4 and 121.0 fF at post 0 and 63 on the conducting
        side at 8 GHz with the real muxes
      - ffe_driver
    * - bias
-     - 7
-     - replica of two driver units; tail sum 8.103, 8.245 and 8.059 mA at tt, ss and ff with the
-       bias current fed from vdd, ibias pin 0.415, 0.448 and 0.391 V
+     - 21
+     - replica of eight slices, each a quarter of a driver post unit with its own pair, tail and
+       resistor, and 90 fF on vbn; tail sum 8.120, 7.974 and 8.165 mA at tt, ss and ff, ibias pin
+       0.415, 0.448 and 0.391 V; 12 mV on any one bias device moves the tail sum by at most
+       0.96, 0.54 and 1.19%
      - bias
    * - duty_det
      - 16
