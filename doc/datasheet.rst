@@ -1233,8 +1233,9 @@ Blocks
 
 The figures below come from each block's unit testbench under benches/blocks, with ideal
 stimulus, at tt unless a column says otherwise. The rows of dcc, ser8to2, cml_clkbuf, cml_mux and
-bias are from python -m lieedgetx.blocks on those blocks as merged at 4278429 (dcc, cml_mux and
-bias at the seven locked and crossed corners, ser8to2 at tt, ss and ff); the others are from make
+bias are from python -m lieedgetx.blocks on those blocks as merged at 4278429, dcc, cml_mux and
+bias at the seven locked and crossed corners, and ser8to2 at tt, ss and ff with the muxes as they
+were before their tails were rebuilt (its testbench holds them). The other rows are from make
 blocks on earlier designs of the same blocks.
 
 .. list-table::
