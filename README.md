@@ -5,68 +5,79 @@ designed on the ASAP7 predictive 0.7 V FinFET models (0.665 to 0.735 V, 0 to 100
 word at 500 MHz is serialised to 8 bits at 2 GHz in logic, then by transistor blocks to half-rate
 streams, and three half-rate CML muxes drive a 3-tap current-mode FFE driver of 8 mA into 30 cm
 of FR4 stripline (14 dB at 8 GHz). The clock's duty is sensed at the pad and corrected with a
-switched-capacitor DCC.
+switched-capacitor DCC of seven trim bits. The logic trains the FFE on the far end's requests and
+calibrates the DCC by itself, and an IBIS-AMI model of the transmitter is delivered for board
+simulation.
 
 ```
- d[7:0] 2 GHz ----> ser8to2 ---- six streams ----> cml_mux x3 (pre, main, post) --> ffe_driver --> pad --> channel
-                       ^ ck2, ck4, ck8                 ^ clkp, clkn                  ^ vbn         |
- ck8 8 GHz --> dcc --> tspc_div2 --> tspc_div2          cml_clkbuf            bias <-- Ibias       |
-                 ^ trim[5:0]                                                                      |
-                 +---- logic <---- decision <---- strongarm <---- duty_det <----------------------+
+ word[31:0] 500 MHz --> tx_core (logic on ck2): 32:8, PRBS, sequencer, registers, DCC loop, coefficients
+                          | d[7:0] 2 GHz          ^ ck2       | trim[6:0], ost, swap, strobe   | pre, post
+                          v                       |           v                                v
+ d[7:0] ----------------> ser8to2 ---- six streams ----> cml_mux x3 (pre, main, post) --> ffe_driver --> pad --> channel
+                            ^ ck2, ck4, ck8                  ^ clkp, clkn                  ^ vbn         |
+ ck8 8 GHz --> dcc --> tspc_div2 --> tspc_div2               cml_clkbuf            bias <-- Ibias         |
+                 ^ trim[6:0]                                                                             |
+                 +---- logic <---- decision <---- strongarm <---- duty_det <------------------------------+
 ```
 
-This is a pre-layout design. The logic, tx_core, runs its bring-up and training on the hybrid
+This is a pre-layout design. Every transistor figure is from the schematic, simulated in ngspice
+with the device capacitances of the kit's models and an estimated wire load of 0.15 fF on every
+local net, and every model figure says so. The logic runs its bring-up and training on the hybrid
 link model at each corner, and the transistor lane then carries the logic's own PRBS7 with the
-codes and trim that it found. Every transistor figure below is from the schematic, simulated in
-ngspice with the device capacitances of the kit's models and an estimated wire load of 0.15 fF on
-every local net, and every model figure says so. The logic closes 2 GHz through the stock OpenROAD
-flow at its slow and fast corners. The AMI model is not built yet. UI mismatch after correction is met at tt, ss and ff, and over four of five
-mismatch seeds; at the fifth the DCC calibration runs out of trim, and signoff/pending lists that
-with every other open item.
+codes and trim that it found. The logic closes 2 GHz through the stock OpenROAD flow at its slow
+and fast corners.
 
 ## Results
 
 | Figure | tt | ss | ff | Source and run |
 |---|---|---|---|---|
-| Codes found by the logic on the model (pre, post, DCC trim) | 9, 44, 23 | 9, 44, 23 | 8, 44, 24 | model, bench lane |
+| Codes found by the logic on the model (pre, post, DCC trim) | 8, 43, 48 | 9, 44, 47 | 8, 43, 50 | model, bench lane |
 | Bit errors at the far end, PRBS7 from the logic | 0 of 127 | 0 of 127 | 0 of 127 | schematic, bench lane |
 | Bits simulated | 274 | 275 | 274 | schematic, bench lane |
-| Far-end eye height (mVppd) | 78.18 | 75.83 | 80.30 | schematic, bench lane |
-| Far-end eye width (UI) | 0.850 | 0.830 | 0.865 | schematic, bench lane |
-| Model against transistors, eye height and width (%) | 1.4, 0.6 | 2.9, 3.0 | 1.4, 0.0 | model and schematic, bench lane |
-| Eye height at 1e-12 (mVppd, estimate) | 64.15 | 62.82 | 65.79 | model, bench model |
-| Eye width at 1e-12 (UI, estimate) | 0.671 | 0.646 | 0.685 | model, bench model |
+| Far-end eye height (mVppd) | 80.80 | 75.36 | 80.56 | schematic, bench lane |
+| Far-end eye width (UI) | 0.865 | 0.830 | 0.870 | schematic, bench lane |
+| Model against transistors, eye height and width (%) | 0.2, 0.0 | 3.4, 2.4 | 2.3, 0.6 | model and schematic, bench lane |
+| Least select margin of the six streams (ps) | 24.1 | 22.8 | 17.7 | schematic, bench lane |
+| Energy per bit (pJ/bit) | 0.742 | 0.678 | 0.808 | schematic, bench lane |
+| UI mismatch after correction, clock high 65 ps and 60 ps (ps) | -0.659, -0.814 | -0.854, -0.558 | -0.069, -0.666 | model calibration, schematic check, bench lane |
+| UI mismatch over five mismatch seeds, each (ps) | -1.886, -0.007, 0.537, 0.005, 1.292 (seed 1 not met) | | | schematic, bench dcc_mc, 12 mV sigma |
+| Eye height at 1e-12 (mVppd, estimate) | 65.39 | 62.49 | 64.57 | model, bench model |
+| Eye width at 1e-12 (UI, estimate) | 0.685 | 0.654 | 0.692 | model, bench model |
 | BER at eye centre (estimate) | below 1e-40 | below 1e-40 | below 1e-40 | model, bench model |
-| Output resistance, lowest and highest (ohm) | 51.12, 52.00 | 50.41, 54.59 | 49.01, 49.40 | schematic, bench rout, four extreme codes |
-| Driver tail sum (mA) | 7.84 to 7.86 | 7.76 to 7.85 | 7.88 to 7.89 | schematic, bench rout |
-| Energy per bit (pJ/bit) | 0.713 | 0.634 | 0.771 | schematic, bench lane |
-| Return loss, lowest from 100 MHz to 8 GHz (dB) | 11.50 | 10.74 | 12.19 | schematic, bench rl, four extreme codes |
-| De-emphasis at post 63, largest step (dB) | 13.45, 0.496 | 13.41, 0.496 | 13.45, 0.496 | schematic, bench ffe |
-| Largest de-emphasis step over five mismatch seeds (dB) | 0.569 | | | schematic, bench ffe_mc, 12 mV sigma |
-| UI mismatch after correction, clock high 65 ps and 60 ps (ps) | -0.635, -0.482 | -0.649, -0.251 | -0.369, -0.237 | model calibration, schematic check, bench lane |
-| UI mismatch over five mismatch seeds, each (ps) | -0.877, -0.352, -0.266, 0.299, 12.621 (seed 5 ends in dcc_fail with the trim back at 32, not met) | | | schematic, bench dcc_mc, 12 mV sigma |
+| AMI pulse through the channel against the model, largest difference (% of main cursor) | 2.43 | 3.73 | 2.10 | AMI library and model, bench model |
+| Output resistance, lowest and highest (ohm) | 51.13, 52.00 | 50.58, 54.60 | 49.03, 49.40 | schematic, bench rout, 156 edge codes in every data state |
+| Driver tail sum (mA) | 7.85 to 7.87 | 7.75 to 7.83 | 7.88 to 7.89 | schematic, bench rout |
+| Tail sum move for 12 mV on any one bias device or driver tail (%) | 1.003 | | | schematic, bench ffe_mc |
+| CML tails, least VDS over VDSAT (mV) | 107 | 23 | 166 | schematic, bench rout |
+| Return loss, lowest from 100 MHz to 8 GHz (dB) | 11.48 | 10.76 | 12.17 | schematic, bench rl, four extreme codes |
+| De-emphasis at post 63, largest step (dB) | 13.45, 0.496 | 13.41, 0.496 | 13.45, 0.497 | schematic, bench ffe |
+| Largest de-emphasis step over five mismatch seeds (dB) | 0.589 | | | schematic, bench ffe_mc, 12 mV sigma |
+| Start-up from a supply ramp: ck2 settled, tail sum settled (ns) | 2.03, 9.25 | 1.55, 13.00 | 1.89, 6.63 | schematic, bench startup |
 | Comparator trip-point sigma over 64 draws (mV), draws not nulled | 16.85, 0 | 16.79, 0 | 17.09, 0 | schematic, bench strongarm_mc, 12 mV sigma |
-| Logic bench: failed cases, unknown outputs after reset | 0, 0 of 20 cases | | | Icarus with the model of tt, bench logic |
-| Logic at 2 GHz after routing, setup and hold slack, 5% derate (ps) | slow corner (0.63 V, 100 °C): +23.4, +11.6; fast (0.77 V, 25 °C): +163.6, +12.7 | | | flow, bench flow, stock OpenROAD flow on asap7 |
-| Logic after routing: cells, flops, area, route violations | 2,131, 296, 284 µm², 0 | | | flow, bench flow |
+| Logic bench: failed cases, unknown outputs after reset | 0, 0 of 22 cases | | | Icarus with the model of tt, bench logic |
+| Logic at 2 GHz after routing, setup and hold slack, 5% derate (ps) | slow corner (0.63 V, 100 °C): +23.7, +10.9; fast (0.77 V, 25 °C): +161.0, +10.9 | | | flow, bench flow, stock OpenROAD flow on asap7 |
+| Logic after routing: cells, flops, area, route violations | 2,125, 298, 285 µm², 0 | | | flow, bench flow |
 
-Every figure of the table is from the clean-clone CI run of 58da68c (`signoff run
-signoff/lane.toml`, its benches lane, model, dcc_mc, strongarm_mc, rout, rl, ffe, ffe_mc, logic and
-flow), which took 22 min 2 s on 8 cores and 6,023 CPU s; `make lane` runs bench lane alone (`python -m
-lieedgetx.lane --corner C`). Every bench runs its own simulations, with nothing shared between
-benches or kept between runs. The model's estimates assume 0.3 ps rms random jitter and the driver
-noise of a .noise run (249, 205 and 264 uV rms at the far end at tt, ss and ff). A short transient
-proves no low error rate: ngspice's devices are silent in transient, so 0 errors in 127 bits says
-the eye is open, not that the error rate is low. The far-end eye at tt is doc/eye_tt.png and at ss
-doc/eye_ss.png, UI mismatch against trim at tt doc/ui_mismatch_tt.png, the training trace
-doc/training_tt.png and the model's bathtub at ss doc/bathtub_ss.png (make plots). The datasheet
-(doc/datasheet.rst) lists every figure with its run, and signoff/pending lists every row that is
-not met yet.
+Every figure of the table is from the clean-clone CI run of 4278429 (`signoff run
+signoff/lane.toml`, its benches lane, model, dcc_mc, strongarm_mc, startup, rout, rl, ffe, ffe_mc,
+logic and flow), which took 24 min 25 s on 8 cores and 9,279 CPU s; `make lane` runs bench lane
+alone (`python -m lieedgetx.lane --corner C`). Every bench runs its own simulations, with nothing
+shared between benches or kept between runs. The model's estimates assume 0.3 ps rms random jitter
+and the driver noise of a .noise run (250, 214 and 273 µV rms at the far end at tt, ss and ff, from
+the characterisations of make ami-data on the same netlists). A
+short transient proves no low error rate: ngspice's devices are silent in transient, so 0 errors
+in 127 bits says the eye is open, not that the error rate is low. The plots in doc/ (far-end eyes
+at tt and ss, UI mismatch against trim, the training trace and the model's bathtub) are from make
+plots at an earlier design and are named with their run in the datasheet. signoff/pending lists
+what is not met: UI mismatch over the mismatch seeds (the model's pad term is characterised with
+the taps at code 0), the driver's stack resistance and conducting-side capacitance, and the
+doubled-wire-load table until it is rerun on this design. The datasheet (doc/datasheet.rst) lists
+every figure with its run.
 
 ## Set-up and use
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Icarus Verilog,
-Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
+Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with venv, g++ for the AMI library, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
 `signoff run signoff/lane.toml` is signed off.
 
 | Command | What it does |
@@ -76,8 +87,11 @@ Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Pyth
 | `make logic` | the logic bench: tx_core's cases and reset test on Icarus, closed around the model |
 | `make rtl-lint` | tx_core read by Yosys through slang |
 | `make flow` | tx_core through the stock OpenROAD flow on asap7 as bench flow runs it, its timing at the slow and fast corners, and the picture doc/tx_core_layout.png |
+| `make ami` | builds the IBIS-AMI library ami/lieedgetx_tx_x86_amd64.so beside ami/lieedgetx_tx.ami and ami/lieedgetx_tx.ibs |
+| `make ami-data` | characterises the schematic at tt, ss and ff and writes the .ami, .ibs and parameter source again (generated files) |
+| `make touchstone` | writes the channel model as ami/lieedgetx_channel.s2p, a differential 2-port for board teams (generated) |
 | `make plots` | the committed plots: the eye and training trace at tt, the bathtub at ss |
-| `make check` | tx_core's lint, the tests (pytest), then `signoff run signoff/lane.toml` whole |
+| `make check` | tx_core's lint, the AMI library, the tests (pytest), then `signoff run signoff/lane.toml` whole |
 | `make lane-periods` | the lane sending a second PRBS7 period, with its far-end eye and the two-period UI mismatch beside the first period's |
 | `make lane-states` | the lane from each start state of the dividers |
 | `make bringup` | the lane on behavioural stand-ins, then one block at a time as transistors |
@@ -85,12 +99,12 @@ Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Pyth
 | `make channel` | regenerates benches/channel.sp and doc/channel_loss.png |
 | `make crossed` | every unit testbench at the locked corners and the crossed ones (slow and cold, fast and hot at low supply, passives against transistors) |
 | `make wire-loads` | every bench at every corner with the wire loads doubled, and the table of each margin's move (doc/wire_loads.rst) |
-| `make dcc-mc` | bench dcc_mc alone: UI mismatch over five mismatch seeds at tt, about 1500 CPU s |
+| `make dcc-mc` | bench dcc_mc alone: UI mismatch over five mismatch seeds at tt, about 2000 CPU s |
 | `make dcc-mc-periods` | the same with two PRBS7 periods a seed and the two-period reading beside the fit |
 
 `make lane`, `make model` and `make check` take CORNER=ss or CORNER=ff where it applies, and set
-up a virtual environment with pinned numpy, scipy, matplotlib, scikit-rf, pytest and cocotb on
-first use. The lane's fixed codes survive as an option (`--codes pre,post` and `--trim`), and an
+up a virtual environment with pinned numpy, scipy, matplotlib, scikit-rf, pytest, cocotb and
+pyibis-ami on first use. The lane's fixed codes survive as an option (`--codes pre,post` and `--trim`), and an
 option out of range is refused before any simulation. CI runs `.ci/run`, which calls `make check` and
 prints signoff/pending.
 
@@ -99,8 +113,10 @@ prints signoff/pending.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and tx_analog, the level that instantiates them |
-| benches/ | the channel model, unit testbenches (blocks/) and behavioural stand-ins used in bring-up only (standins/) |
+| benches/ | the channel model, the decks of benches rout and startup, unit testbenches (blocks/) and behavioural stand-ins used in bring-up only (standins/) |
 | rtl/ | tx_core in SystemVerilog, one module a file |
+| ami/ | the IBIS-AMI library's C++ source, its generated .ami, .ibs and parameter source with their generator, and the channel's Touchstone file |
+| flow/ | tx_core's OpenROAD flow script, its configuration, constraints and pin plan |
 | tb/ | the cocotb logic bench, its reset test and the training runner |
 | lieedgetx/ | the lane and model benches, the hybrid link model, measurements, the PRBS, the channel model's generator and the peak-distortion code choice |
 | scripts/ | the corners' kit headers, the unit testbench runner and the bring-up |
