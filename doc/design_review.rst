@@ -220,29 +220,52 @@ A row marked open is not mended yet and stands in signoff/pending.
    * - T6
      - The cml_mux and cml_clkbuf tails sit in triode at ss, so the stack sets their current.
      - moderate
-     - Open.
-     - signoff/pending, block_cml_tail_headroom.
+     - Each CML tail is 40 low-density units (0.8 µA a fin, VDSAT about 0.1 V at ss) mirrored from
+       a local copy of one driver post tail on vbn, with 256-fin data pairs and 27 Ω of level
+       shift in the mux and 2 mA into 175 Ω in the clock buffer. The tails sit just over VDSAT at
+       ss without degeneration, so 11.7 mV on vbn moves the mux 2.6% against a driver unit's 5.7%
+       (doc/failures.rst, cml_mux swing at ss with low passives).
+     - Bench rout: least tail VDS over VDSAT 107, 23 and 166 mV at tt, ss and ff, mux tails 2.02,
+       1.95 and 2.12 mA, least mux swing 0.353, 0.359 and 0.352 V, clock buffer swing 0.360, 0.368
+       and 0.360 V (clean-clone CI run of 4278429). Unit testbench cml_mux at the seven corners:
+       every tail over VDSAT at the half-period centres (7 mV least, ss), least mux swing 0.319 V
+       (ss_passives), clock buffer 0.370 V.
    * - T7
      - One 16-fin replica device sets every CML current, so 12 mV on it moves the tail sum 5% at ss.
      - moderate
-     - Open.
-     - signoff/pending, block_bias_replica.
+     - The replica is eight slices, each its own pair, tail and resistor. The DCC's reference
+       mirrors are eight one-fin slices each, and its ramp sources 14 and 10 slices.
+     - Bench ffe_mc with its project row tail_sum_device: 12 mV on any one bias device or driver
+       tail moves the tail sum by at most 1.003% at tt (clean-clone CI run of 4278429). Unit
+       testbench bias: at most 0.96, 0.54 and 1.19% at tt, ss and ff.
    * - T8
      - The DCC step about trim 32 is 0.55 to 0.82 ps against 0.5 ps.
      - moderate
-     - Open.
-     - signoff/pending, block_dcc_range.
+     - A seventh trim bit: t6 chooses the edge and t0 to t5 the magnitude, in steps of half the
+       old size, with trim 64 as no correction, through the logic, its registers and the model.
+     - Unit testbench dcc at the seven corners: largest step 0.30 to 0.46 ps, range -17.2 to
+       -28.8 and +17.3 to +27.7 ps. Bench dcc_mc at ff_hot_low outside CI (signoff sim dcc_mc
+       --corner ff --at vdd=0.665 --at temp=100): 1.148 ps worst, every seed in mission mode.
+       Logic bench cases zero_near_bottom and zero_near_top (trims 16 and 112).
    * - T9
      - The ck8-to-stream delay spreads 26.7 to 46.5 ps over corners, so with doubled wire loads
        the select margin falls to 11.7 ps at ss.
      - moderate
-     - Open.
-     - signoff/pending, wire_loads_select_margin and wire_loads_current_design.
+     - Each of ser8to2's output buffers is two stages (2/2 then 9/6 fins) fed from its own latch
+       chain, so the stream delay spans 23.8 to 40.6 ps over tt, ss and ff.
+     - Bench lane: least select margin 24.1, 22.8 and 17.7 ps at tt, ss and ff (clean-clone CI
+       run of 4278429). The doubled-wire-load table (make wire-loads, doc/wire_loads.rst) on this
+       design.
    * - T10
      - No bench starts the design from power-up.
      - serious
-     - Open.
-     - signoff/pending, bench_startup.
+     - Bench startup: a 1 ns supply ramp with the bench clock running and no initial condition,
+       the bias enabled on the first ck2 edge after the supply is final, the bias source giving
+       out at the supply.
+     - Bench startup with project rows startup_division, startup_bias and startup_states: ck2
+       settled at 2.03, 1.55 and 1.89 ns and the tail sum at 9.25, 13.00 and 6.63 ns at tt, ss and
+       ff against 20 ns, power-up in divider state 1, 1 and 2, and both of the lane's states
+       reached from delayed ramps at every corner (clean-clone CI run of 4278429).
    * - T11
      - check_transistors passed a leaf holding an inductor, diode, T line or level-1 MOSFET beside
        a FinFET.
@@ -300,8 +323,11 @@ A row marked open is not mended yet and stands in signoff/pending.
    * - P3
      - A replica of two slices and a main part of one 596-fin tail cannot hold ±3% for one device.
      - moderate
-     - Open.
-     - signoff/pending, block_bias_replica.
+     - A replica of eight slices, and the driver's fixed main part drawn as 149 half post units
+       with m.
+     - Bench ffe_mc, row tail_sum_device: 1.003% at tt, from one bias slice's tail (clean-clone
+       CI run of 4278429). With every device drawn at once, the five seeds move the tail sum by
+       -5.61 to +4.41%.
    * - P4
      - About 220 bits cannot hold a settled channel.
      - minor
