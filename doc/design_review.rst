@@ -25,8 +25,8 @@ A row marked open is not mended yet and stands in signoff/pending.
      - ser8to2 gives each mux its own pair from a chain of half-period latches on alternate
        ck8 phases (pre, main, post).
      - The lane prints each mux input's margin to its select window (select_margin_*). Since
-       the serialiser's output buffers were rebuilt (L4) the smallest margin is 25.0 ps at tt,
-       21.4 ps at ss and 19.4 ps at ff against the 15 ps budget (clean-clone CI run of 58da68c), and the eye at ss is met with
+       the serialiser's output buffers were rebuilt (L4, T9) the smallest margin is 24.1 ps at tt,
+       22.8 ps at ss and 17.7 ps at ff against the 15 ps budget (clean-clone CI run of 4278429), and the eye at ss is met with
        the codes that the logic trained (lane runs in the datasheet).
    * - DR2
      - The dividers had a reset that the sequencer released, but the sequencer runs on ck2,
@@ -47,9 +47,10 @@ A row marked open is not mended yet and stands in signoff/pending.
      - Logic bench cases offset_plus and offset_minus: with +70 and -70 mV added to the
        comparator in the model, the offset null and the DCC calibration end inside their trims
        (bench logic, model case of tt). Bench dcc_mc (five seeds of 12 mV sigma at tt, each
-       seed's own duty path fed to the model, a pad run at the trim found) read -0.877, -0.352,
-       -0.266 and 0.299 ps at seeds 1 to 4, and seed 5 ended its calibration in dcc_fail, which
-       returns the trim to 32, and read 12.621 ps (clean-clone CI run of 58da68c); ui_mismatch_samples stays pending (doc/failures.rst, UI mismatch over mismatch
+       seed's own duty path fed to the model, a pad run at the trim found) read -1.886, -0.007,
+       0.537, 0.005 and 1.292 ps, every seed in mission mode (clean-clone CI run of 4278429);
+       seed 1 misses 1.5 ps because the model's pad term is characterised with the taps at code 0
+       (DR4), and ui_mismatch_samples stays pending (doc/failures.rst, UI mismatch over mismatch
        seeds). Bench strongarm_mc: trip-point sigma 16.9, 16.8 and 17.1 mV at tt, ss and ff, every
        one of 64 draws nulled.
    * - DR4
@@ -60,20 +61,25 @@ A row marked open is not mended yet and stands in signoff/pending.
        Calibration repeats at the trained codes. UI mismatch is measured on PRBS7 crossings.
      - Logic bench case pulse_width: 4 ps of pulse-width distortion planted in the model, the
        mean of the four searches still sets the trim (bench logic). Bench lane, schematic check at
-       the trims that the logic found on the model, clock high 65 and 60 ps: -0.635 and -0.482 ps
-       at tt, -0.649 and -0.251 ps at ss, -0.369 and -0.237 ps at ff, every calibration inside the
-       trim (23 to 42), met (clean-clone CI run of 58da68c). The pad's pulse width in the same runs is under 0.03 ps.
+       the trims that the logic found on the model, clock high 65 and 60 ps: -0.659 and -0.814 ps
+       at tt, -0.854 and -0.558 ps at ss, -0.069 and -0.666 ps at ff, every calibration inside the
+       trim (47 to 84), met (clean-clone CI run of 4278429). The model's pad term is taken with pre
+       and post at code 0, so on the model the recalibration at the trained codes does not see the
+       pre and post select skews that a seed's offsets give (ui_mismatch_samples, open). The pad's pulse width in the same runs is under 0.03 ps.
    * - DR5
      - The far-end 100 Ω floats, so all 8 mA returns through the on-die resistors, the output
        low is 0.35 V at ss, and a pair over a tail at 0.3 V leaves saturation.
      - serious
      - Budget from 0.33 V at ss. Each pair over its own tail, selected by gating tail gates.
        Mux output common mode shifted down. 52 Ω terminations with a high-impedance stack.
-     - Bench rout, far end attached, every data state at the four extreme codes: rout 51.12 to
-       52.00 Ω at tt, 50.41 to 54.59 Ω at ss, 49.01 to 49.40 Ω at ff, tail sum 7.76 to 7.89 mA
-       over the corners. Unit testbench ffe_driver (then ffe_driver_dc) at tt, every post code: tail sum 8.103 mA,
-       lowest tail VDS 0.184 V. The other 1020 codes are not run (rout_every_code in
-       signoff/pending).
+     - Bench rout, far end attached, every data state at the 156 codes of the code square's
+       edges (every pre code at post 0 and 63, every post code at pre 0 and 15), each code from its
+       own operating point: rout 51.13 to 52.00 Ω at tt, 50.58 to 54.60 Ω at ss, 49.03 to 49.40 Ω
+       at ff, tail sum 7.75 to 7.89 mA over the corners, largest step against each edge's
+       direction 6.1, 3.7 and 3.2 mΩ (clean-clone CI run of 4278429). Rout moves monotonically
+       with each code bit, since every bit moves scaled copies of one unit between the sides, so
+       the edges bound the inner codes; three attempts at every code are in doc/failures.rst
+       (Output resistance over every code).
    * - DR6
      - coef_handler clamped each tap to its own limit only. At post 63 and pre 12 the
        low-frequency level is -0.1 mA.
@@ -89,8 +95,8 @@ A row marked open is not mended yet and stands in signoff/pending.
      - moderate
      - Tap current steps at the pad over about 10 UI, the channel applied in Python, and a
        CPU column for each bench.
-     - Every bench prints its CPU time (cpu_s), and the datasheet keeps them. The clean-clone CI run of 58da68c took
-       6,023 CPU s and 22 min 2 s on 8 cores, with every bench running its own decks and the flow.
+     - Every bench prints its CPU time (cpu_s), and the datasheet keeps them. The clean-clone CI run of 4278429 took
+       9,279 CPU s and 24 min 25 s on 8 cores, with every bench running its own decks and the flow.
    * - DR8
      - With binary weights, one LSB of error at the upper carries makes a 0.97 dB step against
        the 1 dB limit.
@@ -100,7 +106,7 @@ A row marked open is not mended yet and stands in signoff/pending.
      - Bench ffe, every post code at pre 0, far end attached: largest step 0.496 dB (post 62 to
        63) and range 13.45, 13.41 and 13.45 dB at tt, ss and ff. Bench ffe_mc, five seeds of
        12 mV sigma at tt, each weight one slice drawn 12 mV over the root of its units: largest
-       step 0.569 dB (seed 4), smallest range 12.41 dB (seed 3) (clean-clone CI run of 58da68c).
+       step 0.589 dB (seed 3), smallest range 13.06 dB (seed 3) (clean-clone CI run of 4278429).
    * - R1
      - PRBS7 has an odd period, so over one period each bit boundary occurs at one parity only.
        Of the transitions in one 127-bit window, 22 of 36 at one parity follow a repeated bit
@@ -133,32 +139,35 @@ A row marked open is not mended yet and stands in signoff/pending.
      - serious
      - Rvt driver pairs at about 4 µA a fin over lvt tails with 50 mV of resistor degeneration,
        the mux high level 60 mV under vdd, and a bias replica of two units.
-     - Bench rout at every corner: tail sum 7.84 to 7.86 mA at tt, 7.76 to 7.85 mA at ss and
-       7.88 to 7.89 mA at ff, ibias pin 0.410, 0.440 and 0.387 V.
+     - Bench rout at every corner: tail sum 7.85 to 7.87 mA at tt, 7.75 to 7.83 mA at ss and
+       7.88 to 7.89 mA at ff, ibias pin 0.410, 0.440 and 0.387 V (clean-clone CI run of 4278429).
    * - L2
      - The conducting side's stack was about 0.4 kΩ, so rout was 46.2, 45.8 and 47.4 Ω at tt, ss
        and ff, and restoring 8 mA at ss took rout to 41.0 Ω.
      - serious
      - The same stack as L1. The stack is about 2 kΩ at tt, 5 kΩ at ff and 0.5 kΩ at ss, under
        the planned 1 kΩ at ss, where the rows still hold.
-     - Bench rout: 51.12 to 52.00 Ω at tt, 50.41 to 54.59 Ω at ss, 49.01 to 49.40 Ω at ff, every
-       data state at the four extreme codes (rout_every_code in signoff/pending).
+     - Bench rout, every data state at the 156 edge codes: 51.13 to 52.00 Ω at tt, 50.58 to
+       54.60 Ω at ss, 49.03 to 49.40 Ω at ff (clean-clone CI run of 4278429). The stack stays
+       under 1 kΩ at ss (block_driver_stack, nine attempts in doc/failures.rst).
    * - L3
      - The CML mux's tail ran in triode, so the stack's headroom set its current and its swing
        followed supply and process (0.321 V at ss).
      - moderate
-     - Mux and clock buffer tails are degenerated copies of the driver's unit tail, set by the
-       bias. Each mux runs 2 mA into 175 Ω.
-     - Bench rout: mux tail 1.89, 1.72 and 1.94 mA and smallest swing 0.331, 0.316 and 0.323 V at
-       tt, ss and ff; clock buffer swing 0.393, 0.365 and 0.389 V. The crossed corners are not
-       run yet.
+     - Each tail is 40 low-density units mirrored from a local copy of a driver post tail (T6).
+       Each mux runs 2 mA into 175 Ω.
+     - Bench rout: mux tails 2.02, 1.95 and 2.12 mA, least mux swing 0.353, 0.359 and 0.352 V and
+       clock buffer swing 0.360, 0.368 and 0.360 V at tt, ss and ff (clean-clone CI run of
+       4278429). Unit testbench cml_mux at the seven locked and crossed corners: least mux swing
+       0.319 V (ss_passives), clock buffer 0.370 V.
    * - L4
      - The select margin was 11.3 ps at ff against the 15 ps budget. Rising stream edges came
        about 8 ps before falling ones because the mux data gate's charge is nonlinear.
      - moderate
-     - ser8to2's output buffers are three inverting stages of 1/1, 3/3 and 10/8 fins.
-     - Lane select margins: 25.1 to 27.0 ps at tt, 21.6 to 22.3 ps at ss and 19.4 to 20.8 ps at
-       ff, no bit errors (lane runs in the datasheet; four attempts in doc/failures.rst).
+     - ser8to2's output buffers were first three inverting stages of 1/1, 3/3 and 10/8 fins, and
+       are now two stages fed from their own latch chains (T9).
+     - Lane select margins: 24.1 to 25.5 ps at tt, 22.8 to 24.5 ps at ss and 17.7 to 18.9 ps at
+       ff, no bit errors (clean-clone CI run of 4278429; the attempts are in doc/failures.rst).
    * - L5
      - ser8to2 and ffe_driver were flat netlists from generators, which could not be reviewed
        device by device.
@@ -182,7 +191,7 @@ A row marked open is not mended yet and stands in signoff/pending.
      - serious
      - The cache and its variable are gone, and every bench runs its own decks.
      - lieedgetx.spice has no cache (tests/test_spice_run.py). Every bench prints its own cpu_s,
-       bench model 95, 85 and 112 s at tt, ss and ff (clean-clone CI run of 58da68c).
+       bench model 183, 160 and 218 s at tt, ss and ff (clean-clone CI run of 4278429).
    * - T2
      - CI cost about 13,800 CPU s without the cache, over what a 2-core machine finishes in two
        hours.
@@ -190,8 +199,8 @@ A row marked open is not mended yet and stands in signoff/pending.
      - The driver's weights drawn as m-slices, the lane judged on the first settled period, the
        60 ps clock's pad run of one period with a joint fit, dcc_mc on a driver characterised
        once.
-     - CPU table of every bench in the datasheet (CPU time): the clean-clone CI run of 58da68c took 6,023 CPU s
-       and 22 min 2 s on 8 cores, the flow and its planted fault included.
+     - CPU table of every bench in the datasheet (CPU time): the clean-clone CI run of 4278429 took 9,279 CPU s
+       and 24 min 25 s on 8 cores, the flow and its planted fault included.
    * - T3
      - The statistical eye folded future bits in place of past ones and dropped the channel's
        tail beyond 6 UI.
@@ -215,8 +224,8 @@ A row marked open is not mended yet and stands in signoff/pending.
        latch of one-fin units drawn with m.
      - Bench strongarm_mc, 64 fixed seeds at every corner, with the project row
        comparator_unnulled: trip-point sigma 16.85, 16.79 and 17.09 mV and no draw that the trim
-       cannot null at tt, ss and ff; reach -89.1 and +85.8, -84.4 and +81.4, -93.5 and +89.9 mV
-       (clean-clone CI run of 58da68c).
+       cannot null at tt, ss and ff; reach -89.2 and +85.8, -84.4 and +81.4, -93.5 and +89.9 mV
+       (clean-clone CI run of 4278429).
    * - T6
      - The cml_mux and cml_clkbuf tails sit in triode at ss, so the stack sets their current.
      - moderate
