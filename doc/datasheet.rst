@@ -444,7 +444,7 @@ For the agreement rows the model forms the deterministic far-end wave of the ver
 that the transistor lane carried, with no jitter or noise, and the lane's own eye measurement is
 applied to both.
 
-.. list-table:: Characterisation, schematic (bench model in the clean-clone CI run of 58da68c, its parameters.json)
+.. list-table:: Characterisation, schematic (bench model in the clean-clone CI run of 4278429, its parameters.json)
    :header-rows: 1
 
    * - Figure
@@ -452,21 +452,21 @@ applied to both.
      - ss
      - ff
    * - main tap at pre 0 and post 0 (mA)
-     - 7.861
-     - 7.790
-     - 7.885
+     - 7.865
+     - 7.738
+     - 7.886
    * - pre tap at pre 15, post tap at post 63 (mA)
-     - 1.105, 3.096
-     - 1.099, 3.079
-     - 1.109, 3.105
-   * - DCC UI mismatch at ck8, trims 0, 32 and 63 (ps)
-     - -11.8, 7.6, 28.0
-     - -16.6, 8.1, 32.0
-     - -10.4, 6.6, 24.6
-   * - extra mismatch from ck8 to the pad (ps)
-     - -2.50
-     - -1.32
-     - -2.13
+     - 1.106, 3.098
+     - 1.095, 3.067
+     - 1.109, 3.106
+   * - DCC UI mismatch at ck8, trims 0, 64 and 127 (ps)
+     - -12.7, 7.9, 28.6
+     - -18.1, 8.2, 32.7
+     - -10.8, 6.8, 25.5
+   * - extra mismatch from ck8 to the pad, pre and post at code 0 (ps)
+     - -2.70
+     - -1.55
+     - -2.78
    * - detector poles with the comparator on its outputs (ns)
      - 7.73, 2.87
      - 9.20, 3.43
@@ -476,13 +476,13 @@ applied to both.
      - -84.7, 81.6
      - -93.4, 89.7
    * - driver noise at the far end, 10 MHz to 16 GHz (µV rms)
-     - 249
-     - 205
-     - 264
+     - 250
+     - 214
+     - 273
    * - CPU of the characterisation (s)
-     - 89
-     - 79
-     - 107
+     - 175
+     - 152
+     - 210
 
 Training and trained codes
 --------------------------
@@ -493,7 +493,7 @@ mission mode. The training trace at tt is doc/training_tt.png (codes against coe
 update). The logic starts the far end's training afresh on entering the training step and ends
 it on the far end's done.
 
-.. list-table:: Codes and trim found by the logic on the model, clock high 65 ps and 60 ps (bench lane in the clean-clone CI run of 58da68c)
+.. list-table:: Codes and trim found by the logic on the model, clock high 65 ps and 60 ps (bench lane in the clean-clone CI run of 4278429)
    :header-rows: 1
 
    * - Corner
@@ -501,22 +501,22 @@ it on the far end's done.
      - post
      - DCC trim
    * - tt
-     - 9, 8
-     - 44, 44
-     - 23, 40
+     - 8, 9
+     - 43, 45
+     - 48, 80
    * - ss
-     - 9, 10
-     - 44, 45
-     - 23, 38
-   * - ff
-     - 7, 8
+     - 9, 9
      - 44, 44
-     - 24, 42
+     - 47, 76
+   * - ff
+     - 8, 8
+     - 43, 43
+     - 50, 84
 
 The peak-distortion optimum of the channel's pulse response with an ideal driver is pre 7 and post
 45 (python -m lieedgetx.ffe), which the bring-up below still uses.
 
-.. list-table:: Model estimates at the trained codes (model, bench model in the clean-clone CI run of 58da68c)
+.. list-table:: Model estimates at the trained codes (model, bench model in the clean-clone CI run of 4278429)
    :header-rows: 1
 
    * - Corner
@@ -524,16 +524,16 @@ The peak-distortion optimum of the channel's pulse response with an ideal driver
      - Eye width at 1e-12 (UI)
      - BER at eye centre
    * - tt
-     - 64.15
-     - 0.671
+     - 65.39
+     - 0.685
      - below 1e-40
    * - ss
-     - 62.82
-     - 0.646
+     - 62.49
+     - 0.654
      - below 1e-40
    * - ff
-     - 65.79
-     - 0.685
+     - 64.57
+     - 0.692
      - below 1e-40
 
 The eye folds every earlier bit that the channel's far-end step reaches, 203 UI at these corners,
@@ -563,7 +563,7 @@ and instances, and a header that is not the corner's. A lane or pad run whose op
 fails runs again at the next rshunt (doc/failures.rst, Lane operating point with the driver as
 m-slices).
 
-.. list-table:: Lane with the trained codes, schematic (bench lane in the clean-clone CI run of 58da68c, 4 ps step)
+.. list-table:: Lane with the trained codes, schematic (bench lane in the clean-clone CI run of 4278429, 4 ps step)
    :header-rows: 1
 
    * - Corner
@@ -576,44 +576,46 @@ m-slices).
      - Energy (pJ/bit)
      - CPU s a bit
    * - tt
-     - 9, 44, 23
+     - 8, 43, 48
      - 0
      - 127
      - 274
-     - 78.18
-     - 0.850
-     - 0.713
-     - 1.181
+     - 80.80
+     - 0.865
+     - 0.742
+     - 1.211
    * - ss
-     - 9, 44, 23
+     - 9, 44, 47
      - 0
      - 127
      - 275
-     - 75.83
+     - 75.36
      - 0.830
-     - 0.634
-     - 0.944
+     - 0.678
+     - 0.983
    * - ff
-     - 8, 44, 24
+     - 8, 43, 50
      - 0
      - 127
      - 274
-     - 80.30
-     - 0.865
-     - 0.771
-     - 1.440
+     - 80.56
+     - 0.870
+     - 0.808
+     - 1.477
 
 The window was held against the next period in one run at tt that sends a second period (python -m
 lieedgetx.lane --corner tt --periods 2, make lane-periods, at e36a6d2, 403 bits simulated): bits 80
 to 206 gave 0 errors, 80.42 mVppd and 0.875 UI, and bits 207 to 333 gave 0 errors, 78.99 mVppd and
 0.855 UI. A transient of 275 UI proves no low error rate, since ngspice's devices are silent in
 transient. The far-end eyes doc/eye_tt.png and doc/eye_ss.png, the training trace
-and the bathtub are from make plots at 58da68c (78.18 and 75.83 mVppd, as in CI).
+and the bathtub are from make plots at 58da68c (78.18 and 75.83 mVppd, as in the CI run of that
+design), before the DCC's seventh bit and the CML and serialiser changes, and have not been made
+again.
 
 Margin of each mux input to its select window (DR1), from the same runs, in ps (the budget is
 15 ps):
 
-.. list-table:: Select margins, schematic (bench lane in the clean-clone CI run of 58da68c)
+.. list-table:: Select margins, schematic (bench lane in the clean-clone CI run of 4278429)
    :header-rows: 1
 
    * - Corner
@@ -624,31 +626,31 @@ Margin of each mux input to its select window (DR1), from the same runs, in ps (
      - post_h
      - post_l
    * - tt
-     - 25.7
-     - 25.0
-     - 27.0
-     - 26.5
-     - 25.9
-     - 25.3
+     - 25.5
+     - 24.9
+     - 25.4
+     - 24.7
+     - 24.9
+     - 24.1
    * - ss
-     - 21.7
-     - 21.4
-     - 22.1
-     - 21.6
-     - 22.2
-     - 22.0
+     - 22.8
+     - 23.6
+     - 23.3
+     - 23.3
+     - 23.6
+     - 24.5
    * - ff
-     - 19.9
-     - 19.4
-     - 20.5
-     - 20.4
-     - 20.1
-     - 19.7
+     - 18.9
+     - 18.3
+     - 18.7
+     - 18.1
+     - 18.3
+     - 17.7
 
 The model's deterministic eye of the same bits and codes, against the transistors' (the
 specification's limit is 20%):
 
-.. list-table:: Model against transistors, same bits and codes (bench lane in the clean-clone CI run of 58da68c)
+.. list-table:: Model against transistors, same bits and codes (bench lane in the clean-clone CI run of 4278429)
    :header-rows: 1
 
    * - Corner
@@ -659,26 +661,26 @@ specification's limit is 20%):
      - Model width (UI)
      - Error (%)
    * - tt
-     - 78.18
-     - 79.27
-     - 1.4
-     - 0.850
-     - 0.855
-     - 0.6
-   * - ss
-     - 75.83
-     - 78.04
-     - 2.9
-     - 0.830
-     - 0.855
-     - 3.0
-   * - ff
-     - 80.30
-     - 81.38
-     - 1.4
+     - 80.80
+     - 80.65
+     - 0.2
      - 0.865
      - 0.865
      - 0.0
+   * - ss
+     - 75.36
+     - 77.93
+     - 3.4
+     - 0.830
+     - 0.850
+     - 2.4
+   * - ff
+     - 80.56
+     - 78.73
+     - 2.3
+     - 0.870
+     - 0.865
+     - 0.6
 
 Driver and CML stages
 ---------------------
@@ -686,11 +688,17 @@ Driver and CML stages
 Bench rout (benches/rout.sp) holds the bias block, the clock buffer, the three muxes and the
 driver, with the clock held so that every mux passes its h input, the lane's bias source and the
 channel's dc path of 1.2 Ω a side into the floating 100 Ω far end. It solves each side's
-single-ended output resistance from probe currents into txp and txn in every data state at the
-four extreme codes (0 and 0, pre 15, post 63, both). The other codes are not run
-(rout_every_code in signoff/pending).
+single-ended output resistance from probe currents into txp and txn in every data state (swept in
+Gray order) at the 156 codes on the edges of the code square: every pre code at post 0 and 63 and
+every post code at pre 0 and 15. Each code starts from its own operating point, and a sweep whose
+vbn leaves the supply or whose pads fall to 0 V is a false solution, which runs once more at
+reltol 1e-4 and otherwise fails the bench. Each code bit moves 2^b scaled copies of one unit
+between the main pair and its crossed tap pair, so rout moves monotonically with each code and the
+edges bound the inner codes. The bench prints the largest step of rout against each edge's
+direction. A sweep over all 933 allowed codes was tried three times and stayed far over its time
+(doc/failures.rst, Output resistance over every code).
 
-.. list-table:: Bench rout, schematic (bench rout in the clean-clone CI run of 58da68c, the driver's weights drawn as m-slices)
+.. list-table:: Bench rout, schematic (bench rout in the clean-clone CI run of 4278429, 156 edge codes in every data state)
    :header-rows: 1
 
    * - Figure
@@ -698,29 +706,45 @@ four extreme codes (0 and 0, pre 15, post 63, both). The other codes are not run
      - ss
      - ff
    * - output resistance, lowest and highest (Ω)
-     - 51.12, 52.00
-     - 50.41, 54.59
-     - 49.01, 49.40
+     - 51.13, 52.00
+     - 50.58, 54.60
+     - 49.03, 49.40
+   * - where lowest and highest (pre, post, data state)
+     - 15, 31, 6 and 15, 18, 6
+     - 0, 29, 6 and 15, 60, 1
+     - 15, 59, 6 and 9, 0, 6
+   * - largest step against an edge's direction (mΩ)
+     - 6.1
+     - 3.7
+     - 3.2
    * - driver tail sum, lowest and highest (mA)
-     - 7.843, 7.863
-     - 7.762, 7.848
-     - 7.876, 7.885
+     - 7.851, 7.872
+     - 7.749, 7.834
+     - 7.878, 7.888
    * - ibias pin (V)
      - 0.410
      - 0.440
      - 0.387
    * - each mux's tail (mA)
-     - 1.89
-     - 1.72
-     - 1.94
+     - 2.02
+     - 1.95
+     - 2.12
    * - smallest mux swing, single-ended (V)
-     - 0.331
-     - 0.316
-     - 0.323
+     - 0.353
+     - 0.359
+     - 0.352
    * - clock buffer swing, single-ended (V)
-     - 0.393
-     - 0.365
-     - 0.389
+     - 0.360
+     - 0.368
+     - 0.360
+   * - CML tails, least VDS over VDSAT (mV): clock buffer, muxes
+     - 134, 107
+     - 40, 23
+     - 198, 166
+   * - analysis CPU (s)
+     - 317
+     - 203
+     - 350
 
 Return loss
 -----------
@@ -736,7 +760,7 @@ A floating 1 A test current from txn into txp gives the differential impedance, 
 taken against 100 Ω from 100 MHz to 8 GHz. The figure is the lowest over states, codes and
 frequency.
 
-.. list-table:: Bench rl, schematic (clean-clone CI run of 58da68c)
+.. list-table:: Bench rl, schematic (clean-clone CI run of 4278429)
    :header-rows: 1
 
    * - Figure
@@ -744,21 +768,21 @@ frequency.
      - ss
      - ff
    * - return loss, lowest (dB), at 8.00 GHz in every case
-     - 11.50
-     - 10.74
-     - 12.19
+     - 11.48
+     - 10.76
+     - 12.17
    * - at codes 0 and 0, pre 15, post 63, pre 15 and post 47 (dB)
-     - 11.50, 11.64, 11.79, 11.85
-     - 10.74, 10.84, 10.92, 10.97
-     - 12.19, 12.36, 12.57, 12.63
+     - 11.48, 11.61, 11.75, 11.81
+     - 10.76, 10.85, 10.93, 10.98
+     - 12.17, 12.32, 12.52, 12.57
    * - capacitance at each pad at 8 GHz, largest (fF)
-     - 223.3
-     - 245.4
-     - 206.9
+     - 224.0
+     - 244.7
+     - 207.8
    * - CPU (s)
-     - 14
      - 13
-     - 18
+     - 10
+     - 13
 
 De-emphasis
 -----------
@@ -776,9 +800,11 @@ so its offset is drawn as 12 mV over the root of m, the mean of m unit offsets. 
 other samples than with the weights as separate units (the device paths changed), which read
 0.489, 0.543, 0.429, 0.656 and 0.516 dB of largest step at tt. Drawn as slices, the driver's
 static figures moved by under 5.3 nA a code bit, and the tt lane deck cut to 5 ns ran in 24% less
-CPU.
+CPU. Bench ffe_mc also reads the driver's tail sum under each seed, and with 12 mV over the root
+of m on each bias device line and each driver tail alone, whose largest move is the project row
+tail_sum_device (at most 3%).
 
-.. list-table:: Benches ffe and ffe_mc, schematic (clean-clone CI run of 58da68c)
+.. list-table:: Benches ffe and ffe_mc, schematic (clean-clone CI run of 4278429)
    :header-rows: 1
 
    * - Figure
@@ -786,29 +812,37 @@ CPU.
      - ss
      - ff
    * - de-emphasis at post 63 (dB)
-     - 13.445
-     - 13.411
+     - 13.446
+     - 13.413
      - 13.450
    * - largest step between adjacent codes (dB), at post 62 to 63
      - 0.496
      - 0.496
-     - 0.496
+     - 0.497
    * - smallest step (dB)
      - 0.109
      - 0.108
      - 0.109
    * - five seeds: largest step (dB), each seed
-     - 0.509, 0.536, 0.533, 0.569, 0.532
+     - 0.522, 0.525, 0.589, 0.480, 0.538
      - not run
      - not run
    * - five seeds: de-emphasis at post 63 (dB), each seed
-     - 13.32, 13.46, 12.41, 14.53, 13.40
+     - 13.50, 13.24, 13.06, 13.29, 13.42
+     - not run
+     - not run
+   * - five seeds: tail sum against the unseeded 7.851 mA (%), each seed
+     - -5.61, -2.24, 0.41, 1.19, 4.41
+     - not run
+     - not run
+   * - 12 mV on one bias device or driver tail alone: largest move of the tail sum (%)
+     - 1.003 (a bias slice's tail)
      - not run
      - not run
    * - CPU (s)
-     - 15 (ffe_mc 82)
+     - 14 (ffe_mc 82)
+     - 13
      - 14
-     - 16
 
 UI mismatch after correction
 ----------------------------
@@ -826,7 +860,7 @@ crossing offsets are fitted by least squares with the even/odd mismatch, the pul
 intersymbol terms of the bits around each boundary (lieedgetx.measure, ui_mismatch_fit). The
 figure is even UI minus odd UI, and ui_mismatch_ps is the worse of the two signs.
 
-.. list-table:: Bench lane, logic on the model and schematic check (clean-clone CI run of 58da68c)
+.. list-table:: Bench lane, logic on the model and schematic check (clean-clone CI run of 4278429)
    :header-rows: 1
 
    * - Figure
@@ -834,32 +868,32 @@ figure is even UI minus odd UI, and ui_mismatch_ps is the worse of the two signs
      - ss
      - ff
    * - clock high 65 ps (the lane's own run): trim found, UI mismatch at the pad (ps)
-     - 23, -0.635
-     - 23, -0.649
-     - 24, -0.369
+     - 48, -0.659
+     - 47, -0.854
+     - 50, -0.069
    * - clock high 60 ps (pad run of one period): trim found, UI mismatch at the pad (ps)
-     - 40, -0.482
-     - 38, -0.251
-     - 42, -0.237
+     - 80, -0.814
+     - 76, -0.558
+     - 84, -0.666
    * - the model's UI mismatch at the same trims, 65 and 60 ps (ps)
-     - -0.106, 0.497
-     - 0.155, -0.139
-     - 0.110, -0.178
+     - -0.087, 0.140
+     - -0.014, -0.246
+     - 0.102, -0.049
    * - UI mismatch, worse sign (ps), against at most 1.5
-     - 0.635
-     - 0.649
-     - 0.369
+     - 0.814
+     - 0.854
+     - 0.666
    * - bits simulated by the 60 ps pad run, its CPU (s)
-     - 170, 193
-     - 171, 161
-     - 170, 239
+     - 170, 211
+     - 171, 169
+     - 170, 245
 
 The one-period fit was held against the plain two-period reading in one run at tt that sends a
 second period (python -m lieedgetx.lane --corner tt --periods 2, make lane-periods, at e36a6d2):
 with the clock high 65 ps the fit over the lane's first settled period read -0.607 ps against
 -0.666 ps over two periods, and with 60 ps -1.059 ps against -1.013 ps. UI mismatch against trim at
 tt, the model's table for each sign with the transistors' figures at the found trims, is
-doc/ui_mismatch_tt.png (make plots, at 58da68c).
+doc/ui_mismatch_tt.png (make plots, at 58da68c, a six-bit trim, not made again).
 
 Bench dcc_mc (python -m lieedgetx.duty, make dcc-mc) draws five fixed seeds of 12 mV sigma on every
 device at tt. It characterises the nominal driver, pads and channel once, and for each seed the
@@ -868,7 +902,7 @@ the detector and the comparator), lets the logic run its bring-up on that seed's
 UI mismatch at the pad in a pad run of one period at the trim and codes found, as above, with the
 seed's offsets on every device.
 
-.. list-table:: Bench dcc_mc at tt, clock high 65 ps, schematic (clean-clone CI run of 58da68c)
+.. list-table:: Bench dcc_mc at tt, clock high 65 ps, schematic (clean-clone CI run of 4278429)
    :header-rows: 1
 
    * - Seed
@@ -878,50 +912,58 @@ seed's offsets on every device.
      - 4
      - 5
    * - UI mismatch at the pad (ps)
-     - -0.877
-     - -0.352
-     - -0.266
-     - 0.299
-     - 12.621
+     - -1.886
+     - -0.007
+     - 0.537
+     - 0.005
+     - 1.292
    * - the model's UI mismatch at the trim found (ps)
-     - 0.298
-     - -0.098
-     - -0.024
-     - 0.218
-     - 13.383
+     - 0.018
+     - 0.053
+     - 0.165
+     - 0.081
+     - -0.007
    * - DCC trim, comparator offset code found
-     - 19, 31
-     - 23, 28
-     - 10, 29
-     - 35, 27
-     - 32, 34
+     - 57, 31
+     - 57, 28
+     - 46, 29
+     - 39, 27
+     - 57, 34
    * - comparator trip at ost 32, referred to the pad (mV)
      - 0.94
      - 9.06
      - 5.94
      - 11.56
      - -2.81
+   * - UI mismatch at ck8 (ps)
+     - 4.563
+     - 4.157
+     - 5.826
+     - 5.404
+     - 6.743
    * - pad pulse width, ones wider than zeros (ps)
-     - -0.456
-     - -1.514
-     - -0.494
-     - 0.793
-     - -0.060
+     - -0.221
+     - -0.766
+     - -0.202
+     - 0.200
+     - -0.147
    * - state at the end of bring-up
      - mission
      - mission
      - mission
      - mission
-     - dcc_fail
+     - mission
 
-The five pad runs simulated 852 bits, and the bench took 1332 CPU s. Seeds 1 to 4 read 0.877 ps
-or less. At seed 5 the calibration on the seed's model ended in dcc_fail, which returns the trim to
-32, and the pad run at that trim read 12.621 ps, so ui_mismatch_samples and the project row
-dcc_mc_training stay in signoff/pending. Before a failed calibration returned the trim to 32 the
-same seed stopped at trim 1 and read -4.448 ps (clean-clone CI run of 812ac92). The seed's DCC zero lies at trim 7.7, the offset null stopped at ost 34 with
-+2.7 mV (1.7 ps) left over, and the model's 1010 and 0101 levels differ by a term that does not
-follow the pattern (2.3 ps), so the straight search on 0101 centres near trim 1 and steps onto
-trim 0 (doc/failures.rst, UI mismatch over mismatch seeds).
+The five pad runs simulated 852 bits, and the bench took 1964 CPU s. Every seed ends its bring-up
+in mission mode, seeds 2 to 5 read 1.292 ps or less, and seed 1 reads -1.886 ps against 1.5 ps,
+so ui_mismatch_samples stays in signoff/pending. The model calibrates every seed to within 0.17
+ps of zero on its own pad term, but that term is characterised with pre and post at code 0, so
+the pre and post muxes' select skews under the seed's offsets, which the pad run at the trained
+codes carries, are not in the model (doc/failures.rst, UI mismatch over mismatch seeds). With the
+seventh trim bit the DCC's mirrors are slices of their own and draw new offsets, so these seeds
+are not the samples of earlier runs. The same bench at ff_hot_low, outside CI (signoff sim dcc_mc
+--corner ff --at vdd=0.665 --at temp=100, before the CML and serialiser changes), read -1.148,
+-0.380, 0.120, 0.219 and 0.326 ps with every seed in mission mode.
 
 Start-up
 --------
