@@ -985,7 +985,43 @@ lane sets it by .ic: in state 0 ck2 rises on ck8 edges 0, 4, 8 and so on, and in
 the power-up with the ramp delayed by whole ck8 periods until both of the lane's states have been
 reached.
 
-STARTUP_TABLE
+.. list-table:: Bench startup, schematic (clean-clone CI run of 4278429)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ck2 settled to 500 ps (ns), against 20 ns
+     - 2.03
+     - 1.55
+     - 1.89
+   * - driver tail sum settled within 2% (ns), against 20 ns
+     - 9.25
+     - 13.00
+     - 6.63
+   * - final tail sum (mA)
+     - 7.850
+     - 7.747
+     - 7.878
+   * - divider state reached from power-up
+     - 1
+     - 1
+     - 2
+   * - state reached with the ramp 125 ps later, and 250 ps later
+     - 0, not run
+     - 0, not run
+     - 1, 0
+   * - the lane's states 0 and 1 both reached
+     - yes
+     - yes
+     - yes
+
+State 2 at ff is the division of state 0 two ck8 periods later. The ripple-clocked dividers keep
+ck2, ck4 and ck8 in one relation whatever their start, and the lane places d[7:0] from its own
+clock-path run, so the lane's two start states cover every phase that power-up gives. The bench
+is a deck and prints no CPU figure; an earlier form of it with a 12 ns run took 61 to 79 CPU s a
+corner under signoff sim.
 
 IBIS-AMI model
 --------------
@@ -1012,7 +1048,33 @@ even one bit through the channel at the trained codes and trim with the link mod
 Init pulse and for a GetWave pulse. ami_pulse_error_pct is the worse of the two largest
 differences, in percent of the model's main cursor.
 
-AMI_TABLE
+.. list-table:: AMI pulse through the channel against the model, largest difference in percent of the model's main cursor (AMI library and model, bench model in the clean-clone CI run of 4278429)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - trained codes and trim (pre, post, trim)
+     - 8, 43, 48
+     - 9, 44, 47
+     - 8, 43, 50
+   * - Init pulse (%)
+     - 2.43
+     - 3.73
+     - 2.10
+   * - GetWave pulse (%)
+     - 1.13
+     - 1.11
+     - 1.10
+   * - ami_pulse_error_pct, against at most 20
+     - 2.43
+     - 3.73
+     - 2.10
+
+Init reads a few percent more than GetWave because it is linear and takes the mean of each tap's
+rising and falling steps. The committed .ami and .ibs were made by make ami-data from the netlists
+of 4278429.
 
 Crossed corners
 ---------------
