@@ -1086,32 +1086,38 @@ specification's ranges allow: ss_cold (ss, 0.665 V, 0 °C), ff_hot_low (ff, 0.66
 ss_passives (ss, 0.665 V, 100 °C with rfac 0.95 and cfac 0.90) and ff_passives (ff, 0.735 V,
 0 °C with rfac 1.05 and cfac 1.10). scripts/kit.sh writes these headers beside the locked ones,
 and the locked corners are unchanged. Each figure is judged against its block's budget in the
-architecture, and a miss is marked. Bench rout also ran at three of the crossings through signoff
-sim --at: 52.29 to 54.60 Ω at ss_cold, 47.94 to 49.40 Ω at ff_hot_low and 46.95 to 49.39 Ω at
-ss_passives, inside 45 to 55 Ω, with the smallest mux swing 0.296 V at ss_passives.
+architecture, and a miss is marked. Bench rout, at its earlier four extreme codes and with the
+earlier muxes, also ran at three of the crossings through signoff sim --at: 52.29 to 54.60 Ω at
+ss_cold, 47.94 to 49.40 Ω at ff_hot_low and 46.95 to 49.39 Ω at ss_passives, inside 45 to 55 Ω.
 
 .. include:: crossed_corners.rst
 
-Every block works at every crossing: the dividers toggle from all four start states, the
-serialiser keeps at least 20.6 ps of select margin and the three muxes pass their data without
-error. The DCC rows are from its present design, whose trimmed edges are ramps of a current
-mirrored from the bench's 100 µA; its unit testbench was run again at the seven corners after
-that change, and the other blocks' rows are from the runs before it, which the change does not
-touch. These budgets are missed and are listed in signoff/pending:
+The table above is from make crossed on the blocks as they were before the DCC's seventh bit, the
+CML tails, the bias slices and the serialiser's two-stage buffers, and has not been made again
+whole. On that design every block worked at every crossing: the dividers toggled from all four
+start states, the serialiser kept at least 20.6 ps of select margin and the three muxes passed
+their data without error. The changed blocks were run again at the seven corners on their own
+(python -m lieedgetx.blocks, schematic), and the Blocks section gives their figures:
 
-* The DCC's step about trim 32 is 0.55 to 0.82 ps against 0.5 ps. Its range is now met at every
-  corner (16.3 ps lowest, ff_hot_low), and 31 codes above trim 32 cannot give 16 ps in steps of
-  0.5 ps even at a gain constant over corners (doc/failures.rst, DCC trim gain over corners).
-* The cml_mux swing is 0.283 to 0.286 V at ss_passives against 0.3 V. The load resistors are 5%
-  low while the tail current is that of ss.
+* The DCC's largest step is 0.30 to 0.46 ps and its range at least -17.2 and +17.3 ps
+  (ff_hot_low), both met at every corner.
+* The cml_mux swing is at least 0.319 V (ss_passives) and the clock buffer's at least 0.370 V,
+  with every CML tail over its VDSAT at the half-period centres (7 mV least, ss), met.
+* The bias keeps the tail sum within 7.974 to 8.165 mA, and 12 mV on any one bias device moves it
+  by at most 1.19% (ff).
+
+These budgets are still missed and are listed in signoff/pending, each with nine attempts in
+doc/failures.rst (Driver stack and conducting-side capacitance):
+
 * The driver's stack resistance is 502, 939 and 736 Ω at ss, ss_cold and ss_passives against
   1 kΩ (the rout rows are still met, 54.60 Ω highest).
-* The driver's conducting side shows 138 to 180 fF at 8 GHz against the 120 fF budget, so the
-  pad sees 207 to 249 fF; return loss is still met at every corner (10.66 dB lowest, bench rl).
-* The first StrongARM's offset trim reached -68.4 and +65.8 mV at ff against ±70 mV, and its step
-  was 3.25 and 3.38 mV at ss and ss_cold against 3 mV. The present comparator's capacitive trim
-  reaches -84.4 and +80.7 mV or more at every crossing (ff_hot_low lowest) with steps of 2.92 mV
-  or less (unit testbench strongarm at the seven corners), and its row is met.
+* The driver's conducting side shows 121 to 168 fF at 8 GHz against the 120 fF budget, so the
+  pad sees about 207 to 245 fF; return loss is still met at every corner (10.76 dB lowest, bench
+  rl).
+
+The StrongARM's capacitive trim reaches -84.4 and +80.7 mV or more at every crossing
+(ff_hot_low lowest) with steps of 2.92 mV or less (unit testbench strongarm at the seven corners),
+and its row is met.
 
 Wire loads doubled
 ------------------
@@ -1157,14 +1163,17 @@ requests back. Each case has its own pass criterion.
    * - Case
      - What it shows
    * - bring_up
-     - mission mode after 17,690 cycles at pre 9, post 44 and trim 23, the model's best trim
+     - mission mode after 23,778 cycles at pre 8, post 43 and trim 48, the model's best trim
    * - divider_state_00 to _11
      - ck2 from a divider model clocked by ck8 and started in each state, reset applied with ck8
        running, mission mode from every state (DR2)
    * - offset_plus, offset_minus
-     - 70 mV of comparator offset either way, nulled at ost 6 and 58, trim 23 and 24 (DR3)
+     - 70 mV of comparator offset either way, nulled at ost 6 and 58, trim 48 both times (DR3)
    * - pulse_width
-     - 4 ps of pulse-width distortion planted in the model, trim 23 (DR4)
+     - 4 ps of pulse-width distortion planted in the model, trim 48 (DR4)
+   * - zero_near_bottom, zero_near_top
+     - the model's zero planted at trims 16 and 112 is found there, the second passing 1024 in the
+       calibration's turn sum (T8)
    * - increments_at_limit
      - a far end that keeps asking for increments stops at pre 15 and post 47 with at maximum on
        both taps (DR6)
@@ -1176,16 +1185,17 @@ requests back. Each case has its own pass criterion.
      - requests kept active through the recalibration move no code (R2)
    * - comparator_stuck_low, comparator_stuck_high
      - a decision that never changes ends in offset_fail (failure 10b) exactly 361 cycles after
-       the step's entry, with ost and trim at 32
+       the step's entry, with ost 32 and trim 64
    * - offset_timeout
      - settle 255 and calibration_timeout 1 (shortened through the register so that the null
-       outlasts it): offset_fail with failure 01b exactly 4,099 cycles after entry, ost 32
+       outlasts it): offset_fail with failure 01b exactly 4,099 cycles after entry, ost 32 and
+       trim 64
    * - dcc_timeout
      - settle 255 and calibration_timeout 3: dcc_fail with failure 01b exactly 12,291 cycles after
-       entry, trim 32 and ost kept from the null
+       entry, trim 64 and ost kept from the null
    * - calibration_failure
      - 40 ps of extra mismatch, beyond the DCC's range, ends in dcc_fail with failure 10b exactly
-       362 cycles after entry, trim 32 and ost kept
+       362 cycles after entry, trim 64 and ost kept
    * - training_timeout
      - a far end that never sends done ends in training_fail exactly 4,099 cycles after entry
    * - bias_wait_phases
@@ -1196,8 +1206,9 @@ requests back. Each case has its own pass criterion.
    * - registers
      - reset values, writes and read-only registers
 
-The reset test counts the output bits that are X or Z after reset. The bench (make logic at
-01e8b5a) gave failures 0, reset_unknowns 0 and cases 20 in 36 CPU s. Before the prescaler restart
+The reset test counts the output bits that are X or Z after reset. The bench gave failures 0,
+reset_unknowns 0 and cases 22 in the clean-clone CI run of 4278429, and the figures of the cases
+above are from python -m tb.logic on the same netlists and logic. Before the prescaler restart
 and the codes left by a failure, the same cases on the earlier logic gave failures 6: both stuck
 cases, offset_timeout, dcc_timeout and calibration_failure left their code where the search
 stopped, and bias_wait_phases found a bias step of one cycle at phases 511 and 4095 and of 513
