@@ -1218,10 +1218,10 @@ CPU time
 --------
 
 Every bench runs its own simulations, and nothing is shared between benches or kept between runs.
-Each bench prints the CPU of its own ngspice runs and Icarus runs as cpu_s. The table is from the
-clean-clone CI run of 58da68c, with the benches' own figures.
+Each command bench prints the CPU of its own ngspice runs and Icarus runs as cpu_s. The table is
+from the clean-clone CI run of 4278429, with the benches' own figures.
 
-.. list-table:: CPU seconds of each bench at one corner, schematic, model and flow (clean-clone CI run of 58da68c)
+.. list-table:: CPU seconds of each bench at one corner, schematic, model and flow (clean-clone CI run of 4278429)
    :header-rows: 1
 
    * - Bench
@@ -1229,46 +1229,51 @@ clean-clone CI run of 58da68c, with the benches' own figures.
      - ss
      - ff
    * - lane (characterisation, duty tables of the 60 ps clock, two trainings, two clock-path runs, the lane of 275 UI and the 60 ps pad run of 171 UI)
-     - 678
-     - 561
-     - 820
-   * - model (characterisation, training and statistical eye)
-     - 95
-     - 85
-     - 112
-   * - dcc_mc (the driver once, five seeds of the duty path, five trainings and five pad runs of 171 UI)
-     - 1332
+     - 882
+     - 730
+     - 1038
+   * - model (characterisation, training, statistical eye and the AMI model against it)
+     - 183
+     - 160
+     - 218
+   * - dcc_mc (the driver once, five seeds of the duty path at once, five trainings and five pad runs of 171 UI)
+     - 1964
      - not run
      - not run
    * - strongarm_mc (64 seeds)
-     - 123
-     - 146
-     - 107
+     - 113
+     - 137
+     - 103
+   * - rout (156 edge codes, ngspice's analysis time)
+     - 317
+     - 203
+     - 350
    * - rl (32 ac runs)
+     - 13
+     - 10
+     - 13
+   * - ffe
      - 14
      - 13
-     - 18
-   * - ffe
-     - 15
      - 14
-     - 16
-   * - ffe_mc (five seeds)
+   * - ffe_mc (five seeds and 42 single-device runs)
      - 82
      - not run
      - not run
    * - flow (no corners: the stock OpenROAD flow at 4 threads and its report session)
-     - 590
+     - 624
      - 
      - 
 
-Bench rout, a deck, prints no CPU; run alone with signoff sim it took 14, 11 and 17 s at tt, ss
-and ff, and the logic bench about 36 s (make logic). The flow took 354 s of wall time in that run.
-The benches' figures add up to about 4,900 CPU s. The whole clean-clone CI run of 58da68c took
-1322 s on 8 cores (22 min 2 s) and 6,023 CPU s of user and system time: the spec stage 970 s, the
-four planted faults 299 s (fault_layout reruns the flow) and the tests 29 s, SIGNOFF OPEN with
-every open item on the pending list. Every deck but the lane's transistor run runs at nice 5.
-Since b0f789b each ngspice run takes its CPU from its own wait, so the lane's CPU a bit and the pad
-run's CPU are those of the run alone.
+Bench startup, a deck, prints no CPU figure, and the logic bench took about 40 s (python -m
+tb.logic). The flow took 404 s of wall time in that run. The whole clean-clone CI run of 4278429
+took 1465 s on 8 cores (24 min 25 s) and 9,279 CPU s of user and system time: the spec stage
+1025 s, the four planted faults 337 s (fault_layout reruns the flow) and the tests 73 s, SIGNOFF
+OPEN with every open item on the pending list. The seventh trim bit doubled the DCC sweep of every
+characterisation (about 150 CPU s at tt against 56 s), and bench rout's edge codes cost about
+800 CPU s over the three corners against 42 s for the four extreme codes. Every deck but the
+lane's transistor run runs at nice 5, and each ngspice run takes its CPU from its own wait, so the
+lane's CPU a bit and the pad run's CPU are those of the run alone.
 
 Bring-up
 --------
