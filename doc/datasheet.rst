@@ -357,7 +357,7 @@ it is released through reset_sync. Repair runs at both corners, and again after 
 with the port budgets against the built tree. The flow's make lvs fails as installed and is not
 run.
 
-.. list-table:: Logic timing after routing (flow, make flow at f763fd9, NUM_CORES 4)
+.. list-table:: Logic timing after routing (flow, bench flow in the clean-clone CI run of 4278429, 4 threads)
    :header-rows: 1
 
    * - Corner
@@ -366,15 +366,15 @@ run.
      - d[7:0] setup
      - d[7:0] hold
    * - slow, 0.63 V, 100 °C
-     - +23.4 ps
-     - +11.6 ps
-     - +261.0 ps
-     - +178.7 ps
+     - +23.7 ps
+     - +10.9 ps
+     - +260.2 ps
+     - +179.3 ps
    * - fast, 0.77 V, 25 °C
-     - +163.6 ps
-     - +12.7 ps
-     - +361.8 ps
-     - +95.3 ps
+     - +161.0 ps
+     - +10.8 ps
+     - +362.8 ps
+     - +93.9 ps
 
 .. list-table:: Worst paths (same run)
    :header-rows: 1
@@ -384,36 +384,37 @@ run.
      - End
      - Slack
    * - setup, slow
-     - register_address[0]
-     - regs.settle[2]
-     - +23.4 ps
-   * - setup, slow, register to register
-     - coef_handler.pre[0]
-     - coef_handler.pre_at_maximum_q
-     - +32.2 ps
-   * - setup, slow, register to register
-     - dcc_ctrl.phase[0]
-     - dcc_ctrl.wait_high[5]
-     - +45.8 ps
-   * - hold, fast
-     - pre_request[1]
-     - pre_request_q[1]
-     - +12.7 ps
-   * - hold, fast, register to register
-     - reset_sync.first
-     - reset_sync.reset_n
+     - register_address[2]
+     - regs.register_read_data[1]
      - +23.7 ps
-   * - recovery, slow
-     - reset_sync.reset_n
-     - regs.calibration_timeout[5]
-     - +165.0 ps
+   * - hold, slow
+     - request_valid
+     - request_valid_q
+     - +10.9 ps
+   * - setup, fast
+     - register_address[2]
+     - regs.register_read_data[1]
+     - +161.0 ps
+   * - hold, fast
+     - request_valid
+     - request_valid_q
+     - +10.8 ps
+   * - d[7:0] setup, slow
+     - ser32to8.d[6]
+     - d[6]
+     - +260.2 ps
+   * - d[7:0] hold, fast
+     - ser32to8.d[0]
+     - d[0]
+     - +93.9 ps
 
-The clock tree's mean arrival at the registers is about 106 ps at slow and 58 ps at fast. The
-routed block has 2,131 cells (fill and tap cells aside) with 296 flops, 284 µm² at 62% of a
-23.3 µm square core, and no detailed-route violation. The run took 319 s wall and 602 CPU s
-beside another bench (detailed route 118 s and 349 CPU s). Alone, the same flow on the sources
-before the logic's last changes took 260 s and 481 CPU s at 4 threads and 372 s and 542 CPU s
-at 2 threads, with the same figures at both.
+The routed block has 2,125 cells (fill and tap cells aside) with 298 flops, 285 µm² at 62% of
+the core, and no detailed-route violation. The run took 404 s wall and 624 CPU s beside the
+other benches of CI (detailed route 183 s and 378 CPU s). The seven-bit trim added two flops
+and one bit to dcc_ctrl's turn sum. The register-to-register paths and the clock tree's arrival
+were last read from make flow at f763fd9, before that change: coef_handler's limit at +32.2 ps
+and dcc_ctrl's settle counter at +45.8 ps at slow, and a mean clock arrival of about 106 ps at
+slow and 58 ps at fast.
 
 .. figure:: tx_core_layout.png
    :width: 50%
