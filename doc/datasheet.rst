@@ -5,9 +5,9 @@ lieedgetx transmits 16 Gb/s NRZ from eight bits at 2 GHz. The logic, tx_core, se
 32-bit word at 500 MHz to d[7:0] at 2 GHz. ser8to2 serialises d[7:0] to six half-rate streams,
 one pair for each of three CML 2:1 muxes (pre, main, post), and the muxes drive a 3-tap
 current-mode FFE driver of 8 mA with 52 Ω to the supply on each side. The 8 GHz clock passes a
-switched-capacitor DCC, whose output clocks two TSPC dividers (4 and 2 GHz), the serialiser's
-retiming and the CMOS-to-CML clock buffer. The DCC's trimmed edges are ramps of a current
-mirrored from the bench's bias current, so its trim step does not follow process. duty_det and strongarm sense the duty at the pad for
+switched-capacitor DCC of seven trim bits, whose output clocks two TSPC dividers (4 and 2 GHz), the
+serialiser's retiming and the CMOS-to-CML clock buffer. The DCC's trimmed edges are ramps of a
+current mirrored from the bench's bias current, so its trim step does not follow process. duty_det and strongarm sense the duty at the pad for
 the DCC loop of the logic.
 
 At bring-up the logic nulls the comparator's offset, calibrates the DCC, trains the FFE on the
@@ -1448,4 +1448,15 @@ Open items
 ----------
 
 signoff/pending lists every row of the specification not met yet and every part not built yet,
-each with its reason. doc/failures.rst keeps the design failures met so far.
+each with its reason, and CI prints it. Every part of the specification is built. Open at the
+clean-clone CI run of 4278429:
+
+* ui_mismatch_samples: 1.886 ps at mismatch seed 1 against 1.5 ps. The model's pad term is taken
+  with the taps at code 0, so it misses the pre and post muxes' select skews under a seed's
+  offsets (UI mismatch after correction).
+* The driver's stack resistance (502 Ω at ss against 1 kΩ) and conducting-side capacitance (121
+  to 168 fF against 120 fF), each with nine attempts that show both out of reach in the headroom
+  that 0.665 V leaves under a 0.343 V output low. The rows they protect, rout and return loss,
+  are met.
+
+doc/failures.rst keeps the design failures met so far, with the attempts at each open item.
