@@ -1276,79 +1276,6 @@ characterisation (about 150 CPU s at tt against 56 s), and bench rout's edge cod
 lane's transistor run runs at nice 5, and each ngspice run takes its CPU from its own wait, so the
 lane's CPU a bit and the pad run's CPU are those of the run alone.
 
-Bring-up
---------
-
-The lane was first closed at tt on behavioural stand-ins of every block but the pad
-(benches/standins), with the channel model, and then each block was swapped for its transistors
-one at a time, in the order below (make bringup, default solver, fixed codes pre 7 and post 45).
-Each row is one lane run of 127 compared bits. The stand-ins live under the benches only and the
-lane that signoff runs never uses them.
-
-.. list-table:: Bring-up at tt
-   :header-rows: 1
-
-   * - Blocks as transistors
-     - Bit errors
-     - Eye height (mVppd)
-     - Eye width (UI)
-     - CPU s a bit
-   * - all stand-ins (pad only)
-     - 0
-     - 81.5
-     - 0.810
-     - 0.074
-   * - + ffe_driver
-     - 0
-     - 65.8
-     - 0.820
-     - 0.547
-   * - + bias
-     - 0
-     - 78.5
-     - 0.820
-     - 0.582
-   * - + cml_mux
-     - 0
-     - 76.0
-     - 0.825
-     - 0.807
-   * - + cml_clkbuf
-     - 0
-     - 78.4
-     - 0.820
-     - 0.850
-   * - + dcc
-     - 0
-     - 82.7
-     - 0.845
-     - 1.018
-   * - + tspc_div2
-     - 0
-     - 81.9
-     - 0.835
-     - 1.137
-   * - + ser8to2
-     - 0
-     - 80.8
-     - 0.835
-     - 1.332
-   * - + duty_det
-     - 0
-     - 80.6
-     - 0.835
-     - 1.351
-   * - + strongarm
-     - 0
-     - 80.6
-     - 0.835
-     - 1.536
-
-The first run of the step with the dividers failed, 30 bits wrong, on a timing fault of the
-stand-in serialiser (doc/failures.rst). The table gives the run after its fix. The bring-up ran
-on the first transistor blocks, before the driver, the CML stages and the serialiser were rebuilt,
-and has not been repeated since.
-
 Blocks
 ------
 
