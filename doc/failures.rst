@@ -521,6 +521,15 @@ term characterised at the trained codes, or one for each tap weighted by its cur
 model's recalibration takes in the select skews that the transistor recalibration would, and
 ui_mismatch_samples stays in signoff/pending with the figure above.
 
+The attempts at ui_mismatch_samples, each a run of bench dcc_mc at tt on the schematic:
+
+1. A failed calibration returns the trim to its middle (signoff sim dcc_mc at ac16232): seed 5
+   still ended in dcc_fail and read 12.621 ps.
+2. A seventh trim bit, with the DCC's mirrors as slices (signoff sim dcc_mc on the DCC alone):
+   -0.941 ps worst, every seed in mission mode, met.
+3. The same with the CML tails and ser8to2's buffers merged (clean-clone CI runs of dbcb227 and
+   4278429): 1.886 ps at seed 1, every seed in mission mode, the cause above.
+
 CI over 30 minutes
 ------------------
 
