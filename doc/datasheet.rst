@@ -958,9 +958,10 @@ seed's offsets on every device.
 The five pad runs simulated 852 bits, and the bench took 1964 CPU s. Every seed ends its bring-up
 in mission mode, seeds 2 to 5 read 1.292 ps or less, and seed 1 reads -1.886 ps against 1.5 ps,
 so ui_mismatch_samples stays in signoff/pending. The model calibrates every seed to within 0.17
-ps of zero on its own pad term, but that term is characterised with pre and post at code 0, so
-the pre and post muxes' select skews under the seed's offsets, which the pad run at the trained
-codes carries, are not in the model (doc/failures.rst, UI mismatch over mismatch seeds). With the
+ps of zero on its own terms, and at seed 1 its ck8 agrees with the pad run's, but its ck8-to-pad
+term (-4.62 ps, from a deck with static mux data and lumped clock loads) lies 1.8 ps from the pad
+run's (-6.45 ps); the difference is not traced yet (doc/failures.rst, UI mismatch over mismatch
+seeds). With the
 seventh trim bit the DCC's mirrors are slices of their own and draw new offsets, so these seeds
 are not the samples of earlier runs. The same bench at ff_hot_low, outside CI (signoff sim dcc_mc
 --corner ff --at vdd=0.665 --at temp=100, before the CML and serialiser changes), read -1.148,
@@ -1378,9 +1379,9 @@ signoff/pending lists every row of the specification not met yet and every part 
 each with its reason, and CI prints it. Every part of the specification is built. Open at the
 clean-clone CI run of 4278429:
 
-* ui_mismatch_samples: 1.886 ps at mismatch seed 1 against 1.5 ps. The model's pad term is taken
-  with the taps at code 0, so it misses the pre and post muxes' select skews under a seed's
-  offsets (UI mismatch after correction).
+* ui_mismatch_samples: 1.886 ps at mismatch seed 1 against 1.5 ps. At that seed the model's
+  ck8-to-pad term lies 1.8 ps from the transistors', which is not traced yet (UI mismatch after
+  correction).
 * The driver's stack resistance (502 Ω at ss against 1 kΩ) and conducting-side capacitance (121
   to 168 fF against 120 fF), each with nine attempts that show both out of reach in the headroom
   that 0.665 V leaves under a 0.343 V output low. The rows they protect, rout and return loss,

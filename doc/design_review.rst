@@ -49,8 +49,8 @@ A row marked open is not mended yet and stands in signoff/pending.
        (bench logic, model case of tt). Bench dcc_mc (five seeds of 12 mV sigma at tt, each
        seed's own duty path fed to the model, a pad run at the trim found) read -1.886, -0.007,
        0.537, 0.005 and 1.292 ps, every seed in mission mode (clean-clone CI run of 4278429);
-       seed 1 misses 1.5 ps because the model's pad term is characterised with the taps at code 0
-       (DR4), and ui_mismatch_samples stays pending (doc/failures.rst, UI mismatch over mismatch
+       at seed 1 the model's ck8-to-pad term lies 1.8 ps from the pad run's, not traced yet, and
+       ui_mismatch_samples stays pending (doc/failures.rst, UI mismatch over mismatch
        seeds). Bench strongarm_mc: trip-point sigma 16.9, 16.8 and 17.1 mV at tt, ss and ff, every
        one of 64 draws nulled.
    * - DR4
@@ -63,9 +63,7 @@ A row marked open is not mended yet and stands in signoff/pending.
        mean of the four searches still sets the trim (bench logic). Bench lane, schematic check at
        the trims that the logic found on the model, clock high 65 and 60 ps: -0.659 and -0.814 ps
        at tt, -0.854 and -0.558 ps at ss, -0.069 and -0.666 ps at ff, every calibration inside the
-       trim (47 to 84), met (clean-clone CI run of 4278429). The model's pad term is taken with pre
-       and post at code 0, so on the model the recalibration at the trained codes does not see the
-       pre and post select skews that a seed's offsets give (ui_mismatch_samples, open). The pad's pulse width in the same runs is under 0.03 ps.
+       trim (47 to 84), met (clean-clone CI run of 4278429). The pad's pulse width in the same runs is under 0.03 ps.
    * - DR5
      - The far-end 100 Ω floats, so all 8 mA returns through the on-die resistors, the output
        low is 0.35 V at ss, and a pair over a tail at 0.3 V leaves saturation.

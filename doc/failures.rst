@@ -511,15 +511,16 @@ temp=100, whose header matches the crossed corner, 851 bits, 1829 CPU s), read -
 With the CML tails out of triode and ser8to2's two-stage buffers merged as well, the clean-clone CI
 run of dbcb227 (bench dcc_mc at tt, schematic, 1914 CPU s) read -1.886, -0.007, 0.537, 0.005 and
 1.292 ps at seeds 1 to 5, every seed in mission mode, where the model of each seed expected 0.018,
-0.053, 0.165, 0.081 and -0.007 ps at the trims found. The model's extra mismatch from ck8 to the
-pad is characterised with pre and post at code 0 (the pad mismatch deck), so the pre and post
-muxes carry no current there and their select skews under a seed's offsets never reach the model.
-The lane's pad run sends at the trained codes, with 2.2 mA on the post tap, where those skews add
-to the even/odd mismatch (design review DR4 put them at about 1.4 ps sigma). The pad term read by
-the lane (pad against ck8) ran from -4.16 to -6.45 ps over the five seeds. The mend open is a pad
-term characterised at the trained codes, or one for each tap weighted by its current, so that the
-model's recalibration takes in the select skews that the transistor recalibration would, and
-ui_mismatch_samples stays in signoff/pending with the figure above.
+0.053, 0.165, 0.081 and -0.007 ps at the trims found. At seed 1 the model's ck8 agrees with the
+pad run's (4.64 against 4.563 ps at trim 57), but the extra mismatch from ck8 to the pad differs:
+the model's pad mismatch deck reads -4.62 ps and the pad run -6.45 ps. The deck's taps sit at code
+0, but that is not the cause: the same deck with seed 1's offsets read -4.623 ps at code 0 and
+-4.681 ps at pre 8 and post 43, and without offsets -2.696 and -2.694 ps (the deck run by hand
+through lieedgetx.model.characterise and duty.seeded, schematic, tt). The pad deck drives the
+muxes' data pairs from static levels and loads ck8 with 20 fF, where the pad run has ser8to2's
+streams and the real clock loads with the seed's offsets, and the 1.8 ps lies somewhere in that
+difference. It is not traced yet, and ui_mismatch_samples stays in signoff/pending with the
+figure above.
 
 The attempts at ui_mismatch_samples, each a run of bench dcc_mc at tt on the schematic:
 
@@ -528,7 +529,8 @@ The attempts at ui_mismatch_samples, each a run of bench dcc_mc at tt on the sch
 2. A seventh trim bit, with the DCC's mirrors as slices (signoff sim dcc_mc on the DCC alone):
    -0.941 ps worst, every seed in mission mode, met.
 3. The same with the CML tails and ser8to2's buffers merged (clean-clone CI runs of dbcb227 and
-   4278429): 1.886 ps at seed 1, every seed in mission mode, the cause above.
+   4278429): 1.886 ps at seed 1, every seed in mission mode, the model's ck8-to-pad term 1.8 ps
+   away from the pad run's at that seed, as above.
 
 CI over 30 minutes
 ------------------

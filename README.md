@@ -69,8 +69,8 @@ short transient proves no low error rate: ngspice's devices are silent in transi
 in 127 bits says the eye is open, not that the error rate is low. The plots in doc/ (far-end eyes
 at tt and ss, UI mismatch against trim, the training trace and the model's bathtub) are from make
 plots at an earlier design and are named with their run in the datasheet. signoff/pending lists
-what is not met: UI mismatch over the mismatch seeds (the model's pad term is characterised with
-the taps at code 0), the driver's stack resistance and conducting-side capacitance, and the
+what is not met: UI mismatch over the mismatch seeds (at seed 1 the model's ck8-to-pad term lies
+1.8 ps from the transistors', not traced yet), the driver's stack resistance and conducting-side capacitance, and the
 doubled-wire-load table until it is rerun on this design. The datasheet (doc/datasheet.rst) lists
 every figure with its run.
 
