@@ -1127,29 +1127,21 @@ Wire loads doubled
 Nothing analog is drawn on ASAP7, so a doubled wire load stands in for layout. make wire-loads
 (python -m lieedgetx.wire_loads) runs every bench of signoff/lane.toml at every corner with
 0.30 fF in place of 0.15 fF on every local net (signoff sim --at cwire=3e-16) and tables each
-margin against the same bench at 1x. The 2x runs below are one run of make wire-loads (benches
-lane, model, rout, rl, ffe, ffe_mc and dcc), and the 1x figures come from the clean-clone CI run
-of commit ca78b40. The lane and model runs at 2x started before the model's pad mismatch became
-half the 1010 and 0101 difference, a change that moved no lane or model figure at 1x (the CI runs
-of c02cc58 and ca78b40 agree to the last digit). Bench dcc at tt ran past its 30 minute limit of
-that time on the loaded machine and gave no figure at 2x. Bench rout and bench ffe solve dc
-operating points, so their swings, output resistance and de-emphasis cannot move with a
-capacitance and are listed only to show that. Bench dcc_mc was not run at 2x. The table is
-generated and committed with its generator.
-
-The table was made with the first DCC, whose trim gain followed process, and with the lane at a
-2 ps step. The current-mode DCC, the lane at 4 ps, the driver's weights as m-slices, the
-capacitive StrongARM and the lane's one-period window came after it, and make wire-loads has not
-been run again since, so its lane, model and dcc rows are of the earlier design
-(wire_loads_current_design in signoff/pending). Its dcc rows now belong to bench lane.
+margin against the same bench at 1x. The table below is one run of the benches lane, model, rout,
+rl, ffe, ffe_mc and dcc_mc at 2x on the netlists of 4278429 (python -m lieedgetx.wire_loads
+--single, schematic), with the 1x figures read from the clean-clone CI run of 4278429. Bench rout
+and bench ffe solve dc operating points, so their swings, output resistance and de-emphasis
+cannot move with a capacitance and are listed only to show that. The table is generated and
+committed with its generator.
 
 .. include:: wire_loads.rst
 
-The select margins at ss fall from 21.6 ps to 11.7 ps, under the 15 ps budget, with no bit
-error. Every stream moves the same way, so the serialiser's CMOS latches and buffers slow with
-the wire load while the CML select does not. The mend is in ser8to2's output timing (a stage
-less between the last latch and the mux, or the chain clocked half a stage earlier), and it is
-listed in signoff/pending (wire_loads_select_margin).
+Every margin of the specification and the plan holds at 2x. The least select margin at ss falls
+from 22.8 to 15.6 ps, still over the 15 ps budget, since the serialiser's CMOS latches and buffers
+slow with the wire load while the CML select barely moves; at tt and ff it grows. UI mismatch
+after correction reads at most 1.375 ps (ff) against 1.5 ps, and no bit is wrong. Over the
+mismatch seeds the worst reads 1.602 ps at 2x against 1.886 ps at 1x, both over 1.5 ps
+(ui_mismatch_samples).
 
 Logic bench
 -----------
