@@ -370,7 +370,7 @@ With 0.30 fF on every local net (make wire-loads), the lane's select margins at 
 to 22.3 ps to 11.7 to 12.8 ps, under the 15 ps budget, on every stream alike, with no bit error
 in 127 and the eye at 76.59 mVppd and 0.845 UI. At tt and ff the margins grew (27.4 and 22.6 ps
 least). The serialiser's CMOS latches and output buffers slow with the added capacitance at the
-slow corner while the CML select barely moves. No mend has been tried yet. The candidates are one
+slow corner while the CML select barely moves. The candidates then were one
 inverting stage less between ser8to2's last latch and the mux, or the latch chain clocked half a
 stage earlier, each to be checked at ff, where the margin is on the other side.
 
@@ -409,6 +409,10 @@ and ser8to2 has 484 devices in place of 508. The lane (signoff sim lane, schemat
 CML changes) read least select margins of 21.9, 27.9 and 16.3 ps at tt, ss and ff, and 20.9 and
 19.1 ps at ss and ff with cwire 0.30 fF, every row met. The capture flop's setup and hold did not
 move.
+
+make wire-loads on the merged design (CML tails and seven-bit DCC as well, the 2x runs beside the
+clean-clone CI run of 4278429) reads a least select margin of 28.4, 15.6 and 20.6 ps at tt, ss and
+ff with the wire loads doubled, against 24.1, 22.8 and 17.7 ps at 1x (doc/wire_loads.rst).
 
 Crossed corners
 ---------------
@@ -519,7 +523,9 @@ the model's pad mismatch deck reads -4.62 ps and the pad run -6.45 ps. The deck'
 through lieedgetx.model.characterise and duty.seeded, schematic, tt). The pad deck drives the
 muxes' data pairs from static levels and loads ck8 with 20 fF, where the pad run has ser8to2's
 streams and the real clock loads with the seed's offsets, and the 1.8 ps lies somewhere in that
-difference. It is not traced yet, and ui_mismatch_samples stays in signoff/pending with the
+difference. It is not an artefact of the one-period fit: the same seed with two PRBS7 periods
+(python -m lieedgetx.duty --seeds 1 --periods 2, 297 bits) read -1.893 ps by the fit and -1.817
+ps by the plain two-period reading. It is not traced yet, and ui_mismatch_samples stays in signoff/pending with the
 figure above.
 
 The attempts at ui_mismatch_samples, each a run of bench dcc_mc at tt on the schematic:

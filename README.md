@@ -70,8 +70,9 @@ in 127 bits says the eye is open, not that the error rate is low. The plots in d
 at tt and ss, UI mismatch against trim, the training trace and the model's bathtub) are from make
 plots at an earlier design and are named with their run in the datasheet. signoff/pending lists
 what is not met: UI mismatch over the mismatch seeds (at seed 1 the model's ck8-to-pad term lies
-1.8 ps from the transistors', not traced yet), the driver's stack resistance and conducting-side capacitance, and the
-doubled-wire-load table until it is rerun on this design. The datasheet (doc/datasheet.rst) lists
+1.8 ps from the transistors', not traced yet), and the driver's stack resistance and
+conducting-side capacitance, which nine attempts show out of reach in the headroom of 0.665 V.
+With the wire loads doubled every margin still holds (make wire-loads, doc/wire_loads.rst). The datasheet (doc/datasheet.rst) lists
 every figure with its run.
 
 ## Set-up and use
