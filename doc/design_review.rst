@@ -261,8 +261,8 @@ A row marked open is not mended yet and stands in signoff/pending.
      - Each of ser8to2's output buffers is two stages (2/2 then 9/6 fins) fed from its own latch
        chain, so the stream delay spans 23.8 to 40.6 ps over tt, ss and ff.
      - Bench lane: least select margin 24.1, 22.8 and 17.7 ps at tt, ss and ff (clean-clone CI
-       run of 4278429). The doubled-wire-load table (make wire-loads, doc/wire_loads.rst) on this
-       design.
+       run of 4278429). With the wire loads doubled (make wire-loads on the same netlists,
+       doc/wire_loads.rst): 28.4, 15.6 and 20.6 ps, and every other margin held.
    * - T10
      - No bench starts the design from power-up.
      - serious
