@@ -419,7 +419,8 @@ slow and 58 ps at fast.
 .. figure:: tx_core_layout.png
    :width: 50%
 
-   The routed tx_core (make flow at f763fd9), d[7:0] and ck2 on the right edge facing ser8to2.
+   The routed tx_core (make flow at bf2376a, the logic of 4278429), d[7:0] and ck2 on the right
+   edge facing ser8to2.
 
 Model
 -----
@@ -609,9 +610,8 @@ lieedgetx.lane --corner tt --periods 2, make lane-periods, at e36a6d2, 403 bits 
 to 206 gave 0 errors, 80.42 mVppd and 0.875 UI, and bits 207 to 333 gave 0 errors, 78.99 mVppd and
 0.855 UI. A transient of 275 UI proves no low error rate, since ngspice's devices are silent in
 transient. The far-end eyes doc/eye_tt.png and doc/eye_ss.png, the training trace
-and the bathtub are from make plots at 58da68c (78.18 and 75.83 mVppd, as in the CI run of that
-design), before the DCC's seventh bit and the CML and serialiser changes, and have not been made
-again.
+and the bathtub are from the commands of make plots on the netlists of 4278429, run at bf2376a
+(80.80 and 75.36 mVppd, as in CI).
 
 Margin of each mux input to its select window (DR1), from the same runs, in ps (the budget is
 15 ps):
@@ -894,7 +894,7 @@ second period (python -m lieedgetx.lane --corner tt --periods 2, make lane-perio
 with the clock high 65 ps the fit over the lane's first settled period read -0.607 ps against
 -0.666 ps over two periods, and with 60 ps -1.059 ps against -1.013 ps. UI mismatch against trim at
 tt, the model's table for each sign with the transistors' figures at the found trims, is
-doc/ui_mismatch_tt.png (make plots, at 58da68c, a six-bit trim, not made again).
+doc/ui_mismatch_tt.png (the commands of make plots, run at bf2376a).
 
 Bench dcc_mc (python -m lieedgetx.duty, make dcc-mc) draws five fixed seeds of 12 mV sigma on every
 device at tt. It characterises the nominal driver, pads and channel once, and for each seed the

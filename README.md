@@ -67,8 +67,9 @@ and the driver noise of a .noise run (250, 214 and 273 µV rms at the far end at
 the characterisations of make ami-data on the same netlists). A
 short transient proves no low error rate: ngspice's devices are silent in transient, so 0 errors
 in 127 bits says the eye is open, not that the error rate is low. The plots in doc/ (far-end eyes
-at tt and ss, UI mismatch against trim, the training trace and the model's bathtub) are from make
-plots at an earlier design and are named with their run in the datasheet. signoff/pending lists
+at tt and ss, UI mismatch against trim, the training trace, the model's bathtub at ss and the
+routed logic) were made by the commands of make plots and make flow at bf2376a, whose netlists
+and logic are those of 4278429. signoff/pending lists
 what is not met: UI mismatch over the mismatch seeds (at seed 1 the model's ck8-to-pad term lies
 1.8 ps from the transistors', not traced yet), and the driver's stack resistance and
 conducting-side capacitance, which nine attempts show out of reach in the headroom of 0.665 V.
