@@ -161,6 +161,8 @@ def main(argv=None):
     command = "python -m lieedgetx.wire_loads (make wire-loads)"
     if args.benches or corners != list(CORNERS):
         command = f"python -m lieedgetx.wire_loads --benches {','.join(benches)} --corners '{' '.join(corners)}'"
+    if args.single:
+        command += ", the 1x figures read from a whole signoff run (--single)"
     pathlib.Path(args.rst).write_text(rst(rows, command))
     missing = sum(row[-1] == "run gave no figure" for row in rows)
     print(f"wire_loads: {len(rows)} rows, {missing} without a figure, written to {args.rst}")

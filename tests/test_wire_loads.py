@@ -95,3 +95,15 @@ def test_unknown_or_repeated_corners_are_refused(tmp_path, corners):
     with pytest.raises(SystemExit):
         wire_loads.main(["--table-only", "--out", str(tmp_path), "--rst", str(tmp_path / "t.rst"),
                          "--corners", corners])
+
+
+def test_a_table_with_its_single_load_from_a_signoff_run_says_so(tmp_path):
+    whole, doubled = tmp_path / "whole", tmp_path / "doubled"
+    folder = wire_loads.run_folder(whole, "rl", "ff")
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("return_loss_db = 12.2\n")
+    write(doubled, "rl", "ff", wire_loads.DOUBLE, "return_loss_db = 11.9\n")
+    table = tmp_path / "t.rst"
+    wire_loads.main(["--table-only", "--out", str(doubled), "--rst", str(table), "--single", str(whole),
+                     "--benches", "rl", "--corners", "ff"])
+    assert "the 1x figures read from a whole signoff run (--single)" in table.read_text().splitlines()[0]
