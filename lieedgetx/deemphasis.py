@@ -9,8 +9,8 @@ import re
 
 import numpy as np
 
-from . import lane, mismatch
-from .lane import Parser, parse_seeds
+from . import mismatch, transmitter
+from .transmitter import Parser, parse_seeds
 from .spice import ROOT, SpiceError, check_corner, check_transistors, cpu_seconds, kit_files, run_spice
 
 POST_CODES = 64
@@ -384,11 +384,11 @@ def parse(argv):
     parser.add_argument("--devices", action="store_true",
                         help="only the tail sum's error for one sigma on each bias device and driver tail alone")
     args = parser.parse_args(argv)
-    lane.check_locked_corner(args)
+    transmitter.check_locked_corner(args)
     if args.seeds is not None:
         args.seeds = parse_seeds(args.seeds)
     if args.devices and args.seeds is not None:
-        raise lane.OptionError("--devices runs no seeds; ffe_mc with --seeds runs the devices as well")
+        raise transmitter.OptionError("--devices runs no seeds; ffe_mc with --seeds runs the devices as well")
     return args
 
 
@@ -457,4 +457,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    lane.run_bench(main, "ffe")
+    transmitter.run_bench(main, "ffe")

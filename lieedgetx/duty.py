@@ -2,170 +2,21 @@
 the lane by bench lane, and bench dcc_mc, the same over fixed mismatch seeds at the lane's clock."""
 
 import concurrent.futures
-import dataclasses
-import importlib
 import os
 import pathlib
 import resource
 import sys
 
-import numpy as np
-
-from . import lane, measure, model
-from .lane import OptionError, Parser, parse_seeds
-from .model.parameters import TRIM_BITS
+from . import measure, model
 from .model.response import mismatch as model_mismatch
-from .prbs import prbs7
-from .spice import LEAVES, ROOT, SpiceError, check_corner, check_transistors, kit_files, read_table, run_transient
+from .spice import LEAVES, ROOT, check_corner, check_transistors, kit_files
+from .transmitter import (LANE_CLOCK_HIGH, PAD_STEP, OptionError, Parser, characterisation, check_locked_corner,
+                          mission_bits, pad_check, pad_words, parse_seeds, parse_step, run_bench, train_signs)
 
-# the package exports characterise() under the module's own name
-characterisation = importlib.import_module(".model.characterise", __package__)
-
-UI = lane.UI
-WORD = lane.WORD
-PERIOD = lane.PERIOD
-# the bench clock's high time at half supply, each sign of the 5 ps of distortion
-CLOCKS = {"high": 65.0, "low": 60.0}
-# the lane bench's clock (lane.bench), whose sign reads UI mismatch from the lane's own run
-LANE_CLOCK_HIGH = 65.0
-# a pad run reads the boundaries of bits FIRST to FIRST + PERIOD - 1, after two settling words, and
-# sends the bits that their history needs (measure.HISTORY)
-FIRST = 2 * WORD
-
-
-def last_sent(periods=1):
-    return FIRST + periods * PERIOD - 1 + max(max(pair) for pair in measure.HISTORY)
-
-
-def pad_words(periods=1):
-    """Words that a pad run sends, through the last bit that its fit reads."""
-    return last_sent(periods) // WORD + 1
-
-
-LAST_SENT = last_sent()
-WORDS = pad_words()
-# from a capture edge of ck2 to its word's first bit at the pad, 0.68 ns at tt
-LATENCY_ALLOWANCE = 1.0e-9
-LIMIT_PS = 1.5
-# the pad run's largest step: at tt 4 ps read -1.150 and -0.161 ps, 3 ps -1.160 and -0.043, 2 ps -1.163
-# and -0.370, so the step moves the figure less than the runs scatter, and 4 ps costs a fifth less
-PAD_STEP = "4p"
 SEEDS = (1, 2, 3, 4, 5)
 # decks of a sample that carry its device offsets: those of the duty path, whose blocks are instanced
 # as in tx_analog
 SEEDED = ("dcc_low", "dcc_high", "pad_mismatch", "pad_mismatch_inverted", "detector", "comparator", "pad")
-
-
-def bench(vdd, pre, post, trim, ost, state, high_ps):
-    """tx_analog whole with the line's odd-mode impedance at the pad in place of the channel."""
-    sources = "\n".join([lane.code_sources("pre", pre, 4), lane.code_sources("post", post, 6),
-                         lane.code_sources("t", trim, TRIM_BITS), lane.code_sources("ost", ost, 6)])
-    return f"""{lane.transmitter(vdd, characterisation.clock_bench(high_ps), sources, "ost0 ost1 ost2 ost3 ost4 ost5")}
-* the line's odd-mode impedance for the first round trip
-rline txp txn 100
-{lane.start_state(state, vdd)}
-"""
-
-
-@dataclasses.dataclass
-class Check:
-    """One transistor run at the codes and trim that the logic found for one clock."""
-
-    mismatch_ps: float
-    pulse_width_ps: float
-    clock_ps: float
-    bits_simulated: float
-    crossings: int
-    bits_read: int
-    cpu_s: float
-    # with a second period sent, the plain two-period reading (measure.ui_mismatch) beside the fit
-    two_periods_ps: float | None = None
-
-
-def pad_check(folder, header, netlist, vdd, high_ps, codes, bits, state=0, step=PAD_STEP,
-              options=lane.OPTIONS, deck_filter=None, periods=1, *, corner, budget=None):
-    """UI mismatch at the pad (ps) over one PRBS7 period of bits after two settling words, fitted with
-    the pulse width and the intersymbol terms (measure.ui_mismatch_fit). With periods 2 the run sends
-    a second period, and the plain two-period reading is given beside the fit."""
-    pre, post, trim, ost = codes
-    folder.mkdir(parents=True, exist_ok=True)
-    last = last_sent(periods)
-    words = pad_words(periods)
-    if len(bits) < words * WORD:
-        raise SpiceError(f"{len(bits)} bits are fewer than the {words * WORD} that the pad run sends")
-    sent = bits[:words * WORD]
-    # the ck2 edges of the run's own clock path time the data sources
-    captures, clock_cpu = lane.find_captures(folder, header, netlist, trim, state, vdd, 2e-9 + words * 500e-12)
-    stop = captures[last // WORD] + LATENCY_ALLOWANCE + (last % WORD + 1) * UI
-    body = f"{bench(vdd, pre, post, trim, ost, state, high_ps)}\n{lane.data_sources(sent, captures, corner, budget)}"
-    deck = lane.transient_deck(f"pad ui mismatch, clock high {high_ps:g} ps, {words} words", header, netlist, body,
-                               options, step, stop, "pad.dat", ["v(txp)-v(txn)", "v(xtx.ck8)"])
-    if deck_filter is not None:
-        deck = deck_filter("pad", deck)
-    cpu = run_transient(folder, "pad", deck)
-    time, columns = read_table(folder / "pad.dat", ["pad", "ck8"], stop)
-    return read_check(time, columns["pad"], columns["ck8"], sent, FIRST, vdd, stop / UI, clock_cpu + cpu, periods)
-
-
-def read_check(time, pad, ck8, bits, first, vdd, simulated, cpu, periods=1):
-    """UI mismatch over the period of boundaries from first, and ck8's own mismatch over the same time;
-    with periods 2, also the plain reading over both periods."""
-    try:
-        result = measure.ui_mismatch_fit(time, pad, bits, UI, first, PERIOD)
-        both = measure.ui_mismatch(time, pad, bits, UI, first, 2 * PERIOD)["mismatch"] if periods == 2 else None
-    except ValueError as error:
-        raise SpiceError(f"the pad's UI mismatch could not be read: {error}") from None
-    clock = clock_mismatch(time, ck8, vdd / 2, result["start"] + (first - 1) * UI)
-    return Check(1e12 * result["mismatch"], 1e12 * result["pulse_width"], 1e12 * clock, simulated,
-                 result["crossings"], result["bits_read"], cpu, None if both is None else 1e12 * both)
-
-
-def clock_mismatch(time, wave, level, start):
-    """Mean high time minus mean low time of a clock over its whole periods after start."""
-    rises = measure.crossings(time, wave, level, "rise")
-    rises = rises[rises > start]
-    falls = measure.crossings(time, wave, level, "fall")
-    if rises.size < 3:
-        raise SpiceError("ck8 does not toggle in the pad run")
-    highs, lows = [], []
-    for rise, following in zip(rises[:-1], rises[1:]):
-        fall = falls[(falls > rise) & (falls < following)]
-        if fall.size != 1:
-            raise SpiceError("ck8 does not fall once in every period of the pad run")
-        highs.append(fall[0] - rise)
-        lows.append(following - fall[0])
-    return float(np.mean(highs) - np.mean(lows))
-
-
-def sign_parameters(params, tables, high_ps):
-    """The corner's parameters with the duty tables (trims, pad mismatch, pulse width) of another bench clock."""
-    trims, pad, pulse_width = tables
-    return dataclasses.replace(
-        params, trim_mismatch_ps=trims, pad_mismatch_ps=pad, clock_high_ps=float(high_ps),
-        notes={**params.notes, "pad_pulse_width_ps": pulse_width},
-        generated_by=f"{params.generated_by}, duty tables for the clock high {high_ps:g} ps")
-
-
-def train_signs(folder, params):
-    """The logic trained on the model of each clock, in parallel."""
-    from tb.train import train
-
-    paths = {}
-    for sign, sign_params in params.items():
-        paths[sign] = folder / f"model_{sign}" / "parameters.json"
-        sign_params.save(paths[sign])
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(paths)) as pool:
-        runs = {sign: pool.submit(train, path, folder / f"training_{sign}") for sign, path in paths.items()}
-        return {sign: run.result() for sign, run in runs.items()}
-
-
-def mission_bits(trained, words):
-    """The logic's mission bits, or PRBS7 from its seed when it never reached mission mode."""
-    if trained.get("words"):
-        bits = lane.bits_of(trained["words"][:words])
-        lane.check_prbs7(bits)
-        return bits
-    return prbs7(words * WORD)
 
 
 def seeded(seed):
@@ -195,11 +46,11 @@ def parse(argv):
                         help="2 sends a second PRBS7 period and prints the plain two-period reading beside the fit")
     args = parser.parse_args(argv)
 
-    lane.check_locked_corner(args)
+    check_locked_corner(args)
     args.seeds = parse_seeds(args.seeds)
     if not 1 <= args.jobs <= len(args.seeds):
         raise OptionError(f"--jobs {args.jobs} lies outside 1 to {len(args.seeds)}, the count of seeds")
-    lane.parse_step(args.step)
+    parse_step(args.step)
     return args
 
 
@@ -257,4 +108,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    lane.run_bench(main, "dcc_mc")
+    run_bench(main, "dcc_mc")

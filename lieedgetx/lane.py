@@ -1,43 +1,29 @@
 """The lane bench: PRBS7 from d[7:0] through every block, the pads and the channel, at one corner."""
 
-import argparse
 import concurrent.futures
 import os
 import pathlib
 import resource
-import subprocess
 import sys
-import tomllib
 
 import numpy as np
 
-from . import ami, capture, ffe, measure, model
-from .model.parameters import MID_TRIM, TRIM_BITS, TRIMS
-from .spice import (LEAVES, ROOT, SpiceError, check_corner, check_transistors, dcc_nodesets, kit_files, pwl, read_table,
-                    run_spice, run_transient)
-UI = 62.5e-12
-WORD = 8
-PERIOD = 127
+from . import ami, capture, ffe, measure, model, transmitter
+from .model.parameters import MID_TRIM, TRIMS
+from .model.response import mismatch as model_mismatch
+from .spice import LEAVES, ROOT, SpiceError, check_corner, check_transistors, kit_files, read_table, run_transient
+from .transmitter import (CK2_PERIOD, CLOCKS, DATA_RAMP, LIMIT_PS, OPTIONS, OST_DEFAULT, PERIOD, UI, WORD, OptionError,
+                          Parser, change_times, check_locked_corner, data_sources, find_captures,
+                          lane_bench, parse_step, run_bench, transient_deck)
+
 # the far end is judged, and UI mismatch read at the pad, on the first whole period after the channel
 # has settled from the idle start: windows from bit 16 or 48 on still held errors, from bit 80 on none
 FIRST_COMPARED = 80
 CHANNEL_DELAY = 2.0e-9
-# rshunt: 10 Gohm from every node to ground, 74 pA at most, stepped by run_transient when the operating
-# point fails; without rshunt the pad run's operating point failed at tt and ff
-OPTIONS = "method=gear reltol=3e-3 chgtol=1e-16 abstol=1e-10 klu rshunt=1e10"
 LATENCY_ALLOWANCE = 3.5e-9
-# the comparator's offset trim when no training gave one: the middle code
-OST_DEFAULT = 32
 # 2 ps moved the eye by 1% or less against 1 ps at every corner and saved a third of the CPU time; 4 ps
 # moves it by 0.4% (height) and 0.6% (width) against 2 ps at ss and saves a sixth
 STEP = "4p"
-STEP_RANGE = (0.5e-12, 5e-12)
-CK2_PERIOD = 500e-12
-# d[7:0] ramps over 20 ps straight at the pins, as in ser8to2's capture testbench, so that it crosses half
-# supply at the time set
-DATA_RAMP = 20e-12
-# the SDC's latest arrival of d[7:0] at ss and tt, its earliest at ff
-ARRIVAL = {"tt": "setup", "ss": "setup", "ff": "hold"}
 
 
 def lane_words(periods=1):
@@ -45,88 +31,6 @@ def lane_words(periods=1):
     mismatch fit reads as history."""
     last = FIRST_COMPARED + periods * PERIOD - 1 + max(max(pair) for pair in measure.HISTORY)
     return last // WORD + 1
-
-
-def start_state(state, vdd, prefix="xtx."):
-    """.ic lines for the dividers' start state: 0 has both q outputs low, 1 both high.
-
-    ck8 starts low, so the first divider starts with its clock low and the second with its clock
-    at the first's q. A TSPC stage left to the operating point fights itself, so every node of
-    the loop is set.
-    """
-    high, low = f"{vdd:g}", "0"
-    levels = {}
-    for divider, q, qb, clock_high in (("xdiv4", "ck4", "ck4b", False), ("xdiv2", "ck2", "ck2b", bool(state))):
-        node = f"{prefix}{divider}."
-        one, zero = (high, low) if state else (low, high)
-        levels |= {node + "state": one, node + "sample": low if state or clock_high else high,
-                   node + "precharge": low if clock_high else high, node + "buffer": zero,
-                   node + "drive_q": zero, node + "drive_qb": one, prefix + q: one, prefix + qb: zero}
-    return ".ic " + " ".join(f"v({node})={level}" for node, level in levels.items())
-
-
-def code_sources(name, value, width):
-    """One static source a bit of a code, named NAME0 upwards."""
-    if not 0 <= value < 1 << width:
-        raise OptionError(f"{name} code {value} does not fit in {width} bits")
-    return "\n".join(f"v{name}{bit} {name}{bit} 0 {'{vdd}' if (value >> bit) & 1 else '0'}" for bit in range(width))
-
-
-def transmitter(vdd, clock, sources, ost="low low low low low high"):
-    """Supplies, bench clock, bias current and tx_analog with its swap, short and strobe held low."""
-    return f"""{dcc_nodesets('xtx.xdcc', vdd)}
-vdd vdd 0 {{vdd}}
-vbench vbench 0 {{vdd}}
-{clock}
-ib 0 ibias 100u
-rb ibias 0 200k
-vhigh high 0 {{vdd}}
-vlow low 0 0
-{sources}
-xtx ckin t0 t1 t2 t3 t4 t5 t6 d0 d1 d2 d3 d4 d5 d6 d7 ibias high
-+ pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5 low low low
-+ {ost} txp txn decision ck2 vdd 0 tx_analog
-cck2 ck2 0 8f"""
-
-
-def bench(vdd, codes, trim, state, ost=OST_DEFAULT):
-    pre, post = codes
-    sources = "\n".join([code_sources("pre", pre, 4), code_sources("post", post, 6), code_sources("t", trim, TRIM_BITS),
-                         code_sources("ost", ost, 6)])
-    clock = "vck ckraw 0 pulse(0 {vdd} 20p 10p 10p 55p 125p)\nrck ckraw ckin 50"
-    return f"""{transmitter(vdd, clock, sources, "ost0 ost1 ost2 ost3 ost4 ost5")}
-xch txp txn farp farn channel
-cfarp farp 0 150f
-cfarn farn 0 150f
-rterm farp farn 100
-{start_state(state, vdd)}
-"""
-
-
-def change_times(captures, words, corner, budget):
-    """Half-supply crossings of the changes to words 1 onwards at the d pins: capture_setup_ps before the
-    word's own capture edge at ss and tt, capture_hold_ps after the edge before it at ff. Word w is
-    captured at captures[w], and word 0 is on the pins from the start."""
-    if corner not in ARRIVAL:
-        raise OptionError(f"no arrival of d[7:0] is set for corner {corner}")
-    captures = np.asarray(captures, dtype=float)
-    if captures.size < words:
-        raise SpiceError(f"{captures.size} capture edges are fewer than the {words} words sent")
-    if ARRIVAL[corner] == "setup":
-        return captures[1:words] - 1e-12 * budget.setup_ps
-    return captures[:words - 1] + 1e-12 * budget.hold_ps
-
-
-def data_sources(bits, captures, corner, budget=None):
-    """d[7:0] from PWL sources straight at the pins, each word changing at the edge of its budget."""
-    budget = capture.read_budget() if budget is None else budget
-    words = len(bits) // WORD
-    times = [0.0, *change_times(captures, words, corner, budget)]
-    lines = []
-    for index in range(WORD):
-        levels = ["{vdd}" if bits[WORD * word + index] else "0" for word in range(words)]
-        lines.append(f"vd{index} d{index} 0 pwl({pwl(times, levels, DATA_RAMP, digits=7)})")
-    return "\n".join(lines)
 
 
 def data_margins(time, clock, data, captures, changes, vdd):
@@ -154,24 +58,6 @@ def data_margins(time, clock, data, captures, changes, vdd):
     return min(setups), min(holds)
 
 
-def transient_deck(title, header, netlist, body, options, step, stop, data, probes):
-    """A deck of one transient from time 0 to stop, writing probes to the file data."""
-    return f"""{title}
-{header}
-{netlist}
-{body}
-.options {options}
-.tran {step} {stop:.4e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {data} {' '.join(probes)}
-.endc
-.end
-"""
-
-
 def lane_deck(title, header, netlist, vdd, codes, trim, ost, state, bits, captures, step, options, corner, budget):
     """The lane's deck: tx_analog at the codes through the channel into the far end, d[7:0] from bits.
 
@@ -181,53 +67,8 @@ def lane_deck(title, header, netlist, vdd, codes, trim, ost, state, bits, captur
     probes = (["v(farp)-v(farn)", "i(vdd)", "v(ibias)", "v(xtx.clkp)", "v(xtx.clkn)"] + [f"v(xtx.{s})" for s in STREAMS]
               + ["v(txp)-v(txn)", "v(xtx.ck8)", "v(ck2)"] + [f"v(d{index})" for index in range(WORD)])
     names = ["far", "ivdd", "vbias", "clkp", "clkn", *STREAMS, "pad", "ck8", "ck2", *DATA]
-    body = f"{bench(vdd, codes, trim, state, ost)}\n{data_sources(bits, captures, corner, budget)}"
+    body = f"{lane_bench(vdd, codes, trim, state, ost)}\n{data_sources(bits, captures, corner, budget)}"
     return transient_deck(title, header, netlist, body, options, step, stop, "lane.dat", probes), stop, names
-
-
-def find_captures(folder, header, netlist, trim, state, vdd, stop):
-    """Rising edges of ck2 at ser8to2's pin from a short run of the clock path, loaded as in tx_analog.
-
-    The last edge of the run, the most settled, sets the phase. With lumped loads in place of ser8to2
-    and cml_clkbuf, ck2 rose 10 to 15 ps later than in tx_analog.
-    """
-    deck = f"""lane clock path
-{header}
-{netlist}
-vdd vdd 0 {{vdd}}
-vck ckraw 0 pulse(0 {{vdd}} 20p 10p 10p 55p 125p)
-rck ckraw ckin 50
-{code_sources("t", trim, TRIM_BITS)}
-ib 0 ibias 100u
-rb ibias 0 200k
-xbias ibias vdd vbn vdd 0 bias
-xdcc ckin t0 t1 t2 t3 t4 t5 t6 ibias ck8 ck8b vdd 0 dcc
-{dcc_nodesets('xdcc', vdd)}
-xdiv4 ck8 ck4 ck4b vdd 0 tspc_div2
-xdiv2 ck4 ck2 ck2b vdd 0 tspc_div2
-xser 0 0 0 0 0 0 0 0 ck2 ck2b ck4 ck4b ck8 ck8b pre_h pre_hb pre_l pre_lb main_h main_hb main_l main_lb
-+ post_h post_hb post_l post_lb vdd 0 ser8to2
-xclkbuf ck8 ck8b vbn clkp clkn vdd 0 cml_clkbuf
-* tx_core's ck2 pin
-cl2 ck2 0 8f
-{start_state(state, vdd, prefix='')}
-.tran 1p 1.6n
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata clock.dat v(ck2)
-.endc
-.end
-"""
-    cpu = run_spice(folder, "clock", deck)
-    time, columns = read_table(folder / "clock.dat", ["ck2"], 1.6e-9)
-    rises = measure.crossings(time, columns["ck2"], vdd / 2, "rise")
-    rises = rises[rises > 0.3e-9]
-    if rises.size == 0:
-        raise SpiceError("ck2 does not toggle in the clock-path run")
-    first = rises[-1] - (rises.size - 1) * CK2_PERIOD
-    return first + np.arange(int((stop - first) / CK2_PERIOD) + 1) * CK2_PERIOD, cpu
 
 
 STREAMS = ("pre_h", "pre_l", "main_h", "main_l", "post_h", "post_l")
@@ -255,16 +96,6 @@ def select_margins(time, columns, vdd):
     return margins
 
 
-class OptionError(ValueError):
-    pass
-
-
-def locked_corners():
-    """The corners of the locked limits, by name."""
-    with (ROOT / "signoff" / "lane.limits.toml").open("rb") as handle:
-        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
-
-
 def parse_codes(text):
     try:
         pre, post = (int(value) for value in text.split(","))
@@ -276,50 +107,6 @@ def parse_codes(text):
     if not ffe.codes_allowed(pre, post):
         raise OptionError(f"codes pre {pre}, post {post} give 3*pre + 2*post = {3 * pre + 2 * post}, over 140")
     return pre, post
-
-
-def parse_step(text):
-    """A transient step such as 4p or 4e-12, in seconds, inside STEP_RANGE."""
-    try:
-        step = float(text.lower().removesuffix("p")) * 1e-12 if text.lower().endswith("p") else float(text)
-    except ValueError:
-        raise OptionError(f"--step takes a time such as 2p, not {text!r}") from None
-    if not STEP_RANGE[0] <= step <= STEP_RANGE[1]:
-        raise OptionError(f"--step {text} lies outside {STEP_RANGE[0] * 1e12:g} to {STEP_RANGE[1] * 1e12:g} ps")
-    return step
-
-
-def parse_seeds(text):
-    """Mismatch seeds as positive integers, each once."""
-    try:
-        seeds = [int(value) for value in text.split(",")]
-    except ValueError:
-        raise OptionError(f"--seeds takes positive integers separated by commas, not {text!r}") from None
-    if min(seeds) < 1 or len(set(seeds)) != len(seeds):
-        raise OptionError(f"--seeds takes positive integers, each once, not {text!r}")
-    return seeds
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise OptionError(message)
-
-
-def check_locked_corner(args):
-    """Refuses a corner outside the locked ones and sets args.vdd, which signoff's --at may override."""
-    corners = locked_corners()
-    if args.corner not in corners:
-        raise OptionError(f"corner {args.corner} is not one of the locked corners ({', '.join(corners)})")
-    args.vdd = float(os.environ.get("SIGNOFF_VDD", corners[args.corner]["vdd"]))
-
-
-def run_bench(main, name):
-    """A bench's entry: its figures, or one line on stderr and exit 1 when a run or an input fails."""
-    try:
-        sys.exit(main())
-    except (SpiceError, model.ModelError, ValueError, OSError, RuntimeError, subprocess.SubprocessError) as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        sys.exit(1)
 
 
 def parse(argv):
@@ -363,18 +150,6 @@ def parse(argv):
     return args
 
 
-def bits_of(words):
-    """Bits of the d[7:0] bytes in the order sent, d[0] first."""
-    return np.array([(word >> bit) & 1 for word in words for bit in range(WORD)], dtype=np.int8)
-
-
-def check_prbs7(bits):
-    """The logic's mission bits follow x^7 + x^6 + 1 and are not all zero."""
-    bits = np.asarray(bits, dtype=np.int8)
-    if bits.size < PERIOD or not bits.any() or np.any(bits[7:] != bits[:-7] ^ bits[1:-6]):
-        raise SpiceError("the words that the logic sent in mission mode are not PRBS7")
-
-
 def fixed_codes(args):
     return {"pre": args.codes[0], "post": args.codes[1], "trim": MID_TRIM if args.trim is None else args.trim}
 
@@ -386,15 +161,13 @@ def train_on_model(header, netlist, folder, args):
     duty decks run again on top of the lane's characterisation; bench model and fixed codes take the
     lane's clock alone.
     """
-    from . import duty
-
     params = {"high": model.characterise(header, netlist, folder / "model", args.vdd, args.corner)}
     if args.codes is not None:
         return params, {"high": fixed_codes(args)}
     if args.bench == "lane":
-        tables = duty.characterisation.duty_tables(header, netlist, folder / "model_low", args.vdd, duty.CLOCKS["low"])
-        params["low"] = duty.sign_parameters(params["high"], tables, duty.CLOCKS["low"])
-    return params, duty.train_signs(folder, params)
+        tables = transmitter.characterisation.duty_tables(header, netlist, folder / "model_low", args.vdd, CLOCKS["low"])
+        params["low"] = transmitter.sign_parameters(params["high"], tables, CLOCKS["low"])
+    return params, transmitter.train_signs(folder, params)
 
 
 def run_lane(folder, header, netlist, args, codes, bits, budget):
@@ -419,8 +192,6 @@ def main(argv=None):
     check_corner(header, args.corner)
     check_transistors(netlist, [leaf for leaf in LEAVES if leaf not in args.standins])
 
-    from . import duty
-
     words = lane_words(args.periods)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     if args.standins:
@@ -428,14 +199,14 @@ def main(argv=None):
     else:
         params, trained = train_on_model(header, netlist, folder, args)
     # the lane's clock sends the lane's words, the other clock those of its pad run
-    runs = {sign: duty.mission_bits(run, words if sign == "high" else duty.pad_words(args.periods))
+    runs = {sign: transmitter.mission_bits(run, words if sign == "high" else transmitter.pad_words(args.periods))
             for sign, run in trained.items()}
     failed = [sign for sign, run in trained.items() if run.get("state", "mission") != "mission"]
     if "state" in trained["high"]:
         # a sequencer that ends in a failure state still holds codes, and the eye is judged at those
         print(f"training_failed = {len(failed)}")
         for sign in failed:
-            print(f"lane: training on the model of the clock high {duty.CLOCKS[sign]:g} ps ended in state "
+            print(f"lane: training on the model of the clock high {CLOCKS[sign]:g} ps ended in state "
                   f"{trained[sign]['state']}", file=sys.stderr)
     high = trained["high"]
     pre, post, trim = high["pre"], high["post"], high["trim"]
@@ -467,7 +238,7 @@ def main(argv=None):
     budget = capture.read_budget()
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         lane_run = pool.submit(run_lane, folder, header, with_channel, args, codes["high"], runs["high"], budget)
-        pads = {sign: pool.submit(duty.pad_check, folder / f"pad_{sign}", header, netlist, args.vdd, duty.CLOCKS[sign],
+        pads = {sign: pool.submit(transmitter.pad_check, folder / f"pad_{sign}", header, netlist, args.vdd, CLOCKS[sign],
                                   codes[sign], runs[sign], args.state, args.step, args.options, periods=args.periods,
                                   corner=args.corner, budget=budget)
                 for sign in codes if sign != "high"}
@@ -475,7 +246,7 @@ def main(argv=None):
         checks = {sign: pad.result() for sign, pad in pads.items()}
     bits = runs["high"]
     simulated = stop / UI
-    checks = {"high": duty.read_check(time, columns["pad"], columns["ck8"], bits, FIRST_COMPARED, args.vdd,
+    checks = {"high": transmitter.read_check(time, columns["pad"], columns["ck8"], bits, FIRST_COMPARED, args.vdd,
                                       simulated, lane_cpu, args.periods), **checks}
 
     compare = np.arange(FIRST_COMPARED, FIRST_COMPARED + PERIOD)
@@ -503,12 +274,12 @@ def main(argv=None):
         print(f"next_eye_height_mv = {1e3 * following['eye_height']:.2f}")
         print(f"next_eye_width_ui = {following['eye_width_ui']:.3f}")
 
-    if len(checks) == len(duty.CLOCKS):
+    if len(checks) == len(CLOCKS):
         print(f"ui_mismatch_ps = {abs(measure.worst([check.mismatch_ps for check in checks.values()])):.3f}")
     for sign, check in checks.items():
         print(f"ui_mismatch_{sign}_ps = {check.mismatch_ps:.3f}")
         if sign in params:
-            model_ps = 1e12 * duty.model_mismatch(params[sign], codes[sign][2])
+            model_ps = 1e12 * model_mismatch(params[sign], codes[sign][2])
             print(f"model_ui_mismatch_{sign}_ps = {model_ps:.3f}")
         if check.two_periods_ps is not None:
             print(f"ui_mismatch_two_periods_{sign}_ps = {check.two_periods_ps:.3f}")
@@ -570,8 +341,6 @@ def plot_scan(params, codes, checks, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-
-    from .duty import CLOCKS, LIMIT_PS
 
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=72)
     trims = np.arange(len(params["high"].trim_mismatch_ps))

@@ -17,9 +17,10 @@ import pathlib
 
 import numpy as np
 
-from . import deemphasis, lane
-from .lane import Parser, parse_codes
+from . import deemphasis, transmitter
+from .lane import parse_codes
 from .spice import ROOT, SpiceError, check_corner, check_transistors, cpu_seconds, kit_files, run_spice
+from .transmitter import Parser
 
 BAND = (100e6, 8e9)
 POINTS = 80
@@ -147,7 +148,7 @@ def parse(argv):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--codes", help="one pre,post in place of the extreme codes")
     args = parser.parse_args(argv)
-    lane.check_locked_corner(args)
+    transmitter.check_locked_corner(args)
     args.codes = EXTREME_CODES if args.codes is None else (parse_codes(args.codes),)
     return args
 
@@ -180,4 +181,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    lane.run_bench(main, "rl")
+    transmitter.run_bench(main, "rl")

@@ -9,11 +9,11 @@ import re
 
 import numpy as np
 
-from . import lane
-from .lane import OptionError, Parser, parse_seeds
+from . import transmitter
 from .mismatch import apply, offset
 from .model.characterise import common_mode
-from .spice import SpiceError, check_corner, check_transistors, cpu_seconds, kit_files, run_spice
+from .spice import ROOT, SpiceError, check_corner, check_transistors, cpu_seconds, kit_files, run_spice
+from .transmitter import OptionError, Parser, parse_seeds
 
 LEAVES_USED = ("duty_det", "strongarm")
 SEEDS = tuple(range(1, 65))
@@ -365,7 +365,7 @@ def parse(argv):
     parser.add_argument("--sensitivity", action="store_true",
                         help="the trip point's shift for one sigma of each device alone, in place of the draws")
     args = parser.parse_args(argv)
-    lane.check_locked_corner(args)
+    transmitter.check_locked_corner(args)
     if args.sensitivity and args.seeds is not None:
         raise OptionError("--sensitivity moves one device at a time and takes no seeds")
     args.seeds = SEEDS if args.seeds is None else parse_seeds(args.seeds)
@@ -377,7 +377,7 @@ def parse(argv):
 def main(argv=None):
     args = parse(argv)
     bench = "strongarm_sensitivity" if args.sensitivity else "strongarm_mc"
-    folder = pathlib.Path(args.folder or lane.ROOT / "build" / bench / args.corner).resolve()
+    folder = pathlib.Path(args.folder or ROOT / "build" / bench / args.corner).resolve()
     header, netlist = kit_files(args.corner, set())
     check_corner(header, args.corner)
     check_transistors(netlist, LEAVES_USED)
@@ -418,4 +418,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    lane.run_bench(main, "strongarm_mc")
+    transmitter.run_bench(main, "strongarm_mc")

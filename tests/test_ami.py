@@ -5,7 +5,7 @@ import shutil
 import numpy as np
 import pytest
 
-from lieedgetx import ami, lane
+from lieedgetx import ami, transmitter
 from lieedgetx.model import Parameters
 
 CASE = pathlib.Path(__file__).parent / "cases" / "model_tt.json"
@@ -169,7 +169,7 @@ def test_a_failed_model_fails_the_bench_with_one_line(capsys):
         raise ami.AmiError("lieedgetx_tx.ami is not a readable AMI file:\n\tparse error")
 
     with pytest.raises(SystemExit) as stop:
-        lane.run_bench(failing, "lane")
+        transmitter.run_bench(failing, "lane")
     assert stop.value.code == 1
     assert capsys.readouterr().err.count("\n") == 1
 

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from lieedgetx import lane
+from lieedgetx import transmitter
 from lieedgetx.spice import ROOT, SpiceError, dcc_nodesets
 
 # the package exports a function of the same name
@@ -54,9 +54,9 @@ def test_the_clock_path_run_feeds_the_dcc(monkeypatch, tmp_path):
         decks.append(deck)
         raise SpiceError("no simulation in this test")
 
-    monkeypatch.setattr(lane, "run_spice", run)
+    monkeypatch.setattr(transmitter, "run_spice", run)
     with pytest.raises(SpiceError, match="no simulation"):
-        lane.find_captures(tmp_path, "* header", "* cells", 32, 0, 0.7, 2e-9)
+        transmitter.find_captures(tmp_path, "* header", "* cells", 32, 0, 0.7, 2e-9)
     instances = dcc_instances(decks[0])
     assert len(instances) == 1 and len(instances[0]) == len(ports("dcc"))
     assert bias_node(decks[0], instances[0])[1]
@@ -84,7 +84,7 @@ def test_nodesets_name_the_dcc_bias_diodes_at_half_supply():
 @pytest.mark.parametrize("deck", [
     characterise.dcc_deck("* header", "* cells", 0.7, range(4)),
     characterise.pad_mismatch_deck("* header", "* cells", 0.7),
-    lane.transmitter(0.7, "* clock", "* sources"),
+    transmitter.transmitter(0.7, "* clock", "* sources"),
 ], ids=["dcc_deck", "pad_mismatch_deck", "transmitter"])
 def test_every_deck_of_the_whole_dcc_starts_from_the_nodesets(deck):
     assert re.search(r"^\.nodeset v\((xtx\.)?xdcc\.bias_p\)=0\.35 v\((xtx\.)?xdcc\.bias_n\)=0\.35$", deck, re.MULTILINE)

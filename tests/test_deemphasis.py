@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from lieedgetx import deemphasis
-from lieedgetx.lane import OptionError
 from lieedgetx.spice import SpiceError
+from lieedgetx.transmitter import OptionError
 
 
 def levels_for(steady_of_code, transition=0.2, codes=deemphasis.POST_CODES):

@@ -3,14 +3,14 @@ import pathlib
 import numpy as np
 import pytest
 
-from lieedgetx import duty, lane
-from lieedgetx.lane import OptionError
+from lieedgetx import duty, transmitter
 from lieedgetx.model import Parameters
 from lieedgetx.prbs import prbs7
 from lieedgetx.spice import SpiceError
+from lieedgetx.transmitter import OptionError
 
 CASE = pathlib.Path(__file__).resolve().parent / "cases" / "model_tt.json"
-UI = duty.UI
+UI = transmitter.UI
 
 
 @pytest.mark.parametrize("seeds", ["1,x", "0,1", "1,1", "", "1,,2", "-3", "1.5"])
@@ -39,18 +39,18 @@ def test_options_out_of_range_are_refused(monkeypatch, options, message):
 
 def test_good_seeds_and_defaults():
     args = duty.parse(["--corner", "tt"])
-    assert args.seeds == [1, 2, 3, 4, 5] and args.jobs == 2 and args.step == duty.PAD_STEP
+    assert args.seeds == [1, 2, 3, 4, 5] and args.jobs == 2 and args.step == transmitter.PAD_STEP
     assert duty.parse(["--seeds", "7,3", "--jobs", "2"]).seeds == [7, 3]
 
 
 def test_a_pad_run_sends_one_period_after_two_words_and_its_history():
-    assert duty.FIRST == 16 and duty.LAST_SENT == 16 + 127 - 1 + 1
-    assert duty.WORDS == 18 and duty.WORDS * 8 > duty.LAST_SENT
+    assert transmitter.FIRST == 16 and transmitter.LAST_SENT == 16 + 127 - 1 + 1
+    assert transmitter.WORDS == 18 and transmitter.WORDS * 8 > transmitter.LAST_SENT
 
 
 @pytest.mark.parametrize("sign, width", [("high", "55p"), ("low", "50p")])
 def test_bench_clock_codes_and_load(sign, width):
-    deck = duty.bench(0.7, 8, 43, 23, 33, 0, duty.CLOCKS[sign])
+    deck = transmitter.pad_bench(0.7, 8, 43, 23, 33, 0, transmitter.CLOCKS[sign])
     assert f"pulse(0 {{vdd}} 20p 10p 10p {width} 125p)" in deck
     assert "rline txp txn 100" in deck and "xch" not in deck
     levels = {line.split()[1]: line.split()[3] for line in deck.splitlines() if line.startswith("v")}
@@ -66,16 +66,16 @@ def test_bench_clock_codes_and_load(sign, width):
 def test_mission_bits_are_checked_or_replaced():
     words = [int(sum(int(bit) << index for index, bit in enumerate(prbs7(48 * 8)[8 * word: 8 * word + 8])))
              for word in range(48)]
-    bits = duty.mission_bits({"words": words}, duty.WORDS)
-    assert bits.size == duty.WORDS * 8 and np.array_equal(bits, prbs7(duty.WORDS * 8))
-    assert np.array_equal(duty.mission_bits({"words": []}, 26), prbs7(26 * 8))
+    bits = transmitter.mission_bits({"words": words}, transmitter.WORDS)
+    assert bits.size == transmitter.WORDS * 8 and np.array_equal(bits, prbs7(transmitter.WORDS * 8))
+    assert np.array_equal(transmitter.mission_bits({"words": []}, 26), prbs7(26 * 8))
     with pytest.raises(SpiceError):
-        duty.mission_bits({"words": [0x55] * 48}, duty.WORDS)
+        transmitter.mission_bits({"words": [0x55] * 48}, transmitter.WORDS)
 
 
 def test_sign_parameters_replace_the_duty_tables_alone():
     params = Parameters.load(CASE)
-    low = duty.sign_parameters(params, ([1.0] * 128, -2.0, 0.5), 60.0)
+    low = transmitter.sign_parameters(params, ([1.0] * 128, -2.0, 0.5), 60.0)
     assert low.trim_mismatch_ps == [1.0] * 128 and low.pad_mismatch_ps == -2.0 and low.clock_high_ps == 60.0
     assert low.notes["pad_pulse_width_ps"] == 0.5 and params.notes.get("pad_pulse_width_ps") != 0.5
     assert params.clock_high_ps == 65.0 and params.trim_mismatch_ps != low.trim_mismatch_ps
@@ -105,21 +105,21 @@ def odd_late(bits, mismatch, start):
 @pytest.mark.parametrize("mismatch", [1.2e-12, -2.0e-12])
 def test_pad_check_reads_a_known_wave(monkeypatch, tmp_path, mismatch):
     bits = prbs7(40 * 8)
-    captures = 0.7e-9 + np.arange(duty.WORDS + 40) * 500e-12
+    captures = 0.7e-9 + np.arange(transmitter.WORDS + 40) * 500e-12
     decks = {}
 
     def run(folder, name, deck):
         folder.mkdir(parents=True, exist_ok=True)
         decks[name] = deck
         # the sources hold the last word's last bit after it
-        held = np.concatenate([bits[:duty.WORDS * 8], np.full(40, bits[duty.WORDS * 8 - 1])]).astype(np.int8)
+        held = np.concatenate([bits[:transmitter.WORDS * 8], np.full(40, bits[transmitter.WORDS * 8 - 1])]).astype(np.int8)
         time, wave, clock = odd_late(held, mismatch, captures[0] + 0.68e-9)
         np.savetxt(folder / "pad.dat", np.column_stack([time, wave, clock]), header="time pad ck8", comments="")
         return 7.0
 
-    monkeypatch.setattr(lane, "find_captures", lambda *args: (captures, 2.0))
-    monkeypatch.setattr(duty, "run_transient", run)
-    check = duty.pad_check(tmp_path, "* header", "* cells", 0.7, 60.0, (8, 43, 23, 33), bits,
+    monkeypatch.setattr(transmitter, "find_captures", lambda *args: (captures, 2.0))
+    monkeypatch.setattr(transmitter, "run_transient", run)
+    check = transmitter.pad_check(tmp_path, "* header", "* cells", 0.7, 60.0, (8, 43, 23, 33), bits,
                            deck_filter=lambda name, deck: deck + f"* {name}\n", corner="tt")
     assert check.mismatch_ps == pytest.approx(1e12 * mismatch, abs=0.01)
     assert check.clock_ps == pytest.approx(3.0, abs=0.05)
@@ -130,8 +130,8 @@ def test_pad_check_reads_a_known_wave(monkeypatch, tmp_path, mismatch):
 
 
 def test_pad_check_fails_on_a_wave_that_ends_early(monkeypatch, tmp_path):
-    bits = prbs7(duty.WORDS * 8)
-    captures = 0.7e-9 + np.arange(duty.WORDS + 40) * 500e-12
+    bits = prbs7(transmitter.WORDS * 8)
+    captures = 0.7e-9 + np.arange(transmitter.WORDS + 40) * 500e-12
 
     def run(folder, name, deck):
         folder.mkdir(parents=True, exist_ok=True)
@@ -140,31 +140,31 @@ def test_pad_check_fails_on_a_wave_that_ends_early(monkeypatch, tmp_path):
         np.savetxt(folder / "pad.dat", np.column_stack([time, wave, clock])[keep], header="time pad ck8", comments="")
         return 1.0
 
-    monkeypatch.setattr(lane, "find_captures", lambda *args: (captures, 0.0))
-    monkeypatch.setattr(duty, "run_transient", run)
+    monkeypatch.setattr(transmitter, "find_captures", lambda *args: (captures, 0.0))
+    monkeypatch.setattr(transmitter, "run_transient", run)
     with pytest.raises(SpiceError, match="ends at"):
-        duty.pad_check(tmp_path, "* header", "* cells", 0.7, 65.0, (8, 43, 23, 33), bits, corner="ff")
+        transmitter.pad_check(tmp_path, "* header", "* cells", 0.7, 65.0, (8, 43, 23, 33), bits, corner="ff")
 
 
 def test_pad_check_refuses_too_few_bits(tmp_path):
     with pytest.raises(SpiceError, match="fewer than"):
-        duty.pad_check(tmp_path, "* header", "* cells", 0.7, 65.0, (8, 43, 23, 33), prbs7(100), corner="ss")
+        transmitter.pad_check(tmp_path, "* header", "* cells", 0.7, 65.0, (8, 43, 23, 33), prbs7(100), corner="ss")
 
 
 def test_a_wave_that_is_not_the_bits_sent_fails_the_check():
-    bits = prbs7(duty.WORDS * 8)
+    bits = prbs7(transmitter.WORDS * 8)
     time, wave, clock = odd_late(bits, 0.0, 1e-9)
     with pytest.raises(SpiceError, match="could not be read"):
-        duty.read_check(time, -wave, clock, bits, duty.FIRST, 0.7, 200.0, 1.0)
+        transmitter.read_check(time, -wave, clock, bits, transmitter.FIRST, 0.7, 200.0, 1.0)
 
 
 def test_clock_mismatch_of_a_known_clock_and_a_stuck_one():
     time = np.arange(0, 2e-9, 0.5e-12)
     clock = clock_wave(time, 64e-12)
-    assert duty.clock_mismatch(time, clock, 0.35, 0.1e-9) == pytest.approx(3e-12, abs=0.05e-12)
-    assert duty.clock_mismatch(time, 0.7 - clock, 0.35, 0.1e-9) == pytest.approx(-3e-12, abs=0.05e-12)
+    assert transmitter.clock_mismatch(time, clock, 0.35, 0.1e-9) == pytest.approx(3e-12, abs=0.05e-12)
+    assert transmitter.clock_mismatch(time, 0.7 - clock, 0.35, 0.1e-9) == pytest.approx(-3e-12, abs=0.05e-12)
     with pytest.raises(SpiceError):
-        duty.clock_mismatch(time, np.zeros(time.size), 0.35, 0.1e-9)
+        transmitter.clock_mismatch(time, np.zeros(time.size), 0.35, 0.1e-9)
 
 
 def test_seeded_filter_leaves_the_tap_current_decks_nominal():
@@ -179,8 +179,8 @@ def test_seeded_filter_leaves_the_tap_current_decks_nominal():
 
 
 def test_the_lanes_clock_is_one_of_the_bench_clocks():
-    assert duty.LANE_CLOCK_HIGH in duty.CLOCKS.values()
-    assert "10p 55p 125p" in lane.bench(0.7, (8, 43), 23, 0)
+    assert transmitter.LANE_CLOCK_HIGH in transmitter.CLOCKS.values()
+    assert "10p 55p 125p" in transmitter.lane_bench(0.7, (8, 43), 23, 0)
     assert "pad" in duty.SEEDED and "lane" not in duty.SEEDED
 
 
@@ -188,8 +188,8 @@ def test_two_periods_give_the_plain_reading_beside_the_fit():
     bits = prbs7(40 * 8)
     held = np.concatenate([bits[:34 * 8], np.full(40, bits[34 * 8 - 1])]).astype(np.int8)
     time, wave, clock = odd_late(held, -1.5e-12, 1e-9)
-    check = duty.read_check(time, wave, clock, bits[:34 * 8], duty.FIRST, 0.7, 300.0, 1.0, periods=2)
+    check = transmitter.read_check(time, wave, clock, bits[:34 * 8], transmitter.FIRST, 0.7, 300.0, 1.0, periods=2)
     assert check.mismatch_ps == pytest.approx(-1.5, abs=0.01)
     assert check.two_periods_ps == pytest.approx(-1.5, abs=0.05)
-    assert duty.read_check(time, wave, clock, bits[:34 * 8], duty.FIRST, 0.7, 300.0, 1.0).two_periods_ps is None
-    assert duty.last_sent(2) // 8 + 1 == 34
+    assert transmitter.read_check(time, wave, clock, bits[:34 * 8], transmitter.FIRST, 0.7, 300.0, 1.0).two_periods_ps is None
+    assert transmitter.last_sent(2) // 8 + 1 == 34

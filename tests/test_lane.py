@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lieedgetx import lane, spice, spicelog
+from lieedgetx import lane, spice, spicelog, transmitter
 from lieedgetx.capture import Budget
 from lieedgetx.prbs import prbs7
 
@@ -53,7 +53,7 @@ def test_a_stream_moving_in_its_selected_half_is_negative():
 
 
 def test_start_states_are_complementary():
-    low, high = lane.start_state(0, 0.7), lane.start_state(1, 0.7)
+    low, high = transmitter.start_state(0, 0.7), transmitter.start_state(1, 0.7)
     assert "v(xtx.ck4)=0 " in low and "v(xtx.ck4b)=0.7 " in low
     assert "v(xtx.ck2)=0.7 " in high and high.endswith("v(xtx.ck2b)=0")
 
@@ -188,7 +188,7 @@ def test_the_header_must_load_the_corner():
 def test_options_out_of_range_fail_before_any_run(argv, words, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     monkeypatch.setattr(lane, "kit_files", lambda *args: pytest.fail("a run started"))
-    with pytest.raises(lane.OptionError, match=words.replace("*", r"\*").replace("+", r"\+")):
+    with pytest.raises(transmitter.OptionError, match=words.replace("*", r"\*").replace("+", r"\+")):
         lane.main(argv)
 
 
@@ -205,55 +205,54 @@ def test_a_corner_takes_its_locked_supply(monkeypatch):
 
 
 def test_a_code_source_refuses_a_value_beyond_its_bits():
-    assert lane.code_sources("pre", 5, 4).split("\n") == [
+    assert transmitter.code_sources("pre", 5, 4).split("\n") == [
         "vpre0 pre0 0 {vdd}", "vpre1 pre1 0 0", "vpre2 pre2 0 {vdd}", "vpre3 pre3 0 0"]
-    with pytest.raises(lane.OptionError):
-        lane.code_sources("pre", 16, 4)
+    with pytest.raises(transmitter.OptionError):
+        transmitter.code_sources("pre", 16, 4)
 
 
 def test_bits_of_words_are_sent_low_bit_first():
-    assert lane.bits_of([0x01, 0x80]).tolist() == [1, 0, 0, 0, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 0, 0, 1]
+    assert transmitter.bits_of([0x01, 0x80]).tolist() == [1, 0, 0, 0, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 0, 0, 1]
 
 
 def test_the_logic_words_must_be_prbs7():
     bits = prbs7(300)
-    lane.check_prbs7(bits[5:])
+    transmitter.check_prbs7(bits[5:])
     with pytest.raises(spice.SpiceError):
-        lane.check_prbs7(bits[::-1])
+        transmitter.check_prbs7(bits[::-1])
     flipped = bits.copy()
     flipped[200] ^= 1
     with pytest.raises(spice.SpiceError):
-        lane.check_prbs7(flipped)
+        transmitter.check_prbs7(flipped)
     with pytest.raises(spice.SpiceError):
-        lane.check_prbs7(np.zeros(300, dtype=np.int8))
+        transmitter.check_prbs7(np.zeros(300, dtype=np.int8))
     with pytest.raises(spice.SpiceError):
-        lane.check_prbs7(bits[:126])
-    lane.check_prbs7(bits[:127])
+        transmitter.check_prbs7(bits[:126])
+    transmitter.check_prbs7(bits[:127])
 
 
 def test_a_good_step_is_read_in_seconds():
-    assert lane.parse_step("4p") == pytest.approx(4e-12)
-    assert lane.parse_step("2.5e-12") == pytest.approx(2.5e-12)
+    assert transmitter.parse_step("4p") == pytest.approx(4e-12)
+    assert transmitter.parse_step("2.5e-12") == pytest.approx(2.5e-12)
     assert lane.parse(["--step", "2p", "--codes", "7,45"]).step == "2p"
 
 
 def test_the_lane_sends_the_first_settled_period_and_the_bit_after_it():
     assert lane.lane_words() == 26 and lane.lane_words(2) == 42
-    assert lane.lane_words() * 8 > lane.FIRST_COMPARED + lane.PERIOD
-    assert lane.lane_words() * 8 - 1 < lane.FIRST_COMPARED + lane.PERIOD + 8
+    assert lane.lane_words() * 8 > lane.FIRST_COMPARED + transmitter.PERIOD
+    assert lane.lane_words() * 8 - 1 < lane.FIRST_COMPARED + transmitter.PERIOD + 8
 
 
 def test_scan_plot_is_a_small_png(tmp_path):
     import dataclasses
     import pathlib
 
-    from lieedgetx import duty
     from lieedgetx.model import Parameters
 
     params = Parameters.load(pathlib.Path(__file__).resolve().parent / "cases" / "model_tt.json")
     params = {"high": params, "low": dataclasses.replace(params, clock_high_ps=60.0)}
     codes = {"high": (8, 43, 20, 33), "low": (8, 43, 44, 33)}
-    checks = {sign: duty.Check(value, 0.0, 3.0, 275.0, 64, 128, 1.0) for sign, value in (("high", 0.4), ("low", -1.1))}
+    checks = {sign: transmitter.Check(value, 0.0, 3.0, 275.0, 64, 128, 1.0) for sign, value in (("high", 0.4), ("low", -1.1))}
     path = tmp_path / "scan.png"
     lane.plot_scan(params, codes, checks, path, "UI mismatch at the pad, tt")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
@@ -286,14 +285,14 @@ def pwl_points(deck, name):
     ("ss", CAPTURES[1:12] - 27e-12), ("tt", CAPTURES[1:12] - 27e-12), ("ff", CAPTURES[0:11] - 2e-12)])
 def test_each_word_crosses_half_supply_at_the_edge_of_its_budget(corner, planned):
     bits = prbs7(12 * 8)
-    deck = lane.data_sources(bits, CAPTURES, corner, EDGE)
+    deck = transmitter.data_sources(bits, CAPTURES, corner, EDGE)
     assert not [line for line in deck.splitlines() if line[:1] in "Nn"]
     for index in range(8):
         times, levels = pwl_points(deck, f"d{index}")
         assert levels[0] == bits[index]
         starts = times[1::2]
-        assert np.allclose(times[2::2] - starts, lane.DATA_RAMP, atol=1e-18)
-        crossings = starts + lane.DATA_RAMP / 2
+        assert np.allclose(times[2::2] - starts, transmitter.DATA_RAMP, atol=1e-18)
+        crossings = starts + transmitter.DATA_RAMP / 2
         changed = [word for word in range(1, 12) if bits[8 * word + index] != bits[8 * (word - 1) + index]]
         assert np.allclose(crossings, planned[[word - 1 for word in changed]], rtol=0, atol=1e-17)
         # word w holds the pins from its own change to the next
@@ -302,17 +301,17 @@ def test_each_word_crosses_half_supply_at_the_edge_of_its_budget(corner, planned
 
 
 def test_an_arrival_for_an_unknown_corner_fails():
-    with pytest.raises(lane.OptionError, match="nokit"):
-        lane.data_sources(prbs7(64), CAPTURES, "nokit", EDGE)
+    with pytest.raises(transmitter.OptionError, match="nokit"):
+        transmitter.data_sources(prbs7(64), CAPTURES, "nokit", EDGE)
     with pytest.raises(spice.SpiceError, match="fewer"):
-        lane.data_sources(prbs7(8 * 30), CAPTURES, "ss", EDGE)
+        transmitter.data_sources(prbs7(8 * 30), CAPTURES, "ss", EDGE)
 
 
 def test_the_data_sources_read_the_budget_file(monkeypatch):
     monkeypatch.setattr(lane.capture, "read_budget", lambda: Budget(11.0, 3.0))
-    deck = lane.data_sources(np.array([0] * 8 + [1] * 8, dtype=np.int8), CAPTURES, "ff", None)
+    deck = transmitter.data_sources(np.array([0] * 8 + [1] * 8, dtype=np.int8), CAPTURES, "ff", None)
     times, _ = pwl_points(deck, "d0")
-    assert times[1] + lane.DATA_RAMP / 2 == pytest.approx(CAPTURES[0] + 3e-12, abs=1e-17)
+    assert times[1] + transmitter.DATA_RAMP / 2 == pytest.approx(CAPTURES[0] + 3e-12, abs=1e-17)
 
 
 def pins(shift, late_pin, late_ps):
@@ -322,7 +321,7 @@ def pins(shift, late_pin, late_ps):
     edges = CAPTURES[:12] + shift
     rising = lambda moment: np.clip((time - moment) / 15e-12 + 0.5, 0, 1)
     clock = 0.7 * sum(rising(edge) - rising(edge + 250e-12) for edge in edges)
-    changes = lane.change_times(CAPTURES, 12, "ss", EDGE)
+    changes = transmitter.change_times(CAPTURES, 12, "ss", EDGE)
     data = []
     for index in range(8):
         moments = changes + (late_ps * 1e-12 if index == late_pin else 0.0)
@@ -361,8 +360,8 @@ def test_the_clock_path_run_loads_ck2_as_tx_analog_and_takes_its_phase_from_the_
         np.savetxt(folder / "clock.dat", np.column_stack([time, wave]), header="time v(ck2)", comments="")
         return 3.0
 
-    monkeypatch.setattr(lane, "run_spice", run)
-    captures, cpu = lane.find_captures(tmp_path, "* header", "* cells", 32, 0, 0.7, 3e-9)
+    monkeypatch.setattr(transmitter, "run_spice", run)
+    captures, cpu = transmitter.find_captures(tmp_path, "* header", "* cells", 32, 0, 0.7, 3e-9)
     assert cpu == 3.0
     assert captures[0] == pytest.approx(643.2e-12, abs=0.01e-12)
     assert np.allclose(np.diff(captures), 500e-12)

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from lieedgetx import return_loss
-from lieedgetx.lane import OptionError
 from lieedgetx.spice import SpiceError
+from lieedgetx.transmitter import OptionError
 
 FREQ = np.linspace(100e6, 8e9, return_loss.POINTS)
 

@@ -8,9 +8,9 @@ import numpy as np
 import pytest
 
 from lieedgetx import strongarm_mc as mc
-from lieedgetx.lane import OptionError
 from lieedgetx.mismatch import SIGMA, offset
 from lieedgetx.spice import SpiceError, run_spice
+from lieedgetx.transmitter import OptionError
 
 VDD = 0.7
 COMMON = 0.5
@@ -285,13 +285,13 @@ def test_the_default_is_64_seeds_at_the_signoff_corner(monkeypatch):
 def run_bench(tmp_path, netlist):
     (tmp_path / "cells.sp").write_text(netlist)
     env = dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_DIR=str(tmp_path / "run"),
-               SIGNOFF_HEADER=str(mc.lane.ROOT / "build" / "kit" / "tt.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.sp"))
-    return subprocess.run([sys.executable, "-m", "lieedgetx.strongarm_mc"], cwd=mc.lane.ROOT, env=env,
+               SIGNOFF_HEADER=str(mc.ROOT / "build" / "kit" / "tt.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.sp"))
+    return subprocess.run([sys.executable, "-m", "lieedgetx.strongarm_mc"], cwd=mc.ROOT, env=env,
                           capture_output=True, text=True)
 
 
 def test_a_missing_cell_fails_the_bench(tmp_path):
-    result = run_bench(tmp_path, (mc.lane.ROOT / "spice" / "duty_det.sp").read_text())
+    result = run_bench(tmp_path, (mc.ROOT / "spice" / "duty_det.sp").read_text())
     assert result.returncode == 1
     assert result.stderr.strip() == "strongarm_mc: the netlist has no subcircuit strongarm"
     assert "cpu_s" not in result.stdout
@@ -301,7 +301,7 @@ def test_a_failed_ngspice_run_fails_the_bench(tmp_path):
     # a leaf of the kit's devices that ngspice cannot read: a resistor on a parameter nobody sets
     broken = (".subckt strongarm inp inn strobe ost0 ost1 ost2 ost3 ost4 ost5 decision vdd vss\n"
               "Ninput decision inp vss vss nmos_lvt nfin=1\nRbroken decision vss {nowhere*rfac}\n.ends strongarm\n")
-    result = run_bench(tmp_path, (mc.lane.ROOT / "spice" / "duty_det.sp").read_text() + broken)
+    result = run_bench(tmp_path, (mc.ROOT / "spice" / "duty_det.sp").read_text() + broken)
     assert result.returncode == 1
     assert result.stderr.startswith("strongarm_mc: ngspice failed on operating")
     assert len(result.stderr.strip().splitlines()) == 1
