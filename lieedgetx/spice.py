@@ -27,6 +27,11 @@ class OperatingPointError(SpiceError):
         self.cpu = cpu
 
 
+class SteppedOperatingPoint(OperatingPointError):
+    """A run that finished, its operating point found by ngspice's transient op after gmin and source
+    stepping failed."""
+
+
 def kit_files(corner, standins):
     """Header and cell netlist: signoff's own when it runs the bench, else the kit's and spice/."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -172,11 +177,31 @@ def simulate(folder, name, critical=False):
     text = log.read_text(errors="replace")
     line = failure(text)
     if returncode != 0 or line is not None:
-        message = f"ngspice failed on {name} ({line or 'exit ' + str(returncode)}), log in {log}"
-        if OPERATING_POINT_FAILED.search(text):
+        # stepping failures that a finished transient op recovered name no fault of their own
+        later = failure(without_stepping(text))
+        message = f"ngspice failed on {name} ({later or line or 'exit ' + str(returncode)}), log in {log}"
+        finished = OPERATING_POINT_FINISHED.search(text)
+        if OPERATING_POINT_FAILED.search(text) or (line and STEPPING_FAILED.search(line) and not finished):
             raise OperatingPointError(message, cpu)
+        if finished and returncode == 0 and later is None:
+            raise SteppedOperatingPoint(message, cpu)
         raise SpiceError(message)
     return cpu
+
+
+# once gmin and source stepping fail, ngspice finds the operating point by a transient that ramps the
+# supplies from zero, and that can end on a false solution
+OPERATING_POINT_FINISHED = re.compile(r"^.*transient op finished successfully", re.IGNORECASE | re.MULTILINE)
+STEPPING_FAILED = re.compile(r"stepping failed\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def without_stepping(text):
+    """The log without the stepping failures that come before a finished transient op."""
+    finished = OPERATING_POINT_FINISHED.search(text)
+    if finished is None:
+        return text
+    head = re.sub(r"^.*" + STEPPING_FAILED.pattern, "", text[:finished.start()], flags=re.IGNORECASE | re.MULTILINE)
+    return head + text[finished.start():]
 
 
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
@@ -187,20 +212,67 @@ OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|tra
 RSHUNTS = ("1e10", "1e11", "1e12", "1e9")
 
 
-def run_transient(folder, name, deck, critical=False):
+def print_operating_point(deck, name, bounds):
+    """The deck printing each vector of bounds at time 0 straight after its run."""
+    lines = "\n".join(f"print {vector}[0]" for vector in bounds)
+    text, count = re.subn(r"^run\s*$", lambda found: f"{found.group(0)}\n{lines}", deck, count=1,
+                          flags=re.IGNORECASE | re.MULTILINE)
+    if not count:
+        raise SpiceError(f"{name} has no run line in its .control to print its operating point after")
+    return text
+
+
+def operating_point_fault(text, bounds):
+    """The first vector of bounds whose printed value at time 0 lies outside its bounds, as a phrase,
+    or None. A vector that the log does not print fails the run."""
+    for vector, (low, high) in bounds.items():
+        printed = re.findall(rf"^\s*{re.escape(vector)}\[0\]\s*=\s*(\S+)\s*$", text, re.IGNORECASE | re.MULTILINE)
+        if len(printed) != 1:
+            raise SpiceError(f"the log does not print {vector} at time 0 once")
+        try:
+            value = float(printed[0])
+        except ValueError:
+            raise SpiceError(f"the log prints {vector} at time 0 as {printed[0]!r}") from None
+        if not low <= value <= high:
+            return f"{vector} at {value:.4g} V, outside {low:g} to {high:g} V"
+    return None
+
+
+def run_transient(folder, name, deck, critical=False, bounds=None):
     """run_spice of a deck whose .options hold rshunt, run again at the next of RSHUNTS while its operating
-    point fails; returns the CPU seconds of every try. The log of each failed try is kept as name.opN.log."""
+    point fails; returns the CPU seconds of every try. The log of each failed try is kept as name.opN.log.
+
+    bounds maps a vector, such as v(xtx.vbn), to the (low, high) volts that it must lie within at time 0.
+    A run whose operating point ngspice reached only after stepping failed is accepted when every vector
+    lies within its bounds, and with no bounds it is not accepted. With bounds, any run whose vectors
+    leave them is tried again as a failed operating point."""
     if not re.search(r"^\.options\b.*\brshunt=\S+", deck, flags=re.IGNORECASE | re.MULTILINE):
         raise SpiceError(f"{name} has no rshunt in its .options to step")
-    cpu = 0.0
+    bounds = bounds or {}
+    for vector, (low, high) in bounds.items():
+        if not low < high:
+            raise SpiceError(f"the bounds of {vector} are empty ({low:g} to {high:g} V)")
+    if bounds:
+        deck = print_operating_point(deck, name, bounds)
+    cpu, faults = 0.0, []
     for attempt, value in enumerate(RSHUNTS):
         text = re.sub(r"^(\.options\b.*\brshunt=)\S+", rf"\g<1>{value}", deck, flags=re.IGNORECASE | re.MULTILINE)
+        log = folder / f"{name}.log"
         try:
-            return cpu + run_spice(folder, name, text, critical)
+            run_cpu = run_spice(folder, name, text, critical)
+            fault = operating_point_fault(log.read_text(errors="replace"), bounds) if bounds else None
+        except SteppedOperatingPoint as error:
+            run_cpu = error.cpu
+            fault = (operating_point_fault(log.read_text(errors="replace"), bounds) if bounds
+                     else "stepping failed and no bounds judge the transient op")
         except OperatingPointError as error:
-            cpu += error.cpu
-            os.replace(folder / f"{name}.log", folder / f"{name}.op{attempt}.log")
-    raise SpiceError(f"the operating point of {name} failed at every rshunt of {', '.join(RSHUNTS)}, "
+            run_cpu, fault = error.cpu, "operating point failed"
+        cpu += run_cpu
+        if fault is None:
+            return cpu
+        faults.append(f"{value}: {fault}")
+        os.replace(log, folder / f"{name}.op{attempt}.log")
+    raise SpiceError(f"the operating point of {name} failed at every rshunt ({'; '.join(faults)}), "
                      f"logs {name}.op*.log in {folder}")
 
 

@@ -133,3 +133,118 @@ def test_each_run_counts_its_own_cpu_while_others_run_at_once(tmp_path):
         short_cpu = other.result()
     assert short_cpu > 0.2 * alone
     assert together == pytest.approx(alone, rel=0.25)
+
+
+# ngspice's own lines around the transient op that follows failed gmin and source stepping
+STEPPED = """Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+
+No. of Data Rows : 70000
+"""
+NEVER_FINISHED = """Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+Error: The operating point could not be simulated successfully.
+"""
+CONVERGED = "Note: Dynamic gmin stepping completed\n\nNo. of Data Rows : 70000\n"
+BOUNDS = {"v(xtx.vbn)": (0.0, 0.7), "v(xtx.xdiv4.state)": (0.35, 0.75)}
+LANE = "lane\n.options klu rshunt=1e10\n.tran 4p 1n\n.control\nrun\nwrdata lane.dat v(farp)\n.endc\n.end\n"
+
+
+def printed(vbn, state=0.7):
+    return f"v(xtx.vbn)[0] = {vbn}\nv(xtx.xdiv4.state)[0] = {state}\n"
+
+
+def recorded(monkeypatch, logs):
+    """ngspice replaced by the logs given for each rshunt in turn, each with its exit code, 3 CPU s a try."""
+    tried = []
+
+    def run_child(command, stdout, stderr, cwd=None):
+        deck = (cwd / command[-1]).read_text()
+        tried.append(re.search(r"rshunt=(\S+)", deck).group(1))
+        text, code = logs[len(tried) - 1]
+        stdout.write(text)
+        return code, 3.0
+
+    monkeypatch.setattr(spice, "run_child", run_child)
+    return tried
+
+
+def test_a_finished_run_after_failed_stepping_is_accepted_when_its_operating_point_holds(tmp_path, monkeypatch):
+    tried = recorded(monkeypatch, [(STEPPED + printed("3.912e-01"), 0)])
+    assert spice.run_transient(tmp_path, "lane", LANE, bounds=BOUNDS) == 3.0
+    assert tried == ["1e10"] and not list(tmp_path.glob("lane.op*.log"))
+    assert "run\nprint v(xtx.vbn)[0]\nprint v(xtx.xdiv4.state)[0]\nwrdata" in (tmp_path / "lane.sp").read_text()
+
+
+@pytest.mark.parametrize("vbn, state", [("-1.204e+03", "0.7"), ("7.310e-01", "0.7"), ("nan", "0.7"),
+                                        ("3.912e-01", "2.1e-02")])
+def test_a_finished_run_after_failed_stepping_with_a_false_operating_point_moves_on(tmp_path, monkeypatch, vbn, state):
+    tried = recorded(monkeypatch, [(STEPPED + printed(vbn, state), 0), (CONVERGED + printed("3.907e-01"), 0)])
+    assert spice.run_transient(tmp_path, "lane", LANE, bounds=BOUNDS) == 6.0
+    assert tried == ["1e10", "1e11"]
+    assert "Transient op finished" in (tmp_path / "lane.op0.log").read_text()
+
+
+def test_a_converged_run_with_a_false_operating_point_moves_on(tmp_path, monkeypatch):
+    tried = recorded(monkeypatch, [(CONVERGED + printed("-5.850e+02"), 0), (CONVERGED + printed("3.907e-01"), 0)])
+    assert spice.run_transient(tmp_path, "lane", LANE, bounds=BOUNDS) == 6.0
+    assert tried == ["1e10", "1e11"]
+
+
+def test_a_transient_op_that_never_finished_moves_on(tmp_path, monkeypatch):
+    tried = recorded(monkeypatch, [(NEVER_FINISHED, 1), (STEPPED + printed("3.912e-01"), 0)])
+    assert spice.run_transient(tmp_path, "lane", LANE, bounds=BOUNDS) == 6.0
+    assert tried == ["1e10", "1e11"]
+    assert "Transient op failed" in (tmp_path / "lane.op0.log").read_text()
+
+
+def test_failed_stepping_without_bounds_moves_on_and_fails_at_every_rshunt(tmp_path, monkeypatch):
+    tried = recorded(monkeypatch, [(STEPPED, 0)] * len(spice.RSHUNTS))
+    with pytest.raises(SpiceError, match="every rshunt.*no bounds judge"):
+        spice.run_transient(tmp_path, "lane", LANE)
+    assert tried == list(spice.RSHUNTS)
+
+
+def test_a_run_that_fails_after_its_transient_op_is_not_stepped(tmp_path, monkeypatch):
+    # the operating point held, and the transient itself failed
+    tried = recorded(monkeypatch, [(STEPPED + "doAnalyses: TRAN:  Timestep too small; time = 1.2e-9\n" + printed("0.39"), 0)])
+    with pytest.raises(SpiceError, match="Timestep too small") as error:
+        spice.run_transient(tmp_path, "lane", LANE, bounds=BOUNDS)
+    assert not isinstance(error.value, spice.OperatingPointError) and tried == ["1e10"]
+
+
+def test_a_stepping_failure_with_its_exit_code_or_without_a_finished_op_is_not_accepted(tmp_path, monkeypatch):
+    recorded(monkeypatch, [(STEPPED + printed("0.39"), 1)])
+    with pytest.raises(SpiceError) as error:
+        spice.run_transient(tmp_path / "exit", "lane", LANE, bounds=BOUNDS)
+    assert not isinstance(error.value, spice.OperatingPointError)
+    tried = recorded(monkeypatch, [(STEPPED.replace("Note: Transient op finished successfully\n", ""), 1),
+                                   (CONVERGED + printed("0.39"), 0)])
+    assert spice.run_transient(tmp_path / "cut", "lane", LANE, bounds=BOUNDS) == 6.0 and tried == ["1e10", "1e11"]
+
+
+@pytest.mark.parametrize("log", [CONVERGED + "v(xtx.vbn)[0] = 0.39\n", CONVERGED + printed("0.39") + printed("0.39"),
+                                 CONVERGED + printed("farp")])
+def test_an_operating_point_that_cannot_be_read_fails(tmp_path, monkeypatch, log):
+    recorded(monkeypatch, [(log, 0)])
+    with pytest.raises(SpiceError, match="v\\(xtx"):
+        spice.run_transient(tmp_path, "lane", LANE, bounds=BOUNDS)
+
+
+def test_bounds_that_cannot_be_judged_are_refused_before_ngspice_runs(tmp_path, monkeypatch):
+    tried = recorded(monkeypatch, [])
+    with pytest.raises(SpiceError, match="no run line"):
+        spice.run_transient(tmp_path, "lane", LANE.replace("\nrun\n", "\n"), bounds=BOUNDS)
+    with pytest.raises(SpiceError, match="empty"):
+        spice.run_transient(tmp_path, "lane", LANE, bounds={"v(xtx.vbn)": (0.7, 0.0)})
+    assert tried == []
