@@ -158,16 +158,35 @@ def train_on_model(header, netlist, folder, args):
     """Characterise the blocks at the corner and let the logic train on the model, by bench clock.
 
     Bench lane trains on the model of each sign of the clock's duty distortion, the 60 ps clock's
-    duty decks run again on top of the lane's characterisation; bench model and fixed codes take the
-    lane's clock alone.
+    duty decks run again on top of the lane's characterisation, and takes each clock's pad term from
+    the whole transmitter (pad_term), since the lane's UI mismatch is judged against the transistors.
+    Bench model keeps the lumped pad deck's term; it and fixed codes take the lane's clock alone.
     """
     params = {"high": model.characterise(header, netlist, folder / "model", args.vdd, args.corner)}
+    if args.bench == "lane":
+        if args.codes is None:
+            tables = transmitter.characterisation.duty_tables(header, netlist, folder / "model_low", args.vdd,
+                                                              CLOCKS["low"])
+            params["low"] = transmitter.sign_parameters(params["high"], tables, CLOCKS["low"])
+        params = with_terms(header, netlist, folder, args, params)
     if args.codes is not None:
         return params, {"high": fixed_codes(args)}
-    if args.bench == "lane":
-        tables = transmitter.characterisation.duty_tables(header, netlist, folder / "model_low", args.vdd, CLOCKS["low"])
-        params["low"] = transmitter.sign_parameters(params["high"], tables, CLOCKS["low"])
     return params, transmitter.train_signs(folder, params)
+
+
+def with_terms(header, netlist, folder, args, params):
+    """Each clock's parameters with the pad term of the whole transmitter, the clocks at once."""
+    netlist += "\n" + (ROOT / "spice" / "tx_analog.sp").read_text()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(params)) as pool:
+        runs = {sign: pool.submit(transmitter.pad_term, folder / f"term_{sign}", header, netlist, args.vdd,
+                                  CLOCKS[sign], sign_params.trim_mismatch_ps[MID_TRIM], args.state, args.step)
+                for sign, sign_params in params.items()}
+        terms = {sign: run.result() for sign, run in runs.items()}
+    for sign, term in terms.items():
+        print(f"lumped_pad_term_{sign}_ps = {params[sign].pad_mismatch_ps:.3f}")
+        print(f"pad_term_{sign}_ps = {term.term_ps:.3f}")
+        print(f"pad_term_cpu_s_{sign} = {term.cpu_s:.1f}")
+    return {sign: transmitter.with_term(sign_params, terms[sign]) for sign, sign_params in params.items()}
 
 
 def run_lane(folder, header, netlist, args, codes, bits, budget):

@@ -13,7 +13,7 @@ import tomllib
 import numpy as np
 
 from . import capture, measure, model
-from .model.parameters import TRIM_BITS
+from .model.parameters import MID_TRIM, TRIM_BITS
 from .prbs import prbs7
 from .spice import ROOT, SpiceError, dcc_nodesets, pwl, read_table, run_spice, run_transient
 
@@ -58,6 +58,12 @@ WORDS = pad_words()
 # from a capture edge of ck2 to its word's first bit at the pad, 0.68 ns at tt
 PAD_LATENCY = 1.0e-9
 LIMIT_PS = 1.5
+# the pad term's runs: d[7:0] held at each word for TERM_UI unit intervals from the dividers' set state,
+# the pad and ck8 read over TERM_PERIODS whole ck8 periods from TERM_START
+TERM_WORDS = (0x55, 0xAA)
+TERM_UI = 40
+TERM_START = 1.25e-9
+TERM_PERIODS = 8
 # the pad run's largest step: at tt 4 ps read -1.150 and -0.161 ps, 3 ps -1.160 and -0.043, 2 ps -1.163
 # and -0.370, so the step moves the figure less than the runs scatter, and 4 ps costs a fifth less
 PAD_STEP = "4p"
@@ -384,3 +390,101 @@ def mission_bits(trained, words):
         check_prbs7(bits)
         return bits
     return prbs7(words * WORD)
+
+
+def term_deck(header, netlist, vdd, high_ps, word, state=0, step=PAD_STEP, options=OPTIONS):
+    """tx_analog whole at trim MID_TRIM with d[7:0] held at word, so the pad toggles at the ck8 rate."""
+    sources = "\n".join([f"vd{bit} d{bit} 0 {'{vdd}' if (word >> bit) & 1 else '0'}" for bit in range(WORD)])
+    body = f"{pad_bench(vdd, 0, 0, MID_TRIM, OST_DEFAULT, state, high_ps)}\n{sources}"
+    return transient_deck(f"pad term, d[7:0] held at 0x{word:02x}, clock high {high_ps:g} ps", header, netlist,
+                          body, options, step, TERM_UI * UI, f"term_{word:02x}.dat",
+                          ["v(txp)-v(txn)", "v(xtx.ck8)"])
+
+
+@dataclasses.dataclass
+class Term:
+    """ck8 to pad mismatch of the whole transmitter at trim MID_TRIM, as the pad sensor sees it (ps)."""
+
+    term_ps: float
+    pulse_width_ps: float
+    pad_ps: float
+    ck8_ps: float
+    cpu_s: float
+
+
+def pad_phase(time, pad, ck8, level, start):
+    """+1 when the pad rises after a rise of ck8 (it is high in ck8's high half), -1 after a fall.
+
+    The latest ck8 crossing before each rise of the pad decides; the path from ck8 to the pad is far
+    shorter than half a ck8 period.
+    """
+    rises = measure.crossings(time, pad, 0.0, "rise")
+    rises = rises[rises > start]
+    up = measure.crossings(time, ck8, level, "rise")
+    down = measure.crossings(time, ck8, level, "fall")
+    phases = set()
+    for moment in rises:
+        last_up, last_down = up[up < moment], down[down < moment]
+        if last_up.size == 0 or last_down.size == 0:
+            raise SpiceError("ck8 does not toggle before the pad in the pad term run")
+        phases.add(1 if last_up[-1] > last_down[-1] else -1)
+    if len(phases) != 1:
+        raise SpiceError("the pad does not follow one phase of ck8 in the pad term run" if phases
+                         else "the pad does not toggle in the pad term run")
+    return phases.pop()
+
+
+def read_term(waves, vdd, clock_table_ps, start=TERM_START, periods=TERM_PERIODS):
+    """The pad term from the runs of both words: waves maps each word to (time, pad, ck8).
+
+    The pad's high time minus its low time is the even/odd mismatch plus the pulse width when the pad is
+    high in ck8's high half and the pulse width minus the mismatch in the other phase, so the two words
+    give both. The term is the pad's mismatch less clock_table_ps, the trim table's ck8 mismatch at
+    MID_TRIM, so the model's trim table plus the term reads what the pad shows.
+    """
+    if sorted(waves) != sorted(TERM_WORDS):
+        raise SpiceError(f"the pad term needs runs of words {', '.join(f'0x{word:02x}' for word in TERM_WORDS)}")
+    stop = start + periods * 2 * UI
+    by_phase, clocks = {}, []
+    for word, (time, pad, ck8) in waves.items():
+        time, pad, ck8 = (np.asarray(values, dtype=float) for values in (time, pad, ck8))
+        if time.size < 2 or time[-1] < stop:
+            raise SpiceError(f"the pad term run of 0x{word:02x} ends before {stop * 1e9:.2f} ns")
+        window = time <= stop
+        phase = pad_phase(time[window], pad[window], ck8[window], vdd / 2, start)
+        if phase in by_phase:
+            raise SpiceError("both pad term runs show the pad in the same phase of ck8")
+        by_phase[phase] = clock_mismatch(time[window], pad[window], 0.0, start)
+        clocks.append(clock_mismatch(time[window], ck8[window], vdd / 2, start))
+    pad = (by_phase[1] - by_phase[-1]) / 2
+    return Term(term_ps=1e12 * pad - clock_table_ps, pulse_width_ps=1e12 * (by_phase[1] + by_phase[-1]) / 2,
+                pad_ps=1e12 * pad, ck8_ps=1e12 * float(np.mean(clocks)), cpu_s=0.0)
+
+
+def pad_term(folder, header, netlist, vdd, high_ps, clock_table_ps, state=0, step=PAD_STEP, deck_filter=None):
+    """Run tx_analog whole with d[7:0] held at each of TERM_WORDS, both at once, and read the pad term."""
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def run(word):
+        name = f"term_{word:02x}"
+        deck = term_deck(header, netlist, vdd, high_ps, word, state, step)
+        if deck_filter is not None:
+            deck = deck_filter("pad_term", deck)
+        cpu = run_transient(folder, name, deck)
+        time, columns = read_table(folder / f"{name}.dat", ["pad", "ck8"], TERM_UI * UI)
+        return cpu, (time, columns["pad"], columns["ck8"])
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(TERM_WORDS)) as pool:
+        runs = {word: pool.submit(run, word) for word in TERM_WORDS}
+        results = {word: run.result() for word, run in runs.items()}
+    term = read_term({word: wave for word, (_, wave) in results.items()}, vdd, clock_table_ps)
+    return dataclasses.replace(term, cpu_s=sum(cpu for cpu, _ in results.values()))
+
+
+def with_term(params, term):
+    """The parameters with the pad term and the pad's pulse width from the whole transmitter's runs."""
+    return dataclasses.replace(
+        params, pad_mismatch_ps=round(term.term_ps, 4),
+        notes={**params.notes, "pad_pulse_width_ps": round(term.pulse_width_ps, 4), "pad_term_source":
+               "tx_analog whole, d[7:0] held at 0x55 and 0xaa"},
+        generated_by=f"{params.generated_by}, pad term from the whole transmitter")

@@ -22,8 +22,9 @@ def test_bad_seeds_are_refused_before_any_run(monkeypatch, seeds):
 
 @pytest.mark.parametrize("options, message", [
     (["--corner", "nokit"], "not one of the locked corners"),
-    (["--jobs", "6"], "--jobs"),
-    (["--jobs", "3", "--seeds", "1,2"], "--jobs"),
+    (["--jobs", "7"], "--jobs"),
+    (["--jobs", "4", "--seeds", "1,2"], "--jobs"),
+    (["--jobs", "3", "--seeds", "2,3"], "--jobs"),
     (["--jobs", "0"], "--jobs"),
     (["--step", "10p"], "--step"),
     (["--step", "two"], "--step"),
@@ -41,6 +42,15 @@ def test_good_seeds_and_defaults():
     args = duty.parse(["--corner", "tt"])
     assert args.seeds == [1, 2, 3, 4, 5] and args.jobs == 2 and args.step == transmitter.PAD_STEP
     assert duty.parse(["--seeds", "7,3", "--jobs", "2"]).seeds == [7, 3]
+    assert duty.parse(["--jobs", "6"]).jobs == 6 and duty.parse(["--seeds", "2,1", "--jobs", "3"]).jobs == 3
+
+
+def test_the_other_clock_runs_at_one_seed_beside_every_seed_at_the_lanes():
+    assert transmitter.CLOCKS["high"] == transmitter.LANE_CLOCK_HIGH
+    assert duty.runs_of([1, 2, 3]) == [(1, "high"), (2, "high"), (3, "high"), (1, "low")]
+    assert duty.runs_of([3, 1]) == [(3, "high"), (1, "high"), (1, "low")]
+    assert duty.runs_of([2, 3]) == [(2, "high"), (3, "high")]
+    assert "pad_term" in duty.SEEDED
 
 
 def test_a_pad_run_sends_one_period_after_two_words_and_its_history():
