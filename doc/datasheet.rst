@@ -341,7 +341,6 @@ Registers
 
 Addresses 14 and 15 read 0. Writes to read-only registers are ignored.
 
-
 Timing
 ~~~~~~
 
@@ -410,11 +409,7 @@ run.
 
 The routed block has 2,125 cells (fill and tap cells aside) with 298 flops, 285 µm² at 62% of
 the core, and no detailed-route violation. The run took 404 s wall and 624 CPU s beside the
-other benches of CI (detailed route 183 s and 378 CPU s). The seven-bit trim added two flops
-and one bit to dcc_ctrl's turn sum. The register-to-register paths and the clock tree's arrival
-were last read from make flow at f763fd9, before that change: coef_handler's limit at +32.2 ps
-and dcc_ctrl's settle counter at +45.8 ps at slow, and a mean clock arrival of about 106 ps at
-slow and 58 ps at fast.
+other benches of CI (detailed route 183 s and 378 CPU s).
 
 .. figure:: tx_core_layout.png
    :width: 50%

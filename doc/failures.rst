@@ -231,6 +231,11 @@ ideal clock and no wires.
 RVT cells still miss 2 GHz at the slow corner, and LVT leaves less than the 5% derate (25 ps). The
 flow rows stay pending with the flow.
 
+After routing with the six-bit trim, make flow at f763fd9 read coef_handler's limit at +32.2 ps
+and dcc_ctrl's settle counter at +45.8 ps at the slow corner, and a mean clock arrival of about
+106 ps at slow and 58 ps at fast. The seven-bit trim then added two flops and one bit to
+dcc_ctrl's turn sum, and those paths and the arrival have not been read on their own since.
+
 Output resistance over every code
 ---------------------------------
 
