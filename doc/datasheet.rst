@@ -534,9 +534,7 @@ The peak-distortion optimum of the channel's pulse response with an ideal driver
      - below 1e-40
 
 The eye folds every earlier bit that the channel's far-end step reaches, 203 UI at these corners,
-and the later bits whose edges come before the sample. Before that mend it folded six earlier
-bits only and read about 9% high (doc/failures.rst, Statistical eye folded future bits).
-The estimate's floor is 1e-40, so a centre below it is printed as -40. The bathtub at ss is
+and the later bits whose edges come before the sample. The estimate's floor is 1e-40, so a centre below it is printed as -40. The bathtub at ss is
 doc/bathtub_ss.png.
 
 Lane
