@@ -689,7 +689,7 @@ vbn leaves the supply or whose pads fall to 0 V is a false solution, which runs 
 reltol 1e-4 and otherwise fails the bench. Each code bit moves 2^b scaled copies of one unit
 between the main pair and its crossed tap pair, so rout moves monotonically with each code and the
 edges bound the inner codes. The bench prints the largest step of rout against each edge's
-direction. A sweep over all 933 allowed codes was tried three times and stayed far over its time
+direction. The bench does not sweep all 933 allowed codes, which stays far over its time
 (doc/failures.rst, Output resistance over every code).
 
 .. list-table:: Bench rout, schematic (bench rout in the clean-clone CI run of 4278429, 156 edge codes in every data state)
