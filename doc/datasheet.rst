@@ -790,11 +790,8 @@ from scratch, every code is solved from a start built from those two, and the tw
 within 1.4 µV at every corner (doc/failures.rst, De-emphasis over every post code). Bench ffe_mc
 runs the same over five fixed seeds at tt with a 12 mV sigma threshold offset on every device
 (lieedgetx.mismatch). Each binary weight of the driver is one slice drawn with m on its devices,
-so its offset is drawn as 12 mV over the root of m, the mean of m unit offsets. The seeds drew
-other samples than with the weights as separate units (the device paths changed), which read
-0.489, 0.543, 0.429, 0.656 and 0.516 dB of largest step at tt. Drawn as slices, the driver's
-static figures moved by under 5.3 nA a code bit, and the tt lane deck cut to 5 ns ran in 24% less
-CPU. Bench ffe_mc also reads the driver's tail sum under each seed, and with 12 mV over the root
+so its offset is drawn as 12 mV over the root of m, the mean of m unit offsets. Bench ffe_mc also
+reads the driver's tail sum under each seed, and with 12 mV over the root
 of m on each bias device line and each driver tail alone, whose largest move is the project row
 tail_sum_device (at most 3%).
 

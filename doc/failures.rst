@@ -842,6 +842,11 @@ with the driver's 551 unit devices. Mends, each measured on its own:
    of one period each.
 4. dcc_mc on a driver characterised once, each seed running its duty path alone.
 
+With the driver's weights as slices, the driver's static figures moved by under 5.3 nA a code bit,
+and the tt lane deck cut to 5 ns ran in 24% less CPU. Bench ffe_mc's seeds drew other samples than
+with the weights as separate units, since the device paths changed, and with separate units they
+had read 0.489, 0.543, 0.429, 0.656 and 0.516 dB of largest step at tt.
+
 The clean-clone CI run of 812ac92, which runs every bench's own decks with no cache and adds
 benches dcc_mc and strongarm_mc, took 1190 s on 8 cores and 5,534 CPU s.
 
