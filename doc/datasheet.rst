@@ -791,9 +791,9 @@ within 1.4 µV at every corner (doc/failures.rst, De-emphasis over every post co
 runs the same over five fixed seeds at tt with a 12 mV sigma threshold offset on every device
 (lieedgetx.mismatch). Each binary weight of the driver is one slice drawn with m on its devices,
 so its offset is drawn as 12 mV over the root of m, the mean of m unit offsets. Bench ffe_mc also
-reads the driver's tail sum under each seed, and with 12 mV over the root
-of m on each bias device line and each driver tail alone, whose largest move is the project row
-tail_sum_device (at most 3%).
+reads the driver's tail sum under each seed, and with 12 mV over the root of m on each bias device
+line and each driver tail alone, whose largest move is the project row tail_sum_device (at most
+3%).
 
 .. list-table:: Benches ffe and ffe_mc, schematic (clean-clone CI run of 4278429)
    :header-rows: 1
