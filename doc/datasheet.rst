@@ -947,15 +947,11 @@ seed's offsets on every device.
 
 The five pad runs simulated 852 bits, and the bench took 1964 CPU s. Every seed ends its bring-up
 in mission mode, seeds 2 to 5 read 1.292 ps or less, and seed 1 reads -1.886 ps against 1.5 ps,
-so ui_mismatch_samples stays in signoff/pending. The model calibrates every seed to within 0.17
+so ui_mismatch_samples is open in signoff/pending. The model calibrates every seed to within 0.17
 ps of zero on its own terms, and at seed 1 its ck8 agrees with the pad run's, but its ck8-to-pad
 term (-4.62 ps, from a deck with static mux data and lumped clock loads) lies 1.8 ps from the pad
-run's (-6.45 ps); the difference is not traced yet (doc/failures.rst, UI mismatch over mismatch
-seeds). With the
-seventh trim bit the DCC's mirrors are slices of their own and draw new offsets, so these seeds
-are not the samples of earlier runs. The same bench at ff_hot_low, outside CI (signoff sim dcc_mc
---corner ff --at vdd=0.665 --at temp=100, before the CML and serialiser changes), read -1.148,
--0.380, 0.120, 0.219 and 0.326 ps with every seed in mission mode.
+run's (-6.45 ps). The difference is not traced yet (doc/failures.rst, UI mismatch over mismatch
+seeds). The bench has not been run at the crossed corners on the present design.
 
 Start-up
 --------
