@@ -1008,8 +1008,7 @@ reached.
 State 2 at ff is the division of state 0 two ck8 periods later. The ripple-clocked dividers keep
 ck2, ck4 and ck8 in one relation whatever their start, and the lane places d[7:0] from its own
 clock-path run, so the lane's two start states cover every phase that power-up gives. The bench
-is a deck and prints no CPU figure; an earlier form of it with a 12 ns run took 61 to 79 CPU s a
-corner under signoff sim.
+is a deck and prints no CPU figure.
 
 IBIS-AMI model
 --------------
