@@ -993,5 +993,5 @@ supply and vbn under 45 mV until the bias is enabled, but vbn charges from the b
 alone, so the tail sum at ss settles at 13 ns where it settled at 10.4 ns, and the dividers start
 later at tt (2.03 ns against 1.52 ns) because the DCC's ramp currents come from the same pin. The
 bench's main run is now 18 ns and each delayed ramp 4 ns, so that every corner settles inside
-its run (signoff sim startup at tt, ss and ff, schematic). The earlier form of the bench with a 12 ns run
-took 61 to 79 CPU s a corner under signoff sim.
+its run (signoff sim startup at tt, ss and ff, schematic). The earlier form of the bench with a
+12 ns run took 61 to 79 CPU s a corner under signoff sim.
