@@ -1073,9 +1073,7 @@ specification's ranges allow: ss_cold (ss, 0.665 V, 0 °C), ff_hot_low (ff, 0.66
 ss_passives (ss, 0.665 V, 100 °C with rfac 0.95 and cfac 0.90) and ff_passives (ff, 0.735 V,
 0 °C with rfac 1.05 and cfac 1.10). scripts/kit.sh writes these headers beside the locked ones,
 and the locked corners are unchanged. Each figure is judged against its block's budget in the
-architecture, and a miss is marked. Bench rout, at its earlier four extreme codes and with the
-earlier muxes, also ran at three of the crossings through signoff sim --at: 52.29 to 54.60 Ω at
-ss_cold, 47.94 to 49.40 Ω at ff_hot_low and 46.95 to 49.39 Ω at ss_passives, inside 45 to 55 Ω.
+architecture, and a miss is marked.
 
 .. include:: crossed_corners.rst
 
@@ -1093,14 +1091,13 @@ their data without error. The changed blocks were run again at the seven corners
 * The bias keeps the tail sum within 7.974 to 8.165 mA, and 12 mV on any one bias device moves it
   by at most 1.19% (ff).
 
-These budgets are still missed and are listed in signoff/pending, each with nine attempts in
+These budgets are missed and are listed in signoff/pending, each with nine attempts in
 doc/failures.rst (Driver stack and conducting-side capacitance):
 
 * The driver's stack resistance is 502, 939 and 736 Ω at ss, ss_cold and ss_passives against
-  1 kΩ (the rout rows are still met, 54.60 Ω highest).
+  1 kΩ. The rout rows are met (54.60 Ω highest).
 * The driver's conducting side shows 121 to 168 fF at 8 GHz against the 120 fF budget, so the
-  pad sees about 207 to 245 fF; return loss is still met at every corner (10.76 dB lowest, bench
-  rl).
+  pad sees about 207 to 245 fF. Return loss is met at every corner (10.76 dB lowest, bench rl).
 
 The StrongARM's capacitive trim reaches -84.4 and +80.7 mV or more at every crossing
 (ff_hot_low lowest) with steps of 2.92 mV or less (unit testbench strongarm at the seven corners),

@@ -430,6 +430,11 @@ at ss. None is mended yet, and each is a row of signoff/pending with its figures
 bias testbenches first failed their operating point at ss and 0 °C from scratch; they now start
 the bias loop near its level.
 
+Bench rout, at its earlier four extreme codes and with the earlier muxes, ran at three of the
+crossings through signoff sim --at: 52.29 to 54.60 Ω at ss_cold, 47.94 to 49.40 Ω at ff_hot_low
+and 46.95 to 49.39 Ω at ss_passives, inside 45 to 55 Ω. It has not been run at the crossings
+with the edge codes and the present muxes.
+
 UI mismatch with the clock high 60 ps
 -------------------------------------
 
