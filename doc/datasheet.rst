@@ -1184,11 +1184,7 @@ requests back. Each case has its own pass criterion.
 
 The reset test counts the output bits that are X or Z after reset. The bench gave failures 0,
 reset_unknowns 0 and cases 22 in the clean-clone CI run of 4278429, and the figures of the cases
-above are from python -m tb.logic on the same netlists and logic. Before the prescaler restart
-and the codes left by a failure, the same cases on the earlier logic gave failures 6: both stuck
-cases, offset_timeout, dcc_timeout and calibration_failure left their code where the search
-stopped, and bias_wait_phases found a bias step of one cycle at phases 511 and 4095 and of 513
-cycles at every other.
+above are from python -m tb.logic on the same netlists and logic.
 
 CPU time
 --------

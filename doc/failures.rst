@@ -865,6 +865,12 @@ restarts on entering every step, its compares are registered a cycle ahead, and 
 raised in bias alone. Case bias_wait_phases starts at phases 508 to 512 and 4092 to 4096 and finds
 512 cycles at each (make logic at 01e8b5a).
 
+Before the prescaler restart and the return of a failed calibration's code to its middle, the
+logic bench's cases on the earlier logic gave failures 6: both stuck cases, offset_timeout,
+dcc_timeout and calibration_failure left their code where the search stopped, and
+bias_wait_phases found a bias step of one cycle at phases 511 and 4095 and of 513 cycles at every
+other.
+
 Logic bench blind to the combined limit and the time-outs
 ---------------------------------------------------------
 
