@@ -1241,11 +1241,9 @@ Bench startup, a deck, prints no CPU figure, and the logic bench took about 40 s
 tb.logic). The flow took 404 s of wall time in that run. The whole clean-clone CI run of 4278429
 took 1465 s on 8 cores (24 min 25 s) and 9,279 CPU s of user and system time: the spec stage
 1025 s, the four planted faults 337 s (fault_layout reruns the flow) and the tests 73 s, SIGNOFF
-OPEN with every open item on the pending list. The seventh trim bit doubled the DCC sweep of every
-characterisation (about 150 CPU s at tt against 56 s), and bench rout's edge codes cost about
-800 CPU s over the three corners against 42 s for the four extreme codes. Every deck but the
-lane's transistor run runs at nice 5, and each ngspice run takes its CPU from its own wait, so the
-lane's CPU a bit and the pad run's CPU are those of the run alone.
+OPEN with every open item on the pending list. Every deck but the lane's transistor run runs at
+nice 5, and each ngspice run takes its CPU from its own wait, so the lane's CPU a bit and the pad
+run's CPU are those of the run alone.
 
 Blocks
 ------

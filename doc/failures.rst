@@ -305,6 +305,8 @@ step of rout against each edge's direction. Two faults were met on the way:
 
 Each code costs 1.1 to 2.4 CPU s, since its operating point and about five of its data steps fall
 back to gmin stepping, so the bench takes 184 to 376 CPU s a corner against the plan's 90 s.
+Over the three corners the edge codes cost about 800 CPU s, against 42 s for the four extreme
+codes.
 
 Bench rout first drove the bias pin from a source referred to vdd (100 µA, and 200 kΩ to vdd),
 while the lane and the model refer it to ground, so its tail sums read about 3% higher than the
