@@ -185,7 +185,7 @@ The word counter marks the last cycle of every word. At that edge ser32to8 loads
 Sequence
 ~~~~~~~~
 
-Writing 1 to control starts the sequence, which runs once after every reset. Each step that waits on the analog side or the far end has a time-out, counted in units of 4096 ck2 cycles from its entry. A register value of L enters the step's failure state exactly L·4096 + 3 cycles after the step's entry, so a value of 0 fails the step three cycles after entry. The prescaler restarts on entering every step, so no wait or time-out is cut short by the phase at which the step began, and bias lasts exactly 512 cycles. A failure state is left only by reset.
+Writing 1 to control starts the sequence, which runs once after every reset.
 
 .. list-table::
    :header-rows: 1
@@ -239,18 +239,22 @@ Writing 1 to control starts the sequence, which runs once after every reset. Eac
      - trim back to 64
      - reset
 
-When a calibration fails, at either end of its search or by its time-out, the code it was searching returns to its middle (trim 64, no correction, or ost 32) in the cycle after the failure state is entered. The other code keeps its value.
-
 Training ends only on a done that rises inside the training step. A done left asserted from an earlier training does not end it, so the far end must be told to restart its training when state enters training.
+
+Each step that waits on the analog side or the far end has a time-out, counted in units of 4096 ck2 cycles from its entry. A register value of L enters the step's failure state exactly L·4096 + 3 cycles after the step's entry, so a value of 0 fails the step three cycles after entry. The prescaler restarts on entering every step, so no wait or time-out is cut short by the phase at which the step began, and bias lasts exactly 512 cycles. A failure state is left only by reset.
+
+When a calibration fails, at either end of its search or by its time-out, the code it was searching returns to its middle (trim 64, no correction, or ost 32) in the cycle after the failure state is entered. The other code keeps its value.
 
 DCC loop
 ~~~~~~~~
 
 Every decision is taken the same way. After the controls change, dcc_ctrl waits 4·settle + 16 cycles, raises strobe for two cycles and reads the decision three cycles after strobe falls. The sixteen extra cycles cover the pattern's path to d. The settle register must cover ten time constants of the detector's slower pole (detector_settle_cycles in the model's parameters).
 
-The offset null reads the comparator with its inputs tied at ost 0 and at ost 63. Equal decisions mean that the offset is beyond the trim, and the step fails. Otherwise the search starts at ost 32 and steps towards the code whose end decision differs from its own, and it stops at the first turn. A comparator stuck at either level reads alike at both ends, so the null fails by range after its second read, 2·(4·settle + 23) + 3 cycles after entry (361 cycles at the settle value of 39 that the bench takes from the model of tt), long before any time-out.
+The offset null reads the comparator with its inputs tied at ost 0 and at ost 63. Equal decisions mean that the offset is beyond the trim, and the step fails. Otherwise the search starts at ost 32 and steps towards the code whose end decision differs from its own, and it stops at the first turn.
 
 The DCC calibration reads the decision on 1010 at trim 0 and at trim 127 in the same way, which gives the sign of the loop, and fails on equal decisions. Four bang-bang searches follow, on 1010 straight, 1010 swapped, 0101 straight and 0101 swapped. The first starts at trim 64, and each of the others starts where the previous one ended. A search ends at its fourth turn of the decision, and the trims at which the decision turned are summed over all four searches. The trim is set to (sum + 8) / 16, the rounded mean of the four dither centres. A search that steps onto trim 0 or 127 fails the calibration. Pulse-width distortion reads with opposite signs on 1010 and 0101, and the comparator's remaining offset with opposite signs straight and swapped, so both cancel in the mean.
+
+A comparator stuck at either level reads alike at both ends, so the offset null fails by range after its second read, 2·(4·settle + 23) + 3 cycles after entry (361 cycles at the settle value of 39 that the bench takes from the model of tt), long before any time-out.
 
 Coefficient handler
 ~~~~~~~~~~~~~~~~~~~
@@ -1338,7 +1342,7 @@ blocks on earlier designs of the same blocks.
 
 The driver and the serialiser are written with their unit slice, latch, flop, mux and buffer as
 subcircuits in the same file, each unit its own instance. The unit testbenches of ser8to2, cml_mux
-and bias now include the neighbouring blocks, so a change in those moves their figures.
+and bias include the neighbouring blocks, so a change in those moves their figures.
 
 Open items
 ----------
