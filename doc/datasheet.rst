@@ -515,7 +515,8 @@ it on the far end's done.
      - 50, 84
 
 The peak-distortion optimum of the channel's pulse response with an ideal driver is pre 7 and post
-45 (python -m lieedgetx.ffe), which the bring-up below still uses.
+45 (python -m lieedgetx.ffe). The bring-up on behavioural stand-ins (make bringup) has no model to
+train on and sends those codes.
 
 .. list-table:: Model estimates at the trained codes (model, bench model in the clean-clone CI run of 4278429)
    :header-rows: 1
