@@ -1125,7 +1125,7 @@ committed with its generator.
 
 Every margin of the specification and the plan holds at 2x. The least select margin at ss falls
 from 22.8 to 15.6 ps, still over the 15 ps budget, since the serialiser's CMOS latches and buffers
-slow with the wire load while the CML select barely moves; at tt and ff it grows. UI mismatch
+slow with the wire load while the CML select barely moves. At tt and ff it grows. UI mismatch
 after correction reads at most 1.375 ps (ff) against 1.5 ps, and no bit is wrong. Over the
 mismatch seeds the worst reads 1.602 ps at 2x against 1.886 ps at 1x, both over 1.5 ps
 (ui_mismatch_samples).
