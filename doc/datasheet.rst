@@ -539,8 +539,8 @@ train on and sends those codes.
      - below 1e-40
 
 The eye folds every earlier bit that the channel's far-end step reaches, 203 UI at these corners,
-and the later bits whose edges come before the sample. The estimate's floor is 1e-40, so a centre below it is printed as -40. The bathtub at ss is
-doc/bathtub_ss.png.
+and the later bits whose edges come before the sample. The estimate's floor is 1e-40, so a centre
+below it is printed as -40. The bathtub at ss is doc/bathtub_ss.png.
 
 Lane
 ----
