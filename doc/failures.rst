@@ -756,8 +756,8 @@ each cursor. With the parameter files of the design before the driver's m-slices
 at 1e-12 became 66.01, 60.80 and 65.73 mVppd at tt, ss and ff (0.677, 0.641 and 0.685 UI), against
 72.57, 66.19 and 71.98 mVppd (0.729, 0.689 and 0.735 UI) before (python -m lieedgetx.lane --bench
 model), so the eye that folded six earlier bits only read about 9% high. The far-end waveform and
-the bit-by-bit training model already counted earlier bits correctly. With the present design the model reads 66.05, 60.80 and 67.44 mVppd (clean-clone CI
-run of 812ac92, bench model).
+the bit-by-bit training model already counted earlier bits correctly. With the present design
+the model reads 66.05, 60.80 and 67.44 mVppd (clean-clone CI run of 812ac92, bench model).
 
 Lane operating point with the driver as m-slices
 ------------------------------------------------
