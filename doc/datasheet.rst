@@ -185,7 +185,7 @@ The word counter marks the last cycle of every word. At that edge ser32to8 loads
 Sequence
 ~~~~~~~~
 
-Writing 1 to control starts the sequence, which runs once after every reset. Each step that waits on the analog side or the far end has a time-out, counted in units of 4096 ck2 cycles from its entry. A register value of L enters the step's failure state exactly L·4096 + 3 cycles after the step's entry, so a value of 0 fails the step three cycles after entry. The prescaler restarts on entering every step, so no wait or time-out is cut short by the phase at which the step began, and bias lasts exactly 512 cycles. A failure state is left only by reset.
+Writing 1 to control starts the sequence, which runs once after every reset.
 
 .. list-table::
    :header-rows: 1
@@ -239,18 +239,22 @@ Writing 1 to control starts the sequence, which runs once after every reset. Eac
      - trim back to 64
      - reset
 
-When a calibration fails, at either end of its search or by its time-out, the code it was searching returns to its middle (trim 64, no correction, or ost 32) in the cycle after the failure state is entered. The other code keeps its value.
-
 Training ends only on a done that rises inside the training step. A done left asserted from an earlier training does not end it, so the far end must be told to restart its training when state enters training.
+
+Each step that waits on the analog side or the far end has a time-out, counted in units of 4096 ck2 cycles from its entry. A register value of L enters the step's failure state exactly L·4096 + 3 cycles after the step's entry, so a value of 0 fails the step three cycles after entry. The prescaler restarts on entering every step, so no wait or time-out is cut short by the phase at which the step began, and bias lasts exactly 512 cycles. A failure state is left only by reset.
+
+When a calibration fails, at either end of its search or by its time-out, the code it was searching returns to its middle (trim 64, no correction, or ost 32) in the cycle after the failure state is entered. The other code keeps its value.
 
 DCC loop
 ~~~~~~~~
 
 Every decision is taken the same way. After the controls change, dcc_ctrl waits 4·settle + 16 cycles, raises strobe for two cycles and reads the decision three cycles after strobe falls. The sixteen extra cycles cover the pattern's path to d. The settle register must cover ten time constants of the detector's slower pole (detector_settle_cycles in the model's parameters).
 
-The offset null reads the comparator with its inputs tied at ost 0 and at ost 63. Equal decisions mean that the offset is beyond the trim, and the step fails. Otherwise the search starts at ost 32 and steps towards the code whose end decision differs from its own, and it stops at the first turn. A comparator stuck at either level reads alike at both ends, so the null fails by range after its second read, 2·(4·settle + 23) + 3 cycles after entry (361 cycles at the settle value of 39 that the bench takes from the model of tt), long before any time-out.
+The offset null reads the comparator with its inputs tied at ost 0 and at ost 63. Equal decisions mean that the offset is beyond the trim, and the step fails. Otherwise the search starts at ost 32 and steps towards the code whose end decision differs from its own, and it stops at the first turn.
 
 The DCC calibration reads the decision on 1010 at trim 0 and at trim 127 in the same way, which gives the sign of the loop, and fails on equal decisions. Four bang-bang searches follow, on 1010 straight, 1010 swapped, 0101 straight and 0101 swapped. The first starts at trim 64, and each of the others starts where the previous one ended. A search ends at its fourth turn of the decision, and the trims at which the decision turned are summed over all four searches. The trim is set to (sum + 8) / 16, the rounded mean of the four dither centres. A search that steps onto trim 0 or 127 fails the calibration. Pulse-width distortion reads with opposite signs on 1010 and 0101, and the comparator's remaining offset with opposite signs straight and swapped, so both cancel in the mean.
+
+A comparator stuck at either level reads alike at both ends, so the offset null fails by range after its second read, 2·(4·settle + 23) + 3 cycles after entry (361 cycles at the settle value of 39 that the bench takes from the model of tt), long before any time-out.
 
 Coefficient handler
 ~~~~~~~~~~~~~~~~~~~
@@ -341,7 +345,6 @@ Registers
 
 Addresses 14 and 15 read 0. Writes to read-only registers are ignored.
 
-
 Timing
 ~~~~~~
 
@@ -410,11 +413,7 @@ run.
 
 The routed block has 2,125 cells (fill and tap cells aside) with 298 flops, 285 µm² at 62% of
 the core, and no detailed-route violation. The run took 404 s wall and 624 CPU s beside the
-other benches of CI (detailed route 183 s and 378 CPU s). The seven-bit trim added two flops
-and one bit to dcc_ctrl's turn sum. The register-to-register paths and the clock tree's arrival
-were last read from make flow at f763fd9, before that change: coef_handler's limit at +32.2 ps
-and dcc_ctrl's settle counter at +45.8 ps at slow, and a mean clock arrival of about 106 ps at
-slow and 58 ps at fast.
+other benches of CI (detailed route 183 s and 378 CPU s).
 
 .. figure:: tx_core_layout.png
    :width: 50%
@@ -516,7 +515,8 @@ it on the far end's done.
      - 50, 84
 
 The peak-distortion optimum of the channel's pulse response with an ideal driver is pre 7 and post
-45 (python -m lieedgetx.ffe), which the bring-up below still uses.
+45 (python -m lieedgetx.ffe). The bring-up on behavioural stand-ins (make bringup) has no model to
+train on and sends those codes.
 
 .. list-table:: Model estimates at the trained codes (model, bench model in the clean-clone CI run of 4278429)
    :header-rows: 1
@@ -539,10 +539,8 @@ The peak-distortion optimum of the channel's pulse response with an ideal driver
      - below 1e-40
 
 The eye folds every earlier bit that the channel's far-end step reaches, 203 UI at these corners,
-and the later bits whose edges come before the sample. Before that mend it folded six earlier
-bits only and read about 9% high (doc/failures.rst, Statistical eye folded future bits).
-The estimate's floor is 1e-40, so a centre below it is printed as -40. The bathtub at ss is
-doc/bathtub_ss.png.
+and the later bits whose edges come before the sample. The estimate's floor is 1e-40, so a centre
+below it is printed as -40. The bathtub at ss is doc/bathtub_ss.png.
 
 Lane
 ----
@@ -696,7 +694,7 @@ vbn leaves the supply or whose pads fall to 0 V is a false solution, which runs 
 reltol 1e-4 and otherwise fails the bench. Each code bit moves 2^b scaled copies of one unit
 between the main pair and its crossed tap pair, so rout moves monotonically with each code and the
 edges bound the inner codes. The bench prints the largest step of rout against each edge's
-direction. A sweep over all 933 allowed codes was tried three times and stayed far over its time
+direction. The bench does not sweep all 933 allowed codes, which stays far over its time
 (doc/failures.rst, Output resistance over every code).
 
 .. list-table:: Bench rout, schematic (bench rout in the clean-clone CI run of 4278429, 156 edge codes in every data state)
@@ -797,13 +795,10 @@ from scratch, every code is solved from a start built from those two, and the tw
 within 1.4 µV at every corner (doc/failures.rst, De-emphasis over every post code). Bench ffe_mc
 runs the same over five fixed seeds at tt with a 12 mV sigma threshold offset on every device
 (lieedgetx.mismatch). Each binary weight of the driver is one slice drawn with m on its devices,
-so its offset is drawn as 12 mV over the root of m, the mean of m unit offsets. The seeds drew
-other samples than with the weights as separate units (the device paths changed), which read
-0.489, 0.543, 0.429, 0.656 and 0.516 dB of largest step at tt. Drawn as slices, the driver's
-static figures moved by under 5.3 nA a code bit, and the tt lane deck cut to 5 ns ran in 24% less
-CPU. Bench ffe_mc also reads the driver's tail sum under each seed, and with 12 mV over the root
-of m on each bias device line and each driver tail alone, whose largest move is the project row
-tail_sum_device (at most 3%).
+so its offset is drawn as 12 mV over the root of m, the mean of m unit offsets. Bench ffe_mc also
+reads the driver's tail sum under each seed, and with 12 mV over the root of m on each bias device
+line and each driver tail alone, whose largest move is the project row tail_sum_device (at most
+3%).
 
 .. list-table:: Benches ffe and ffe_mc, schematic (clean-clone CI run of 4278429)
    :header-rows: 1
@@ -957,15 +952,11 @@ seed's offsets on every device.
 
 The five pad runs simulated 852 bits, and the bench took 1964 CPU s. Every seed ends its bring-up
 in mission mode, seeds 2 to 5 read 1.292 ps or less, and seed 1 reads -1.886 ps against 1.5 ps,
-so ui_mismatch_samples stays in signoff/pending. The model calibrates every seed to within 0.17
+so ui_mismatch_samples is open in signoff/pending. The model calibrates every seed to within 0.17
 ps of zero on its own terms, and at seed 1 its ck8 agrees with the pad run's, but its ck8-to-pad
 term (-4.62 ps, from a deck with static mux data and lumped clock loads) lies 1.8 ps from the pad
-run's (-6.45 ps); the difference is not traced yet (doc/failures.rst, UI mismatch over mismatch
-seeds). With the
-seventh trim bit the DCC's mirrors are slices of their own and draw new offsets, so these seeds
-are not the samples of earlier runs. The same bench at ff_hot_low, outside CI (signoff sim dcc_mc
---corner ff --at vdd=0.665 --at temp=100, before the CML and serialiser changes), read -1.148,
--0.380, 0.120, 0.219 and 0.326 ps with every seed in mission mode.
+run's (-6.45 ps). The difference is not traced yet (doc/failures.rst, UI mismatch over mismatch
+seeds). The bench has not been run at the crossed corners on the present design.
 
 Start-up
 --------
@@ -1022,8 +1013,7 @@ reached.
 State 2 at ff is the division of state 0 two ck8 periods later. The ripple-clocked dividers keep
 ck2, ck4 and ck8 in one relation whatever their start, and the lane places d[7:0] from its own
 clock-path run, so the lane's two start states cover every phase that power-up gives. The bench
-is a deck and prints no CPU figure; an earlier form of it with a 12 ns run took 61 to 79 CPU s a
-corner under signoff sim.
+is a deck and prints no CPU figure.
 
 IBIS-AMI model
 --------------
@@ -1088,9 +1078,7 @@ specification's ranges allow: ss_cold (ss, 0.665 V, 0 °C), ff_hot_low (ff, 0.66
 ss_passives (ss, 0.665 V, 100 °C with rfac 0.95 and cfac 0.90) and ff_passives (ff, 0.735 V,
 0 °C with rfac 1.05 and cfac 1.10). scripts/kit.sh writes these headers beside the locked ones,
 and the locked corners are unchanged. Each figure is judged against its block's budget in the
-architecture, and a miss is marked. Bench rout, at its earlier four extreme codes and with the
-earlier muxes, also ran at three of the crossings through signoff sim --at: 52.29 to 54.60 Ω at
-ss_cold, 47.94 to 49.40 Ω at ff_hot_low and 46.95 to 49.39 Ω at ss_passives, inside 45 to 55 Ω.
+architecture, and a miss is marked.
 
 .. include:: crossed_corners.rst
 
@@ -1108,14 +1096,13 @@ their data without error. The changed blocks were run again at the seven corners
 * The bias keeps the tail sum within 7.974 to 8.165 mA, and 12 mV on any one bias device moves it
   by at most 1.19% (ff).
 
-These budgets are still missed and are listed in signoff/pending, each with nine attempts in
+These budgets are missed and are listed in signoff/pending, each with nine attempts in
 doc/failures.rst (Driver stack and conducting-side capacitance):
 
 * The driver's stack resistance is 502, 939 and 736 Ω at ss, ss_cold and ss_passives against
-  1 kΩ (the rout rows are still met, 54.60 Ω highest).
+  1 kΩ. The rout rows are met (54.60 Ω highest).
 * The driver's conducting side shows 121 to 168 fF at 8 GHz against the 120 fF budget, so the
-  pad sees about 207 to 245 fF; return loss is still met at every corner (10.76 dB lowest, bench
-  rl).
+  pad sees about 207 to 245 fF. Return loss is met at every corner (10.76 dB lowest, bench rl).
 
 The StrongARM's capacitive trim reaches -84.4 and +80.7 mV or more at every crossing
 (ff_hot_low lowest) with steps of 2.92 mV or less (unit testbench strongarm at the seven corners),
@@ -1138,7 +1125,7 @@ committed with its generator.
 
 Every margin of the specification and the plan holds at 2x. The least select margin at ss falls
 from 22.8 to 15.6 ps, still over the 15 ps budget, since the serialiser's CMOS latches and buffers
-slow with the wire load while the CML select barely moves; at tt and ff it grows. UI mismatch
+slow with the wire load while the CML select barely moves. At tt and ff it grows. UI mismatch
 after correction reads at most 1.375 ps (ff) against 1.5 ps, and no bit is wrong. Over the
 mismatch seeds the worst reads 1.602 ps at 2x against 1.886 ps at 1x, both over 1.5 ps
 (ui_mismatch_samples).
@@ -1202,11 +1189,7 @@ requests back. Each case has its own pass criterion.
 
 The reset test counts the output bits that are X or Z after reset. The bench gave failures 0,
 reset_unknowns 0 and cases 22 in the clean-clone CI run of 4278429, and the figures of the cases
-above are from python -m tb.logic on the same netlists and logic. Before the prescaler restart
-and the codes left by a failure, the same cases on the earlier logic gave failures 6: both stuck
-cases, offset_timeout, dcc_timeout and calibration_failure left their code where the search
-stopped, and bias_wait_phases found a bias step of one cycle at phases 511 and 4095 and of 513
-cycles at every other.
+above are from python -m tb.logic on the same netlists and logic.
 
 CPU time
 --------
@@ -1263,11 +1246,9 @@ Bench startup, a deck, prints no CPU figure, and the logic bench took about 40 s
 tb.logic). The flow took 404 s of wall time in that run. The whole clean-clone CI run of 4278429
 took 1465 s on 8 cores (24 min 25 s) and 9,279 CPU s of user and system time: the spec stage
 1025 s, the four planted faults 337 s (fault_layout reruns the flow) and the tests 73 s, SIGNOFF
-OPEN with every open item on the pending list. The seventh trim bit doubled the DCC sweep of every
-characterisation (about 150 CPU s at tt against 56 s), and bench rout's edge codes cost about
-800 CPU s over the three corners against 42 s for the four extreme codes. Every deck but the
-lane's transistor run runs at nice 5, and each ngspice run takes its CPU from its own wait, so the
-lane's CPU a bit and the pad run's CPU are those of the run alone.
+OPEN with every open item on the pending list. Every deck but the lane's transistor run runs at
+nice 5, and each ngspice run takes its CPU from its own wait, so the lane's CPU a bit and the pad
+run's CPU are those of the run alone.
 
 Blocks
 ------
@@ -1362,7 +1343,7 @@ blocks on earlier designs of the same blocks.
 
 The driver and the serialiser are written with their unit slice, latch, flop, mux and buffer as
 subcircuits in the same file, each unit its own instance. The unit testbenches of ser8to2, cml_mux
-and bias now include the neighbouring blocks, so a change in those moves their figures.
+and bias include the neighbouring blocks, so a change in those moves their figures.
 
 Open items
 ----------

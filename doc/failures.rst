@@ -231,6 +231,11 @@ ideal clock and no wires.
 RVT cells still miss 2 GHz at the slow corner, and LVT leaves less than the 5% derate (25 ps). The
 flow rows stay pending with the flow.
 
+After routing with the six-bit trim, make flow at f763fd9 read coef_handler's limit at +32.2 ps
+and dcc_ctrl's settle counter at +45.8 ps at the slow corner, and a mean clock arrival of about
+106 ps at slow and 58 ps at fast. The seven-bit trim then added two flops and one bit to
+dcc_ctrl's turn sum, and those paths and the arrival have not been read on their own since.
+
 Output resistance over every code
 ---------------------------------
 
@@ -300,6 +305,8 @@ step of rout against each edge's direction. Two faults were met on the way:
 
 Each code costs 1.1 to 2.4 CPU s, since its operating point and about five of its data steps fall
 back to gmin stepping, so the bench takes 184 to 376 CPU s a corner against the plan's 90 s.
+Over the three corners the edge codes cost about 800 CPU s, against 42 s for the four extreme
+codes.
 
 Bench rout first drove the bias pin from a source referred to vdd (100 µA, and 200 kΩ to vdd),
 while the lane and the model refer it to ground, so its tail sums read about 3% higher than the
@@ -424,6 +431,11 @@ driver's stack resistance and output capacitance, and the StrongARM's trim range
 at ss. None is mended yet, and each is a row of signoff/pending with its figures. The driver and
 bias testbenches first failed their operating point at ss and 0 °C from scratch; they now start
 the bias loop near its level.
+
+Bench rout, at its earlier four extreme codes and with the earlier muxes, ran at three of the
+crossings through signoff sim --at: 52.29 to 54.60 Ω at ss_cold, 47.94 to 49.40 Ω at ff_hot_low
+and 46.95 to 49.39 Ω at ss_passives, inside 45 to 55 Ω. It has not been run at the crossings
+with the edge codes and the present muxes.
 
 UI mismatch with the clock high 60 ps
 -------------------------------------
@@ -743,9 +755,9 @@ than a bin, so the ISI pdf is built smallest cursor first on grids at least 16 t
 each cursor. With the parameter files of the design before the driver's m-slices, the model's eye
 at 1e-12 became 66.01, 60.80 and 65.73 mVppd at tt, ss and ff (0.677, 0.641 and 0.685 UI), against
 72.57, 66.19 and 71.98 mVppd (0.729, 0.689 and 0.735 UI) before (python -m lieedgetx.lane --bench
-model). The far-end waveform and the bit-by-bit training model already counted earlier bits
-correctly. With the present design the model reads 66.05, 60.80 and 67.44 mVppd (clean-clone CI
-run of 812ac92, bench model).
+model), so the eye that folded six earlier bits only read about 9% high. The far-end waveform and
+the bit-by-bit training model already counted earlier bits correctly. With the present design
+the model reads 66.05, 60.80 and 67.44 mVppd (clean-clone CI run of 812ac92, bench model).
 
 Lane operating point with the driver as m-slices
 ------------------------------------------------
@@ -837,6 +849,11 @@ with the driver's 551 unit devices. Mends, each measured on its own:
    of one period each.
 4. dcc_mc on a driver characterised once, each seed running its duty path alone.
 
+With the driver's weights as slices, the driver's static figures moved by under 5.3 nA a code bit,
+and the tt lane deck cut to 5 ns ran in 24% less CPU. Bench ffe_mc's seeds drew other samples than
+with the weights as separate units, since the device paths changed, and with separate units they
+had read 0.489, 0.543, 0.429, 0.656 and 0.516 dB of largest step at tt.
+
 The clean-clone CI run of 812ac92, which runs every bench's own decks with no cache and adds
 benches dcc_mc and strongarm_mc, took 1190 s on 8 cores and 5,534 CPU s.
 
@@ -849,6 +866,12 @@ The logic bench had no start near the prescaler's wrap, so it never saw it. The 
 restarts on entering every step, its compares are registered a cycle ahead, and the bias flag is
 raised in bias alone. Case bias_wait_phases starts at phases 508 to 512 and 4092 to 4096 and finds
 512 cycles at each (make logic at 01e8b5a).
+
+Before the prescaler restart and the return of a failed calibration's code to its middle, the
+logic bench's cases on the earlier logic gave failures 6: both stuck cases, offset_timeout,
+dcc_timeout and calibration_failure left their code where the search stopped, and
+bias_wait_phases found a bias step of one cycle at phases 511 and 4095 and of 513 cycles at every
+other.
 
 Logic bench blind to the combined limit and the time-outs
 ---------------------------------------------------------
@@ -983,4 +1006,5 @@ supply and vbn under 45 mV until the bias is enabled, but vbn charges from the b
 alone, so the tail sum at ss settles at 13 ns where it settled at 10.4 ns, and the dividers start
 later at tt (2.03 ns against 1.52 ns) because the DCC's ramp currents come from the same pin. The
 bench's main run is now 18 ns and each delayed ramp 4 ns, so that every corner settles inside
-its run (signoff sim startup at tt, ss and ff, schematic).
+its run (signoff sim startup at tt, ss and ff, schematic). The earlier form of the bench with a
+12 ns run took 61 to 79 CPU s a corner under signoff sim.
