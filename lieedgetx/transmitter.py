@@ -59,11 +59,12 @@ WORDS = pad_words()
 PAD_LATENCY = 1.0e-9
 LIMIT_PS = 1.5
 # the pad term's runs: d[7:0] held at each word for TERM_UI unit intervals from the dividers' set state,
-# the pad and ck8 read over TERM_PERIODS whole ck8 periods from TERM_START
+# the pad and ck8 read over TERM_PERIODS whole ck8 periods from TERM_START; at tt and ss the pad read
+# from 1.0 ns lay within 0.06 ps of its reading from 1.5 and 2.0 ns
 TERM_WORDS = (0x55, 0xAA)
-TERM_UI = 40
-TERM_START = 1.25e-9
-TERM_PERIODS = 8
+TERM_UI = 30
+TERM_START = 1.0e-9
+TERM_PERIODS = 6
 # the pad run's largest step: at tt 4 ps read -1.150 and -0.161 ps, 3 ps -1.160 and -0.043, 2 ps -1.163
 # and -0.370, so the step moves the figure less than the runs scatter, and 4 ps costs a fifth less
 PAD_STEP = "4p"

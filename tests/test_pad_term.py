@@ -63,7 +63,7 @@ def test_a_missing_word_a_short_run_and_a_still_pad_fail():
     with pytest.raises(SpiceError, match="needs runs"):
         transmitter.read_term({0x55: waves[0x55]}, 0.7, 0.0)
     with pytest.raises(SpiceError, match="ends before"):
-        transmitter.read_term(runs(0.0, 1e-12, 0.0, stop=2.0e-9), 0.7, 0.0)
+        transmitter.read_term(runs(0.0, 1e-12, 0.0, stop=1.6e-9), 0.7, 0.0)
     time, _, ck8 = waves[0xAA]
     waves[0xAA] = (time, np.full(time.size, -0.2), ck8)
     with pytest.raises(SpiceError, match="does not toggle"):
