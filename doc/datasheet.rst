@@ -845,8 +845,16 @@ UI mismatch after correction
 
 Bench lane lets the logic run its whole bring-up on the model of each sign of the bench clock's
 duty distortion (high 65 and low 60 ps, and the reverse): the model of the lane's characterisation
-for 65 ps, and for 60 ps the same with the DCC trim table and the ck8-to-pad mismatch run again at
-that clock. The clock high 65 ps is the lane's own, so its UI mismatch is read at the pad of the
+for 65 ps, and for 60 ps the same with the DCC trim table run again at that clock. Each clock's
+model takes its ck8-to-pad term from the whole transmitter, as the duty detector on the pad sees it
+during calibration: tx_analog at trim 64 with d[7:0] held at 0x55 and then 0xAA for 30 UI each
+(4 ps step), so the pad toggles at the ck8 rate in one phase of ck8 and then the other. Half the
+difference of the pad's high-minus-low times over six ck8 periods from 1.0 ns is the pad's
+mismatch, and the term is that less the trim table's ck8 mismatch at trim 64
+(lieedgetx.transmitter, pad_term). The lumped deck of the model bench, with static mux data and
+ser8to2 and the dividers as 20 fF on ck8, missed the real clock loads, which move the ck8 crossing
+at the clock buffer by about 0.5 ps, and a part of the path that follows the clock's duty. The
+clock high 65 ps is the lane's own, so its UI mismatch is read at the pad of the
 lane's transistor run. For 60 ps a pad run beside the lane, in its own folder, holds tx_analog
 whole with the line's 100 Ω odd-mode load in place of the channel (4 ps step), and sends the
 logic's PRBS7 of that clock's training for two settling words and one period. UI mismatch is read
