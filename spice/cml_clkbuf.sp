@@ -19,7 +19,7 @@ N2 clkp ck8b tail vss nmos_slvt nfin=128
 Ntail tail tail_gate vss vss nmos_lvt nfin=60 m=40
 
 * reference, two driver post tails mirrored onto the tail's own density, every line in units so
-* that the stage's current keeps its mismatch near 3%
+* that the stage's current keeps its mismatch near 4%
 * 2 fins over 4 kohm, eight units: each a copy of a bias replica slice's tail, 100 uA in all
 Nref ref_drain vbn ref_degen vss nmos_lvt nfin=2 m=8
 Rref ref_degen vss {4k*rfac} m=8

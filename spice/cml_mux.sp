@@ -27,27 +27,30 @@ Nsh source_h clkp tail vss nmos_lvt nfin=288
 * 288 fins: matches Nsh
 Nsl source_l clkn tail vss nmos_lvt nfin=288
 
-* tail, 20 copies of the reference
-* 60 fins a unit at 0.8 uA a fin with no degeneration: VDSAT near 0.1 V at ss, where a copy of
-* the driver's tail would need 0.21 V under the two switches
-Ntail tail tail_gate vss vss nmos_lvt nfin=60 m=40
+* tail, ten copies of the reference
+* 15 fins a unit at 0.28 uA a fin with no degeneration: VDSAT near 87 mV at ss, where a copy of
+* the driver's tail would need 0.21 V under the two switches; 480 units, since the tail follows the
+* outputs' low level through the switches and loses 4 mV of headroom for each 1% of current
+Ntail tail tail_gate vss vss nmos_lvt nfin=15 m=480
 
-* reference, two driver post tails mirrored onto the tail's own density, every line in units so
-* that the stage's current keeps its mismatch near 3%
-* 2 fins over 4 kohm, eight units: each a copy of a bias replica slice's tail, 100 uA in all
-Nref ref_drain vbn ref_degen vss nmos_lvt nfin=2 m=8
-Rref ref_degen vss {4k*rfac} m=8
-* 1 fin over 8 kohm, 32 units: the former 4 by 4 fins at the same density, about 0.36 V of diode
-* at ss, so the copy stays saturated
-Nref_p ref_drain ref_drain ref_top vdd pmos_lvt nfin=1 m=32
-Rref_p vdd ref_top {8k*rfac} m=32
-* 1 fin over 8 kohm, 32 units: matches Nref_p
-Nmirror_p tail_gate ref_drain mirror_top vdd pmos_lvt nfin=1 m=32
-Rmirror_p vdd mirror_top {8k*rfac} m=32
-* 1 fin, 120 units: a twentieth of the tail at its density, diode connected
-Ndiode tail_gate tail_gate vss vss nmos_lvt nfin=1 m=120
-* 50 fF: holds the tail gate against the kick of the tail node through the tail's overlap
-Ctail_gate tail_gate vss {50f*cfac}
+* reference, four driver post tails mirrored onto the tail's own density, every line in units so
+* that the stage's current keeps its mismatch near 2%
+* 1 fin over 8 kohm, 32 units: each half a bias replica slice's tail, 200 uA in all
+Nref ref_drain vbn ref_degen vss nmos_lvt nfin=1 m=32
+Rref ref_degen vss {8k*rfac} m=32
+* 1 fin over 8 kohm, 64 units: the clock buffer's density, about 0.36 V of diode at ss, so the
+* copy stays saturated
+Nref_p ref_drain ref_drain ref_top vdd pmos_lvt nfin=1 m=64
+Rref_p vdd ref_top {8k*rfac} m=64
+* 1 fin over 8 kohm, 64 units: matches Nref_p
+Nmirror_p tail_gate ref_drain mirror_top vdd pmos_lvt nfin=1 m=64
+Rmirror_p vdd mirror_top {8k*rfac} m=64
+* 1 fin, 756 units: the tail near its density, diode connected, so that the tail carries 1.96 mA
+* at ss, the former mirror's current, and keeps 4 mV of headroom for each 1% of current held back
+Ndiode tail_gate tail_gate vss vss nmos_lvt nfin=1 m=756
+* 150 fF: holds the tail gate against the kick of the tail node through the tail's overlap, three
+* times the clock buffer's for three times its tail fins
+Ctail_gate tail_gate vss {150f*cfac}
 
 Cw_load load vss {cwire*cfac}
 Cw_outp outp vss {cwire*cfac}
