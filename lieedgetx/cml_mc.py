@@ -23,9 +23,10 @@ OUTPUTS = {"xclkbuf": ("clkp", "clkn"), "xmux_pre": ("prep", "pren"), "xmux_main
            "xmux_post": ("postp", "postn")}
 KINDS = {"clkbuf": ("xclkbuf",), "mux": ("xmux_pre", "xmux_main", "xmux_post")}
 
-# 8 GHz clock as in the unit testbench, rising mid-edge at 100 ps + 125 ps k
+# 8 GHz clock as in the unit testbench, rising mid-edge at 100 ps + 125 ps k; a 1 ps step moved no
+# reading by 0.01 mV or more against 0.5 ps
 PERIOD = 125e-12
-STEP = 0.5e-12
+STEP = 1e-12
 # Every mux has the same data on both halves, high and then low, so each half period reads one select
 # device and one data device of each stage at settled levels, and the two data levels read the other
 # data device of each half. The flip lies in a high half of ck8, outside both windows.
