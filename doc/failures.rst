@@ -984,3 +984,93 @@ alone, so the tail sum at ss settles at 13 ns where it settled at 10.4 ns, and t
 later at tt (2.03 ns against 1.52 ns) because the DCC's ramp currents come from the same pin. The
 bench's main run is now 18 ns and each delayed ramp 4 ns, so that every corner settles inside
 its run (signoff sim startup at tt, ss and ff, schematic).
+
+CML references of units
+-----------------------
+
+Every CML tail (three muxes and the clock buffer) was a 40:1 copy of one 60-fin diode, fed by a
+pmos mirror from one 8-fin reference over 1 kΩ on vbn. With 12 mV on the diode a stage's current
+moved by -23% and +22% at tt, and at ss 9 of 16 seeds left a mux under 0.3 V of swing and 12 a tail
+under VDSAT. Bench cml_mc now draws 16 seeds of 12 mV a device line on the clock buffer and the
+three muxes with the bias block, the driver and the pad as in tx_analog, and reads each stage's
+swing and tail VDS over VDSAT at the centres of the clock buffer's half periods. Figures are from
+the schematic at ss unless stated, by python -m lieedgetx.cml_mc --corner ss.
+
+1. From an earlier run of the same bench, whose tree was lost: the diode as 120 one-fin units, the
+   reference as 8 units of 2 fins over 4 kΩ, both pmos mirrors as 32 units of 1 fin over 8 kΩ, and
+   0.1 mA more a stage. Current sigma 2.9% (mux) and 3.4% (clock buffer) against 16 to 17%
+   before, least swing 0.328 V against 0.222 V, but least tail margin -11.2 mV with 4 of 16 seeds
+   under zero. Bench rout at ss read 50.58 to 54.60 Ω, mux swing 0.359 V, clock buffer 0.368 V and
+   tail margin 22.9 to 39.5 mV.
+2. The same sizes again (commit fc93a34, 0.5 ps step): current sigma 3.43% (mux) and 3.91% (clock
+   buffer), least swing 0.333 V, least tail margin -12.0 mV (pre mux, seed 12) with 4 of 16 seeds
+   under zero, nominal mux margin 24.0 mV.
+
+The tail node follows the outputs' low level through the data and select devices, which both sit
+in triode (at ss the low output is at 0.246 V, the selected source at 0.177 V and the tail at
+0.115 V), so the 200 Ω of load and level shift lie above the tail as well. Over the 48 mux draws
+of attempt 5 the margin fell 4.1 mV for each 1% of tail current, with 2 mV left over. One sigma on
+each line alone moved the pre mux current by +2.27% (tail), -1.39% (diode), +1.17% (reference),
+-0.91% and +0.89% (pmos diode and mirror) and -0.46% for each of the eight bias slices' tails. The
+margin therefore needs both less current sigma and more nominal headroom. Attempts 3 to 5 ran on
+uncommitted trees between fc93a34 and 1b5543c, at a 0.5 ps step.
+
+3. Mux tail as 160 units of 30 fins at half the density, diode 240 units, reference 16 units of
+   1 fin over 8 kΩ: current sigma 2.69%, but the current rose 1.8% to 1.99 mA and took back the
+   6 mV that the lower VDSAT gave. Nominal margin 23.6 mV, least -5.1 mV, 2 seeds under zero.
+4. Tail as 240 units of 30 fins at a third of the density, diode 360 units, pmos mirrors as 64
+   units of 1 fin over 16 kΩ: the lower pmos density raised the reference's drain and so its
+   current, and the tail current rose 4.5%. Nominal margin 14.6 mV, least -9.5 mV, 4 seeds under
+   zero.
+5. Pmos mirrors back to 32 units over 8 kΩ, diode 370 units to hold the former 1.96 mA: current
+   sigma 2.63%, nominal margin 28.6 mV, least +0.75 mV (pre mux at seed 12, 6.1% over its nominal
+   current).
+6. The mux taken (commit 1b5543c): a 200 µA reference of 32 units of 1 fin over 8 kΩ, pmos mirrors
+   of 64 units of 1 fin over 8 kΩ, the tail as 480 units of 15 fins at 0.28 µA a fin, and the diode
+   as 756 one-fin units, which hold the former 1.95 mA. Current sigma 2.22%, nominal margin
+   33.9 mV, least +9.9 mV, least mux swing 0.342 V.
+7. The clock buffer taken (commit f9afa2e): the same reference and mirrors, the tail as 160 units
+   of 15 fins at its former density, the diode as 240 one-fin units. Its current sigma fell from
+   3.91% to 2.41%.
+
+Bench cml_mc at f9afa2e (signoff sim signoff/lane.toml cml_mc at ss and tt, 1 ps step):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - tt
+   * - least swing, muxes (V)
+     - 0.343
+     - 0.327
+   * - least swing, clock buffer (V)
+     - 0.346
+     - 0.328
+   * - least tail VDS over VDSAT, muxes (mV)
+     - 10.1
+     - 81.8
+   * - least tail VDS over VDSAT, clock buffer (mV)
+     - 19.3
+     - 104.9
+   * - current sigma, muxes (%)
+     - 2.23
+     - 3.51
+   * - current sigma, clock buffer (%)
+     - 2.41
+     - 3.76
+   * - nominal tail VDS over VDSAT, muxes (mV)
+     - 33.9
+     - 119.9
+   * - CPU (s)
+     - 160
+     - 179
+
+Each mV moves more current at tt, where kT/q is smaller, so the sigma is larger there. Bench rout
+at ss (signoff sim, f9afa2e) reads 50.578 to 54.598 Ω, mux swing 0.359 V, clock buffer 0.368 V
+and tail margin 32.7 to 39.5 mV. On the unit testbench cml_mux at ss (python -m lieedgetx.blocks
+--corners ss --decks cml_mux, f9afa2e, against the same deck at 3424471) the tail margins at the
+half-period centres are 28.2 mV (clock buffer) and 18.6 to 22.9 mV (muxes) against 27.8 and 6.9
+to 12.6 mV, the swings 0.395 V and 0.347 to 0.350 V against 0.397 and 0.346 to 0.348 V, and every
+ck8-to-output delay within 0.15 ps of its former value. The larger references cost 1.36 mA over
+the four stages at ss (9.93 against 8.57 mA), about 0.06 pJ a bit.
