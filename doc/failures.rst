@@ -991,7 +991,7 @@ CML references of units
 Every CML tail (three muxes and the clock buffer) was a 40:1 copy of one 60-fin diode, fed by a
 pmos mirror from one 8-fin reference over 1 kΩ on vbn. With 12 mV on the diode a stage's current
 moved by -23% and +22% at tt, and at ss 9 of 16 seeds left a mux under 0.3 V of swing and 12 a tail
-under VDSAT. Bench cml_mc now draws 16 seeds of 12 mV a device line on the clock buffer and the
+under VDSAT (design review S2). Bench cml_mc now draws 16 seeds of 12 mV a device line on the clock buffer and the
 three muxes with the bias block, the driver and the pad as in tx_analog, and reads each stage's
 swing and tail VDS over VDSAT at the centres of the clock buffer's half periods. Figures are from
 the schematic at ss unless stated, by python -m lieedgetx.cml_mc --corner ss.
@@ -1009,7 +1009,7 @@ the schematic at ss unless stated, by python -m lieedgetx.cml_mc --corner ss.
 The tail node follows the outputs' low level through the data and select devices, which both sit
 in triode (at ss the low output is at 0.246 V, the selected source at 0.177 V and the tail at
 0.115 V), so the 200 Ω of load and level shift lie above the tail as well. Over the 48 mux draws
-of attempt 5 the margin fell 4.1 mV for each 1% of tail current, with 2 mV left over. One sigma on
+of attempt 5 below the margin fell 4.1 mV for each 1% of tail current, with 2 mV left over. One sigma on
 each line alone moved the pre mux current by +2.27% (tail), -1.39% (diode), +1.17% (reference),
 -0.91% and +0.89% (pmos diode and mirror) and -0.46% for each of the eight bias slices' tails. The
 margin therefore needs both less current sigma and more nominal headroom. Attempts 3 to 5 ran on
