@@ -29,7 +29,8 @@ PERIOD = 125e-12
 STEP = 1e-12
 # Every mux has the same data on both halves, high and then low, so each half period reads one select
 # device and one data device of each stage at settled levels, and the two data levels read the other
-# data device of each half. The flip lies in a high half of ck8, outside both windows.
+# data device of each half. The flip lies in a high half of ck8, and the second window opens 200 ps
+# after it, where the mux swings lie within 3 mV of their last values at ss.
 DATA_FLIP = 625e-12
 STOP = 1250e-12
 WINDOWS = ((200e-12, 600e-12), (825e-12, 1225e-12))
