@@ -8,13 +8,14 @@ import sys
 
 import numpy as np
 
-from . import ami, capture, ffe, measure, model, transmitter
+from . import ami, blocks, capture, ffe, measure, model, transmitter
 from .model.parameters import MID_TRIM, TRIMS
 from .model.response import mismatch as model_mismatch
 from .spice import LEAVES, ROOT, SpiceError, check_corner, check_transistors, kit_files, read_table, run_transient
 from .transmitter import (CK2_PERIOD, CLOCKS, DATA_RAMP, LIMIT_PS, OPTIONS, OST_DEFAULT, PERIOD, UI, WORD, OptionError,
                           Parser, change_times, check_locked_corner, data_sources, find_captures,
-                          lane_bench, parse_step, run_bench, transient_deck)
+                          lane_bench, locked_corners, operating_point_bounds, parse_step, run_bench,
+                          transient_deck)
 
 # the far end is judged, and UI mismatch read at the pad, on the first whole period after the channel
 # has settled from the idle start: windows from bit 16 or 48 on still held errors, from bit 80 on none
@@ -113,7 +114,8 @@ def parse(argv):
     parser = Parser(description=__doc__)
     parser.add_argument("--bench", choices=("lane", "model"), default="lane",
                         help="model stops after training on the model; lane goes on to the transistors")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--corner", help="a locked corner, tt unless signoff sets one")
+    parser.add_argument("--crossed", help="a crossed corner of scripts/kit.sh in place of a locked one, outside signoff")
     parser.add_argument("--state", type=int, choices=(0, 1), default=0, help="dividers' start state")
     parser.add_argument("--standins", default="", help="comma-separated blocks to replace by stand-ins")
     parser.add_argument("--codes", help="fixed pre,post in place of the codes that the logic trains")
@@ -130,7 +132,11 @@ def parse(argv):
     parser.add_argument("--step", default=STEP, help="transient step, which is also the largest step")
     args = parser.parse_args(argv)
 
-    check_locked_corner(args)
+    if args.crossed is None:
+        args.corner = args.corner or os.environ.get("SIGNOFF_CORNER", "tt")
+        check_locked_corner(args)
+    else:
+        check_crossed_corner(args)
     args.standins = {name for name in args.standins.split(",") if name}
     if args.standins - set(LEAVES):
         raise OptionError(f"no such block: {', '.join(sorted(args.standins - set(LEAVES)))}")
@@ -148,6 +154,21 @@ def parse(argv):
         raise OptionError("--plot-scan needs the lane's training at both clocks")
     parse_step(args.step)
     return args
+
+
+def check_crossed_corner(args):
+    """Takes --crossed as the corner; its supply is read from its header in main."""
+    if args.corner is not None:
+        raise OptionError("--crossed names the corner, so it does not go with --corner")
+    if args.bench != "lane":
+        raise OptionError("--crossed runs bench lane, since the AMI model has no column for a crossed corner")
+    if any(name in os.environ for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")):
+        raise OptionError("--crossed runs outside signoff, whose runs take a locked corner")
+    if args.crossed in locked_corners():
+        raise OptionError(f"{args.crossed} is a locked corner, run with --corner")
+    if args.crossed not in blocks.CROSSED:
+        raise OptionError(f"{args.crossed!r} is not a crossed corner ({', '.join(blocks.CROSSED)})")
+    args.corner, args.vdd = args.crossed, None
 
 
 def fixed_codes(args):
@@ -170,15 +191,15 @@ def train_on_model(header, netlist, folder, args):
     return params, transmitter.train_signs(folder, params)
 
 
-def run_lane(folder, header, netlist, args, codes, bits, budget):
+def run_lane(folder, header, netlist, args, codes, bits, budget, bounds=None):
     """The transistor lane at the codes through the channel into the far end, its waveforms and the least
-    setup and hold of d[7:0] in it."""
+    setup and hold of d[7:0] in it; bounds go to run_transient."""
     pre, post, trim, ost = codes
     words = len(bits) // WORD
     captures, clock_cpu = find_captures(folder, header, netlist, trim, args.state, args.vdd, 2e-9 + words * 500e-12)
     deck, stop, names = lane_deck(f"lane {args.corner}", header, netlist, args.vdd, (pre, post), trim, ost,
                                   args.state, bits, captures, args.step, args.options, args.corner, budget)
-    cpu = run_transient(folder, "lane", deck, critical=True)
+    cpu = run_transient(folder, "lane", deck, critical=True, bounds=bounds)
     time, columns = read_table(folder / "lane.dat", names, stop)
     margins = data_margins(time, columns["ck2"], [columns[name] for name in DATA], captures,
                            change_times(captures, words, args.corner, budget), args.vdd)
@@ -189,7 +210,10 @@ def main(argv=None):
     args = parse(argv)
     folder = pathlib.Path(args.folder or ROOT / "build" / args.bench / args.corner).resolve()
     header, netlist = kit_files(args.corner, args.standins)
-    check_corner(header, args.corner)
+    # a crossed corner's name begins with its process, and its supply is its header's
+    check_corner(header, args.corner.split("_")[0])
+    if args.crossed:
+        args.vdd = transmitter.characterisation.corner_value(header, "vdd")
     check_transistors(netlist, [leaf for leaf in LEAVES if leaf not in args.standins])
 
     words = lane_words(args.periods)
@@ -236,11 +260,15 @@ def main(argv=None):
     codes = {sign: (run["pre"], run["post"], run["trim"], run.get("ost", OST_DEFAULT)) for sign, run in trained.items()}
     # the 60 ps clock's pad run beside the lane, in its own folder
     budget = capture.read_budget()
+    # at a crossed corner the whole transmitter's operating point is judged, since there it has failed
+    # gmin and source stepping and been found by ngspice's transient op
+    bounds = operating_point_bounds(args.state, args.vdd) if args.crossed else None
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        lane_run = pool.submit(run_lane, folder, header, with_channel, args, codes["high"], runs["high"], budget)
+        lane_run = pool.submit(run_lane, folder, header, with_channel, args, codes["high"], runs["high"], budget,
+                               bounds)
         pads = {sign: pool.submit(transmitter.pad_check, folder / f"pad_{sign}", header, netlist, args.vdd, CLOCKS[sign],
                                   codes[sign], runs[sign], args.state, args.step, args.options, periods=args.periods,
-                                  corner=args.corner, budget=budget)
+                                  corner=args.corner, budget=budget, bounds=bounds)
                 for sign in codes if sign != "high"}
         time, columns, stop, lane_cpu, (setup, hold) = lane_run.result()
         checks = {sign: pad.result() for sign, pad in pads.items()}

@@ -33,8 +33,10 @@ CK2_PERIOD = 500e-12
 # d[7:0] ramps over 20 ps straight at the pins, as in ser8to2's capture testbench, so that it crosses half
 # supply at the time set
 DATA_RAMP = 20e-12
-# the SDC's latest arrival of d[7:0] at ss and tt, its earliest at ff
-ARRIVAL = {"tt": "setup", "ss": "setup", "ff": "hold"}
+# the SDC's latest arrival of d[7:0] at ss and tt, its earliest at ff; a crossed corner takes the
+# latest at ss transistors and the earliest at ff ones
+ARRIVAL = {"tt": "setup", "ss": "setup", "ff": "hold",
+           "ss_cold": "setup", "ss_passives": "setup", "ff_hot_low": "hold", "ff_passives": "hold"}
 # the bench clock's high time at half supply, each sign of the 5 ps of distortion
 CLOCKS = {"high": 65.0, "low": 60.0}
 # the lane bench's clock (lane_bench), whose sign reads UI mismatch from the lane's own run
@@ -117,8 +119,8 @@ def run_bench(main, name):
         sys.exit(1)
 
 
-def start_state(state, vdd, prefix="xtx."):
-    """.ic lines for the dividers' start state: 0 has both q outputs low, 1 both high.
+def start_levels(state, vdd, prefix="xtx."):
+    """Level of every node of the dividers' start state: 0 has both q outputs low, 1 both high.
 
     ck8 starts low, so the first divider starts with its clock low and the second with its clock
     at the first's q. A TSPC stage left to the operating point fights itself, so every node of
@@ -132,7 +134,25 @@ def start_state(state, vdd, prefix="xtx."):
         levels |= {node + "state": one, node + "sample": low if state or clock_high else high,
                    node + "precharge": low if clock_high else high, node + "buffer": zero,
                    node + "drive_q": zero, node + "drive_qb": one, prefix + q: one, prefix + qb: zero}
-    return ".ic " + " ".join(f"v({node})={level}" for node, level in levels.items())
+    return levels
+
+
+def start_state(state, vdd, prefix="xtx."):
+    """.ic lines for the dividers' start state (start_levels)."""
+    return ".ic " + " ".join(f"v({node})={level}" for node, level in start_levels(state, vdd, prefix).items())
+
+
+def operating_point_bounds(state, vdd):
+    """Bounds at time 0 (run_transient) of tx_analog's operating point in a bench from start_state: vbn
+    inside the supply and every node of the dividers' start state on its own side of half supply.
+
+    ngspice does not apply an .ic to ck2, a pin of tx_analog, so ck2 is left out.
+    """
+    bounds = {"v(xtx.vbn)": (0.0, vdd)}
+    for node, level in start_levels(state, vdd).items():
+        if node != "xtx.ck2":
+            bounds[f"v({node})"] = (vdd / 2, 1.1 * vdd) if level != "0" else (-0.1 * vdd, vdd / 2)
+    return bounds
 
 
 def code_sources(name, value, width):
@@ -301,10 +321,10 @@ class Check:
 
 
 def pad_check(folder, header, netlist, vdd, high_ps, codes, bits, state=0, step=PAD_STEP,
-              options=OPTIONS, deck_filter=None, periods=1, *, corner, budget=None):
+              options=OPTIONS, deck_filter=None, periods=1, *, corner, budget=None, bounds=None):
     """UI mismatch at the pad (ps) over one PRBS7 period of bits after two settling words, fitted with
     the pulse width and the intersymbol terms (measure.ui_mismatch_fit). With periods 2 the run sends
-    a second period, and the plain two-period reading is given beside the fit."""
+    a second period, and the plain two-period reading is given beside the fit. bounds go to run_transient."""
     pre, post, trim, ost = codes
     folder.mkdir(parents=True, exist_ok=True)
     last = last_sent(periods)
@@ -320,7 +340,7 @@ def pad_check(folder, header, netlist, vdd, high_ps, codes, bits, state=0, step=
                           options, step, stop, "pad.dat", ["v(txp)-v(txn)", "v(xtx.ck8)"])
     if deck_filter is not None:
         deck = deck_filter("pad", deck)
-    cpu = run_transient(folder, "pad", deck)
+    cpu = run_transient(folder, "pad", deck, bounds=bounds)
     time, columns = read_table(folder / "pad.dat", ["pad", "ck8"], stop)
     return read_check(time, columns["pad"], columns["ck8"], sent, FIRST, vdd, stop / UI, clock_cpu + cpu, periods)
 
