@@ -97,11 +97,17 @@ CORNERS ?= tt ss ff
 blocks: setup
 	$(PY) -m lieedgetx.blocks --corners "$(CORNERS)" --folder build/blocks --jobs 4 --table build/blocks/table.rst
 
-# the unit testbenches at the locked and the crossed corners, run once outside CI
-.PHONY: crossed
+# generated: doc/crossed_corners.rst, the unit testbenches at the locked and the crossed corners (crossed)
+# and the lane at each crossed corner, two runs at once (lane-crossed), each run once outside CI; the doc
+# is written with every miss marked, and a miss then fails the target
+.PHONY: crossed lane-crossed
 crossed: setup
 	$(PY) -m lieedgetx.blocks --corners "tt ss ff ss_cold ff_hot_low ss_passives ff_passives" \
-		--folder build/crossed --jobs 4 --table build/crossed/table.rst
+		--folder build/crossed --jobs 4 --table build/crossed/table.rst; status=$$?; \
+		$(PY) -m lieedgetx.crossed --blocks build/crossed/table.rst && exit $$status
+
+lane-crossed: setup
+	$(PY) -m lieedgetx.crossed --run --lanes build/lane_crossed --jobs 2
 
 # behavioural stand-ins swapped for transistors one block at a time
 bringup: setup

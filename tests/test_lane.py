@@ -184,6 +184,13 @@ def test_the_header_must_load_the_corner():
     (["--step", "1e-9"], "outside 0.5 to 5 ps"),
     (["--periods", "3"], "invalid choice"),
     (["--codes", "7,45", "--plot-scan", "scan.png"], "--plot-scan"),
+    (["--crossed", "ss"], "ss is a locked corner"),
+    (["--crossed", "nokit"], "'nokit' is not a crossed corner"),
+    (["--crossed", "ss_cold;rm"], "is not a crossed corner"),
+    (["--crossed", "SS_COLD"], "is not a crossed corner"),
+    (["--crossed", ""], "'' is not a crossed corner"),
+    (["--crossed", "ss_cold", "--corner", "ss"], "does not go with --corner"),
+    (["--crossed", "ff_hot_low", "--bench", "model"], "runs bench lane"),
 ])
 def test_options_out_of_range_fail_before_any_run(argv, words, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
@@ -202,6 +209,56 @@ def test_a_corner_takes_its_locked_supply(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert lane.parse(["--corner", "ss", "--codes", "7,45"]).vdd == pytest.approx(0.665)
     assert lane.parse(["--corner", "ff", "--codes", "7,45"]).vdd == pytest.approx(0.735)
+
+
+def test_a_crossed_corner_is_refused_under_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("SIGNOFF_HEADER", "/tmp/header.spice")
+    with pytest.raises(transmitter.OptionError, match="outside signoff"):
+        lane.parse(["--crossed", "ss_cold"])
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("corner, header, vdd", [
+    ("ss_cold", ".include /kit/7nm_SS.pm\n.temp 0\n.param vdd=0.665\n", 0.665),
+    ("ff_passives", ".include /kit/7nm_FF.pm\n.temp 0\n.param vdd=0.735\n", 0.735),
+])
+def test_a_crossed_corner_takes_its_supply_from_its_header(monkeypatch, corner, header, vdd):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    asked = []
+    monkeypatch.setattr(lane, "kit_files", lambda name, standins: asked.append(name) or (header, "* cells"))
+    monkeypatch.setattr(lane, "check_transistors", lambda *args: None)
+
+    def train(header, netlist, folder, args):
+        raise Stop(args.corner, args.vdd)
+
+    monkeypatch.setattr(lane, "train_on_model", train)
+    with pytest.raises(Stop) as stop:
+        lane.main(["--crossed", corner, "--folder", "/tmp/unused"])
+    assert asked == [corner] and stop.value.args == (corner, pytest.approx(vdd))
+    with pytest.raises(spice.SpiceError, match="models"):
+        wrong = header.replace("7nm_SS", "7nm_XX").replace("7nm_FF", "7nm_XX")
+        monkeypatch.setattr(lane, "kit_files", lambda name, standins: (wrong, "* cells"))
+        lane.main(["--crossed", corner, "--folder", "/tmp/unused"])
+
+
+@pytest.mark.parametrize("state", [0, 1])
+def test_the_operating_point_bounds_follow_the_start_state_and_leave_out_ck2(state):
+    bounds = transmitter.operating_point_bounds(state, 0.7)
+    assert bounds["v(xtx.vbn)"] == (0.0, 0.7)
+    assert "v(xtx.ck2)" not in bounds and "v(xtx.ck2b)" in bounds
+    assert set(bounds) == {"v(xtx.vbn)"} | {f"v({node})" for node in transmitter.start_levels(state, 0.7)} - {"v(xtx.ck2)"}
+    high, low = (0.35, pytest.approx(0.77)), (pytest.approx(-0.07), 0.35)
+    assert bounds["v(xtx.ck4)"] == (high if state else low)
+    assert bounds["v(xtx.ck4b)"] == (low if state else high)
+    printed = "".join(f"{vector}[0] = {(low + high) / 2}\n" for vector, (low, high) in bounds.items())
+    assert spice.operating_point_fault(printed, bounds) is None
+    flipped = printed.replace(f"v(xtx.ck4)[0] = {sum(bounds['v(xtx.ck4)']) / 2}", f"v(xtx.ck4)[0] = {0.7 - 0.7 * state}")
+    assert "v(xtx.ck4) at" in spice.operating_point_fault(flipped, bounds)
 
 
 def test_a_code_source_refuses_a_value_beyond_its_bits():
@@ -282,7 +339,9 @@ def pwl_points(deck, name):
 
 
 @pytest.mark.parametrize("corner, planned", [
-    ("ss", CAPTURES[1:12] - 27e-12), ("tt", CAPTURES[1:12] - 27e-12), ("ff", CAPTURES[0:11] - 2e-12)])
+    ("ss", CAPTURES[1:12] - 27e-12), ("tt", CAPTURES[1:12] - 27e-12), ("ff", CAPTURES[0:11] - 2e-12),
+    ("ss_cold", CAPTURES[1:12] - 27e-12), ("ss_passives", CAPTURES[1:12] - 27e-12),
+    ("ff_hot_low", CAPTURES[0:11] - 2e-12), ("ff_passives", CAPTURES[0:11] - 2e-12)])
 def test_each_word_crosses_half_supply_at_the_edge_of_its_budget(corner, planned):
     bits = prbs7(12 * 8)
     deck = transmitter.data_sources(bits, CAPTURES, corner, EDGE)

@@ -99,7 +99,8 @@ Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Pyth
 | `make bringup` | the lane on behavioural stand-ins, then one block at a time as transistors |
 | `make blocks` | every unit testbench under benches/blocks at tt, ss and ff (CORNERS=...), with a table against each block's budget |
 | `make channel` | regenerates benches/channel.sp and doc/channel_loss.png |
-| `make crossed` | every unit testbench at the locked corners and the crossed ones (slow and cold, fast and hot at low supply, passives against transistors) |
+| `make crossed` | every unit testbench at the locked corners and the crossed ones (slow and cold, fast and hot at low supply, passives against transistors), its table in doc/crossed_corners.rst (generated) |
+| `make lane-crossed` | the lane at each crossed corner outside signoff (`--crossed CORNER`), two runs at once, its figures beside that table in doc/crossed_corners.rst |
 | `make wire-loads` | every bench at every corner with the wire loads doubled, and the table of each margin's move (doc/wire_loads.rst) |
 | `make dcc-mc` | bench dcc_mc alone: UI mismatch over five mismatch seeds at tt, about 2000 CPU s |
 | `make dcc-mc-periods` | the same with two PRBS7 periods a seed and the two-period reading beside the fit |
