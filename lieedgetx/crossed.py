@@ -11,6 +11,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 from . import capture
+from .transmitter import ARRIVAL
 from .blocks import CROSSED, FIGURES
 from .spice import ROOT, run_child
 
@@ -39,9 +40,20 @@ def spec(limits, name):
     raise CrossedError(f"the locked limits have no row {name}")
 
 
+def within(low, high):
+    return lambda number, corner: (low is None or number >= low) and (high is None or number <= high)
+
+
+def at_edge(arrival, edge):
+    """A d[7:0] figure of a corner whose words arrive at arrival (ARRIVAL) is met at or past the budget's
+    edge, where the lane's bit errors cover the budget; at the other arrival it is not judged."""
+    return lambda number, corner: number <= edge if ARRIVAL[corner] == arrival else None
+
+
 def rows(limits, budget):
-    """(label, budget text, reader, low, high, digits) of each row of the lane's table. A reader takes the
-    run's figures and gives a number, or a text when the run gives no number for a plain reason."""
+    """(label, budget text, reader, judge, digits) of each row of the lane's table. A reader takes the
+    run's figures and gives a number, or a text when the run gives no number for a plain reason; a judge
+    takes the number and the corner and gives whether it is met, or None where it is not judged."""
     _, errors = spec(limits, "prbs_corners")
     height, _ = spec(limits, "eye_height")
     width, _ = spec(limits, "eye_width")
@@ -49,6 +61,11 @@ def rows(limits, budget):
     _, model_width = spec(limits, "model_width")
     _, mismatch = spec(limits, "ui_mismatch")
     select = next(figure.low for figure in FIGURES if figure.label == "select margin, smallest (ps)")
+    setups = ", ".join(corner for corner in CROSSED if ARRIVAL[corner] == "setup")
+    holds = ", ".join(corner for corner in CROSSED if ARRIVAL[corner] == "hold")
+
+    def figure(name):
+        return lambda figures: value(figures, name)
 
     def agreement(name):
         def reader(figures):
@@ -64,25 +81,27 @@ def rows(limits, budget):
         return min(value(figures, name) for name in names)
 
     return [
-        ("training ended outside mission mode", "0", lambda figures: figures.get("training_failed", 0), None, 0, 0),
-        ("bit errors", f"at most {errors:g}", lambda figures: value(figures, "bit_errors"), None, errors, 0),
-        ("bits checked", "", lambda figures: value(figures, "bits_checked"), None, None, 0),
-        ("eye height (mV)", f"at least {height:g}", lambda figures: value(figures, "eye_height_mv"), height, None, 2),
-        ("eye width (UI)", f"at least {width:g}", lambda figures: value(figures, "eye_width_ui"), width, None, 3),
-        ("model height error (%)", f"at most {model_height:g}", agreement("model_height_error_pct"), None,
-         model_height, 1),
-        ("model width error (%)", f"at most {model_width:g}", agreement("model_width_error_pct"), None, model_width, 1),
-        ("UI mismatch, clock high 65 ps (ps)", f"-{mismatch:g} to {mismatch:g}",
-         lambda figures: value(figures, "ui_mismatch_high_ps"), -mismatch, mismatch, 3),
-        ("UI mismatch, clock high 60 ps (ps)", f"-{mismatch:g} to {mismatch:g}",
-         lambda figures: value(figures, "ui_mismatch_low_ps"), -mismatch, mismatch, 3),
-        ("d[7:0] setup to ck2 (ps)", f"at least {budget.setup_ps:g}", lambda figures: value(figures, "d_setup_ps"),
-         budget.setup_ps, None, 2),
-        ("d[7:0] hold from ck2 (ps)", f"at least {budget.hold_ps:g}", lambda figures: value(figures, "d_hold_ps"),
-         budget.hold_ps, None, 2),
-        ("select margin, least of six streams (ps)", f"at least {select:g}", least_select, select, None, 1),
-        ("bits simulated", "", lambda figures: value(figures, "bits_simulated"), None, None, 0),
-        ("CPU (s)", "", lambda figures: value(figures, "cpu_s"), None, None, 0),
+        ("training ended outside mission mode", "0", lambda figures: figures.get("training_failed", 0),
+         within(None, 0), 0),
+        ("bit errors", f"at most {errors:g}", figure("bit_errors"), within(None, errors), 0),
+        ("bits checked", "", figure("bits_checked"), within(None, None), 0),
+        ("eye height (mV)", f"at least {height:g}", figure("eye_height_mv"), within(height, None), 2),
+        ("eye width (UI)", f"at least {width:g}", figure("eye_width_ui"), within(width, None), 3),
+        ("model height error (%)", f"at most {model_height:g}", agreement("model_height_error_pct"),
+         within(None, model_height), 1),
+        ("model width error (%)", f"at most {model_width:g}", agreement("model_width_error_pct"),
+         within(None, model_width), 1),
+        ("UI mismatch, clock high 65 ps (ps)", f"-{mismatch:g} to {mismatch:g}", figure("ui_mismatch_high_ps"),
+         within(-mismatch, mismatch), 3),
+        ("UI mismatch, clock high 60 ps (ps)", f"-{mismatch:g} to {mismatch:g}", figure("ui_mismatch_low_ps"),
+         within(-mismatch, mismatch), 3),
+        ("d[7:0] setup to ck2 (ps)", f"at most {budget.setup_ps:g} at {setups}", figure("d_setup_ps"),
+         at_edge("setup", budget.setup_ps), 2),
+        ("d[7:0] hold from ck2 (ps)", f"at most {budget.hold_ps:g} at {holds}", figure("d_hold_ps"),
+         at_edge("hold", budget.hold_ps), 2),
+        ("select margin, least of six streams (ps)", f"at least {select:g}", least_select, within(select, None), 1),
+        ("bits simulated", "", figure("bits_simulated"), within(None, None), 0),
+        ("CPU (s)", "", figure("cpu_s"), within(None, None), 0),
     ]
 
 
@@ -126,7 +145,7 @@ def read_run(folder):
     return run, figures, None
 
 
-def cell(reader, low, high, digits, figures, cause):
+def cell(reader, judge, digits, corner, figures, cause):
     """(text, miss) of one figure at one corner."""
     if cause is not None:
         return "run failed", True
@@ -134,7 +153,7 @@ def cell(reader, low, high, digits, figures, cause):
     if isinstance(number, str):
         return number, True
     text = f"{number:.{digits}f}"
-    if (low is not None and number < low) or (high is not None and number > high):
+    if judge(number, corner) is False:
         return f"{text} (miss)", True
     return text, False
 
@@ -146,16 +165,17 @@ def lane_part(runs, limits, budget):
     lines = [LANE_MARK, "",
              "The lane bench at each crossed corner (python -m lieedgetx.lane --crossed CORNER, schematic), with its "
              "codes and trims from the logic trained on the model at that corner. The d[7:0] pins change at the "
-             "budget of flow/capture.tcl, at the latest arrival at ss transistors and the earliest at ff. The "
-             "budgets are those of the locked corners, which a crossed corner is not signed off against, so a miss "
-             "marks a figure outside them.",
+             "edge of the capture budget, at the latest arrival at ss transistors and the earliest at ff, and the "
+             "least setup and hold are read against the run's own ck2. Such a figure is met at or past the "
+             "budget's edge, where the bit errors cover the budget. The other budgets are those of the locked "
+             "corners, which a crossed corner is not signed off against, so a miss marks a figure outside them.",
              "", ".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Budget"]
     lines += [f"     - {corner}" for corner in corners]
     misses = 0
-    for label, budget_text, reader, low, high, digits in table:
+    for label, budget_text, reader, judge, digits in table:
         lines += [f"   * - {label}", f"     - {budget_text}"]
         for corner in corners:
-            text, miss = cell(reader, low, high, digits, runs[corner][1], runs[corner][2])
+            text, miss = cell(reader, judge, digits, corner, runs[corner][1], runs[corner][2])
             misses += miss
             lines.append(f"     - {text}")
     lines += ["   * - run", "     - "]

@@ -51,19 +51,38 @@ def part(tmp_path, lanes):
 
 
 def test_a_recorded_run_reads_into_its_own_column(tmp_path):
-    text, misses = part(tmp_path, {"ss_cold": LANE, "ff_hot_low": changed(eye_height_mv="21.40", d_hold_ps="-3.50")})
+    # the lane's own output at ss_cold, and a copy with a low eye and a late word at ff_hot_low
+    text, misses = part(tmp_path, {"ss_cold": LANE, "ff_hot_low": changed(eye_height_mv="21.40", d_hold_ps="3.50")})
     assert misses == 2
     cold = column(text, ["ss_cold", "ff_hot_low"], "ss_cold")
     hot = column(text, ["ss_cold", "ff_hot_low"], "ff_hot_low")
-    assert cold["eye height (mV)"] == "84.31" and hot["eye height (mV)"] == "21.40 (miss)"
-    assert cold["eye width (UI)"] == "0.712" and cold["bit errors"] == "0"
-    assert cold["model height error (%)"] == "6.9" and cold["model width error (%)"] == "4.1"
-    assert cold["d[7:0] setup to ck2 (ps)"] == "27.84" and cold["d[7:0] hold from ck2 (ps)"] == "471.62"
-    assert hot["d[7:0] hold from ck2 (ps)"] == "-3.50 (miss)"
-    assert cold["UI mismatch, clock high 65 ps (ps)"] == "-1.153" and cold["UI mismatch, clock high 60 ps (ps)"] == "0.384"
-    assert cold["select margin, least of six streams (ps)"] == "22.1"
-    assert cold["bits simulated"] == "257" and cold["commit"] == "40f1640" and cold["run"] == "finished"
-    assert "at least 30" in text and "at least 27" in text and "at least -1" in text and "at least 15" in text
+    assert cold["eye height (mV)"] == "78.21" and hot["eye height (mV)"] == "21.40 (miss)"
+    assert cold["eye width (UI)"] == "0.840" and cold["bit errors"] == "0" and cold["bits checked"] == "127"
+    assert cold["model height error (%)"] == "4.4" and cold["model width error (%)"] == "2.4"
+    assert cold["d[7:0] setup to ck2 (ps)"] == "25.98" and cold["d[7:0] hold from ck2 (ps)"] == "472.21"
+    assert hot["d[7:0] setup to ck2 (ps)"] == "25.98" and hot["d[7:0] hold from ck2 (ps)"] == "3.50 (miss)"
+    assert cold["UI mismatch, clock high 65 ps (ps)"] == "-1.272" and cold["UI mismatch, clock high 60 ps (ps)"] == "-0.518"
+    assert cold["select margin, least of six streams (ps)"] == "26.5"
+    assert cold["bits simulated"] == "275" and cold["commit"] == "40f1640" and cold["run"] == "finished"
+    assert "at least 30" in text and "at least 15" in text
+    assert "at most 27 at ss_cold, ss_passives" in text and "at most -1 at ff_hot_low, ff_passives" in text
+
+
+@pytest.mark.parametrize("setup, hold, missed", [("28.50", "-1.85", {"ss_cold"}), ("26.50", "-0.50", {"ff_hot_low"}),
+                                                 ("27.00", "-1.00", set()), ("28.50", "-0.50", {"ss_cold", "ff_hot_low"})])
+def test_a_word_short_of_its_budget_edge_misses_at_its_own_arrival_alone(tmp_path, setup, hold, missed):
+    lane = changed(d_setup_ps=setup, d_hold_ps=hold)
+    text, misses = part(tmp_path, {"ss_cold": lane, "ff_hot_low": lane})
+    corners = ["ss_cold", "ff_hot_low"]
+    rows = {corner: column(text, corners, corner) for corner in corners}
+    assert rows["ss_cold"]["d[7:0] setup to ck2 (ps)"] == setup + (" (miss)" if "ss_cold" in missed else "")
+    assert rows["ff_hot_low"]["d[7:0] hold from ck2 (ps)"] == hold + (" (miss)" if "ff_hot_low" in missed else "")
+    assert rows["ss_cold"]["d[7:0] hold from ck2 (ps)"] == hold and rows["ff_hot_low"]["d[7:0] setup to ck2 (ps)"] == setup
+    assert misses == len(missed)
+
+
+def test_every_crossed_corner_has_an_arrival():
+    assert {crossed.ARRIVAL[corner] for corner in crossed.CROSSED} == {"setup", "hold"}
 
 
 @pytest.mark.parametrize("high, low, missed", [("-1.6", "0.3", True), ("1.6", "0.3", True), ("0.3", "-1.6", True),
@@ -81,15 +100,10 @@ def test_the_least_select_margin_is_taken_in_either_order(tmp_path, margins):
     assert misses == 1
 
 
-def test_the_setup_budget_marks_a_late_word(tmp_path):
-    text, misses = part(tmp_path, {"ss_cold": changed(d_setup_ps="13.50")})
-    assert column(text, ["ss_cold"], "ss_cold")["d[7:0] setup to ck2 (ps)"] == "13.50 (miss)" and misses == 1
-
-
 def test_a_failed_run_is_recorded_with_its_cause(tmp_path):
     cause = "lane: the operating point of lane failed at every rshunt (1e10: operating point failed)"
     runs = {"ss_cold": crossed.read_run(recorded(tmp_path / "ss_cold", "", 1, "Traceback\n" + cause + "\n")),
-            "ff_hot_low": crossed.read_run(recorded(tmp_path / "ff_hot_low"))}
+            "ff_hot_low": crossed.read_run(recorded(tmp_path / "ff_hot_low", changed(d_hold_ps="-1.85")))}
     text, misses = crossed.lane_part(runs, LIMITS, BUDGET)
     cold = column(text, ["ss_cold", "ff_hot_low"], "ss_cold")
     assert cold["eye height (mV)"] == "run failed" and cold["run"] == "failed: " + cause
@@ -132,10 +146,10 @@ def test_each_part_is_written_and_the_other_kept(tmp_path):
     crossed.write_doc(doc, lane=lane)
     text = doc.read_text()
     assert text.startswith(crossed.FIRST_LINE + "\n\n" + crossed.BLOCKS_MARK)
-    assert text.index("* - Block") < text.index(crossed.LANE_MARK) < text.index("84.31")
+    assert text.index("* - Block") < text.index(crossed.LANE_MARK) < text.index("78.21")
     crossed.write_doc(doc, blocks=crossed.blocks_part(TABLE.replace("tt", "ss")))
     text = doc.read_text()
-    assert "- ss\n" in text and "- tt\n" not in text and "84.31" in text
+    assert "- ss\n" in text and "- tt\n" not in text and "78.21" in text
     assert crossed.split_doc(text) == (crossed.blocks_part(TABLE.replace("tt", "ss")), lane)
 
 
