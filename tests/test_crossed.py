@@ -175,3 +175,20 @@ def test_a_missing_run_fails_the_target(tmp_path, capsys):
     doc = tmp_path / "crossed_corners.rst"
     assert crossed.main(["--doc", str(doc), "--lanes", str(tmp_path / "lanes")]) == 1
     assert "no record" in capsys.readouterr().err and not doc.exists()
+
+
+def test_a_lane_run_is_recorded_with_its_command_commit_and_exit(tmp_path, monkeypatch):
+    ran = []
+
+    def run_child(command, stdout, stderr, cwd=None):
+        ran.append(command)
+        stdout.write(LANE)
+        stderr.write("lane: the operating point of lane failed at every rshunt\n")
+        return 1, 12.0
+
+    monkeypatch.setattr(crossed, "run_child", run_child)
+    assert crossed.run_corner("ss_passives", tmp_path / "ss_passives", COMMIT + "+changes") == (1, 12.0)
+    assert ran[0][1:] == ["-m", "lieedgetx.lane", "--crossed", "ss_passives", "--folder", str(tmp_path / "ss_passives")]
+    run, figures, cause = crossed.read_run(tmp_path / "ss_passives")
+    assert run["commit"] == COMMIT + "+changes" and run["exit"] == "1" and figures == {}
+    assert cause == "lane: the operating point of lane failed at every rshunt"
