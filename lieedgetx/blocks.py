@@ -285,14 +285,18 @@ def known_corners():
     return sorted(path.stem for path in kit.glob("*.spice"))
 
 
-def run_one(corner, deck, folder):
-    """Runs one deck at one corner through scripts/spicerun, and its measurement if it has one; (ok, CPU seconds)."""
+def run_one(corner, deck, folder, cwire=None):
+    """Runs one deck at one corner through scripts/spicerun, and its measurement if it has one; (ok, CPU seconds).
+    With cwire, that wire load stands on every local net in place of the corner's."""
     place = folder / corner / deck
     place.mkdir(parents=True, exist_ok=True)
+    (place / "run.log").unlink(missing_ok=True)
     (place / "measure.log").unlink(missing_ok=True)
+    load = [] if cwire is None else ["--cwire", f"{cwire:g}"]
     with open(place / "spicerun.txt", "w") as out:
-        status, seconds = run_child([str(ROOT / "scripts" / "spicerun"), str(ROOT / "benches" / "blocks" / f"{deck}.sp"),
-                                     corner, str(place)], subprocess.DEVNULL, out, ROOT)
+        status, seconds = run_child([str(ROOT / "scripts" / "spicerun"), *load,
+                                     str(ROOT / "benches" / "blocks" / f"{deck}.sp"), corner, str(place)],
+                                    subprocess.DEVNULL, out, ROOT)
         if status == 0 and deck in MEASURED:
             with open(place / "measure.log", "w") as log:
                 status, more = run_child([sys.executable, "-m", MEASURED[deck], str(place)], log, out, ROOT)
@@ -308,6 +312,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--table", help="also write the rst table to this file")
     parser.add_argument("--no-run", action="store_true", help="the table from the logs already in the folder")
+    parser.add_argument("--cwire", type=float, help="wire load on every local net in farads, in place of the corner's "
+                                                    "(0.15 fF); give it its own --folder")
     options = parser.parse_args(argv)
 
     corners = [name for name in re.split(r"[\s,]+", options.corners) if name]
@@ -321,6 +327,8 @@ def main(argv=None):
         parser.error(f"no deck {unknown[0]} in benches/blocks (decks: {' '.join(DECKS)})")
     if options.jobs < 1:
         parser.error("--jobs must be at least 1")
+    if options.cwire is not None and not (math.isfinite(options.cwire) and options.cwire >= 0):
+        parser.error("--cwire must be a capacitance of zero or more, in farads")
     available = known_corners()
     unknown = [corner for corner in corners if corner not in available]
     if unknown:
@@ -334,7 +342,7 @@ def main(argv=None):
         lock = threading.Lock()
 
         def job(pair):
-            ok, seconds = run_one(*pair, folder)
+            ok, seconds = run_one(*pair, folder, options.cwire)
             with lock:
                 print(f"{pair[1]} at {pair[0]}: {'ok' if ok else 'failed'}, {seconds:.0f} CPU s", flush=True)
                 if not ok:

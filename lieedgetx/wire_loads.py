@@ -6,7 +6,10 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
+from . import blocks
 from .spice import ROOT
 
 SINGLE, DOUBLE = 1.5e-16, 3.0e-16
@@ -32,6 +35,14 @@ MARGINS = [
     ("ffe_mc", "deemph_step_db", "largest de-emphasis step, worst of five seeds", "dB", "high"),
     ("dcc_mc", "ui_mismatch_ps", "UI mismatch after correction, worst of five seeds", "ps", "high"),
 ]
+# the DCC's trim from its unit testbench's own runs at each load: blocks figure, label, unit, which way is worse
+DCC_MARGINS = [
+    ("range below trim 64 (ps)", "DCC range below trim 64, at most -16 (unit testbench)", "ps", "high"),
+    ("range above trim 64 (ps)", "DCC range above trim 64, at least 16 (unit testbench)", "ps", "low"),
+    ("largest step, trims 31 to 32, 62 to 66 and 95 to 96 (ps)",
+     "DCC largest step, at most 0.5 (unit testbench)", "ps", "high"),
+]
+DCC = "dcc"
 # the mismatch benches run at tt alone
 TT_ONLY = {"ffe_mc", "dcc_mc"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -80,6 +91,47 @@ def run_folder(out, bench, corner, cwire=None):
     return pathlib.Path(out) / "spec" / bench / name
 
 
+def dcc_folder(out, cwire):
+    """Folder of the dcc unit testbench's runs at one wire load, a CORNER/dcc folder for each corner."""
+    return pathlib.Path(out) / "blocks" / f"cwire_{cwire:g}"
+
+
+def dcc_cell(out, corner, cwire, label):
+    """(value, met) of one DCC figure from the unit testbench's run, or None where the run printed none."""
+    figure = next(figure for figure in blocks.FIGURES if figure.deck == DCC and figure.label == label)
+    log = dcc_folder(out, cwire) / corner / DCC / "run.log"
+    if not log.exists():
+        return None
+    try:
+        return blocks.judge(figure, blocks.printed(log.read_text(errors="replace")))
+    except blocks.BlockError:
+        return None
+
+
+def run_dcc(out, corners, jobs):
+    """The dcc unit testbench at each corner at 1x and 2x; the pairs whose run failed."""
+    failed, lock = [], threading.Lock()
+
+    def job(pair):
+        corner, cwire = pair
+        ok, _ = blocks.run_one(corner, DCC, dcc_folder(out, cwire), cwire)
+        if not ok:
+            with lock:
+                failed.append(pair)
+
+    with ThreadPoolExecutor(jobs) as pool:
+        list(pool.map(job, [(corner, cwire) for corner in corners for cwire in (SINGLE, DOUBLE)]))
+    return failed
+
+
+def move(once, twice, worse):
+    if once is None or twice is None:
+        return "run gave no figure"
+    change = twice - once
+    worse_by = change if worse == "high" else -change
+    return f"{change:+.3g}" + (" (worse)" if worse_by > 0 else "")
+
+
 def table(out, corners=CORNERS, single=None, benches=None):
     """rst rows of each margin at 1x and 2x wire load and its move; a figure that a run did not
     print is written as missing, never left out. With single, the 1x figures come from that whole
@@ -99,13 +151,15 @@ def table(out, corners=CORNERS, single=None, benches=None):
                 except (KeyError, TableError):
                     cells.append(None)
             once, twice = cells
-            if once is None or twice is None:
-                move = "run gave no figure"
-            else:
-                change = twice - once
-                worse_by = change if worse == "high" else -change
-                move = f"{change:+.3g}" + (" (worse)" if worse_by > 0 else "")
-            rows.append((label, unit, corner, fmt(once), fmt(twice), move))
+            rows.append((label, unit, corner, fmt(once), fmt(twice), move(once, twice, worse)))
+    if benches is None or DCC in benches:
+        # the 1x runs are the unit testbench's own even with single, since signoff runs no unit testbench
+        for name, label, unit, worse in DCC_MARGINS:
+            for corner in corners:
+                judged = [dcc_cell(out, corner, cwire, name) for cwire in (SINGLE, DOUBLE)]
+                once, twice = (None if entry is None else entry[0] for entry in judged)
+                texts = [fmt(entry[0]) + ("" if entry[1] else " (miss)") if entry else fmt(None) for entry in judged]
+                rows.append((label, unit, corner, *texts, move(once, twice, worse)))
     return rows
 
 
@@ -138,7 +192,7 @@ def main(argv=None):
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
 
-    benches = sorted({bench for bench, *_ in MARGINS})
+    benches = sorted({bench for bench, *_ in MARGINS} | {DCC})
     if args.benches:
         chosen = [name for name in args.benches.split(",") if name]
         unknown = set(chosen) - set(benches)
@@ -149,14 +203,19 @@ def main(argv=None):
     if not corners or set(corners) - set(CORNERS) or len(set(corners)) != len(corners):
         parser.error(f"--corners takes some of {' '.join(CORNERS)}, each once")
     if not args.table_only:
-        loads = f"{DOUBLE:g}" if args.single else f"{SINGLE:g},{DOUBLE:g}"
-        # without --corner each bench keeps its rows' corners, so the mismatch benches stay at tt
-        chosen_corners = [] if corners == list(CORNERS) else ["--corner", ",".join(corners)]
-        command = ["signoff", "sim", "signoff/lane.toml", *benches, "--at", f"cwire={loads}", *chosen_corners,
-                   "-j", str(args.jobs), "--out", args.out]
-        result = subprocess.run(command, cwd=ROOT)
-        if result.returncode != 0:
-            print("wire_loads: signoff sim failed; the table shows what the runs printed", file=sys.stderr)
+        signed = [bench for bench in benches if bench != DCC]
+        if signed:
+            loads = f"{DOUBLE:g}" if args.single else f"{SINGLE:g},{DOUBLE:g}"
+            # without --corner each bench keeps its rows' corners, so the mismatch benches stay at tt
+            chosen_corners = [] if corners == list(CORNERS) else ["--corner", ",".join(corners)]
+            command = ["signoff", "sim", "signoff/lane.toml", *signed, "--at", f"cwire={loads}", *chosen_corners,
+                       "-j", str(args.jobs), "--out", args.out]
+            result = subprocess.run(command, cwd=ROOT)
+            if result.returncode != 0:
+                print("wire_loads: signoff sim failed; the table shows what the runs printed", file=sys.stderr)
+        if DCC in benches:
+            for corner, cwire in run_dcc(args.out, corners, args.jobs):
+                print(f"wire_loads: the dcc unit testbench failed at {corner} with cwire {cwire:g}", file=sys.stderr)
     rows = table(args.out, corners=corners, single=args.single, benches=benches)
     command = "python -m lieedgetx.wire_loads (make wire-loads)"
     if args.benches or corners != list(CORNERS):
@@ -165,7 +224,9 @@ def main(argv=None):
         command += ", the 1x figures read from a whole signoff run (--single)"
     pathlib.Path(args.rst).write_text(rst(rows, command))
     missing = sum(row[-1] == "run gave no figure" for row in rows)
-    print(f"wire_loads: {len(rows)} rows, {missing} without a figure, written to {args.rst}")
+    misses = sum(cell.endswith("(miss)") for row in rows for cell in row[3:5])
+    print(f"wire_loads: {len(rows)} rows, {missing} without a figure, {misses} figures over their budget, "
+          f"written to {args.rst}")
     return 1 if missing else 0
 
 

@@ -205,3 +205,48 @@ def test_a_measured_deck_runs_its_measurement_after_ngspice(tmp_path, monkeypatc
         assert commands[1][1:] == ["-m", "lieedgetx.capture", str(tmp_path / "ss" / "ser8to2_capture")]
     else:
         assert len(commands) == 1
+
+
+@pytest.mark.parametrize("load, expected", [([], 1.5e-16), (["--cwire", "3e-16"], 3e-16), (["--cwire", "0"], 0.0)])
+def test_spicerun_puts_the_wire_load_given_in_place_of_the_corners(tmp_path, load, expected):
+    deck = tmp_path / "wire.sp"
+    deck.write_text("wire probe\n.include header.spice\nVwire wire 0 {cwire*1e15}\n.control\nop\n"
+                    "let wire_ff = v(wire)\nprint wire_ff\n.endc\n.end\n")
+    result = subprocess.run([SPICERUN, *load, str(deck), "ss", str(tmp_path / "run")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert read(printed(result.stdout), "wire_ff") == [pytest.approx(expected * 1e15)]
+    header = (tmp_path / "run" / "header.spice").read_text()
+    assert "7nm_SS.pm" in header and header.count(".param cwire=") == 1
+
+
+@pytest.mark.parametrize("value", ["", "-3e-16", "3e-16x", "big"])
+def test_spicerun_refuses_a_wire_load_that_is_not_a_capacitance(tmp_path, value):
+    result = subprocess.run([SPICERUN, "--cwire", value, str(blocks.ROOT / "benches" / "blocks" / "dcc.sp"), "tt",
+                             str(tmp_path / "run")], capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "--cwire" in result.stderr
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("value", ["-3e-16", "nan", "inf"])
+def test_blocks_refuses_a_wire_load_that_is_not_a_capacitance(tmp_path, capsys, value):
+    with pytest.raises(SystemExit) as stop:
+        blocks.main(["--folder", str(tmp_path / "runs"), "--decks", "dcc", "--cwire", value])
+    assert stop.value.code == 2
+    assert "--cwire" in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()
+
+
+def test_run_one_passes_the_wire_load_to_spicerun(tmp_path, monkeypatch):
+    commands = []
+
+    def run_child(command, stdout, stderr, cwd=None):
+        commands.append(command)
+        return 0, 1.0
+
+    monkeypatch.setattr(blocks, "run_child", run_child)
+    assert blocks.run_one("ff_hot_low", "dcc", tmp_path, 3e-16) == (True, 1.0)
+    assert blocks.run_one("ff_hot_low", "dcc", tmp_path) == (True, 1.0)
+    assert commands[0][1:3] == ["--cwire", "3e-16"]
+    assert commands[0][-2:] == ["ff_hot_low", str(tmp_path / "ff_hot_low" / "dcc")]
+    assert "--cwire" not in commands[1]
