@@ -92,16 +92,22 @@ ami-data: setup
 touchstone: setup
 	$(PY) -m lieedgetx.touchstone --out ami/lieedgetx_channel.s2p
 
-# every unit testbench at the locked corners, or at CORNERS, with a table against each block's budget
+# every unit testbench at the locked corners, or at CORNERS, with a table against each block's budget;
+# CWIRE=3e-16 runs them with that wire load on every local net, in folders of their own
 CORNERS ?= tt ss ff
+DECKS ?= bias cml_mux dcc duty_det ffe_driver ser8to2 ser8to2_capture strongarm tspc_div2
+WIRE := $(if $(CWIRE),_cwire_$(CWIRE))
+JOBS ?= 4
 blocks: setup
-	$(PY) -m lieedgetx.blocks --corners "$(CORNERS)" --folder build/blocks --jobs 4 --table build/blocks/table.rst
+	$(PY) -m lieedgetx.blocks --corners "$(CORNERS)" --decks "$(DECKS)" $(if $(CWIRE),--cwire $(CWIRE)) \
+		--folder build/blocks$(WIRE) --jobs $(JOBS) --table build/blocks$(WIRE)/table.rst
 
 # the unit testbenches at the locked and the crossed corners, run once outside CI
 .PHONY: crossed
 crossed: setup
 	$(PY) -m lieedgetx.blocks --corners "tt ss ff ss_cold ff_hot_low ss_passives ff_passives" \
-		--folder build/crossed --jobs 4 --table build/crossed/table.rst
+		--decks "$(DECKS)" $(if $(CWIRE),--cwire $(CWIRE)) --folder build/crossed$(WIRE) --jobs $(JOBS) \
+		--table build/crossed$(WIRE)/table.rst
 
 # behavioural stand-ins swapped for transistors one block at a time
 bringup: setup
