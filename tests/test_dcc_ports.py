@@ -39,7 +39,8 @@ def test_the_trim_bias_port_follows_t6():
     characterise.dcc_deck("* header", "* cells", 0.7, range(4)),
     characterise.pad_mismatch_deck("* header", "* cells", 0.7),
     (ROOT / "benches" / "blocks" / "dcc.sp").read_text(),
-], ids=["dcc_deck", "pad_mismatch_deck", "unit_testbench"])
+    (ROOT / "benches" / "dcc_sizing.sp").read_text(),
+], ids=["dcc_deck", "pad_mismatch_deck", "unit_testbench", "sizing_bench"])
 def test_every_dcc_sees_the_bench_current_and_a_bias_block(deck):
     instances = dcc_instances(deck)
     assert len(instances) == 1 and len(instances[0]) == len(ports("dcc"))
@@ -88,3 +89,35 @@ def test_nodesets_name_the_dcc_bias_diodes_at_half_supply():
 ], ids=["dcc_deck", "pad_mismatch_deck", "transmitter"])
 def test_every_deck_of_the_whole_dcc_starts_from_the_nodesets(deck):
     assert re.search(r"^\.nodeset v\((xtx\.)?xdcc\.bias_p\)=0\.35 v\((xtx\.)?xdcc\.bias_n\)=0\.35$", deck, re.MULTILINE)
+
+
+def sizing_codes(deck):
+    """The trim code that the sizing bench's sources hold at each of its segments' readings."""
+    waves = {}
+    for bit, points in re.findall(r"^Vt(\d) t\d 0 pwl\((.*)\)$", deck, re.MULTILINE):
+        tokens = points.split()
+        times = [0.0 if token == "0" else float(token.rstrip("p")) for token in tokens[0::2]]
+        waves[int(bit)] = list(zip(times, [token != "0" for token in tokens[1::2]]))
+    readings = [float(value) for value in re.findall(r"rise=1 td=(\d+)p$", deck, re.MULTILINE)]
+
+    def level(bit, at):
+        return [high for time, high in waves[bit] if time <= at][-1]
+
+    return [sum(level(bit, at) << bit for bit in range(7)) for at in dict.fromkeys(readings)]
+
+
+def test_the_sizing_bench_holds_each_named_code_while_it_reads_it():
+    deck = (ROOT / "benches" / "dcc_sizing.sp").read_text()
+    named = [int(code) for code in re.findall(r"mismatch_65_trim_(\d+)_ps", deck)]
+    assert named == [0, 31, 32, 64, 95, 96, 127]
+    assert sizing_codes(deck)[:len(named)] == named
+    swapped = deck.replace("Vt0 t0", "Vt9 t0").replace("Vt5 t5", "Vt0 t0").replace("Vt9 t0", "Vt5 t5")
+    assert sizing_codes(swapped)[:len(named)] != named
+
+
+def test_the_sizing_bench_loads_the_dcc_as_the_unit_testbench_does():
+    def loads(deck):
+        return sorted(re.findall(r"^C\w+ \w+ 0 \d+f$", deck, re.MULTILINE))
+
+    unit = (ROOT / "benches" / "blocks" / "dcc.sp").read_text()
+    assert loads((ROOT / "benches" / "dcc_sizing.sp").read_text()) == loads(unit) and len(loads(unit)) == 10
