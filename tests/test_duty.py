@@ -118,7 +118,7 @@ def test_pad_check_reads_a_known_wave(monkeypatch, tmp_path, mismatch):
     captures = 0.7e-9 + np.arange(transmitter.WORDS + 40) * 500e-12
     decks = {}
 
-    def run(folder, name, deck):
+    def run(folder, name, deck, bounds=None):
         folder.mkdir(parents=True, exist_ok=True)
         decks[name] = deck
         # the sources hold the last word's last bit after it
@@ -143,7 +143,7 @@ def test_pad_check_fails_on_a_wave_that_ends_early(monkeypatch, tmp_path):
     bits = prbs7(transmitter.WORDS * 8)
     captures = 0.7e-9 + np.arange(transmitter.WORDS + 40) * 500e-12
 
-    def run(folder, name, deck):
+    def run(folder, name, deck, bounds=None):
         folder.mkdir(parents=True, exist_ok=True)
         time, wave, clock = odd_late(bits, 0.0, captures[0] + 0.68e-9)
         keep = time < 100 * UI
