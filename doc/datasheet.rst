@@ -901,70 +901,91 @@ doc/ui_mismatch_tt.png (the commands of make plots, run at bf2376a).
 
 Bench dcc_mc (python -m lieedgetx.duty, make dcc-mc) draws five fixed seeds of 12 mV sigma on every
 device at tt. It characterises the nominal driver, pads and channel once, and for each seed the
-duty path with that seed's offsets (the DCC trim table at the lane's clock, the ck8-to-pad mismatch,
-the detector and the comparator), lets the logic run its bring-up on that seed's model, and reads
-UI mismatch at the pad in a pad run of one period at the trim and codes found, as above, with the
-seed's offsets on every device.
+duty path with that seed's offsets (the DCC trim table at the lane's clock, the detector and the
+comparator) and the pad term of the whole transmitter with the seed's offsets, as above. The logic
+then runs its bring-up on that seed's model, and a pad run of one period at the trim and codes
+found reads UI mismatch at the pad, as above, with the seed's offsets on every device. Seed 1 runs
+again with the clock high 60 ps, the other sign of the clock's duty distortion.
 
-.. list-table:: Bench dcc_mc at tt, clock high 65 ps, schematic (clean-clone CI run of 4278429)
+.. list-table:: Bench dcc_mc at tt, schematic (signoff sim dcc_mc at 261909a)
    :header-rows: 1
 
-   * - Seed
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
+   * - Seed, clock high
+     - 1, 65 ps
+     - 2, 65 ps
+     - 3, 65 ps
+     - 4, 65 ps
+     - 5, 65 ps
+     - 1, 60 ps
    * - UI mismatch at the pad (ps)
-     - -1.886
-     - -0.007
-     - 0.537
-     - 0.005
-     - 1.292
+     - -0.429
+     - 0.133
+     - 0.142
+     - -0.058
+     - -0.299
+     - 0.007
    * - the model's UI mismatch at the trim found (ps)
-     - 0.018
-     - 0.053
-     - 0.165
-     - 0.081
-     - -0.007
+     - 0.085
+     - 0.055
+     - 0.014
+     - 0.243
+     - 0.042
+     - -0.029
+   * - pad term of the whole transmitter (ps)
+     - -5.375
+     - -2.905
+     - -4.946
+     - -5.057
+     - -5.778
+     - -5.909
    * - DCC trim, comparator offset code found
-     - 57, 31
-     - 57, 28
+     - 59, 31
+     - 60, 28
      - 46, 29
-     - 39, 27
-     - 57, 34
+     - 41, 27
+     - 55, 34
+     - 94, 31
    * - comparator trip at ost 32, referred to the pad (mV)
      - 0.94
      - 9.06
      - 5.94
      - 11.56
      - -2.81
+     - 0.94
    * - UI mismatch at ck8 (ps)
-     - 4.563
-     - 4.157
-     - 5.826
-     - 5.404
-     - 6.743
+     - 5.140
+     - 3.756
+     - 5.520
+     - 5.285
+     - 5.696
+     - 5.617
    * - pad pulse width, ones wider than zeros (ps)
-     - -0.221
-     - -0.766
-     - -0.202
-     - 0.200
-     - -0.147
+     - -0.242
+     - -0.678
+     - -0.207
+     - 0.231
+     - -0.186
+     - -0.243
    * - state at the end of bring-up
      - mission
      - mission
      - mission
      - mission
      - mission
+     - mission
 
-The five pad runs simulated 852 bits, and the bench took 1964 CPU s. Every seed ends its bring-up
-in mission mode, seeds 2 to 5 read 1.292 ps or less, and seed 1 reads -1.886 ps against 1.5 ps,
-so ui_mismatch_samples is open in signoff/pending. The model calibrates every seed to within 0.17
-ps of zero on its own terms, and at seed 1 its ck8 agrees with the pad run's, but its ck8-to-pad
-term (-4.62 ps, from a deck with static mux data and lumped clock loads) lies 1.8 ps from the pad
-run's (-6.45 ps). The difference is not traced yet (doc/failures.rst, UI mismatch over mismatch
-seeds). The bench has not been run at the crossed corners on the present design.
+The six pad runs simulated 1022 bits, and the bench took 2172 CPU s on a loaded machine, of which
+each seed's pad term took 50 to 55 s. Every seed ends its bring-up in mission mode, and the worst
+reads 0.429 ps against 1.5 ps (ui_mismatch_samples).
+
+The pad sensor sees the pad while the logic sends 1010 and 0101, so what it can't see is the part
+of the pad's mismatch that follows the moving data: the mux data pairs and ser8to2's streams
+switching with PRBS7 and the intersymbol terms that come with it. The model takes its term from
+the same 1010 pattern, so the pad's PRBS7 reading less the model's figure at the trim found is that
+part. Over the six runs above it is -0.514 to +0.128 ps, largest at seed 1 with the clock high
+65 ps. The limit still holds because this part, half a trim step (at most 0.25 ps) and the model's
+own residual at the trim found (at most 0.243 ps above) add to under 1.1 ps against 1.5 ps. The
+bench has not been run at the crossed corners on the present design.
 
 Start-up
 --------

@@ -549,6 +549,20 @@ The attempts at ui_mismatch_samples, each a run of bench dcc_mc at tt on the sch
 3. The same with the CML tails and ser8to2's buffers merged (clean-clone CI runs of dbcb227 and
    4278429): 1.886 ps at seed 1, every seed in mission mode, the model's ck8-to-pad term 1.8 ps
    away from the pad run's at that seed, as above.
+4. The model's pad term from the whole transmitter (signoff sim dcc_mc at tt, schematic, at
+   261909a with the CML references of units, 1022 bits, 2172 CPU s on a loaded machine): -0.429,
+   0.133, 0.142, -0.058 and -0.299 ps at seeds 1 to 5, and 0.007 ps at seed 1 with the clock high
+   60 ps, every seed in mission mode, met.
+
+The cause of attempt 3's miss was the term, as the design review's split of seed 1 found: the
+lumped deck loads ck8 with 20 fF and holds the mux data static, and the real clock loads move the
+ck8/ck8b crossing at the clock buffer by about 0.85 ps, which a trim table read on ck8 can't see.
+The term is now taken from tx_analog itself, at trim 64 with both taps at code 0, sending the
+words 0x55 and 0xAA for 30 UI each (transmitter.pad_term), and read as half the difference of the
+two pad readings less the trim table's ck8 mismatch at trim 64. The pair costs 50 to 55 CPU s a
+seed. At the run above it read -5.375, -2.905, -4.946, -5.057 and -5.778 ps against the lumped
+deck's -4.531, -1.959, -5.080, -5.198 and -6.180 ps. Only the data's own part is left out, since
+the pad sensor sees a 1010 pattern and the lane sends PRBS7.
 
 CI over 30 minutes
 ------------------
