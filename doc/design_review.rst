@@ -5,7 +5,9 @@ The plan was reviewed before design by reading and hand calculation. Each findin
 shown with a failing case and fixed in the plan. The last column names the test or run that
 covers it, and what has been run so far. Rows R1 and R2 come from a second reading of the plan,
 rows L1 to L6 from a reading of the first transistor lane's netlists and runs, rows T1 to T15 from
-a review of the trained lane, and rows P1 to P4 from a reading of the plan's changes after it.
+a review of the trained lane, rows P1 to P4 from a reading of the plan's changes after it, rows
+S1 to S12 from a reading of the specification built, and rows Q1 to Q4 from a reading of the
+plan's changes after that.
 A row marked open is not mended yet and stands in signoff/pending.
 
 .. list-table::
@@ -47,11 +49,8 @@ A row marked open is not mended yet and stands in signoff/pending.
      - Logic bench cases offset_plus and offset_minus: with +70 and -70 mV added to the
        comparator in the model, the offset null and the DCC calibration end inside their trims
        (bench logic, model case of tt). Bench dcc_mc (five seeds of 12 mV sigma at tt, each
-       seed's own duty path fed to the model, a pad run at the trim found) read -1.886, -0.007,
-       0.537, 0.005 and 1.292 ps, every seed in mission mode (clean-clone CI run of 4278429);
-       at seed 1 the model's ck8-to-pad term lies 1.8 ps from the pad run's, not traced yet, and
-       ui_mismatch_samples stays pending (doc/failures.rst, UI mismatch over mismatch
-       seeds). Bench strongarm_mc: trip-point sigma 16.9, 16.8 and 17.1 mV at tt, ss and ff, every
+       seed's own duty path and pad term fed to the model, a pad run at the trim found) read
+       0.429 ps worst, every seed in mission mode (row S1). Bench strongarm_mc: trip-point sigma 16.9, 16.8 and 17.1 mV at tt, ss and ff, every
        one of 64 draws nulled.
    * - DR4
      - On 1010 every one is an even bit, so pulse-width distortion reads as even/odd mismatch
@@ -341,3 +340,85 @@ A row marked open is not mended yet and stands in signoff/pending.
      - The lane compares the first whole period from bit 80, about 275 bits in all.
      - python -m lieedgetx.lane --corner tt --periods 2 (make lane-periods): 0 errors in both
        periods, the first's eye against the next's in the datasheet.
+   * - S1
+     - The duty sensor is on the pad, but the model's ck8-to-pad term came from a deck with the
+       dividers and ser8to2 as 20 fF on ck8 and the mux data static. At mismatch seed 1 that deck
+       read -4.66 ps where the whole transmitter on 1010 and 0101 read -5.99 ps, and the seed read
+       1.886 ps against 1.5 ps.
+     - serious
+     - The model's pad term from tx_analog itself at trim 64, sending 0x55 and then 0xAA for 30 UI
+       each, in the benches whose calibration is judged against transistors (lane, dcc_mc).
+     - Bench dcc_mc at tt: -0.429, 0.133, 0.142, -0.058 and -0.299 ps at seeds 1 to 5 and 0.007 ps
+       at seed 1 with the clock high 60 ps, every seed in mission mode, met (signoff sim dcc_mc at
+       261909a). Bench lane at tt: 0.712 ps (signoff sim lane at 261909a). The part the sensor
+       can't see, the moving data's, reads -0.514 to +0.128 ps over the six dcc_mc runs.
+   * - S2
+     - Every CML tail was a 40:1 copy of one 60-fin diode in weak inversion with a one-device
+       reference, so 12 mV on the diode moved every stage's current by -23% and +22% at tt, and at
+       ss under 16 seeds a mux swung 0.191 V and a tail sat 52 mV under VDSAT.
+     - serious
+     - Diode, reference and pmos mirrors drawn as units with m, the mux tails as 480 units of
+       15 fins at a third of the density for headroom (doc/failures.rst, CML references of
+       units, seven attempts).
+     - Bench cml_mc, 16 seeds of 12 mV a device line on the clock buffer and the three muxes with
+       their neighbours: least swing 0.343 V at ss and 0.327 V at tt, least tail VDS over VDSAT
+       10.1 mV at ss and 81.8 mV at tt, rows cml_swing_samples and cml_tail_margin_samples met
+       (signoff sim cml_mc at f9afa2e).
+   * - Q4
+     - A 5% rule a device line gives about 11% a stage over five lines, which at -2.4 sigma puts
+       the swing at 0.25 to 0.29 V at ss.
+     - serious
+     - The stage's whole current sigma, every line and the shared vbn, held to 5% at ss.
+     - Bench cml_mc: current sigma 2.23% (muxes) and 2.41% (clock buffer) at ss, 3.51% and 3.76%
+       at tt (signoff sim cml_mc at f9afa2e).
+   * - S4
+     - The IBIS-AMI library returns pad current and the .ibs buffer is a 0.7 V rail-to-rail
+       line, so a channel tool's pulse peak is 2.68 mV where the model gives 97.8 mV.
+     - serious
+     - Open: a unit-free filter and an .ibs buffer with the CML output's levels and resistance.
+     - None yet (signoff/pending, review_S4).
+   * - S5
+     - AMI_Init takes codes over the combined limit, the .ibs names libraries not built, the
+       library exports names beyond the AMI functions, and the .ami declares no Tx_DCD or Tx_Rj.
+     - moderate
+     - Open: refuse those codes, list the library built with hidden symbols, declare Tx_DCD and
+       Tx_Rj.
+     - None yet (signoff/pending, review_S5).
+   * - S6
+     - The far end's requests and the register writes are taken on every ck2 edge though the far
+       side holds them for a word_clk period, so one increment held for a word moves pre by two.
+     - serious
+     - Open: take them on the word edge and time the ports against word_clk.
+     - None yet (signoff/pending, review_S6).
+   * - S7
+     - Two broken copies of coef_handler pass every case of the logic bench.
+     - moderate
+     - Open: cases at the combined limit, at code 0 and with limits below full scale.
+     - None yet (signoff/pending, review_S7).
+   * - S8
+     - A time-out written below the elapsed count fires only after the counter wraps.
+     - moderate
+     - Open: compare with greater or equal.
+     - None yet (signoff/pending, review_S8).
+   * - S9
+     - Mission and every failure state are left only by rst_n.
+     - moderate
+     - Open: clearing start returns to idle and clears the failure flags.
+     - None yet (signoff/pending, review_S9).
+   * - S10
+     - The flow gates no max slew, capacitance or fanout, and the SDC has no uncertainty for the
+       trim's ck8 edge jump.
+     - minor
+     - Open: those figures with rows, and the uncertainty from the trim table.
+     - None yet (signoff/pending, review_S10).
+   * - S11
+     - The pre and post muxes carry the main mux's current and load, so the taps are not one UI
+       apart at ss, and the four CML stages draw more than the driver.
+     - moderate
+     - Open: each mux sized to its tap's load.
+     - None yet (signoff/pending, review_S11).
+   * - Q2
+     - A swing mode set from the replica's share would move vbn and every CML and DCC reference.
+     - serious
+     - Open: the mode scales only the driver's tails. No swing mode is built yet.
+     - None yet (signoff/pending, review_Q2).
