@@ -564,6 +564,22 @@ seed. At the run above it read -5.375, -2.905, -4.946, -5.057 and -5.778 ps agai
 deck's -4.531, -1.959, -5.080, -5.198 and -6.180 ps. Only the data's own part is left out, since
 the pad sensor sees a 1010 pattern and the lane sends PRBS7.
 
+Lane stopped at a crossed corner on a stepped operating point
+-------------------------------------------------------------
+
+At one crossed corner the lane stopped with an error although ngspice had finished the run: its
+log said that gmin and source stepping had failed and then that the transient operating point had
+finished successfully, and the operating-point retry read any failed stepping as a failed run.
+Such a log now counts as failed only when the bench cannot judge it. The lane and the pad run at a
+crossed corner print tx_analog's operating point at time 0 (vbn and the dividers' outputs) and
+accept the run when vbn lies inside the supply and every divider output sits at its start state's
+level (lieedgetx.spice, run_transient, with transmitter.operating_point_bounds); any other failed
+operating point moves to the next rshunt. The tests read a recorded log of each kind. The lane
+then ran at each crossed corner (make lane-crossed at 977503f, schematic): 0 errors of 127, eye
+76.60 to 81.99 mVppd and 0.845 to 0.870 UI, UI mismatch -0.523 to 0.538 ps over both clock
+signs, every d[7:0] setup and hold at or past the capture budget's edge, 274 to 275 bits and 678
+to 937 CPU s a corner (doc/crossed_corners.rst).
+
 CI over 30 minutes
 ------------------
 
