@@ -1098,3 +1098,28 @@ half-period centres are 28.2 mV (clock buffer) and 18.6 to 22.9 mV (muxes) again
 to 12.6 mV, the swings 0.395 V and 0.347 to 0.350 V against 0.397 and 0.346 to 0.348 V, and every
 ck8-to-output delay within 0.15 ps of its former value. The larger references cost 1.36 mA over
 the four stages at ss (9.93 against 8.57 mA), about 0.06 pJ a bit.
+
+DCC trim of unit cells
+----------------------
+
+The DCC's trim capacitors are fitted to absorb a 0.15 fF plate wire. With 0.30 fF the fit no
+longer holds, and the steps at trims 31 to 32 and 95 to 96 read 1.37 and 1.38 ps at tt against
+0.5 ps (unit testbench dcc with --cwire 3e-16, schematic). Each bit was rebuilt as one instance
+of 2^k unit cells, a unit being a capacitor, its one-fin switch, its enable gate and the wire of
+each of its nets, with m = 2^k on every line. The bits then keep their binary ratio at any wire
+load. A switched unit still adds only C²/(C + Cp), with Cp its plate's wire and drain, so the
+range falls as the wire grows, and every open unit loads its ramp node with C·Cp/(C + Cp).
+
+The attempts were measured on the DCC sizing bench (scripts/spicerun [--cwire 3e-16]
+benches/dcc_sizing.sp CORNER, schematic, at 7fa193b with each attempt's trim section in
+spice/dcc.sp). It holds trims 0, 31, 32, 64, 95, 96 and 127 in turn in one run, each for six
+periods and read over the last four, with the unit testbench's loads. Its step is the larger of
+31 to 32 and 95 to 96. On today's design at tt with 0.30 fF it reads -17.71 and +18.60 ps of
+range, steps of 1.37 and 1.38 ps and -0.09 ps of own mismatch, where the unit testbench reads
+-17.7, +18.6, 1.38 and -0.09 ps.
+
+1. Units of 0.086 fF on the rising side and 0.111 fF on the falling side at today's ramp
+   currents, sized for a 0.47 ps step at ss, with 0.55 fF on the falling-edge node to null trim
+   64 at tt. At 1x the step holds (0.25 to 0.47 ps), the range is -16.09 and +15.91 ps at
+   ff_hot_low, just short above, and the path's own mismatch reads +0.41 ps at tt but -5.90 ps
+   at ss. At 2x the range falls to about ±10 ps at ff and ff_hot_low.
