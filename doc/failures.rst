@@ -1123,3 +1123,238 @@ range, steps of 1.37 and 1.38 ps and -0.09 ps of own mismatch, where the unit te
    64 at tt. At 1x the step holds (0.25 to 0.47 ps), the range is -16.09 and +15.91 ps at
    ff_hot_low, just short above, and the path's own mismatch reads +0.41 ps at tt but -5.90 ps
    at ss. At 2x the range falls to about ±10 ps at ff and ff_hot_low.
+
+The later attempts ran on the same bench, one folder a run (scripts/spicerun [--cwire 3e-16]
+benches/dcc_sizing.sp CORNER FOLDER), at the commit named with each. The own mismatch is the mean
+of trim 64's readings with the 65/60 and 60/65 inputs, and the step is the larger of 31 to 32 and
+95 to 96. Today's design (ebde34b) reads as follows, and these are the figures that the own
+mismatch outside tt must not exceed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, wire
+     - Range below (ps)
+     - Range above (ps)
+     - Step (ps)
+     - Own mismatch (ps)
+   * - tt, 1x
+     - -20.85
+     - +21.38
+     - 0.30
+     - +0.59
+   * - tt, 2x
+     - -17.71
+     - +18.60
+     - 1.38
+     - -0.09
+   * - ss, 1x
+     - -28.81
+     - +27.66
+     - 0.41
+     - -1.42
+   * - ss, 2x
+     - -24.82
+     - +24.05
+     - 1.98
+     - -2.67
+   * - ff, 1x
+     - -18.13
+     - +18.76
+     - 0.24
+     - +0.76
+   * - ff, 2x
+     - -15.39
+     - +16.35
+     - 1.18
+     - +0.23
+   * - ff_hot_low, 1x
+     - -17.23
+     - +17.34
+     - 0.23
+     - +0.55
+   * - ff_hot_low, 2x
+     - -14.63
+     - +15.09
+     - 1.10
+     - -0.06
+
+2. The switch between the ramp node and the unit's plate (node, switch, plate, capacitor, vss) at
+   today's ramp currents, commit f44c61e. A rising-side unit is a NOR of t6 and its bit driving a
+   one-fin nmos switch. A falling-side unit is a NAND of t6 and its bit driving a one-fin pmos
+   switch, which passes the falling ramp from the supply down. Each unit carries 0.05 fF and the
+   wire of each of its nets, and each bit is one instance with m = 2^k on every line. On a small
+   deck an m on the X line multiplied a 1 fF capacitor but not a one-fin switch beside it
+   (4.012 fF at 1 GHz, against 4.049 fF with m on each line), so the units cannot rely on it. The
+   trim inverters are dropped. The first try of the falling unit had no keeper, and the transient's
+   operating point failed at every corner. A 10 GΩ leak on each falling plate let it start at tt,
+   so the cause is an open unit's plate floating behind an off pmos. A one-fin nmos keeper, gated
+   with the switch, now holds an open plate at vss.
+
+   A closed unit adds its capacitor, its plate wire and the switch, so the ratio holds, but the
+   plate wire alone is about 4.5 to 11 times the unit that the 0.5 ps step allows (by the slopes of
+   attempt 3's first run). Each unit moves the mismatch by about 1.9 ps on the falling side and 3.1
+   ps on the rising side at tt with 0.15 fF of wire (trims 64 to 95 and 32 to 64). The ends of the
+   range then lie past what the clock can carry. Trim 127 gives no reading anywhere (its measures
+   find no edge), and at 2x at every corner, and at ss 1x, trims 0, 31 and 32 read within 1.1 ps of
+   trim 64 and do not move with the code.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, wire
+        - Step 95 to 96 (ps)
+        - Step 31 to 32 (ps)
+        - Own mismatch (ps)
+      * - tt, 1x
+        - 2.45
+        - 8.86 (trims 0 and 31 both read -102.2)
+        - +0.58
+      * - tt, 2x
+        - no reading
+        - no reading
+        - +0.42
+      * - ss, 1x
+        - 4.06
+        - no reading
+        - -1.06
+      * - ss, 2x
+        - no reading
+        - no reading
+        - -1.25
+      * - ff, 1x
+        - 1.93
+        - 5.36
+        - +0.48
+      * - ff, 2x
+        - 5.26
+        - no reading
+        - +0.36
+      * - ff_hot_low, 1x
+        - 1.92
+        - 4.21
+        - +0.14
+      * - ff_hot_low, 2x
+        - 5.05
+        - no reading
+        - 0.00
+
+   Below trim 64 only ff and ff_hot_low at 1x read, at -91.95 and -85.30 ps. The own mismatch holds
+   at tt (+0.58 and +0.42 ps) and is within today's figure at every other point but ff 2x (+0.36
+   against +0.23 ps). The step misses 0.5 ps by 1.42 to 4.86 ps wherever both of its codes read,
+   and trim 127 reads nowhere. No unit capacitor fixes it, because the wire is the larger part of
+   each unit.
+
+3. Units large against the wire, commit ba5700f. The cells of attempt 2 with a 32-fin switch (and
+   keeper), 0.46 fF a unit on the rising side and 0.91 fF on the falling side, and the ramp
+   currents raised 32 times with every ramp source slice, ramp switch, reset device, input
+   buffer and sensing inverter at 32 times its size. The wire then is 0.15 or 0.30 fF against
+   roughly 0.5 to 1.0 fF of unit. The unit sizes come from a first run without unit capacitors
+   (the same tree with no Ctrim and no 30 fF, four points), where every unit was wire and switch
+   alone:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, wire
+        - Range below (ps)
+        - Range above (ps)
+        - Step (ps)
+        - Own mismatch (ps)
+      * - tt, 1x
+        - -5.68
+        - +5.36
+        - 0.14
+        - -10.18
+      * - tt, 2x
+        - -10.20
+        - +8.52
+        - 0.22
+        - -10.08
+      * - ss, 2x
+        - -12.21
+        - +8.85
+        - 0.29
+        - -11.99
+      * - ff_hot_low, 1x
+        - -4.91
+        - +3.70
+        - 0.14
+        - -10.65
+
+   The 32-times path's own mismatch of about -10 ps at trim 64 was countered with 30 fF on the
+   falling-edge node, which proved too little (it moves the mismatch by about 0.19 ps a fF at
+   tt). With the unit capacitors:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, wire
+        - Range below (ps)
+        - Range above (ps)
+        - Step (ps)
+        - Own mismatch (ps)
+      * - tt, 1x
+        - -15.12
+        - +17.46
+        - 0.31
+        - -4.54
+      * - tt, 2x
+        - -19.44
+        - +20.36
+        - 0.37
+        - -4.42
+      * - ss, 1x
+        - -18.63
+        - +20.30
+        - 0.39
+        - -4.34
+      * - ss, 2x
+        - -25.25
+        - +24.54
+        - 0.52
+        - -4.12
+      * - ff, 1x
+        - -14.89
+        - +15.33
+        - 0.31
+        - -6.81
+      * - ff, 2x
+        - -18.49
+        - +17.76
+        - 0.39
+        - -6.75
+      * - ff_hot_low, 1x
+        - -12.60
+        - +13.09
+        - 0.28
+        - -6.21
+      * - ff_hot_low, 2x
+        - -16.30
+        - +15.54
+        - 0.35
+        - -6.11
+
+   The range now grows with the wire, as intended, and the step holds at every point but ss 2x. The
+   misses are the range at 1x (short by 0.88 ps below at tt, by 1.11 and 0.67 ps at ff and by 3.40
+   and 2.91 ps at ff_hot_low), the range above at ff_hot_low 2x (short by 0.46 ps), the step at ss
+   2x (0.02 ps over, on the rising side) and the own mismatch everywhere (3.54 ps past the ±1 ps at
+   tt 1x and 3.42 ps at tt 2x, and 1.45 to 6.52 ps worse than today's at the other points). A
+   further 25 fF or so on the falling-edge node would bring trim 64 back near zero. It was not run.
+
+   The ramps then run at about 2.8 and 4.0 mA in place of 88 and 125 µA (by the mirror ratio,
+   not measured), and the DCC's supply on the unit testbench at tt (trim 84, 60/65 input) reads
+   2,888 µA against today's 600 µA (scripts/spicerun benches/blocks/dcc.sp tt FOLDER at ba5700f
+   and at ebde34b).
+
+The design keeps the fitted capacitors of ebde34b. They meet every target at 1x and miss only at
+2x (steps of 1.10 to 1.98 ps, and the range at ff and ff_hot_low), while each unit-cell design
+misses at 1x as well. Exact binary units also expose the rising ramp's curvature, which the
+fitted capacitors absorb. In attempt 3 the rising side's step at trims 31 to 32 is 1.2 to 1.4
+times its mean step, and its mean step at ss is about 1.5 times that at ff_hot_low. Its ss step
+over its ff_hot_low range reads 0.0307 at 1x (0.386 over 12.60 ps), against the 0.0313 (0.5 over
+16) that the targets allow. Scaling the units and the ramp currents together leaves that ratio
+as it is, and the wire only raises it (0.041 with the ss step at 2x). By the same figures the
+wire would have to move each unit by less than 2%, which takes about 8 fF a unit and ramp
+currents some 500 times today's (an estimate, not run). A unit design needs a rising ramp with
+less curvature or less spread between the corners first.

@@ -50,9 +50,9 @@ Cw_bias_n bias_n vss {cwire*cfac}
 
 * input buffer
 * 8 fins: drives the trim stage's switch and pull-down, still a light load on the 50 ohm source
-Np1 entry ckin vdd vdd pmos_lvt nfin=256
+Np1 entry ckin vdd vdd pmos_lvt nfin=8
 * 8 fins: matches the pmos
-Nn1 entry ckin vss vss nmos_lvt nfin=256
+Nn1 entry ckin vss vss nmos_lvt nfin=8
 Cw_entry entry vss {cwire*cfac}
 
 * rising-edge trim stage
@@ -60,50 +60,50 @@ Cw_entry entry vss {cwire*cfac}
 * the sources sit at the rails, so the switches' drop never reaches their gate-source voltage
 * the two ramps run at different currents so that the path's own mismatch at trim 64 stays near zero
 * 14 one-fin slices: 88 uA source, 1.75 times the diode
-Nrise_source0 rise_source bias_p vdd vdd pmos_lvt nfin=1 m=32
-Nrise_source1 rise_source bias_p vdd vdd pmos_lvt nfin=1 m=32
-Nrise_source2 rise_source bias_p vdd vdd pmos_lvt nfin=1 m=32
-Nrise_source3 rise_source bias_p vdd vdd pmos_lvt nfin=1 m=32
-Nrise_source4 rise_source bias_p vdd vdd pmos_lvt nfin=1 m=32
-Nrise_source5 rise_source bias_p vdd vdd pmos_lvt nfin=1 m=32
-Nrise_source6 rise_source bias_p vdd vdd pmos_lvt nfin=1 m=32
-Nrise_source7 rise_source bias_p vdd vdd pmos_lvt nfin=1 m=32
-Nrise_source8 rise_source bias_p vdd vdd pmos_lvt nfin=1 m=32
-Nrise_source9 rise_source bias_p vdd vdd pmos_lvt nfin=1 m=32
-Nrise_source10 rise_source bias_p vdd vdd pmos_lvt nfin=1 m=32
-Nrise_source11 rise_source bias_p vdd vdd pmos_lvt nfin=1 m=32
-Nrise_source12 rise_source bias_p vdd vdd pmos_lvt nfin=1 m=32
-Nrise_source13 rise_source bias_p vdd vdd pmos_lvt nfin=1 m=32
+Nrise_source0 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source1 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source2 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source3 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source4 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source5 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source6 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source7 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source8 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source9 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source10 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source11 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source12 rise_source bias_p vdd vdd pmos_lvt nfin=1
+Nrise_source13 rise_source bias_p vdd vdd pmos_lvt nfin=1
 * 8 fins: switch, its drop under 0.1 V at 88 uA
-Np3 rise_trim entry rise_source vdd pmos_lvt nfin=256
+Np3 rise_trim entry rise_source vdd pmos_lvt nfin=8
 * 24 fins: seven times the ramp current at ss, so the trim capacitors barely slow the other edge
-Nn2 rise_trim entry vss vss nmos_lvt nfin=768
+Nn2 rise_trim entry vss vss nmos_lvt nfin=24
 Cw_rise_source rise_source vss {cwire*cfac}
 Cw_rise_trim rise_trim vss {cwire*cfac}
 
 * sensing stage
 * 12 fins: drives the falling-edge stage's pull-up and switch
-Np4 sense rise_trim vdd vdd pmos_lvt nfin=384
+Np4 sense rise_trim vdd vdd pmos_lvt nfin=12
 * 10 fins: switches near half supply
-Nn3 sense rise_trim vss vss nmos_lvt nfin=320
+Nn3 sense rise_trim vss vss nmos_lvt nfin=10
 Cw_sense sense vss {cwire*cfac}
 
 * falling-edge trim stage
 * 32 fins: five times the ramp current at ss, so the trim capacitors barely slow the other edge
-Np5 fall_trim sense vdd vdd pmos_lvt nfin=1024
+Np5 fall_trim sense vdd vdd pmos_lvt nfin=32
 * 8 fins: switch, its drop under 0.1 V at 125 uA
-Nn4 fall_trim sense fall_source vss nmos_lvt nfin=256
+Nn4 fall_trim sense fall_source vss nmos_lvt nfin=8
 * 20 fins in 2-fin slices: 125 uA source, 2.5 times the diode
-Nfall_source0 fall_source bias_n vss vss nmos_lvt nfin=2 m=32
-Nfall_source1 fall_source bias_n vss vss nmos_lvt nfin=2 m=32
-Nfall_source2 fall_source bias_n vss vss nmos_lvt nfin=2 m=32
-Nfall_source3 fall_source bias_n vss vss nmos_lvt nfin=2 m=32
-Nfall_source4 fall_source bias_n vss vss nmos_lvt nfin=2 m=32
-Nfall_source5 fall_source bias_n vss vss nmos_lvt nfin=2 m=32
-Nfall_source6 fall_source bias_n vss vss nmos_lvt nfin=2 m=32
-Nfall_source7 fall_source bias_n vss vss nmos_lvt nfin=2 m=32
-Nfall_source8 fall_source bias_n vss vss nmos_lvt nfin=2 m=32
-Nfall_source9 fall_source bias_n vss vss nmos_lvt nfin=2 m=32
+Nfall_source0 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source1 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source2 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source3 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source4 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source5 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source6 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source7 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source8 fall_source bias_n vss vss nmos_lvt nfin=2
+Nfall_source9 fall_source bias_n vss vss nmos_lvt nfin=2
 Cw_fall_source fall_source vss {cwire*cfac}
 Cw_fall_trim fall_trim vss {cwire*cfac}
 
@@ -148,45 +148,81 @@ Nn12 ck8b drive_ck8b vss vss nmos_lvt nfin=24
 Cw_ck8 ck8 vss {cwire*cfac}
 Cw_ck8b ck8b vss {cwire*cfac}
 
-* trim units
-Xrise0 rise_trim t6 t0 vdd vss dcc_rise_unit units=1 capacitance=0.46f
-Xrise1 rise_trim t6 t1 vdd vss dcc_rise_unit units=2 capacitance=0.46f
-Xrise2 rise_trim t6 t2 vdd vss dcc_rise_unit units=4 capacitance=0.46f
-Xrise3 rise_trim t6 t3 vdd vss dcc_rise_unit units=8 capacitance=0.46f
-Xrise4 rise_trim t6 t4 vdd vss dcc_rise_unit units=16 capacitance=0.46f
-Xrise5 rise_trim t6 t5 vdd vss dcc_rise_unit units=32 capacitance=0.46f
-Xrise_extra rise_trim t6 vss vdd vss dcc_rise_unit units=1 capacitance=0.46f
-Xfall0 fall_trim t6 t0 vdd vss dcc_fall_unit units=1 capacitance=0.91f
-Xfall1 fall_trim t6 t1 vdd vss dcc_fall_unit units=2 capacitance=0.91f
-Xfall2 fall_trim t6 t2 vdd vss dcc_fall_unit units=4 capacitance=0.91f
-Xfall3 fall_trim t6 t3 vdd vss dcc_fall_unit units=8 capacitance=0.91f
-Xfall4 fall_trim t6 t4 vdd vss dcc_fall_unit units=16 capacitance=0.91f
-Xfall5 fall_trim t6 t5 vdd vss dcc_fall_unit units=32 capacitance=0.91f
-Cnull_fall fall_trim vss {30.0f*cfac}
+* trim inverters
+* 1 fin: static trim input
+Np13 t0b t0 vdd vdd pmos_lvt nfin=1
+* 1 fin: static trim input
+Nn13 t0b t0 vss vss nmos_lvt nfin=1
+Cw_t0b t0b vss {cwire*cfac}
+* 1 fin: static trim input
+Np14 t1b t1 vdd vdd pmos_lvt nfin=1
+* 1 fin: static trim input
+Nn14 t1b t1 vss vss nmos_lvt nfin=1
+Cw_t1b t1b vss {cwire*cfac}
+* 1 fin: static trim input
+Np15 t2b t2 vdd vdd pmos_lvt nfin=1
+* 1 fin: static trim input
+Nn15 t2b t2 vss vss nmos_lvt nfin=1
+Cw_t2b t2b vss {cwire*cfac}
+* 1 fin: static trim input
+Np16 t3b t3 vdd vdd pmos_lvt nfin=1
+* 1 fin: static trim input
+Nn16 t3b t3 vss vss nmos_lvt nfin=1
+Cw_t3b t3b vss {cwire*cfac}
+* 1 fin: static trim input
+Np17 t4b t4 vdd vdd pmos_lvt nfin=1
+* 1 fin: static trim input
+Nn17 t4b t4 vss vss nmos_lvt nfin=1
+Cw_t4b t4b vss {cwire*cfac}
+* 1 fin: static trim input
+Np18 t5b t5 vdd vdd pmos_lvt nfin=1
+* 1 fin: static trim input
+Nn18 t5b t5 vss vss nmos_lvt nfin=1
+Cw_t5b t5b vss {cwire*cfac}
+* 1 fin: static trim input
+Np19 t6b t6 vdd vdd pmos_lvt nfin=1
+* 1 fin: static trim input
+Nn19 t6b t6 vss vss nmos_lvt nfin=1
+Cw_t6b t6b vss {cwire*cfac}
+
+* codes above 64 switch capacitors onto the falling-edge node and lengthen the high time.
+* codes below 64 switch them onto the rising-edge node, one step more than the code gives, and shorten it.
+* the capacitors are fitted, not set in binary ratio, because an open switch leaves its plate on
+* wire and drain capacitance and the delay grows faster than the capacitor
+* rise side
+Xrise0 rise_trim t6 t0 vdd vss dcc_trim_bit capacitance=0.097f fins=1
+Xrise1 rise_trim t6 t1 vdd vss dcc_trim_bit capacitance=0.151f fins=1
+Xrise2 rise_trim t6 t2 vdd vss dcc_trim_bit capacitance=0.233f fins=1
+Xrise3 rise_trim t6 t3 vdd vss dcc_trim_bit capacitance=0.391f fins=2
+Xrise4 rise_trim t6 t4 vdd vss dcc_trim_bit capacitance=0.681f fins=3
+Xrise5 rise_trim t6 t5 vdd vss dcc_trim_bit capacitance=1.255f fins=6
+* one step, on for every code below 64
+Xrise_extra rise_trim t6 vss vdd vss dcc_trim_bit capacitance=0.095f fins=1
+
+* fall side
+Xfall0 fall_trim t6b t0b vdd vss dcc_trim_bit capacitance=0.117f fins=1
+Xfall1 fall_trim t6b t1b vdd vss dcc_trim_bit capacitance=0.191f fins=1
+Xfall2 fall_trim t6b t2b vdd vss dcc_trim_bit capacitance=0.3f fins=1
+Xfall3 fall_trim t6b t3b vdd vss dcc_trim_bit capacitance=0.519f fins=2
+Xfall4 fall_trim t6b t4b vdd vss dcc_trim_bit capacitance=0.931f fins=3
+Xfall5 fall_trim t6b t5b vdd vss dcc_trim_bit capacitance=1.738f fins=6
 
 .ends dcc
 
-.subckt dcc_rise_unit node select bit vdd vss units=1 capacitance=0.1f
-Np1 nor select vdd vdd pmos_lvt nfin=1 m={units}
-Np2 enable bit nor vdd pmos_lvt nfin=1 m={units}
-Nn1 enable select vss vss nmos_lvt nfin=1 m={units}
-Nn2 enable bit vss vss nmos_lvt nfin=1 m={units}
-Nswitch node enable plate vss nmos_lvt nfin=32 m={units}
-Ctrim plate vss {capacitance*cfac} m={units}
-Cw_nor nor vss {cwire*cfac} m={units}
-Cw_enable enable vss {cwire*cfac} m={units}
-Cw_plate plate vss {cwire*cfac} m={units}
-.ends dcc_rise_unit
-
-.subckt dcc_fall_unit node select bit vdd vss units=1 capacitance=0.1f
-Np1 enable_b select vdd vdd pmos_lvt nfin=1 m={units}
-Np2 enable_b bit vdd vdd pmos_lvt nfin=1 m={units}
-Nn1 enable_b select stack vss nmos_lvt nfin=1 m={units}
-Nn2 stack bit vss vss nmos_lvt nfin=1 m={units}
-Nswitch node enable_b plate vdd pmos_lvt nfin=32 m={units}
-Nkeeper plate enable_b vss vss nmos_lvt nfin=32 m={units}
-Ctrim plate vss {capacitance*cfac} m={units}
-Cw_stack stack vss {cwire*cfac} m={units}
-Cw_enable enable_b vss {cwire*cfac} m={units}
-Cw_plate plate vss {cwire*cfac} m={units}
-.ends dcc_fall_unit
+* one trim bit: its capacitor is switched to vss while both selects are low
+.subckt dcc_trim_bit node select bit vdd vss capacitance=0.29f fins=1
+* 1 fin: static gate
+Np1 nor select vdd vdd pmos_lvt nfin=1
+* 1 fin: static gate
+Np2 enable bit nor vdd pmos_lvt nfin=1
+* 1 fin: static gate
+Nn1 enable select vss vss nmos_lvt nfin=1
+* 1 fin: static gate
+Nn2 enable bit vss vss nmos_lvt nfin=1
+Cw_nor nor vss {cwire*cfac}
+Cw_enable enable vss {cwire*cfac}
+Ctrim node plate {capacitance*cfac}
+* one fin for each 0.3 fF or so: switch time constant short against the ramp
+Nswitch plate enable vss vss nmos_lvt nfin={fins}
+Cw_plate plate vss {cwire*cfac}
+.ends dcc_trim_bit
