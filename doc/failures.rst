@@ -1339,8 +1339,65 @@ mismatch outside tt must not exceed.
    misses are the range at 1x (short by 0.88 ps below at tt, by 1.11 and 0.67 ps at ff and by 3.40
    and 2.91 ps at ff_hot_low), the range above at ff_hot_low 2x (short by 0.46 ps), the step at ss
    2x (0.02 ps over, on the rising side) and the own mismatch everywhere (3.54 ps past the ±1 ps at
-   tt 1x and 3.42 ps at tt 2x, and 1.45 to 6.52 ps worse than today's at the other points). A
-   further 25 fF or so on the falling-edge node would bring trim 64 back near zero. It was not run.
+   tt 1x and 3.42 ps at tt 2x, and 1.45 to 6.52 ps worse than today's at the other points).
+
+   With 55 fF in place of the 30 fF (ba5700f with that one value changed) trim 64 comes back near
+   zero at tt, but the own mismatch spreads over the corners:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, wire
+        - Range below (ps)
+        - Range above (ps)
+        - Step (ps)
+        - Own mismatch (ps)
+      * - tt, 1x
+        - -15.25
+        - +17.59
+        - 0.32
+        - +0.15
+      * - tt, 2x
+        - -19.58
+        - +20.48
+        - 0.38
+        - +0.30
+      * - ss, 1x
+        - -18.75
+        - +20.53
+        - 0.38
+        - +2.10
+      * - ss, 2x
+        - -25.31
+        - +24.99
+        - 0.51
+        - +2.43
+      * - ff, 1x
+        - -15.06
+        - +15.63
+        - 0.30
+        - -3.13
+      * - ff, 2x
+        - -18.67
+        - +18.03
+        - 0.37
+        - -3.04
+      * - ff_hot_low, 1x
+        - -12.75
+        - +13.12
+        - 0.27
+        - -2.49
+      * - ff_hot_low, 2x
+        - -16.46
+        - +15.57
+        - 0.34
+        - -2.36
+
+   The own mismatch now holds at tt and at ss 2x, and is worse than today's by 0.68 ps at ss 1x and
+   by 1.94 to 2.81 ps at ff and ff_hot_low. The range still misses at 1x (by 0.75 ps below at tt, by
+   0.94 and 0.37 ps at ff and by 3.25 and 2.88 ps at ff_hot_low) and above at ff_hot_low 2x (by
+   0.43 ps), and the step at ss 2x reads 0.51 ps. The null value barely moves the range or the
+   step.
 
    The ramps then run at about 2.8 and 4.0 mA in place of 88 and 125 µA (by the mirror ratio,
    not measured), and the DCC's supply on the unit testbench at tt (trim 84, 60/65 input) reads
