@@ -1111,30 +1111,36 @@ architecture, and a miss is marked.
 
 .. include:: crossed_corners.rst
 
-The table above is from make crossed on the blocks as they were before the DCC's seventh bit, the
-CML tails, the bias slices and the serialiser's two-stage buffers, and has not been made again
-whole. On that design every block worked at every crossing: the dividers toggled from all four
-start states, the serialiser kept at least 20.6 ps of select margin and the three muxes passed
-their data without error. The changed blocks were run again at the seven corners on their own
-(python -m lieedgetx.blocks, schematic), and the Blocks section gives their figures:
+The unit testbenches' table above is from make crossed at 22cf376 with the bias testbench's
+disabled operating point given a 1 TΩ shunt (schematic). Every block works at every crossing: the
+dividers toggle from all four start states, the serialiser keeps at least 19.0 ps of select
+margin, the three muxes pass their data without error, and:
 
 * The DCC's largest step is 0.30 to 0.46 ps and its range at least -17.2 and +17.3 ps
   (ff_hot_low), both met at every corner.
-* The cml_mux swing is at least 0.319 V (ss_passives) and the clock buffer's at least 0.370 V,
-  with every CML tail over its VDSAT at the half-period centres (7 mV least, ss), met.
-* The bias keeps the tail sum within 7.974 to 8.165 mA, and 12 mV on any one bias device moves it
+* The cml_mux swing is at least 0.320 V (ss_passives) and the clock buffer's at least 0.368 V,
+  with every CML tail over its VDSAT at the half-period centres (19 mV least, ss).
+* The bias keeps the tail sum within 7.974 to 8.166 mA, and 12 mV on any one bias device moves it
   by at most 1.19% (ff).
+* ser8to2's capture flops need 27.52 ps of setup at ss_passives by the 10% push-out rule, 0.52 ps
+  over the 27 ps that flow/capture.tcl budgets from ss. The corner is not signed off, the budget
+  is not widened, and the lane at ss_passives with d[7:0] at the budget's edge (26.47 ps) carries
+  0 errors of 127 (the second table above).
+
+The lane ran once at each crossed corner (make lane-crossed at 977503f), trained on the model at
+that corner, and its figures are the second table above. Every figure is inside the locked
+corners' budgets.
 
 These budgets are missed and are listed in signoff/pending, each with nine attempts in
 doc/failures.rst (Driver stack and conducting-side capacitance):
 
-* The driver's stack resistance is 502, 939 and 736 Ω at ss, ss_cold and ss_passives against
-  1 kΩ. The rout rows are met (54.60 Ω highest).
-* The driver's conducting side shows 121 to 168 fF at 8 GHz against the 120 fF budget, so the
-  pad sees about 207 to 245 fF. Return loss is met at every corner (10.76 dB lowest, bench rl).
+* The driver's stack resistance is 516, 922 and 750 Ω at ss, ss_cold and ss_passives against
+  1 kΩ. The rout rows are met.
+* The driver's conducting side shows 131 to 163 fF at 8 GHz against the 120 fF budget. Return
+  loss is met at every corner (bench rl).
 
-The StrongARM's capacitive trim reaches -84.4 and +80.7 mV or more at every crossing
-(ff_hot_low lowest) with steps of 2.92 mV or less (unit testbench strongarm at the seven corners),
+The StrongARM's capacitive trim reaches -84.2 and +80.7 mV or more at every crossing
+(ss_passives and ff_hot_low lowest) with steps of 2.92 mV or less (unit testbench strongarm at the seven corners),
 and its row is met.
 
 Wire loads doubled
@@ -1152,12 +1158,26 @@ committed with its generator.
 
 .. include:: wire_loads.rst
 
-Every margin of the specification and the plan holds at 2x. The least select margin at ss falls
-from 22.8 to 15.6 ps, still over the 15 ps budget, since the serialiser's CMOS latches and buffers
-slow with the wire load while the CML select barely moves. At tt and ff it grows. UI mismatch
-after correction reads at most 1.375 ps (ff) against 1.5 ps, and no bit is wrong. Over the
-mismatch seeds the worst reads 1.602 ps at 2x against 1.886 ps at 1x, both over 1.5 ps
-(ui_mismatch_samples).
+At 2x every margin of the specification and the plan in the table above held on the netlists of
+4278429, which precede the CML references of units and the whole transmitter's pad term, and
+these benches have not been run at 2x since. The least select margin at ss fell from 22.8 to
+15.6 ps, still over the 15 ps budget, since the serialiser's CMOS latches and buffers slow with
+the wire load while the CML select barely moves. UI mismatch after correction read at most 1.375
+ps (ff) against 1.5 ps, and no bit was wrong.
+
+The DCC's trim range and largest step come from the dcc unit testbench at each wire load (python
+-m lieedgetx.wire_loads --benches dcc --rst doc/wire_loads_dcc.rst, schematic, at 22cf376). The
+step is the largest of trims 31 to 32, 62 to 66 and 95 to 96.
+
+.. include:: wire_loads_dcc.rst
+
+The trim capacitors are fitted to a 0.15 fF plate wire, so at 2x the steps at 31 to 32 and 95 to
+96 grow to 1.18 to 1.98 ps against 0.5 ps, and the range below trim 64 at ff falls to -15.39 ps
+against -16 ps. At ff_hot_low the range is -14.6 and +15.1 ps and the step 1.10 ps, and over the
+seven locked and crossed corners the step is 1.10 to 1.98 ps (dcc unit testbench, make crossed
+CWIRE=3e-16 DECKS=dcc at 22cf376, schematic). Trim bits of unit
+cells, which keep their ratio at any wire, missed the range or the step at 1x as well in three
+attempts (doc/failures.rst, DCC trim of unit cells), so the miss at 2x is open in signoff/pending.
 
 Logic bench
 -----------

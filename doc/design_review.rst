@@ -364,6 +364,28 @@ A row marked open is not mended yet and stands in signoff/pending.
        their neighbours: least swing 0.343 V at ss and 0.327 V at tt, least tail VDS over VDSAT
        10.1 mV at ss and 81.8 mV at tt, rows cml_swing_samples and cml_tail_margin_samples met
        (signoff sim cml_mc at f9afa2e).
+   * - S3
+     - The DCC's trim capacitors are fitted to absorb a 0.15 fF plate wire, so with 0.30 fF the
+       steps at trims 31 to 32 and 95 to 96 read 1.37 and 1.38 ps against 0.5 ps, and make
+       wire-loads had no DCC row.
+     - moderate
+     - Open: three attempts at bits of unit cells missed at 1x as well (doc/failures.rst, DCC
+       trim of unit cells), so the fitted capacitors stay, and the miss at 2x stands in
+       signoff/pending (block_dcc_wire_2x).
+     - Wire-load table, DCC rows from the dcc unit testbench at 1x and 2x (python -m
+       lieedgetx.wire_loads --benches dcc at 22cf376): range -17.71 to -24.81 ps below and +16.35
+       to +24.06 ps above at 2x, -15.39 ps below at ff a miss, largest step 1.177 to 1.98 ps at 2x
+       against 0.329 to 0.461 ps at 1x.
+   * - Q3
+     - Bits of unit cells keep their ratio but lose range with the wire, since an open unit
+       counts C²/(C+Cp), and their open plates load the ramp nodes and move trim 64. A check of
+       the step alone can't fail.
+     - serious
+     - Open, as S3. The range at both ends and the step are printed at 1x and 2x at every locked
+       corner, and at ff_hot_low by make crossed.
+     - The same table; attempt 1 (series units) fell to about ±10 ps at 2x, attempt 2 (switch
+       first) left the step 1.4 to 4.9 ps over, attempt 3 (units and ramps at 32 times) missed the
+       range at 1x by up to 3.40 ps at ff_hot_low and drew 2.9 mA against 0.6 mA.
    * - Q4
      - A 5% rule a device line gives about 11% a stage over five lines, which at -2.4 sigma puts
        the swing at 0.25 to 0.29 V at ss.

@@ -580,6 +580,20 @@ then ran at each crossed corner (make lane-crossed at 977503f, schematic): 0 err
 signs, every d[7:0] setup and hold at or past the capture budget's edge, 274 to 275 bits and 678
 to 937 CPU s a corner (doc/crossed_corners.rst).
 
+Capture setup at ss_passives and the bias testbench at ss_cold
+--------------------------------------------------------------
+
+make crossed at 22cf376 found two things outside the lane. The bias unit testbench stopped at
+ss_cold in its last operating point, with the bias disabled: "timestep too small, trouble with
+node ibias". With the replica off, ibias has no dc path but the bench's source, and the nodeset
+that starts the enabled loop holds it far from its disabled level. The testbench now sets rshunt
+to 1 TΩ for that point alone, which gives every node a path and moves no reading by more than
+1 pA; it then reads 0.04 µA of driver current when disabled at ss_cold. ser8to2's capture flops
+need 27.52 ps of setup at ss_passives by the 10% push-out rule, 0.52 ps over the 27 ps that
+flow/capture.tcl budgets from ss. The crossed corners are not signed off and the budget is not
+widened. The lane at ss_passives, with d[7:0] changing at the budget's edge, carried 0 errors of
+127 (make lane-crossed at 977503f).
+
 CI over 30 minutes
 ------------------
 

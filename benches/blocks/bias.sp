@@ -105,6 +105,9 @@ end
 print device_shift_pct_max
 
 * disabled
+* with the replica off, ibias has no dc path but the bench source, and at ss and 0 C the op
+* stalled on it; 1 Tohm to ground at every node gives it one and moves no reading above 1 pA
+option rshunt=1e12
 alter ven dc = 0
 op
 let disabled_vbn_v = v(vbn)
