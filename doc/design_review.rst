@@ -386,6 +386,25 @@ A row marked open is not mended yet and stands in signoff/pending.
      - The same table; attempt 1 (series units) fell to about ±10 ps at 2x, attempt 2 (switch
        first) left the step 1.4 to 4.9 ps over, attempt 3 (units and ramps at 32 times) missed the
        range at 1x by up to 3.40 ps at ff_hot_low and drew 2.9 mA against 0.6 mA.
+   * - S12
+     - Under a load of other runs on the same cores, a clean clone's CI failed on two bench
+       time-outs (lane and model at ff), and a bench that timed out left a planted fault with
+       nothing to catch. A later machine may have two cores, and CI stops at 120 minutes.
+     - moderate
+     - Each bench's time-out about twice its CPU at its worst corner on one core, since on two
+       cores two benches share them and a bench of many threads gets about one (lane 50, dcc_mc
+       100, model 30, flow 30 minutes); the arithmetic is in the datasheet's CPU table.
+     - The clean-clone CI run of 22cf376 under a 2-core affinity (taskset -c 0,1) while other
+       runs used the other six cores: SIGNOFF PASS, 38 of 38 rows and 4 of 4 faults, 82 min 50 s
+       of wall time and 9,676 CPU s of user and system time (spec 4,218 s, faults 626 s).
+   * - Q1
+     - The planned changes came to 13,900 to 16,700 CPU s from the recorded costs, over the
+       12,000 s limit, and the CPU table was stale.
+     - serious
+     - The pad term pair short (30 UI a pattern) and only in lane and dcc_mc; the other modes'
+       runs not built yet; the CPU table from the CI run; one CI run under a 2-core affinity.
+     - The clean-clone CI run of 22cf376: 9,676 CPU s against the 10,000 aimed at, with the pad
+       term pairs at 46 to 55 CPU s each, bench dcc_mc 2,554 s and cml_mc 58 and 64 s.
    * - Q4
      - A 5% rule a device line gives about 11% a stage over five lines, which at -2.4 sigma puts
        the swing at 0.25 to 0.29 V at ss.

@@ -564,6 +564,18 @@ seed. At the run above it read -5.375, -2.905, -4.946, -5.057 and -5.778 ps agai
 deck's -4.531, -1.959, -5.080, -5.198 and -6.180 ps. Only the data's own part is left out, since
 the pad sensor sees a 1010 pattern and the lane sends PRBS7.
 
+CI timed out under a load of other runs
+--------------------------------------
+
+A clean clone's CI of b732796, run while other simulations used the same 8 cores, failed: bench
+lane at ff passed its 40 minutes and bench model at ff its 15, and the planted fault that the
+model bench guards then had nothing to catch. The same clone alone under a 2-core affinity passed
+in 79 min 56 s and 9,303 CPU s. The time-outs had been set from runs on an idle 8-core machine,
+where a bench has a core to itself. On two cores two benches share them, and a bench of many
+threads (dcc_mc runs six seeds at once) gets about one, so each time-out is now about twice its
+bench's CPU at its worst corner on one core. The clean-clone CI run of 22cf376 under taskset -c 0,1,
+with other runs on the remaining cores, passed in 82 min 50 s and 9,676 CPU s.
+
 Lane stopped at a crossed corner on a stepped operating point
 -------------------------------------------------------------
 
