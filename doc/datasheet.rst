@@ -360,7 +360,7 @@ it is released through reset_sync. Repair runs at both corners, and again after 
 with the port budgets against the built tree. The flow's make lvs fails as installed and is not
 run.
 
-.. list-table:: Logic timing after routing (flow, bench flow in the clean-clone CI run of 4278429, 4 threads)
+.. list-table:: Logic timing after routing (flow, bench flow in the clean-clone CI run of 22cf376, 4 threads)
    :header-rows: 1
 
    * - Corner
@@ -412,8 +412,8 @@ run.
      - +93.9 ps
 
 The routed block has 2,125 cells (fill and tap cells aside) with 298 flops, 285 µm² at 62% of
-the core, and no detailed-route violation. The run took 404 s wall and 624 CPU s beside the
-other benches of CI (detailed route 183 s and 378 CPU s).
+the core, and no detailed-route violation. The run took 457 s wall and 486 CPU s beside the
+other benches of CI (detailed route 229 s wall and 279 CPU s).
 
 .. figure:: tx_core_layout.png
    :width: 50%
@@ -445,7 +445,7 @@ For the agreement rows the model forms the deterministic far-end wave of the ver
 that the transistor lane carried, with no jitter or noise, and the lane's own eye measurement is
 applied to both.
 
-.. list-table:: Characterisation, schematic (bench model in the clean-clone CI run of 4278429, its parameters.json)
+.. list-table:: Characterisation, schematic (bench model in the clean-clone CI run of 22cf376, its parameters.json)
    :header-rows: 1
 
    * - Figure
@@ -453,21 +453,21 @@ applied to both.
      - ss
      - ff
    * - main tap at pre 0 and post 0 (mA)
-     - 7.865
-     - 7.738
-     - 7.886
+     - 7.869
+     - 7.740
+     - 7.887
    * - pre tap at pre 15, post tap at post 63 (mA)
-     - 1.106, 3.098
-     - 1.095, 3.067
+     - 1.107, 3.100
+     - 1.095, 3.068
      - 1.109, 3.106
    * - DCC UI mismatch at ck8, trims 0, 64 and 127 (ps)
-     - -12.7, 7.9, 28.6
-     - -18.1, 8.2, 32.7
-     - -10.8, 6.8, 25.5
+     - -12.6, 8.0, 28.5
+     - -18.1, 8.1, 32.6
+     - -11.0, 6.8, 25.4
    * - extra mismatch from ck8 to the pad, pre and post at code 0 (ps)
+     - -2.69
+     - -1.57
      - -2.70
-     - -1.55
-     - -2.78
    * - detector poles with the comparator on its outputs (ns)
      - 7.73, 2.87
      - 9.20, 3.43
@@ -477,13 +477,13 @@ applied to both.
      - -84.7, 81.6
      - -93.4, 89.7
    * - driver noise at the far end, 10 MHz to 16 GHz (µV rms)
-     - 250
-     - 214
-     - 273
+     - 247
+     - 202
+     - 270
    * - CPU of the characterisation (s)
-     - 175
-     - 152
-     - 210
+     - 177
+     - 147
+     - 203
 
 Training and trained codes
 --------------------------
@@ -494,7 +494,7 @@ mission mode. The training trace at tt is doc/training_tt.png (codes against coe
 update). The logic starts the far end's training afresh on entering the training step and ends
 it on the far end's done.
 
-.. list-table:: Codes and trim found by the logic on the model, clock high 65 ps and 60 ps (bench lane in the clean-clone CI run of 4278429)
+.. list-table:: Codes and trim found by the logic on the model, clock high 65 ps and 60 ps (bench lane in the clean-clone CI run of 22cf376)
    :header-rows: 1
 
    * - Corner
@@ -502,23 +502,23 @@ it on the far end's done.
      - post
      - DCC trim
    * - tt
-     - 8, 9
-     - 43, 45
-     - 48, 80
+     - 8, 8
+     - 45, 44
+     - 50, 85
    * - ss
      - 9, 9
      - 44, 44
-     - 47, 76
+     - 51, 78
    * - ff
-     - 8, 8
-     - 43, 43
-     - 50, 84
+     - 9, 8
+     - 44, 44
+     - 52, 87
 
 The peak-distortion optimum of the channel's pulse response with an ideal driver is pre 7 and post
 45 (python -m lieedgetx.ffe). The bring-up on behavioural stand-ins (make bringup) has no model to
 train on and sends those codes.
 
-.. list-table:: Model estimates at the trained codes (model, bench model in the clean-clone CI run of 4278429)
+.. list-table:: Model estimates at the trained codes (model, bench model in the clean-clone CI run of 22cf376)
    :header-rows: 1
 
    * - Corner
@@ -526,16 +526,16 @@ train on and sends those codes.
      - Eye width at 1e-12 (UI)
      - BER at eye centre
    * - tt
-     - 65.39
-     - 0.685
+     - 66.58
+     - 0.694
      - below 1e-40
    * - ss
-     - 62.49
-     - 0.654
+     - 62.29
+     - 0.653
      - below 1e-40
    * - ff
-     - 64.57
-     - 0.692
+     - 64.58
+     - 0.694
      - below 1e-40
 
 The eye folds every earlier bit that the channel's far-end step reaches, 203 UI at these corners,
@@ -563,7 +563,7 @@ and instances, and a header that is not the corner's. A lane or pad run whose op
 fails runs again at the next rshunt (doc/failures.rst, Lane operating point with the driver as
 m-slices).
 
-.. list-table:: Lane with the trained codes, schematic (bench lane in the clean-clone CI run of 4278429, 4 ps step)
+.. list-table:: Lane with the trained codes, schematic (bench lane in the clean-clone CI run of 22cf376, 4 ps step)
    :header-rows: 1
 
    * - Corner
@@ -576,32 +576,32 @@ m-slices).
      - Energy (pJ/bit)
      - CPU s a bit
    * - tt
-     - 8, 43, 48
+     - 8, 45, 50
      - 0
      - 127
      - 274
-     - 80.80
-     - 0.865
-     - 0.742
-     - 1.211
+     - 82.01
+     - 0.855
+     - 0.793
+     - 1.103
    * - ss
-     - 9, 44, 47
+     - 9, 44, 51
      - 0
      - 127
      - 275
-     - 75.36
-     - 0.830
-     - 0.678
-     - 0.983
+     - 76.27
+     - 0.845
+     - 0.732
+     - 0.925
    * - ff
-     - 8, 43, 50
+     - 9, 44, 52
      - 0
      - 127
      - 274
-     - 80.56
-     - 0.870
-     - 0.808
-     - 1.477
+     - 78.48
+     - 0.850
+     - 0.862
+     - 1.366
 
 The window was held against the next period in one run at tt that sends a second period (python -m
 lieedgetx.lane --corner tt --periods 2, make lane-periods, at e36a6d2, 403 bits simulated): bits 80
@@ -609,12 +609,13 @@ to 206 gave 0 errors, 80.42 mVppd and 0.875 UI, and bits 207 to 333 gave 0 error
 0.855 UI. A transient of 275 UI proves no low error rate, since ngspice's devices are silent in
 transient. The far-end eyes doc/eye_tt.png and doc/eye_ss.png, the training trace
 and the bathtub are from the commands of make plots on the netlists of 4278429, run at bf2376a
-(80.80 and 75.36 mVppd, as in CI).
+(80.80 and 75.36 mVppd). That run and the run of make lane-periods precede the CML references of
+units and the whole transmitter's pad term.
 
 Margin of each mux input to its select window (DR1), from the same runs, in ps (the budget is
 15 ps):
 
-.. list-table:: Select margins, schematic (bench lane in the clean-clone CI run of 4278429)
+.. list-table:: Select margins, schematic (bench lane in the clean-clone CI run of 22cf376)
    :header-rows: 1
 
    * - Corner
@@ -625,31 +626,31 @@ Margin of each mux input to its select window (DR1), from the same runs, in ps (
      - post_h
      - post_l
    * - tt
-     - 25.5
-     - 24.9
+     - 25.7
+     - 25.0
      - 25.4
-     - 24.7
      - 24.9
+     - 25.1
      - 24.1
    * - ss
-     - 22.8
-     - 23.6
-     - 23.3
-     - 23.3
-     - 23.6
-     - 24.5
+     - 22.1
+     - 24.2
+     - 22.7
+     - 24.0
+     - 23.0
+     - 25.1
    * - ff
-     - 18.9
+     - 19.0
+     - 18.4
+     - 19.0
      - 18.3
-     - 18.7
-     - 18.1
-     - 18.3
-     - 17.7
+     - 18.5
+     - 17.8
 
 The model's deterministic eye of the same bits and codes, against the transistors' (the
 specification's limit is 20%):
 
-.. list-table:: Model against transistors, same bits and codes (bench lane in the clean-clone CI run of 4278429)
+.. list-table:: Model against transistors, same bits and codes (bench lane in the clean-clone CI run of 22cf376)
    :header-rows: 1
 
    * - Corner
@@ -660,26 +661,26 @@ specification's limit is 20%):
      - Model width (UI)
      - Error (%)
    * - tt
-     - 80.80
-     - 80.65
-     - 0.2
-     - 0.865
-     - 0.865
-     - 0.0
-   * - ss
-     - 75.36
-     - 77.93
-     - 3.4
-     - 0.830
-     - 0.850
-     - 2.4
-   * - ff
-     - 80.56
-     - 78.73
-     - 2.3
-     - 0.870
-     - 0.865
+     - 82.01
+     - 82.64
+     - 0.8
+     - 0.855
+     - 0.860
      - 0.6
+   * - ss
+     - 76.27
+     - 77.80
+     - 2.0
+     - 0.845
+     - 0.855
+     - 1.2
+   * - ff
+     - 78.48
+     - 79.01
+     - 0.7
+     - 0.850
+     - 0.850
+     - 0.0
 
 Driver and CML stages
 ---------------------
@@ -697,7 +698,7 @@ edges bound the inner codes. The bench prints the largest step of rout against e
 direction. The bench does not sweep all 933 allowed codes, which stays far over its time
 (doc/failures.rst, Output resistance over every code).
 
-.. list-table:: Bench rout, schematic (bench rout in the clean-clone CI run of 4278429, 156 edge codes in every data state)
+.. list-table:: Bench rout, schematic (bench rout in the clean-clone CI run of 22cf376, 156 edge codes in every data state)
    :header-rows: 1
 
    * - Figure
@@ -705,45 +706,91 @@ direction. The bench does not sweep all 933 allowed codes, which stays far over 
      - ss
      - ff
    * - output resistance, lowest and highest (Ω)
-     - 51.13, 52.00
+     - 51.12, 52.00
      - 50.58, 54.60
      - 49.03, 49.40
    * - where lowest and highest (pre, post, data state)
-     - 15, 31, 6 and 15, 18, 6
-     - 0, 29, 6 and 15, 60, 1
-     - 15, 59, 6 and 9, 0, 6
+     - 15, 61, 6 and 0, 45, 1
+     - 0, 41, 6 and 0, 19, 6
+     - 14, 63, 6 and 10, 0, 2
    * - largest step against an edge's direction (mΩ)
-     - 6.1
-     - 3.7
-     - 3.2
+     - 4.6
+     - 5.8
+     - 3.3
    * - driver tail sum, lowest and highest (mA)
-     - 7.851, 7.872
-     - 7.749, 7.834
-     - 7.878, 7.888
+     - 7.854, 7.874
+     - 7.750, 7.835
+     - 7.879, 7.889
    * - ibias pin (V)
      - 0.410
      - 0.440
      - 0.387
    * - each mux's tail (mA)
-     - 2.02
+     - 1.99
      - 1.95
-     - 2.12
+     - 2.10
    * - smallest mux swing, single-ended (V)
-     - 0.353
+     - 0.349
      - 0.359
-     - 0.352
+     - 0.349
    * - clock buffer swing, single-ended (V)
      - 0.360
      - 0.368
      - 0.360
    * - CML tails, least VDS over VDSAT (mV): clock buffer, muxes
-     - 134, 107
-     - 40, 23
-     - 198, 166
+     - 134, 119
+     - 40, 33
+     - 198, 176
    * - analysis CPU (s)
-     - 317
-     - 203
-     - 350
+     - 301
+     - 194
+     - 314
+
+The clock buffer and the muxes take their tail currents from references drawn as units, so that
+mismatch on them is drawn as on the driver's slices. Each mux's tail is 480 units of 15 fins and
+the clock buffer's 160, each biased by a diode of 756 or 240 one-fin units. The diode is fed by a
+pmos mirror of 64 one-fin units over 8 kΩ from a reference of 200 µA, which is 32 one-fin units on
+vbn over 8 kΩ.
+
+Bench cml_mc (python -m lieedgetx.cml_mc) holds the clock buffer and the three muxes with the bias
+block, the driver and the pads as tx_analog wires them, under the lane's bias source and an 8 GHz
+clock. It draws 16 fixed seeds of 12 mV sigma on every device line (lieedgetx.mismatch), a line of m
+units taking 12 mV over the root of m. Each stage's single-ended swing and tail VDS over VDSAT are
+read at the centres of the clock buffer's half periods, and the bench prints the least over every
+seed and the tail current sigma of the clock buffer and of the muxes against their unseeded current.
+The rows cml_swing_samples (at least 0.3 V) and cml_tail_margin_samples (at least 0 mV) are judged
+at tt and ss. The unseeded figures differ from bench rout's, which holds the clock static.
+
+.. list-table:: Bench cml_mc, schematic (clean-clone CI run of 22cf376, 16 seeds)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - unseeded swing, clock buffer and least mux (V)
+     - 0.358, 0.345
+     - 0.365, 0.355
+   * - unseeded tail VDS over VDSAT, clock buffer and least mux (mV)
+     - 131, 120
+     - 39, 34
+   * - least swing over the seeds, clock buffer and muxes (V), against at least 0.3
+     - 0.328, 0.327
+     - 0.346, 0.343
+   * - least tail VDS over VDSAT over the seeds, clock buffer and muxes (mV), against at least 0
+     - 105, 82
+     - 19, 10
+   * - tail current sigma over the seeds, clock buffer and muxes (%)
+     - 3.76, 3.51
+     - 2.41, 2.23
+   * - seeds with a swing under 0.3 V or a negative tail margin
+     - 0, 0
+     - 0, 0
+   * - CPU (s)
+     - 64
+     - 58
+
+The least swing is the main mux's at seed 7 at tt, and the least tail margin the pre mux's at
+seed 12 at ss. The bench is not run at ff.
 
 Return loss
 -----------
@@ -759,7 +806,7 @@ A floating 1 A test current from txn into txp gives the differential impedance, 
 taken against 100 Ω from 100 MHz to 8 GHz. The figure is the lowest over states, codes and
 frequency.
 
-.. list-table:: Bench rl, schematic (clean-clone CI run of 4278429)
+.. list-table:: Bench rl, schematic (clean-clone CI run of 22cf376)
    :header-rows: 1
 
    * - Figure
@@ -767,21 +814,21 @@ frequency.
      - ss
      - ff
    * - return loss, lowest (dB), at 8.00 GHz in every case
-     - 11.48
-     - 10.76
-     - 12.17
+     - 11.47
+     - 10.75
+     - 12.16
    * - at codes 0 and 0, pre 15, post 63, pre 15 and post 47 (dB)
-     - 11.48, 11.61, 11.75, 11.81
-     - 10.76, 10.85, 10.93, 10.98
-     - 12.17, 12.32, 12.52, 12.57
+     - 11.47, 11.60, 11.74, 11.80
+     - 10.75, 10.85, 10.93, 10.98
+     - 12.16, 12.31, 12.51, 12.56
    * - capacitance at each pad at 8 GHz, largest (fF)
-     - 224.0
-     - 244.7
-     - 207.8
+     - 224.2
+     - 244.8
+     - 208.0
    * - CPU (s)
-     - 13
+     - 14
      - 10
-     - 13
+     - 14
 
 De-emphasis
 -----------
@@ -800,7 +847,7 @@ reads the driver's tail sum under each seed, and with 12 mV over the root of m o
 line and each driver tail alone, whose largest move is the project row tail_sum_device (at most
 3%).
 
-.. list-table:: Benches ffe and ffe_mc, schematic (clean-clone CI run of 4278429)
+.. list-table:: Benches ffe and ffe_mc, schematic (clean-clone CI run of 22cf376)
    :header-rows: 1
 
    * - Figure
@@ -808,7 +855,7 @@ line and each driver tail alone, whose largest move is the project row tail_sum_
      - ss
      - ff
    * - de-emphasis at post 63 (dB)
-     - 13.446
+     - 13.445
      - 13.413
      - 13.450
    * - largest step between adjacent codes (dB), at post 62 to 63
@@ -820,15 +867,15 @@ line and each driver tail alone, whose largest move is the project row tail_sum_
      - 0.108
      - 0.109
    * - five seeds: largest step (dB), each seed
-     - 0.522, 0.525, 0.589, 0.480, 0.538
+     - 0.512, 0.530, 0.596, 0.482, 0.553
      - not run
      - not run
    * - five seeds: de-emphasis at post 63 (dB), each seed
-     - 13.50, 13.24, 13.06, 13.29, 13.42
+     - 13.34, 13.33, 13.17, 13.33, 13.66
      - not run
      - not run
-   * - five seeds: tail sum against the unseeded 7.851 mA (%), each seed
-     - -5.61, -2.24, 0.41, 1.19, 4.41
+   * - five seeds: tail sum against the unseeded 7.854 mA (%), each seed
+     - -5.10, -2.54, -0.11, 1.09, 3.83
      - not run
      - not run
    * - 12 mV on one bias device or driver tail alone: largest move of the tail sum (%)
@@ -836,9 +883,9 @@ line and each driver tail alone, whose largest move is the project row tail_sum_
      - not run
      - not run
    * - CPU (s)
-     - 14 (ffe_mc 82)
-     - 13
+     - 15 (ffe_mc 90)
      - 14
+     - 15
 
 UI mismatch after correction
 ----------------------------
@@ -864,7 +911,7 @@ crossing offsets are fitted by least squares with the even/odd mismatch, the pul
 intersymbol terms of the bits around each boundary (lieedgetx.measure, ui_mismatch_fit). The
 figure is even UI minus odd UI, and ui_mismatch_ps is the worse of the two signs.
 
-.. list-table:: Bench lane, logic on the model and schematic check (clean-clone CI run of 4278429)
+.. list-table:: Bench lane, logic on the model and schematic check (clean-clone CI run of 22cf376)
    :header-rows: 1
 
    * - Figure
@@ -872,32 +919,33 @@ figure is even UI minus odd UI, and ui_mismatch_ps is the worse of the two signs
      - ss
      - ff
    * - clock high 65 ps (the lane's own run): trim found, UI mismatch at the pad (ps)
-     - 48, -0.659
-     - 47, -0.854
-     - 50, -0.069
+     - 50, -0.243
+     - 51, 0.336
+     - 52, 0.379
    * - clock high 60 ps (pad run of one period): trim found, UI mismatch at the pad (ps)
-     - 80, -0.814
-     - 76, -0.558
-     - 84, -0.666
+     - 85, 0.712
+     - 78, 0.085
+     - 87, 0.186
    * - the model's UI mismatch at the same trims, 65 and 60 ps (ps)
-     - -0.087, 0.140
-     - -0.014, -0.246
-     - 0.102, -0.049
+     - -0.030, 0.134
+     - 0.362, -0.041
+     - 0.091, 0.199
    * - UI mismatch, worse sign (ps), against at most 1.5
-     - 0.814
-     - 0.854
-     - 0.666
+     - 0.712
+     - 0.336
+     - 0.379
    * - bits simulated by the 60 ps pad run, its CPU (s)
+     - 170, 190
+     - 171, 158
      - 170, 211
-     - 171, 169
-     - 170, 245
 
 The one-period fit was held against the plain two-period reading in one run at tt that sends a
 second period (python -m lieedgetx.lane --corner tt --periods 2, make lane-periods, at e36a6d2):
 with the clock high 65 ps the fit over the lane's first settled period read -0.607 ps against
 -0.666 ps over two periods, and with 60 ps -1.059 ps against -1.013 ps. UI mismatch against trim at
 tt, the model's table for each sign with the transistors' figures at the found trims, is
-doc/ui_mismatch_tt.png (the commands of make plots, run at bf2376a).
+doc/ui_mismatch_tt.png (the commands of make plots, run at bf2376a). Both runs precede the CML
+references of units and the whole transmitter's pad term.
 
 Bench dcc_mc (python -m lieedgetx.duty, make dcc-mc) draws five fixed seeds of 12 mV sigma on every
 device at tt. It characterises the nominal driver, pads and channel once, and for each seed the
@@ -907,7 +955,7 @@ then runs its bring-up on that seed's model, and a pad run of one period at the 
 found reads UI mismatch at the pad, as above, with the seed's offsets on every device. Seed 1 runs
 again with the clock high 60 ps, the other sign of the clock's duty distortion.
 
-.. list-table:: Bench dcc_mc at tt, schematic (signoff sim dcc_mc at 261909a)
+.. list-table:: Bench dcc_mc at tt, schematic (clean-clone CI run of 22cf376)
    :header-rows: 1
 
    * - Seed, clock high
@@ -974,9 +1022,9 @@ again with the clock high 60 ps, the other sign of the clock's duty distortion.
      - mission
      - mission
 
-The six pad runs simulated 1022 bits, and the bench took 2172 CPU s on a loaded machine, of which
-each seed's pad term took 50 to 55 s. Every seed ends its bring-up in mission mode, and the worst
-reads 0.429 ps against 1.5 ps (ui_mismatch_samples).
+The six pad runs simulated 1022 bits, and the bench took 2554 CPU s, of which each seed's pad term
+took 58 to 68 s. Every seed ends its bring-up in mission mode, and the worst reads 0.429 ps against
+1.5 ps (ui_mismatch_samples).
 
 The pad sensor sees the pad while the logic sends 1010 and 0101, so what it can't see is the part
 of the pad's mismatch that follows the moving data: the mux data pairs and ser8to2's streams
@@ -1007,7 +1055,7 @@ lane sets it by .ic: in state 0 ck2 rises on ck8 edges 0, 4, 8 and so on, and in
 the power-up with the ramp delayed by whole ck8 periods until both of the lane's states have been
 reached.
 
-.. list-table:: Bench startup, schematic (clean-clone CI run of 4278429)
+.. list-table:: Bench startup, schematic (clean-clone CI run of 22cf376)
    :header-rows: 1
 
    * - Figure
@@ -1019,13 +1067,13 @@ reached.
      - 1.55
      - 1.89
    * - driver tail sum settled within 2% (ns), against 20 ns
-     - 9.25
-     - 13.00
-     - 6.63
+     - 9.38
+     - 13.25
+     - 6.75
    * - final tail sum (mA)
-     - 7.850
-     - 7.747
-     - 7.878
+     - 7.853
+     - 7.748
+     - 7.879
    * - divider state reached from power-up
      - 1
      - 1
@@ -1069,7 +1117,7 @@ even one bit through the channel at the trained codes and trim with the link mod
 Init pulse and for a GetWave pulse. ami_pulse_error_pct is the worse of the two largest
 differences, in percent of the model's main cursor.
 
-.. list-table:: AMI pulse through the channel against the model, largest difference in percent of the model's main cursor (AMI library and model, bench model in the clean-clone CI run of 4278429)
+.. list-table:: AMI pulse through the channel against the model, largest difference in percent of the model's main cursor (AMI library and model, bench model in the clean-clone CI run of 22cf376)
    :header-rows: 1
 
    * - Figure
@@ -1077,25 +1125,25 @@ differences, in percent of the model's main cursor.
      - ss
      - ff
    * - trained codes and trim (pre, post, trim)
-     - 8, 43, 48
-     - 9, 44, 47
+     - 8, 45, 48
+     - 9, 44, 48
      - 8, 43, 50
    * - Init pulse (%)
-     - 2.43
-     - 3.73
-     - 2.10
+     - 2.29
+     - 3.64
+     - 2.04
    * - GetWave pulse (%)
-     - 1.13
-     - 1.11
+     - 1.10
+     - 1.12
      - 1.10
    * - ami_pulse_error_pct, against at most 20
-     - 2.43
-     - 3.73
-     - 2.10
+     - 2.29
+     - 3.64
+     - 2.04
 
 Init reads a few percent more than GetWave because it is linear and takes the mean of each tap's
 rising and falling steps. The committed .ami and .ibs were made by make ami-data from the netlists
-of 4278429.
+with the CML references of units, which are those of 22cf376.
 
 Crossed corners
 ---------------
@@ -1237,67 +1285,134 @@ requests back. Each case has its own pass criterion.
      - reset values, writes and read-only registers
 
 The reset test counts the output bits that are X or Z after reset. The bench gave failures 0,
-reset_unknowns 0 and cases 22 in the clean-clone CI run of 4278429, and the figures of the cases
-above are from python -m tb.logic on the same netlists and logic.
+reset_unknowns 0 and cases 22 in the clean-clone CI run of 22cf376. The figures of the cases above
+are from python -m tb.logic at 4278429, before the model's case file was made again with the CML
+references of units.
 
 CPU time
 --------
 
 Every bench runs its own simulations, and nothing is shared between benches or kept between runs.
 Each command bench prints the CPU of its own ngspice runs and Icarus runs as cpu_s. The table is
-from the clean-clone CI run of 4278429, with the benches' own figures.
+from the clean-clone CI run of 22cf376, with the benches' own figures.
 
-.. list-table:: CPU seconds of each bench at one corner, schematic, model and flow (clean-clone CI run of 4278429)
+.. list-table:: CPU seconds of each bench at one corner, schematic, model and flow (clean-clone CI run of 22cf376)
    :header-rows: 1
 
    * - Bench
      - tt
      - ss
      - ff
-   * - lane (characterisation, duty tables of the 60 ps clock, two trainings, two clock-path runs, the lane of 275 UI and the 60 ps pad run of 171 UI)
-     - 882
-     - 730
-     - 1038
+   * - lane (characterisation, duty tables of the 60 ps clock, two pad-term runs of the whole transmitter, two trainings, two clock-path runs, the lane of 275 UI and the 60 ps pad run of 171 UI)
+     - 903
+     - 766
+     - 1097
    * - model (characterisation, training, statistical eye and the AMI model against it)
-     - 183
-     - 160
-     - 218
-   * - dcc_mc (the driver once, five seeds of the duty path at once, five trainings and five pad runs of 171 UI)
-     - 1964
+     - 185
+     - 156
+     - 210
+   * - dcc_mc (the driver once, the duty paths of five seeds and two clocks at once, six pad-term runs of the whole transmitter, six trainings and six pad runs of 171 UI)
+     - 2554
      - not run
      - not run
    * - strongarm_mc (64 seeds)
-     - 113
-     - 137
-     - 103
+     - 106
+     - 119
+     - 92
+   * - cml_mc (16 seeds and the unseeded run)
+     - 64
+     - 58
+     - not run
    * - rout (156 edge codes, ngspice's analysis time)
-     - 317
-     - 203
-     - 350
+     - 301
+     - 194
+     - 314
    * - rl (32 ac runs)
-     - 13
+     - 14
      - 10
-     - 13
+     - 14
    * - ffe
+     - 15
      - 14
-     - 13
-     - 14
+     - 15
    * - ffe_mc (five seeds and 42 single-device runs)
-     - 82
+     - 90
      - not run
      - not run
    * - flow (no corners: the stock OpenROAD flow at 4 threads and its report session)
-     - 624
+     - 486
      - 
      - 
 
-Bench startup, a deck, prints no CPU figure, and the logic bench took about 40 s (python -m
-tb.logic). The flow took 404 s of wall time in that run. The whole clean-clone CI run of 4278429
-took 1465 s on 8 cores (24 min 25 s) and 9,279 CPU s of user and system time: the spec stage
-1025 s, the four planted faults 337 s (fault_layout reruns the flow) and the tests 73 s, SIGNOFF
-OPEN with every open item on the pending list. Every deck but the lane's transistor run runs at
-nice 5, and each ngspice run takes its CPU from its own wait, so the lane's CPU a bit and the pad
-run's CPU are those of the run alone.
+The pad-term runs are printed as pad_term_cpu_s_high and pad_term_cpu_s_low in the lane (46 to 67 s
+each) and as pad_term_cpu_s_seed_N in dcc_mc (58 to 68 s each). Bench startup, a deck, prints no
+CPU figure, and neither does the logic bench. The flow took 457 s of wall time in that run. Every
+deck but the lane's transistor run runs at nice 5, and each ngspice run takes its CPU from its own
+wait, so the lane's CPU a bit and the pad run's CPU are those of the run alone.
+
+The benches' figures above sum to 7,777 CPU s. The run was made on two cores (taskset -c 0,1) while
+other work ran on the machine's other six cores, and took 82 min 50 s of wall time (4,970 s) and
+9,676 CPU s of user and system time, 97% of the 9,939 CPU s that two cores give in that time. The
+spec stage took 4,218 s of wall time, in which the benches' 7,777 CPU s keep 1.84 cores busy on average, and the
+four planted faults 626 s. The other 1,899 CPU s are mostly the planted faults, which run benches
+model, ffe, flow and logic again, with the tests (90 s), the set-up and the Python around the
+simulators that the benches do not count. CI stops a run at 120 minutes, which this run met with 37
+minutes to spare. The project aims at 10,000 CPU s for the whole run within a limit of 12,000, and
+this run met both.
+
+Each bench's time-out in signoff/lane.toml is set against its CPU at its worst corner on one core,
+since on two cores two benches share the cores and a bench of many threads gets about one of them.
+
+.. list-table:: Time-outs against CPU at the worst corner (clean-clone CI run of 22cf376)
+   :header-rows: 1
+
+   * - Bench
+     - Worst corner
+     - CPU (min)
+     - Time-out (min)
+   * - lane
+     - ff
+     - 18.3
+     - 50
+   * - dcc_mc
+     - tt
+     - 42.6
+     - 100
+   * - model
+     - ff
+     - 3.5
+     - 30
+   * - flow
+     - 
+     - 8.1
+     - 30
+   * - ffe_mc
+     - tt
+     - 1.5
+     - 30
+   * - strongarm_mc
+     - ss
+     - 2.0
+     - 20
+   * - cml_mc
+     - tt
+     - 1.1
+     - 15
+   * - rl
+     - tt
+     - 0.2
+     - 15
+   * - ffe
+     - ff
+     - 0.3
+     - 15
+   * - logic
+     - 
+     - not printed
+     - 10
+
+The time-outs of lane and dcc_mc, the two longest benches, are 2.7 and 2.3 times their CPU, and
+those of the shorter benches are far more. The decks rout and startup set no time-out of their own.
 
 Blocks
 ------
@@ -1406,5 +1521,7 @@ the specification is met. Open at the present design:
   that 0.665 V leaves under a 0.343 V output low. The rows they protect, rout and return loss,
   are met.
 * The findings of the design review not mended yet (S4 to S11 and Q2), each a row of its own.
+* The DCC's largest step and trim range with 0.30 fF of wire on every local net (Wire loads
+  doubled), met at 0.15 fF at every corner.
 
 doc/failures.rst keeps the design failures met so far, with the attempts at each open item.

@@ -31,50 +31,57 @@ and fast corners.
 
 | Figure | tt | ss | ff | Source and run |
 |---|---|---|---|---|
-| Codes found by the logic on the model (pre, post, DCC trim) | 8, 43, 48 | 9, 44, 47 | 8, 43, 50 | model, bench lane |
+| Codes found by the logic on the model (pre, post, DCC trim) | 8, 45, 50 | 9, 44, 51 | 9, 44, 52 | model, bench lane |
 | Bit errors at the far end, PRBS7 from the logic | 0 of 127 | 0 of 127 | 0 of 127 | schematic, bench lane |
 | Bits simulated | 274 | 275 | 274 | schematic, bench lane |
-| Far-end eye height (mVppd) | 80.80 | 75.36 | 80.56 | schematic, bench lane |
-| Far-end eye width (UI) | 0.865 | 0.830 | 0.870 | schematic, bench lane |
-| Model against transistors, eye height and width (%) | 0.2, 0.0 | 3.4, 2.4 | 2.3, 0.6 | model and schematic, bench lane |
-| Least select margin of the six streams (ps) | 24.1 | 22.8 | 17.7 | schematic, bench lane |
-| Energy per bit (pJ/bit) | 0.742 | 0.678 | 0.808 | schematic, bench lane |
-| UI mismatch after correction, clock high 65 ps and 60 ps (ps) | -0.659, -0.814 | -0.854, -0.558 | -0.069, -0.666 | model calibration, schematic check, bench lane |
-| UI mismatch over five mismatch seeds, each (ps) | -1.886, -0.007, 0.537, 0.005, 1.292 (seed 1 not met) | | | schematic, bench dcc_mc, 12 mV sigma |
-| Eye height at 1e-12 (mVppd, estimate) | 65.39 | 62.49 | 64.57 | model, bench model |
-| Eye width at 1e-12 (UI, estimate) | 0.685 | 0.654 | 0.692 | model, bench model |
+| Far-end eye height (mVppd) | 82.01 | 76.27 | 78.48 | schematic, bench lane |
+| Far-end eye width (UI) | 0.855 | 0.845 | 0.850 | schematic, bench lane |
+| Model against transistors, eye height and width (%) | 0.8, 0.6 | 2.0, 1.2 | 0.7, 0.0 | model and schematic, bench lane |
+| Least select margin of the six streams (ps) | 24.1 | 22.1 | 17.8 | schematic, bench lane |
+| Energy per bit (pJ/bit) | 0.793 | 0.732 | 0.862 | schematic, bench lane |
+| UI mismatch after correction, clock high 65 ps and 60 ps (ps) | -0.243, 0.712 | 0.336, 0.085 | 0.379, 0.186 | model calibration, schematic check, bench lane |
+| UI mismatch over five mismatch seeds, each (ps) | -0.429, 0.133, 0.142, -0.058, -0.299 (seed 1 with the clock high 60 ps 0.007) | | | schematic, bench dcc_mc, 12 mV sigma |
+| Eye height at 1e-12 (mVppd, estimate) | 66.58 | 62.29 | 64.58 | model, bench model |
+| Eye width at 1e-12 (UI, estimate) | 0.694 | 0.653 | 0.694 | model, bench model |
 | BER at eye centre (estimate) | below 1e-40 | below 1e-40 | below 1e-40 | model, bench model |
-| AMI pulse through the channel against the model, largest difference (% of main cursor) | 2.43 | 3.73 | 2.10 | AMI library and model, bench model |
-| Output resistance, lowest and highest (ohm) | 51.13, 52.00 | 50.58, 54.60 | 49.03, 49.40 | schematic, bench rout, 156 edge codes in every data state |
+| AMI pulse through the channel against the model, largest difference (% of main cursor) | 2.29 | 3.64 | 2.04 | AMI library and model, bench model |
+| Output resistance, lowest and highest (ohm) | 51.12, 52.00 | 50.58, 54.60 | 49.03, 49.40 | schematic, bench rout, 156 edge codes in every data state |
 | Driver tail sum (mA) | 7.85 to 7.87 | 7.75 to 7.83 | 7.88 to 7.89 | schematic, bench rout |
 | Tail sum move for 12 mV on any one bias device or driver tail (%) | 1.003 | | | schematic, bench ffe_mc |
-| CML tails, least VDS over VDSAT (mV) | 107 | 23 | 166 | schematic, bench rout |
-| Return loss, lowest from 100 MHz to 8 GHz (dB) | 11.48 | 10.76 | 12.17 | schematic, bench rl, four extreme codes |
+| CML tails, least VDS over VDSAT (mV) | 119 | 33 | 176 | schematic, bench rout |
+| CML least swing (V) and tail VDS over VDSAT (mV) over 16 mismatch seeds | 0.327, 82 | 0.343, 10 | | schematic, bench cml_mc, 12 mV sigma |
+| Return loss, lowest from 100 MHz to 8 GHz (dB) | 11.47 | 10.75 | 12.16 | schematic, bench rl, four extreme codes |
 | De-emphasis at post 63, largest step (dB) | 13.45, 0.496 | 13.41, 0.496 | 13.45, 0.497 | schematic, bench ffe |
-| Largest de-emphasis step over five mismatch seeds (dB) | 0.589 | | | schematic, bench ffe_mc, 12 mV sigma |
-| Start-up from a supply ramp: ck2 settled, tail sum settled (ns) | 2.03, 9.25 | 1.55, 13.00 | 1.89, 6.63 | schematic, bench startup |
+| Largest de-emphasis step over five mismatch seeds (dB) | 0.596 | | | schematic, bench ffe_mc, 12 mV sigma |
+| Start-up from a supply ramp: ck2 settled, tail sum settled (ns) | 2.03, 9.38 | 1.55, 13.25 | 1.89, 6.75 | schematic, bench startup |
 | Comparator trip-point sigma over 64 draws (mV), draws not nulled | 16.85, 0 | 16.79, 0 | 17.09, 0 | schematic, bench strongarm_mc, 12 mV sigma |
 | Logic bench: failed cases, unknown outputs after reset | 0, 0 of 22 cases | | | Icarus with the model of tt, bench logic |
 | Logic at 2 GHz after routing, setup and hold slack, 5% derate (ps) | slow corner (0.63 V, 100 °C): +23.7, +10.9; fast (0.77 V, 25 °C): +161.0, +10.9 | | | flow, bench flow, stock OpenROAD flow on asap7 |
 | Logic after routing: cells, flops, area, route violations | 2,125, 298, 285 µm², 0 | | | flow, bench flow |
 
-Every figure of the table is from the clean-clone CI run of 4278429 (`signoff run
-signoff/lane.toml`, its benches lane, model, dcc_mc, strongarm_mc, startup, rout, rl, ffe, ffe_mc,
-logic and flow), which took 24 min 25 s on 8 cores and 9,279 CPU s; `make lane` runs bench lane
-alone (`python -m lieedgetx.lane --corner C`). Every bench runs its own simulations, with nothing
-shared between benches or kept between runs. The model's estimates assume 0.3 ps rms random jitter
-and the driver noise of a .noise run (250, 214 and 273 µV rms at the far end at tt, ss and ff, from
-the characterisations of make ami-data on the same netlists). A
-short transient proves no low error rate: ngspice's devices are silent in transient, so 0 errors
-in 127 bits says the eye is open, not that the error rate is low. The plots in doc/ (far-end eyes
-at tt and ss, UI mismatch against trim, the training trace, the model's bathtub at ss and the
-routed logic) were made by the commands of make plots and make flow at bf2376a, whose netlists
-and logic are those of 4278429. signoff/pending lists
-what is not met: UI mismatch over the mismatch seeds (at seed 1 the model's ck8-to-pad term lies
-1.8 ps from the transistors', not traced yet), and the driver's stack resistance and
-conducting-side capacitance, which nine attempts show out of reach in the headroom of 0.665 V.
-With the wire loads doubled every margin still holds (make wire-loads, doc/wire_loads.rst). The datasheet (doc/datasheet.rst) lists
-every figure with its run.
+Every figure of the table is from the clean-clone CI run of 22cf376 (`signoff run
+signoff/lane.toml`, its benches lane, model, dcc_mc, strongarm_mc, cml_mc, startup, rout, rl, ffe,
+ffe_mc, logic and flow), which ended with
+
+```
+SIGNOFF PASS lane: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+and took 82 min 50 s on two cores and 9,676 CPU s of user and system time. `make lane` runs bench
+lane alone (`python -m lieedgetx.lane --corner C`). Every bench runs its own simulations, with
+nothing shared between benches or kept between runs. The model's estimates assume 0.3 ps rms random
+jitter and the driver noise of a .noise run (247, 202 and 270 µV rms at the far end at tt, ss and
+ff, bench model). A short transient proves no low error rate: ngspice's devices are silent in
+transient, so 0 errors in 127 bits says the eye is open, not that the error rate is low. The plots
+in doc/ (far-end eyes at tt and ss, UI mismatch against trim, the training trace, the model's
+bathtub at ss and the routed logic) were made by the commands of make plots and make flow at
+bf2376a, whose netlists and logic are those of 4278429, before the CML references of units and the
+whole transmitter's pad term. signoff/pending lists what is not met: the driver's stack resistance
+and conducting-side capacitance, which nine attempts show out of reach in the headroom of 0.665 V,
+the findings of the design review not mended yet, and the DCC's largest step and trim range with
+the wire loads doubled. Every other margin held with the wire loads doubled on the netlists of
+4278429 (make wire-loads, doc/wire_loads.rst). The datasheet (doc/datasheet.rst) lists every
+figure with its run.
 
 ## Set-up and use
 
@@ -102,7 +109,7 @@ Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Pyth
 | `make crossed` | every unit testbench at the locked corners and the crossed ones (slow and cold, fast and hot at low supply, passives against transistors), its table in doc/crossed_corners.rst (generated) |
 | `make lane-crossed` | the lane at each crossed corner outside signoff (`--crossed CORNER`), two runs at once, its figures beside that table in doc/crossed_corners.rst |
 | `make wire-loads` | every bench at every corner with the wire loads doubled, and the table of each margin's move (doc/wire_loads.rst) |
-| `make dcc-mc` | bench dcc_mc alone: UI mismatch over five mismatch seeds at tt, about 2000 CPU s |
+| `make dcc-mc` | bench dcc_mc alone: UI mismatch over five mismatch seeds at tt, about 2,600 CPU s |
 | `make dcc-mc-periods` | the same with two PRBS7 periods a seed and the two-period reading beside the fit |
 
 `make lane`, `make model` and `make check` take CORNER=ss or CORNER=ff where it applies, and set
