@@ -1418,10 +1418,12 @@ Blocks
 ------
 
 The figures below come from each block's unit testbench under benches/blocks, with ideal
-stimulus, at tt unless a column says otherwise. The rows of dcc, ser8to2, cml_clkbuf, cml_mux and
-bias are from python -m lieedgetx.blocks on those blocks as merged at 4278429, dcc, cml_mux and
-bias at the seven locked and crossed corners, and ser8to2 at tt, ss and ff with the muxes as they
-were before their tails were rebuilt (its testbench holds them). The other rows are from make
+stimulus, at tt unless a column says otherwise. The rows of cml_clkbuf and cml_mux are from make
+crossed at 22cf376 (seven corners). The rows of dcc, ser8to2 and bias are from python -m
+lieedgetx.blocks on those blocks as merged at 4278429, dcc and bias at the seven locked and
+crossed corners, and ser8to2 at tt, ss and ff with the muxes as they were before their tails were
+rebuilt (its testbench holds them); make crossed at 22cf376 gives the same dcc figures and
+the bias tail sums within 3 µA (Crossed corners). The other rows are from make
 blocks on earlier designs of the same blocks.
 
 .. list-table::
@@ -1456,18 +1458,19 @@ blocks on earlier designs of the same blocks.
      - ser8to2, ser8to2_capture
    * - cml_clkbuf
      - 7
-     - 2 mA into 175 Ω from a tail of 40 low-density units mirrored from a local copy of one
-       driver post tail; swing 0.395 V at tt and 0.397 V at ss into the three select pairs
-       (0.370 V least, ss_passives); tail VDS 0.125 V over VDSAT 0.097 V at ss at the half-period
-       centres; ck8 to the clkp and clkn crossing 5.4 ps
+     - 175 Ω loads over a tail of 160 units of 15 fins, mirrored from a diode of 240 one-fin
+       units fed by pmos mirrors of 64 units from a 200 µA reference of 32 units on vbn; 2.54 mA
+       at tt; swing 0.392 V at tt and 0.395 V at ss into the three select pairs (0.368 V least,
+       ss_passives); tail VDS 0.125 V over VDSAT 0.097 V at ss at the half-period centres; ck8 to
+       the clkp and clkn crossing 5.3 ps
      - cml_mux
    * - cml_mux
      - 11
-     - 2 mA into 175 Ω with 256-fin data pairs, 288-fin lvt select pairs and 27 Ω of level shift,
-       its tail 40 low-density units mirrored from a local copy of one driver post tail; least
-       swing 0.348 V at tt, 0.346 V at ss and 0.319 V over seven corners (ss_passives); least tail
-       VDS over VDSAT 88 mV at tt and 7 mV at ss; the three muxes and the clock buffer draw
-       8.78 mA at tt
+     - 175 Ω loads with 256-fin data pairs, 288-fin lvt select pairs and 27 Ω of level shift,
+       over a tail of 480 units of 15 fins at a third of the density, mirrored from a diode of
+       756 one-fin units fed by pmos mirrors of 64 units from a 200 µA reference of 32 units on
+       vbn; 2.48 mA (main) at tt; least swing 0.346 V at tt, 0.347 V at ss and 0.320 V over
+       seven corners (ss_passives); least tail VDS over VDSAT 103 mV at tt and 19 mV at ss
      - cml_mux
    * - ffe_driver
      - 143 device lines

@@ -391,7 +391,7 @@ A row marked open is not mended yet and stands in signoff/pending.
        time-outs (lane and model at ff), and a bench that timed out left a planted fault with
        nothing to catch. A later machine may have two cores, and CI stops at 120 minutes.
      - moderate
-     - Each bench's time-out about twice its CPU at its worst corner on one core, since on two
+     - Each bench's time-out at least twice its CPU at its worst corner on one core, since on two
        cores two benches share them and a bench of many threads gets about one (lane 50, dcc_mc
        100, model 30, flow 30 minutes); the arithmetic is in the datasheet's CPU table.
      - The clean-clone CI run of 22cf376 under a 2-core affinity (taskset -c 0,1) while other

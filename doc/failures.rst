@@ -572,7 +572,7 @@ lane at ff passed its 40 minutes and bench model at ff its 15, and the planted f
 model bench guards then had nothing to catch. The same clone alone under a 2-core affinity passed
 in 79 min 56 s and 9,303 CPU s. The time-outs had been set from runs on an idle 8-core machine,
 where a bench has a core to itself. On two cores two benches share them, and a bench of many
-threads (dcc_mc runs six seeds at once) gets about one, so each time-out is now about twice its
+threads (dcc_mc runs six seeds at once) gets about one, so each time-out is now at least twice its
 bench's CPU at its worst corner on one core. The clean-clone CI run of 22cf376 under taskset -c 0,1,
 with other runs on the remaining cores, passed in 82 min 50 s and 9,676 CPU s.
 
