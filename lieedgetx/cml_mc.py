@@ -9,9 +9,10 @@ import sys
 
 import numpy as np
 
-from . import transmitter
+from . import measure, transmitter
 from .mismatch import apply
-from .spice import ROOT, SpiceError, check_corner, check_transistors, cpu_seconds, kit_files, read_table, run_transient
+from .spice import (ROOT, SpiceError, check_corner, check_transistors, cpu_seconds, kit_files, print_cpu,
+                    read_table, run_transient)
 from .transmitter import OptionError, Parser, parse_seeds
 
 LEAVES_USED = ("bias", "cml_clkbuf", "cml_mux", "ffe_driver", "pad")
@@ -74,18 +75,10 @@ def deck(title, header, netlist, seed=None):
     return apply(text, seed) if seed is not None else text
 
 
-def crossings(time, difference):
-    """Times at which the difference changes sign, by linear interpolation."""
-    above = difference > 0
-    where = np.nonzero(above[1:] != above[:-1])[0]
-    start, end = difference[where], difference[where + 1]
-    return time[where] + (time[where + 1] - time[where]) * start / (start - end)
-
-
 def centres(time, clkp, clkn):
     """Centres of the clock buffer's half periods that lie inside the windows, midway between
     neighbouring crossings of clkp and clkn. Too few of them in a window is an error."""
-    edges = crossings(time, clkp - clkn)
+    edges = measure.crossings(time, clkp - clkn)
     middles = (edges[1:] + edges[:-1]) / 2
     found = []
     for start, stop in WINDOWS:
@@ -213,10 +206,7 @@ def main(argv=None):
         else:
             print(f"{name} = {value:.2f}")
 
-    cpu = cpu_seconds() - before
-    if cpu <= 0:
-        raise SpiceError("no ngspice CPU time was recorded")
-    print(f"cpu_s = {cpu:.1f}")
+    print_cpu(before)
     return 0
 
 

@@ -114,6 +114,14 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def print_cpu(before):
+    """Prints a bench's cpu_s, the children's CPU since cpu_seconds() read before; none is an error."""
+    cpu = cpu_seconds() - before
+    if cpu <= 0:
+        raise SpiceError("no ngspice CPU time was recorded")
+    print(f"cpu_s = {cpu:.1f}")
+
+
 def check_corner(header, corner):
     """The header loads the models of the corner that the bench was asked for."""
     process = os.environ.get("SIGNOFF_PROCESS", corner)

@@ -12,7 +12,8 @@ import numpy as np
 from . import transmitter
 from .mismatch import apply, offset
 from .model.characterise import common_mode
-from .spice import ROOT, SpiceError, check_corner, check_transistors, cpu_seconds, kit_files, run_spice
+from .spice import (ROOT, SpiceError, check_corner, check_transistors, cpu_seconds, kit_files, print_cpu,
+                    run_spice)
 from .transmitter import OptionError, Parser, parse_seeds
 
 LEAVES_USED = ("duty_det", "strongarm")
@@ -410,10 +411,7 @@ def main(argv=None):
         for name, value in summary(trips).items():
             print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.2f}")
 
-    cpu = cpu_seconds() - before
-    if cpu <= 0:
-        raise SpiceError("no ngspice CPU time was recorded")
-    print(f"cpu_s = {cpu:.1f}")
+    print_cpu(before)
     return 0
 
 

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from lieedgetx import cml_mc as mc
+from lieedgetx import cml_mc as mc, measure
 from lieedgetx.mismatch import SIGMA, offset
 from lieedgetx.spice import SpiceError
 from lieedgetx.transmitter import OptionError
@@ -55,7 +55,7 @@ def test_centres_lie_midway_between_clock_crossings():
 
 def test_crossings_of_a_known_ramp():
     time = np.array([0.0, 1.0, 2.0, 3.0])
-    assert mc.crossings(time, np.array([-1.0, 1.0, 3.0, -1.0])) == pytest.approx([0.5, 2.75])
+    assert measure.crossings(time, np.array([-1.0, 1.0, 3.0, -1.0])) == pytest.approx([0.5, 2.75])
 
 
 def test_a_clock_that_stops_fails():

@@ -248,3 +248,15 @@ def test_bounds_that_cannot_be_judged_are_refused_before_ngspice_runs(tmp_path, 
     with pytest.raises(SpiceError, match="empty"):
         spice.run_transient(tmp_path, "lane", LANE, bounds={"v(xtx.vbn)": (0.7, 0.0)})
     assert tried == []
+
+
+def test_a_bench_prints_the_cpu_since_its_start(monkeypatch, capsys):
+    monkeypatch.setattr(spice, "cpu_seconds", lambda: 12.5)
+    spice.print_cpu(10.0)
+    assert capsys.readouterr().out == "cpu_s = 2.5\n"
+
+
+def test_a_bench_whose_children_spent_no_cpu_fails(monkeypatch):
+    monkeypatch.setattr(spice, "cpu_seconds", lambda: 10.0)
+    with pytest.raises(SpiceError, match="no ngspice CPU time"):
+        spice.print_cpu(10.0)
