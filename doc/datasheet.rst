@@ -47,7 +47,10 @@ Ports of tx_analog
      - duty detector and comparator controls, comparator offset trim (32 in the middle)
    * - txp, txn
      - out
-     - line outputs, 52 Ω to vdd on each side, 150 fF of pad each
+     - line outputs, 52 Ω to vdd on each side, 150 fF of pad each. The far end's 100 Ω
+       termination must be dc-coupled (floating, reached through the line). With an ac-coupled far
+       end each side carries the whole tail current through its own 52 Ω, and the output
+       resistance fails the specification's 45 Ω at the slow corner.
    * - decision
      - out
      - latched comparator decision
@@ -725,23 +728,23 @@ below it is printed as -40. The bathtub at ss is doc/bathtub_ss.png.
 Lane
 ----
 
-The lane bench (lieedgetx/lane.py) builds tx_analog from its leaves and feeds d[7:0] with the
-bytes that tx_core sent in mission mode with PRBS7 selected, after training on the model of the
-same corner. PWL sources drive the d pins with 20 ps ramps at the edges of the capture budget in
+The lane bench (lieedgetx/lane.py) builds tx_analog from its leaves and feeds d[7:0] with the bytes
+that tx_core sent in mission mode with PRBS7 selected, after training on the model of the same
+corner. PWL sources drive the d pins with 20 ps ramps at the edges of the capture budget in
 flow/capture.tcl, the same constants that the flow's SDC reads. At ss and tt each word crosses half
 supply capture_setup_ps (27 ps) before its capture edge, the latest arrival that the SDC allows,
 and at ff capture_hold_ps (-1 ps) after the edge before it, the earliest. The edges come from a
 clock-path run that carries tx_analog's clock loads, and the lane prints the least setup and hold
-of d against its own ck2 (d_setup_ps, d_hold_ps). The clock comes from a 50 Ω source with 10 ps edges,
-high 65 ps and low 60 ps, and the bias from 100 µA in parallel with 200 kΩ. The pads drive the
-30 cm channel into 150 fF on each side and a floating 100 Ω. The lane sends 26 words, about 275 UI
-in all with the channel's delay, at a largest step of 4 ps, and compares the first whole PRBS7
-period after the channel has settled from the idle start, bits 80 to 206, at the centre of the
-far-end eye. Energy per bit counts the supply and the bias source over 127 UI. The lane refuses a
-leaf, or a subcircuit of a leaf, that holds anything but the kit's FinFETs, resistors, capacitors
-and instances, and a header that is not the corner's. A lane or pad run whose operating point
-fails runs again at the next rshunt (doc/failures.rst, Lane operating point with the driver as
-m-slices).
+of d against its own ck2 (d_setup_ps, d_hold_ps). The clock comes from a 50 Ω source with 10 ps
+edges, high 65 ps and low 60 ps, and the bias from 100 µA in parallel with 200 kΩ. The pads drive
+the 30 cm channel into 150 fF on each side and a floating 100 Ω reached at dc. The lane sends 26
+words, about 275 UI in all with the channel's delay, at a largest step of 4 ps, and compares the
+first whole PRBS7 period after the channel has settled from the idle start, bits 80 to 206, at the
+centre of the far-end eye. Energy per bit counts the supply and the bias source over 127 UI. The
+lane refuses a leaf, or a subcircuit of a leaf, that holds anything but the kit's FinFETs,
+resistors, capacitors and instances, and a header that is not the corner's. A lane or pad run whose
+operating point fails runs again at the next rshunt (doc/failures.rst, Lane operating point with
+the driver as m-slices).
 
 .. list-table:: Lane with the trained codes, schematic (bench lane in the clean-clone CI run of e9300ef, 4 ps step)
    :header-rows: 1
@@ -867,16 +870,16 @@ Driver and CML stages
 
 Bench rout (benches/rout.sp) holds the bias block, the clock buffer, the three muxes and the
 driver, with the clock held so that every mux passes its h input, the lane's bias source and the
-channel's dc path of 1.2 Ω a side into the floating 100 Ω far end. It solves each side's
-single-ended output resistance from probe currents into txp and txn in every data state (swept in
-Gray order) at the 156 codes on the edges of the code square: every pre code at post 0 and 63 and
-every post code at pre 0 and 15. Each code starts from its own operating point, and a sweep whose
-vbn leaves the supply or whose pads fall to 0 V is a false solution, which runs once more at
-reltol 1e-4 and otherwise fails the bench. Each code bit moves 2^b scaled copies of one unit
-between the main pair and its crossed tap pair, so rout moves monotonically with each code and the
-edges bound the inner codes. The bench prints the largest step of rout against each edge's
-direction. The bench does not sweep all 933 allowed codes, which stays far over its time
-(doc/failures.rst, Output resistance over every code).
+channel's dc path of 1.2 Ω a side into the floating 100 Ω far end, dc-coupled as the ports of
+tx_analog require. It solves each side's single-ended output resistance from probe currents into
+txp and txn in every data state (swept in Gray order) at the 156 codes on the edges of the code
+square: every pre code at post 0 and 63 and every post code at pre 0 and 15. Each code starts from
+its own operating point, and a sweep whose vbn leaves the supply or whose pads fall to 0 V is a
+false solution, which runs once more at reltol 1e-4 and otherwise fails the bench. Each code bit
+moves 2^b scaled copies of one unit between the main pair and its crossed tap pair, so rout moves
+monotonically with each code and the edges bound the inner codes. The bench prints the largest step
+of rout against each edge's direction. The bench does not sweep all 933 allowed codes, which stays
+far over its time (doc/failures.rst, Output resistance over every code).
 
 .. list-table:: Bench rout, schematic (bench rout in the clean-clone CI run of e9300ef, 156 edge codes in every data state)
    :header-rows: 1
@@ -1299,7 +1302,8 @@ ami/lieedgetx_channel.s2p. A channel tool uses the four together as follows.
      - The 30 cm FR4 line alone, a differential 2-port with a 100 Ω reference from 0 Hz to 40 GHz
        in steps of 50 MHz (-14.00 dB at 8 GHz). The pads at both ends are outside it.
    * - the receiver's own model
-     - The 100 Ω differential termination and the receiver's pads.
+     - The 100 Ω differential termination, dc-coupled as the ports of tx_analog require, and the
+       receiver's pads.
 
 The tool forms the channel's impulse response from a step of the .ibs buffers from low to high,
 behind twice the output resistance with half of C_comp across the pair (the two sides in series),

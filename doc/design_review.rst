@@ -6,8 +6,8 @@ shown with a failing case and fixed in the plan. The last column names the test 
 covers it, and what has been run so far. Rows R1 and R2 come from a second reading of the plan,
 rows L1 to L6 from a reading of the first transistor lane's netlists and runs, rows T1 to T15 from
 a review of the trained lane, rows P1 to P4 from a reading of the plan's changes after it, rows
-S1 to S12 from a reading of the specification built, and rows Q1 to Q4 from a reading of the
-plan's changes after that.
+S1 to S12 from a reading of the specification built, rows Q1 to Q4 from a reading of the
+plan's changes after that, and row D1 from a reading of the datasheet.
 A row marked open is not mended yet and stands in signoff/pending.
 
 .. list-table::
@@ -542,3 +542,9 @@ A row marked open is not mended yet and stands in signoff/pending.
      - serious
      - Open: the mode scales only the driver's tails. No swing mode is built yet.
      - None yet (signoff/pending, review_Q2).
+   * - D1
+     - The dc-coupled far end went unstated. Ac-coupled, each side's 52 Ω carries the whole tail
+       and the output resistance falls under 45 Ω at ss.
+     - moderate
+     - The ports of tx_analog and the README require it.
+     - None, documents only.

@@ -1,13 +1,15 @@
 # lieedgetx: 16 Gb/s NRZ transmitter on ASAP7
 
 lieedgetx is a 16 Gb/s NRZ serial transmitter IP for an AI accelerator's board and cable links,
-designed on the ASAP7 predictive 0.7 V FinFET models (0.665 to 0.735 V, 0 to 100 °C). A 32-bit
-word at 500 MHz is serialised to 8 bits at 2 GHz in logic, then by transistor blocks to half-rate
-streams, and three half-rate CML muxes drive a 3-tap current-mode FFE driver of 8 mA into 30 cm
-of FR4 stripline (14 dB at 8 GHz). The clock's duty is sensed at the pad and corrected with a
-switched-capacitor DCC of seven trim bits. The logic trains the FFE on the far end's requests and
-calibrates the DCC by itself, and an IBIS-AMI model of the transmitter is delivered for board
-simulation.
+designed on the ASAP7 predictive 0.7 V FinFET models (0.665 to 0.735 V, 0 to 100 °C). A 32-bit word
+at 500 MHz is serialised to 8 bits at 2 GHz in logic, then by transistor blocks to half-rate
+streams, and three half-rate CML muxes drive a 3-tap current-mode FFE driver of 8 mA into 30 cm of
+FR4 stripline (14 dB at 8 GHz). The far end's 100 Ω termination must be dc-coupled (floating,
+reached through the line), since with an ac-coupled far end each side carries the whole tail
+current through its own 52 Ω and the output resistance fails the specification's 45 Ω at the slow
+corner. The clock's duty is sensed at the pad and corrected with a switched-capacitor DCC of seven
+trim bits. The logic trains the FFE on the far end's requests and calibrates the DCC by itself, and
+an IBIS-AMI model of the transmitter is delivered for board simulation.
 
 ```
  word[31:0] 500 MHz --> tx_core (logic on ck2): 32:8, PRBS, sequencer, registers, DCC loop, coefficients
